@@ -1,0 +1,77 @@
+# circuitsettle flow. Every target is one command with its own run folder, so make -j spreads
+# cells, corners and data edges over the cores.
+
+CELLS ?= sg13g2_dfrbp_1 sg13g2_dlhq_1
+CORNERS ?= tt
+EDGES := rise fall
+SAMPLE_CELLS := sg13g2_dfrbp_1 sg13g2_dlhq_1
+SAMPLE_CORNERS := tt
+JOBS ?= $(shell nproc)
+
+BIN := build/circuitsettle
+CMAKE_DIR := build/cmake
+# A build folder copied to another place still points at its old sources, so it is configured afresh
+CONFIGURE = if ! grep -qsx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR)/CMakeCache.txt; then \
+	  rm -rf $(CMAKE_DIR) && cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release $(CMAKE_FLAGS); fi
+
+.PHONY: all models library test check sample signoff pending-check clean force
+
+all: models
+
+$(BIN): force
+	@$(CONFIGURE)
+	cmake --build $(CMAKE_DIR) --target circuitsettle -j$(JOBS)
+
+build/netlists/%.sp: $(BIN) cells/%.toml
+	$(BIN) prepare --cell $*
+
+define sweep_rule
+build/sweeps/$(1)/$(2).$(3).toml: $(BIN) build/netlists/$(2).sp decks/meta_sweep.sp corners.toml cells/$(2).toml
+	$(BIN) sweep --cell $(2) --corner $(1) --edge $(3)
+endef
+
+define model_rule
+models/$(1)/$(2).toml: build/sweeps/$(1)/$(2).rise.toml build/sweeps/$(1)/$(2).fall.toml
+	$(BIN) fit --cell $(2) --corner $(1)
+endef
+
+ALL_CELLS := $(sort $(CELLS) $(SAMPLE_CELLS))
+ALL_CORNERS := $(sort $(CORNERS) $(SAMPLE_CORNERS))
+$(foreach corner,$(ALL_CORNERS),$(foreach cell,$(ALL_CELLS),$(foreach edge,$(EDGES),\
+  $(eval $(call sweep_rule,$(corner),$(cell),$(edge))))))
+$(foreach corner,$(ALL_CORNERS),$(foreach cell,$(ALL_CELLS),$(eval $(call model_rule,$(corner),$(cell)))))
+
+models: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),models/$(corner)/$(cell).toml))
+
+library:
+	$(MAKE) -j$(JOBS) models CELLS="$(CELLS)" CORNERS="$(CORNERS)"
+
+test:
+	@$(CONFIGURE)
+	cmake --build $(CMAKE_DIR) -j$(JOBS)
+	cd $(CMAKE_DIR) && ctest --output-on-failure -j$(JOBS)
+
+# The CI sample, characterised from an empty cache
+sample:
+	rm -rf build/cache build/sweeps build/runs
+	$(MAKE) -j$(JOBS) models CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
+
+signoff: $(BIN)
+	signoff run signoff/sample.toml
+
+pending-check: $(BIN)
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	$(BIN) pending --check signoff/pending
+
+# Steps run one after another: signoff must judge what sample has just built
+check:
+	$(MAKE) test
+	$(MAKE) sample
+	$(MAKE) pending-check
+	$(MAKE) signoff
+
+clean:
+	rm -rf build
+
+force:

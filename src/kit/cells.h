@@ -1,0 +1,40 @@
+#pragma once
+
+#include "kit/kit.h"
+#include "spice/netlist.h"
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace circuitsettle::kit {
+
+enum class Edge { rise, fall };
+
+std::string edge_name(Edge edge);
+Edge parse_edge(const std::string& text, const std::string& where);
+
+// What the kit's netlist does not say about a cell, from cells/CELL.toml
+struct CellDescription {
+  std::string cell;
+  std::string group;          // Liberty group: ff or latch
+  std::string clock_pin;
+  Edge clock_edge = Edge::rise;  // a flip-flop's active edge, a latch's closing edge
+  std::string data_pin;
+  std::string output_pin;
+  std::map<std::string, std::string> roles;   // port -> role
+  std::map<std::string, int> side_inputs;     // port -> held logic level
+  std::vector<std::string> loop_nets;
+  std::string storage_node;
+
+  bool is_latch() const { return group == "latch"; }
+};
+
+CellDescription read_cell_description(const std::filesystem::path& file);
+CellDescription load_cell(const std::filesystem::path& cells_dir, const std::string& cell);
+
+// Checks every port and net the description names against the kit's subcircuit
+void check_against_netlist(const CellDescription& description, const spice::Subcircuit& subcircuit);
+
+}  // namespace circuitsettle::kit

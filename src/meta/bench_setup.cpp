@@ -1,0 +1,79 @@
+#include "meta/bench_setup.h"
+
+#include "meta/playback.h"
+#include "spice/deck_template.h"
+#include "spice/hash.h"
+#include "spice/netlist.h"
+#include "spice/runner.h"
+
+#include <sstream>
+
+namespace circuitsettle::meta {
+
+namespace fs = std::filesystem;
+
+std::string deck_stamp(const kit::Kit& kit, const std::vector<fs::path>& model_files) {
+  std::ostringstream out;
+  out << spice::ngspice_version();
+  for (const auto& file : model_files) out << " " << file.filename().string() << "=" << spice::sha256_file(file);
+  out << " .spiceinit=" << spice::sha256_file(kit.spiceinit());
+  for (const auto& file : kit.osdi_files()) out << " " << file.filename().string() << "=" << spice::sha256_file(file);
+  return out.str();
+}
+
+Thresholds corner_thresholds(const kit::Kit& kit, const kit::Corner& corner) {
+  auto liberty = kit.liberty(corner.header_liberty);
+  return thresholds_from_header(kit::read_liberty_header(liberty), liberty.string());
+}
+
+BenchPlan sweep_plan(const kit::Kit& kit, const kit::CellDescription& cell, const kit::Corner& corner, Edge edge,
+                     double slew, double load, const fs::path& prepared_netlist) {
+  BenchPlan plan;
+  plan.title = "circuitsettle offset sweep " + cell.cell + " " + corner.name + " " + kit::edge_name(edge) + " data";
+  const std::string library = "cornerMOSlv.lib";
+  plan.stamp = deck_stamp(kit, kit.model_files(library));
+  plan.header = ".lib " + library + " " + corner.section + "\n.temp " + spice::exact(corner.temperature) +
+                "\n.option seed=1\n.param vdd=" + spice::exact(corner.vdd);
+  if (!fs::exists(prepared_netlist))
+    throw kit::KitError("no prepared netlist " + prepared_netlist.string() + ": run prepare first");
+  plan.netlist = spice::read_text(prepared_netlist);
+  plan.cell = cell;
+  plan.ports = spice::parse_subcircuit(plan.netlist, cell.cell, prepared_netlist.string()).ports;
+  plan.data_edge = edge;
+  plan.vdd = corner.vdd;
+  plan.slew = slew;
+  plan.load = load;
+  plan.thresholds = corner_thresholds(kit, corner);
+  plan.capture_deltas = sweep_deltas();
+  plan.miss_deltas = sweep_deltas();
+  return plan;
+}
+
+BenchPlan playback_plan(const kit::Kit& kit, const kit::CellDescription& cell, const kit::Corner& corner,
+                        const ModelFile& model, const EdgeRecord& edge, double vdd, const fs::path& header,
+                        const fs::path& netlist) {
+  BenchPlan plan;
+  plan.title = "circuitsettle playback " + cell.cell + " " + corner.name + " " + kit::edge_name(edge.edge) + " data";
+  plan.stamp = deck_stamp(kit, {});
+  plan.header = ".include " + header.string();
+  plan.netlist = ".include " + netlist.string();
+  plan.cell = cell;
+  plan.ports = spice::read_subcircuit(netlist, cell.cell).ports;
+  plan.data_edge = edge.edge;
+  plan.vdd = vdd;
+  plan.slew = model.slew;
+  plan.load = model.load;
+  plan.thresholds = corner_thresholds(kit, corner);
+  // The balance point must lie within 2 ps of the model's. Wider, doubling steps only measure how
+  // far off it is when it does not.
+  plan.scan_start = edge.delta0 - kPlaybackWindow;
+  plan.scan_step = 2 * kPlaybackWindow;
+  plan.scan_growth = 2;
+  plan.scan_limit = 8;
+  plan.time_nominal = false;
+  for (const auto& side : edge.sides)
+    (side.side == Side::capture ? plan.capture_deltas : plan.miss_deltas) = playback_deltas(side);
+  return plan;
+}
+
+}  // namespace circuitsettle::meta

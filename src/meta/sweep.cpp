@@ -1,0 +1,320 @@
+#include "meta/sweep.h"
+
+#include "spice/deck_template.h"
+#include "spice/netlist.h"
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+
+namespace circuitsettle::meta {
+
+using spice::exact;
+
+namespace {
+
+double percent(const std::map<std::string, std::string>& header, const std::string& key, const std::string& where) {
+  auto found = header.find(key);
+  if (found == header.end()) throw kit::KitError(where + ": Liberty header lacks " + key);
+  try {
+    std::size_t used = 0;
+    double value = std::stod(found->second, &used);
+    if (used != found->second.size()) throw std::invalid_argument(key);
+    return value;
+  } catch (const std::exception&) {
+    throw kit::KitError(where + ": " + key + " is not a number: " + found->second);
+  }
+}
+
+std::string level_text(int level) { return level ? "{vdd}" : "0"; }
+
+std::string node_of(const kit::CellDescription& cell, const std::string& port) {
+  auto role = cell.roles.at(port);
+  if (role == "power") return "vdd";
+  if (role == "ground") return "vss";
+  return spice::lower(port);
+}
+
+}  // namespace
+
+Thresholds thresholds_from_header(const std::map<std::string, std::string>& header, const std::string& where) {
+  Thresholds t;
+  t.input_rise = percent(header, "input_threshold_pct_rise", where) / 100;
+  t.input_fall = percent(header, "input_threshold_pct_fall", where) / 100;
+  double output_rise = percent(header, "output_threshold_pct_rise", where) / 100;
+  double output_fall = percent(header, "output_threshold_pct_fall", where) / 100;
+  // The last crossing of Q can go either way, so one output threshold must serve both
+  if (output_rise != output_fall) throw kit::KitError(where + ": rise and fall output thresholds differ");
+  t.output = output_rise;
+  t.slew_lower = percent(header, "slew_lower_threshold_pct_rise", where) / 100;
+  t.slew_upper = percent(header, "slew_upper_threshold_pct_rise", where) / 100;
+  if (t.slew_lower != percent(header, "slew_lower_threshold_pct_fall", where) / 100 ||
+      t.slew_upper != percent(header, "slew_upper_threshold_pct_fall", where) / 100)
+    throw kit::KitError(where + ": rise and fall slew thresholds differ");
+  t.slew_derate = percent(header, "slew_derate_from_library", where);
+  if (!(t.slew_upper > t.slew_lower) || t.slew_derate <= 0)
+    throw kit::KitError(where + ": slew thresholds or derate make no ramp");
+  return t;
+}
+
+double lead_time(Edge edge, const Thresholds& thresholds, double ramp) {
+  return edge == Edge::rise ? thresholds.input_rise * ramp : (1 - thresholds.input_fall) * ramp;
+}
+
+Timeline make_timeline(const kit::CellDescription& cell, const Thresholds& thresholds, double slew) {
+  Timeline timeline;
+  // Liberty's transition times the derate is the time between the slew thresholds
+  timeline.ramp = slew * thresholds.slew_derate / (thresholds.slew_upper - thresholds.slew_lower);
+  timeline.init_end = timeline.t_second + timeline.ramp;
+  timeline.t_ref = timeline.init_end + kSettleAfterInit;
+  timeline.t_stop = timeline.t_ref + kObserveAfterEdge;
+
+  Edge active = cell.clock_edge;
+  Edge other = active == Edge::rise ? Edge::fall : Edge::rise;
+  if (cell.is_latch()) {
+    // the latch opens once to load the old state and stays open until its closing edge
+    timeline.clock_edges = {{timeline.t_load, other}, {timeline.t_ref, active}};
+  } else {
+    timeline.clock_edges = {{timeline.t_load, active}, {timeline.t_second, other}, {timeline.t_ref, active}};
+  }
+  return timeline;
+}
+
+std::vector<double> sweep_deltas() {
+  std::vector<double> deltas;
+  for (int k = 0; k <= 40; ++k) deltas.push_back(std::pow(10.0, -11.0 - k / 4.0));
+  return deltas;
+}
+
+std::string side_name(Side side) { return side == Side::capture ? "capture" : "miss"; }
+
+std::string render_bench(const BenchPlan& plan, const std::string& template_text) {
+  const auto& cell = plan.cell;
+  Timeline timeline = make_timeline(cell, plan.thresholds, plan.slew);
+  const std::string where = plan.title;
+
+  if (plan.capture_deltas.empty() && plan.miss_deltas.empty()) throw kit::KitError(where + ": no offsets to time");
+  if (plan.scan_limit < 2 || plan.max_halvings < 1 || plan.scan_step <= 0 || plan.scan_growth < 1)
+    throw kit::KitError(where + ": scan or bisection limits make no search");
+
+  // widest offsets the deck can ask for
+  double reach = 0, step = plan.scan_step;
+  for (int i = 0; i + 1 < plan.scan_limit; ++i, step *= plan.scan_growth) reach += step;
+  double widest_delta = 0;
+  for (double d : plan.capture_deltas) widest_delta = std::max(widest_delta, d);
+  for (double d : plan.miss_deltas) widest_delta = std::max(widest_delta, d);
+  if (plan.time_nominal) widest_delta = std::max(widest_delta, plan.relaxed);
+  double earliest = plan.scan_start - reach - widest_delta;
+  double latest = plan.scan_start + reach + widest_delta;
+
+  Edge old_edge = plan.data_edge;
+  double data_lead = lead_time(old_edge, plan.thresholds, timeline.ramp);
+  double data_trail = timeline.ramp - data_lead;
+  double first_data_start = timeline.t_ref + earliest - data_lead;
+  if (first_data_start < timeline.init_end + kEdgeClearance)
+    throw kit::KitError(where + ": a data edge could start at " + exact(first_data_start) + " s, less than " +
+                        exact(kEdgeClearance) + " s after initialisation ends at " + exact(timeline.init_end) + " s");
+  if (timeline.t_ref + latest + data_trail > timeline.t_stop)
+    throw kit::KitError(where + ": a data edge could end after the transient stops");
+  for (const auto& [time, edge] : timeline.clock_edges)
+    if (time - lead_time(edge, plan.thresholds, timeline.ramp) < 0)
+      throw kit::KitError(where + ": a clock edge starts before time zero");
+
+  // clock waveform
+  std::ostringstream clock;
+  Edge first = timeline.clock_edges.front().second;
+  int level = first == Edge::rise ? 0 : 1;
+  clock << "0 " << level_text(level);
+  for (const auto& [time, edge] : timeline.clock_edges) {
+    double start = time - lead_time(edge, plan.thresholds, timeline.ramp);
+    int next = edge == Edge::rise ? 1 : 0;
+    if (next == level) throw kit::KitError(where + ": clock edges do not alternate");
+    clock << " " << exact(start) << " " << level_text(level) << " " << exact(start + timeline.ramp) << " "
+          << level_text(next);
+    level = next;
+  }
+
+  std::ostringstream sides;
+  for (const auto& [port, held] : cell.side_inputs)
+    sides << "v" << spice::lower(port) << " " << spice::lower(port) << " 0 " << level_text(held) << "\n";
+
+  std::ostringstream nodes;
+  for (std::size_t i = 0; i < plan.ports.size(); ++i) {
+    if (!cell.roles.count(plan.ports[i])) throw kit::KitError(where + ": port " + plan.ports[i] + " has no role");
+    nodes << (i ? " " : "") << node_of(cell, plan.ports[i]);
+  }
+
+  std::ostringstream deltas, flags;
+  bool first_value = true;
+  for (double d : plan.capture_deltas) {
+    deltas << (first_value ? "" : " ") << exact(d);
+    flags << (first_value ? "" : " ") << 1;
+    first_value = false;
+  }
+  for (double d : plan.miss_deltas) {
+    deltas << (first_value ? "" : " ") << exact(d);
+    flags << (first_value ? "" : " ") << 0;
+    first_value = false;
+  }
+  int timed = static_cast<int>(plan.capture_deltas.size() + plan.miss_deltas.size());
+  int max_points = plan.scan_limit + plan.max_halvings + timed + 2;
+
+  bool rising = plan.data_edge == Edge::rise;
+  std::map<std::string, std::string> fields = {
+      {"title", plan.title},
+      {"stamp", plan.stamp},
+      {"header", plan.header},
+      {"data_lead", exact(data_lead)},
+      {"data_trail", exact(data_trail)},
+      {"t_ref", exact(timeline.t_ref)},
+      {"netlist", plan.netlist},
+      {"side_inputs", sides.str()},
+      {"clock_node", spice::lower(cell.clock_pin)},
+      {"clock_pwl", clock.str()},
+      {"data_node", spice::lower(cell.data_pin)},
+      {"data_old", rising ? "0" : "{vdd}"},
+      {"data_new", rising ? "{vdd}" : "0"},
+      {"instance_nodes", nodes.str()},
+      {"cell", cell.cell},
+      {"output_node", spice::lower(cell.output_pin)},
+      {"loop_a", cell.loop_nets.at(0)},
+      {"loop_b", cell.loop_nets.at(1)},
+      {"load", exact(plan.load)},
+      {"t_stop", exact(timeline.t_stop)},
+      {"t_from", exact(timeline.init_end)},
+      {"threshold", exact(plan.thresholds.output * plan.vdd)},
+      {"q_new", exact(rising ? plan.vdd : 0.0)},
+      {"resolve_band", exact(plan.resolve_fraction * plan.vdd)},
+      {"settle_band", exact(plan.settle_fraction * plan.vdd)},
+      {"vdd_level", exact(plan.vdd)},
+      {"timed_delta", deltas.str()},
+      {"timed_side", flags.str()},
+      {"scan_start", exact(plan.scan_start)},
+      {"scan_step", exact(plan.scan_step)},
+      {"scan_growth", exact(plan.scan_growth)},
+      {"scan_limit", std::to_string(plan.scan_limit)},
+      {"max_halvings", std::to_string(plan.max_halvings)},
+      {"min_bracket", exact(plan.min_bracket)},
+      {"max_points", std::to_string(max_points)},
+      {"relaxed", exact(plan.relaxed)},
+      {"after_timed", plan.time_nominal ? "3" : "4"},
+      {"t_step", "1e-12"},
+      {"t_max", exact(plan.t_max)},
+  };
+  return spice::expand_template(template_text, fields, "meta_sweep.sp");
+}
+
+double offset_from_parts(double sign, double picoseconds, double attoseconds, double yoctoseconds) {
+  return sign * (picoseconds * 1e-12 + attoseconds * 1e-18 + yoctoseconds * 1e-24);
+}
+
+SweepResult read_sweep(const spice::DeckOutput& output, const BenchPlan& plan, const std::string& source_name) {
+  const std::string where = source_name;
+  if (!output.has("sweep_end")) throw spice::OutputError(where + ": output ends before the search finished");
+  if (output.at("sweep_end") != static_cast<double>(output.points.size()))
+    throw spice::OutputError(where + ": sweep_end does not match the number of points");
+  if (output.at("failed") != 0) {
+    std::string reason = "the search failed";
+    if (output.has("scan_unresolved")) reason = "a scan point did not resolve or did not finish";
+    if (output.has("scan_no_bracket")) reason = "the scan found no capturing and missing pair";
+    if (output.has("point_limit")) reason = "the point limit was reached";
+    throw spice::OutputError(where + ": " + reason);
+  }
+
+  SweepResult result;
+  auto part = [&](const std::string& prefix) {
+    return offset_from_parts(output.at(prefix + "_sign"), output.at(prefix + "_ps"), output.at(prefix + "_as"),
+                             output.at(prefix + "_ys"));
+  };
+  result.cap_offset = part("cap");
+  result.miss_offset = part("miss");
+  result.delta0 = 0.5 * (result.cap_offset + result.miss_offset);
+  result.bracket = std::fabs(result.cap_offset - result.miss_offset);
+  result.halvings = static_cast<int>(output.at("halvings"));
+  result.unresolved_stop = output.at("unresolved_stop") != 0;
+  double cap_dir = result.cap_offset < result.miss_offset ? -1 : 1;
+
+  std::size_t timed_count = plan.capture_deltas.size() + plan.miss_deltas.size();
+  std::vector<bool> seen(timed_count, false);
+  for (const auto& point : output.points) {
+    std::string at = where + " point " + std::to_string(point.index);
+    int phase = static_cast<int>(point.at("phase"));
+    if (point.has("inside_bracket")) {
+      if (phase != 2) throw spice::OutputError(at + ": only a timed point can lie inside the bracket");
+    } else {
+      ++result.transients;
+    }
+
+    double offset = 0;
+    bool old_state_loaded = true;
+    if (!point.has("inside_bracket")) {
+      offset = offset_from_parts(point.at("off_sign"), point.at("off_ps"), point.at("off_as"), point.at("off_ys"));
+      // Q must hold the old value when initialisation ends, or the point times the wrong transition
+      double q_old = plan.data_edge == Edge::rise ? 0.0 : plan.vdd;
+      old_state_loaded = point.has("q_init") && std::fabs(point.at("q_init") - q_old) <= kOldStateBand * plan.vdd;
+      if (!old_state_loaded && phase != 2)
+        throw spice::OutputError(at + ": Q does not hold the old value when initialisation ends");
+    }
+
+    if (phase == 0 || phase == 1) {
+      if (phase == 1) result.bisection_offsets.push_back(offset);
+      continue;
+    }
+    if (phase == 3) {
+      bool good = point.usable() && point.at("stop") == 1 && point.at("cross") == 1 && point.at("state") == 1;
+      if (!good) throw spice::OutputError(at + ": the nominal clock-to-Q transient has no usable crossing");
+      result.has_nominal = true;
+      result.tcq_nominal = point.at("tcq");
+      continue;
+    }
+    if (phase != 2) throw spice::OutputError(at + ": unknown phase");
+
+    auto index = static_cast<std::size_t>(point.at("delta_index"));
+    if (index >= timed_count || seen[index]) throw spice::OutputError(at + ": timed index out of range or repeated");
+    seen[index] = true;
+    TimedPoint timed;
+    bool capture_flag = point.at("side") == 1;
+    timed.side = index < plan.capture_deltas.size() ? Side::capture : Side::miss;
+    if (capture_flag != (timed.side == Side::capture)) throw spice::OutputError(at + ": side flag disagrees with plan");
+    timed.delta = timed.side == Side::capture ? plan.capture_deltas[index]
+                                              : plan.miss_deltas[index - plan.capture_deltas.size()];
+    timed.errors = point.errors;
+    if (point.has("inside_bracket")) {
+      timed.status = "inside the balance bracket";
+      result.timed.push_back(timed);
+      continue;
+    }
+    timed.ran = true;
+    timed.offset = offset;
+    double expected = result.delta0 + cap_dir * (timed.side == Side::capture ? 1 : -1) * timed.delta;
+    if (std::fabs(offset - expected) > 1e-6 * timed.delta + 1e-23)
+      throw spice::OutputError(at + ": offset " + exact(offset) + " is not delta0 " + exact(result.delta0) +
+                               (timed.side == Side::capture ? " on the capture side" : " on the miss side"));
+    timed.state = static_cast<int>(point.at("state"));
+    int wanted = timed.side == Side::capture ? 1 : 0;
+    if (!point.usable())
+      timed.status = "error: " + point.errors.front();
+    else if (point.at("stop") != 1)
+      timed.status = "stopped before the end";
+    else if (!old_state_loaded)
+      timed.status = "old state not loaded";
+    else if (timed.state < 0)
+      timed.status = "unresolved at the end";
+    else if (timed.state != wanted)
+      timed.status = "resolved to the other side";
+    else if (point.at("cross") != 1)
+      timed.status = "no crossing of Q";
+    else {
+      timed.tcq = point.at("tcq");
+      timed.usable = true;
+      timed.status = "usable";
+    }
+    result.timed.push_back(timed);
+  }
+  for (std::size_t i = 0; i < timed_count; ++i)
+    if (!seen[i]) throw spice::OutputError(where + ": timed point " + std::to_string(i) + " is missing");
+  if (plan.time_nominal && !result.has_nominal) throw spice::OutputError(where + ": no nominal clock-to-Q point");
+  return result;
+}
+
+}  // namespace circuitsettle::meta

@@ -1,0 +1,116 @@
+#pragma once
+
+#include "kit/cells.h"
+#include "kit/corners.h"
+#include "kit/kit.h"
+#include "spice/output.h"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace circuitsettle::meta {
+
+using kit::Edge;
+
+// Thresholds as fractions of VDD, read from a kit Liberty header
+struct Thresholds {
+  double input_rise = 0.5, input_fall = 0.5;
+  double output = 0.5;
+  double slew_lower = 0.2, slew_upper = 0.8;
+  double slew_derate = 1.0;
+};
+
+Thresholds thresholds_from_header(const std::map<std::string, std::string>& header, const std::string& where);
+
+// Input edges and their times. Every time is where the edge crosses its input threshold.
+struct Timeline {
+  double ramp = 0;        // 0 to 100 % of a straight input edge
+  double t_load = 0.5e-9;
+  double t_second = 1.5e-9;
+  double init_end = 0;    // end of the last edge that loads the old state
+  double t_ref = 0;       // the active clock edge, or a latch's closing edge
+  double t_stop = 0;
+  std::vector<std::pair<double, Edge>> clock_edges;
+};
+
+constexpr double kSettleAfterInit = 3e-9;
+constexpr double kObserveAfterEdge = 4e-9;
+constexpr double kEdgeClearance = 0.5e-9;
+constexpr double kOldStateBand = 0.1;
+
+Timeline make_timeline(const kit::CellDescription& cell, const Thresholds& thresholds, double slew);
+double lead_time(Edge edge, const Thresholds& thresholds, double ramp);
+
+// One offset-search deck: scan, bisection toward the balance offset, then timed points
+struct BenchPlan {
+  std::string title;
+  std::string stamp;
+  std::string header;   // model, temperature, seed and vdd lines
+  std::string netlist;  // the cell's subcircuit, inline or included
+  kit::CellDescription cell;
+  std::vector<std::string> ports;  // order of the subcircuit's ports
+  Edge data_edge = Edge::rise;
+  double vdd = 0;
+  double slew = 0;
+  double load = 0;
+  Thresholds thresholds;
+
+  double scan_start = 0;
+  double scan_step = 50e-12;
+  double scan_growth = 1;
+  int scan_limit = 16;
+  int max_halvings = 46;
+  double min_bracket = 1e-23;
+  std::vector<double> capture_deltas;
+  std::vector<double> miss_deltas;
+  bool time_nominal = true;
+  double relaxed = 1e-9;
+  double resolve_fraction = 0.4;
+  double settle_fraction = 0.1;
+  double t_max = 2e-12;
+};
+
+// Expands the template and refuses a plan whose data edge could start within
+// kEdgeClearance of the end of initialisation
+std::string render_bench(const BenchPlan& plan, const std::string& template_text);
+
+// Offsets the sweep times on each side of the balance: 10^(-11 - k/4) s for k = 0 to 40
+std::vector<double> sweep_deltas();
+
+enum class Side { capture, miss };
+std::string side_name(Side side);
+
+struct TimedPoint {
+  Side side = Side::capture;
+  double delta = 0;       // distance from the balance offset, positive
+  double offset = 0;
+  bool ran = false;       // false when inside the balance bracket
+  bool usable = false;    // finished, no error line, crossing found
+  int state = -1;         // 1 captured, 0 missed, -1 unresolved or failed
+  double tcq = 0;
+  std::vector<std::string> errors;
+  std::string status;     // why a point is not usable
+};
+
+struct SweepResult {
+  double cap_offset = 0;
+  double miss_offset = 0;
+  double delta0 = 0;
+  double bracket = 0;
+  int halvings = 0;
+  bool unresolved_stop = false;
+  int transients = 0;
+  bool has_nominal = false;
+  double tcq_nominal = 0;
+  std::vector<TimedPoint> timed;
+  std::vector<double> bisection_offsets;
+};
+
+// Reads a deck's output back against the plan that made it. A void deck, a failed search or a
+// missing value throws.
+SweepResult read_sweep(const spice::DeckOutput& output, const BenchPlan& plan, const std::string& source_name);
+
+double offset_from_parts(double sign, double picoseconds, double attoseconds, double yoctoseconds);
+
+}  // namespace circuitsettle::meta

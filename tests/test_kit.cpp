@@ -1,0 +1,102 @@
+#include "kit/cells.h"
+#include "kit/corners.h"
+#include "kit/kit.h"
+#include "spice/hash.h"
+#include "spice/netlist.h"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <filesystem>
+
+using namespace circuitsettle;
+namespace fs = std::filesystem;
+
+namespace {
+const fs::path kRoot = SOURCE_ROOT;
+}
+
+TEST(Kit, EveryCellDescriptionMatchesTheKitNetlist) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  int checked = 0;
+  for (const auto& entry : fs::directory_iterator(kRoot / "cells")) {
+    auto description = kit::read_cell_description(entry.path());
+    auto subcircuit = spice::read_subcircuit(kit.cell_library(), description.cell);
+    EXPECT_NO_THROW(kit::check_against_netlist(description, subcircuit)) << entry.path();
+    auto nets = subcircuit.nets();
+    for (const auto& net : description.loop_nets) EXPECT_TRUE(nets.count(net)) << description.cell << " " << net;
+    for (const auto& [port, role] : description.roles) EXPECT_TRUE(subcircuit.has_port(port)) << port;
+    ++checked;
+  }
+  EXPECT_GE(checked, 2);
+}
+
+TEST(Kit, MisspeltLoopNetFails) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto description = kit::read_cell_description(kRoot / "tests/cases/cells/sg13g2_dfrbp_1.toml");
+  auto subcircuit = spice::read_subcircuit(kit.cell_library(), "sg13g2_dfrbp_1");
+  EXPECT_THROW(kit::check_against_netlist(description, subcircuit), kit::KitError);
+}
+
+TEST(Kit, GarbledDescriptionFails) {
+  EXPECT_THROW(kit::read_cell_description(kRoot / "tests/cases/cells/sg13g2_dlhq_1.toml"), kit::KitError);
+  EXPECT_THROW(kit::read_cell_description(kRoot / "tests/cases/cells/missing.toml"), kit::KitError);
+}
+
+TEST(Kit, UnknownCellFailsClearly) {
+  try {
+    kit::load_cell(kRoot / "cells", "sg13g2_nosuch_1");
+    FAIL() << "an unknown cell was accepted";
+  } catch (const kit::KitError& error) {
+    EXPECT_NE(std::string(error.what()).find("unknown cell sg13g2_nosuch_1"), std::string::npos);
+  }
+  auto kit = kit::open_kit("ihp-sg13g2");
+  EXPECT_THROW(spice::read_subcircuit(kit.cell_library(), "sg13g2_nosuch_1"), std::runtime_error);
+}
+
+TEST(Kit, WrongKitNameFailsClearly) {
+  try {
+    kit::open_kit("nokit");
+    FAIL() << "kit nokit was accepted";
+  } catch (const kit::KitError& error) {
+    EXPECT_NE(std::string(error.what()).find("nokit"), std::string::npos);
+  }
+  EXPECT_THROW(kit::open_kit("ihp-sg13g2", (kRoot / "build/no_pdk_here").string()), kit::KitError);
+}
+
+TEST(Kit, CornersNameSectionsOfTheCornerLibrary) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto corners = kit::read_corners(kRoot / "corners.toml");
+  ASSERT_EQ(corners.size(), 5u);
+  std::string library = spice::lower(spice::read_text(kit.models_dir() / "cornerMOSlv.lib"));
+  for (const auto& corner : corners) {
+    EXPECT_NE(library.find(".lib " + corner.section + "\n"), std::string::npos) << corner.section;
+    EXPECT_TRUE(fs::exists(kit.liberty(corner.header_liberty))) << corner.header_liberty;
+    if (!corner.reference_liberty.empty()) EXPECT_TRUE(fs::exists(kit.liberty(corner.reference_liberty)));
+  }
+  EXPECT_EQ(kit::find_corner(corners, "ss").vdd, 1.08);
+  EXPECT_THROW(kit::find_corner(corners, "xx"), kit::KitError);
+}
+
+TEST(Kit, ReadsTheShippedLibertyHeader) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto header = kit::read_liberty_header(kit.liberty("sg13g2_stdcell_typ_1p20V_25C"));
+  EXPECT_EQ(header.at("time_unit"), "1ns");
+  EXPECT_EQ(header.at("input_threshold_pct_rise"), "50");
+  EXPECT_EQ(header.at("slew_lower_threshold_pct_fall"), "20");
+  EXPECT_EQ(header.at("slew_derate_from_library"), "1");
+  EXPECT_EQ(header.count("area"), 0u);
+}
+
+TEST(Kit, FollowsModelIncludes) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto files = kit.model_files("cornerMOSlv.lib");
+  auto has = [&](const std::string& name) {
+    return std::any_of(files.begin(), files.end(), [&](const fs::path& f) { return f.filename() == name; });
+  };
+  EXPECT_TRUE(has("cornerMOSlv.lib"));
+  EXPECT_TRUE(has("sg13g2_moslv_mod.lib"));
+  EXPECT_TRUE(has("sg13g2_moslv_parm.lib"));
+  auto osdi = kit.osdi_files();
+  EXPECT_TRUE(std::any_of(osdi.begin(), osdi.end(), [](const fs::path& f) { return f.filename() == "psp103.osdi"; }));
+}

@@ -1,0 +1,37 @@
+#include "flow/pending.h"
+
+#include <gtest/gtest.h>
+
+using namespace circuitsettle::flow;
+
+TEST(Pending, ReadsRowsAndSkipsComments) {
+  auto rows = parse_pending("# open items\n\ncircuitsettle:cells:sg13g2_dllrq_1   not characterised yet\n", "case");
+  ASSERT_EQ(rows.size(), 1u);
+  EXPECT_EQ(rows[0].key, "circuitsettle:cells:sg13g2_dllrq_1");
+  EXPECT_EQ(rows[0].reason, "not characterised yet");
+  EXPECT_EQ(rows[0].line, 3);
+}
+
+TEST(Pending, RefusesRowWithoutReasonOrCheck) {
+  EXPECT_THROW(parse_pending("sample:spec:balance_sg13g2_dlhq_1\n", "case"), std::runtime_error);
+  EXPECT_THROW(parse_pending("sample:spec:balance_sg13g2_dlhq_1   \n", "case"), std::runtime_error);
+  EXPECT_THROW(parse_pending("justaword because\n", "case"), std::runtime_error);
+}
+
+TEST(Pending, AccuracyGatesAreRecognised) {
+  EXPECT_TRUE(is_accuracy_gate("sample:spec:tau_playback_sg13g2_dfrbp_1"));
+  EXPECT_TRUE(is_accuracy_gate("sample:spec:balance_sg13g2_dlhq_1"));
+  EXPECT_TRUE(is_accuracy_gate("sample:spec:playback_points_sg13g2_dlhq_1"));
+  EXPECT_TRUE(is_accuracy_gate("sample:spec:*"));
+  EXPECT_TRUE(is_accuracy_gate("sample:spec"));
+  EXPECT_TRUE(is_accuracy_gate("library:reference"));
+  EXPECT_TRUE(is_accuracy_gate("library:arcs:sg13g2_dfrbp_1/tt"));
+  EXPECT_TRUE(is_accuracy_gate("circuitsettle:paths:sync2"));
+}
+
+TEST(Pending, OtherRowsAreNotGates) {
+  EXPECT_FALSE(is_accuracy_gate("sample:liberty:sg13g2_dfrbp_1/tt/present"));
+  EXPECT_FALSE(is_accuracy_gate("circuitsettle:cells:sg13g2_dllrq_1"));
+  EXPECT_FALSE(is_accuracy_gate("sample:spec:tau_playbac"));
+  EXPECT_FALSE(is_accuracy_gate("sample:faults:swapped_edges"));
+}

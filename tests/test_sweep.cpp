@@ -1,0 +1,247 @@
+#include "kit/cells.h"
+#include "kit/corners.h"
+#include "kit/kit.h"
+#include "meta/bench_setup.h"
+#include "meta/sweep.h"
+#include "spice/hash.h"
+#include "spice/netlist.h"
+#include "spice/output.h"
+#include "spice/runner.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <sstream>
+
+using namespace circuitsettle;
+namespace fs = std::filesystem;
+
+namespace {
+
+const fs::path kRoot = SOURCE_ROOT;
+
+fs::path scratch(const std::string& name) {
+  fs::path dir = kRoot / "build/test_scratch" / name;
+  fs::remove_all(dir);
+  fs::create_directories(dir);
+  return dir;
+}
+
+// The kit's subcircuit written out as prepare would, so these tests need no earlier stage
+fs::path prepared(const kit::Kit& kit, const std::string& cell) {
+  fs::path file = kRoot / "build/test_scratch/netlists" / (cell + ".sp");
+  spice::write_text_atomic(file, spice::read_subcircuit(kit.cell_library(), cell).text);
+  return file;
+}
+
+meta::BenchPlan plan_for(const kit::Kit& kit, const std::string& cell_name, kit::Edge edge) {
+  auto cell = kit::load_cell(kRoot / "cells", cell_name);
+  auto corner = kit::find_corner(kit::read_corners(kRoot / "corners.toml"), "tt");
+  return meta::sweep_plan(kit, cell, corner, edge, 0.0966e-9, 5e-15, prepared(kit, cell_name));
+}
+
+std::string sweep_template() { return spice::read_text(kRoot / "decks/meta_sweep.sp"); }
+
+// Times of the corners of a pwl() list, with {vdd} and 0 as the levels
+std::vector<double> pwl_times(const std::string& deck, const std::string& source) {
+  std::regex line("\\n" + source + " \\S+ 0 pwl\\(([^)]*)\\)");
+  std::smatch match;
+  if (!std::regex_search(deck, match, line)) return {};
+  std::istringstream words(match[1].str());
+  std::vector<double> times;
+  std::string time, level;
+  while (words >> time >> level) times.push_back(std::stod(time));
+  return times;
+}
+
+}  // namespace
+
+TEST(SweepDeck, RendersEveryCellAndEdge) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  for (const std::string cell : {"sg13g2_dfrbp_1", "sg13g2_dlhq_1"})
+    for (auto edge : {kit::Edge::rise, kit::Edge::fall}) {
+      auto deck = meta::render_bench(plan_for(kit, cell, edge), sweep_template());
+      EXPECT_EQ(deck.find("{{"), std::string::npos);
+      EXPECT_NE(deck.find("set num_threads=1"), std::string::npos);
+      EXPECT_NE(deck.find(".lib cornerMOSlv.lib mos_tt"), std::string::npos);
+      EXPECT_NE(deck.find(".option seed=1"), std::string::npos);
+      EXPECT_NE(deck.find("psp103.osdi="), std::string::npos);
+    }
+}
+
+// Review finding 2: no edge of the clock starts before time zero, and the only clock edge after
+// initialisation is the reference edge
+TEST(SweepDeck, ClockEdgesKeepClearOfInitialisation) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  for (const std::string cell : {"sg13g2_dfrbp_1", "sg13g2_dlhq_1"}) {
+    auto plan = plan_for(kit, cell, kit::Edge::fall);
+    auto timeline = meta::make_timeline(plan.cell, plan.thresholds, plan.slew);
+    auto times = pwl_times(meta::render_bench(plan, sweep_template()), "vclock");
+    ASSERT_GE(times.size(), 5u);
+    EXPECT_EQ(times[0], 0.0);
+    for (std::size_t i = 1; i < times.size(); ++i) {
+      EXPECT_GT(times[i], 0.0);
+      bool loads = times[i] <= timeline.init_end + 1e-15;
+      bool reference = std::fabs(times[i] - timeline.t_ref) < timeline.ramp;
+      EXPECT_TRUE(loads || reference) << cell << " clock corner at " << times[i];
+    }
+  }
+}
+
+// Review finding 2: the earliest data edge the deck can ask for starts at least 0.5 ns after
+// initialisation; a plan just past that is refused and one just inside is accepted
+TEST(SweepDeck, RefusesDataEdgeTooCloseToInitialisation) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto plan = plan_for(kit, "sg13g2_dfrbp_1", kit::Edge::rise);
+  auto timeline = meta::make_timeline(plan.cell, plan.thresholds, plan.slew);
+  double reach = plan.scan_step * (plan.scan_limit - 1);
+  double lead = meta::lead_time(kit::Edge::rise, plan.thresholds, timeline.ramp);
+  double limit = timeline.t_ref - reach - lead - (timeline.init_end + meta::kEdgeClearance);
+
+  plan.relaxed = limit - 1e-13;
+  EXPECT_NO_THROW(meta::render_bench(plan, sweep_template()));
+  plan.relaxed = limit + 1e-13;
+  EXPECT_THROW(meta::render_bench(plan, sweep_template()), kit::KitError);
+}
+
+TEST(SweepDeck, RefusesPlanWithNothingToTime) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto plan = plan_for(kit, "sg13g2_dlhq_1", kit::Edge::rise);
+  plan.capture_deltas.clear();
+  plan.miss_deltas.clear();
+  EXPECT_THROW(meta::render_bench(plan, sweep_template()), kit::KitError);
+}
+
+// Review finding 1: offsets 1e-19 s apart, sent through the sweep deck's own splitting lines,
+// reach the circuit distinct and exact
+TEST(SweepDeck, OffsetsReachTheDeckExactly) {
+  std::string text = sweep_template();
+  std::size_t from = text.find("    let off_sign = ");
+  std::size_t to = text.find("    reset\n", from);
+  std::size_t param = text.find(".param offset=");
+  ASSERT_NE(from, std::string::npos);
+  ASSERT_NE(to, std::string::npos);
+  ASSERT_NE(param, std::string::npos);
+  std::string split = text.substr(from, to + 10 - from);
+  std::string offset_param = text.substr(param, text.find('\n', param) - param);
+
+  std::ostringstream deck;
+  deck << "* offset probe\n.param off_sign=1 off_ps=0 off_as=0 off_ys=0\n"
+       << offset_param << "\n"
+       << ".param base=-1.0123456789012345e-10 far=-1.1012345678901234e-09\n"
+       << "vnear near 0 {(offset - base)*1e19}\nrnear near 0 1\n"
+       << "vfar far 0 {(offset - far)*1e19}\nrfar far 0 1\n"
+       << ".control\nset num_threads=1\n"
+       << "let point = 0\n"
+       << "while point lt 6\n"
+       << "  let base_value = -1.0123456789012345e-10\n"
+       << "  if point ge 3\n    let base_value = -1.1012345678901234e-09\n  end\n"
+       << "  let off = base_value + (point - 3*(point ge 3))*1e-19\n"
+       << split << "  op\n"
+       << "  let shift = v(near)\n  if point ge 3\n    let shift = v(far)\n  end\n"
+       << "  echo \"point = $&point\"\n  echo \"shift = $&shift\"\n  echo \"point_end = $&point\"\n"
+       << "  setplot const\n  let point = point + 1\n  destroy all\nend\nquit 0\n.endc\n.end\n";
+
+  auto kit = kit::open_kit("ihp-sg13g2");
+  fs::path dir = scratch("offset_probe");
+  spice::Runner runner(kit, dir / "cache", false);
+  auto output = spice::parse_output(runner.run(deck.str(), dir / "run").output, "offset probe");
+  ASSERT_EQ(output.points.size(), 6u);
+  for (std::size_t i = 0; i < 6; ++i)
+    EXPECT_NEAR(output.points[i].at("shift"), static_cast<double>(i % 3), 0.01) << "point " << i;
+}
+
+// Review finding 9: one changed byte of psp103.osdi, then of .spiceinit, changes the cache key
+TEST(SweepDeck, KeyFollowsOsdiAndSpiceinit) {
+  auto installed = kit::open_kit("ihp-sg13g2");
+  fs::path copy_root = scratch("kit_copy");
+  fs::path tech = copy_root / "ihp-sg13g2/libs.tech/ngspice";
+  fs::create_directories(tech);
+  fs::copy(installed.root() / "libs.tech/ngspice", tech, fs::copy_options::recursive);
+  fs::create_directories(copy_root / "ihp-sg13g2/libs.ref/sg13g2_stdcell");
+  fs::copy(installed.root() / "libs.ref/sg13g2_stdcell/lib", copy_root / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib",
+           fs::copy_options::recursive);
+  auto kit = kit::open_kit("ihp-sg13g2", copy_root.string());
+
+  auto key = [&]() {
+    auto cell = kit::load_cell(kRoot / "cells", "sg13g2_dfrbp_1");
+    auto corner = kit::find_corner(kit::read_corners(kRoot / "corners.toml"), "tt");
+    auto plan = meta::sweep_plan(kit, cell, corner, kit::Edge::rise, 0.0966e-9, 5e-15,
+                                 prepared(installed, "sg13g2_dfrbp_1"));
+    return spice::Runner::key_of(meta::render_bench(plan, sweep_template()));
+  };
+  auto flip_byte = [](const fs::path& file, std::size_t at) {
+    std::string bytes = spice::read_text(file);
+    ASSERT_GT(bytes.size(), at);
+    bytes[at] = static_cast<char>(bytes[at] ^ 1);
+    std::ofstream(file, std::ios::binary) << bytes;
+  };
+
+  std::string original = key();
+  EXPECT_EQ(key(), original);
+  flip_byte(tech / "osdi/psp103.osdi", 4096);
+  std::string after_osdi = key();
+  EXPECT_NE(after_osdi, original);
+  flip_byte(tech / ".spiceinit", 10);
+  EXPECT_NE(key(), after_osdi);
+}
+
+// The deck's own measuring lines on waveforms whose crossings are known by hand. Each case moves
+// the last settling to another wave, so the latest of the three is picked in every order.
+TEST(SweepDeck, SettlingTimeMatchesHandCalculation) {
+  std::string text = sweep_template();
+  std::size_t from = text.find("    * stop time and the levels");
+  std::size_t to = text.find("    let resolved = ");
+  ASSERT_NE(from, std::string::npos);
+  ASSERT_NE(to, std::string::npos);
+  std::string block = text.substr(from, to - from);
+  for (const auto& [field, value] : std::vector<std::pair<std::string, std::string>>{
+           {"{{output_node}}", "q"}, {"{{loop_a}}", "na"}, {"{{loop_b}}", "nb"}}) {
+    std::size_t at;
+    while ((at = block.find(field)) != std::string::npos) block.replace(at, field.size(), value);
+  }
+  ASSERT_EQ(block.find("{{"), std::string::npos);
+
+  // Q crosses 0.6 V at 4.15 ns and last enters [1.08, 1.2] V at 4.34 ns plus its shift. na last
+  // enters [0, 0.12] V at 4.58 ns plus its shift, nb enters [1.08, 1.2] V at 4.596 ns plus its shift.
+  std::ostringstream deck;
+  deck << "* settling probe\n.param qs=0 as=0 bs=0\n"
+       << ".subckt probe q\n"
+       << "vq q 0 pwl(0 0 4.1n 0 4.2n 1.2 {4.2n+qs} 1.2 {4.3n+qs} 1.0 {4.4n+qs} 1.2)\n"
+       << "va na 0 pwl(0 1.2 4.0n 1.2 4.05n 0.6 {4.5n+as} 0.6 {4.6n+as} 0)\n"
+       << "vb nb 0 pwl(0 0 4.0n 0 4.05n 0.6 {4.5n+bs} 0.6 {4.62n+bs} 1.2)\n"
+       << ".ends\nxdut q probe\nrq q 0 1meg\n"
+       << ".control\nset num_threads=1\n"
+       << "let t_stop = 6e-9\nlet t_from = 1e-9\nlet t_ref = 4e-9\nlet vth = 0.6\n"
+       << "let resolve_band = 0.48\nlet settle_band = 0.12\nlet vdd_level = 1.2\n"
+       << "let point = 0\n"
+       << "while point lt 3\n"
+       << "  alterparam qs = 0\n  alterparam as = 0\n  alterparam bs = 0\n"
+       << "  if point eq 1\n    alterparam qs = 0.4n\n  end\n"
+       << "  if point eq 2\n    alterparam as = 0.3n\n  end\n"
+       << "  reset\n  tran 1p 6n 0 2p\n"
+       << block
+       << "  echo \"point = $&point\"\n  echo \"q_init = $&q_init\"\n  echo \"tcq50 = $&tcq50\"\n"
+       << "  echo \"tcq = $&settle_time\"\n  echo \"settle_wave = $&settle_last\"\n"
+       << "  echo \"point_end = $&point\"\n"
+       << "  setplot const\n  let point = point + 1\n  destroy all\nend\nquit 0\n.endc\n.end\n";
+
+  auto kit = kit::open_kit("ihp-sg13g2");
+  fs::path dir = scratch("settling_probe");
+  spice::Runner runner(kit, dir / "cache", false);
+  auto output = spice::parse_output(runner.run(deck.str(), dir / "run").output, "settling probe");
+  ASSERT_EQ(output.points.size(), 3u);
+
+  const double expected_time[3] = {0.596e-9, 0.74e-9, 0.88e-9};
+  const double expected_wave[3] = {3, 1, 2};
+  for (std::size_t i = 0; i < 3; ++i) {
+    const auto& point = output.points[i];
+    EXPECT_NEAR(point.at("q_init"), 0.0, 1e-9) << i;
+    EXPECT_NEAR(point.at("tcq50"), 0.15e-9, 1e-14) << i;
+    EXPECT_NEAR(point.at("tcq"), expected_time[i], 1e-14) << i;
+    EXPECT_EQ(point.at("settle_wave"), expected_wave[i]) << i;
+  }
+}

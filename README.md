@@ -1,0 +1,55 @@
+# circuitsettle
+
+circuitsettle measures how fast the storage loop of an IHP SG13G2 flip-flop or latch resolves from
+metastability, so that a reliability engineer can sign off synchroniser MTBF. It runs ngspice 45 on
+the kit's transistor netlists, searches each cell's balance offset between data and clock, and fits
+the regeneration constant tau and the window Tw for every cell, corner and data edge. The models are
+played back in ngspice at offsets the fit never saw. Later stages solve the PSP chapter's intrinsic
+model in C++, compare three small-signal estimates of tau with the transient one, and write Liberty.
+How the method works is described in `doc/design.rst`.
+
+## Set-up
+
+The project builds with CMake and a C++17 compiler and needs these Debian packages: cmake, g++,
+pkg-config, libeigen3-dev, libgtest-dev, libtomlplusplus-dev and libssl-dev. It also needs tools
+that come with the machine rather than from Debian: ngspice 45, the IHP SG13G2 kit under
+`$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command.
+
+Characterise the cells and corners named in the Makefile (the main job):
+
+    make library CELLS="sg13g2_dfrbp_1 sg13g2_dlhq_1" CORNERS=tt
+
+Run the tests, characterise the CI sample from an empty cache and sign it off (what `.ci/run`
+calls):
+
+    make check
+
+## Sign-off
+
+`signoff run signoff/sample.toml` judges the sample that `make sample` has just built. It runs the
+playback bench of every cell at every corner of the locked limits and plants each fault listed in
+the configuration. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything failing is on `signoff/pending`, which lists every figure, cell, corner and
+deliverable not met or not built yet, with its reason.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `src/spice/` | template expansion, netlist reader, ngspice runner and cache, output parser |
+| `src/kit/` | kit paths, Liberty header, cell and corner descriptions |
+| `src/meta/` | offset sweep, tau and Tw fit, model files, playback |
+| `src/flow/` | pending list |
+| `decks/` | SPICE deck templates |
+| `cells/`, `corners.toml` | cell and corner descriptions |
+| `models/` | fitted tau and Tw models, one file per corner and cell |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `tests/` | unit tests, `tests/cases/` (inputs written here), `tests/fixtures/` (files from elsewhere), `tests/faults/` (planted faults) |
+| `doc/` | design and design review |
+
+## Packages
+
+Every package that the statement of work names for the stages built so far is served by Debian:
+Eigen (libeigen3-dev), GoogleTest (libgtest-dev) and OpenSSL for SHA-256 (libssl-dev). toml++
+(libtomlplusplus-dev) reads the cell, corner and model files. Python with numpy and matplotlib is
+kept for plots, which no stage draws yet.
