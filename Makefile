@@ -14,7 +14,7 @@ CMAKE_DIR := build/cmake
 CONFIGURE = if ! grep -qsx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR)/CMakeCache.txt; then \
 	  rm -rf $(CMAKE_DIR) && cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release $(CMAKE_FLAGS); fi
 
-.PHONY: all models library test check sample signoff pending-check clean force
+.PHONY: all models library test check sample signoff pending-check fixtures clean force
 
 all: models
 
@@ -70,6 +70,17 @@ check:
 	$(MAKE) sample
 	$(MAKE) pending-check
 	$(MAKE) signoff
+
+# Recorded sweep outputs for the unit tests, cut down to the lines the reader uses
+FIXTURE_CELL := sg13g2_dfrbp_1
+fixtures: $(foreach edge,$(EDGES),build/sweeps/tt/$(FIXTURE_CELL).$(edge).toml)
+	for edge in $(EDGES); do \
+	  { echo "* Recorded by make fixtures from circuitsettle sweep --cell $(FIXTURE_CELL) --corner tt --edge $$edge;"; \
+	    echo "* only the name = value lines and the lines that mark a failed point are kept"; \
+	    tr '\r' '\n' < build/sweeps/tt/$(FIXTURE_CELL).$$edge.out | \
+	    grep -aE '^[A-Za-z_][A-Za-z0-9_]* = |[Ee]rror|too small|aborted'; } \
+	  > tests/fixtures/sweep_tt_$(FIXTURE_CELL)_$$edge.out; \
+	done
 
 clean:
 	rm -rf build

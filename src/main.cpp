@@ -162,6 +162,10 @@ int command_fit(const Options& options) {
   auto corners = kit::read_corners("corners.toml");
   auto corner = kit::find_corner(corners, options.get("corner"));
 
+  // a fit that fails must leave no model behind for playback or MTBF to read
+  fs::path out = fs::path("models") / corner.name / (context.cell.cell + ".toml");
+  fs::remove(out);
+
   meta::ModelFile model;
   model.cell = context.cell.cell;
   model.corner = corner.name;
@@ -202,7 +206,6 @@ int command_fit(const Options& options) {
     std::cout << model.cell << " " << corner.name << " " << kit::edge_name(edge) << ": delta0 " << fitted.delta0
               << " s, Tw " << fitted.tw << " s\n";
   }
-  fs::path out = fs::path("models") / corner.name / (model.cell + ".toml");
   spice::write_text_atomic(out, meta::format_model(model));
   meta::read_model(out);
   std::cout << "wrote " << out.string() << "\n";

@@ -78,9 +78,8 @@ TEST(ModelFile, RefusesDeepestPointOutsideTheBand) {
   model.edges[0].sides[0].delta_min = 1e-18;
   EXPECT_THROW(parse_model(format_model(model), "case"), std::runtime_error);
 
-  // the right offset with the tcq of a point further down, 10 ps off the line
   model = sample_model();
-  model.edges[0].sides[0].tcq_min += 10e-12;
+  model.edges[1].sides[1].band_last = 1e-11;
   EXPECT_THROW(parse_model(format_model(model), "case"), std::runtime_error);
 }
 

@@ -13,6 +13,7 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <regex>
 #include <sstream>
 
@@ -208,24 +209,27 @@ TEST(SweepDeck, SettlingTimeMatchesHandCalculation) {
   // Q crosses 0.6 V at 4.15 ns and last enters [1.08, 1.2] V at 4.34 ns plus its shift. na last
   // enters [0, 0.12] V at 4.58 ns plus its shift, nb enters [1.08, 1.2] V at 4.596 ns plus its shift.
   std::ostringstream deck;
-  deck << "* settling probe\n.param qs=0 as=0 bs=0\n"
+  deck << "* settling probe\n.param qs=0 as=0 bs=0 bend=1.2\n"
        << ".subckt probe q\n"
        << "vq q 0 pwl(0 0 4.1n 0 4.2n 1.2 {4.2n+qs} 1.2 {4.3n+qs} 1.0 {4.4n+qs} 1.2)\n"
        << "va na 0 pwl(0 1.2 4.0n 1.2 4.05n 0.6 {4.5n+as} 0.6 {4.6n+as} 0)\n"
-       << "vb nb 0 pwl(0 0 4.0n 0 4.05n 0.6 {4.5n+bs} 0.6 {4.62n+bs} 1.2)\n"
+       << "vb nb 0 pwl(0 0 4.0n 0 4.05n 0.6 {4.5n+bs} 0.6 {4.62n+bs} {bend})\n"
        << ".ends\nxdut q probe\nrq q 0 1meg\n"
        << ".control\nset num_threads=1\n"
        << "let t_stop = 6e-9\nlet t_from = 1e-9\nlet t_ref = 4e-9\nlet vth = 0.6\n"
        << "let resolve_band = 0.48\nlet settle_band = 0.12\nlet vdd_level = 1.2\n"
        << "let point = 0\n"
-       << "while point lt 3\n"
-       << "  alterparam qs = 0\n  alterparam as = 0\n  alterparam bs = 0\n"
+       << "while point lt 5\n"
+       << "  alterparam qs = 0\n  alterparam as = 0\n  alterparam bs = 0\n  alterparam bend = 1.2\n"
        << "  if point eq 1\n    alterparam qs = 0.4n\n  end\n"
        << "  if point eq 2\n    alterparam as = 0.3n\n  end\n"
+       << "  if point eq 3\n    alterparam bend = 1.07\n  end\n"
+       << "  if point eq 4\n    alterparam bend = 1.09\n  end\n"
        << "  reset\n  tran 1p 6n 0 2p\n"
        << block
        << "  echo \"point = $&point\"\n  echo \"q_init = $&q_init\"\n  echo \"tcq50 = $&tcq50\"\n"
        << "  echo \"tcq = $&settle_time\"\n  echo \"settle_wave = $&settle_last\"\n"
+       << "  echo \"loop_mid = $&loop_mid\"\n"
        << "  echo \"point_end = $&point\"\n"
        << "  setplot const\n  let point = point + 1\n  destroy all\nend\nquit 0\n.endc\n.end\n";
 
@@ -233,15 +237,130 @@ TEST(SweepDeck, SettlingTimeMatchesHandCalculation) {
   fs::path dir = scratch("settling_probe");
   spice::Runner runner(kit, dir / "cache", false);
   auto output = spice::parse_output(runner.run(deck.str(), dir / "run").output, "settling probe");
-  ASSERT_EQ(output.points.size(), 3u);
+  ASSERT_EQ(output.points.size(), 5u);
 
-  const double expected_time[3] = {0.596e-9, 0.74e-9, 0.88e-9};
-  const double expected_wave[3] = {3, 1, 2};
-  for (std::size_t i = 0; i < 3; ++i) {
+  // In the last two cases nb ends 0.47 V and then 0.49 V above mid-rail, just inside and just
+  // outside the 0.48 V band that marks a loop net as unresolved. Ending at 1.07 V it never enters
+  // the 10 % band, so na settles last.
+  const double expected_time[5] = {0.596e-9, 0.74e-9, 0.88e-9, 0.58e-9, 0.5e-9 + 0.12e-9 * 0.48 / 0.49};
+  const double expected_wave[5] = {3, 1, 2, 2, 3};
+  const double expected_mid[5] = {0, 0, 0, 1, 0};
+  for (std::size_t i = 0; i < 5; ++i) {
     const auto& point = output.points[i];
     EXPECT_NEAR(point.at("q_init"), 0.0, 1e-9) << i;
     EXPECT_NEAR(point.at("tcq50"), 0.15e-9, 1e-14) << i;
     EXPECT_NEAR(point.at("tcq"), expected_time[i], 1e-14) << i;
     EXPECT_EQ(point.at("settle_wave"), expected_wave[i]) << i;
+    EXPECT_EQ(point.at("loop_mid"), expected_mid[i]) << i;
   }
+}
+
+namespace {
+
+std::string fixture(kit::Edge edge) {
+  return spice::read_text(kRoot / "tests/fixtures" / ("sweep_tt_sg13g2_dfrbp_1_" + kit::edge_name(edge) + ".out"));
+}
+
+meta::SweepResult read_fixture(const std::string& text, kit::Edge edge) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto plan = plan_for(kit, "sg13g2_dfrbp_1", edge);
+  return meta::read_sweep(spice::parse_output(text, "fixture"), plan, "fixture");
+}
+
+std::string replace_first(std::string text, const std::string& from, const std::string& to) {
+  std::size_t at = text.find(from);
+  if (at != std::string::npos) text.replace(at, from.size(), to);
+  return text;
+}
+
+struct HandLine {
+  double tau, t0, delta0;
+};
+
+// Two points of the capture side, k = 12 and k = 36, and the balance from the echoed bracket ends
+HandLine hand_line(const std::string& text) {
+  auto output = spice::parse_output(text, "fixture");
+  double tcq_shallow = 0, tcq_deep = 0, tcq_nominal = 0;
+  for (const auto& point : output.points) {
+    if (point.at("phase") == 3) tcq_nominal = point.at("tcq");
+    if (point.at("phase") != 2 || point.at("side") != 1) continue;
+    if (point.at("delta_index") == 12) tcq_shallow = point.at("tcq");
+    if (point.at("delta_index") == 36) tcq_deep = point.at("tcq");
+  }
+  double shallow = std::pow(10.0, -11.0 - 12 / 4.0), deep = std::pow(10.0, -11.0 - 36 / 4.0);
+  HandLine line;
+  line.tau = (tcq_deep - tcq_shallow) / std::log(shallow / deep);
+  double a = tcq_shallow + line.tau * std::log(shallow);
+  line.t0 = std::exp((a - tcq_nominal) / line.tau);
+  auto end = [&](const std::string& name) {
+    return output.at(name + "_sign") *
+           (output.at(name + "_ps") * 1e-12 + output.at(name + "_as") * 1e-18 + output.at(name + "_ys") * 1e-24);
+  };
+  line.delta0 = 0.5 * (end("cap") + end("miss"));
+  return line;
+}
+
+}  // namespace
+
+// Review finding 14: with falling data, Q holds 1 when initialisation ends, at every point
+TEST(SweepFixture, FallingSweepStartsFromQHigh) {
+  std::string text = fixture(kit::Edge::fall);
+  auto output = spice::parse_output(text, "fixture");
+  int ran = 0;
+  for (const auto& point : output.points)
+    if (point.has("q_init")) {
+      EXPECT_GT(point.at("q_init"), 0.9 * 1.2) << "point " << point.index;
+      ++ran;
+    }
+  EXPECT_GT(ran, 100);
+  auto sweep = read_fixture(text, kit::Edge::fall);
+  EXPECT_TRUE(sweep.has_nominal);
+  EXPECT_EQ(sweep.timed.size(), 82u);
+}
+
+TEST(SweepFixture, RefusesSearchPointWithoutOldState) {
+  std::string text = replace_first(fixture(kit::Edge::fall), "q_init = 1.2", "q_init = 0.3");
+  EXPECT_THROW(read_fixture(text, kit::Edge::fall), spice::OutputError);
+  // the old level must hold within 10 % of VDD, 0.12 V
+  text = replace_first(fixture(kit::Edge::fall), "q_init = 1.2", "q_init = 1.0805");
+  EXPECT_NO_THROW(read_fixture(text, kit::Edge::fall));
+  text = replace_first(fixture(kit::Edge::fall), "q_init = 1.2", "q_init = 1.0795");
+  EXPECT_THROW(read_fixture(text, kit::Edge::fall), spice::OutputError);
+}
+
+TEST(SweepFixture, TruncatedOrGarbledOutputFails) {
+  std::string text = fixture(kit::Edge::rise);
+  EXPECT_NO_THROW(read_fixture(text, kit::Edge::rise));
+  EXPECT_ANY_THROW(read_fixture(text.substr(0, text.size() * 6 / 10), kit::Edge::rise));
+  EXPECT_ANY_THROW(read_fixture(replace_first(text, "sweep_end = ", "sweep_stop = "), kit::Edge::rise));
+  EXPECT_ANY_THROW(read_fixture(replace_first(text, "failed = 0", "failed = 1"), kit::Edge::rise));
+  std::size_t tcq = text.find("\ntcq = ");
+  ASSERT_NE(tcq, std::string::npos);
+  EXPECT_ANY_THROW(read_fixture(text.substr(0, tcq) + "\ntcq = fast" + text.substr(text.find('\n', tcq + 1)),
+                                kit::Edge::rise));
+  EXPECT_ANY_THROW(read_fixture(replace_first(text, "cap_ps = ", "cap_pz = "), kit::Edge::rise));
+  // the rise plan against the fall output: Q holds the wrong level when initialisation ends
+  EXPECT_ANY_THROW(read_fixture(fixture(kit::Edge::fall), kit::Edge::rise));
+}
+
+// tau, T0 and delta0 of the fitter against two points of the same sweep, tightly enough to catch
+// log base 10 (tau 2.3 times larger) or the other data edge's sweep
+TEST(SweepFixture, FitMatchesHandCalculation) {
+  std::map<kit::Edge, HandLine> hand;
+  std::map<kit::Edge, meta::EdgeModel> fitted;
+  for (auto edge : {kit::Edge::rise, kit::Edge::fall}) {
+    std::string text = fixture(edge);
+    hand[edge] = hand_line(text);
+    fitted[edge] = meta::fit_edge(read_fixture(text, edge), edge, false);
+    const auto& capture = fitted[edge].sides.at(0);
+    ASSERT_EQ(capture.side, meta::Side::capture);
+    EXPECT_NEAR(capture.band.tau / hand[edge].tau, 1.0, 0.01) << kit::edge_name(edge);
+    EXPECT_NEAR(capture.t0 / hand[edge].t0, 1.0, 0.10) << kit::edge_name(edge);
+    EXPECT_NEAR(fitted[edge].delta0, hand[edge].delta0, 1e-21) << kit::edge_name(edge);
+  }
+  // the two edges differ by more than those tolerances, so a swap would show
+  const auto& rise = fitted[kit::Edge::rise];
+  const auto& fall_hand = hand[kit::Edge::fall];
+  EXPECT_GT(std::fabs(rise.sides.at(0).t0 / fall_hand.t0 - 1.0), 0.10);
+  EXPECT_GT(std::fabs(rise.delta0 - fall_hand.delta0), 1e-12);
 }

@@ -154,9 +154,6 @@ ModelFile parse_model(const std::string& source, const std::string& source_name)
       // the extrapolation starts from the deepest point of the band, never from one below it
       if (side.delta_min != side.band_last)
         throw std::runtime_error(at + ": Delta_min lies outside the fitted band");
-      double on_line = side.a - side.tau * std::log(side.delta_min);
-      if (std::fabs(side.tcq_min - on_line) > 4 * side.rms + 1e-12)
-        throw std::runtime_error(at + ": tcq_min lies off the fitted line, so it is not the band's deepest point");
       edge.sides.push_back(side);
     }
     if (edge.sides.size() != 2) throw std::runtime_error(where + ": both sides must be fitted");

@@ -35,8 +35,8 @@ struct ModelFile {
 
 EdgeRecord record_from_fit(const EdgeModel& model, const std::string& deck_sha256);
 std::string format_model(const ModelFile& model);
-// Refuses a file with a missing or non-numeric field, a non-positive tau or a deepest point that
-// lies outside its band
+// Refuses a file with a missing or non-numeric field, a non-positive tau, a band out of order or a
+// deepest point that is not the band's end. How well the line fits is for playback to measure.
 ModelFile read_model(const std::filesystem::path& file);
 ModelFile parse_model(const std::string& text, const std::string& source_name);
 

@@ -31,7 +31,9 @@ Runner::Started Runner::start(const std::string& deck_text, const fs::path& run_
   fs::create_directories(run_dir);
   fs::remove(run_dir / "run.log");
   write_text_atomic(run_dir / "deck.sp", deck_text);
-  fs::copy_file(kit_.spiceinit(), run_dir / ".spiceinit", fs::copy_options::overwrite_existing);
+  // the kit's files may be read-only, and a copy keeps that mode
+  fs::remove(run_dir / ".spiceinit");
+  fs::copy_file(kit_.spiceinit(), run_dir / ".spiceinit");
 
   auto environment = kit_.environment();
   int pid = ::fork();
