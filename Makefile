@@ -57,7 +57,7 @@ sample:
 	$(MAKE) -j$(JOBS) models CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
 
 signoff: $(BIN)
-	signoff run signoff/sample.toml
+	signoff run signoff/sample.toml -v
 
 pending-check: $(BIN)
 	@echo "signoff/pending:"

@@ -241,9 +241,11 @@ Results at tt
 -------------
 
 The figures below come from ``circuitsettle sweep`` and ``circuitsettle fit`` run on 2026-12-19 on
-the sweep decks whose SHA-256 the committed model files record. Both cells resolve on a straight
-line down to 1e-21 s, the deepest offset asked for, so no numerical floor was reached. The last
-two local slopes of some sides move by up to 2 ps, which is where noise begins.
+the sweep decks whose SHA-256 the committed model files record. Both cells settle on a straight
+line down to 1e-21 s, the deepest offset asked for, so no numerical floor was reached there. The
+last one or two local slopes of some sides move by 1 to 3.4 ps, the most on the miss side of
+sg13g2_dfrbp_1 with rising data between 1.78e-21 and 1e-21 s, which is where numerical noise
+begins. The band rule leaves that last point out.
 
 .. list-table::
    :header-rows: 1
@@ -360,4 +362,17 @@ when a row keys an accuracy gate (the playback rows, arcs, kit reference or time
 Two faults are planted by signoff in a copy of the project, each as a patch in ``tests/faults``:
 the tau fit taking log base 10 of the offset, and XN8 of the master loop of sg13g2_dfrbp_1 with its
 length doubled in the prepared netlist. Each rebuilds the model of sg13g2_dfrbp_1 and must fail a
-playback row.
+playback row. With XN8 doubled, the sweep moved delta0 of the rising edge from -102.28 ps to
+-118.70 ps while tau hardly changed (64.91 ps against 64.83 ps on the capture side), so the
+playback of the kit's netlist gave ``balance_error_ps`` = 16.42 and ``worst_ratio`` = 2.28
+(``signoff run signoff/sample.toml``, 2026-12-19). With log base 10 in the fit, tau came out
+2.3 times too large (149.3 ps on the rising capture side) and ``worst_ratio`` was 135.4.
+
+The model reader checks a file's structure only: every field, a positive tau, a band that runs
+from a larger to a smaller offset and a Delta_min at the band's deep end. Whether the line fits
+the circuit is measured by playback, so that a wrong model shows as a figure outside its limit.
+
+``.ci/run`` on a clean clone, pinned to two cores of this machine with an empty HOME, passed in
+27 min 54 s on 2026-12-19. The sample sweeps took 131.6 s and 134.9 s of CPU for sg13g2_dlhq_1 and
+256.9 s and 258.3 s for sg13g2_dfrbp_1. signoff judged the six playback rows in 383 s and ran the two
+faults in 858 s. The models the run wrote were identical to the committed ones.

@@ -24,22 +24,15 @@ SweepResult sweep_with(const std::vector<LogPoint>& capture, const std::vector<L
   SweepResult sweep;
   sweep.has_nominal = true;
   sweep.tcq_nominal = tcq_nom;
-  for (const auto& p : capture) {
-    TimedPoint t;
-    t.side = Side::capture;
-    t.delta = p.delta;
-    t.tcq = p.tcq;
-    t.usable = p.usable;
-    sweep.timed.push_back(t);
-  }
-  for (const auto& p : miss) {
-    TimedPoint t;
-    t.side = Side::miss;
-    t.delta = p.delta;
-    t.tcq = p.tcq;
-    t.usable = p.usable;
-    sweep.timed.push_back(t);
-  }
+  for (const auto& [side, points] : {std::make_pair(Side::capture, &capture), std::make_pair(Side::miss, &miss)})
+    for (const auto& p : *points) {
+      TimedPoint t;
+      t.side = side;
+      t.delta = p.delta;
+      t.tcq = p.tcq;
+      t.usable = p.usable;
+      sweep.timed.push_back(t);
+    }
   return sweep;
 }
 

@@ -72,7 +72,9 @@ TEST(Kit, CornersNameSectionsOfTheCornerLibrary) {
   for (const auto& corner : corners) {
     EXPECT_NE(library.find(".lib " + corner.section + "\n"), std::string::npos) << corner.section;
     EXPECT_TRUE(fs::exists(kit.liberty(corner.header_liberty))) << corner.header_liberty;
-    if (!corner.reference_liberty.empty()) EXPECT_TRUE(fs::exists(kit.liberty(corner.reference_liberty)));
+    if (!corner.reference_liberty.empty()) {
+      EXPECT_TRUE(fs::exists(kit.liberty(corner.reference_liberty))) << corner.reference_liberty;
+    }
   }
   EXPECT_EQ(kit::find_corner(corners, "ss").vdd, 1.08);
   EXPECT_THROW(kit::find_corner(corners, "xx"), kit::KitError);
