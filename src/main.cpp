@@ -52,14 +52,24 @@ struct Options {
     auto found = values.find(key);
     return found == values.end() ? "" : found->second;
   }
-  double number(const std::string& key, const std::string& fallback) const {
-    std::string text = get(key, fallback);
-    std::size_t used = 0;
-    double value = std::stod(text, &used);
-    if (used != text.size()) throw std::runtime_error("--" + key + " is not a number: " + text);
-    return value;
-  }
+  double number(const std::string& key, const std::string& fallback) const;
 };
+
+double parse_number(const std::string& text, const std::string& what) {
+  std::size_t used = 0;
+  double value = 0;
+  try {
+    value = std::stod(text, &used);
+  } catch (const std::exception&) {
+    used = 0;
+  }
+  if (used == 0 || used != text.size()) throw std::runtime_error(what + " is not a number: '" + text + "'");
+  return value;
+}
+
+double Options::number(const std::string& key, const std::string& fallback) const {
+  return parse_number(get(key, fallback), "--" + key);
+}
 
 Options parse_options(int argc, char** argv) {
   if (argc < 2) throw std::runtime_error(kUsage);
@@ -218,8 +228,8 @@ int command_playback(const Options& options) {
   fs::path header = environment("SIGNOFF_HEADER");
   fs::path netlist = environment("SIGNOFF_NETLIST");
   fs::path work = environment("SIGNOFF_DIR");
-  double vdd = std::stod(environment("SIGNOFF_VDD"));
-  double temperature = std::stod(environment("SIGNOFF_TEMP"));
+  double vdd = parse_number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD");
+  double temperature = parse_number(environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP");
 
   auto model = meta::read_model(fs::path("models") / corner_name / (context.cell.cell + ".toml"));
   if (std::fabs(model.vdd - vdd) > 1e-9 || std::fabs(model.temperature - temperature) > 1e-9)
