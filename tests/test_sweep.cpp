@@ -14,6 +14,8 @@
 #include <filesystem>
 #include <fstream>
 #include <map>
+#include <optional>
+#include <stdexcept>
 #include <regex>
 #include <sstream>
 
@@ -267,9 +269,11 @@ meta::SweepResult read_fixture(const std::string& text, kit::Edge edge) {
   return meta::read_sweep(spice::parse_output(text, "fixture"), plan, "fixture");
 }
 
+// Throws when the fixture lacks the text, so that no case passes on an unchanged fixture
 std::string replace_first(std::string text, const std::string& from, const std::string& to) {
   std::size_t at = text.find(from);
-  if (at != std::string::npos) text.replace(at, from.size(), to);
+  if (at == std::string::npos) throw std::logic_error("fixture lacks '" + from + "'");
+  text.replace(at, from.size(), to);
   return text;
 }
 
@@ -280,18 +284,19 @@ struct HandLine {
 // Two points of the capture side, k = 12 and k = 36, and the balance from the echoed bracket ends
 HandLine hand_line(const std::string& text) {
   auto output = spice::parse_output(text, "fixture");
-  double tcq_shallow = 0, tcq_deep = 0, tcq_nominal = 0;
+  std::optional<double> tcq_shallow, tcq_deep, tcq_nominal;
   for (const auto& point : output.points) {
     if (point.at("phase") == 3) tcq_nominal = point.at("tcq");
     if (point.at("phase") != 2 || point.at("side") != 1) continue;
     if (point.at("delta_index") == 12) tcq_shallow = point.at("tcq");
     if (point.at("delta_index") == 36) tcq_deep = point.at("tcq");
   }
+  if (!tcq_shallow || !tcq_deep || !tcq_nominal) throw std::logic_error("fixture lacks a point of the hand line");
   double shallow = std::pow(10.0, -11.0 - 12 / 4.0), deep = std::pow(10.0, -11.0 - 36 / 4.0);
   HandLine line;
-  line.tau = (tcq_deep - tcq_shallow) / std::log(shallow / deep);
-  double a = tcq_shallow + line.tau * std::log(shallow);
-  line.t0 = std::exp((a - tcq_nominal) / line.tau);
+  line.tau = (*tcq_deep - *tcq_shallow) / std::log(shallow / deep);
+  double a = *tcq_shallow + line.tau * std::log(shallow);
+  line.t0 = std::exp((a - *tcq_nominal) / line.tau);
   auto end = [&](const std::string& name) {
     return output.at(name + "_sign") *
            (output.at(name + "_ps") * 1e-12 + output.at(name + "_as") * 1e-18 + output.at(name + "_ys") * 1e-24);
@@ -331,16 +336,18 @@ TEST(SweepFixture, RefusesSearchPointWithoutOldState) {
 TEST(SweepFixture, TruncatedOrGarbledOutputFails) {
   std::string text = fixture(kit::Edge::rise);
   EXPECT_NO_THROW(read_fixture(text, kit::Edge::rise));
-  EXPECT_ANY_THROW(read_fixture(text.substr(0, text.size() * 6 / 10), kit::Edge::rise));
-  EXPECT_ANY_THROW(read_fixture(replace_first(text, "sweep_end = ", "sweep_stop = "), kit::Edge::rise));
-  EXPECT_ANY_THROW(read_fixture(replace_first(text, "failed = 0", "failed = 1"), kit::Edge::rise));
+  EXPECT_THROW(read_fixture(text.substr(0, text.size() * 6 / 10), kit::Edge::rise), spice::OutputError);
+  EXPECT_THROW(read_fixture(replace_first(text, "sweep_end = ", "sweep_stop = "), kit::Edge::rise),
+               spice::OutputError);
+  EXPECT_THROW(read_fixture(replace_first(text, "failed = 0", "failed = 1"), kit::Edge::rise), spice::OutputError);
   std::size_t tcq = text.find("\ntcq = ");
   ASSERT_NE(tcq, std::string::npos);
-  EXPECT_ANY_THROW(read_fixture(text.substr(0, tcq) + "\ntcq = fast" + text.substr(text.find('\n', tcq + 1)),
-                                kit::Edge::rise));
-  EXPECT_ANY_THROW(read_fixture(replace_first(text, "cap_ps = ", "cap_pz = "), kit::Edge::rise));
+  EXPECT_THROW(read_fixture(text.substr(0, tcq) + "\ntcq = fast" + text.substr(text.find('\n', tcq + 1)),
+                            kit::Edge::rise),
+               spice::OutputError);
+  EXPECT_THROW(read_fixture(replace_first(text, "cap_ps = ", "cap_pz = "), kit::Edge::rise), spice::OutputError);
   // the rise plan against the fall output: Q holds the wrong level when initialisation ends
-  EXPECT_ANY_THROW(read_fixture(fixture(kit::Edge::fall), kit::Edge::rise));
+  EXPECT_THROW(read_fixture(fixture(kit::Edge::fall), kit::Edge::rise), spice::OutputError);
 }
 
 // tau, T0 and delta0 of the fitter against two points of the same sweep, tightly enough to catch
