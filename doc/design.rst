@@ -184,7 +184,7 @@ and it has a settling time.
 
 tau_deep is the slope over the deepest decade of the band. Delta_min and tcq_min are the band's
 deepest point, never one below it, and the model reader refuses a file whose Delta_min is not the
-band's end or whose tcq_min lies more than four RMS residuals plus 1 ps off the line.
+band's end.
 
 The window comes from the intercept. With t_ref = tcq_nom for a flip-flop and t_ref = 0 (the closing
 edge) for a latch, a data change at Delta on one side leaves the cell unsettled at t_ref + S when
