@@ -1,8 +1,8 @@
 # circuitsettle flow. Every target is one command with its own run folder, so make -j spreads
 # cells, corners and data edges over the cores.
 
-CELLS ?= sg13g2_dfrbp_1 sg13g2_dlhq_1
-CORNERS ?= tt
+CELLS ?= sg13g2_dfrbp_1 sg13g2_dfrbpq_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1
+CORNERS ?= tt ss ff sf fs
 EDGES := rise fall
 SAMPLE_CELLS := sg13g2_dfrbp_1 sg13g2_dlhq_1
 SAMPLE_CORNERS := tt
@@ -10,11 +10,13 @@ JOBS ?= $(shell nproc)
 
 BIN := build/circuitsettle
 CMAKE_DIR := build/cmake
-# A build folder copied to another place still points at its old sources, so it is configured afresh
-CONFIGURE = if ! grep -qsx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR)/CMakeCache.txt; then \
+# A build folder copied to another place still points at its old sources, and a failed configure
+# leaves a cache but no Makefile, so either is configured afresh
+CONFIGURE = if ! grep -qsx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR)/CMakeCache.txt || \
+	  ! test -f $(CMAKE_DIR)/Makefile; then \
 	  rm -rf $(CMAKE_DIR) && cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release $(CMAKE_FLAGS); fi
 
-.PHONY: all models library test check sample signoff pending-check fixtures clean force
+.PHONY: all models library test check sample signoff pending-check fixtures results clean force
 
 all: models
 
@@ -44,7 +46,7 @@ $(foreach corner,$(ALL_CORNERS),$(foreach cell,$(ALL_CELLS),$(eval $(call model_
 models: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),models/$(corner)/$(cell).toml))
 
 library:
-	$(MAKE) -j$(JOBS) models CELLS="$(CELLS)" CORNERS="$(CORNERS)"
+	$(MAKE) -k -j$(JOBS) models CELLS="$(CELLS)" CORNERS="$(CORNERS)"
 
 test:
 	@$(CONFIGURE)
@@ -81,6 +83,12 @@ fixtures: $(foreach edge,$(EDGES),build/sweeps/tt/$(FIXTURE_CELL).$(edge).toml)
 	    grep -aE '^[A-Za-z_][A-Za-z0-9_]* = |[Ee]rror|too small|aborted'; } \
 	  > tests/fixtures/sweep_tt_$(FIXTURE_CELL)_$$edge.out; \
 	done
+
+# Result tables for doc/design.rst, from the committed models and the sweeps under build/sweeps
+results: $(BIN)
+	{ echo ".. Written by make results (build/circuitsettle results) from the committed models and the"; \
+	  echo "   sweeps they were fitted to."; echo; $(BIN) results; } > doc/results.rst.new
+	mv doc/results.rst.new doc/results.rst
 
 clean:
 	rm -rf build

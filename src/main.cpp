@@ -6,6 +6,7 @@
 #include "meta/fit.h"
 #include "meta/model_file.h"
 #include "meta/playback.h"
+#include "meta/report.h"
 #include "meta/sweep.h"
 #include "spice/deck_template.h"
 #include "spice/hash.h"
@@ -13,10 +14,12 @@
 #include "spice/output.h"
 #include "spice/runner.h"
 
+#include <algorithm>
 #include <cstdlib>
 #include <iomanip>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <toml++/toml.hpp>
@@ -26,12 +29,15 @@ using namespace circuitsettle;
 
 namespace {
 
+constexpr int kWindowPasses = 3;
+
 const char* kUsage = R"(usage: circuitsettle COMMAND [options]
 
   prepare  --cell CELL                       copy the kit's subcircuit to build/netlists/CELL.sp
   sweep    --cell CELL --corner C --edge E    offset sweep of one data edge (rise or fall)
   fit      --cell CELL --corner C             fit both edges and write models/C/CELL.toml
   playback --cell CELL                        signoff bench: replay the model at $SIGNOFF_CORNER
+  results                                     tables of every cell and corner swept, for doc/results.rst
   pending  --check FILE                       print the pending list, fail if an accuracy gate waits there
 
 common options: --kit ihp-sg13g2  --pdk-root DIR  --slew S  --load F  --jobs N  --no-cache
@@ -101,12 +107,17 @@ struct Context {
   spice::Subcircuit subcircuit;
 };
 
-Context open_context(const Options& options) {
-  Context context{kit::open_kit(options.get("kit", "ihp-sg13g2"), options.optional("pdk-root")), {}, {}};
-  context.cell = kit::load_cell("cells", options.get("cell"));
+Context open_context(const kit::Kit& kit, const std::string& cell) {
+  Context context{kit, {}, {}};
+  context.cell = kit::load_cell("cells", cell);
   context.subcircuit = spice::read_subcircuit(context.kit.cell_library(), context.cell.cell);
   kit::check_against_netlist(context.cell, context.subcircuit);
   return context;
+}
+
+Context open_context(const Options& options) {
+  return open_context(kit::open_kit(options.get("kit", "ihp-sg13g2"), options.optional("pdk-root")),
+                      options.get("cell"));
 }
 
 meta::BenchPlan sweep_plan(const Context& context, const kit::Corner& corner, kit::Edge edge, double slew,
@@ -136,14 +147,33 @@ int command_sweep(const Options& options) {
   double load = options.number("load", "5e-15");
 
   auto plan = sweep_plan(context, corner, edge, slew, load);
-  std::string deck = meta::render_bench(plan, spice::read_text("decks/meta_sweep.sp"));
+  std::string template_text = spice::read_text("decks/meta_sweep.sp");
   spice::Runner runner(context.kit, "build/cache", !options.no_cache);
   fs::path run_dir = fs::path("build/runs") / context.cell.cell / corner.name / ("sweep_" + kit::edge_name(edge));
-  auto result = runner.run(deck, run_dir);
 
-  // read it once here so a bad result stops the flow at this stage
-  auto output = spice::parse_output(result.output, run_dir.string());
-  auto sweep = meta::read_sweep(output, plan, run_dir.string());
+  // A slow corner can need more than the first window, so the sweep is run again with the window
+  // its own line asks for. A window that still falls short after the last pass is an error.
+  std::string deck;
+  spice::RunResult result;
+  meta::SweepResult sweep;
+  double cpu_seconds = 0;
+  int passes = 0;
+  for (;;) {
+    deck = meta::render_bench(plan, template_text);
+    result = runner.run(deck, run_dir);
+    cpu_seconds += result.cpu_seconds;
+    ++passes;
+    auto output = spice::parse_output(result.output, run_dir.string());
+    sweep = meta::read_sweep(output, plan, run_dir.string());
+    double needed = meta::window_needed(sweep, plan);
+    if (needed <= plan.observe) break;
+    if (passes >= kWindowPasses)
+      throw std::runtime_error(run_dir.string() + ": after " + std::to_string(passes) + " passes the deepest offset still needs a " +
+                               spice::exact(needed) + " s window, more than the " + spice::exact(plan.observe) + " s run");
+    std::cout << context.cell.cell << " " << corner.name << " " << kit::edge_name(edge) << ": window "
+              << plan.observe << " s is too short, running again with " << needed << " s\n";
+    plan.observe = needed;
+  }
 
   fs::path base = sweep_base(corner.name, context.cell.cell, edge);
   spice::write_text_atomic(base.string() + ".sp", deck);
@@ -152,8 +182,10 @@ int command_sweep(const Options& options) {
   sidecar << "# Written by circuitsettle sweep\n"
           << "deck_sha256 = \"" << result.key << "\"\n"
           << "slew = " << spice::exact(slew) << "\nload = " << spice::exact(load) << "\n"
+          << "observe = " << spice::exact(plan.observe) << "\n"
+          << "passes = " << passes << "\n"
           << "transients = " << sweep.transients << "\n"
-          << "cpu_seconds = " << spice::exact(result.cpu_seconds) << "\n"
+          << "cpu_seconds = " << spice::exact(cpu_seconds) << "\n"
           << "from_cache = " << (result.from_cache ? "true" : "false") << "\n";
   spice::write_text_atomic(base.string() + ".toml", sidecar.str());
 
@@ -162,9 +194,47 @@ int command_sweep(const Options& options) {
   std::cout << std::setprecision(6) << context.cell.cell << " " << corner.name << " " << kit::edge_name(edge)
             << ": delta0 " << sweep.delta0 << " s, bracket " << sweep.bracket << " s, " << sweep.transients
             << " transients, " << usable << " usable timed points, "
-            << (result.from_cache ? std::string("from cache") : std::to_string(result.cpu_seconds) + " s CPU")
+            << (result.from_cache ? std::string("from cache") : std::to_string(cpu_seconds) + " s CPU")
             << "\n";
   return 0;
+}
+
+// A recorded sweep read back against the plan that made it
+struct LoadedSweep {
+  meta::BenchPlan plan;
+  meta::SweepResult sweep;
+  std::string key;
+  int passes = 0;
+  double cpu_seconds = 0;
+};
+
+LoadedSweep load_sweep(const Context& context, const kit::Corner& corner, kit::Edge edge) {
+  fs::path base = sweep_base(corner.name, context.cell.cell, edge);
+  fs::path sidecar_path = base.string() + ".toml";
+  if (!fs::exists(sidecar_path)) throw std::runtime_error("no sweep record " + sidecar_path.string());
+  auto sidecar = toml::parse_file(sidecar_path.string());
+  auto slew = sidecar["slew"].value<double>();
+  auto load = sidecar["load"].value<double>();
+  auto key = sidecar["deck_sha256"].value<std::string>();
+  auto observe = sidecar["observe"].value<double>();
+  auto passes = sidecar["passes"].value<int64_t>();
+  auto cpu_seconds = sidecar["cpu_seconds"].value<double>();
+  if (!slew || !load || !key || !observe || !passes || !cpu_seconds)
+    throw std::runtime_error(sidecar_path.string() + " lacks slew, load, observe, passes, cpu_seconds or deck_sha256");
+
+  LoadedSweep loaded;
+  loaded.key = *key;
+  loaded.passes = static_cast<int>(*passes);
+  loaded.cpu_seconds = *cpu_seconds;
+  loaded.plan = sweep_plan(context, corner, edge, *slew, *load);
+  loaded.plan.observe = *observe;
+  std::string deck = meta::render_bench(loaded.plan, spice::read_text("decks/meta_sweep.sp"));
+  if (spice::Runner::key_of(deck) != *key)
+    throw std::runtime_error(base.string() + ": the sweep was made from another deck; run sweep again");
+  std::string out_path = base.string() + ".out";
+  auto output = spice::parse_output(spice::read_text(out_path), out_path);
+  loaded.sweep = meta::read_sweep(output, loaded.plan, out_path);
+  return loaded;
 }
 
 int command_fit(const Options& options) {
@@ -182,31 +252,15 @@ int command_fit(const Options& options) {
   model.group = context.cell.group;
   model.vdd = corner.vdd;
   model.temperature = corner.temperature;
-  bool first = true;
   for (kit::Edge edge : {kit::Edge::rise, kit::Edge::fall}) {
-    fs::path base = sweep_base(corner.name, context.cell.cell, edge);
-    fs::path sidecar_path = base.string() + ".toml";
-    if (!fs::exists(sidecar_path)) throw std::runtime_error("no sweep record " + sidecar_path.string());
-    auto sidecar = toml::parse_file(sidecar_path.string());
-    auto slew = sidecar["slew"].value<double>();
-    auto load = sidecar["load"].value<double>();
-    auto key = sidecar["deck_sha256"].value<std::string>();
-    if (!slew || !load || !key) throw std::runtime_error(sidecar_path.string() + " lacks slew, load or deck_sha256");
-    if (!first && (*slew != model.slew || *load != model.load))
+    auto loaded = load_sweep(context, corner, edge);
+    if (edge == kit::Edge::fall && (loaded.plan.slew != model.slew || loaded.plan.load != model.load))
       throw std::runtime_error("the rise and fall sweeps of " + model.cell + " used different slews or loads");
-    model.slew = *slew;
-    model.load = *load;
-    first = false;
+    model.slew = loaded.plan.slew;
+    model.load = loaded.plan.load;
 
-    auto plan = sweep_plan(context, corner, edge, *slew, *load);
-    std::string deck = meta::render_bench(plan, spice::read_text("decks/meta_sweep.sp"));
-    if (spice::Runner::key_of(deck) != *key)
-      throw std::runtime_error(base.string() + ": the sweep was made from another deck; run sweep again");
-    std::string out_path = base.string() + ".out";
-    auto output = spice::parse_output(spice::read_text(out_path), out_path);
-    auto sweep = meta::read_sweep(output, plan, out_path);
-    auto fitted = meta::fit_edge(sweep, edge, context.cell.is_latch());
-    model.edges.push_back(meta::record_from_fit(fitted, *key));
+    auto fitted = meta::fit_edge(loaded.sweep, edge, context.cell.is_latch());
+    model.edges.push_back(meta::record_from_fit(fitted, loaded.key, loaded.plan.observe));
 
     for (const auto& side : fitted.sides)
       std::cout << std::setprecision(6) << model.cell << " " << corner.name << " " << kit::edge_name(edge) << " "
@@ -216,9 +270,67 @@ int command_fit(const Options& options) {
     std::cout << model.cell << " " << corner.name << " " << kit::edge_name(edge) << ": delta0 " << fitted.delta0
               << " s, Tw " << fitted.tw << " s\n";
   }
-  spice::write_text_atomic(out, meta::format_model(model));
-  meta::read_model(out);
+
+  // the reader's checks run before the file is written, so a refused model never lands on disk
+  std::string text = meta::format_model(model);
+  meta::parse_model(text, out.string());
+  spice::write_text_atomic(out, text);
   std::cout << "wrote " << out.string() << "\n";
+  return 0;
+}
+
+int command_results(const Options& options) {
+  auto kit = kit::open_kit(options.get("kit", "ihp-sg13g2"), options.optional("pdk-root"));
+  auto corners = kit::read_corners("corners.toml");
+  std::vector<std::string> cells;
+  for (const auto& entry : fs::directory_iterator("cells"))
+    if (entry.path().extension() == ".toml") cells.push_back(entry.path().stem().string());
+  std::sort(cells.begin(), cells.end());
+
+  std::vector<meta::ReportEdge> edges;
+  std::vector<std::string> corner_order;
+  for (const auto& corner : corners) {
+    corner_order.push_back(corner.name);
+    for (const auto& cell : cells) {
+      Context context = open_context(kit, cell);
+      fs::path model_path = fs::path("models") / corner.name / (cell + ".toml");
+      std::optional<meta::ModelFile> model;
+      std::string model_problem = "no model file " + model_path.string();
+      if (fs::exists(model_path)) {
+        try {
+          model = meta::read_model(model_path);
+        } catch (const std::exception& error) {
+          model_problem = error.what();
+        }
+      }
+      for (kit::Edge edge : {kit::Edge::rise, kit::Edge::fall}) {
+        meta::ReportEdge row;
+        row.cell = cell;
+        row.corner = corner.name;
+        row.edge = edge;
+        try {
+          auto loaded = load_sweep(context, corner, edge);
+          row.swept = true;
+          row.sweep = loaded.sweep;
+          row.observe = loaded.plan.observe;
+          row.passes = loaded.passes;
+          row.cpu_seconds = loaded.cpu_seconds;
+          for (auto side : {meta::Side::capture, meta::Side::miss}) row.ends.push_back(meta::side_end(loaded.sweep, side));
+          row.model = meta::fit_edge(loaded.sweep, edge, context.cell.is_latch());
+          if (!model)
+            row.problem = model_problem;
+          else if (model->edge(edge).deck_sha256 != loaded.key)
+            row.problem = model_path.string() + " was made from another sweep";
+          else
+            row.fitted = true;
+        } catch (const std::exception& error) {
+          row.problem = error.what();
+        }
+        edges.push_back(row);
+      }
+    }
+  }
+  std::cout << meta::format_report(edges, corner_order);
   return 0;
 }
 
@@ -298,6 +410,7 @@ int main(int argc, char** argv) {
     if (options.command == "sweep") return command_sweep(options);
     if (options.command == "fit") return command_fit(options);
     if (options.command == "playback") return command_playback(options);
+    if (options.command == "results") return command_results(options);
     if (options.command == "pending") return command_pending(options);
     if (options.command == "help" || options.command == "--help") {
       std::cout << kUsage;

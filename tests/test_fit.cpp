@@ -182,3 +182,69 @@ TEST(FitEdge, RefusesSweepWithoutNominal) {
   sweep.has_nominal = false;
   EXPECT_THROW(fit_edge(sweep, Edge::rise, false), std::runtime_error);
 }
+
+namespace {
+
+// A plan that asks for the sweep's 41 offsets on each side, down to 1e-21 s, in a 4 ns window
+BenchPlan window_plan() {
+  BenchPlan plan;
+  plan.capture_deltas = sweep_deltas();
+  plan.miss_deltas = sweep_deltas();
+  return plan;
+}
+
+// 21 points from 1e-11 to 1e-16 s on a line of slope tau whose value at 1e-21 s is settle_at_deepest
+std::vector<LogPoint> line_to(double tau_ps, double settle_at_deepest) {
+  double first = settle_at_deepest - tau_ps * 1e-12 * std::log(1e10);
+  return from_slopes(std::vector<double>(20, tau_ps), first);
+}
+
+}  // namespace
+
+TEST(Window, StaysWhenTheDeepestOffsetSettlesInTime) {
+  auto plan = window_plan();
+  auto sweep = sweep_with(line_to(60, 2.99e-9), line_to(60, 1.5e-9), 0.25e-9);
+  EXPECT_NEAR(window_needed(sweep, plan), 4e-9, 1e-21);
+}
+
+// 1 ns to spare: a deepest settling time just past 3 ns asks for the next 0.5 ns step
+TEST(Window, GrowsJustPastTheSpare) {
+  auto plan = window_plan();
+  auto sweep = sweep_with(line_to(60, 3.01e-9), line_to(60, 1.5e-9), 0.25e-9);
+  EXPECT_NEAR(window_needed(sweep, plan), 4.5e-9, 1e-21);
+}
+
+TEST(Window, TakesTheSlowerSideInEitherOrder) {
+  auto plan = window_plan();
+  auto slow = line_to(120, 3.9e-9), slower = line_to(125, 4.2e-9);
+  EXPECT_NEAR(window_needed(sweep_with(slow, slower, 0.25e-9), plan), 5.5e-9, 1e-21);
+  EXPECT_NEAR(window_needed(sweep_with(slower, slow, 0.25e-9), plan), 5.5e-9, 1e-21);
+}
+
+TEST(Window, ExtrapolatesToTheDeepestOffsetAskedNotTheDeepestTimed) {
+  auto plan = window_plan();
+  plan.miss_deltas.resize(21);  // down to 1e-16 s only
+  auto sweep = sweep_with(line_to(60, 1.5e-9), line_to(100, 3.2e-9), 0.25e-9);
+  // at 1e-16 s the miss side settles at 3.2 ns - 100 ps ln(1e5) = 2.05 ns
+  EXPECT_NEAR(window_needed(sweep, plan), 4e-9, 1e-21);
+}
+
+// A deepest point 1.39 ns above the line sets a slope of 604 ps over its decade, which carried
+// four decades down settles at 8.76 ns
+TEST(Window, DeepestDecadeSetsTheSlope) {
+  auto plan = window_plan();
+  auto capture = line_to(60, 2.5e-9);
+  capture.push_back(LogPoint{1e-17, 3.2e-9, true});
+  EXPECT_NEAR(window_needed(sweep_with(capture, line_to(60, 1.5e-9), 0.25e-9), plan), 10e-9, 1e-21);
+  capture.back().usable = false;
+  EXPECT_NEAR(window_needed(sweep_with(capture, line_to(60, 1.5e-9), 0.25e-9), plan), 4e-9, 1e-21);
+}
+
+TEST(Window, SideWithOnePointIsJudgedByThatPoint) {
+  auto plan = window_plan();
+  auto one = line_to(120, 6e-9);
+  one.resize(1);
+  one.front().tcq = 3.2e-9;
+  EXPECT_NEAR(window_needed(sweep_with(one, line_to(60, 1.5e-9), 0.25e-9), plan), 4.5e-9, 1e-21);
+  EXPECT_NEAR(window_needed(sweep_with(line_to(60, 1.5e-9), one, 0.25e-9), plan), 4.5e-9, 1e-21);
+}

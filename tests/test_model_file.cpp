@@ -28,6 +28,7 @@ ModelFile sample_model() {
     record.t_ref = 2.1e-10;
     record.tcq_nominal = 2.1e-10;
     record.transients = 87;
+    record.observe = 4e-9;
     for (Side which : {Side::capture, Side::miss}) {
       SideModel side;
       side.side = which;
@@ -81,6 +82,34 @@ TEST(ModelFile, RefusesDeepestPointOutsideTheBand) {
   model = sample_model();
   model.edges[1].sides[1].band_last = 1e-11;
   EXPECT_THROW(parse_model(format_model(model), "case"), std::runtime_error);
+}
+
+// The bound is 4 RMS residuals plus 1 ps: 5.4 ps for an RMS of 1.1 ps
+TEST(ModelFile, RefusesDeepestPointOffItsLine) {
+  for (double sign : {1.0, -1.0}) {
+    auto model = sample_model();
+    auto& side = model.edges[1].sides[0];
+    double on_line = side.a - side.tau * std::log(side.delta_min);
+    side.tcq_min = on_line + sign * 5.39e-12;
+    EXPECT_NO_THROW(parse_model(format_model(model), "case")) << sign;
+    side.tcq_min = on_line + sign * 5.41e-12;
+    try {
+      parse_model(format_model(model), "case");
+      ADD_FAILURE() << "a tcq_min 5.41 ps off its line was accepted";
+    } catch (const std::runtime_error& error) {
+      EXPECT_NE(std::string(error.what()).find("off its own line"), std::string::npos) << error.what();
+      EXPECT_NE(std::string(error.what()).find("[fall.capture]"), std::string::npos) << error.what();
+    }
+  }
+}
+
+TEST(ModelFile, RefusesGarbledDeepPointOrResidual) {
+  auto text = format_model(sample_model());
+  EXPECT_THROW(parse_model(replace(text, "tcq_min = [^\\n]*", "tcq_min = 1.2.3e-9"), "case"), std::runtime_error);
+  EXPECT_THROW(parse_model(replace(text, "rms_residual = [^\\n]*", "rms_residual = -1e-12"), "case"),
+               std::runtime_error);
+  EXPECT_THROW(parse_model(replace(text, "rms_residual = [^\\n]*\\n", ""), "case"), std::runtime_error);
+  EXPECT_THROW(parse_model(replace(text, "observe = [^\\n]*", "observe = 0"), "case"), std::runtime_error);
 }
 
 TEST(ModelFile, RefusesEdgeWithOneSide) {

@@ -53,6 +53,12 @@ TEST(Runner, CacheReturnsTheSameOutputAndSkipsFailedRuns) {
   EXPECT_TRUE(cached.from_cache);
   EXPECT_EQ(cached.output, fresh.output);
   EXPECT_EQ(spice::parse_output(cached.output, "cached").at("current"), 1e-3);
+  // a hit reports the CPU time of the run that made it
+  EXPECT_EQ(cached.cpu_seconds, fresh.cpu_seconds);
+  spice::write_text_atomic(runner.cpu_file(fresh.key), "quick\n");
+  EXPECT_THROW(runner.run(deck, dir / "third"), spice::RunError);
+  fs::remove(runner.cpu_file(fresh.key));
+  EXPECT_EQ(runner.run(deck, dir / "fourth").cpu_seconds, 0);
 
   std::string broken = "* broken probe\nv1 a 0 1\n.lib nokit.lib nothing\n.end\n";
   EXPECT_THROW(runner.run(broken, dir / "broken"), spice::RunError);

@@ -3,6 +3,7 @@
 #include "kit/kit.h"
 #include "meta/bench_setup.h"
 #include "meta/sweep.h"
+#include "spice/deck_template.h"
 #include "spice/hash.h"
 #include "spice/netlist.h"
 #include "spice/output.h"
@@ -108,6 +109,27 @@ TEST(SweepDeck, RefusesDataEdgeTooCloseToInitialisation) {
   EXPECT_NO_THROW(meta::render_bench(plan, sweep_template()));
   plan.relaxed = limit + 1e-13;
   EXPECT_THROW(meta::render_bench(plan, sweep_template()), kit::KitError);
+}
+
+TEST(SweepDeck, WindowSetsTheStopTime) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto plan = plan_for(kit, "sg13g2_dfrbp_1", kit::Edge::rise);
+  auto timeline = meta::make_timeline(plan.cell, plan.thresholds, plan.slew);
+  plan.observe = 5.5e-9;
+  auto deck = meta::render_bench(plan, sweep_template());
+  EXPECT_NE(deck.find("let t_stop = " + spice::exact(timeline.t_ref + 5.5e-9) + "\n"), std::string::npos);
+  plan.observe = 0;
+  EXPECT_THROW(meta::render_bench(plan, sweep_template()), kit::KitError);
+}
+
+// The relaxed offset's data edge must also end before the transient does
+TEST(SweepDeck, RefusesDataEdgeAfterTheStop) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto plan = plan_for(kit, "sg13g2_dlhq_1", kit::Edge::rise);
+  plan.scan_start = 3.5e-9;
+  EXPECT_THROW(meta::render_bench(plan, sweep_template()), kit::KitError);
+  plan.observe = 5.5e-9;
+  EXPECT_NO_THROW(meta::render_bench(plan, sweep_template()));
 }
 
 TEST(SweepDeck, RefusesPlanWithNothingToTime) {

@@ -71,6 +71,7 @@ BenchPlan playback_plan(const kit::Kit& kit, const kit::CellDescription& cell, c
   plan.scan_growth = 2;
   plan.scan_limit = 8;
   plan.time_nominal = false;
+  plan.observe = edge.observe;
   for (const auto& side : edge.sides)
     (side.side == Side::capture ? plan.capture_deltas : plan.miss_deltas) = playback_deltas(side);
   return plan;

@@ -137,6 +137,36 @@ std::vector<LogPoint> side_points(const SweepResult& sweep, Side side) {
   return points;
 }
 
+double window_needed(const SweepResult& sweep, const BenchPlan& plan) {
+  double window = plan.observe;
+  auto widen = [&](double settle) {
+    if (settle + kSettleSpare > window) window = std::ceil((settle + kSettleSpare) / kObserveStep - 1e-9) * kObserveStep;
+  };
+  for (const auto& timed : sweep.timed)
+    if (timed.usable) widen(timed.tcq);
+
+  // Each side's line through its deepest usable point and the one nearest a decade above it,
+  // carried down to the deepest offset asked
+  for (Side side : {Side::capture, Side::miss}) {
+    const auto& asked = side == Side::capture ? plan.capture_deltas : plan.miss_deltas;
+    std::vector<LogPoint> usable;
+    for (const auto& point : side_points(sweep, side))
+      if (point.usable) usable.push_back(point);
+    if (asked.empty() || usable.size() < 2) continue;
+    const LogPoint& deep = usable.back();
+    const LogPoint* shallow = &usable[usable.size() - 2];
+    for (const auto& point : usable)
+      if (point.delta > deep.delta &&
+          std::fabs(std::log(point.delta / deep.delta) - std::log(10.0)) <
+              std::fabs(std::log(shallow->delta / deep.delta) - std::log(10.0)))
+        shallow = &point;
+    double slope = local_slope(*shallow, deep);
+    double deepest = *std::min_element(asked.begin(), asked.end());
+    if (slope > 0 && deepest < deep.delta) widen(deep.tcq + slope * std::log(deep.delta / deepest));
+  }
+  return window;
+}
+
 EdgeModel fit_edge(const SweepResult& sweep, Edge edge, bool latch) {
   EdgeModel model;
   model.edge = edge;

@@ -55,6 +55,12 @@ struct EdgeModel {
 
 std::vector<LogPoint> side_points(const SweepResult& sweep, Side side);
 
+// The observation window in which every timed point, and the deepest offset the plan asks for,
+// settles kSettleSpare before the transient ends, rounded up to kObserveStep and never shorter than
+// the plan's window. The deepest offset is judged on each side's line through its deepest decade of
+// usable points.
+double window_needed(const SweepResult& sweep, const BenchPlan& plan);
+
 // Fits both sides of the balance offset and takes Tw = T0(capture) + T0(miss). Throws when
 // either side has no band.
 EdgeModel fit_edge(const SweepResult& sweep, Edge edge, bool latch);

@@ -19,8 +19,9 @@ const EdgeRecord& ModelFile::edge(Edge which) const {
   throw std::runtime_error("model of " + cell + " at " + corner + " has no " + kit::edge_name(which) + " edge");
 }
 
-EdgeRecord record_from_fit(const EdgeModel& model, const std::string& deck_sha256) {
+EdgeRecord record_from_fit(const EdgeModel& model, const std::string& deck_sha256, double observe) {
   EdgeRecord record;
+  record.observe = observe;
   record.edge = model.edge;
   record.deck_sha256 = deck_sha256;
   record.delta0 = model.delta0;
@@ -67,6 +68,7 @@ std::string format_model(const ModelFile& model) {
         << "t_ref = " << exact(edge.t_ref) << "\n"
         << "tcq_nom = " << exact(edge.tcq_nominal) << "\n"
         << "Tw = " << exact(edge.tw) << "\n"
+        << "observe = " << exact(edge.observe) << "\n"
         << "transients = " << edge.transients << "\n";
     for (const auto& side : edge.sides) {
       out << "\n[" << name << "." << side_name(side.side) << "]\n"
@@ -130,6 +132,8 @@ ModelFile parse_model(const std::string& source, const std::string& source_name)
     edge.t_ref = number(*edge_table, "t_ref", where);
     edge.tcq_nominal = number(*edge_table, "tcq_nom", where);
     edge.tw = number(*edge_table, "Tw", where);
+    edge.observe = number(*edge_table, "observe", where);
+    if (!(edge.observe > 0)) throw std::runtime_error(where + ": observe must be positive");
     edge.transients = static_cast<int>(number(*edge_table, "transients", where));
     for (Side which_side : {Side::capture, Side::miss}) {
       std::string side_key = side_name(which_side);
@@ -154,6 +158,12 @@ ModelFile parse_model(const std::string& source, const std::string& source_name)
       // the extrapolation starts from the deepest point of the band, never from one below it
       if (side.delta_min != side.band_last)
         throw std::runtime_error(at + ": Delta_min lies outside the fitted band");
+      if (!(side.rms >= 0)) throw std::runtime_error(at + ": rms_residual must not be negative");
+      double off_line = std::fabs(side.tcq_min - (side.a - side.tau * std::log(side.delta_min)));
+      double bound = kDeepPointResiduals * side.rms + kDeepPointFloor;
+      if (!(off_line <= bound))
+        throw std::runtime_error(at + ": tcq_min " + exact(side.tcq_min) + " s lies " + exact(off_line) +
+                                 " s off its own line, more than 4 RMS residuals plus 1 ps (" + exact(bound) + " s)");
       edge.sides.push_back(side);
     }
     if (edge.sides.size() != 2) throw std::runtime_error(where + ": both sides must be fitted");

@@ -21,6 +21,7 @@ struct EdgeRecord {
   Edge edge = Edge::rise;
   std::string deck_sha256;
   double delta0 = 0, bracket = 0, t_ref = 0, tcq_nominal = 0, tw = 0;
+  double observe = 0;  // time from the reference edge to the end of each transient
   int transients = 0;
   std::vector<SideModel> sides;  // capture, then miss
 };
@@ -33,10 +34,15 @@ struct ModelFile {
   const EdgeRecord& edge(Edge which) const;
 };
 
-EdgeRecord record_from_fit(const EdgeModel& model, const std::string& deck_sha256);
+// tcq_min may lie off its side's line by at most 4 RMS residuals plus 1 ps
+constexpr double kDeepPointResiduals = 4;
+constexpr double kDeepPointFloor = 1e-12;
+
+EdgeRecord record_from_fit(const EdgeModel& model, const std::string& deck_sha256, double observe);
 std::string format_model(const ModelFile& model);
-// Refuses a file with a missing or non-numeric field, a non-positive tau, a band out of order or a
-// deepest point that is not the band's end. How well the line fits is for playback to measure.
+// Refuses a file with a missing or non-numeric field, a non-positive tau, a band out of order, a
+// deepest point that is not the band's end, or a tcq_min off its own line. Every reader
+// extrapolates from that point, so it must lie on the line the file gives.
 ModelFile read_model(const std::filesystem::path& file);
 ModelFile parse_model(const std::string& text, const std::string& source_name);
 

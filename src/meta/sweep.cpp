@@ -61,13 +61,13 @@ double lead_time(Edge edge, const Thresholds& thresholds, double ramp) {
   return edge == Edge::rise ? thresholds.input_rise * ramp : (1 - thresholds.input_fall) * ramp;
 }
 
-Timeline make_timeline(const kit::CellDescription& cell, const Thresholds& thresholds, double slew) {
+Timeline make_timeline(const kit::CellDescription& cell, const Thresholds& thresholds, double slew, double observe) {
   Timeline timeline;
   // Liberty's transition times the derate is the time between the slew thresholds
   timeline.ramp = slew * thresholds.slew_derate / (thresholds.slew_upper - thresholds.slew_lower);
   timeline.init_end = timeline.t_second + timeline.ramp;
   timeline.t_ref = timeline.init_end + kSettleAfterInit;
-  timeline.t_stop = timeline.t_ref + kObserveAfterEdge;
+  timeline.t_stop = timeline.t_ref + observe;
 
   Edge active = cell.clock_edge;
   Edge other = active == Edge::rise ? Edge::fall : Edge::rise;
@@ -90,10 +90,11 @@ std::string side_name(Side side) { return side == Side::capture ? "capture" : "m
 
 std::string render_bench(const BenchPlan& plan, const std::string& template_text) {
   const auto& cell = plan.cell;
-  Timeline timeline = make_timeline(cell, plan.thresholds, plan.slew);
+  Timeline timeline = make_timeline(cell, plan.thresholds, plan.slew, plan.observe);
   const std::string where = plan.title;
 
   if (plan.capture_deltas.empty() && plan.miss_deltas.empty()) throw kit::KitError(where + ": no offsets to time");
+  if (!(plan.observe > 0)) throw kit::KitError(where + ": the observation window must be positive");
   if (plan.scan_limit < 2 || plan.max_halvings < 1 || plan.scan_step <= 0 || plan.scan_growth < 1)
     throw kit::KitError(where + ": scan or bisection limits make no search");
 

@@ -36,10 +36,13 @@ struct Timeline {
 
 constexpr double kSettleAfterInit = 3e-9;
 constexpr double kObserveAfterEdge = 4e-9;
+constexpr double kObserveStep = 0.5e-9;
+constexpr double kSettleSpare = 1e-9;
 constexpr double kEdgeClearance = 0.5e-9;
 constexpr double kOldStateBand = 0.1;
 
-Timeline make_timeline(const kit::CellDescription& cell, const Thresholds& thresholds, double slew);
+Timeline make_timeline(const kit::CellDescription& cell, const Thresholds& thresholds, double slew,
+                       double observe = kObserveAfterEdge);
 double lead_time(Edge edge, const Thresholds& thresholds, double ramp);
 
 // One offset-search deck: scan, bisection toward the balance offset, then timed points
@@ -69,6 +72,7 @@ struct BenchPlan {
   double resolve_fraction = 0.4;
   double settle_fraction = 0.1;
   double t_max = 2e-12;
+  double observe = kObserveAfterEdge;  // time from the reference edge to the end of each transient
 };
 
 // Expands the template and refuses a plan whose data edge could start within

@@ -1,5 +1,6 @@
 #include "spice/runner.h"
 
+#include "spice/deck_template.h"
 #include "spice/hash.h"
 
 #include <cstdio>
@@ -23,6 +24,22 @@ Runner::Runner(kit::Kit kit, fs::path cache_dir, bool use_cache, std::string ngs
 std::string Runner::key_of(const std::string& deck_text) { return sha256_hex(deck_text); }
 
 fs::path Runner::cache_file(const std::string& key) const { return cache_dir_ / (key + ".out"); }
+fs::path Runner::cpu_file(const std::string& key) const { return cache_dir_ / (key + ".cpu"); }
+
+double Runner::cached_cpu(const std::string& key) const {
+  if (!fs::exists(cpu_file(key))) return 0;
+  std::string text = read_text(cpu_file(key));
+  std::size_t used = 0;
+  double seconds = 0;
+  try {
+    seconds = std::stod(text, &used);
+  } catch (const std::exception&) {
+    used = 0;
+  }
+  if (used == 0 || text.find_first_not_of(" \n", used) != std::string::npos)
+    throw RunError(cpu_file(key).string() + " does not hold a number of seconds");
+  return seconds;
+}
 
 Runner::Started Runner::start(const std::string& deck_text, const fs::path& run_dir) const {
   Started started;
@@ -66,7 +83,10 @@ RunResult Runner::finish(const Started& started, int status, double cpu_seconds)
                                         : "was killed by signal " + std::to_string(WTERMSIG(status));
     throw RunError("ngspice " + how + " in " + started.run_dir.string() + "\n" + tail);
   }
-  if (use_cache_) write_text_atomic(cache_file(started.key), result.output);
+  if (use_cache_) {
+    write_text_atomic(cpu_file(started.key), exact(cpu_seconds) + "\n");
+    write_text_atomic(cache_file(started.key), result.output);
+  }
   return result;
 }
 
@@ -84,6 +104,7 @@ std::vector<RunResult> Runner::run_all(const std::vector<RunJob>& jobs, int para
       results[i].key = key;
       results[i].output = read_text(cache_file(key));
       results[i].from_cache = true;
+      results[i].cpu_seconds = cached_cpu(key);
     } else {
       waiting.push_back(i);
     }

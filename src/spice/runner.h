@@ -16,7 +16,7 @@ struct RunResult {
   std::string key;         // SHA-256 of the deck text
   std::string output;      // standard output and error, in the order ngspice wrote them
   bool from_cache = false;
-  double cpu_seconds = 0;  // zero when taken from the cache
+  double cpu_seconds = 0;  // from the cache: the run that made it, or zero where that was not kept
 };
 
 struct RunJob {
@@ -37,6 +37,8 @@ class Runner {
 
   static std::string key_of(const std::string& deck_text);
   std::filesystem::path cache_file(const std::string& key) const;
+  std::filesystem::path cpu_file(const std::string& key) const;
+  double cached_cpu(const std::string& key) const;
 
  private:
   struct Started {

@@ -15,9 +15,14 @@ pkg-config, libeigen3-dev, libgtest-dev, libtomlplusplus-dev and libssl-dev. It 
 that come with the machine rather than from Debian: ngspice 45, the IHP SG13G2 kit under
 `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command.
 
-Characterise the cells and corners named in the Makefile (the main job):
+Characterise every cell at every corner (the main job; about an hour on 8 cores), or a part of it:
 
+    make library
     make library CELLS="sg13g2_dfrbp_1 sg13g2_dlhq_1" CORNERS=tt
+
+Write the result tables of `doc/results.rst` from the committed models and the sweeps just run:
+
+    make results
 
 Run the tests, characterise the CI sample from an empty cache and sign it off (what `.ci/run`
 calls):
@@ -28,7 +33,8 @@ calls):
 
 `signoff run signoff/sample.toml` judges the sample that `make sample` has just built. It runs the
 playback bench of every cell at every corner of the locked limits and plants each fault listed in
-the configuration. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+the configuration. `signoff run signoff/library.toml` judges the committed models of all five cells
+at all five corners in the same way; it takes hours and is not part of CI. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything failing is on `signoff/pending`, which lists every figure, cell, corner and
 deliverable not met or not built yet, with its reason.
 
