@@ -56,19 +56,19 @@ TEST(Report, SideWithNoPointsHasNoBand) {
   EXPECT_EQ(end.asked, 0);
 }
 
-TEST(Report, LargestAndSmallestTauInEitherOrder) {
-  std::vector<CornerTau> taus = {{"tt", 65e-12}, {"ss", 119e-12}, {"ff", 38e-12}};
-  EXPECT_EQ(taus[largest_tau(taus)].corner, "ss");
-  EXPECT_EQ(taus[smallest_tau(taus)].corner, "ff");
-  std::vector<CornerTau> reversed(taus.rbegin(), taus.rend());
-  EXPECT_EQ(reversed[largest_tau(reversed)].corner, "ss");
-  EXPECT_EQ(reversed[smallest_tau(reversed)].corner, "ff");
+TEST(Report, LargestAndSmallestInEitherOrder) {
+  std::vector<Ranked> taus = {{"tt", 65e-12}, {"ss", 119e-12}, {"ff", 38e-12}};
+  EXPECT_EQ(taus[largest(taus)].name, "ss");
+  EXPECT_EQ(taus[smallest(taus)].name, "ff");
+  std::vector<Ranked> reversed(taus.rbegin(), taus.rend());
+  EXPECT_EQ(reversed[largest(reversed)].name, "ss");
+  EXPECT_EQ(reversed[smallest(reversed)].name, "ff");
 }
 
-TEST(Report, TiesGoToTheEarlierCorner) {
-  std::vector<CornerTau> taus = {{"sf", 66e-12}, {"fs", 66e-12}};
-  EXPECT_EQ(taus[largest_tau(taus)].corner, "sf");
-  EXPECT_EQ(taus[smallest_tau(taus)].corner, "sf");
-  EXPECT_THROW(largest_tau({}), std::invalid_argument);
-  EXPECT_THROW(smallest_tau({}), std::invalid_argument);
+TEST(Report, TiesGoToTheEarlierEntry) {
+  std::vector<Ranked> taus = {{"sf", 66e-12}, {"fs", 66e-12}};
+  EXPECT_EQ(taus[largest(taus)].name, "sf");
+  EXPECT_EQ(taus[smallest(taus)].name, "sf");
+  EXPECT_THROW(largest({}), std::invalid_argument);
+  EXPECT_THROW(smallest({}), std::invalid_argument);
 }

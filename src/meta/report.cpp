@@ -33,19 +33,19 @@ SideEnd side_end(const SweepResult& sweep, Side side) {
   return end;
 }
 
-std::size_t largest_tau(const std::vector<CornerTau>& taus) {
-  if (taus.empty()) throw std::invalid_argument("largest_tau: no corners");
+std::size_t largest(const std::vector<Ranked>& values) {
+  if (values.empty()) throw std::invalid_argument("largest: no values");
   std::size_t best = 0;
-  for (std::size_t i = 1; i < taus.size(); ++i)
-    if (taus[i].tau > taus[best].tau) best = i;
+  for (std::size_t i = 1; i < values.size(); ++i)
+    if (values[i].value > values[best].value) best = i;
   return best;
 }
 
-std::size_t smallest_tau(const std::vector<CornerTau>& taus) {
-  if (taus.empty()) throw std::invalid_argument("smallest_tau: no corners");
+std::size_t smallest(const std::vector<Ranked>& values) {
+  if (values.empty()) throw std::invalid_argument("smallest: no values");
   std::size_t best = 0;
-  for (std::size_t i = 1; i < taus.size(); ++i)
-    if (taus[i].tau < taus[best].tau) best = i;
+  for (std::size_t i = 1; i < values.size(); ++i)
+    if (values[i].value < values[best].value) best = i;
   return best;
 }
 
@@ -156,46 +156,75 @@ std::string format_report(const std::vector<ReportEdge>& edges, const std::vecto
                     format("%.0f", edge.cpu_seconds), std::to_string(edge.sweep.halvings), stop_reason(edge.sweep)});
   }
   out << "\nSweep cost\n~~~~~~~~~~\n\n"
+      << "Transients and halvings are those of the last pass, and CPU is the sum over all passes.\n\n"
       << table({"Cell", "Corner", "Edge", "Window (ns)", "Passes", "Transients", "CPU (s)", "Halvings", "Bisection end"},
                rows);
 
-  // tau range per cell, each cell and corner taken at the largest tau of its four sides
   std::vector<std::string> cells;
   for (const auto& edge : edges)
     if (std::find(cells.begin(), cells.end(), edge.cell) == cells.end()) cells.push_back(edge.cell);
+  auto find = [&](const std::string& cell, const std::string& corner, Edge which) -> const ReportEdge* {
+    for (const auto& edge : edges)
+      if (edge.cell == cell && edge.corner == corner && edge.edge == which && edge.fitted) return &edge;
+    return nullptr;
+  };
+
+  // rise against fall balance offsets
   rows.clear();
-  std::vector<CornerTau> everything;
-  std::vector<std::string> everything_cell;
+  std::vector<std::string> header = {"Cell"};
+  for (const auto& corner : corner_order) header.push_back(corner + " (ps)");
+  std::vector<std::vector<Ranked>> by_corner(corner_order.size());
   for (const auto& cell : cells) {
-    std::vector<CornerTau> taus;
+    std::vector<std::string> row = {cell};
+    for (std::size_t c = 0; c < corner_order.size(); ++c) {
+      auto* rise = find(cell, corner_order[c], Edge::rise);
+      auto* fall = find(cell, corner_order[c], Edge::fall);
+      if (!rise || !fall) {
+        row.push_back("");
+        continue;
+      }
+      double gap = std::fabs(rise->model.delta0 - fall->model.delta0);
+      row.push_back(ps(gap, 1));
+      by_corner[c].push_back({cell, gap});
+    }
+    rows.push_back(row);
+  }
+  out << "\nRise against fall balance offset\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n\n"
+      << "\\|delta0(rise) - delta0(fall)\\| of each cell and corner.\n\n" << table(header, rows) << "\n";
+  for (std::size_t c = 0; c < corner_order.size(); ++c)
+    if (!by_corner[c].empty()) {
+      const auto& most = by_corner[c][largest(by_corner[c])];
+      out << "* " << corner_order[c] << ": " << most.name << " differs most, by " << ps(most.value, 1) << " ps\n";
+    }
+
+  // tau range per cell, each cell and corner taken at the largest tau of its four sides
+  rows.clear();
+  std::vector<Ranked> everything;
+  for (const auto& cell : cells) {
+    std::vector<Ranked> taus;
     for (const auto& corner : corner_order) {
+      auto* rise = find(cell, corner, Edge::rise);
+      auto* fall = find(cell, corner, Edge::fall);
+      if (!rise || !fall) continue;
       double tau = 0;
-      bool complete = false;
-      int fitted = 0;
-      for (const auto& edge : edges)
-        if (edge.cell == cell && edge.corner == corner && edge.fitted) {
-          ++fitted;
-          for (const auto& side : edge.model.sides) tau = std::max(tau, side.band.tau);
-        }
-      complete = fitted == 2;
-      if (!complete) continue;
+      for (const auto* edge : {rise, fall})
+        for (const auto& side : edge->model.sides) tau = std::max(tau, side.band.tau);
       taus.push_back({corner, tau});
-      everything.push_back({corner, tau});
-      everything_cell.push_back(cell);
+      everything.push_back({cell + " at " + corner, tau});
     }
     if (taus.empty()) continue;
-    auto high = taus[largest_tau(taus)], low = taus[smallest_tau(taus)];
-    rows.push_back({cell, ps(high.tau), high.corner, ps(low.tau), low.corner, format("%.2f", high.tau / low.tau)});
+    auto high = taus[largest(taus)], low = taus[smallest(taus)];
+    rows.push_back({cell, ps(high.value), high.name, ps(low.value), low.name, format("%.2f", high.value / low.value)});
   }
   out << "\nTau by cell\n~~~~~~~~~~~\n\n"
       << "Each cell and corner is taken at the largest tau of its four sides (two data edges, capture and miss).\n\n"
       << table({"Cell", "Largest tau (ps)", "Corner", "Smallest tau (ps)", "Corner", "Ratio"}, rows);
   if (!everything.empty()) {
-    auto high = largest_tau(everything), low = smallest_tau(everything);
-    out << "\nOver all " << everything.size() << " cell-corners the largest tau is " << ps(everything[high].tau)
-        << " ps (" << everything_cell[high] << " at " << everything[high].corner << ") and the smallest "
-        << ps(everything[low].tau) << " ps (" << everything_cell[low] << " at " << everything[low].corner
-        << "), a ratio of " << format("%.2f", everything[high].tau / everything[low].tau) << ".\n";
+    const auto& high = everything[largest(everything)];
+    const auto& low = everything[smallest(everything)];
+    out << "\nOver all " << everything.size() << " cell-corners the largest tau is " << ps(high.value) << " ps ("
+        << high.name << ") and the smallest " << ps(low.value) << " ps (" << low.name << "), a ratio of "
+        << format("%.2f", high.value / low.value) << ".\n";
   }
   return out.str();
 }

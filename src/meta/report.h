@@ -22,15 +22,15 @@ struct SideEnd {
 
 SideEnd side_end(const SweepResult& sweep, Side side);
 
-struct CornerTau {
-  std::string corner;
-  double tau = 0;
+struct Ranked {
+  std::string name;
+  double value = 0;
 };
 
-// Index of the largest tau; a tie goes to the earlier entry
-std::size_t largest_tau(const std::vector<CornerTau>& taus);
-// Index of the smallest tau; a tie goes to the earlier entry
-std::size_t smallest_tau(const std::vector<CornerTau>& taus);
+// Index of the largest value; a tie goes to the earlier entry
+std::size_t largest(const std::vector<Ranked>& values);
+// Index of the smallest value; a tie goes to the earlier entry
+std::size_t smallest(const std::vector<Ranked>& values);
 
 // One cell, corner and data edge as the report shows it
 struct ReportEdge {
