@@ -177,6 +177,20 @@ TEST(Playback, WorstOfBothEdgesInEitherOrder) {
   }
 }
 
+// A search that stops on its first bisection point has the model's delta0 and a 3 ps bracket
+TEST(Playback, HalfThePlayedBracketCountsAsBalanceError) {
+  auto model = sample_model();
+  SweepResult sweep;
+  sweep.delta0 = model.edges[0].delta0;
+  sweep.bracket = 3e-12;
+  PlaybackFigures figures;
+  score_edge(model.edges[0], sweep, figures);
+  EXPECT_NEAR(figures.balance_error_ps, 1.5, 1e-9);
+  sweep.delta0 += 0.6e-12;
+  score_edge(model.edges[0], sweep, figures);
+  EXPECT_GT(figures.balance_error_ps, 2.0);
+}
+
 TEST(Playback, UnusablePointIsAProblemNotAPass) {
   auto model = sample_model();
   SweepResult sweep;

@@ -393,3 +393,30 @@ TEST(SweepFixture, FitMatchesHandCalculation) {
   EXPECT_GT(std::fabs(rise.sides.at(0).t0 / fall_hand.t0 - 1.0), 0.10);
   EXPECT_GT(std::fabs(rise.delta0 - fall_hand.delta0), 1e-12);
 }
+
+// The first playback bracket holds the model's delta0 at two thirds of its width, so no bisection
+// midpoint (a dyadic fraction of the bracket) can land on it
+TEST(PlaybackDeck, FirstBracketHoldsTheModelOffsetOffItsMiddle) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto cell = kit::load_cell(kRoot / "cells", "sg13g2_dfrbpq_2");
+  auto corner = kit::find_corner(kit::read_corners(kRoot / "corners.toml"), "ss");
+  meta::ModelFile model;
+  model.slew = 0.0966e-9;
+  model.load = 5e-15;
+  meta::EdgeRecord edge;
+  edge.delta0 = -1.5976135311354949e-10;
+  edge.observe = 4.5e-9;
+  meta::SideModel side;
+  side.band_first = 1e-12;
+  side.band_last = 1e-20;
+  edge.sides = {side, side};
+  edge.sides[1].side = meta::Side::miss;
+  auto plan = meta::playback_plan(kit, cell, corner, model, edge, corner.vdd, "header.lib",
+                                  prepared(kit, "sg13g2_dfrbpq_2"));
+  double low = plan.scan_start, high = plan.scan_start + plan.scan_step;
+  EXPECT_NEAR(edge.delta0 - low, 2e-12, 1e-24);
+  EXPECT_NEAR(high - edge.delta0, 1e-12, 1e-24);
+  EXPECT_GT(std::fabs(0.5 * (low + high) - edge.delta0), 0.4e-12);
+  EXPECT_EQ(plan.observe, 4.5e-9);
+  EXPECT_NO_THROW(meta::render_bench(plan, sweep_template()));
+}

@@ -65,9 +65,11 @@ BenchPlan playback_plan(const kit::Kit& kit, const kit::CellDescription& cell, c
   plan.load = model.load;
   plan.thresholds = corner_thresholds(kit, corner);
   // The balance point must lie within 2 ps of the model's. Wider, doubling steps only measure how
-  // far off it is when it does not.
+  // far off it is when it does not. The first bracket runs from 2 ps below to 1 ps above the
+  // model's delta0, so no bisection point lands on it: where the sweep's own bisection ended on an
+  // unresolved point, delta0 is that point, and a symmetric bracket would stop at once there.
   plan.scan_start = edge.delta0 - kPlaybackWindow;
-  plan.scan_step = 2 * kPlaybackWindow;
+  plan.scan_step = 1.5 * kPlaybackWindow;
   plan.scan_growth = 2;
   plan.scan_limit = 8;
   plan.time_nominal = false;

@@ -19,7 +19,9 @@ double playback_ratio(double tcq_sim, double tcq_model) {
 }
 
 void score_edge(const EdgeRecord& model, const SweepResult& played, PlaybackFigures& figures) {
-  figures.balance_error_ps = std::max(figures.balance_error_ps, std::fabs(played.delta0 - model.delta0) * 1e12);
+  // half the played bracket counts as error, so a search that stops early cannot pass as exact
+  double error = std::fabs(played.delta0 - model.delta0) + 0.5 * played.bracket;
+  figures.balance_error_ps = std::max(figures.balance_error_ps, error * 1e12);
   for (const auto& timed : played.timed) {
     const SideModel* side = nullptr;
     for (const auto& candidate : model.sides)

@@ -26,7 +26,7 @@ struct PlaybackPoint {
 
 struct PlaybackFigures {
   double worst_ratio = 0;
-  double balance_error_ps = 0;
+  double balance_error_ps = 0;  // |delta0_sim - delta0_model| plus half the played bracket
   int points = 0;
   std::vector<PlaybackPoint> detail;
   std::vector<std::string> problems;  // unusable points; any one fails the bench
