@@ -28,7 +28,7 @@ TEST(Kit, EveryCellDescriptionMatchesTheKitNetlist) {
     for (const auto& [port, role] : description.roles) EXPECT_TRUE(subcircuit.has_port(port)) << port;
     ++checked;
   }
-  EXPECT_GE(checked, 2);
+  EXPECT_EQ(checked, 5);
 }
 
 TEST(Kit, MisspeltLoopNetFails) {
