@@ -74,7 +74,7 @@ while phase < 4
     let off = scan_off
   end
   if phase eq 1
-    let off = 0.5*(cap_off + miss_off)
+{{bisection_offset}}
   end
   if phase eq 2
     let delta_k = timed_delta[timed_k]

@@ -420,3 +420,63 @@ TEST(PlaybackDeck, FirstBracketHoldsTheModelOffsetOffItsMiddle) {
   EXPECT_EQ(plan.observe, 4.5e-9);
   EXPECT_NO_THROW(meta::render_bench(plan, sweep_template()));
 }
+
+// The bisection field renders to the old midpoint line for a sweep, so the committed models'
+// decks keep their keys
+TEST(SweepDeck, SweepDeckMatchesTheCommittedModel) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto model = meta::read_model(kRoot / "models/tt/sg13g2_dfrbp_1.toml");
+  for (auto edge : {kit::Edge::rise, kit::Edge::fall}) {
+    auto plan = plan_for(kit, "sg13g2_dfrbp_1", edge);
+    plan.observe = model.edge(edge).observe;
+    auto deck = meta::render_bench(plan, sweep_template());
+    EXPECT_NE(deck.find("    let off = 0.5*(cap_off + miss_off)\n  end\n"), std::string::npos);
+    EXPECT_EQ(spice::Runner::key_of(deck), model.edge(edge).deck_sha256) << kit::edge_name(edge);
+  }
+}
+
+// The playback's seeded bisection lines, run on a balance placed by hand: seeds inside the bracket
+// are taken in turn, a seed outside it gives way to the midpoint, and a moved balance falls back to
+// halving
+TEST(PlaybackDeck, SeedsBracketTheBalanceOrGiveWayToHalving) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto plan = plan_for(kit, "sg13g2_dlhq_1", kit::Edge::rise);
+  const double balance = -1.0604e-10;
+  plan.seeds = {balance - 1e-21, balance + 3e-21, balance + 5e-12};
+  auto deck = meta::render_bench(plan, sweep_template());
+  std::size_t from = deck.find("  if phase eq 1\n");
+  std::size_t to = deck.find("\n  end\n", from);
+  ASSERT_NE(from, std::string::npos);
+  std::string step = deck.substr(from, to + 7 - from);
+
+  auto run = [&](double true_balance) {
+    std::ostringstream probe;
+    probe << "* seeded bisection probe\n.control\nset num_threads=1\n"
+          << "let phase = 1\nlet halvings = 0\nlet off = 0\n"
+          << "let cap_off = " << spice::exact(balance - 2e-12) << "\nlet miss_off = " << spice::exact(balance + 1e-12)
+          << "\nlet truth = " << spice::exact(true_balance) << "\n"
+          << "while halvings lt 5\n" << step
+          << "  echo \"point = $&halvings\"\n  let gap = off - truth\n  echo \"gap = $&gap\"\n"
+          << "  echo \"point_end = $&halvings\"\n"
+          << "  if off lt truth\n    let cap_off = off\n  else\n    let miss_off = off\n  end\n"
+          << "  let halvings = halvings + 1\nend\nquit 0\n.endc\n.end\n";
+    fs::path dir = scratch("seed_probe");
+    spice::Runner runner(kit, dir / "cache", false);
+    return spice::parse_output(runner.run(probe.str(), dir / "run").output, "seed probe");
+  };
+
+  // balance unmoved: both seeds land on either side of it, the third lies outside the new bracket
+  auto still = run(balance);
+  ASSERT_EQ(still.points.size(), 5u);
+  // echo prints six digits
+  EXPECT_NEAR(still.points[0].at("gap"), -1e-21, 1e-25);
+  EXPECT_NEAR(still.points[1].at("gap"), 3e-21, 1e-25);
+  EXPECT_NEAR(still.points[2].at("gap"), 1e-21, 1e-25);
+  EXPECT_NEAR(still.points[3].at("gap"), 0, 1e-25);
+
+  // balance moved by 0.5 ps: the seeds are ordinary points and halving takes over
+  auto moved = run(balance + 0.5e-12);
+  ASSERT_EQ(moved.points.size(), 5u);
+  EXPECT_NEAR(moved.points[0].at("gap"), -0.5e-12 - 1e-21, 1e-20);
+  EXPECT_NEAR(moved.points[2].at("gap"), 0.5 * (3e-21 + 1e-12) - 0.5e-12, 1e-20);
+}

@@ -76,6 +76,12 @@ BenchPlan playback_plan(const kit::Kit& kit, const kit::CellDescription& cell, c
   plan.observe = edge.observe;
   for (const auto& side : edge.sides)
     (side.side == Side::capture ? plan.capture_deltas : plan.miss_deltas) = playback_deltas(side);
+
+  // The first two bisection points go to the deepest band offset on each side, where the sweep
+  // saw the cell resolve. When the balance has not moved they bracket it at once and save some
+  // thirty halvings, and when it has they are two more points of an ordinary bisection.
+  for (const auto& side : edge.sides)
+    plan.seeds.push_back(side.side == Side::capture ? edge.delta0 - side.band_last : edge.delta0 + side.band_last);
   return plan;
 }
 

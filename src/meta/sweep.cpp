@@ -157,6 +157,13 @@ std::string render_bench(const BenchPlan& plan, const std::string& template_text
     flags << (first_value ? "" : " ") << 0;
     first_value = false;
   }
+  // Without seeds this is the plain midpoint line, so a sweep deck reads as it always has
+  std::string bisection = "    let off = 0.5*(cap_off + miss_off)";
+  if (static_cast<int>(plan.seeds.size()) > plan.max_halvings) throw kit::KitError(where + ": more seeds than halvings");
+  for (std::size_t i = 0; i < plan.seeds.size(); ++i)
+    bisection += "\n    if halvings eq " + std::to_string(i) + "\n      let seed = " + exact(plan.seeds[i]) +
+                 "\n      if (seed - cap_off)*(seed - miss_off) lt 0\n        let off = seed\n      end\n    end";
+
   int timed = static_cast<int>(plan.capture_deltas.size() + plan.miss_deltas.size());
   int max_points = plan.scan_limit + plan.max_halvings + timed + 2;
 
@@ -199,6 +206,7 @@ std::string render_bench(const BenchPlan& plan, const std::string& template_text
       {"max_points", std::to_string(max_points)},
       {"relaxed", exact(plan.relaxed)},
       {"after_timed", plan.time_nominal ? "3" : "4"},
+      {"bisection_offset", bisection},
       {"t_step", "1e-12"},
       {"t_max", exact(plan.t_max)},
   };

@@ -73,6 +73,8 @@ struct BenchPlan {
   double settle_fraction = 0.1;
   double t_max = 2e-12;
   double observe = kObserveAfterEdge;  // time from the reference edge to the end of each transient
+  // Offsets tried as the first bisection points, each only where it lies inside the bracket
+  std::vector<double> seeds;
 };
 
 // Expands the template and refuses a plan whose data edge could start within
