@@ -419,6 +419,13 @@ TEST(PlaybackDeck, FirstBracketHoldsTheModelOffsetOffItsMiddle) {
   EXPECT_GT(std::fabs(0.5 * (low + high) - edge.delta0), 0.4e-12);
   EXPECT_EQ(plan.observe, 4.5e-9);
   EXPECT_NO_THROW(meta::render_bench(plan, sweep_template()));
+
+  // seeds at the capture band's end and half the miss band's end: delta0 sits at two thirds of the
+  // seeded bracket, which no midpoint reaches
+  ASSERT_EQ(plan.seeds.size(), 2u);
+  EXPECT_NEAR(edge.delta0 - plan.seeds[0], 1e-20, 1e-25);
+  EXPECT_NEAR(plan.seeds[1] - edge.delta0, 0.5e-20, 1e-25);
+  EXPECT_GT(std::fabs(0.5 * (plan.seeds[0] + plan.seeds[1]) - edge.delta0), 2e-21);
 }
 
 // The bisection field renders to the old midpoint line for a sweep, so the committed models'

@@ -77,11 +77,14 @@ BenchPlan playback_plan(const kit::Kit& kit, const kit::CellDescription& cell, c
   for (const auto& side : edge.sides)
     (side.side == Side::capture ? plan.capture_deltas : plan.miss_deltas) = playback_deltas(side);
 
-  // The first two bisection points go to the deepest band offset on each side, where the sweep
+  // The first two bisection points go near the deepest band offset on each side, where the sweep
   // saw the cell resolve. When the balance has not moved they bracket it at once and save some
-  // thirty halvings, and when it has they are two more points of an ordinary bisection.
+  // thirty halvings, and when it has they are two more points of an ordinary bisection. The miss
+  // seed sits at half its band's end, so that no later midpoint lands on delta0 itself, which
+  // is the sweep's own last point and may not resolve.
   for (const auto& side : edge.sides)
-    plan.seeds.push_back(side.side == Side::capture ? edge.delta0 - side.band_last : edge.delta0 + side.band_last);
+    plan.seeds.push_back(side.side == Side::capture ? edge.delta0 - side.band_last
+                                                    : edge.delta0 + 0.5 * side.band_last);
   return plan;
 }
 
