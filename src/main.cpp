@@ -8,6 +8,7 @@
 #include "meta/playback.h"
 #include "meta/report.h"
 #include "meta/sweep.h"
+#include "psp/claims.h"
 #include "spice/deck_template.h"
 #include "spice/hash.h"
 #include "spice/netlist.h"
@@ -15,6 +16,7 @@
 #include "spice/runner.h"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdlib>
 #include <iomanip>
 #include <iostream>
@@ -39,6 +41,8 @@ const char* kUsage = R"(usage: circuitsettle COMMAND [options]
   playback --cell CELL                        signoff bench: replay the model at $SIGNOFF_CORNER
   results                                     tables of every cell and corner swept, for doc/results.rst
   pending  --check FILE                       print the pending list, fail if an accuracy gate waits there
+  psp-claims                                  recompute the PSP chapter's claims with our intrinsic model
+  psp-benchmark [--count N]                   surface-potential evaluations per second, N passes (default 100)
 
 common options: --kit ihp-sg13g2  --pdk-root DIR  --slew S  --load F  --jobs N  --no-cache
 )";
@@ -81,7 +85,7 @@ Options parse_options(int argc, char** argv) {
   if (argc < 2) throw std::runtime_error(kUsage);
   Options options;
   options.command = argv[1];
-  static const std::set<std::string> known = {"cell", "corner", "edge", "kit", "pdk-root", "slew", "load", "jobs", "check"};
+  static const std::set<std::string> known = {"cell", "corner", "edge", "kit", "pdk-root", "slew", "load", "jobs", "check", "count"};
   for (int i = 2; i < argc; ++i) {
     std::string word = argv[i];
     if (word == "--no-cache") {
@@ -401,6 +405,20 @@ int command_pending(const Options& options) {
   return gates ? 1 : 0;
 }
 
+int command_psp_claims(const Options&) {
+  psp::write_claims(std::cout);
+  return 0;
+}
+
+int command_psp_benchmark(const Options& options) {
+  double count = options.number("count", "100");
+  if (!(count >= 1 && count <= 1e7) || count != std::floor(count))
+    throw std::runtime_error("--count must be a whole number from 1 to 1e7, got " + options.get("count"));
+  int passes = static_cast<int>(count);
+  psp::write_benchmark(std::cout, psp::run_benchmark(passes), passes);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -412,6 +430,8 @@ int main(int argc, char** argv) {
     if (options.command == "playback") return command_playback(options);
     if (options.command == "results") return command_results(options);
     if (options.command == "pending") return command_pending(options);
+    if (options.command == "psp-claims") return command_psp_claims(options);
+    if (options.command == "psp-benchmark") return command_psp_benchmark(options);
     if (options.command == "help" || options.command == "--help") {
       std::cout << kUsage;
       return 0;
