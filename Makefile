@@ -69,6 +69,7 @@ pending-check: $(BIN)
 # Steps run one after another: signoff must judge what sample has just built
 check:
 	$(MAKE) test
+	$(BIN) psp-claims
 	$(MAKE) sample
 	$(MAKE) pending-check
 	$(MAKE) signoff

@@ -9,9 +9,9 @@ straight line that the settling time follows against the natural log of the dist
 the regeneration constant tau and the intercept gives the window Tw. The models are then played back
 in ngspice at offsets the fit never saw.
 
-This document covers the stages built so far: cell preparation, the offset sweep, the fit and the
-playback bench. The intrinsic PSP model, the device fits, the small-signal estimates, Liberty and
-MTBF are later stages, listed in ``signoff/pending``.
+This document covers cell preparation, the offset sweep, the fit and the playback bench. The
+intrinsic PSP model is described in ``doc/psp.rst``. The device fits, the small-signal estimates,
+Liberty and MTBF are later stages, listed in ``signoff/pending``.
 
 Flow
 ----

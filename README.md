@@ -4,8 +4,9 @@ circuitsettle measures how fast the storage loop of an IHP SG13G2 flip-flop or l
 metastability, so that a reliability engineer can sign off synchroniser MTBF. It runs ngspice 45 on
 the kit's transistor netlists, searches each cell's balance offset between data and clock, and fits
 the regeneration constant tau and the window Tw for every cell, corner and data edge. The models are
-played back in ngspice at offsets the fit never saw. Later stages solve the PSP chapter's intrinsic
-model in C++, compare three small-signal estimates of tau with the transient one, and write Liberty.
+played back in ngspice at offsets the fit never saw. The PSP chapter's intrinsic model is solved in
+C++ (`doc/psp.rst`). Later stages fit it to the kit's devices, compare three small-signal estimates
+of tau with the transient one, and write Liberty.
 How the method works is described in `doc/design.rst`.
 
 ## Set-up
@@ -29,6 +30,12 @@ calls):
 
     make check
 
+Recompute the PSP chapter's claims with our intrinsic model (seconds, part of `make check`), and
+time the surface-potential solvers on one core (see `doc/psp.rst`):
+
+    build/circuitsettle psp-claims
+    taskset -c 0 build/circuitsettle psp-benchmark --count 100
+
 ## Sign-off
 
 `signoff run signoff/sample.toml` judges the sample that `make sample` has just built. It runs the
@@ -46,12 +53,13 @@ deliverable not met or not built yet, with its reason.
 | `src/kit/` | kit paths, Liberty header, cell and corner descriptions |
 | `src/meta/` | offset sweep, tau and Tw fit, model files, playback |
 | `src/flow/` | pending list |
+| `src/psp/` | the PSP chapter's intrinsic model: surface potential, currents, charges, claim reports |
 | `decks/` | SPICE deck templates |
 | `cells/`, `corners.toml` | cell and corner descriptions |
 | `models/` | fitted tau and Tw models, one file per corner and cell |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | unit tests, `tests/cases/` (inputs written here), `tests/fixtures/` (files from elsewhere), `tests/faults/` (planted faults) |
-| `doc/` | design and design review |
+| `doc/` | design, design review, intrinsic model (`doc/psp.rst`) |
 
 ## Packages
 
