@@ -1,3 +1,5 @@
+#include "device/devices.h"
+#include "device/sweep.h"
 #include "flow/pending.h"
 #include "kit/cells.h"
 #include "kit/corners.h"
@@ -15,6 +17,7 @@
 #include "spice/runner.h"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdlib>
 #include <iomanip>
 #include <iostream>
@@ -39,6 +42,8 @@ const char* kUsage = R"(usage: circuitsettle COMMAND [options]
   playback --cell CELL                        signoff bench: replay the model at $SIGNOFF_CORNER
   results                                     tables of every cell and corner swept, for doc/results.rst
   pending  --check FILE                       print the pending list, fail if an accuracy gate waits there
+  devices  --corner C [--list]               IV and CV sweeps of every loop transistor size at C, written to
+                                             build/devices/C/ID.toml; --list prints the sizes and the cells using them
 
 common options: --kit ihp-sg13g2  --pdk-root DIR  --slew S  --load F  --jobs N  --no-cache
 )";
@@ -47,6 +52,7 @@ struct Options {
   std::string command;
   std::map<std::string, std::string> values;
   bool no_cache = false;
+  bool list = false;
 
   std::string get(const std::string& key, const std::string& fallback = "") const {
     auto found = values.find(key);
@@ -86,6 +92,10 @@ Options parse_options(int argc, char** argv) {
     std::string word = argv[i];
     if (word == "--no-cache") {
       options.no_cache = true;
+      continue;
+    }
+    if (word == "--list") {
+      options.list = true;
       continue;
     }
     if (word.rfind("--", 0) != 0 || i + 1 >= argc || !known.count(word.substr(2)))
@@ -388,6 +398,72 @@ int command_playback(const Options& options) {
   return 0;
 }
 
+int command_devices(const Options& options) {
+  auto kit = kit::open_kit(options.get("kit", "ihp-sg13g2"), options.optional("pdk-root"));
+  auto devices = device::collect_loop_devices(device::read_cells(kit, "cells"));
+
+  if (options.list) {
+    std::cout << std::left << std::setw(20) << "device" << std::setw(14) << "model" << std::setw(10) << "W (nm)"
+              << std::setw(10) << "L (nm)" << "cells\n";
+    for (const auto& device : devices) {
+      std::cout << std::setw(20) << device.id << std::setw(14) << device.model << std::setw(10)
+                << std::lround(device.w * 1e9) << std::setw(10) << std::lround(device.l * 1e9);
+      for (std::size_t i = 0; i < device.cells.size(); ++i) std::cout << (i ? " " : "") << device.cells[i];
+      std::cout << "\n";
+    }
+    return 0;
+  }
+
+  auto corners = kit::read_corners("corners.toml");
+  auto corner = kit::find_corner(corners, options.get("corner"));
+  int parallel = static_cast<int>(options.number("jobs", "1"));
+  const std::map<device::DeckKind, std::string> templates = {
+      {device::DeckKind::iv, spice::read_text("decks/device_iv.sp")},
+      {device::DeckKind::cv, spice::read_text("decks/device_cv.sp")}};
+
+  // Two decks per device, IV first, in the order of the device list
+  std::vector<device::SweepPlan> plans;
+  std::vector<spice::RunJob> jobs;
+  for (const auto& loop_device : devices) {
+    plans.push_back(device::sweep_plan(kit, loop_device, corner));
+    for (auto kind : {device::DeckKind::iv, device::DeckKind::cv})
+      jobs.push_back({device::render_device_deck(plans.back(), kind, templates.at(kind)),
+                      fs::path("build/runs/devices") / corner.name / loop_device.id / device::deck_kind_name(kind)});
+  }
+  spice::Runner runner(kit, "build/cache", !options.no_cache);
+  auto results = runner.run_all(jobs, parallel);
+
+  double total_cpu = 0;
+  for (std::size_t i = 0; i < plans.size(); ++i) {
+    const auto& iv = results[2 * i];
+    const auto& cv = results[2 * i + 1];
+    std::string iv_source = jobs[2 * i].run_dir.string();
+    std::string cv_source = jobs[2 * i + 1].run_dir.string();
+    auto sweep = device::read_device_sweep(plans[i], spice::parse_output(iv.output, iv_source),
+                                           spice::parse_output(cv.output, cv_source), iv_source, cv_source);
+    sweep.iv_key = iv.key;
+    sweep.cv_key = cv.key;
+    sweep.iv_cpu_seconds = iv.cpu_seconds;
+    sweep.cv_cpu_seconds = cv.cpu_seconds;
+    sweep.from_cache = iv.from_cache && cv.from_cache;
+
+    fs::path out = fs::path("build/devices") / corner.name / (sweep.device.id + ".toml");
+    std::string text = device::format_device_sweep(sweep);
+    device::parse_device_sweep(text, out.string());
+    spice::write_text_atomic(out, text);
+    total_cpu += sweep.iv_cpu_seconds + sweep.cv_cpu_seconds;
+    std::cout << std::setprecision(4) << sweep.device.id << " " << corner.name << ": " << sweep.points.size()
+              << " points, IV " << sweep.iv_cpu_seconds << " s, CV " << sweep.cv_cpu_seconds << " s CPU"
+              << (sweep.from_cache ? " (cached)" : "") << ", wrote " << out.string() << "\n";
+
+    // Local-parameter fits of the intrinsic model go here, one per sweep, with
+    // device::fit_currents for the currents and device::fit_extrinsic for the capacitances.
+  }
+  std::cout << std::setprecision(4) << devices.size() << " devices at " << corner.name << ": " << total_cpu
+            << " s CPU in ngspice\n";
+  return 0;
+}
+
 int command_pending(const Options& options) {
   std::string file = options.get("check");
   auto rows = flow::parse_pending(spice::read_text(file), file);
@@ -412,6 +488,7 @@ int main(int argc, char** argv) {
     if (options.command == "playback") return command_playback(options);
     if (options.command == "results") return command_results(options);
     if (options.command == "pending") return command_pending(options);
+    if (options.command == "devices") return command_devices(options);
     if (options.command == "help" || options.command == "--help") {
       std::cout << kUsage;
       return 0;

@@ -1,0 +1,134 @@
+#include "device/devices.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <set>
+
+namespace circuitsettle::device {
+
+namespace {
+
+const std::set<std::string> kInstanceParameters = {"w", "l", "ng", "m", "as", "ad", "ps", "pd"};
+
+long nanometres(double metres, const std::string& where) {
+  double scaled = metres * 1e9;
+  long rounded = std::lround(scaled);
+  if (rounded <= 0 || std::fabs(scaled - static_cast<double>(rounded)) > 1e-6)
+    throw DeviceError(where + ": size " + std::to_string(metres) + " m is not a whole number of nanometres");
+  return rounded;
+}
+
+}  // namespace
+
+double spice_number(const std::string& text, const std::string& where) {
+  errno = 0;
+  char* stop = nullptr;
+  double value = std::strtod(text.c_str(), &stop);
+  if (stop == text.c_str() || errno != 0 || !std::isfinite(value))
+    throw DeviceError(where + ": '" + text + "' is not a number");
+  std::string suffix = spice::lower(std::string(stop));
+  static const std::vector<std::pair<std::string, double>> scales = {
+      {"meg", 1e6}, {"f", 1e-15}, {"p", 1e-12}, {"n", 1e-9}, {"u", 1e-6}, {"m", 1e-3}, {"k", 1e3}, {"g", 1e9}, {"t", 1e12}};
+  if (suffix.empty()) return value;
+  for (const auto& [name, scale] : scales)
+    if (suffix == name) return value * scale;
+  throw DeviceError(where + ": '" + text + "' has an unknown suffix");
+}
+
+std::string device_id(Channel channel, double w, double l) {
+  std::string where = channel == Channel::n ? "nmos" : "pmos";
+  return where + "_w" + std::to_string(nanometres(w, where)) + "n_l" + std::to_string(nanometres(l, where)) + "n";
+}
+
+std::string LoopDevice::instance_line() const {
+  std::string line;
+  for (const auto& [name, value] : parameters) line += (line.empty() ? "" : " ") + name + "=" + value;
+  return line;
+}
+
+std::vector<LoopDevice> collect_loop_devices(const std::vector<CellNetlist>& cells) {
+  std::map<std::string, LoopDevice> found;
+  for (const auto& cell : cells) {
+    std::set<std::string> loop;
+    for (const auto& net : cell.description.loop_nets) loop.insert(spice::lower(net));
+    if (loop.empty()) throw DeviceError(cell.description.cell + ": no loop nets");
+    int on_loop = 0;
+
+    for (const auto& transistor : cell.subcircuit.devices) {
+      bool touches = false;
+      for (const auto& node : transistor.nodes) touches = touches || loop.count(spice::lower(node));
+      if (!touches) continue;
+      ++on_loop;
+
+      std::string where = cell.description.cell + " " + transistor.name;
+      std::string model = spice::lower(transistor.model);
+      if (model != "sg13_lv_nmos" && model != "sg13_lv_pmos")
+        throw DeviceError(where + ": model " + transistor.model + " is not sg13_lv_nmos or sg13_lv_pmos");
+      for (const auto& [name, value] : transistor.parameters)
+        if (!kInstanceParameters.count(name)) throw DeviceError(where + ": unexpected instance parameter " + name);
+      for (const auto& name : kInstanceParameters)
+        if (!transistor.parameters.count(name)) throw DeviceError(where + ": no " + name + " given");
+      for (const char* single : {"ng", "m"})
+        if (spice_number(transistor.parameters.at(single), where) != 1)
+          throw DeviceError(where + ": " + single + " = " + transistor.parameters.at(single) + ", only 1 is fitted");
+
+      LoopDevice device;
+      device.model = model;
+      device.channel = model == "sg13_lv_nmos" ? Channel::n : Channel::p;
+      device.w = spice_number(transistor.parameters.at("w"), where);
+      device.l = spice_number(transistor.parameters.at("l"), where);
+      device.id = device_id(device.channel, device.w, device.l);
+      device.parameters = transistor.parameters;
+
+      auto [entry, fresh] = found.emplace(device.id, device);
+      // The sweep keeps one set of diffusion areas and perimeters for each size, so every
+      // instance of a size must carry the same ones.
+      if (!fresh) {
+        for (const auto& [name, value] : device.parameters)
+          if (spice_number(value, where) != spice_number(entry->second.parameters.at(name), entry->first))
+            throw DeviceError(where + ": " + name + " = " + value + " differs from another " + device.id + " (" +
+                              entry->second.parameters.at(name) + ")");
+      }
+      auto& users = entry->second.cells;
+      if (std::find(users.begin(), users.end(), cell.description.cell) == users.end())
+        users.push_back(cell.description.cell);
+    }
+    if (on_loop == 0) throw DeviceError(cell.description.cell + ": no transistor touches the loop nets");
+  }
+
+  std::vector<LoopDevice> devices;
+  for (auto& [id, device] : found) {
+    std::sort(device.cells.begin(), device.cells.end());
+    devices.push_back(device);
+  }
+  return devices;
+}
+
+std::vector<CellNetlist> read_cells(const kit::Kit& kit, const std::filesystem::path& cells_dir) {
+  std::vector<std::filesystem::path> files;
+  for (const auto& entry : std::filesystem::directory_iterator(cells_dir))
+    if (entry.path().extension() == ".toml") files.push_back(entry.path());
+  std::sort(files.begin(), files.end());
+  if (files.empty()) throw DeviceError("no cell descriptions in " + cells_dir.string());
+
+  std::vector<CellNetlist> cells;
+  for (const auto& file : files) {
+    CellNetlist cell;
+    cell.description = kit::read_cell_description(file);
+    cell.subcircuit = spice::read_subcircuit(kit.cell_library(), cell.description.cell);
+    kit::check_against_netlist(cell.description, cell.subcircuit);
+    cells.push_back(cell);
+  }
+  return cells;
+}
+
+const LoopDevice& find_device(const std::vector<LoopDevice>& devices, const std::string& id) {
+  for (const auto& device : devices)
+    if (device.id == id) return device;
+  throw DeviceError("no loop device " + id);
+}
+
+}  // namespace circuitsettle::device
