@@ -16,7 +16,7 @@ CONFIGURE = if ! grep -qsx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR
 	  ! test -f $(CMAKE_DIR)/Makefile; then \
 	  rm -rf $(CMAKE_DIR) && cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release $(CMAKE_FLAGS); fi
 
-.PHONY: all models library test check sample signoff pending-check fixtures results clean force
+.PHONY: all models library devices test check sample signoff pending-check fixtures results clean force
 
 all: models
 
@@ -47,6 +47,10 @@ models: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),models/$(corner)/$(c
 
 library:
 	$(MAKE) -k -j$(JOBS) models CELLS="$(CELLS)" CORNERS="$(CORNERS)"
+
+# Kit IV and CV sweeps of every loop transistor size, written to build/devices/CORNER/
+devices: $(BIN)
+	for corner in $(CORNERS); do $(BIN) devices --corner $$corner --jobs $(JOBS) || exit 1; done
 
 test:
 	@$(CONFIGURE)

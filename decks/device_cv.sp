@@ -59,55 +59,31 @@ foreach body {{body_levels}}
       echo "point = $&point"
       echo "curve = $&curve"
       let vg = v(g)[k]
-      print vg
       let vd = v(d)[k]
-      print vd
       let vs = v(s)[k]
-      print vs
       let vb = v(b)[k]
-      print vb
       let cgg = @{{device}}[cgg][k]
-      print cgg
       let cgd = @{{device}}[cgd][k]
-      print cgd
       let cgs = @{{device}}[cgs][k]
-      print cgs
       let cgb = @{{device}}[cgb][k]
-      print cgb
       let cdg = @{{device}}[cdg][k]
-      print cdg
       let cdd = @{{device}}[cdd][k]
-      print cdd
       let cds = @{{device}}[cds][k]
-      print cds
       let cdb = @{{device}}[cdb][k]
-      print cdb
       let csg = @{{device}}[csg][k]
-      print csg
       let csd = @{{device}}[csd][k]
-      print csd
       let css = @{{device}}[css][k]
-      print css
       let csb = @{{device}}[csb][k]
-      print csb
       let cbg = @{{device}}[cbg][k]
-      print cbg
       let cbd = @{{device}}[cbd][k]
-      print cbd
       let cbs = @{{device}}[cbs][k]
-      print cbs
       let cbb = @{{device}}[cbb][k]
-      print cbb
       let cgsol = @{{device}}[cgsol][k]
-      print cgsol
       let cgdol = @{{device}}[cgdol][k]
-      print cgdol
       let cjs = @{{device}}[cjs][k]
-      print cjs
       let cjd = @{{device}}[cjd][k]
-      print cjd
       let vth = @{{device}}[vth][k]
-      print vth
+      print vg vd vs vb cgg cgd cgs cgb cdg cdd cds cdb csg csd css csb cbg cbd cbs cbb cgsol cgdol cjs cjd vth
       echo "point_end = $&point"
       let point = point + 1
       let k = k + 1

@@ -39,15 +39,11 @@ foreach body {{body_levels}}
       echo "point = $&point"
       echo "curve = $&curve"
       let vg = v(g)[k]
-      print vg
       let vd = v(d)[k]
-      print vd
       let vs = v(s)[k]
-      print vs
       let vb = v(b)[k]
-      print vb
       let id = all_id[k]
-      print id
+      print vg vd vs vb id
       echo "point_end = $&point"
       let point = point + 1
       let k = k + 1

@@ -9,9 +9,10 @@ straight line that the settling time follows against the natural log of the dist
 the regeneration constant tau and the intercept gives the window Tw. The models are then played back
 in ngspice at offsets the fit never saw.
 
-This document covers the stages built so far: cell preparation, the offset sweep, the fit and the
-playback bench. The intrinsic PSP model, the device fits, the small-signal estimates, Liberty and
-MTBF are later stages, listed in ``signoff/pending``.
+This document covers the stages built so far: cell preparation, the offset sweep, the fit, the
+playback bench and the kit device sweeps with their generic fitter. The intrinsic PSP model, the
+fits of its local parameters, the small-signal estimates, Liberty and MTBF are later stages,
+listed in ``signoff/pending``.
 
 Flow
 ----
@@ -350,6 +351,118 @@ width of the last bracket, because both sweeps run the same deck on the same net
 benches timed 135 and 150 offsets. A playback edge ran 108 to 116 transients, which took 282 to
 288 s of one core for sg13g2_dfrbp_1 and 174 to 177 s for sg13g2_dlhq_1, and the two benches with
 their four edges ran side by side in 288 s.
+
+Device sweeps
+-------------
+
+The device fits compare our intrinsic PSP model with the kit's own devices, one transistor size at
+a time. ``circuitsettle devices --list`` reads every ``cells/*.toml``, loads that cell's subcircuit
+from the kit's library and keeps each sg13_lv_nmos or sg13_lv_pmos instance with a terminal on one
+of the loop nets. Sizes come from the netlist at run time and are never copied into the project.
+An instance with ng or m other than 1, another model or an unknown parameter is refused, and so
+are two instances of one size with different diffusion areas or perimeters, because the sweep
+keeps one set of them. The five cells give nine sizes, all with L = 130 nm.
+
+.. list-table:: Loop transistor sizes
+   :header-rows: 1
+
+   * - Device
+     - Cells
+   * - nmos_w420n_l130n, pmos_w420n_l130n
+     - all five
+   * - nmos_w740n_l130n, pmos_w1000n_l130n
+     - sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_dlhq_1, sg13g2_dllrq_1
+   * - pmos_w1120n_l130n
+     - sg13g2_dlhq_1, sg13g2_dllrq_1
+   * - nmos_w640n_l130n
+     - sg13g2_dllrq_1
+   * - nmos_w550n_l130n, pmos_w640n_l130n, pmos_w840n_l130n
+     - sg13g2_sdfbbp_1
+
+``circuitsettle devices --corner C --jobs N`` runs ``decks/device_iv.sp`` and
+``decks/device_cv.sp`` for every size through the runner and its cache, and writes
+``build/devices/C/ID.toml``. Both decks sweep the same grid with ``.dc``, so their points pair up
+one to one.
+
+.. list-table:: Bias grid (magnitudes)
+   :header-rows: 1
+
+   * - Curves
+     - Swept, 48 steps
+     - Held
+   * - transfer
+     - Vgs from 0 to VDD
+     - Vds = 0.05 V, VDD/2 and VDD
+   * - output
+     - Vds from 0 to VDD
+     - Vgs = VDD/3 to VDD in steps of VDD/6
+
+Every curve is run at Vsb = 0 and again at a reverse body bias of 0.6 V, which makes 16 curves and
+784 points per deck. The step is 25 mV at 1.2 V. The source is grounded and a p-channel device is
+swept with negative gate and drain voltages and its body at +0.6 V. The sweep file therefore holds
+node voltages against ground, and ``id`` is the current into the drain terminal (``-i(vd)``),
+negative for a conducting p-channel device.
+
+The CV deck saves the operating-point outputs of the PSP instance inside the kit's wrapper during
+the sweeps, for example ``save @n.x1.nsg13_lv_nmos[cgg]``. It records the 16 intrinsic
+capacitances (cgg to cbb), cgsol, cgdol, cjs, cjd and vth. These follow PSP's own convention:
+cxy = -dQx/dVy for x other than y, so cgs is positive and cds mostly negative, overlap and
+junction capacitances are not part of the matrix, and vth of a p-channel device is reported as a
+positive number. Values are printed with ``print`` under ``set numdgt=17``, because ``$&`` in an
+``echo`` keeps only six digits. Each point is a block between ``point`` and ``point_end``. The
+reader wants every point with exactly its names, on the plan's grid to 1 nV, and the deck's closing
+counts and ``sweep_end`` line, so an output that is garbled or cut short is an error.
+
+Measured at tt with one ngspice at a time on one core (``taskset -c 1``, ``--jobs 1``, empty cache,
+two runs on 2026-12-20), an IV deck took 0.74 to 1.03 s of CPU and a CV deck 2.3 to 3.2 s. All nine
+sizes took 30.9 s and 31.8 s, so CI can rebuild every device at tt from scratch. About a third of
+that is system time, because ngspice reads ``/proc/meminfo`` and ``/proc/self/statm`` for every
+control-block command, and the CV deck runs some 30 of them per point.
+
+Device fits
+-----------
+
+``fit_currents`` fits a parameter vector to the kit's currents through a model callback with
+Eigen's Levenberg-Marquardt module. It minimises the relative error (I_model - I_kit) /
+max(\|I_kit\|, 1 pA). The floor keeps points whose current is mostly junction or gate leakage
+(Vds = 0, deep subthreshold) from dominating. Each parameter starts at a fixed value and can be
+fitted in log space, which keeps it positive, or held fixed. A fit is bounded by 200 steps and
+20,000 passes of the model over the points, the numerical Jacobian's included. A fit that reaches
+either limit, meets a non-finite current, or lets a log-space parameter move more than a factor of
+1e12 from its start comes back unconverged and without parameters, so its last iterate cannot be
+written out.
+
+The first step is bounded by 0.01 of the scaled start instead of MINPACK's 100. On the toy EKV
+model of the unit tests, 6 of 6 starts came back within 1e-3 with the smaller bound and 4 of 6 with
+100, where the first step drove the mobility reduction, fitted in log space, towards zero, where
+it no longer affects the error.
+
+Overlap and junction capacitance are fitted as constants. For each pair, the kit's total less the
+callback's intrinsic value is averaged over the points, which is its least-squares constant, and
+the RMS and worst remainder are kept.
+
+.. list-table:: Extrinsic constants
+   :header-rows: 1
+
+   * - Constant
+     - Kit total
+     - Intrinsic part from the model
+   * - gate-source overlap
+     - cgs + cgsol
+     - cgs
+   * - gate-drain overlap
+     - cgd + cgdol
+     - cgd
+   * - source junction
+     - cbs + cjs
+     - cbs
+   * - drain junction
+     - cbd + cjd
+     - cbd
+
+Current errors are reported by region, using the overdrive Vgs - Vth with the kit's own vth at each
+point (Vgs mirrored for a p-channel device). Below -0.1 V is subthreshold, from -0.1 V to 0.2 V
+inclusive is moderate inversion, and above 0.2 V is strong inversion.
 
 Continuous integration
 ----------------------

@@ -39,8 +39,8 @@ double spice_number(const std::string& text, const std::string& where) {
 }
 
 std::string device_id(Channel channel, double w, double l) {
-  std::string where = channel == Channel::n ? "nmos" : "pmos";
-  return where + "_w" + std::to_string(nanometres(w, where)) + "n_l" + std::to_string(nanometres(l, where)) + "n";
+  std::string prefix = channel == Channel::n ? "nmos" : "pmos";
+  return prefix + "_w" + std::to_string(nanometres(w, prefix)) + "n_l" + std::to_string(nanometres(l, prefix)) + "n";
 }
 
 std::string LoopDevice::instance_line() const {

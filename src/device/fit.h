@@ -58,8 +58,8 @@ FitResult fit_currents(const std::vector<SweepPoint>& points, const std::vector<
 
 // Regions by overdrive Vgs - Vth with the kit's own vth at each point
 enum class Region { subthreshold, moderate, strong };
-constexpr double kModerateFrom = -0.1;  // V; below is subthreshold
-constexpr double kStrongAbove = 0.2;    // V; at most this is moderate
+constexpr double kModerateFrom = -0.1;  // V, subthreshold below
+constexpr double kStrongAbove = 0.2;    // V, strong inversion above
 std::string region_name(Region region);
 Region classify_overdrive(double overdrive);
 

@@ -13,7 +13,7 @@ namespace circuitsettle::device {
 
 namespace {
 
-// Voltages read back must sit on the plan's grid; ngspice's own sweep accumulates about 1e-16 V
+// Voltages read back must sit on the plan's grid. ngspice's own sweep accumulates about 1e-16 V.
 constexpr double kGridTolerance = 1e-9;
 
 std::string level_list(const std::vector<double>& levels, double sign) {

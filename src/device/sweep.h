@@ -19,7 +19,7 @@ constexpr int kSweepSteps = 48;
 
 enum class CurveKind { transfer, output };
 
-// One swept curve. Voltages are magnitudes here; the deck applies the device's polarity.
+// One swept curve. Voltages are magnitudes here, and the deck applies the device's polarity.
 struct Curve {
   CurveKind kind = CurveKind::transfer;
   double body = 0;   // |Vsb|
@@ -40,7 +40,8 @@ struct SweepPlan {
   int points() const { return static_cast<int>(curves().size()) * (steps + 1); }
 };
 
-// Vds = 0.05 V, VDD/2 and VDD; Vgs = VDD/3 to VDD in steps of VDD/6; Vsb = 0 and kBodyBias
+// Transfer curves at Vds = 0.05 V, VDD/2 and VDD, output curves at Vgs = VDD/3 to VDD in steps of
+// VDD/6, each at Vsb = 0 and at kBodyBias
 SweepPlan sweep_plan(const kit::Kit& kit, const LoopDevice& device, const kit::Corner& corner);
 SweepPlan sweep_plan(const LoopDevice& device, const kit::Corner& corner, const std::string& stamp);
 
