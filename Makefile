@@ -16,7 +16,7 @@ CONFIGURE = if ! grep -qsx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR
 	  ! test -f $(CMAKE_DIR)/Makefile; then \
 	  rm -rf $(CMAKE_DIR) && cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release $(CMAKE_FLAGS); fi
 
-.PHONY: all models library devices test check sample signoff pending-check fixtures results clean force
+.PHONY: all models library devices plots test check sample signoff pending-check fixtures results clean force
 
 all: models
 
@@ -48,9 +48,16 @@ models: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),models/$(corner)/$(c
 library:
 	$(MAKE) -k -j$(JOBS) models CELLS="$(CELLS)" CORNERS="$(CORNERS)"
 
-# Kit IV and CV sweeps of every loop transistor size, written to build/devices/CORNER/
-devices: $(BIN)
-	for corner in $(CORNERS); do $(BIN) devices --corner $$corner --jobs $(JOBS) || exit 1; done
+# Kit IV and CV sweeps of every loop transistor size, written to build/devices/CORNER/, and both
+# local-parameter fits of each
+models/%/devices.toml: $(BIN) decks/device_iv.sp decks/device_cv.sp corners.toml $(wildcard cells/*.toml)
+	$(BIN) devices --corner $*
+
+devices: $(foreach corner,$(CORNERS),models/$(corner)/devices.toml)
+
+# Fitted against kit currents of one corner, into build/plots/ (numpy and matplotlib)
+plots:
+	/usr/bin/python3 scripts/plot_devices.py --corner $(or $(CORNER),tt)
 
 test:
 	@$(CONFIGURE)
@@ -59,8 +66,9 @@ test:
 
 # The CI sample, characterised from an empty cache
 sample:
-	rm -rf build/cache build/sweeps build/runs
+	rm -rf build/cache build/sweeps build/runs build/devices build/sample
 	$(MAKE) -j$(JOBS) models CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
+	$(BIN) devices --corner tt --jobs $(JOBS) --out build/sample/devices/tt/devices.toml
 
 signoff: $(BIN)
 	signoff run signoff/sample.toml -v
@@ -94,6 +102,9 @@ results: $(BIN)
 	{ echo ".. Written by make results (build/circuitsettle results) from the committed models and the"; \
 	  echo "   sweeps they were fitted to."; echo; $(BIN) results; } > doc/results.rst.new
 	mv doc/results.rst.new doc/results.rst
+	{ echo ".. Written by make results (build/circuitsettle device-results) from models/CORNER/devices.toml."; \
+	  echo; $(BIN) device-results; } > doc/device_results.rst.new
+	mv doc/device_results.rst.new doc/device_results.rst
 
 clean:
 	rm -rf build

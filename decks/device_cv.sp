@@ -37,6 +37,9 @@ save @{{device}}[cgdol]
 save @{{device}}[cjs]
 save @{{device}}[cjd]
 save @{{device}}[vth]
+save @{{device}}[weff]
+save @{{device}}[leff]
+save @{{device}}[lp_tox]
 let point = 0
 let curve = 0
 
@@ -83,7 +86,10 @@ foreach body {{body_levels}}
       let cjs = @{{device}}[cjs][k]
       let cjd = @{{device}}[cjd][k]
       let vth = @{{device}}[vth][k]
-      print vg vd vs vb cgg cgd cgs cgb cdg cdd cds cdb csg csd css csb cbg cbd cbs cbb cgsol cgdol cjs cjd vth
+      let weff = @{{device}}[weff][k]
+      let leff = @{{device}}[leff][k]
+      let lp_tox = @{{device}}[lp_tox][k]
+      print vg vd vs vb cgg cgd cgs cgb cdg cdd cds cdb csg csd css csb cbg cbd cbs cbb cgsol cgdol cjs cjd vth weff leff lp_tox
       echo "point_end = $&point"
       let point = point + 1
       let k = k + 1

@@ -149,9 +149,10 @@ midpoint from its two end values and its curvature, and qim = G^2 Dm / (qgm + qb
 of the charge-sheet model at psi_m. In accumulation (VGB < VFB) the drain end is set equal to the
 source end, which m(u) allows without a kink, so the current is zero there.
 
-The charge-sheet path is Brews' closed form between the same two surface potentials, with constant
-mobility MU0 mux and no velocity saturation, series resistance or CLM. It is the reference for the
-linearisation and matches the linearised path only with those effects off. psi - phiT under its
+The charge-sheet path is Brews' closed form between the same two surface potentials, divided by
+the same Gmob, GdL and Gvsat as the linearised path, so that the device fits of the two paths
+differ only in how the channel charge is integrated. With those effects off it is the original
+charge-sheet current, the reference for the linearisation. psi - phiT under its
 square roots is replaced by phiT (x - 1 + exp(-x)), which differs by exp(-x) in inversion and keeps
 the form defined down to flat band.
 

@@ -1,5 +1,6 @@
 #include "device/devices.h"
 #include "device/sweep.h"
+#include "device/psp_fit.h"
 #include "flow/pending.h"
 #include "kit/cells.h"
 #include "kit/corners.h"
@@ -42,11 +43,13 @@ const char* kUsage = R"(usage: circuitsettle COMMAND [options]
   fit      --cell CELL --corner C             fit both edges and write models/C/CELL.toml
   playback --cell CELL                        signoff bench: replay the model at $SIGNOFF_CORNER
   results                                     tables of every cell and corner swept, for doc/results.rst
+  device-results                              error tables of every committed device fit, for doc/device_results.rst
   pending  --check FILE                       print the pending list, fail if an accuracy gate waits there
   psp-claims                                  recompute the PSP chapter's claims with our intrinsic model
   psp-benchmark [--count N]                   surface-potential evaluations per second, N passes (default 100)
-  devices  --corner C [--list]               IV and CV sweeps of every loop transistor size at C, written to
-                                             build/devices/C/ID.toml; --list prints the sizes and the cells using them
+  devices  --corner C [--list] [--out FILE]  IV and CV sweeps of every loop transistor size at C, written to
+                                             build/devices/C/ID.toml, and both local-parameter fits of each,
+                                             written to models/C/devices.toml; --list prints the sizes and cells
 
 common options: --kit ihp-sg13g2  --pdk-root DIR  --slew S  --load F  --jobs N  --no-cache
 )";
@@ -90,7 +93,7 @@ Options parse_options(int argc, char** argv) {
   if (argc < 2) throw std::runtime_error(kUsage);
   Options options;
   options.command = argv[1];
-  static const std::set<std::string> known = {"cell", "corner", "edge", "kit", "pdk-root", "slew", "load", "jobs", "check", "count"};
+  static const std::set<std::string> known = {"cell", "corner", "edge", "kit", "pdk-root", "slew", "load", "jobs", "check", "count", "out"};
   for (int i = 2; i < argc; ++i) {
     std::string word = argv[i];
     if (word == "--no-cache") {
@@ -292,6 +295,14 @@ int command_fit(const Options& options) {
   return 0;
 }
 
+int command_device_results(const Options&) {
+  std::vector<device::CornerFits> corners;
+  for (const auto& corner : kit::read_corners("corners.toml"))
+    corners.push_back({corner.name, device::read_device_fits(fs::path("models") / corner.name / "devices.toml")});
+  std::cout << device::format_device_results(corners);
+  return 0;
+}
+
 int command_results(const Options& options) {
   auto kit = kit::open_kit(options.get("kit", "ihp-sg13g2"), options.optional("pdk-root"));
   auto corners = kit::read_corners("corners.toml");
@@ -437,6 +448,7 @@ int command_devices(const Options& options) {
   auto results = runner.run_all(jobs, parallel);
 
   double total_cpu = 0;
+  std::vector<device::DeviceSweep> sweeps;
   for (std::size_t i = 0; i < plans.size(); ++i) {
     const auto& iv = results[2 * i];
     const auto& cv = results[2 * i + 1];
@@ -459,12 +471,37 @@ int command_devices(const Options& options) {
               << " points, IV " << sweep.iv_cpu_seconds << " s, CV " << sweep.cv_cpu_seconds << " s CPU"
               << (sweep.from_cache ? " (cached)" : "") << ", wrote " << out.string() << "\n";
 
-    // Local-parameter fits of the intrinsic model go here, one per sweep, with
-    // device::fit_currents for the currents and device::fit_extrinsic for the capacitances.
+    sweeps.push_back(std::move(sweep));
   }
   std::cout << std::setprecision(4) << devices.size() << " devices at " << corner.name << ": " << total_cpu
             << " s CPU in ngspice\n";
-  return 0;
+
+  // Both current paths of every device, then one file for the corner
+  std::vector<device::DeviceFit> fits;
+  int failed = 0;
+  for (const auto& sweep : sweeps) {
+    fits.push_back(device::fit_device(sweep));
+    const auto& fit = fits.back();
+    spice::write_text_atomic(fs::path("build/devices") / corner.name / (fit.id + ".fit.csv"),
+                             device::format_fit_table(sweep, fit));
+    std::cout << std::setprecision(4) << fit.id << " " << corner.name << ": fit " << fit.fit_cpu_seconds << " s CPU";
+    for (const auto* path_fit : {&fit.linearised, &fit.charge_sheet}) {
+      std::cout << ", " << device::path_name(path_fit->path) << " ";
+      if (path_fit->result.converged)
+        std::cout << path_fit->result.iterations << " steps, rms " << path_fit->result.rms_error << ", worst "
+                  << path_fit->result.worst_error;
+      else
+        std::cout << "FAILED (" << path_fit->result.reason << ")", ++failed;
+    }
+    std::cout << "\n";
+  }
+  fs::path model_file = fs::path(options.get("out", "models/" + corner.name + "/devices.toml"));
+  std::string text = device::format_device_fits(corner.name, fits);
+  spice::write_text_atomic(model_file, text);
+  device::read_device_fits(model_file);
+  std::cout << "wrote " << model_file.string() << (failed ? ", with " + std::to_string(failed) + " failed fits" : "")
+            << "\n";
+  return failed ? 1 : 0;
 }
 
 int command_pending(const Options& options) {
@@ -508,6 +545,7 @@ int main(int argc, char** argv) {
     if (options.command == "psp-claims") return command_psp_claims(options);
     if (options.command == "psp-benchmark") return command_psp_benchmark(options);
     if (options.command == "devices") return command_devices(options);
+    if (options.command == "device-results") return command_device_results(options);
     if (options.command == "help" || options.command == "--help") {
       std::cout << kUsage;
       return 0;

@@ -1,5 +1,6 @@
 #include "device/devices.h"
 #include "device/fit.h"
+#include "device/psp_fit.h"
 #include "device/sweep.h"
 #include "kit/corners.h"
 #include "kit/kit.h"
@@ -503,4 +504,181 @@ TEST(DeviceSweep, GarbledSweepFileFails) {
   renamed.replace(renamed.find("device = \"nmos_w740n_l130n\""), 27, "device = \"nmos_w750n_l130n\"");
   EXPECT_THROW(parse_device_sweep(renamed, "renamed"), DeviceError);
   EXPECT_THROW(parse_device_sweep("", "empty"), DeviceError);
+}
+
+// Local-parameter fits of the intrinsic model
+
+namespace {
+
+const std::vector<std::string> kFitNames = {"vfb", "nsub", "mu0", "mue", "thesat", "alp", "cf", "af"};
+const std::vector<double> kFitTruth = {-0.80, 6e23, 0.012, 2e-8, 1.5, 0.12, 0.15, 0.08};
+
+// The kit sweep's grid and operating points with currents made by the model from kFitTruth
+DeviceSweep made_sweep(psp::CurrentPath path) {
+  DeviceSweep sweep = kit_run("nmos_w740n_l130n").sweep;
+  auto truth = apply(base_parameters(sweep), kFitNames, kFitTruth);
+  for (auto& point : sweep.points) point.id = model_current(truth, point, path);
+  return sweep;
+}
+
+const PathFit& path_of(const DeviceFit& fit, psp::CurrentPath path) {
+  return path == psp::CurrentPath::linearised ? fit.linearised : fit.charge_sheet;
+}
+
+}  // namespace
+
+TEST(DevicePspFit, RecoversKnownParametersOnBothPaths) {
+  ASSERT_EQ(fit_parameters(Channel::n).size(), kFitNames.size());
+  for (auto path : {psp::CurrentPath::linearised, psp::CurrentPath::charge_sheet}) {
+    auto fit = fit_device(made_sweep(path));
+    const auto& result = path_of(fit, path).result;
+    ASSERT_TRUE(result.converged) << path_name(path) << ": " << result.reason;
+    ASSERT_EQ(result.names, kFitNames);
+    for (std::size_t i = 0; i < kFitNames.size(); ++i)
+      EXPECT_NEAR(result.parameters[i] / kFitTruth[i], 1.0, 1e-3) << path_name(path) << " " << kFitNames[i];
+  }
+}
+
+TEST(DevicePspFit, IterationLimitJustPastFails) {
+  auto sweep = made_sweep(psp::CurrentPath::linearised);
+  int needed = fit_device(sweep).linearised.result.iterations;
+  ASSERT_GT(needed, 1);
+
+  auto options = device_fit_options();
+  options.max_iterations = needed;
+  EXPECT_TRUE(fit_device(sweep, options).linearised.result.converged);
+  options.max_iterations = needed - 1;
+  auto short_fit = fit_device(sweep, options);
+  EXPECT_FALSE(short_fit.linearised.result.converged);
+  EXPECT_NE(short_fit.linearised.result.reason.find("iteration limit"), std::string::npos);
+  EXPECT_TRUE(short_fit.linearised.result.parameters.empty());
+
+  // a failed path is written as failed, without parameters, and reads back as such
+  fs::path file = kRoot / "build/test_scratch" / ("short_fit_" + std::to_string(::getpid()) + ".toml");
+  spice::write_text_atomic(file, format_device_fits("tt", {short_fit}));
+  auto stored = read_device_fits(file);
+  fs::remove(file);
+  ASSERT_EQ(stored.size(), 1u);
+  EXPECT_FALSE(stored[0].linearised.converged);
+  EXPECT_NE(stored[0].linearised.reason.find("iteration limit"), std::string::npos);
+  std::string text = format_device_fits("tt", {short_fit});
+  std::string linearised = text.substr(text.find("[device.linearised]"));
+  linearised = linearised.substr(0, linearised.find("[device.charge_sheet]"));
+  EXPECT_NE(linearised.find("failed = "), std::string::npos);
+  EXPECT_EQ(linearised.find("vfb = "), std::string::npos);
+}
+
+TEST(DevicePspFit, LeavesOutPointsWithoutDrainVoltage) {
+  DeviceSweep sweep;
+  for (double vds : {0.0, 0.999e-3, 1.001e-3, -1.001e-3, -0.999e-3}) {
+    SweepPoint point;
+    point.vd = vds;
+    sweep.points.push_back(point);
+  }
+  auto kept = fit_points(sweep);
+  ASSERT_EQ(kept.size(), 2u);
+  EXPECT_DOUBLE_EQ(kept[0].vd, 1.001e-3);
+  EXPECT_DOUBLE_EQ(kept[1].vd, -1.001e-3);
+}
+
+// The committed fit at tt against the kit's own current and against the model called directly
+TEST(DevicePspFit, CommittedFitFollowsTheKitInStrongInversion) {
+  auto stored = read_device_fits(kRoot / "models/tt/devices.toml");
+  for (const std::string id : {"nmos_w740n_l130n", "pmos_w1000n_l130n"}) {
+    auto entry = std::find_if(stored.begin(), stored.end(), [&](const StoredDevice& d) { return d.id == id; });
+    ASSERT_NE(entry, stored.end()) << id;
+    const auto& run = kit_run(id);
+    double sign = run.plan.device.polarity();
+
+    // transfer curve at Vds = VDD/2 and Vsb = 0, Vgs = VDD (index 48)
+    const auto& point = run.sweep.points[49 + 48];
+    ASSERT_NEAR(point.vg, sign * 1.2, 1e-12) << id;
+    ASSERT_NEAR(point.vd, sign * 0.6, 1e-12) << id;
+    for (const auto* path : {&entry->linearised, &entry->charge_sheet}) {
+      ASSERT_TRUE(path->converged) << id;
+      double model = psp::drain_current(path->parameters, {point.vg, point.vd, point.vs, point.vb},
+                                        path == &entry->linearised ? psp::CurrentPath::linearised
+                                                                   : psp::CurrentPath::charge_sheet);
+      EXPECT_NEAR(model / point.id, 1.0, path->worst_error) << id;
+
+      // source and drain swapped gives the opposite sign
+      double swapped = psp::drain_current(path->parameters, {point.vg, point.vs, point.vd, point.vb},
+                                          psp::CurrentPath::linearised);
+      EXPECT_LT(swapped * point.id, 0) << id;
+    }
+  }
+}
+
+TEST(DevicePspFit, ChargeLengthGivesTheKitGateCapacitance) {
+  const auto& sweep = kit_run("nmos_w740n_l130n").sweep;
+  auto fit = fit_device(sweep);
+  ASSERT_TRUE(fit.linearised.result.converged) << fit.linearised.result.reason;
+  EXPECT_GT(fit.charge_length, 0.3 * fit.leff);
+  EXPECT_LT(fit.charge_length, 1.5 * fit.leff);
+
+  const auto& point = sweep.points[48];
+  ASSERT_NEAR(point.vg, 1.2, 1e-12);
+  auto p = fit.linearised.parameters;
+  p.length = fit.charge_length;
+  double step = 1e-4;
+  double cgg = (psp::terminal_charges(p, {point.vg + step, point.vd, point.vs, point.vb}).qg -
+                psp::terminal_charges(p, {point.vg - step, point.vd, point.vs, point.vb}).qg) /
+               (2 * step);
+  EXPECT_NEAR(cgg / point.op.cgg, 1.0, 1e-6);
+  EXPECT_NEAR(fit.tox, point.op.lp_tox, 1e-15);
+}
+
+TEST(DevicePspFit, ReaderRefusesGarbledFiles) {
+  std::string text = spice::read_text(kRoot / "models/tt/devices.toml");
+  fs::path file = kRoot / "build/test_scratch" / ("garbled_fit_" + std::to_string(::getpid()) + ".toml");
+  auto refused = [&](const std::string& garbled) {
+    spice::write_text_atomic(file, garbled);
+    try {
+      read_device_fits(file);
+    } catch (const DeviceError& error) {
+      return std::string(error.what());
+    }
+    return std::string();
+  };
+
+  spice::write_text_atomic(file, text);
+  EXPECT_EQ(read_device_fits(file).size(), 9u);
+  EXPECT_NE(refused(replace_value(text, "[device.linearised]", "mu0", "nan")).find("mu0"), std::string::npos);
+  EXPECT_NE(refused(replace_value(text, "[[device]]", "tox", "\"thin\"")).find("tox"), std::string::npos);
+  EXPECT_NE(refused(text.substr(0, text.size() / 2) + "\n[[device]\n").find("garbled_fit"), std::string::npos);
+  std::string no_path = text;
+  std::size_t at = no_path.find("[device.charge_sheet]");
+  no_path.replace(at, std::string("[device.charge_sheet]").size(), "[device.other]");
+  // the capacitance table below still makes an empty charge_sheet table, so its first value is missing
+  EXPECT_NE(refused(no_path).find("charge_sheet vfb is missing"), std::string::npos);
+  EXPECT_NE(refused("corner = \"tt\"\n").find("no [[device]]"), std::string::npos);
+  fs::remove(file);
+}
+
+TEST(DevicePspFit, ResultTableNamesTheWorstDeviceInEitherOrder) {
+  auto device = [](const std::string& id, double worst) {
+    StoredDevice d;
+    d.id = id;
+    d.base.length = 1e-7;
+    d.charge_length = 5e-8;
+    for (auto* path : {&d.linearised, &d.charge_sheet}) {
+      path->converged = true;
+      for (std::size_t r = 0; r < 3; ++r) path->regions[r] = {static_cast<Region>(r), 10, 0.01, 0.02, -1};
+      path->regions[static_cast<std::size_t>(Region::strong)].worst = worst;
+    }
+    return d;
+  };
+  auto low = device("nmos_low", 0.05), high = device("nmos_high", 0.07);
+  for (const auto& order : {std::vector<StoredDevice>{low, high}, std::vector<StoredDevice>{high, low}}) {
+    std::string table = format_device_results({{"tt", order}});
+    EXPECT_NE(table.find("7.00, nmos_high (linearised)"), std::string::npos) << table;
+    EXPECT_NE(table.find("4 of 4"), std::string::npos);
+  }
+
+  auto failed = low;
+  failed.charge_sheet = StoredPath{};
+  failed.charge_sheet.reason = "iteration limit of 200 reached";
+  std::string table = format_device_results({{"tt", {failed}}});
+  EXPECT_NE(table.find("1 of 2"), std::string::npos);
+  EXPECT_NE(table.find("iteration limit of 200 reached"), std::string::npos);
 }

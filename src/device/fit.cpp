@@ -22,6 +22,8 @@ struct Mapping {
       if (!std::isfinite(p.start)) throw std::invalid_argument("parameter " + p.name + " starts at a non-finite value");
       if (p.log_scale && p.start <= 0)
         throw std::invalid_argument("parameter " + p.name + " is fitted in log space but starts at " + std::to_string(p.start));
+      if (p.square && (p.start < 0 || p.log_scale))
+        throw std::invalid_argument("parameter " + p.name + " is fitted as a square root but starts below zero or in log space");
       if (!p.fixed) free.push_back(i);
     }
   }
@@ -30,7 +32,7 @@ struct Mapping {
     Eigen::VectorXd u(static_cast<Eigen::Index>(free.size()));
     for (std::size_t j = 0; j < free.size(); ++j) {
       const auto& p = parameters[free[j]];
-      u[static_cast<Eigen::Index>(j)] = p.log_scale ? std::log(p.start) : p.start;
+      u[static_cast<Eigen::Index>(j)] = p.log_scale ? std::log(p.start) : p.square ? std::sqrt(p.start) : p.start;
     }
     return u;
   }
@@ -40,7 +42,8 @@ struct Mapping {
     for (const auto& p : parameters) out.push_back(p.start);
     for (std::size_t j = 0; j < free.size(); ++j) {
       double x = u[static_cast<Eigen::Index>(j)];
-      out[free[j]] = parameters[free[j]].log_scale ? std::exp(x) : x;
+      const auto& p = parameters[free[j]];
+      out[free[j]] = p.log_scale ? std::exp(x) : p.square ? x * x : x;
     }
     return out;
   }

@@ -18,6 +18,7 @@ struct FitParameter {
   double start = 0;
   bool log_scale = false;  // fitted as ln(value), so the value stays positive
   bool fixed = false;      // held at start
+  bool square = false;     // fitted as sqrt(value), so the value stays at or above zero and can reach it
 };
 
 struct FitOptions {

@@ -131,8 +131,8 @@ std::string render_device_deck(const SweepPlan& plan, DeckKind kind, const std::
   return spice::expand_template(template_text, fields, "device_" + deck_kind_name(kind) + ".sp");
 }
 
-const std::array<OperatingValue, 21>& operating_values() {
-  static const std::array<OperatingValue, 21> values = {{
+const std::array<OperatingValue, 24>& operating_values() {
+  static const std::array<OperatingValue, 24> values = {{
       {"cgg", &OperatingPoint::cgg},     {"cgd", &OperatingPoint::cgd},     {"cgs", &OperatingPoint::cgs},
       {"cgb", &OperatingPoint::cgb},     {"cdg", &OperatingPoint::cdg},     {"cdd", &OperatingPoint::cdd},
       {"cds", &OperatingPoint::cds},     {"cdb", &OperatingPoint::cdb},     {"csg", &OperatingPoint::csg},
@@ -140,6 +140,7 @@ const std::array<OperatingValue, 21>& operating_values() {
       {"cbg", &OperatingPoint::cbg},     {"cbd", &OperatingPoint::cbd},     {"cbs", &OperatingPoint::cbs},
       {"cbb", &OperatingPoint::cbb},     {"cgsol", &OperatingPoint::cgsol}, {"cgdol", &OperatingPoint::cgdol},
       {"cjs", &OperatingPoint::cjs},     {"cjd", &OperatingPoint::cjd},     {"vth", &OperatingPoint::vth},
+      {"weff", &OperatingPoint::weff},   {"leff", &OperatingPoint::leff},   {"lp_tox", &OperatingPoint::lp_tox},
   }};
   return values;
 }

@@ -61,13 +61,15 @@ struct OperatingPoint {
   double cjs = 0, cjd = 0;
   // PSP reports a p-channel threshold mirrored, so it is positive for both polarities here
   double vth = 0;
+  // Effective geometry and TOX of the kit's own local parameters
+  double weff = 0, leff = 0, lp_tox = 0;
 };
 
 struct OperatingValue {
   const char* name;
   double OperatingPoint::*member;
 };
-const std::array<OperatingValue, 21>& operating_values();
+const std::array<OperatingValue, 24>& operating_values();
 
 struct SweepPoint {
   int curve = 0;

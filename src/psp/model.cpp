@@ -443,7 +443,9 @@ OperatingPoint operating_point(const Parameters& parameters, const Terminals& te
   op.current_linearised = p.mu0 * p.mux / (gmob * gdl) * scale * (qim + alpha) * dx / gvsat;
   double brews = (n.xg + 1) * dx - 0.5 * dx * (xd + xs) - 2.0 / 3 * n.gf * (pd * std::sqrt(pd) - ps * std::sqrt(ps)) +
                  n.gf * (std::sqrt(pd) - std::sqrt(ps));
-  op.current_charge_sheet = p.mu0 * p.mux * scale * brews;
+  // Both paths share the mobility, CLM and velocity saturation factors, so that a fit of each
+  // differs only in how the channel charge is integrated
+  op.current_charge_sheet = p.mu0 * p.mux / (gmob * gdl) * scale * brews / gvsat;
 
   // Charges, Eqs. (24) to (32) with Eq. (30) as restored
   double alpha_prime = alpha * (1 + 0.5 * z / (gvsat * gvsat));
