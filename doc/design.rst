@@ -9,9 +9,10 @@ straight line that the settling time follows against the natural log of the dist
 the regeneration constant tau and the intercept gives the window Tw. The models are then played back
 in ngspice at offsets the fit never saw.
 
-This document covers cell preparation, the offset sweep, the fit and the playback bench. The
-intrinsic PSP model is described in ``doc/psp.rst``. The device fits, the small-signal estimates,
-Liberty and MTBF are later stages, listed in ``signoff/pending``.
+The stages built so far are cell preparation, the offset sweep, the fit and the playback bench,
+and they cover all five cells at all five corners of ``cornerMOSlv.lib``. The intrinsic PSP model
+is a C++ library described in ``doc/psp.rst``. The device fits, the small-signal estimates, Liberty
+and MTBF are later stages, listed in ``signoff/pending``.
 
 Flow
 ----
@@ -43,6 +44,19 @@ and data edge, so ``make -j`` does the job control.
      - model file, signoff's header and netlist
      - figures on standard output
      - ``circuitsettle playback --cell CELL`` (a signoff bench)
+   * - Result tables
+     - model files, recorded sweeps, device fits
+     - ``doc/results.rst``, ``doc/device_results.rst``
+     - ``make results``
+   * - Intrinsic model claims
+     - nothing (the model alone)
+     - figures on standard output
+     - ``circuitsettle psp-claims``
+   * - Device sweeps and fits
+     - kit SPICE library, ``cells/*.toml``, ``corners.toml``, ``decks/device_iv.sp``,
+       ``decks/device_cv.sp``
+     - ``build/devices/CORNER/ID.{toml,fit.csv}``, ``models/CORNER/devices.toml``
+     - ``circuitsettle devices --corner C``
 
 Cells and corners
 -----------------
@@ -65,14 +79,35 @@ port and net it names against that subcircuit. Device sizes are never copied int
      - CLK rising
      - net6, net4 (master)
      - RESET_B = 1
+   * - sg13g2_dfrbpq_2
+     - ff
+     - CLK rising
+     - net6, net4 (master)
+     - RESET_B = 1
+   * - sg13g2_sdfbbp_1
+     - ff
+     - CLK rising
+     - DbbTG, DbLatchM (master)
+     - SCE = 0, SCD = 0, SET_B = 1, RESET_B = 1
    * - sg13g2_dlhq_1
      - latch
      - GATE falling (closing)
      - qint, qint_b
      - none
+   * - sg13g2_dllrq_1
+     - latch
+     - GATE_N rising (closing)
+     - qint, qint_b
+     - RESET_B = 1
+
+sg13g2_dfrbpq_2 has the core of sg13g2_dfrbp_1 with a two-finger Q driver and no Q_N. In
+sg13g2_sdfbbp_1 the scan multiplexer drives Db, and the transmission gate XN8, XP8 closes on the
+rising clock edge and leaves the master loop DbbTG, DbLatchM holding. Q_N is left unloaded on the
+cells that have it.
 
 ``corners.toml`` names the five process sections of ``cornerMOSlv.lib`` with their supply and
-temperature, and the kit Liberty whose header gives the thresholds. Only tt is characterised so far.
+temperature, and the kit Liberty whose header gives the thresholds. sf and fs take the header of
+the typical Liberty, because the kit ships no library at those corners.
 
 Decks and the runner
 --------------------
@@ -124,8 +159,8 @@ derate 1).
    * - 4.661
      - reference edge (CLK rising)
      - reference edge (GATE falling)
-   * - 8.661
-     - end of the transient
+   * - 8.661 or later
+     - end of the transient (4 ns window or more)
      - end of the transient
 
 The old state is always loaded through the clock, never by reset or set, so falling data starts
@@ -145,6 +180,15 @@ from its control block with ``alterparam`` and ``reset``, then ``destroy all`` s
    40. A distance below ten brackets would not be timed.
 4. The nominal settling time tcq_nom is timed at 1 ns before delta0.
 
+Each transient runs for a window of at least 4 ns after the reference edge, and the window is
+sized from the sweep's own results. After a sweep, every timed point and the deepest offset asked
+for (1e-21 s) must settle at least 1 ns before the window ends. The deepest offset is judged on each
+side's line through its deepest usable point and the usable point nearest a decade above it. When
+a sweep falls short, it is run again with the window that this asks for, rounded up to 0.5 ns, and
+a sweep still short after three passes is an error. The flip-flops at ss and sg13g2_dllrq_1 with
+rising data at ss needed 4.5 ns; every other sweep kept 4 ns. The window is recorded in the sweep
+record and in the model file, and playback uses the model's window.
+
 ngspice's ``$&`` substitution keeps six significant digits, so the control block splits every
 offset into whole picoseconds, whole attoseconds and a remainder in yoctoseconds, each of which
 six digits hold exactly, and the deck adds them back in a parameter expression. Values written by
@@ -154,11 +198,10 @@ What is timed
 ~~~~~~~~~~~~~
 
 The timed quantity tcq is the settling time of the cell: the time from the reference edge until Q
-and both loop nets have last entered the 10 % band of the rail each ends at. We first timed the
-last 50 % crossing of Q, as the plan asked, and the sweeps showed why that does not work on these
-cells. While the loop is balanced, Q sits at a level of its own, and Q then crosses 50 % either
-when the loop resolves or while it is still balanced, depending on which side of 50 % that level
-lies:
+and both loop nets have last entered the 10 % band of the rail each ends at. The last 50 % crossing
+of Q, which we timed first, does not work on these cells. While the loop is balanced, Q sits at a
+level of its own, and Q then crosses 50 % either when the loop resolves or while it is still
+balanced, depending on which side of 50 % that level lies:
 
 * sg13g2_dlhq_1 with rising data: the 50 % crossing on the capture side grows ever more slowly
   below 1e-14 s and has levelled off at 480.5 ps by 1e-18 s, so it never shows the resolution
@@ -183,8 +226,10 @@ usable when its transient finished without an error line, it ended on its own si
 and it has a settling time.
 
 tau_deep is the slope over the deepest decade of the band. Delta_min and tcq_min are the band's
-deepest point, never one below it, and the model reader refuses a file whose Delta_min is not the
-band's end.
+deepest point, never one below it. Every later reader extrapolates from that point, so the model
+reader refuses a file whose Delta_min is not the band's end or whose tcq_min lies more than 4 RMS
+residuals plus 1 ps off its own side's line. The fit runs the reader's checks on the text it is
+about to write, and writes nothing when they fail.
 
 The window comes from the intercept. With t_ref = tcq_nom for a flip-flop and t_ref = 0 (the closing
 edge) for a latch, a data change at Delta on one side leaves the cell unsettled at t_ref + S when
@@ -204,6 +249,8 @@ sum. An edge whose capture or miss side has no band is refused, so no model file
      - reference for S, nominal settling time (s)
    * - ``Tw``
      - T0 of the capture side plus T0 of the miss side (s)
+   * - ``observe``
+     - window of each transient after the reference edge (s)
    * - ``[EDGE.capture]``, ``[EDGE.miss]``
      - per side: ``tau``, ``a``, ``tau_deep``, ``Delta_min``, ``tcq_min``, ``T0``, ``band_first``,
        ``band_last``, ``points``, ``rms_residual``
@@ -213,11 +260,23 @@ Playback
 
 Playback is a signoff bench, one per cell. signoff runs ``circuitsettle playback --cell CELL`` at
 every corner of the locked limits and hands it its own header and the kit's netlist, so the
-playback never sees the prepared netlist the sweep used. It runs the same deck template with
-another search: the bracket starts at the model's delta0 plus and minus 2 ps, and only if that
-bracket does not hold the balance do doubling steps (at most 8 points) measure how far away it is.
-Bisection then runs to the same 1e-23 s bracket, and every offset 10^(-11 - (k + 0.5)/4) s that lies
-strictly inside a side's band is timed on that side. The model's tcq comes from a - tau ln(Delta),
+playback never sees the prepared netlist the sweep used. It runs the same deck template, with the
+model's window, and another search. The first bracket runs from 2 ps below the model's delta0 to
+1 ps above it, and only if that bracket does not hold the balance do doubling steps (at most 8
+points) measure how far away it is. The bracket is lopsided on purpose. Where the sweep's own
+bisection ended on an unresolved point, the model's delta0 is that point, and a bracket centred on
+it puts the first bisection point there, where it cannot resolve either. That stopped the playback
+of sg13g2_dfrbpq_2 at ss after three transients with a 4 ps bracket in a first library run.
+
+The first two bisection points go to the deepest offset of each side's band (delta0 minus the
+capture band's end, delta0 plus the miss band's end), where the sweep saw the cell resolve. When
+the balance has not moved, they bracket it at once, and a few more halvings bring the bracket
+below 1e-23 s. A seed that lies outside the current bracket is skipped for the midpoint, so a
+moved balance is found by ordinary halving. The seeds cut a playback edge of sg13g2_dfrbp_1 at tt
+from 108 to 80 transients and one of sg13g2_dlhq_1 from 116 to 87, with the same figures. For a
+sweep the bisection field renders to the plain midpoint, so the sweep decks are unchanged and
+keep their keys. Every offset 10^(-11 - (k + 0.5)/4) s that lies strictly inside a side's band is
+then timed on that side. The model's tcq comes from a - tau ln(Delta),
 with Delta taken from the playback's own delta0. A played-back point that is not usable makes the
 bench exit with status 1.
 
@@ -231,260 +290,222 @@ bench exit with status 1.
      - largest \|tcq_sim - tcq_model\| / max(5 % of \|tcq_sim\|, 2 ps), both edges and sides
      - at most 1
    * - ``balance_error_ps``
-     - largest \|delta0_sim - delta0_model\| over both edges
+     - largest \|delta0_sim - delta0_model\| plus half the played bracket, over both edges
      - at most 2
    * - ``points``
      - played-back offsets
      - at least 6
 
-Results at tt
--------------
 
-The figures below come from ``circuitsettle sweep`` and ``circuitsettle fit`` run on 2026-12-19 on
-the sweep decks whose SHA-256 the committed model files record. Both cells settle on a straight
-line down to 1e-21 s, the deepest offset asked for, so no numerical floor was reached there. The
-last one or two local slopes of some sides move by 1 to 3.4 ps, the most on the miss side of
-sg13g2_dfrbp_1 with rising data between 1.78e-21 and 1e-21 s, which is where numerical noise
-begins. The band rule leaves that last point out.
+Results
+-------
 
-.. list-table::
+``make library`` swept and fitted all five cells at all five corners on 2026-12-20, and every one of
+the 50 edges gave a model. ``make results`` wrote the tables of ``doc/results.rst`` from the
+committed model files and the sweeps they were fitted to (the deck hashes are in the model files).
+Those tables give, for every cell, corner, data edge and side: delta0, tau, tau_deep, the band, its
+points and RMS residual, T0 and Tw, where the line ends, and what each sweep cost.
+
+How tau moves with the corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Taking each cell and corner at the largest tau of its four sides, tau at ss (1.08 V, 125 C) is 1.81
+to 1.88 times its value at tt, and at ff (1.32 V, -40 C) 0.55 to 0.58 times. The two skewed corners
+at 1.2 V and 25 C stay close to tt, with sf 2 to 4 % below it and fs 1 to 8 % above it in every
+cell, so the loop is slowed more by slow p-channel devices than by slow n-channel ones. The largest
+tau of the library is 120.57 ps (sg13g2_dfrbp_1 at ss, falling data, miss side) and the smallest
+31.47 ps (sg13g2_dlhq_1 at ff), a ratio of 3.83. For every cell the corner with the largest tau is
+ss.
+
+The balance offset follows the same order, moving from about -100 ps at tt to -150 to -190 ps at ss
+for the flip-flops. Tw, which counts from tcq_nom for a flip-flop and from the closing edge for a
+latch, grows at ss by less than tau does, because T0 = exp((a - t_ref)/tau) takes most of the
+change in a and tau together.
+
+The cell whose rise and fall balance offsets differ most is sg13g2_dlhq_1 at every corner (71.7 ps
+at tt, 51.2 to 99.0 ps over the corners). At tt the other cells differ by 35.2 ps
+(sg13g2_dllrq_1), 6.5 ps (sg13g2_dfrbpq_2), 5.1 ps (sg13g2_dfrbp_1) and 3.6 ps (sg13g2_sdfbbp_1).
+
+Where the lines end
+~~~~~~~~~~~~~~~~~~~
+
+Every sweep brought its bisection below 1e-23 s except sg13g2_dfrbpq_2 at ss with rising data,
+which stopped on an unresolved point after 41 halvings, and no timed point of any sweep was
+unusable. On 90 of the 100 sides the band runs down to 1e-21 s, the deepest offset asked. One side
+(sg13g2_dfrbp_1 at tt, rising data, miss side) ends at 1.8e-21 s, with the last point 4.8 ps off
+the line. No numerical floor was reached.
+
+The other nine sides belong to sg13g2_sdfbbp_1 with falling data, and there the curve bends for a
+physical reason. On the capture side Q is the last signal to settle at shallow offsets, and it
+settles with a slope of about 52 ps at tt. Deeper than about 2e-18 s the master loop's own nets
+settle last, with a slope of about 60 ps, the tau of the miss side and of rising data. The 50 %
+crossing of Q levels off at 1266.9 ps on that side, so Q has a level of its own while the master is
+balanced, as described above for sg13g2_dlhq_1 and sg13g2_dfrbp_1. On the miss side the loop nets
+settle last down to about 1e-19 s, and below it Q, which leaves the 10 % band while the master is
+balanced, comes back later than the loop settles. The band rule takes the longest straight run, so
+the capture band of this edge covers the shallow part (tau 51.8 ps at tt, and likewise at ss, sf
+and fs) and the model underestimates the deep slope there. Only at ff is the deep run the longer
+one, and there the capture band runs from 5.6e-18 to 1e-21 s with the master's tau. Playback judges the model inside its bands only, so this
+does not show as a playback miss. The MTBF stage must extrapolate with the deepest slope, and its
+row in ``signoff/pending`` says so.
+
+Playback of the library
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/library.toml`` on 2026-12-20, with the playback as committed (lopsided first
+bracket and seeded bisection), played every committed model back at every corner and ended in
+SIGNOFF PASS, with all 15 rows passed at all five corners. It took 44 min 55 s on six of the eight
+cores (``taskset -c 2-7``), with unit tests and builds running on the other two.
+
+.. list-table:: Playback over the five corners
    :header-rows: 1
 
-   * - Cell, edge
-     - delta0 (ps)
-     - Side
-     - tau (ps)
-     - tau_deep (ps)
-     - Band (s)
-     - Points
-     - RMS (ps)
-     - T0 (s)
-   * - dfrbp_1, rise
-     - -102.281
-     - capture
-     - 64.83
-     - 65.37
-     - 5.6e-14 to 1e-21
-     - 32
-     - 1.97
-     - 6.78e-12
-   * -
-     -
-     - miss
-     - 65.64
-     - 66.33
-     - 1.8e-12 to 1.8e-21
-     - 37
-     - 1.82
-     - 4.86e-12
-   * - dfrbp_1, fall
-     - -97.156
-     - capture
-     - 65.66
-     - 65.78
-     - 1.8e-13 to 1e-21
-     - 34
-     - 0.53
-     - 1.23e-11
-   * -
-     -
-     - miss
-     - 66.55
-     - 65.78
-     - 5.6e-13 to 1e-21
-     - 36
-     - 1.01
-     - 7.67e-12
-   * - dlhq_1, rise
-     - -106.040
-     - capture
-     - 57.04
-     - 57.19
-     - 3.2e-12 to 1e-21
-     - 39
-     - 0.61
-     - 2.46e-10
-   * -
-     -
-     - miss
-     - 57.48
-     - 57.19
-     - 1.8e-12 to 1e-21
-     - 38
-     - 0.66
-     - 9.20e-11
-   * - dlhq_1, fall
-     - -34.359
-     - capture
-     - 56.87
-     - 57.21
-     - 3.2e-12 to 1e-21
-     - 39
-     - 1.09
-     - 1.61e-10
-   * -
-     -
-     - miss
-     - 56.99
-     - 56.86
-     - 1.8e-12 to 1e-21
-     - 38
-     - 0.72
-     - 3.44e-10
+   * - Cell
+     - worst_ratio, largest (corner)
+     - balance_error_ps, largest
+     - points, fewest
+   * - sg13g2_dfrbp_1
+     - 0.302 (fs)
+     - 2.1e-11
+     - 128
+   * - sg13g2_dfrbpq_2
+     - 0.350 (fs)
+     - 1.6e-11
+     - 136
+   * - sg13g2_sdfbbp_1
+     - 0.171 (ss)
+     - 2.1e-11
+     - 105
+   * - sg13g2_dlhq_1
+     - 0.281 (fs)
+     - 1.6e-11
+     - 137
+   * - sg13g2_dllrq_1
+     - 0.346 (sf)
+     - 1.6e-11
+     - 153
 
-Tw is 1.16e-11 s (rise) and 1.99e-11 s (fall) for sg13g2_dfrbp_1, and 3.38e-10 s and 5.05e-10 s for
-sg13g2_dlhq_1, whose windows count from the closing edge. tcq_nom is 254.8 ps and 225.4 ps for the
-flip-flop and -870.4 ps and -827.9 ps for the latch, whose output settles before it closes.
+As at tt before, the largest ratios sit at the shallow end of a band, where the line starts to bend.
+The balance errors are a few times 1e-23 s, half the played bracket, because the model and the
+playback run the same deck on the same netlist text.
 
-A sweep runs 128 to 130 transients: 2 to 4 scan points, 43 halvings, 82 timed points and the nominal
-one. Run four at a time on this machine, a transient of sg13g2_dfrbp_1 took 2.4 to 2.5 s of one core
-(316.6 s and 319.9 s for the two sweeps) and one of sg13g2_dlhq_1 1.3 to 1.4 s (179.0 s and
-168.9 s).
+Cost
+~~~~
 
-``signoff run signoff/sample.toml --only spec`` on the same day passed all six playback rows. The
-worst ratio was 0.292 for sg13g2_dfrbp_1 (rise, miss side, 344.7 ps simulated against 339.7 ps
-from the model at Delta = 1.33e-12 s) and 0.255 for sg13g2_dlhq_1 (fall, capture side, 243.0 ps
-against 239.9 ps at 2.37e-12 s). The worst errors sit at the shallow end of a band, where the line
-bends. The played-back balance offsets agreed with the models to 3.5e-24 s and 4.0e-24 s, the
-width of the last bracket, because both sweeps run the same deck on the same netlist text. The
-benches timed 135 and 150 offsets. A playback edge ran 108 to 116 transients, which took 282 to
-288 s of one core for sg13g2_dfrbp_1 and 174 to 177 s for sg13g2_dlhq_1, and the two benches with
-their four edges ran side by side in 288 s.
+The 50 sweeps ran 7,390 transients and took 6.05 hours of CPU. ``make library`` on this machine
+(8 cores, ``make -j7``) took 51 min wall time, with 10 of the 50 first passes already in the cache
+from earlier runs of the same decks and a sign-off run of the CI sample on the other cores. The CPU
+figures in ``doc/results.rst`` were taken with 7 to 15 ngspice runs sharing the 8 cores, and they
+run 25 to 40 % above those measured with four runs at once on 2026-12-19 (316.6 s and 319.9 s for
+the two tt sweeps of sg13g2_dfrbp_1, against 406 s and 427 s here). The second pass at ss costs as
+much as the first. Starting those sweeps with a longer window would save it, but the window would
+then come from a guess rather than from the sweep's own line.
 
-Device sweeps
--------------
-
-The device fits compare our intrinsic PSP model with the kit's own devices, one transistor size at
-a time. ``circuitsettle devices --list`` reads every ``cells/*.toml``, loads that cell's subcircuit
-from the kit's library and keeps each sg13_lv_nmos or sg13_lv_pmos instance with a terminal on one
-of the loop nets. Sizes come from the netlist at run time and are never copied into the project.
-An instance with ng or m other than 1, another model or an unknown parameter is refused, and so
-are two instances of one size with different diffusion areas or perimeters, because the sweep
-keeps one set of them. The five cells give nine sizes, all with L = 130 nm.
-
-.. list-table:: Loop transistor sizes
+.. list-table:: Budget lines against this run
    :header-rows: 1
 
-   * - Device
-     - Cells
-   * - nmos_w420n_l130n, pmos_w420n_l130n
-     - all five
-   * - nmos_w740n_l130n, pmos_w1000n_l130n
-     - sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_dlhq_1, sg13g2_dllrq_1
-   * - pmos_w1120n_l130n
-     - sg13g2_dlhq_1, sg13g2_dllrq_1
-   * - nmos_w640n_l130n
-     - sg13g2_dllrq_1
-   * - nmos_w550n_l130n, pmos_w640n_l130n, pmos_w840n_l130n
-     - sg13g2_sdfbbp_1
+   * - Item
+     - Plan
+     - Measured
+   * - Offset sweep, flip-flop
+     - 128 to 130 transients, 5.2 min
+     - 129 to 131 transients a pass. sg13g2_dfrbp_1 and sg13g2_dfrbpq_2 at 6.5 to 7.3 min;
+       sg13g2_sdfbbp_1 9.2 to 10.3 min; at ss two passes, 13.5 to 14.7 min, and 20 min for
+       sg13g2_sdfbbp_1
+   * - Offset sweep, latch
+     - 128 to 130 transients, 2.9 min
+     - 3.0 to 4.7 min; 8.0 min for sg13g2_dllrq_1 at ss with rising data (two passes)
+   * - Sweeps and playback, 5 cells by 5 corners
+     - about 12,000 transients, 8 hours; about 60 min on 8 cores
+     - sweeps 7,390 transients and 6.05 hours of CPU, 51 min wall time on 8 cores; playback
+       4,190 transients and 4.42 hours of CPU, 45 min wall time on 6 cores
+   * - Playback of one flip-flop at one corner, both edges
+     - about 224 transients, 9.5 min
+     - 152 to 173 transients, 10.8 to 13.1 min; sg13g2_sdfbbp_1 148 to 166 transients, 14.8 to
+       18.1 min
+   * - Playback of one latch at one corner, both edges
+     - (not budgeted)
+     - 161 to 179 transients, 5.7 to 6.9 min
+   * - Device sweeps and both fits, 9 devices at one corner
+     - (not budgeted)
+     - 32 to 35 s of ngspice CPU and 10 to 38 s of fitting; 1 min 14 s wall time for all five
+       corners at once
 
-``circuitsettle devices --corner C --jobs N`` runs ``decks/device_iv.sp`` and
-``decks/device_cv.sp`` for every size through the runner and its cache, and writes
-``build/devices/C/ID.toml``. Both decks sweep the same grid with ``.dc``, so their points pair up
-one to one.
+The playback CPU was taken inside the library sign-off run above, with the ngspice runs of the
+five benches sharing six cores. Against the first library run, which started its bisection at the
+bracket's midpoint, the seeds cut the playback from 5,553 to 4,190 transients with every row still
+passing.
 
-.. list-table:: Bias grid (magnitudes)
-   :header-rows: 1
+Intrinsic model and device fits
+-------------------------------
 
-   * - Curves
-     - Swept, 48 steps
-     - Held
-   * - transfer
-     - Vgs from 0 to VDD
-     - Vds = 0.05 V, VDD/2 and VDD
-   * - output
-     - Vds from 0 to VDD
-     - Vgs = VDD/3 to VDD in steps of VDD/6
-
-Every curve is run at Vsb = 0 and again at a reverse body bias of 0.6 V, which makes 16 curves and
-784 points per deck. The step is 25 mV at 1.2 V. The source is grounded and a p-channel device is
-swept with negative gate and drain voltages and its body at +0.6 V. The sweep file therefore holds
-node voltages against ground, and ``id`` is the current into the drain terminal (``-i(vd)``),
-negative for a conducting p-channel device.
-
-The CV deck saves the operating-point outputs of the PSP instance inside the kit's wrapper during
-the sweeps, for example ``save @n.x1.nsg13_lv_nmos[cgg]``. It records the 16 intrinsic
-capacitances (cgg to cbb), cgsol, cgdol, cjs, cjd and vth. These follow PSP's own convention:
-cxy = -dQx/dVy for x other than y, so cgs is positive and cds mostly negative, overlap and
-junction capacitances are not part of the matrix, and vth of a p-channel device is reported as a
-positive number. Values are printed with ``print`` under ``set numdgt=17``, because ``$&`` in an
-``echo`` keeps only six digits. Each point is a block between ``point`` and ``point_end``. The
-reader wants every point with exactly its names, on the plan's grid to 1 nV, and the deck's closing
-counts and ``sweep_end`` line, so an output that is garbled or cut short is an error.
-
-Measured at tt with one ngspice at a time on one core (``taskset -c 1``, ``--jobs 1``, empty cache,
-two runs on 2026-12-20), an IV deck took 0.74 to 1.03 s of CPU and a CV deck 2.3 to 3.2 s. All nine
-sizes took 30.9 s and 31.8 s, so CI can rebuild every device at tt from scratch. About a third of
-that is system time, because ngspice reads ``/proc/meminfo`` and ``/proc/self/statm`` for every
-control-block command, and the CV deck runs some 30 of them per point.
-
-Device fits
------------
-
-``fit_currents`` fits a parameter vector to the kit's currents through a model callback with
-Eigen's Levenberg-Marquardt module. It minimises the relative error (I_model - I_kit) /
-max(\|I_kit\|, 1 pA). The floor keeps points whose current is mostly junction or gate leakage
-(Vds = 0, deep subthreshold) from dominating. Each parameter starts at a fixed value and can be
-fitted in log space, which keeps it positive, or held fixed. A fit is bounded by 200 steps and
-20,000 passes of the model over the points, the numerical Jacobian's included. A fit that reaches
-either limit, meets a non-finite current, or lets a log-space parameter move more than a factor of
-1e12 from its start comes back unconverged and without parameters, so its last iterate cannot be
-written out.
-
-The first step is bounded by 0.01 of the scaled start instead of MINPACK's 100. On the toy EKV
-model of the unit tests, 6 of 6 starts came back within 1e-3 with the smaller bound and 4 of 6 with
-100, where the first step drove the mobility reduction, fitted in log space, towards zero, where
-it no longer affects the error.
-
-Overlap and junction capacitance are fitted as constants. For each pair, the kit's total less the
-callback's intrinsic value is averaged over the points, which is its least-squares constant, and
-the RMS and worst remainder are kept.
-
-.. list-table:: Extrinsic constants
-   :header-rows: 1
-
-   * - Constant
-     - Kit total
-     - Intrinsic part from the model
-   * - gate-source overlap
-     - cgs + cgsol
-     - cgs
-   * - gate-drain overlap
-     - cgd + cgdol
-     - cgd
-   * - source junction
-     - cbs + cjs
-     - cbs
-   * - drain junction
-     - cbd + cjd
-     - cbd
-
-Current errors are reported by region, using the overdrive Vgs - Vth with the kit's own vth at each
-point (Vgs mirrored for a p-channel device). Below -0.1 V is subthreshold, from -0.1 V to 0.2 V
-inclusive is moderate inversion, and above 0.2 V is strong inversion.
+``src/psp/`` holds the PSP chapter's intrinsic model as a C++ library: the surface potential by an
+explicit start and Newton steps or by bisection, the symmetric-linearised and the charge-sheet
+drain currents and the Ward-Dutton charges. ``doc/psp.rst`` describes it and gives the chapter's
+claims as ``circuitsettle psp-claims`` recomputes them. ``circuitsettle devices --corner C`` fits
+its local parameters to ngspice sweeps of the nine loop transistor sizes, once per current path,
+and writes ``models/C/devices.toml``. ``doc/device_fits.rst`` describes the sweeps and the fit and
+gives the errors by region. In strong inversion the fits follow the kit to 1.1 to 2.6 % RMS, but
+below threshold the model's current is far too low, because its subthreshold slope is about
+71 mV/dec against the kit's 85 to 89 mV/dec.
 
 Continuous integration
 ----------------------
 
-``.ci/run`` installs the Debian packages, then runs ``make check``: the unit tests, the CI sample
-(sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt) from an empty cache, the pending-list check and
-``signoff run signoff/sample.toml`` whole. The pending check prints ``signoff/pending`` and fails
-when a row keys an accuracy gate (the playback rows, arcs, kit reference or timed paths).
+``.ci/run`` installs the Debian packages, then runs ``make check``: the unit tests,
+``circuitsettle psp-claims``, the CI sample (sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, and every loop
+device fit at tt) from an empty cache, the pending-list check and ``signoff run
+signoff/sample.toml`` whole. The pending check prints ``signoff/pending`` and fails when a row keys
+an accuracy gate (the playback rows, arcs, kit reference or timed paths). signoff's ``[[rebuilt]]``
+check compares the device file that the sample has just written with the committed
+``models/tt/devices.toml``, so a change to the decks, the model or the fit that moves any fitted
+figure must come with a new committed file.
 
-Two faults are planted by signoff in a copy of the project, each as a patch in ``tests/faults``:
-the tau fit taking log base 10 of the offset, and XN8 of the master loop of sg13g2_dfrbp_1 with its
-length doubled in the prepared netlist. Each rebuilds the model of sg13g2_dfrbp_1 and must fail a
-playback row. With XN8 doubled, the sweep moved delta0 of the rising edge from -102.28 ps to
--118.70 ps while tau hardly changed (64.91 ps against 64.83 ps on the capture side), so the
-playback of the kit's netlist gave ``balance_error_ps`` = 16.42 and ``worst_ratio`` = 2.28
-(``signoff run signoff/sample.toml``, 2026-12-19). With log base 10 in the fit, tau came out
-2.3 times too large (149.3 ps on the rising capture side) and ``worst_ratio`` was 135.4.
+sg13g2_dlhq_1 is the cell whose rise and fall balance offsets differ most at tt, so the sample
+already holds it and no third cell joins. Three faults are planted by signoff in a copy of the
+project, each as a patch in ``tests/faults``.
 
-The model reader checks a file's structure only: every field, a positive tau, a band that runs
-from a larger to a smaller offset and a Delta_min at the band's deep end. Whether the line fits
-the circuit is measured by playback, so that a wrong model shows as a figure outside its limit.
+.. list-table::
+   :header-rows: 1
 
-``.ci/run`` on a clean clone, pinned to two cores of this machine with an empty HOME, passed in
-27 min 54 s on 2026-12-19. The sample sweeps took 131.6 s and 134.9 s of CPU for sg13g2_dlhq_1 and
-256.9 s and 258.3 s for sg13g2_dfrbp_1. signoff judged the six playback rows in 383 s and ran the two
-faults in 858 s. The models the run wrote were identical to the committed ones.
+   * - Fault
+     - What the patch does
+     - How it is caught
+   * - ``tau_fit_log10``
+     - The tau fit takes the base-10 logarithm of the offset, so tau comes out 2.3 times too
+       large.
+     - The fit's own check refuses the model, because tcq_min then lies about 4 ns off its line
+       (``make models`` exits 2 and prints "off its own line").
+   * - ``master_length_doubled``
+     - XN8 of the master loop of sg13g2_dfrbp_1 gets twice its drawn length in the prepared
+       netlist, so the sweeps describe another circuit than the kit netlist.
+     - ``balance_sg13g2_dfrbp_1``: delta0 of the rising edge moves from -102.28 ps to -118.70 ps.
+   * - ``swapped_data_edges``
+     - The fit of sg13g2_dlhq_1 files its rising-data model under the falling edge and the other
+       way round. The sweeps are unchanged, so the copy refits its cached sweeps.
+     - ``balance_sg13g2_dlhq_1``: the balance offsets lie 71.7 ps apart.
+
+``.ci/run`` on a clean clone of commit 10a5453, pinned to two cores (``taskset -c 0,1``) with an
+empty HOME and nothing else running, passed on 2026-12-20 in 49 min 26 s, against the
+specification's 60 minutes. The build, unit tests, ``psp-claims``, the sample's four sweeps and two
+fits and the device sweeps and fits at tt took about 16 min, signoff's playback rows 8 min 40 s and
+the three faults 25 min 9 s. ``signoff run signoff/sample.toml`` ended in SIGNOFF PASS with every
+fault caught on a value:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Caught by
+   * - ``tau_fit_log10``
+     - ``make models`` exited with status 2 and printed "off its own line"
+   * - ``swapped_data_edges``
+     - ``balance_sg13g2_dlhq_1``: 71.6812 ps (at most 2)
+   * - ``master_length_doubled``
+     - ``balance_sg13g2_dfrbp_1``: 16.4167 ps (at most 2)
+
+A tt sweep of sg13g2_dfrbp_1 took 509 s of CPU in this run against 316.6 s on 2026-12-19, so this
+machine is about 1.6 times slower per core than the one that measured the first budget. The issue
+tracker reports 1679 s for the CI run of the previous landing (commit fb6f613) on the CI machine.
+The margin on this machine is therefore about 10 minutes, and the faults, which rebuild and
+re-sweep a copy, remain the largest item.

@@ -119,53 +119,100 @@ Review of the plan
      - Planned: hold is the earliest change that leaves Q within 10 % of its held level.
      - Not built yet (timing tables).
 
-Cases from the second reading
------------------------------
+Third and fourth rounds
+-----------------------
 
-These cases were found by reading the plan. Each was checked by the shortest run that could show
-it, where the part exists.
+Ten more cases came from two later readings of the plan: rows 18 to 22 from a reading with no
+simulation, and rows 23 to 27 from a reading after the settling-time sweep and the slave handoff
+had been planned, with one ngspice probe at ff. The plan was fixed for each. Rows whose part is not
+built yet name the ``signoff/pending`` row that holds them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 40 12 22 22
+   :widths: 4 40 8 26 22
 
    * - #
-     - Case
-     - Result
+     - Failing case
+     - Severity
      - Fix
      - Covered by
-   * - 1
-     - MTBF applies the master's tau to the whole settling time, although the slave latch does
-       the settling once the clock falls.
-     - not built yet
-     - The MTBF stage must measure the slave loop's tau by dropping the clock while the master is
-       balanced and combine the two with the duty cycle.
-     - Pending row for the MTBF stage.
-   * - 2
-     - The 50 % crossing of Q shows the loop's resolution on one side of the balance only, and on
-       which side depends on where Q sits while the loop is balanced.
-     - held, fixed
-     - The sweep times the last entry of Q into the 10 % band of its final rail on both sides of
-       the balance, and each side gets its own line and window.
-     - Sweeps of sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt (see ``doc/design.rst``): the 50 % crossing
-       of dlhq_1 with rising data stops growing at 480.5 ps on the capture side, and that of
-       dfrbp_1 with falling data below 1e-20 s.
-   * - 3
-     - The extrapolation could start from a point below the numerical floor, outside the band.
-     - held, fixed
-     - Delta_min and tcq_min are the band's deepest point. The model reader refuses a file whose
-       Delta_min is not the band's end or whose tcq_min lies off the fitted line.
-     - ``Fit.DeepestPointComesFromInsideTheBand``, ``ModelFile.RefusesDeepestPointOutsideTheBand``.
-   * - 4
-     - ``--data-hz`` reads as a signal frequency while the rate formula needs transitions per
-       second.
-     - not built yet
-     - The MTBF stage takes data transitions per second, and its help says that a square wave
-       has two per period.
-     - Pending row for the MTBF stage.
-   * - 5
-     - CI passes 60 minutes if sg13g2_sdfbbp_1 joins the sample.
-     - not built yet
-     - A third sample cell gets its offset sweeps, fit and playback in CI and leaves its timing
-       tables to the full library run.
-     - Pending row for the third sample cell.
+   * - 18
+     - MTBF applies the master's tau to the whole settling time. Once the clock returns, the slave
+       holds the unresolved level and settles with its own tau, so with tau_m = 66 ps and
+       tau_s = 80 ps the failure rate comes out about 8 times too low, while every playback row
+       still passes because playback keeps the clock high.
+     - high
+     - Handoff sweeps return the clock at two times and fit the slave's tau, and the calculator
+       splits the settling time between the two loops by the duty cycle.
+     - Not built yet: ``circuitsettle:stages:mtbf``.
+   * - 19
+     - The last 50 % crossing of Q shows the resolution on one side of the balance only, because Q
+       sits at a level of its own while the loop is balanced.
+     - high
+     - tcq is the settling time of Q and both loop nets into the 10 % band of their final rails,
+       both sides of delta0 are fitted, and the window is the sum of the two sides' T0.
+     - Every sweep of the five cells at the five corners fits both sides of both edges
+       (``doc/results.rst``), and the playback rows of ``signoff/library.toml`` judge both sides.
+   * - 20
+     - Delta_min and tcq_min could come from below the band, where tcq has left the line, and
+       every reader would extrapolate from a wrong point.
+     - medium
+     - Both are the band's deepest point. The model reader refuses a file whose Delta_min is not
+       the band's end, or whose tcq_min lies more than 4 RMS residuals plus 1 ps off its own side's
+       line, and the fit runs the same check before it writes a file.
+     - ``Fit.DeepestPointComesFromInsideTheBand``, ``ModelFile.RefusesDeepestPointOutsideTheBand``,
+       ``ModelFile.RefusesDeepestPointOffItsLine`` (just inside and just past the bound, in both
+       senses) and the ``tau_fit_log10`` fault, which the fit now refuses when it writes the model.
+   * - 21
+     - An option named in hertz invites a data frequency, and a square wave's MTBF would come out
+       twice too long.
+     - medium
+     - The option is ``--data-transitions-per-second``, and the help and report say that a square
+       wave has two per period.
+     - Not built yet: ``circuitsettle:stages:mtbf``.
+   * - 22
+     - With sg13g2_sdfbbp_1 in the CI sample, timing tables and all, CI would pass 60 minutes on 2
+       cores.
+     - medium
+     - Only the cell whose rise and fall balance offsets differ most at tt joins the sample, and it
+       gets its sweeps, fit and playback, never its timing tables.
+     - Measured: that cell is sg13g2_dlhq_1 (71.7 ps, against 35.2 ps for sg13g2_dllrq_1 and 3.6 to
+       6.5 ps for the flip-flops), which is already in the sample, so no third cell joins.
+   * - 23
+     - Latch pairs took T_clk/2 - t_su whatever the duty cycle. At 200 MHz and H = 0.6,
+       sg13g2_dlhq_1 then sg13g2_dllrq_1 has 1.92 ns, not 2.42 ns.
+     - high
+     - (1 - H) T_clk - t_su when the first latch closes on the falling edge, H T_clk - t_su in the
+       other order, and a pair with no positive time is refused.
+     - Not built yet: ``circuitsettle:stages:mtbf``.
+   * - 24
+     - Fixed handoff times of 0.5 and 1.0 ns: at ff the master of sg13g2_dfrbp_1 settles by 1007 ps
+       even at 1e-21 s, so the 1.0 ns handoff measures the master again and would be recorded as
+       the slave's tau.
+     - high
+     - Handoff times are chosen per cell and corner so that the master's knee lies at least 3
+       decades above the deepest offset, and the slave band is fitted only below the knee.
+     - Not built yet: ``circuitsettle:stages:mtbf``.
+   * - 25
+     - The handoff window and the tau_x rule both claimed the extrapolated case and differed by
+       about 5e5 at 100 MHz on sg13g2_dfrbp_1.
+     - high
+     - One rule: h at tau_x of the master and the rest at tau_x of the slave, each the largest of
+       its fitted, deep and small-signal slopes.
+     - Not built yet: ``circuitsettle:stages:mtbf``.
+   * - 26
+     - With the stages still to come, CI counted to 64 to 69 minutes on 2 cores.
+     - high
+     - Faults reuse cached sweeps, a fault that the design's own check stops is caught when the
+       model is written, the handoff is seeded from delta0, and every issue that adds a stage
+       recounts CI on 2 cores.
+     - Measured: ``.ci/run`` on a clean clone pinned to two cores, with the device fits and the
+       swapped-edge fault in, took 49 min 26 s on 2026-12-20 (``doc/design.rst``, Continuous
+       integration).
+   * - 27
+     - A chain of N flip-flops put every further stage's whole period at the slave's tau, although
+       each stage spends its own h in its master. At N = 3, 100 MHz and H = 0.5 that is a factor of
+       6e5, optimistic wherever tau_s < tau_m.
+     - medium
+     - Each stage adds h/tau_x,m + (T_clk - t_su - h)/tau_x,s to the exponent.
+     - Not built yet: ``circuitsettle:stages:mtbf``.

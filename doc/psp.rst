@@ -214,7 +214,9 @@ The chapter's claims recomputed
 ``build/circuitsettle psp-claims`` prints the figures below. They were taken from the run of
 ``taskset -c 0 build/circuitsettle psp-claims`` on 2026-12-20 at 08:00:55 UTC (commit bf6c32c), which
 took 0.12 s. The command runs in ``make check`` after the unit tests. It prints figures, never pass
-marks.
+marks. The charge-sheet path later took the linearised path's mobility, CLM and velocity saturation
+factors, which are all 1 in these claims, and ``build/circuitsettle psp-claims`` at commit 10a5453
+printed the same figures (a) to (c) again.
 
 (a) Linearised over charge-sheet current. Both paths share the surface potentials, with NSUB =
 5e23 m^-3, tox = 2 nm, mu = 0.05 m^2/Vs, W/L = 1, VBS = 0, VDS from 0.05 to 2 V by 0.05 V and the

@@ -5,8 +5,8 @@ metastability, so that a reliability engineer can sign off synchroniser MTBF. It
 the kit's transistor netlists, searches each cell's balance offset between data and clock, and fits
 the regeneration constant tau and the window Tw for every cell, corner and data edge. The models are
 played back in ngspice at offsets the fit never saw. The PSP chapter's intrinsic model is solved in
-C++ (`doc/psp.rst`). Later stages fit it to the kit's devices, compare three small-signal estimates
-of tau with the transient one, and write Liberty.
+C++ (`doc/psp.rst`) and fitted to the kit's loop transistors at every corner (`doc/device_fits.rst`).
+Later stages compare three small-signal estimates of tau with the transient one, and write Liberty.
 How the method works is described in `doc/design.rst`.
 
 ## Set-up
@@ -21,9 +21,18 @@ Characterise every cell at every corner (the main job; about an hour on 8 cores)
     make library
     make library CELLS="sg13g2_dfrbp_1 sg13g2_dlhq_1" CORNERS=tt
 
-Write the result tables of `doc/results.rst` from the committed models and the sweeps just run:
+Sweep the nine loop transistor sizes at every corner and fit the intrinsic model to them, writing
+`models/CORNER/devices.toml` (about a minute on 5 cores), or one corner:
+
+    make devices
+    build/circuitsettle devices --corner tt
+
+Write the result tables of `doc/results.rst` and `doc/device_results.rst` from the committed models
+and the sweeps just run, and draw fitted against kit device curves into `build/plots/` (needs
+python3-numpy and python3-matplotlib from Debian, not used by CI):
 
     make results
+    make plots CORNER=tt
 
 Run the tests, characterise the CI sample from an empty cache and sign it off (what `.ci/run`
 calls):
@@ -38,11 +47,14 @@ time the surface-potential solvers on one core (see `doc/psp.rst`):
 
 ## Sign-off
 
+`signoff` is the sign-off command that the project needs and does not contain.
 `signoff run signoff/sample.toml` judges the sample that `make sample` has just built. It runs the
-playback bench of every cell at every corner of the locked limits and plants each fault listed in
-the configuration. `signoff run signoff/library.toml` judges the committed models of all five cells
-at all five corners in the same way; it takes hours and is not part of CI. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything failing is on `signoff/pending`, which lists every figure, cell, corner and
+playback bench of every cell at every corner of the locked limits, compares the device fits that
+the sample has rebuilt at tt with the committed `models/tt/devices.toml`, and plants each fault
+listed in the configuration. `signoff run signoff/library.toml` judges the committed models of all
+five cells at all five corners in the same way. It takes about 45 minutes on 6 cores and is not
+part of CI. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything failing is on `signoff/pending`, which lists every figure, cell, corner and
 deliverable not met or not built yet, with its reason.
 
 ## Layout
@@ -54,16 +66,18 @@ deliverable not met or not built yet, with its reason.
 | `src/meta/` | offset sweep, tau and Tw fit, model files, playback |
 | `src/flow/` | pending list |
 | `src/psp/` | the PSP chapter's intrinsic model: surface potential, currents, charges, claim reports |
+| `src/device/` | loop transistor list, device IV and CV sweeps, Levenberg-Marquardt fits, device files |
+| `scripts/` | `plot_devices.py`, fitted against kit curves |
 | `decks/` | SPICE deck templates |
 | `cells/`, `corners.toml` | cell and corner descriptions |
-| `models/` | fitted tau and Tw models, one file per corner and cell |
+| `models/` | fitted tau and Tw models, one file per corner and cell, and `devices.toml` per corner |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | unit tests, `tests/cases/` (inputs written here), `tests/fixtures/` (files from elsewhere), `tests/faults/` (planted faults) |
-| `doc/` | design, design review, intrinsic model (`doc/psp.rst`) |
+| `doc/` | design, design review, result tables, intrinsic model (`doc/psp.rst`), device fits (`doc/device_fits.rst`) |
 
 ## Packages
 
 Every package that the statement of work names for the stages built so far is served by Debian:
 Eigen (libeigen3-dev), GoogleTest (libgtest-dev) and OpenSSL for SHA-256 (libssl-dev). toml++
-(libtomlplusplus-dev) reads the cell, corner and model files. Python with numpy and matplotlib is
-kept for plots, which no stage draws yet.
+(libtomlplusplus-dev) reads the cell, corner and model files. Python with numpy and matplotlib
+(python3-numpy, python3-matplotlib) draws the device plots and nothing else.
