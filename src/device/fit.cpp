@@ -173,6 +173,21 @@ FitResult fit_currents(const std::vector<SweepPoint>& points, const std::vector<
       return result;
     }
   }
+  // A column of zeros means the error does not see that parameter at all, as when the model's
+  // current is so far off that a step changes it by less than rounding, and the fit then stops
+  // where it started and reads as converged
+  Eigen::MatrixXd jacobian(static_cast<Eigen::Index>(points.size()), static_cast<Eigen::Index>(mapping.free.size()));
+  if (residuals.df(u, jacobian) < 0) {
+    result.reason = "the model returned a non-finite current at the solution";
+    return result;
+  }
+  for (Eigen::Index j = 0; j < jacobian.cols(); ++j)
+    if (jacobian.col(j).cwiseAbs().maxCoeff() == 0) {
+      result.reason = "parameter " + parameters[mapping.free[static_cast<std::size_t>(j)]].name +
+                      " has no effect on the error at the solution (" + result.reason + ")";
+      return result;
+    }
+
   Eigen::VectorXd residual(points.size());
   if (residuals(u, residual) < 0) {
     result.reason = "the model returned a non-finite current at the solution";

@@ -21,6 +21,13 @@ constexpr double kZeroCelsius = 273.15;
 // Voltage step of the numerical capacitances, V
 constexpr double kChargeStep = 1e-4;
 
+// Local parameters that no fit moves
+void hold_unfitted(psp::Parameters& parameters) {
+  parameters.themu = 1.5;
+  parameters.ax = 10;
+  parameters.vp = 0.1;
+}
+
 const char* channel_name(Channel channel) { return channel == Channel::n ? "n" : "p"; }
 
 psp::Channel psp_channel(Channel channel) { return channel == Channel::n ? psp::Channel::n : psp::Channel::p; }
@@ -124,7 +131,7 @@ double oxide_thickness(const DeviceSweep& sweep) {
 double charge_length(const DeviceSweep& sweep, const psp::Parameters& fitted) {
   const SweepPoint* strongest = nullptr;
   for (const auto& point : sweep.points)
-    if (point.curve == kOxideCurve && (!strongest || std::fabs(point.vg) > std::fabs(strongest->vg))) strongest = &point;
+    if (point.curve == kCapacitanceCurve && (!strongest || std::fabs(point.vg) > std::fabs(strongest->vg))) strongest = &point;
   if (!strongest || std::fabs(std::fabs(strongest->vg) - sweep.vdd) > 1e-6)
     throw DeviceError(sweep.device.id + ": the first transfer curve does not reach |Vgs| = VDD");
   if (!(strongest->op.cgg > 0)) throw DeviceError(sweep.device.id + ": kit cgg at |Vgs| = VDD is not positive");
@@ -143,9 +150,7 @@ psp::Parameters base_parameters(const DeviceSweep& sweep) {
   base.temperature = sweep.temperature + kZeroCelsius;
   std::tie(base.width, base.length) = effective_geometry(sweep);
   base.tox = oxide_thickness(sweep);
-  base.themu = 1.5;
-  base.ax = 10;
-  base.vp = 0.1;
+  hold_unfitted(base);
   return base;
 }
 
@@ -346,10 +351,8 @@ std::vector<StoredDevice> read_device_fits(const std::filesystem::path& file) {
     entry.base.length = finite_number(device["leff"], where + " leff");
     entry.base.temperature = finite_number(device["temperature"], where + " temperature");
     entry.base.tox = finite_number(device["tox"], where + " tox");
+    hold_unfitted(entry.base);
     if (device["leff_cv"]) entry.charge_length = finite_number(device["leff_cv"], where + " leff_cv");
-    entry.base.themu = 1.5;
-    entry.base.ax = 10;
-    entry.base.vp = 0.1;
 
     std::vector<std::string> names;
     for (const auto& p : fit_parameters(*channel == "n" ? Channel::n : Channel::p))

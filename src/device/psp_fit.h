@@ -12,8 +12,9 @@
 
 namespace circuitsettle::device {
 
-// Transfer curve that sets TOX: the first one, |Vds| = 0.05 V at Vsb = 0, taken at |Vgs| = VDD
-constexpr int kOxideCurve = 0;
+// Transfer curve whose cgg at |Vgs| = VDD sets the charge length: the first one, |Vds| = 0.05 V
+// at Vsb = 0
+constexpr int kCapacitanceCurve = 0;
 
 // The intrinsic current is exactly zero at Vds = 0, where the kit's is leakage, so those points are
 // left out of the fit and of every error figure
