@@ -139,12 +139,17 @@ of everything, because the intrinsic current there is exactly zero and the kit's
 errors are then reported over every remaining point, by region, with a floor of 1 pA: subthreshold
 below -0.1 V of overdrive, moderate inversion from -0.1 V to 0.2 V, strong inversion above.
 
-We tried wider fits first. Fitted over every point from the fixed start, MUE and THESAT ran down to
-zero (or off, in log space) within 30 steps, because the subthreshold errors, the largest at the
-start, steer the whole fit. Fitted over moderate and strong inversion, the model traded its
-strong-inversion current for the kit's threshold region, with THESAT near zero and MU0 a third of
-the strong-inversion fit, and the nmos fits did not settle within 200 steps. Fitted over strong
-inversion alone, all 90 fits converge in 14 to 68 steps from the same start.
+Wider fits were tried first, on 2026-12-20 with the same fitter and the tt sweeps, through earlier
+versions of the devices command and one-off driver programs, none of them kept. Fitted over every
+point, between 8 and 18 of the 18 fits failed in each variant tried (MUE, THESAT, ALP and CF in log
+space or as square roots, with and without a first stage on VFB, NSUB and MU0, floors of 1 pA and 10
+nA). In log space one of them ran off towards zero, and as square roots the fits met their 200
+steps, because the subthreshold errors, the largest at the start, steer the whole fit. Started from
+the strong-inversion result and fitted over moderate and strong inversion, pmos_w420n_l130n traded
+its strong-inversion current for the kit's threshold region (THESAT from 1.66 to 1.7e-4 1/V, MU0
+from 0.0113 to 0.0076 m^2/Vs, worst error 39 %), and nmos_w740n_l130n did not settle within 200
+steps. Fitted over strong inversion alone, all 90 fits of ``make devices`` converge in 14 to 68
+steps from the same start.
 
 Overlap and junction capacitance are constants, fitted once per device with the linearised fit's
 charges and shared by both paths. Each is the mean of the kit's total for its pair less the

@@ -339,22 +339,33 @@ TEST(DeviceFit, ParameterRunningOffFails) {
   EXPECT_NE(result.reason.find("mobility_reduction ran off"), std::string::npos) << result.reason;
 }
 
-// A scale that the data put a factor of 1e12 times 1.01 from its start runs off, one 0.99 times
-// that factor away does not
-TEST(DeviceFit, RunOffLimitJustPastFails) {
-  auto linear = [](const std::vector<double>& p, const SweepPoint& point) { return p[0] * (point.vg + 0.1); };
+namespace {
+
+// Currents of 1 mA/V times (Vgs + 0.1 V), which a single scale fits exactly
+double scale_current(const std::vector<double>& p, const SweepPoint& point) { return p[0] * (point.vg + 0.1); }
+
+std::vector<SweepPoint> scale_points() {
   std::vector<SweepPoint> points;
   for (int k = 0; k <= 10; ++k) {
     SweepPoint point;
     point.vg = 0.1 * k;
-    point.id = 1e-3 * (point.vg + 0.1);
+    point.id = scale_current({1e-3}, point);
     points.push_back(point);
   }
+  return points;
+}
+
+}  // namespace
+
+// A scale that the data put a factor of 1e12 times 1.01 from its start runs off, one 0.99 times
+// that factor away does not
+TEST(DeviceFit, RunOffLimitJustPastFails) {
+  auto points = scale_points();
   FitOptions options;
   options.step_bound = 100;
   for (double factor : {0.99, 1.01}) {
     double start = 1e-3 * factor * kRunOffFactor;
-    auto result = fit_currents(points, {{"scale", start, true, false}}, linear, options);
+    auto result = fit_currents(points, {{"scale", start, true, false}}, scale_current, options);
     if (factor < 1) {
       ASSERT_TRUE(result.converged) << result.reason;
       EXPECT_NEAR(result.parameters[0], 1e-3, 1e-9);
@@ -368,15 +379,8 @@ TEST(DeviceFit, RunOffLimitJustPastFails) {
 // From 1e12 below, the model's current changes by less than rounding of the relative error, so
 // the Jacobian is zero and the fit would stop at its start
 TEST(DeviceFit, ParameterWithoutEffectFails) {
-  auto linear = [](const std::vector<double>& p, const SweepPoint& point) { return p[0] * (point.vg + 0.1); };
-  std::vector<SweepPoint> points;
-  for (int k = 0; k <= 10; ++k) {
-    SweepPoint point;
-    point.vg = 0.1 * k;
-    point.id = 1e-3 * (point.vg + 0.1);
-    points.push_back(point);
-  }
-  auto result = fit_currents(points, {{"scale", 1e-15, true, false}}, linear);
+  auto points = scale_points();
+  auto result = fit_currents(points, {{"scale", 1e-15, true, false}}, scale_current);
   EXPECT_FALSE(result.converged);
   EXPECT_NE(result.reason.find("scale has no effect"), std::string::npos) << result.reason;
   EXPECT_TRUE(result.parameters.empty());

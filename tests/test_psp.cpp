@@ -321,7 +321,7 @@ TEST(PspClaims, SolverAccuracyListsBisectionFailures) {
   Parameters device;
   SolverAccuracy accuracy = solver_accuracy("test", device, {1.0, 2.0}, {0.0});
   EXPECT_EQ(accuracy.points, 2);
-  EXPECT_TRUE(accuracy.bisection_at_limit.empty());
+  EXPECT_TRUE(accuracy.bisection_failures.empty());
   EXPECT_TRUE(accuracy.failures.empty());
   EXPECT_LT(accuracy.converged.high, 2e-15);
   EXPECT_GE(accuracy.start.high, accuracy.two_steps.high);

@@ -82,7 +82,7 @@ SolverAccuracy solver_accuracy(const std::string& device_name, const Parameters&
       try {
         reference = solve_bisection(equation);
       } catch (const ModelError& error) {
-        accuracy.bisection_at_limit.push_back(where + ": " + error.what());
+        accuracy.bisection_failures.push_back(where + ": " + error.what());
         continue;
       }
       accuracy.halvings.add(reference.steps, where);
@@ -231,7 +231,8 @@ void write_claims(std::ostream& out) {
     write_range(out, "bisection halvings", accuracy.halvings);
     write_list(out, "Newton at its last allowed step (" + std::to_string(kNewtonLimit) + ")",
                accuracy.newton_at_limit);
-    write_list(out, "bisection at its count (" + std::to_string(kBisectionLimit) + ")", accuracy.bisection_at_limit);
+    write_list(out, "bisection failures, count of " + std::to_string(kBisectionLimit) + " met or no bracket",
+               accuracy.bisection_failures);
     write_list(out, "Newton failures", accuracy.failures);
   }
 

@@ -32,7 +32,7 @@ struct SolverAccuracy {
   std::string device;
   Range start, one_step, two_steps, converged;  // |psi - psi_bisection|, V
   Range newton_steps, halvings;
-  std::vector<std::string> newton_at_limit, bisection_at_limit, failures;
+  std::vector<std::string> newton_at_limit, bisection_failures, failures;
   int points = 0;
 };
 
