@@ -38,6 +38,20 @@ TEST(Kit, MisspeltLoopNetFails) {
   EXPECT_THROW(kit::check_against_netlist(description, subcircuit), kit::KitError);
 }
 
+TEST(Kit, FlipFlopsNameTheirSlaveAndLatchesDoNot) {
+  EXPECT_THROW(kit::read_cell_description(kRoot / "tests/cases/cells/flip_flop_without_slave.toml"), kit::KitError);
+  EXPECT_THROW(kit::read_cell_description(kRoot / "tests/cases/cells/latch_with_slave.toml"), kit::KitError);
+  auto description = kit::read_cell_description(kRoot / "cells/sg13g2_dfrbp_1.toml");
+  EXPECT_EQ(description.slave_storage_node, "net5");
+  ASSERT_EQ(description.slave_loop_nets.size(), 2u);
+  EXPECT_EQ(description.slave_loop_nets[1], "net2");
+
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto misspelt = kit::read_cell_description(kRoot / "tests/cases/cells/misspelt_slave_node.toml");
+  EXPECT_THROW(kit::check_against_netlist(misspelt, spice::read_subcircuit(kit.cell_library(), "sg13g2_dfrbp_1")),
+               kit::KitError);
+}
+
 TEST(Kit, GarbledDescriptionFails) {
   EXPECT_THROW(kit::read_cell_description(kRoot / "tests/cases/cells/sg13g2_dlhq_1.toml"), kit::KitError);
   EXPECT_THROW(kit::read_cell_description(kRoot / "tests/cases/cells/missing.toml"), kit::KitError);

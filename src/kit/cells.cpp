@@ -89,12 +89,26 @@ CellDescription read_cell_description(const std::filesystem::path& file) {
       throw KitError(where + ": " + port + " cannot be a held side input");
   }
 
-  auto* loop = table["loop_nets"].as_array();
-  if (!loop || loop->size() != 2) throw KitError(where + ": loop_nets must name the two nets of the storage loop");
-  for (const auto& net : *loop) {
-    auto name = net.value<std::string>();
-    if (!name) throw KitError(where + ": loop_nets holds a value that is not a net name");
-    cell.loop_nets.push_back(*name);
+  auto read_loop = [&](const toml::table& from, const std::string& what) {
+    auto* loop = from["loop_nets"].as_array();
+    if (!loop || loop->size() != 2) throw KitError(where + ": " + what + "loop_nets must name the two nets of the storage loop");
+    std::vector<std::string> nets;
+    for (const auto& net : *loop) {
+      auto name = net.value<std::string>();
+      if (!name) throw KitError(where + ": " + what + "loop_nets holds a value that is not a net name");
+      nets.push_back(*name);
+    }
+    return nets;
+  };
+  cell.loop_nets = read_loop(table, "");
+
+  // Only a flip-flop has a slave, and every flip-flop must name it
+  auto* slave = table["slave"].as_table();
+  if (cell.is_latch() && slave) throw KitError(where + ": a latch has no [slave]");
+  if (!cell.is_latch()) {
+    if (!slave) throw KitError(where + ": a flip-flop needs [slave] with its loop_nets and storage_node");
+    cell.slave_loop_nets = read_loop(*slave, "slave ");
+    cell.slave_storage_node = required_string(*slave, "storage_node", where + " [slave]");
   }
   return cell;
 }
@@ -118,6 +132,10 @@ void check_against_netlist(const CellDescription& description, const spice::Subc
     if (!nets.count(net)) throw KitError(where + ": loop net " + net + " is not in the kit subcircuit");
   if (!nets.count(description.storage_node))
     throw KitError(where + ": storage node " + description.storage_node + " is not in the kit subcircuit");
+  for (const auto& net : description.slave_loop_nets)
+    if (!nets.count(net)) throw KitError(where + ": slave loop net " + net + " is not in the kit subcircuit");
+  if (!description.slave_storage_node.empty() && !nets.count(description.slave_storage_node))
+    throw KitError(where + ": slave storage node " + description.slave_storage_node + " is not in the kit subcircuit");
 }
 
 }  // namespace circuitsettle::kit

@@ -27,6 +27,9 @@ struct CellDescription {
   std::map<std::string, int> side_inputs;     // port -> held logic level
   std::vector<std::string> loop_nets;
   std::string storage_node;
+  // A flip-flop's slave latch, which holds while the clock is back at its idle level
+  std::vector<std::string> slave_loop_nets;
+  std::string slave_storage_node;
 
   bool is_latch() const { return group == "latch"; }
 };

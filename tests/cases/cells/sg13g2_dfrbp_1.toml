@@ -18,3 +18,7 @@ edge = "rise"
 
 [side_inputs]
 RESET_B = 1
+
+[slave]
+loop_nets = ["net5", "net2"]
+storage_node = "net5"
