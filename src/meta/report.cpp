@@ -49,22 +49,7 @@ std::size_t smallest(const std::vector<Ranked>& values) {
   return best;
 }
 
-namespace {
-
-std::string format(const char* pattern, double value) {
-  char buffer[64];
-  std::snprintf(buffer, sizeof buffer, pattern, value);
-  return buffer;
-}
-
-std::string ps(double seconds, int decimals = 2) {
-  return format(("%." + std::to_string(decimals) + "f").c_str(), seconds * 1e12);
-}
-
-std::string short_seconds(double seconds) { return format("%.2g", seconds); }
-
-// A reStructuredText simple table
-std::string table(const std::vector<std::string>& header, const std::vector<std::vector<std::string>>& rows) {
+std::string rst_table(const std::vector<std::string>& header, const std::vector<std::vector<std::string>>& rows) {
   std::vector<std::size_t> widths;
   for (const auto& title : header) widths.push_back(title.size());
   for (const auto& row : rows)
@@ -84,6 +69,20 @@ std::string table(const std::vector<std::string>& header, const std::vector<std:
   for (const auto& row : rows) text += line(row);
   return text + rule;
 }
+
+namespace {
+
+std::string format(const char* pattern, double value) {
+  char buffer[64];
+  std::snprintf(buffer, sizeof buffer, pattern, value);
+  return buffer;
+}
+
+std::string ps(double seconds, int decimals = 2) {
+  return format(("%." + std::to_string(decimals) + "f").c_str(), seconds * 1e12);
+}
+
+std::string short_seconds(double seconds) { return format("%.2g", seconds); }
 
 std::string stop_reason(const SweepResult& sweep) {
   if (sweep.unresolved_stop) return "unresolved point";
@@ -116,7 +115,7 @@ std::string format_report(const std::vector<ReportEdge>& edges, const std::vecto
     }
   }
   out << "Balance offset, tau and window\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n\n"
-      << table({"Cell", "Corner", "Edge", "delta0 (ps)", "Side", "tau (ps)", "tau_deep (ps)", "Band (s)", "Points",
+      << rst_table({"Cell", "Corner", "Edge", "delta0 (ps)", "Side", "tau (ps)", "tau_deep (ps)", "Band (s)", "Points",
                 "RMS (ps)", "T0 (s)", "Tw (s)"},
                rows);
   if (!missing.empty()) {
@@ -143,7 +142,7 @@ std::string format_report(const std::vector<ReportEdge>& edges, const std::vecto
     }
   }
   out << "\nWhere each line ends\n~~~~~~~~~~~~~~~~~~~~\n\n"
-      << table({"Cell", "Corner", "Edge", "Bracket (s)", "Side", "Deepest on line (s)", "Run below", "Usable below",
+      << rst_table({"Cell", "Corner", "Edge", "Bracket (s)", "Side", "Deepest on line (s)", "Run below", "Usable below",
                 "Off line (ps)", "In bracket", "Unusable points"},
                rows);
 
@@ -157,7 +156,7 @@ std::string format_report(const std::vector<ReportEdge>& edges, const std::vecto
   }
   out << "\nSweep cost\n~~~~~~~~~~\n\n"
       << "Transients and halvings are those of the last pass, and CPU is the sum over all passes.\n\n"
-      << table({"Cell", "Corner", "Edge", "Window (ns)", "Passes", "Transients", "CPU (s)", "Halvings", "Bisection end"},
+      << rst_table({"Cell", "Corner", "Edge", "Window (ns)", "Passes", "Transients", "CPU (s)", "Halvings", "Bisection end"},
                rows);
 
   std::vector<std::string> cells;
@@ -190,7 +189,7 @@ std::string format_report(const std::vector<ReportEdge>& edges, const std::vecto
     rows.push_back(row);
   }
   out << "\nRise against fall balance offset\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n\n"
-      << "\\|delta0(rise) - delta0(fall)\\| of each cell and corner.\n\n" << table(header, rows) << "\n";
+      << "\\|delta0(rise) - delta0(fall)\\| of each cell and corner.\n\n" << rst_table(header, rows) << "\n";
   for (std::size_t c = 0; c < corner_order.size(); ++c)
     if (!by_corner[c].empty()) {
       const auto& most = by_corner[c][largest(by_corner[c])];
@@ -218,7 +217,7 @@ std::string format_report(const std::vector<ReportEdge>& edges, const std::vecto
   }
   out << "\nTau by cell\n~~~~~~~~~~~\n\n"
       << "Each cell and corner is taken at the largest tau of its four sides (two data edges, capture and miss).\n\n"
-      << table({"Cell", "Largest tau (ps)", "Corner", "Smallest tau (ps)", "Corner", "Ratio"}, rows);
+      << rst_table({"Cell", "Largest tau (ps)", "Corner", "Smallest tau (ps)", "Corner", "Ratio"}, rows);
   if (!everything.empty()) {
     const auto& high = everything[largest(everything)];
     const auto& low = everything[smallest(everything)];

@@ -32,6 +32,9 @@ std::size_t largest(const std::vector<Ranked>& values);
 // Index of the smallest value; a tie goes to the earlier entry
 std::size_t smallest(const std::vector<Ranked>& values);
 
+// A reStructuredText simple table; an empty cell is written as a backslash
+std::string rst_table(const std::vector<std::string>& header, const std::vector<std::vector<std::string>>& rows);
+
 // One cell, corner and data edge as the report shows it
 struct ReportEdge {
   std::string cell, corner;
