@@ -9,10 +9,15 @@
 #include <complex>
 #include <functional>
 #include <map>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
 namespace circuitsettle::smallsig {
+
+struct NetworkError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
 
 // Terminal order of every stamp
 enum Terminal { gate = 0, drain = 1, source = 2, bulk = 3 };
@@ -51,9 +56,12 @@ struct Growth {
 };
 
 // A singular C, or no positive real eigenvalue, throws
+constexpr double kConditionLimit = 1e12;  // largest over least singular value of C
+constexpr double kModeFloor = 1e-6;       // least storage-node entry of the mode, of its largest entry
 Growth growth(const Matrices& matrices, const std::string& storage_node);
 
 // Index of the largest eigenvalue with a positive real part and no imaginary part. None throws.
+constexpr double kRealTolerance = 1e-9;  // imaginary part below this fraction of the modulus
 std::size_t largest_positive_real(const std::vector<std::complex<double>>& eigenvalues);
 
 // The kit's own operating point as a stamp: cgsol, cgdol, cjs and cjd as the two-terminal capacitors
