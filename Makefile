@@ -16,7 +16,7 @@ CONFIGURE = if ! grep -qsx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR
 	  ! test -f $(CMAKE_DIR)/Makefile; then \
 	  rm -rf $(CMAKE_DIR) && cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release $(CMAKE_FLAGS); fi
 
-.PHONY: all models library devices plots test check sample signoff pending-check fixtures results clean force
+.PHONY: all models balance library devices plots test check sample signoff pending-check fixtures results clean force
 
 all: models
 
@@ -45,8 +45,22 @@ $(foreach corner,$(ALL_CORNERS),$(foreach cell,$(ALL_CELLS),$(eval $(call model_
 
 models: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),models/$(corner)/$(cell).toml))
 
+# Balance points of every storage loop: a flip-flop's master and slave, a latch's one loop. One
+# command writes all of a cell's loops at a corner.
+cell_loops = $(if $(shell grep -qx 'group = "latch"' cells/$(1).toml && echo latch),latch,master slave)
+balance_files = $(foreach loop,$(call cell_loops,$(2)),build/balance/$(1)/$(2).$(loop).toml)
+
+define balance_rule
+$(call balance_files,$(1),$(2)) &: $(BIN) build/netlists/$(2).sp decks/balance_point.sp corners.toml cells/$(2).toml
+	$(BIN) balance --cell $(2) --corner $(1)
+endef
+
+$(foreach corner,$(ALL_CORNERS),$(foreach cell,$(ALL_CELLS),$(eval $(call balance_rule,$(corner),$(cell)))))
+
+balance: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(call balance_files,$(corner),$(cell))))
+
 library:
-	$(MAKE) -k -j$(JOBS) models CELLS="$(CELLS)" CORNERS="$(CORNERS)"
+	$(MAKE) -k -j$(JOBS) models balance CELLS="$(CELLS)" CORNERS="$(CORNERS)"
 
 # Kit IV and CV sweeps of every loop transistor size, written to build/devices/CORNER/, and both
 # local-parameter fits of each

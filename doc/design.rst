@@ -57,6 +57,10 @@ and data edge, so ``make -j`` does the job control.
        ``decks/device_cv.sp``
      - ``build/devices/CORNER/ID.{toml,fit.csv}``, ``models/CORNER/devices.toml``
      - ``circuitsettle devices --corner C``
+   * - Balance points
+     - prepared netlist, ``corners.toml``, ``decks/balance_point.sp``
+     - ``build/balance/CORNER/CELL.LOOP.toml``
+     - ``circuitsettle balance --cell CELL --corner C [--loop L]``
 
 Cells and corners
 -----------------
@@ -448,6 +452,129 @@ and writes ``models/C/devices.toml``. ``doc/device_fits.rst`` describes the swee
 gives the errors by region. In strong inversion the fits follow the kit to 1.1 to 2.6 % RMS, but
 below threshold the model's current is far too low, because its subthreshold slope is about
 71 mV/dec against the kit's 85 to 89 mV/dec.
+
+Balance points
+--------------
+
+The small-signal estimates of tau start from the cell sitting at its balance, with every
+transistor's operating point there. We hold each storage loop in its holding phase and force the
+loop's storage node with a voltage source (``vforce``), which opens the loop. The source's current
+is zero at the two stable states and at the balance between them, so the balance is the middle
+zero of that current as the forced voltage is swept. Every input port is held by a DC source, the
+data input low and the side inputs at the levels of the cell file, and Q carries the sweep's 5 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Clock held
+     - Storage node
+   * - master (flip-flops)
+     - after the active edge (CLK = 1)
+     - ``storage_node`` of the cell file
+   * - slave (flip-flops)
+     - before it (CLK = 0), so the master is transparent
+     - ``[slave] storage_node``
+   * - latch
+     - after the closing edge (GATE = 0, GATE_N = 1)
+     - ``storage_node``
+
+One template, ``decks/balance_point.sp``, gives three decks per loop, each with its own run folder
+under ``build/runs/CELL/CORNER/balance_LOOP/``:
+
+1. coarse: a DC sweep of ``vforce`` from 0 to VDD in 1 mV steps. The current must change sign
+   exactly three times. Any other count refuses the loop, and the message lists the crossings.
+2. fine: a DC sweep from 1 mV below to 1 mV above the middle coarse zero in 1 uV steps, which must
+   hold exactly one crossing. The crossing, interpolated linearly, is the balance.
+3. op: the operating point with ``vforce`` at the balance. It prints ``i(vforce)``, the voltage of
+   every net of the subcircuit, and for every transistor ids, gm, gds, gmb and the 24 PSP values
+   that the device CV sweep reads. The residual ``i(vforce)`` must be smaller than the current
+   change over one fine step at the balance, or the point is refused.
+
+Every value is read back as strictly as the sweeps: a missing, extra, repeated or garbled value,
+a line inside a device block that is not a value, an error line and a truncated output all refuse
+the loop. ids is PSP's own channel current, which is positive for a conducting p-channel device as
+well, so the current into a p-channel drain is -ids. The plan takes the header lines and the
+netlist text as they are, so the same decks run on the prepared subcircuit inline or on an
+``.include`` of the header and netlist that signoff hands over. Both forms give the same balance
+for the master of sg13g2_dfrbp_1 at tt to all 17 digits.
+
+Every loop of the five cells gives three zeros at every corner. The outer two are the stable states
+and lie within 6 uV of the rails, where the 1 mV coarse grid places them by interpolation alone.
+That is enough to pick out the middle zero, which the fine sweep then resolves. The residual current
+lies between -4.2e-14 and -4.7e-15 A, against a change of 0.76 to 3.6 nA over one fine step.
+``make -j2 balance`` takes about 2 minutes on two cores: per loop, 1.4 to 4.4 s of ngspice CPU for
+the coarse deck, 1.8 to 5.2 s for the fine deck and 0.2 to 0.8 s for the op.
+
+.. list-table:: Balance voltage of the storage node and of the loop's other net (V)
+   :header-rows: 1
+
+   * - Cell
+     - Loop
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - sg13g2_dfrbp_1
+     - master
+     - 0.6004, 0.5891
+     - 0.5405, 0.5322
+     - 0.6612, 0.6494
+     - 0.6310, 0.6251
+     - 0.5687, 0.5528
+   * - sg13g2_dfrbp_1
+     - slave
+     - 0.5907, 0.5835
+     - 0.5326, 0.5284
+     - 0.6521, 0.6383
+     - 0.6242, 0.6191
+     - 0.5569, 0.5476
+   * - sg13g2_dfrbpq_2
+     - master
+     - 0.6004, 0.5891
+     - 0.5405, 0.5322
+     - 0.6612, 0.6494
+     - 0.6310, 0.6251
+     - 0.5687, 0.5528
+   * - sg13g2_dfrbpq_2
+     - slave
+     - 0.5907, 0.5835
+     - 0.5326, 0.5284
+     - 0.6521, 0.6383
+     - 0.6242, 0.6191
+     - 0.5569, 0.5476
+   * - sg13g2_sdfbbp_1
+     - master
+     - 0.6046, 0.5832
+     - 0.5463, 0.5282
+     - 0.6661, 0.6379
+     - 0.6371, 0.6189
+     - 0.5713, 0.5472
+   * - sg13g2_sdfbbp_1
+     - slave
+     - 0.5956, 0.5834
+     - 0.5373, 0.5284
+     - 0.6559, 0.6382
+     - 0.6275, 0.6191
+     - 0.5631, 0.5474
+   * - sg13g2_dlhq_1
+     - latch
+     - 0.6069, 0.5832
+     - 0.5461, 0.5282
+     - 0.6696, 0.6379
+     - 0.6374, 0.6189
+     - 0.5751, 0.5471
+   * - sg13g2_dllrq_1
+     - latch
+     - 0.6080, 0.5832
+     - 0.5459, 0.5282
+     - 0.6754, 0.6377
+     - 0.6390, 0.6188
+     - 0.5760, 0.5471
+
+The two D flip-flops share their core, so their balances agree to within 1e-8 V. In a flip-flop the
+slave balances 7 to 12 mV below the master at every corner.
 
 Continuous integration
 ----------------------

@@ -12,6 +12,8 @@
 #include "meta/report.h"
 #include "meta/sweep.h"
 #include "psp/claims.h"
+#include "smallsig/balance.h"
+#include "smallsig/balance_run.h"
 #include "spice/deck_template.h"
 #include "spice/hash.h"
 #include "spice/netlist.h"
@@ -47,6 +49,8 @@ const char* kUsage = R"(usage: circuitsettle COMMAND [options]
   pending  --check FILE                       print the pending list, fail if an accuracy gate waits there
   psp-claims                                  recompute the PSP chapter's claims with our intrinsic model
   psp-benchmark [--count N]                   surface-potential evaluations per second, N passes (default 100)
+  balance  --cell CELL --corner C [--loop L]  hold each loop (master, slave or latch) at its balance and write
+                                              build/balance/C/CELL.LOOP.toml with the kit's operating point
   devices  --corner C [--list] [--out FILE]  IV and CV sweeps of every loop transistor size at C, written to
                                              build/devices/C/ID.toml, and both local-parameter fits of each,
                                              written to models/C/devices.toml; --list prints the sizes and cells
@@ -93,7 +97,7 @@ Options parse_options(int argc, char** argv) {
   if (argc < 2) throw std::runtime_error(kUsage);
   Options options;
   options.command = argv[1];
-  static const std::set<std::string> known = {"cell", "corner", "edge", "kit", "pdk-root", "slew", "load", "jobs", "check", "count", "out"};
+  static const std::set<std::string> known = {"cell", "corner", "edge", "kit", "pdk-root", "slew", "load", "jobs", "check", "count", "out", "loop"};
   for (int i = 2; i < argc; ++i) {
     std::string word = argv[i];
     if (word == "--no-cache") {
@@ -504,6 +508,24 @@ int command_devices(const Options& options) {
   return failed ? 1 : 0;
 }
 
+int command_balance(const Options& options) {
+  Context context = open_context(options);
+  auto corners = kit::read_corners("corners.toml");
+  auto corner = kit::find_corner(corners, options.get("corner"));
+  auto loops = smallsig::cell_loops(context.cell);
+  if (!options.optional("loop").empty()) {
+    auto loop = smallsig::parse_loop(options.get("loop"), "--loop");
+    if (std::find(loops.begin(), loops.end(), loop) == loops.end())
+      throw std::runtime_error(context.cell.cell + " has no " + options.get("loop") + " loop");
+    loops = {loop};
+  }
+
+  spice::Runner runner(context.kit, "build/cache", !options.no_cache);
+  int refused = smallsig::write_balance_points(context.kit, context.cell, corner, loops, runner, std::cout);
+  if (refused) std::cerr << "balance: " << refused << " of " << loops.size() << " loops refused\n";
+  return refused ? 1 : 0;
+}
+
 int command_pending(const Options& options) {
   std::string file = options.get("check");
   auto rows = flow::parse_pending(spice::read_text(file), file);
@@ -545,6 +567,7 @@ int main(int argc, char** argv) {
     if (options.command == "psp-claims") return command_psp_claims(options);
     if (options.command == "psp-benchmark") return command_psp_benchmark(options);
     if (options.command == "devices") return command_devices(options);
+    if (options.command == "balance") return command_balance(options);
     if (options.command == "device-results") return command_device_results(options);
     if (options.command == "help" || options.command == "--help") {
       std::cout << kUsage;

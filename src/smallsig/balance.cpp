@@ -7,6 +7,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <iomanip>
 #include <set>
 #include <sstream>
 
@@ -91,9 +92,14 @@ std::vector<double> zero_crossings(const std::vector<double>& voltage, const std
 }
 
 double middle_zero(const std::vector<double>& crossings, const std::string& where) {
-  if (crossings.size() != 3)
+  if (crossings.size() != 3) {
+    std::ostringstream found;
+    found << std::setprecision(6);
+    for (std::size_t i = 0; i < crossings.size(); ++i) found << (i ? ", " : " (at ") << crossings[i];
+    if (!crossings.empty()) found << " V)";
     throw BalanceError(where + ": the forcing source's current has " + std::to_string(crossings.size()) +
-                       " zeros between the rails, where a storage loop has exactly three");
+                       " zeros between the rails" + found.str() + ", where a storage loop has exactly three");
+  }
   return crossings[1];
 }
 

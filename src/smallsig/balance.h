@@ -51,6 +51,8 @@ struct DeviceAtBalance {
   std::map<std::string, std::string> parameters;  // w, l, ng, m, as, ad, ps, pd as the kit writes them
   std::string drain, gate, source, bulk;          // nets of the subcircuit
   double vd = 0, vg = 0, vs = 0, vb = 0;          // node voltages, V
+  // ids is PSP's own channel current, which is positive for a conducting p-channel device too, so
+  // the current into a p-channel drain is -ids
   double ids = 0, gm = 0, gds = 0, gmb = 0;
   device::OperatingPoint op;
 };

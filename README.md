@@ -27,6 +27,13 @@ Sweep the nine loop transistor sizes at every corner and fit the intrinsic model
     make devices
     build/circuitsettle devices --corner tt
 
+Hold every storage loop at its metastable balance and record the kit's operating point there,
+writing `build/balance/CORNER/CELL.LOOP.toml` (about 2 minutes on 2 cores), or the loops of one
+cell at one corner (`make library` builds these too):
+
+    make balance
+    build/circuitsettle balance --cell sg13g2_dfrbp_1 --corner tt
+
 Write the result tables of `doc/results.rst` and `doc/device_results.rst` from the committed models
 and the sweeps just run, and draw fitted against kit device curves into `build/plots/` (needs
 python3-numpy and python3-matplotlib from Debian, not used by CI):
@@ -67,6 +74,7 @@ deliverable not met or not built yet, with its reason.
 | `src/flow/` | pending list |
 | `src/psp/` | the PSP chapter's intrinsic model: surface potential, currents, charges, claim reports |
 | `src/device/` | loop transistor list, device IV and CV sweeps, Levenberg-Marquardt fits, device files |
+| `src/smallsig/` | loop holds, balance-point decks, their readers and the balance files |
 | `scripts/` | `plot_devices.py`, fitted against kit curves |
 | `decks/` | SPICE deck templates |
 | `cells/`, `corners.toml` | cell and corner descriptions |
