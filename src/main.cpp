@@ -14,6 +14,7 @@
 #include "psp/claims.h"
 #include "smallsig/balance.h"
 #include "smallsig/balance_run.h"
+#include "smallsig/loop.h"
 #include "spice/deck_template.h"
 #include "spice/hash.h"
 #include "spice/netlist.h"
@@ -51,6 +52,8 @@ const char* kUsage = R"(usage: circuitsettle COMMAND [options]
   psp-benchmark [--count N]                   surface-potential evaluations per second, N passes (default 100)
   balance  --cell CELL --corner C [--loop L]  hold each loop (master, slave or latch) at its balance and write
                                               build/balance/C/CELL.LOOP.toml with the kit's operating point
+  kick     --cell CELL --loop L               signoff bench: tau_ss from the kit's operating point at $SIGNOFF_CORNER
+                                              against a 1 uV kick from the balance point
   devices  --corner C [--list] [--out FILE]  IV and CV sweeps of every loop transistor size at C, written to
                                              build/devices/C/ID.toml, and both local-parameter fits of each,
                                              written to models/C/devices.toml; --list prints the sizes and cells
@@ -555,6 +558,32 @@ int command_psp_benchmark(const Options& options) {
 
 }  // namespace
 
+int command_kick(const Options& options) {
+  Context context = open_context(options);
+  auto loop = smallsig::parse_loop(options.get("loop"), "--loop");
+  std::string corner = environment("SIGNOFF_CORNER");
+  fs::path header = environment("SIGNOFF_HEADER");
+  fs::path netlist = environment("SIGNOFF_NETLIST");
+  fs::path work = environment("SIGNOFF_DIR");
+  double vdd = parse_number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD");
+  double temperature = parse_number(environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP");
+
+  auto plan = smallsig::included_balance_plan(context.kit, context.cell, corner, loop, vdd, temperature, header, netlist);
+  spice::Runner runner(context.kit, work / "cache", false);
+  auto balance = smallsig::run_balance(plan, runner, spice::read_text("decks/balance_point.sp"), work / "balance");
+  auto kick = smallsig::transistor_kick(plan, balance.point, runner, spice::read_text("decks/balance_kick.sp"),
+                                        work / "kick");
+
+  std::cout << std::setprecision(10) << "# " << context.cell.cell << " " << smallsig::loop_name(loop) << " at "
+            << corner << ": balance " << balance.point.balance << " V, residual " << balance.point.residual_current
+            << " A, kick over " << kick.points << " samples, " << std::setprecision(4) << kick.cpu_seconds
+            << " s CPU\n"
+            << std::setprecision(8) << "tau_ss_ps = " << kick.tau_ss * 1e12 << "\n"
+            << "tau_kick_ps = " << kick.tau_kick * 1e12 << "\n"
+            << "error = " << kick.error << "\n";
+  return 0;
+}
+
 int main(int argc, char** argv) {
   try {
     Options options = parse_options(argc, argv);
@@ -568,6 +597,7 @@ int main(int argc, char** argv) {
     if (options.command == "psp-benchmark") return command_psp_benchmark(options);
     if (options.command == "devices") return command_devices(options);
     if (options.command == "balance") return command_balance(options);
+    if (options.command == "kick") return command_kick(options);
     if (options.command == "device-results") return command_device_results(options);
     if (options.command == "help" || options.command == "--help") {
       std::cout << kUsage;

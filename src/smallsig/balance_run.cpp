@@ -278,6 +278,34 @@ std::string render_op_deck(const BalancePlan& plan, double balance, const std::s
   return spice::expand_template(template_text, fields, "balance_point.sp");
 }
 
+std::string render_kick_deck(const BalancePlan& plan, const TransistorKick& kick, const std::string& template_text) {
+  auto fields = common_fields(plan, BalanceDeck::op);
+  fields.erase("net_values");
+  fields.erase("devices");
+  fields["title"] = plan.title + " kick";
+
+  std::ostringstream initial;
+  auto kept = kept_nets(plan.cell, plan.subcircuit);
+  for (const auto& net : kept) {
+    auto found = kick.start.find(net);
+    if (found == kick.start.end()) throw BalanceError(plan.title + ": the kick gives no start for kept net " + net);
+    initial << ".ic v(" << net_node(plan, net) << ")=" << spice::exact(found->second) << "\n";
+  }
+  if (kick.start.size() != kept.size()) throw BalanceError(plan.title + ": the kick starts a net that is not kept");
+  if (!(kick.stop_departure > 0) || !(kick.step > 0) || !(kick.stop > kick.step))
+    throw BalanceError(plan.title + ": the kick needs a positive stop departure, step and stop time");
+
+  std::string initial_lines = initial.str();
+  initial_lines.pop_back();
+  fields["initial"] = initial_lines;
+  fields["balance"] = spice::exact(kick.balance);
+  fields["stop_high"] = spice::exact(kick.balance + kick.stop_departure);
+  fields["stop_low"] = spice::exact(kick.balance - kick.stop_departure);
+  fields["step"] = spice::exact(kick.step);
+  fields["tstop"] = spice::exact(kick.stop);
+  return spice::expand_template(template_text, fields, "balance_kick.sp");
+}
+
 ForcedSweep read_forced_sweep(const std::string& output_text, const SweepWindow& window, const std::string& source) {
   check_point_lines(output_text, source);
   auto output = spice::parse_output(output_text, source);

@@ -98,6 +98,19 @@ FineCrossing fine_crossing(const ForcedSweep& fine, const std::string& where);
 // The forcing current at the op must be smaller in size than the current change over one fine step
 void check_residual(double residual, double step_change, const std::string& where);
 
+// A kick from the balance point at transistor level: every kept net starts at its balance voltage
+// plus a small step along the growing mode, and the run stops once the storage node has left its
+// balance by stop_departure either way
+struct TransistorKick {
+  std::map<std::string, double> start;  // kept net, V
+  double balance = 0;                   // storage node, V
+  double stop_departure = 0;            // V
+  double step = 0, stop = 0;            // step ceiling and stop time, s
+};
+
+// decks/balance_kick.sp
+std::string render_kick_deck(const BalancePlan& plan, const TransistorKick& kick, const std::string& template_text);
+
 struct DeckRun {
   std::string key;
   double cpu_seconds = 0;

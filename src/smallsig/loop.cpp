@@ -1,0 +1,99 @@
+#include "smallsig/loop.h"
+
+#include "spice/output.h"
+
+#include <cmath>
+#include <limits>
+#include <set>
+
+namespace circuitsettle::smallsig {
+
+namespace fs = std::filesystem;
+
+Network loop_network(const kit::CellDescription& cell, const spice::Subcircuit& subcircuit, const BalancePoint& point,
+                     double load, const StampMaker& stamp) {
+  if (point.cell != cell.cell) throw BalanceError("the balance point of " + point.cell + " was given for " + cell.cell);
+  if (point.devices.size() != subcircuit.devices.size())
+    throw BalanceError(point.cell + " " + loop_name(point.loop) + ": the balance point holds " +
+                       std::to_string(point.devices.size()) + " transistors where the netlist has " +
+                       std::to_string(subcircuit.devices.size()));
+  Network network;
+  network.nets = kept_nets(cell, subcircuit);
+  for (const auto& device : point.devices) network.devices.push_back(stamp(device));
+  network.grounded[cell.output_pin] = load;
+  return network;
+}
+
+double loop_transconductance(const Network& network, const std::vector<std::string>& loop_nets) {
+  std::set<std::string> loop;
+  for (const auto& net : loop_nets) loop.insert(spice::lower(net));
+  double sum = 0;
+  int gated = 0;
+  for (const auto& device : network.devices)
+    if (loop.count(spice::lower(device.nodes[gate]))) {
+      sum += device.gm;
+      ++gated;
+    }
+  if (gated == 0) throw NetworkError("no transistor has its gate on a loop net");
+  return sum;
+}
+
+double next_rate(const Growth& growth) {
+  double growing = growth.rate;
+  bool skipped = false;
+  double next = -std::numeric_limits<double>::infinity();
+  for (const auto& value : growth.eigenvalues) {
+    if (!skipped && value.real() == growing && value.imag() == 0) {
+      skipped = true;
+      continue;
+    }
+    next = std::max(next, value.real());
+  }
+  if (!skipped || !std::isfinite(next)) throw NetworkError("the network has no eigenvalue beside the growing one");
+  return next;
+}
+
+MethodEstimate estimate_method(Method method, const Network& network, const LoopHold& hold, double kit_loop_gm) {
+  MethodEstimate estimate;
+  estimate.method = method;
+  auto result = growth(assemble(network), hold.storage_node);
+  estimate.tau = result.tau;
+  estimate.next_rate = next_rate(result);
+  if (method != Method::kit) {
+    if (!(kit_loop_gm > 0)) throw NetworkError("the kit's loop transconductance is not positive");
+    estimate.loop_gm_error = loop_transconductance(network, hold.loop_nets) / kit_loop_gm - 1;
+  }
+  return estimate;
+}
+
+KickResult transistor_kick(const BalancePlan& plan, const BalancePoint& point, const spice::Runner& runner,
+                           const std::string& template_text, const fs::path& run_dir) {
+  auto network = loop_network(plan.cell, plan.subcircuit, point, plan.load, kit_stamp);
+  auto mode = growth(assemble(network), plan.hold.storage_node);
+
+  TransistorKick kick;
+  kick.balance = point.balance;
+  kick.stop_departure = kKickStopDeparture;
+  kick.step = kKickStep;
+  kick.stop = kKickStop;
+  for (std::size_t k = 0; k < network.nets.size(); ++k) {
+    const auto& net = network.nets[k];
+    auto voltage = point.nets.find(net);
+    if (voltage == point.nets.end()) throw BalanceError(plan.title + ": the balance point has no voltage on " + net);
+    kick.start[net] = voltage->second + kKickSize * mode.mode(static_cast<Eigen::Index>(k));
+  }
+
+  auto result = runner.run(render_kick_deck(plan, kick, template_text), run_dir);
+  auto samples = read_kick(spice::parse_output(result.output, run_dir.string()), run_dir.string());
+  auto fitted = fit_kick_growth(samples.time, samples.departure);
+
+  KickResult kicked;
+  kicked.tau_ss = mode.tau;
+  kicked.tau_kick = fitted.tau;
+  kicked.error = compare_kick(fitted.tau, mode.tau).error;
+  kicked.points = fitted.points;
+  kicked.cpu_seconds = result.cpu_seconds;
+  return kicked;
+}
+
+}  // namespace circuitsettle::smallsig

@@ -1,0 +1,50 @@
+#pragma once
+
+#include "smallsig/balance_run.h"
+#include "smallsig/estimate.h"
+#include "smallsig/linear_kick.h"
+#include "smallsig/network.h"
+
+#include <filesystem>
+#include <functional>
+#include <string>
+#include <vector>
+
+namespace circuitsettle::smallsig {
+
+// The stamp of one transistor by one method
+using StampMaker = std::function<DeviceStamp(const DeviceAtBalance&)>;
+
+// Every transistor of the balance point by one method, over the cell's kept nets, with the load on
+// the output pin
+Network loop_network(const kit::CellDescription& cell, const spice::Subcircuit& subcircuit, const BalancePoint& point,
+                     double load, const StampMaker& stamp);
+
+// Sum of gm over the transistors whose gate is one of the loop nets
+double loop_transconductance(const Network& network, const std::vector<std::string>& loop_nets);
+
+// Real part of the largest eigenvalue other than the growing one, 1/s
+double next_rate(const Growth& growth);
+
+// tau_ss of one method, and the loop transconductance against the kit's
+MethodEstimate estimate_method(Method method, const Network& network, const LoopHold& hold, double kit_loop_gm);
+
+// The transistor-level kick: 1 uV along the kit's growing mode, a step ceiling of 1 ps and a stop
+// once the storage node is 20 mV off its balance. Neither depends on tau_ss, so a wrong tau_ss
+// cannot shorten or coarsen the run that checks it.
+constexpr double kKickStopDeparture = 2e-2;  // V
+constexpr double kKickStep = 1e-12;          // s
+constexpr double kKickStop = 10e-9;          // s
+
+struct KickResult {
+  double tau_ss = 0;    // s, kit operating point
+  double tau_kick = 0;  // s, growth of the transient
+  double error = 0;     // |tau_kick - tau_ss| / tau_ss
+  int points = 0;       // samples in the fit window
+  double cpu_seconds = 0;
+};
+
+KickResult transistor_kick(const BalancePlan& plan, const BalancePoint& point, const spice::Runner& runner,
+                           const std::string& template_text, const std::filesystem::path& run_dir);
+
+}  // namespace circuitsettle::smallsig
