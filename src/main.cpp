@@ -1,3 +1,4 @@
+#include "device/balance_bias.h"
 #include "device/devices.h"
 #include "device/sweep.h"
 #include "device/psp_fit.h"
@@ -47,9 +48,11 @@ const char* kUsage = R"(usage: circuitsettle COMMAND [options]
   pending  --check FILE                       print the pending list, fail if an accuracy gate waits there
   psp-claims                                  recompute the PSP chapter's claims with our intrinsic model
   psp-benchmark [--count N]                   surface-potential evaluations per second, N passes (default 100)
-  devices  --corner C [--list] [--out FILE]  IV and CV sweeps of every loop transistor size at C, written to
-                                             build/devices/C/ID.toml, and both local-parameter fits of each,
-                                             written to models/C/devices.toml; --list prints the sizes and cells
+  devices  --corner C [--list] [--out FILE]  IV and CV sweeps of every transistor size of the cells at C,
+                                             written to build/devices/C/ID.toml, the strong and balance fits of
+                                             each on both paths, and their errors at every transistor's balance
+                                             bias from build/balance/C, written to models/C/devices.toml;
+                                             --list prints the sizes and cells
 
 common options: --kit ihp-sg13g2  --pdk-root DIR  --slew S  --load F  --jobs N  --no-cache
 )";
@@ -414,14 +417,16 @@ int command_playback(const Options& options) {
 
 int command_devices(const Options& options) {
   auto kit = kit::open_kit(options.get("kit", "ihp-sg13g2"), options.optional("pdk-root"));
-  auto devices = device::collect_loop_devices(device::read_cells(kit, "cells"));
+  auto cells = device::read_cells(kit, "cells");
+  auto devices = device::collect_loop_devices(cells);
 
   if (options.list) {
-    std::cout << std::left << std::setw(20) << "device" << std::setw(14) << "model" << std::setw(10) << "W (nm)"
-              << std::setw(10) << "L (nm)" << "cells\n";
+    std::cout << std::left << std::setw(24) << "device" << std::setw(14) << "model" << std::setw(8) << "W (nm)"
+              << std::setw(8) << "L (nm)" << std::setw(4) << "ng" << std::setw(13) << "transistors" << "cells\n";
     for (const auto& device : devices) {
-      std::cout << std::setw(20) << device.id << std::setw(14) << device.model << std::setw(10)
-                << std::lround(device.w * 1e9) << std::setw(10) << std::lround(device.l * 1e9);
+      std::cout << std::setw(24) << device.id << std::setw(14) << device.model << std::setw(8)
+                << std::lround(device.w * 1e9) << std::setw(8) << std::lround(device.l * 1e9) << std::setw(4)
+                << device.fingers << std::setw(13) << device.instances.size();
       for (std::size_t i = 0; i < device.cells.size(); ++i) std::cout << (i ? " " : "") << device.cells[i];
       std::cout << "\n";
     }
@@ -431,15 +436,18 @@ int command_devices(const Options& options) {
   auto corners = kit::read_corners("corners.toml");
   auto corner = kit::find_corner(corners, options.get("corner"));
   int parallel = static_cast<int>(options.number("jobs", "1"));
+  auto biases = device::balance_biases(devices, device::read_balance_points(cells, corner.name));
   const std::map<device::DeckKind, std::string> templates = {
       {device::DeckKind::iv, spice::read_text("decks/device_iv.sp")},
       {device::DeckKind::cv, spice::read_text("decks/device_cv.sp")}};
 
-  // Two decks per device, IV first, in the order of the device list
+  // Two decks per device, IV first, in the order of the device list. Each size's grid gains a body
+  // level wherever its balance window would otherwise have none.
   std::vector<device::SweepPlan> plans;
   std::vector<spice::RunJob> jobs;
   for (const auto& loop_device : devices) {
     plans.push_back(device::sweep_plan(kit, loop_device, corner));
+    plans.back().body_levels = device::body_levels(biases.at(loop_device.id), corner.vdd / plans.back().steps);
     for (auto kind : {device::DeckKind::iv, device::DeckKind::cv})
       jobs.push_back({device::render_device_deck(plans.back(), kind, templates.at(kind)),
                       fs::path("build/runs/devices") / corner.name / loop_device.id / device::deck_kind_name(kind)});
@@ -476,25 +484,34 @@ int command_devices(const Options& options) {
   std::cout << std::setprecision(4) << devices.size() << " devices at " << corner.name << ": " << total_cpu
             << " s CPU in ngspice\n";
 
-  // Both current paths of every device, then one file for the corner
+  // Both regions and both current paths of every device, then one file for the corner
   std::vector<device::DeviceFit> fits;
   int failed = 0;
+  double fit_cpu = 0;
   for (const auto& sweep : sweeps) {
-    fits.push_back(device::fit_device(sweep));
+    fits.push_back(device::fit_device(sweep, biases.at(sweep.device.id)));
     const auto& fit = fits.back();
-    spice::write_text_atomic(fs::path("build/devices") / corner.name / (fit.id + ".fit.csv"),
-                             device::format_fit_table(sweep, fit));
-    std::cout << std::setprecision(4) << fit.id << " " << corner.name << ": fit " << fit.fit_cpu_seconds << " s CPU";
-    for (const auto* path_fit : {&fit.linearised, &fit.charge_sheet}) {
-      std::cout << ", " << device::path_name(path_fit->path) << " ";
-      if (path_fit->result.converged)
-        std::cout << path_fit->result.iterations << " steps, rms " << path_fit->result.rms_error << ", worst "
-                  << path_fit->result.worst_error;
-      else
-        std::cout << "FAILED (" << path_fit->result.reason << ")", ++failed;
-    }
+    fit_cpu += fit.fit_cpu_seconds;
+    fs::path folder = fs::path("build/devices") / corner.name;
+    spice::write_text_atomic(folder / (fit.id + ".fit.csv"), device::format_fit_table(sweep, fit, device::FitRegion::strong));
+    spice::write_text_atomic(folder / (fit.id + ".balance.fit.csv"),
+                             device::format_fit_table(sweep, fit, device::FitRegion::balance));
+    std::cout << std::setprecision(4) << fit.id << " " << corner.name << ": fit " << fit.fit_cpu_seconds
+              << " s CPU, window " << fit.window_transistors << " transistors and " << fit.window_points << " points";
+    for (auto region : device::kFitRegions)
+      for (auto path : device::kCurrentPaths) {
+        const auto& path_fit = fit.region(region).path(path);
+        std::cout << "\n  " << device::fit_region_name(region) << " " << device::path_name(path) << ": ";
+        if (path_fit.result.converged)
+          std::cout << path_fit.result.iterations << " steps over " << fit.region(region).points << " points, rms "
+                    << path_fit.result.rms_error << ", worst " << path_fit.result.worst_error;
+        else
+          std::cout << "FAILED (" << path_fit.result.reason << ")", ++failed;
+      }
     std::cout << "\n";
   }
+  std::cout << std::setprecision(4) << devices.size() << " devices at " << corner.name << ": " << fit_cpu
+            << " s CPU in the fits\n";
   fs::path model_file = fs::path(options.get("out", "models/" + corner.name + "/devices.toml"));
   std::string text = device::format_device_fits(corner.name, fits);
   spice::write_text_atomic(model_file, text);

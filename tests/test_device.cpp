@@ -1,9 +1,11 @@
+#include "device/balance_bias.h"
 #include "device/devices.h"
 #include "device/fit.h"
 #include "device/psp_fit.h"
 #include "device/sweep.h"
 #include "kit/corners.h"
 #include "kit/kit.h"
+#include "smallsig/balance.h"
 #include "spice/deck_template.h"
 #include "spice/hash.h"
 #include "spice/netlist.h"
@@ -117,64 +119,110 @@ SweepPoint at_overdrive(double value) {
 
 // Device list
 
-TEST(DeviceList, NineLoopSizesOfTheKitCells) {
+TEST(DeviceList, ElevenSizesOfEveryTransistorOnAKeptNet) {
   auto kit = kit::open_kit("ihp-sg13g2");
   auto devices = collect_loop_devices(read_cells(kit, kRoot / "cells"));
   const std::vector<std::string> all = {"sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1",
                                         "sg13g2_sdfbbp_1"};
-  const std::vector<std::string> flops_and_latches = {"sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_dlhq_1",
-                                                      "sg13g2_dllrq_1"};
+  const std::vector<std::string> latches_and_scan = {"sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_sdfbbp_1"};
   const std::map<std::string, std::vector<std::string>> expected = {
+      {"nmos_w1480n_l130n_ng2", {"sg13g2_dfrbpq_2"}},
       {"nmos_w420n_l130n", all},
-      {"nmos_w550n_l130n", {"sg13g2_sdfbbp_1"}},
-      {"nmos_w640n_l130n", {"sg13g2_dllrq_1"}},
-      {"nmos_w740n_l130n", flops_and_latches},
-      {"pmos_w1000n_l130n", flops_and_latches},
-      {"pmos_w1120n_l130n", {"sg13g2_dlhq_1", "sg13g2_dllrq_1"}},
+      {"nmos_w550n_l130n", latches_and_scan},
+      {"nmos_w640n_l130n", {"sg13g2_dfrbpq_2", "sg13g2_dllrq_1"}},
+      {"nmos_w740n_l130n", all},
+      {"pmos_w1000n_l130n", all},
+      {"pmos_w1120n_l130n", all},
+      {"pmos_w2240n_l130n_ng2", {"sg13g2_dfrbpq_2"}},
       {"pmos_w420n_l130n", all},
       {"pmos_w640n_l130n", {"sg13g2_sdfbbp_1"}},
-      {"pmos_w840n_l130n", {"sg13g2_sdfbbp_1"}},
+      {"pmos_w840n_l130n", latches_and_scan},
   };
   ASSERT_EQ(devices.size(), expected.size());
+  std::size_t instances = 0;
   for (const auto& device : devices) {
     ASSERT_TRUE(expected.count(device.id)) << device.id;
     EXPECT_EQ(device.cells, expected.at(device.id)) << device.id;
     EXPECT_EQ(device.model, device.channel == Channel::n ? "sg13_lv_nmos" : "sg13_lv_pmos");
     EXPECT_DOUBLE_EQ(device.l, 130e-9);
+    instances += device.instances.size();
   }
+  // every transistor of the five cells (34, 32, 48, 18 and 20)
+  EXPECT_EQ(instances, 152u);
+
+  // the Q driver of sg13g2_dfrbpq_2 keeps its instance line, ng=2 included
+  const auto& driver = find_device(devices, "nmos_w1480n_l130n_ng2");
+  EXPECT_EQ(driver.fingers, 2);
+  EXPECT_DOUBLE_EQ(driver.w, 1.48e-6);
+  ASSERT_EQ(driver.instances.size(), 1u);
+  EXPECT_EQ(driver.instances[0].name, "XN15");
+  EXPECT_EQ(driver.instance_line(), "ad=2.812e-13 as=5.032e-13 l=130.00n m=1 ng=2 pd=2.24e-06 ps=4.32e-06 w=1.48u");
+
+  // the transmission gate from master to slave and the slave's feedback of sg13g2_dfrbp_1
+  auto has = [&](const std::string& id, const std::string& name) {
+    const auto& list = find_device(devices, id).instances;
+    return std::any_of(list.begin(), list.end(),
+                       [&](const Instance& i) { return i.cell == "sg13g2_dfrbp_1" && i.name == name; });
+  };
+  EXPECT_TRUE(has("nmos_w740n_l130n", "XN9"));
+  EXPECT_TRUE(has("pmos_w1000n_l130n", "XP9"));
+  EXPECT_TRUE(has("nmos_w420n_l130n", "XN10"));
+  EXPECT_TRUE(has("pmos_w420n_l130n", "XP11"));
   EXPECT_DOUBLE_EQ(find_device(devices, "pmos_w1120n_l130n").w, 1.12e-6);
   EXPECT_THROW(find_device(devices, "nmos_w100n_l130n"), DeviceError);
 }
 
 namespace {
 
-std::vector<LoopDevice> devices_of(const std::string& body) {
+CellNetlist cell_of(const std::string& body) {
   std::string library = ".subckt cell A Z VDD VSS\n" + body + ".ends\n";
   CellNetlist cell;
   cell.description.cell = "cell";
+  cell.description.group = "latch";
   cell.description.loop_nets = {"x", "y"};
+  cell.description.roles = {{"A", "data"}, {"Z", "output"}, {"VDD", "power"}, {"VSS", "ground"}};
   cell.subcircuit = spice::parse_subcircuit(library, "cell", "made-up library");
-  return collect_loop_devices({cell});
+  return cell;
 }
+
+std::vector<LoopDevice> devices_of(const std::string& body) { return collect_loop_devices({cell_of(body)}); }
 
 const std::string kDiffusion = " ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06";
 
 }  // namespace
 
-TEST(DeviceList, KeepsOnlyTransistorsOnTheLoop) {
+TEST(DeviceList, KeepsTransistorsOnKeptNets) {
   auto devices = devices_of("XN1 x A VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1 m=1" + kDiffusion + "\n" +
                             "XN2 Z A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1" + kDiffusion + "\n" +
+                            "XN3 VDD A VSS VSS sg13_lv_nmos w=550.00n l=130.00n ng=1 m=1" + kDiffusion + "\n" +
                             "XP1 y x VDD VDD sg13_lv_pmos w=1.000u l=130.00n ng=1 m=1" + kDiffusion + "\n");
-  ASSERT_EQ(devices.size(), 2u);
+  ASSERT_EQ(devices.size(), 3u);
   EXPECT_EQ(devices[0].id, "nmos_w420n_l130n");
-  EXPECT_EQ(devices[1].id, "pmos_w1000n_l130n");
-  EXPECT_EQ(devices[1].polarity(), -1);
+  EXPECT_EQ(devices[1].id, "nmos_w740n_l130n");
+  EXPECT_EQ(devices[2].id, "pmos_w1000n_l130n");
+  EXPECT_EQ(devices[2].polarity(), -1);
   EXPECT_EQ(devices[0].instance_line(), "ad=1.428e-13 as=1.428e-13 l=130.00n m=1 ng=1 pd=1.52e-06 ps=1.52e-06 w=420.00n");
+  ASSERT_EQ(devices[1].instances.size(), 1u);
+  EXPECT_EQ(devices[1].instances[0].name, "XN2");
+}
+
+TEST(DeviceList, TwoFingersAreASizeOfTheirOwn) {
+  auto devices = devices_of("XN1 x A VSS VSS sg13_lv_nmos w=1.48u l=130.00n ng=2 m=1" + kDiffusion + "\n" +
+                            "XN2 y A VSS VSS sg13_lv_nmos w=1.48u l=130.00n ng=1 m=1" + kDiffusion + "\n");
+  ASSERT_EQ(devices.size(), 2u);
+  EXPECT_EQ(devices[0].id, "nmos_w1480n_l130n");
+  EXPECT_EQ(devices[0].fingers, 1);
+  EXPECT_EQ(devices[1].id, "nmos_w1480n_l130n_ng2");
+  EXPECT_EQ(devices[1].fingers, 2);
+  EXPECT_EQ(size_id("sg13_lv_nmos", devices[1].parameters, "t"), "nmos_w1480n_l130n_ng2");
+  EXPECT_THROW(size_id("sg13_lv_nmos", {{"w", "1u"}, {"l", "130n"}, {"ng", "1.5"}}, "t"), DeviceError);
+  EXPECT_THROW(size_id("sg13_lv_nmos", {{"w", "1u"}, {"l", "130n"}}, "t"), DeviceError);
+  EXPECT_THROW(size_id("nokit_nmos", {{"w", "1u"}, {"l", "130n"}, {"ng", "1"}}, "t"), DeviceError);
 }
 
 TEST(DeviceList, RefusesWhatItCannotSweep) {
   const std::string nmos = "XN1 x A VSS VSS sg13_lv_nmos w=420.00n l=130.00n";
-  EXPECT_THROW(devices_of(nmos + " ng=2 m=1" + kDiffusion + "\n"), DeviceError);
+  EXPECT_THROW(devices_of(nmos + " ng=0 m=1" + kDiffusion + "\n"), DeviceError);
   EXPECT_THROW(devices_of(nmos + " ng=1 m=2" + kDiffusion + "\n"), DeviceError);
   EXPECT_THROW(devices_of("XN1 x A VSS VSS sg13_hv_nmos w=420.00n l=130.00n ng=1 m=1" + kDiffusion + "\n"), DeviceError);
   EXPECT_THROW(devices_of(nmos + " ng=1 m=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06\n"), DeviceError);
@@ -183,7 +231,7 @@ TEST(DeviceList, RefusesWhatItCannotSweep) {
                           "XN2 y A VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1 m=1 ad=2e-13 as=1.428e-13 pd=1.52e-06 "
                           "ps=1.52e-06\n"),
                DeviceError);
-  EXPECT_THROW(devices_of("XN1 Z A VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1 m=1" + kDiffusion + "\n"), DeviceError);
+  EXPECT_THROW(devices_of("XN1 VDD A VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1 m=1" + kDiffusion + "\n"), DeviceError);
   EXPECT_THROW(devices_of("XN1 x A VSS VSS sg13_lv_nmos w=420.5n l=130.00n ng=1 m=1" + kDiffusion + "\n"), DeviceError);
 }
 
@@ -560,6 +608,10 @@ namespace {
 const std::vector<std::string> kFitNames = {"vfb", "nsub", "mu0", "mue", "thesat", "alp", "cf", "af"};
 const std::vector<double> kFitTruth = {-0.80, 6e23, 0.012, 2e-8, 1.5, 0.12, 0.15, 0.08};
 
+double truth_current(const psp::Parameters& truth, psp::CurrentPath path, double vg, double vd) {
+  return psp::drain_current(truth, {vg, vd, 0, 0}, path);
+}
+
 // The kit sweep's grid and operating points with currents made by the model from kFitTruth
 DeviceSweep made_sweep(psp::CurrentPath path) {
   DeviceSweep sweep = kit_run("nmos_w740n_l130n").sweep;
@@ -568,49 +620,78 @@ DeviceSweep made_sweep(psp::CurrentPath path) {
   return sweep;
 }
 
-const PathFit& path_of(const DeviceFit& fit, psp::CurrentPath path) {
-  return path == psp::CurrentPath::linearised ? fit.linearised : fit.charge_sheet;
+// One transistor at |Vgs| = |Vds| = VDD/2 whose kit values are those of the truth
+std::vector<BalanceBias> made_biases(psp::CurrentPath path) {
+  auto truth = apply(base_parameters(kit_run("nmos_w740n_l130n").sweep), kFitNames, kFitTruth);
+  BalanceBias bias;
+  bias.cell = "sg13g2_dlhq_1";
+  bias.loop = "latch";
+  bias.name = "XN7";
+  bias.vg = 0.6;
+  bias.vd = 0.6;
+  bias.magnitudes = conducting_frame(Channel::n, 0.6, 0.6, 0, 0);
+  bias.id = truth_current(truth, path, 0.6, 0.6);
+  bias.gm = (truth_current(truth, path, 0.601, 0.6) - truth_current(truth, path, 0.599, 0.6)) / 2e-3;
+  bias.gds = (truth_current(truth, path, 0.6, 0.601) - truth_current(truth, path, 0.6, 0.599)) / 2e-3;
+  return {bias};
 }
 
 }  // namespace
 
-TEST(DevicePspFit, RecoversKnownParametersOnBothPaths) {
+TEST(DevicePspFit, RecoversKnownParametersOnBothPathsAndRegions) {
   ASSERT_EQ(fit_parameters(Channel::n).size(), kFitNames.size());
-  for (auto path : {psp::CurrentPath::linearised, psp::CurrentPath::charge_sheet}) {
-    auto fit = fit_device(made_sweep(path));
-    const auto& result = path_of(fit, path).result;
-    ASSERT_TRUE(result.converged) << path_name(path) << ": " << result.reason;
-    ASSERT_EQ(result.names, kFitNames);
-    for (std::size_t i = 0; i < kFitNames.size(); ++i)
-      EXPECT_NEAR(result.parameters[i] / kFitTruth[i], 1.0, 1e-3) << path_name(path) << " " << kFitNames[i];
+  for (auto path : kCurrentPaths) {
+    auto fit = fit_device(made_sweep(path), made_biases(path));
+    for (auto region : kFitRegions) {
+      const auto& result = fit.region(region).path(path).result;
+      std::string what = fit_region_name(region) + " " + path_name(path);
+      ASSERT_TRUE(result.converged) << what << ": " << result.reason;
+      ASSERT_EQ(result.names, kFitNames);
+      for (std::size_t i = 0; i < kFitNames.size(); ++i)
+        EXPECT_NEAR(result.parameters[i] / kFitTruth[i], 1.0, 1e-3) << what << " " << kFitNames[i];
+    }
+    // the balance fit takes more points than the strong one, and its own path meets the truth's
+    // values at the bias
+    EXPECT_GT(fit.balance.points, fit.strong.points);
+    EXPECT_GT(fit.window_points, 0);
+    ASSERT_EQ(fit.biases.size(), 1u);
+    const auto& error = fit.biases[0].errors[static_cast<std::size_t>(FitRegion::balance)][static_cast<std::size_t>(path)];
+    ASSERT_TRUE(error.has_value());
+    EXPECT_LT(std::fabs(error->id), 1e-3);
+    EXPECT_LT(std::fabs(error->gm), 1e-3);
+    EXPECT_LT(std::fabs(error->gds), 1e-2);
   }
 }
 
 TEST(DevicePspFit, IterationLimitJustPastFails) {
   auto sweep = made_sweep(psp::CurrentPath::linearised);
-  int needed = fit_device(sweep).linearised.result.iterations;
+  auto biases = made_biases(psp::CurrentPath::linearised);
+  int needed = fit_device(sweep, biases).strong.linearised.result.iterations;
   ASSERT_GT(needed, 1);
 
   auto options = device_fit_options();
   options.max_iterations = needed;
-  EXPECT_TRUE(fit_device(sweep, options).linearised.result.converged);
+  EXPECT_TRUE(fit_device(sweep, biases, options).strong.linearised.result.converged);
   options.max_iterations = needed - 1;
-  auto short_fit = fit_device(sweep, options);
-  EXPECT_FALSE(short_fit.linearised.result.converged);
-  EXPECT_NE(short_fit.linearised.result.reason.find("iteration limit"), std::string::npos);
-  EXPECT_TRUE(short_fit.linearised.result.parameters.empty());
+  auto short_fit = fit_device(sweep, biases, options);
+  EXPECT_FALSE(short_fit.strong.linearised.result.converged);
+  EXPECT_NE(short_fit.strong.linearised.result.reason.find("iteration limit"), std::string::npos);
+  EXPECT_TRUE(short_fit.strong.linearised.result.parameters.empty());
+  EXPECT_FALSE(short_fit.biases[0].errors[0][0].has_value());
 
-  // a failed path is written as failed, without parameters, and reads back as such
+  // a failed path is written as failed, without parameters or bias errors, and reads back as such
   fs::path file = kRoot / "build/test_scratch" / ("short_fit_" + std::to_string(::getpid()) + ".toml");
-  spice::write_text_atomic(file, format_device_fits("tt", {short_fit}));
+  std::string text = format_device_fits("tt", {short_fit});
+  spice::write_text_atomic(file, text);
   auto stored = read_device_fits(file);
   fs::remove(file);
   ASSERT_EQ(stored.size(), 1u);
-  EXPECT_FALSE(stored[0].linearised.converged);
-  EXPECT_NE(stored[0].linearised.reason.find("iteration limit"), std::string::npos);
-  std::string text = format_device_fits("tt", {short_fit});
-  std::string linearised = text.substr(text.find("[device.linearised]"));
-  linearised = linearised.substr(0, linearised.find("[device.charge_sheet]"));
+  EXPECT_FALSE(stored[0].strong.linearised.converged);
+  EXPECT_NE(stored[0].strong.linearised.reason.find("iteration limit"), std::string::npos);
+  EXPECT_FALSE(stored[0].biases[0].errors[0][0].has_value());
+  EXPECT_THROW(fitted_device(stored, short_fit.id, FitRegion::strong, psp::CurrentPath::linearised), DeviceError);
+  std::string linearised = text.substr(text.find("[device.strong.linearised]"));
+  linearised = linearised.substr(0, linearised.find("[device.strong.charge_sheet]"));
   EXPECT_NE(linearised.find("failed = "), std::string::npos);
   EXPECT_EQ(linearised.find("vfb = "), std::string::npos);
 }
@@ -641,65 +722,219 @@ TEST(DevicePspFit, CommittedFitFollowsTheKitInStrongInversion) {
     const auto& point = run.sweep.points[49 + 48];
     ASSERT_NEAR(point.vg, sign * 1.2, 1e-12) << id;
     ASSERT_NEAR(point.vd, sign * 0.6, 1e-12) << id;
-    for (const auto* path : {&entry->linearised, &entry->charge_sheet}) {
-      ASSERT_TRUE(path->converged) << id;
-      double model = psp::drain_current(path->parameters, {point.vg, point.vd, point.vs, point.vb},
-                                        path == &entry->linearised ? psp::CurrentPath::linearised
-                                                                   : psp::CurrentPath::charge_sheet);
-      EXPECT_NEAR(model / point.id, 1.0, path->worst_error) << id;
+    for (auto region : kFitRegions)
+      for (auto path : kCurrentPaths) {
+        const auto& stored_path = entry->region(region).path(path);
+        ASSERT_TRUE(stored_path.converged) << id;
+        double model = psp::drain_current(stored_path.parameters, {point.vg, point.vd, point.vs, point.vb}, path);
+        EXPECT_NEAR(model / point.id, 1.0, stored_path.regions[static_cast<std::size_t>(Region::strong)].worst) << id;
 
-      // source and drain swapped gives the opposite sign
-      double swapped = psp::drain_current(path->parameters, {point.vg, point.vs, point.vd, point.vb},
-                                          psp::CurrentPath::linearised);
-      EXPECT_LT(swapped * point.id, 0) << id;
-    }
+        // source and drain swapped gives the opposite sign
+        double swapped = psp::drain_current(stored_path.parameters, {point.vg, point.vs, point.vd, point.vb}, path);
+        EXPECT_LT(swapped * point.id, 0) << id;
+      }
   }
 }
 
 TEST(DevicePspFit, ChargeLengthGivesTheKitGateCapacitance) {
   const auto& sweep = kit_run("nmos_w740n_l130n").sweep;
-  auto fit = fit_device(sweep);
-  ASSERT_TRUE(fit.linearised.result.converged) << fit.linearised.result.reason;
-  EXPECT_GT(fit.charge_length, 0.3 * fit.leff);
-  EXPECT_LT(fit.charge_length, 1.5 * fit.leff);
-
+  auto fit = fit_device(sweep, made_biases(psp::CurrentPath::linearised));
   const auto& point = sweep.points[48];
   ASSERT_NEAR(point.vg, 1.2, 1e-12);
-  auto p = fit.linearised.parameters;
-  p.length = fit.charge_length;
-  double step = 1e-4;
-  double cgg = (psp::terminal_charges(p, {point.vg + step, point.vd, point.vs, point.vb}).qg -
-                psp::terminal_charges(p, {point.vg - step, point.vd, point.vs, point.vb}).qg) /
-               (2 * step);
-  EXPECT_NEAR(cgg / point.op.cgg, 1.0, 1e-6);
+  for (auto region : kFitRegions) {
+    const auto& region_fit = fit.region(region);
+    ASSERT_TRUE(region_fit.linearised.result.converged) << region_fit.linearised.result.reason;
+    EXPECT_GT(region_fit.charge_length, 0.3 * fit.leff);
+    EXPECT_LT(region_fit.charge_length, 1.5 * fit.leff);
+
+    auto p = region_fit.linearised.parameters;
+    p.length = region_fit.charge_length;
+    double step = 1e-4;
+    double cgg = (psp::terminal_charges(p, {point.vg + step, point.vd, point.vs, point.vb}).qg -
+                  psp::terminal_charges(p, {point.vg - step, point.vd, point.vs, point.vb}).qg) /
+                 (2 * step);
+    EXPECT_NEAR(cgg / point.op.cgg, 1.0, 1e-6);
+  }
   EXPECT_NEAR(fit.tox, point.op.lp_tox, 1e-15);
 }
 
-TEST(DevicePspFit, ReaderRefusesGarbledFiles) {
-  std::string text = spice::read_text(kRoot / "models/tt/devices.toml");
-  fs::path file = kRoot / "build/test_scratch" / ("garbled_fit_" + std::to_string(::getpid()) + ".toml");
-  auto refused = [&](const std::string& garbled) {
-    spice::write_text_atomic(file, garbled);
-    try {
-      read_device_fits(file);
-    } catch (const DeviceError& error) {
-      return std::string(error.what());
-    }
-    return std::string();
-  };
+// The kit's two-finger Q driver reports weff of one finger and the current of both
+TEST(DevicePspFit, TwoFingerWidthIsNgTimesWeff) {
+  const auto& single = kit_run("nmos_w740n_l130n").sweep;
+  const auto& double_finger = kit_run("nmos_w1480n_l130n_ng2").sweep;
+  ASSERT_EQ(double_finger.device.fingers, 2);
+  ASSERT_EQ(single.points.size(), double_finger.points.size());
+  EXPECT_NEAR(double_finger.points[0].op.weff, single.points[0].op.weff, 1e-15);
+  EXPECT_NEAR(base_parameters(double_finger).width, 2 * single.points[0].op.weff, 1e-15);
+  EXPECT_NEAR(base_parameters(single).width, single.points[0].op.weff, 1e-15);
+  // transfer curve at Vds = VDD, Vgs = VDD
+  const auto& strong = single.points[3 * 49 - 1];
+  EXPECT_NEAR(double_finger.points[3 * 49 - 1].id / strong.id, 2.0, 1e-3);
 
+  DeviceSweep made = single;
+  made.device.fingers = 3;
+  EXPECT_NEAR(base_parameters(made).width, 3 * single.points[0].op.weff, 1e-15);
+}
+
+namespace {
+
+// A fit written without running one: both regions, the balance charge-sheet path failed
+DeviceFit written_fit() {
+  DeviceFit fit;
+  fit.id = "nmos_w1480n_l130n_ng2";
+  fit.channel = Channel::n;
+  fit.w = 1.48e-6;
+  fit.l = 1.3e-7;
+  fit.fingers = 2;
+  fit.weff = 7.6e-7;
+  fit.leff = 7.12e-8;
+  fit.temperature = 300.15;
+  fit.tox = 2.24e-9;
+  fit.iv_key = "iv";
+  fit.cv_key = "cv";
+  fit.body_levels = {0, 0.6, 0.325};
+  fit.window_transistors = 2;
+  fit.window_points = 87;
+  for (auto region : kFitRegions) {
+    auto& region_fit = region == FitRegion::strong ? fit.strong : fit.balance;
+    region_fit.region = region;
+    region_fit.points = region == FitRegion::strong ? 432 : 585;
+    region_fit.charge_length = region == FitRegion::strong ? 4.8e-8 : 4.9e-8;
+    region_fit.extrinsic.gate_source.value = 4.7e-16;
+    region_fit.extrinsic.gate_drain.value = 4.5e-16;
+    region_fit.extrinsic.source_junction.value = region == FitRegion::strong ? 3.1e-16 : 3.2e-16;
+    region_fit.extrinsic.drain_junction.value = 2.5e-16;
+    for (auto path : kCurrentPaths) {
+      auto& path_fit = region_fit.path(path);
+      path_fit.path = path;
+      path_fit.result.names = kFitNames;
+      if (region == FitRegion::balance && path == psp::CurrentPath::charge_sheet) {
+        path_fit.result.reason = "iteration limit of 200 reached";
+        continue;
+      }
+      path_fit.result.converged = true;
+      path_fit.result.iterations = 20;
+      path_fit.result.parameters = kFitTruth;
+      path_fit.result.parameters[2] = region == FitRegion::strong ? 0.012 : 0.0125;
+      path_fit.result.rms_error = 0.01;
+      path_fit.result.worst_error = 0.05;
+      for (std::size_t r = 0; r < 3; ++r) path_fit.regions[r] = {static_cast<Region>(r), 100, 0.02, 0.04, 7};
+    }
+  }
+  for (const std::string name : {"XN15", "XN16"}) {
+    BiasCheck check;
+    check.bias.cell = "sg13g2_dfrbpq_2";
+    check.bias.loop = name == "XN15" ? "master" : "slave";
+    check.bias.name = "XN15";
+    check.bias.magnitudes = {0.6, 0.55, 0};
+    check.bias.id = 1e-4;
+    check.bias.gm = 4e-4;
+    check.bias.gds = 2e-5;
+    check.errors[0][0] = BiasError{-0.1, -0.2, 0.3};
+    check.errors[0][1] = BiasError{-0.11, -0.21, 0.31};
+    check.errors[1][0] = BiasError{-0.01, -0.02, 0.03};
+    fit.biases.push_back(check);
+  }
+  return fit;
+}
+
+std::string refused_fits(const std::string& text) {
+  fs::path file = kRoot / "build/test_scratch" / ("refused_fit_" + std::to_string(::getpid()) + ".toml");
   spice::write_text_atomic(file, text);
-  EXPECT_EQ(read_device_fits(file).size(), 9u);
-  EXPECT_NE(refused(replace_value(text, "[device.linearised]", "mu0", "nan")).find("mu0"), std::string::npos);
-  EXPECT_NE(refused(replace_value(text, "[[device]]", "tox", "\"thin\"")).find("tox"), std::string::npos);
-  EXPECT_NE(refused(text.substr(0, text.size() / 2) + "\n[[device]\n").find("garbled_fit"), std::string::npos);
-  std::string no_path = text;
-  std::size_t at = no_path.find("[device.charge_sheet]");
-  no_path.replace(at, std::string("[device.charge_sheet]").size(), "[device.other]");
-  // the capacitance table below still makes an empty charge_sheet table, so its first value is missing
-  EXPECT_NE(refused(no_path).find("charge_sheet vfb is missing"), std::string::npos);
-  EXPECT_NE(refused("corner = \"tt\"\n").find("no [[device]]"), std::string::npos);
+  std::string message;
+  try {
+    read_device_fits(file);
+  } catch (const DeviceError& error) {
+    message = error.what();
+  }
   fs::remove(file);
+  return message;
+}
+
+}  // namespace
+
+TEST(DeviceFile, RoundTripGivesTheSmallSignalDevice) {
+  fs::path file = kRoot / "build/test_scratch" / ("written_fit_" + std::to_string(::getpid()) + ".toml");
+  spice::write_text_atomic(file, format_device_fits("tt", {written_fit()}));
+  auto stored = read_device_fits(file);
+  fs::remove(file);
+  ASSERT_EQ(stored.size(), 1u);
+  const auto& device = stored[0];
+  EXPECT_EQ(device.fingers, 2);
+  EXPECT_NEAR(device.base.width, 1.52e-6, 1e-18);
+  EXPECT_EQ(device.body_levels, (std::vector<double>{0, 0.6, 0.325}));
+  EXPECT_EQ(device.window_transistors, 2);
+  EXPECT_EQ(device.window_points, 87);
+  EXPECT_EQ(device.balance.points, 585);
+  ASSERT_EQ(device.biases.size(), 2u);
+  EXPECT_EQ(device.biases[1].loop, "slave");
+  EXPECT_DOUBLE_EQ(device.biases[0].errors[0][1]->gds, 0.31);
+  EXPECT_DOUBLE_EQ(device.biases[0].errors[1][0]->gm, -0.02);
+  EXPECT_FALSE(device.biases[0].errors[1][1].has_value());
+
+  auto fitted = fitted_device(stored, "nmos_w1480n_l130n_ng2", FitRegion::balance, psp::CurrentPath::linearised);
+  EXPECT_EQ(fitted.path, psp::CurrentPath::linearised);
+  EXPECT_DOUBLE_EQ(fitted.current.mu0, 0.0125);
+  EXPECT_NEAR(fitted.current.width, 1.52e-6, 1e-18);
+  EXPECT_NEAR(fitted.current.length, 7.12e-8, 1e-20);
+  EXPECT_NEAR(fitted.charge.length, 4.9e-8, 1e-20);
+  EXPECT_DOUBLE_EQ(fitted.charge.mu0, 0.0125);
+  EXPECT_DOUBLE_EQ(fitted.gate_source, 4.7e-16);
+  EXPECT_DOUBLE_EQ(fitted.gate_drain, 4.5e-16);
+  EXPECT_DOUBLE_EQ(fitted.source_bulk, 3.2e-16);
+  EXPECT_DOUBLE_EQ(fitted.drain_bulk, 2.5e-16);
+  EXPECT_NEAR(fitted_device(stored, "nmos_w1480n_l130n_ng2", FitRegion::strong, psp::CurrentPath::charge_sheet)
+                  .charge.length,
+              4.8e-8, 1e-20);
+  EXPECT_THROW(fitted_device(stored, "nmos_w1480n_l130n_ng2", FitRegion::balance, psp::CurrentPath::charge_sheet),
+               DeviceError);
+  EXPECT_THROW(fitted_device(stored, "nmos_w740n_l130n", FitRegion::strong, psp::CurrentPath::linearised), DeviceError);
+}
+
+TEST(DeviceFile, ReaderRefusesAMissingRegionOrBiasValue) {
+  std::string text = format_device_fits("tt", {written_fit()});
+  EXPECT_EQ(refused_fits(text), "");
+
+  // every balance table gone
+  std::string no_region = text;
+  std::size_t from = no_region.find("\n[device.balance]");
+  no_region.erase(from, no_region.find("\n[[device.bias]]") - from);
+  EXPECT_NE(refused_fits(no_region).find("balance is missing"), std::string::npos) << refused_fits(no_region);
+
+  // one path of one region gone
+  std::string no_path = text;
+  no_path.replace(no_path.find("[device.strong.charge_sheet]"), 28, "[device.strong.other]");
+  no_path.replace(no_path.find("[device.strong.charge_sheet.capacitance_remainder]"), 50,
+                  "[device.strong.other.capacitance_remainder]");
+  EXPECT_NE(refused_fits(no_path).find("strong charge_sheet is missing"), std::string::npos) << refused_fits(no_path);
+
+  // a bias error, a kit value and a bias magnitude
+  std::string no_error = text;
+  no_error.replace(no_error.find("gm = -0.02, "), 12, "");
+  EXPECT_NE(refused_fits(no_error).find("balance linearised gm is missing"), std::string::npos) << refused_fits(no_error);
+  std::string no_kit = text;
+  no_kit.replace(no_kit.find("gm = 0.0004, "), 13, "");
+  EXPECT_NE(refused_fits(no_kit).find("kit gm is missing"), std::string::npos) << refused_fits(no_kit);
+  EXPECT_NE(refused_fits(replace_value(text, "[[device.bias]]", "vsb", "\"low\"")).find("vsb"), std::string::npos);
+  std::string no_bias_region = text;
+  no_bias_region.replace(no_bias_region.find("\nbalance = {"), 12, "\nbalanced = {");
+  EXPECT_NE(refused_fits(no_bias_region).find("balance is missing"), std::string::npos) << refused_fits(no_bias_region);
+
+  // a bias table lost, and the window count no longer matches
+  std::string one_bias = text.substr(0, text.rfind("\n[[device.bias]]")) + "\n";
+  EXPECT_NE(refused_fits(one_bias).find("1 biases where the window has 2"), std::string::npos) << refused_fits(one_bias);
+  EXPECT_NE(refused_fits(replace_value(text, "[[device]]", "ng", "0")).find("ng"), std::string::npos);
+}
+
+TEST(DevicePspFit, ReaderRefusesGarbledCommittedFile) {
+  std::string text = spice::read_text(kRoot / "models/tt/devices.toml");
+  EXPECT_EQ(refused_fits(text), "");
+  EXPECT_NE(refused_fits(replace_value(text, "[device.strong.linearised]", "mu0", "nan")).find("mu0"), std::string::npos);
+  EXPECT_NE(refused_fits(replace_value(text, "[device.balance.charge_sheet]", "vfb", "\"low\"")).find("vfb"),
+            std::string::npos);
+  EXPECT_NE(refused_fits(replace_value(text, "[[device]]", "tox", "\"thin\"")).find("tox"), std::string::npos);
+  EXPECT_NE(refused_fits(text.substr(0, text.size() / 2) + "\n[[device]\n").find("refused_fit"), std::string::npos);
+  EXPECT_NE(refused_fits("corner = \"tt\"\n").find("no [[device]]"), std::string::npos);
 }
 
 TEST(DevicePspFit, ResultTableNamesTheWorstDeviceInEitherOrder) {
@@ -707,11 +942,13 @@ TEST(DevicePspFit, ResultTableNamesTheWorstDeviceInEitherOrder) {
     StoredDevice d;
     d.id = id;
     d.base.length = 1e-7;
-    d.charge_length = 5e-8;
-    for (auto* path : {&d.linearised, &d.charge_sheet}) {
-      path->converged = true;
-      for (std::size_t r = 0; r < 3; ++r) path->regions[r] = {static_cast<Region>(r), 10, 0.01, 0.02, -1};
-      path->regions[static_cast<std::size_t>(Region::strong)].worst = worst;
+    for (auto* region : {&d.strong, &d.balance}) {
+      region->charge_length = 5e-8;
+      for (auto* path : {&region->linearised, &region->charge_sheet}) {
+        path->converged = true;
+        for (std::size_t r = 0; r < 3; ++r) path->regions[r] = {static_cast<Region>(r), 10, 0.01, 0.02, -1};
+        path->regions[static_cast<std::size_t>(Region::strong)].worst = worst;
+      }
     }
     return d;
   };
@@ -723,9 +960,354 @@ TEST(DevicePspFit, ResultTableNamesTheWorstDeviceInEitherOrder) {
   }
 
   auto failed = low;
-  failed.charge_sheet = StoredPath{};
-  failed.charge_sheet.reason = "iteration limit of 200 reached";
+  failed.strong.charge_sheet = StoredPath{};
+  failed.strong.charge_sheet.reason = "iteration limit of 200 reached";
   std::string table = format_device_results({{"tt", {failed}}});
-  EXPECT_NE(table.find("1 of 2"), std::string::npos);
+  EXPECT_NE(table.find("tt      strong   1 of 2"), std::string::npos) << table;
+  EXPECT_NE(table.find("tt      balance  2 of 2"), std::string::npos) << table;
   EXPECT_NE(table.find("iteration limit of 200 reached"), std::string::npos);
+}
+
+// The worst transistor of a size by |error|, over both paths, and the gm misses past 5 %
+TEST(DevicePspFit, BiasTableNamesTheWorstTransistorInEitherOrder) {
+  auto bias = [](const std::string& name, double gm_linearised, double gm_charge_sheet) {
+    StoredBias b;
+    b.cell = "sg13g2_dlhq_1";
+    b.loop = "latch";
+    b.name = name;
+    for (std::size_t r = 0; r < 2; ++r) {
+      b.errors[r][0] = BiasError{0.01, gm_linearised, 0.02};
+      b.errors[r][1] = BiasError{0.01, gm_charge_sheet, 0.02};
+    }
+    return b;
+  };
+  StoredDevice device;
+  device.id = "nmos_w740n_l130n";
+  device.base.length = 1e-7;
+  for (auto* region : {&device.strong, &device.balance})
+    for (auto* path : {&region->linearised, &region->charge_sheet}) path->converged = true;
+  for (bool swapped : {false, true}) {
+    std::vector<StoredBias> biases = {bias("XN7", 0.049, -0.0505), bias("XN3", -0.03, 0.02)};
+    if (swapped) std::swap(biases[0], biases[1]);
+    device.biases = biases;
+    std::string table = format_device_results({{"tt", {device}}});
+    std::string row = table.substr(table.find("tt      nmos_w740n_l130n          balance"));
+    row = row.substr(0, row.find('\n'));
+    EXPECT_NE(row.find("-5.05   sg13g2_dlhq_1 latch XN7"), std::string::npos) << row;
+    EXPECT_NE(table.find("* tt: nmos_w740n_l130n (-5.05 %, sg13g2_dlhq_1 latch XN7)"), std::string::npos) << table;
+  }
+
+  // just inside the 5 % limit no size is named
+  device.biases = {bias("XN7", 0.0499, -0.0499)};
+  std::string table = format_device_results({{"tt", {device}}});
+  EXPECT_NE(table.find("* none"), std::string::npos) << table;
+}
+
+// Balance window and weights
+
+namespace {
+
+// The sweep grid at VDD = 1.2 V with the kit's vth held at 0.41 V, so the strong-inversion points
+// are those with |Vgs| above 0.61 V
+DeviceSweep grid_sweep(Channel channel, const std::vector<double>& body) {
+  LoopDevice device;
+  device.id = channel == Channel::n ? "nmos_w740n_l130n" : "pmos_w1000n_l130n";
+  device.model = channel == Channel::n ? "sg13_lv_nmos" : "sg13_lv_pmos";
+  device.channel = channel;
+  kit::Corner corner;
+  corner.name = "tt";
+  corner.section = "mos_tt";
+  corner.vdd = 1.2;
+  corner.temperature = 27;
+  auto plan = sweep_plan(device, corner, "stamp");
+  plan.body_levels = body;
+
+  DeviceSweep sweep;
+  sweep.device = device;
+  sweep.vdd = 1.2;
+  sweep.curves = plan.curves();
+  double sign = device.polarity();
+  double step = corner.vdd / plan.steps;
+  for (std::size_t c = 0; c < sweep.curves.size(); ++c)
+    for (int k = 0; k <= plan.steps; ++k) {
+      const auto& curve = sweep.curves[c];
+      SweepPoint point;
+      point.curve = static_cast<int>(c);
+      bool transfer = curve.kind == CurveKind::transfer;
+      point.vg = sign * (transfer ? step * k : curve.held);
+      point.vd = sign * (transfer ? curve.held : step * k);
+      point.vb = -sign * curve.body;
+      point.op.vth = 0.41;
+      point.id = sign * 1e-5;
+      sweep.points.push_back(point);
+    }
+  return sweep;
+}
+
+BalanceBias bias_at(double vgs, double vsb) {
+  BalanceBias bias;
+  bias.cell = "sg13g2_dfrbp_1";
+  bias.loop = "master";
+  bias.name = "XN8";
+  bias.magnitudes = {vgs, 0.6, vsb};
+  return bias;
+}
+
+int window_count(const DeviceSweep& sweep, const std::vector<BalanceBias>& biases) {
+  int count = 0;
+  for (const auto& point : fit_points(sweep)) count += in_window(point, sweep.device.channel, biases) ? 1 : 0;
+  return count;
+}
+
+}  // namespace
+
+// Two transistors at |Vgs| = 0.3 V and 0.5 V near Vsb = 0: the transfer curves from 0.15 V to 0.65 V
+// (21 points on each of 3) and the output curves at |Vgs| = 0.4 V and 0.6 V (48 points with |Vds|
+// above 1 mV on each), 159 points where the two alone have 87 and 135
+TEST(BalanceWindow, UnionOfTwoBiasesExactCount) {
+  for (auto channel : {Channel::n, Channel::p}) {
+    auto sweep = grid_sweep(channel, {0, kBodyBias});
+    ASSERT_EQ(sweep.points.size(), 16u * 49u);
+    auto first = bias_at(0.3, 0), second = bias_at(0.5, 0.1);
+    EXPECT_EQ(window_count(sweep, {first}), 87);
+    EXPECT_EQ(window_count(sweep, {second}), 135);
+    EXPECT_EQ(window_count(sweep, {first, second}), 159);
+    EXPECT_EQ(window_count(sweep, {second, first}), 159);
+    // just past the edge in |Vsb| the body level of 0.6 V joins with its 135 points
+    EXPECT_EQ(window_count(sweep, {first, bias_at(0.5, 0.45 - 1e-6)}), 87);
+    EXPECT_EQ(window_count(sweep, {first, bias_at(0.5, 0.45 + 1e-6)}), 87 + 135);
+  }
+}
+
+// Strong inversion (|Vgs| above 0.61 V: 24 points on each transfer curve and 48 on the output
+// curves at 0.8, 1.0 and 1.2 V, 216 per body level) and the 159 window points, of which the 6 at
+// |Vgs| = 0.625 and 0.65 V are both and count once, at weight 4
+TEST(BalanceWindow, WindowPointsWeighFourToOne) {
+  auto sweep = grid_sweep(Channel::n, {0, kBodyBias});
+  auto weighted = balance_fit_points(fit_points(sweep), Channel::n, {bias_at(0.3, 0), bias_at(0.5, 0.1)});
+  EXPECT_EQ(weighted.window, 159);
+  ASSERT_EQ(weighted.points.size(), 432u + 159u - 6u);
+  ASSERT_EQ(weighted.weights.size(), weighted.points.size());
+  int heavy = 0, light = 0;
+  for (std::size_t i = 0; i < weighted.points.size(); ++i) {
+    bool window = in_window(weighted.points[i], Channel::n, {bias_at(0.3, 0), bias_at(0.5, 0.1)});
+    EXPECT_EQ(weighted.weights[i], window ? 4.0 : 1.0);
+    (weighted.weights[i] == 4.0 ? heavy : light) += 1;
+  }
+  EXPECT_EQ(heavy, 159);
+  EXPECT_EQ(light, 426);
+  EXPECT_THROW(balance_fit_points(fit_points(sweep), Channel::n, {}), DeviceError);
+}
+
+// One scale fitted to kit currents of 1 and 2 at weights 1 and 4 minimises
+// (p - 1)^2 + 4 (p / 2 - 1)^2, so p = 1.5. Unweighted it is 1.2, with the weight on the residual
+// rather than its square 4/3, and with 16 on the square 1.8.
+TEST(BalanceWindow, FitterWeighsTheSquaredSum) {
+  std::vector<SweepPoint> points(2);
+  points[0].id = 1;
+  points[1].id = 2;
+  auto constant = [](const std::vector<double>& p, const SweepPoint&) { return p[0]; };
+  FitOptions options;
+  options.current_floor = 1e-3;
+  auto weighted = fit_currents(points, {1.0, 4.0}, {{"scale", 1.0, true, false}}, constant, options);
+  ASSERT_TRUE(weighted.converged) << weighted.reason;
+  EXPECT_NEAR(weighted.parameters[0], 1.5, 1e-6);
+  // errors stay unweighted: 0.5 and -0.25
+  EXPECT_NEAR(weighted.worst_error, 0.5, 1e-6);
+  EXPECT_NEAR(weighted.rms_error, std::sqrt((0.25 + 0.0625) / 2), 1e-6);
+  auto plain = fit_currents(points, {{"scale", 1.0, true, false}}, constant, options);
+  ASSERT_TRUE(plain.converged) << plain.reason;
+  EXPECT_NEAR(plain.parameters[0], 1.2, 1e-6);
+  EXPECT_THROW(fit_currents(points, {1.0}, {{"scale", 1.0, true, false}}, constant, options), std::invalid_argument);
+  EXPECT_THROW(fit_currents(points, {1.0, 0.0}, {{"scale", 1.0, true, false}}, constant, options),
+               std::invalid_argument);
+}
+
+TEST(BalanceWindow, BodyLevelAddedWhereNoneIsNear) {
+  const double step = 0.025;
+  auto levels = [&](const std::vector<double>& body) {
+    std::vector<BalanceBias> biases;
+    for (double vsb : body) biases.push_back(bias_at(0.6, vsb));
+    return body_levels(biases, step);
+  };
+  EXPECT_EQ(levels({0.14, 0.5}), (std::vector<double>{0, 0.6}));
+  EXPECT_EQ(levels({0.15 - 1e-6}), (std::vector<double>{0, 0.6}));
+  EXPECT_EQ(levels({0.45 + 1e-6}), (std::vector<double>{0, 0.6}));
+  // just past either edge, rounded to the step
+  EXPECT_EQ(levels({0.15 + 1e-6}).size(), 3u);
+  EXPECT_NEAR(levels({0.15 + 1e-6}).back(), 0.15, 1e-12);
+  EXPECT_NEAR(levels({0.45 - 1e-6}).back(), 0.45, 1e-12);
+  EXPECT_NEAR(levels({0.33}).back(), 0.325, 1e-12);
+  // the lower |Vsb| comes first and its level covers the other, in either order
+  for (const auto& body : {std::vector<double>{0.44, 0.3}, std::vector<double>{0.3, 0.44}}) {
+    auto added = levels(body);
+    ASSERT_EQ(added.size(), 3u);
+    EXPECT_NEAR(added[2], 0.3, 1e-12);
+  }
+  auto two = levels({0.2, 0.41});
+  ASSERT_EQ(two.size(), 4u);
+  EXPECT_NEAR(two[2], 0.2, 1e-12);
+  EXPECT_NEAR(two[3], 0.4, 1e-12);
+
+  // a window at |Vsb| = 0.33 V has points only once the level is added: 13 on each transfer curve
+  // and the 48 of the output curve at 0.6 V
+  auto bias = bias_at(0.6, 0.33);
+  EXPECT_EQ(window_count(grid_sweep(Channel::n, {0, kBodyBias}), {bias}), 0);
+  EXPECT_EQ(window_count(grid_sweep(Channel::n, body_levels({bias}, step)), {bias}), 87);
+}
+
+TEST(BalanceWindow, ConductingFrame) {
+  auto n = conducting_frame(Channel::n, 0.9, 0.2, 0.5, 0);
+  EXPECT_NEAR(n.vgs, 0.7, 1e-12);
+  EXPECT_NEAR(n.vds, 0.3, 1e-12);
+  EXPECT_NEAR(n.vsb, 0.2, 1e-12);
+  auto p = conducting_frame(Channel::p, 0.3, 1.2, 0.7, 1.2);
+  EXPECT_NEAR(p.vgs, 0.9, 1e-12);
+  EXPECT_NEAR(p.vds, 0.5, 1e-12);
+  EXPECT_NEAR(p.vsb, 0, 1e-12);
+  auto swapped = conducting_frame(Channel::p, 0.3, 0.7, 1.1, 1.2);
+  EXPECT_NEAR(swapped.vgs, 0.8, 1e-12);
+  EXPECT_NEAR(swapped.vsb, 0.1, 1e-12);
+}
+
+// Balance points
+
+namespace {
+
+smallsig::DeviceAtBalance balance_device(const std::string& name, const std::string& model, const std::string& w,
+                                         const std::string& ng) {
+  smallsig::DeviceAtBalance device;
+  device.name = name;
+  device.model = model;
+  device.parameters = {{"w", w}, {"l", "130.00n"}, {"ng", ng}, {"m", "1"}, {"as", "1.428e-13"},
+                       {"ad", "1.428e-13"}, {"ps", "1.52e-06"}, {"pd", "1.52e-06"}};
+  device.drain = "x";
+  device.gate = "A";
+  device.source = "VSS";
+  device.bulk = "VSS";
+  device.vd = 0.6;
+  device.vg = 0.6;
+  device.ids = 2e-5;
+  device.gm = 1e-4;
+  device.gds = 5e-6;
+  device.op.weff = 7.6e-7;
+  return device;
+}
+
+smallsig::BalancePoint balance_point(const std::string& cell, const std::string& corner, smallsig::Loop loop,
+                                     const std::vector<smallsig::DeviceAtBalance>& devices) {
+  smallsig::BalancePoint point;
+  point.cell = cell;
+  point.corner = corner;
+  point.loop = loop;
+  point.vdd = 1.2;
+  point.temperature = 27;
+  point.hold.loop = loop;
+  point.hold.storage_node = "x";
+  point.hold.loop_nets = {"x", "y"};
+  point.hold.inputs = {{"A", 0}};
+  point.zeros = 3;
+  point.crossings = {0.1, 0.6, 1.1};
+  point.balance = 0.6;
+  point.nets = {{"x", 0.6}, {"y", 0.6}};
+  point.devices = devices;
+  point.coarse_key = point.fine_key = point.op_key = "key";
+  return point;
+}
+
+}  // namespace
+
+TEST(BalancePoints, MissingFileIsRefused) {
+  auto cell = cell_of("XN1 x A VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1 m=1" + kDiffusion + "\n");
+  fs::path root = kRoot / "build/test_scratch" / ("balance_" + std::to_string(::getpid()));
+  fs::remove_all(root);
+  try {
+    read_balance_points({cell}, "tt", root);
+    ADD_FAILURE() << "a missing balance file was read";
+  } catch (const smallsig::BalanceError& error) {
+    EXPECT_NE(std::string(error.what()).find("cell.latch.toml"), std::string::npos) << error.what();
+    EXPECT_NE(std::string(error.what()).find("circuitsettle balance"), std::string::npos) << error.what();
+  }
+
+  auto point = balance_point("cell", "tt", smallsig::Loop::latch,
+                             {balance_device("XN1", "sg13_lv_nmos", "420.00n", "1")});
+  spice::write_text_atomic(root / smallsig::balance_file("tt", "cell", smallsig::Loop::latch),
+                           smallsig::format_balance(point));
+  ASSERT_EQ(read_balance_points({cell}, "tt", root).size(), 1u);
+  // a file of another corner under this corner's name
+  point.corner = "ss";
+  spice::write_text_atomic(root / smallsig::balance_file("tt", "cell", smallsig::Loop::latch),
+                           smallsig::format_balance(point));
+  EXPECT_THROW(read_balance_points({cell}, "tt", root), DeviceError);
+  fs::remove_all(root);
+}
+
+TEST(BalancePoints, EveryListedTransistorBySize) {
+  auto devices = devices_of("XN1 x A VSS VSS sg13_lv_nmos w=1.48u l=130.00n ng=2 m=1" + kDiffusion + "\n" +
+                            "XN2 y x VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1 m=1" + kDiffusion + "\n");
+  auto n1 = balance_device("XN1", "sg13_lv_nmos", "1.48u", "2");
+  auto n2 = balance_device("XN2", "sg13_lv_nmos", "420.00n", "1");
+  EXPECT_EQ(size_id(n1.model, n1.parameters, "XN1"), "nmos_w1480n_l130n_ng2");
+  auto biases = balance_biases(devices, {balance_point("cell", "tt", smallsig::Loop::latch, {n2, n1})});
+  ASSERT_EQ(biases.size(), 2u);
+  ASSERT_EQ(biases.at("nmos_w1480n_l130n_ng2").size(), 1u);
+  EXPECT_EQ(biases.at("nmos_w1480n_l130n_ng2")[0].name, "XN1");
+  EXPECT_EQ(biases.at("nmos_w420n_l130n")[0].loop, "latch");
+
+  EXPECT_THROW(balance_biases(devices, {balance_point("cell", "tt", smallsig::Loop::latch, {n2})}), DeviceError);
+  auto resized = balance_device("XN1", "sg13_lv_nmos", "1.48u", "1");
+  EXPECT_THROW(balance_biases(devices, {balance_point("cell", "tt", smallsig::Loop::latch, {n2, resized})}),
+               DeviceError);
+  auto point = balance_point("cell", "tt", smallsig::Loop::latch, {n1, n2});
+  EXPECT_THROW(balance_biases(devices, {point, point}), DeviceError);
+  EXPECT_THROW(balance_biases(devices, {}), DeviceError);
+}
+
+// A conducting pmos from VDD at |Vgs| = |Vds| = 0.6 V. PSP reports its ids positive, so the kit's
+// current into the drain is -ids. The kit values are the model's over 0.9, 0.8 and 1.25, which
+// makes the errors (model - kit) / |kit| +0.1 for the current (the model's is less negative),
+// -0.2 for gm and +0.25 for gds. A sign left unflipped gives -1.9, a difference over 1 mV
+// instead of 2 mV +0.6 for gm.
+TEST(BiasError, MatchesAHandCalculation) {
+  psp::Parameters p;
+  p.channel = psp::Channel::p;
+  p.temperature = 300.15;
+  p.width = 1e-6;
+  p.length = 1.5e-7;
+  p.vfb = -0.9;
+  p.nsub = 6e23;
+  p.tox = 2e-9;
+  p.mu0 = 0.01;
+  p.thesat = 1.6;
+  p.alp = 0.01;
+  p.cf = 0.05;
+  p.af = 0.1;
+  for (auto path : kCurrentPaths) {
+    auto current = [&](double vg, double vd) { return psp::drain_current(p, {vg, vd, 1.2, 1.2}, path); };
+    double id = current(0.6, 0.6);
+    double gm = (current(0.601, 0.6) - current(0.599, 0.6)) / 0.002;
+    double gds = (current(0.6, 0.601) - current(0.6, 0.599)) / 0.002;
+    ASSERT_LT(id, -1e-6);
+    ASSERT_GT(gm, 0);
+    ASSERT_GT(gds, 0);
+
+    auto device = balance_device("XP5", "sg13_lv_pmos", "1.000u", "1");
+    device.vg = 0.6;
+    device.vd = 0.6;
+    device.vs = 1.2;
+    device.vb = 1.2;
+    device.ids = -id / 0.9;
+    device.gm = gm / 0.8;
+    device.gds = gds / 1.25;
+    auto bias = balance_bias(device, "sg13g2_dlhq_1", smallsig::Loop::latch);
+    EXPECT_DOUBLE_EQ(bias.id, id / 0.9);
+    EXPECT_NEAR(bias.magnitudes.vgs, 0.6, 1e-12);
+    auto error = bias_error(p, path, bias);
+    EXPECT_NEAR(error.id, 0.1, 1e-9) << path_name(path);
+    EXPECT_NEAR(error.gm, -0.2, 1e-9) << path_name(path);
+    EXPECT_NEAR(error.gds, 0.25, 1e-9) << path_name(path);
+
+    device.ids = 0;
+    EXPECT_THROW(bias_error(p, path, balance_bias(device, "sg13g2_dlhq_1", smallsig::Loop::latch)), DeviceError);
+  }
 }

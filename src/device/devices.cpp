@@ -1,5 +1,7 @@
 #include "device/devices.h"
 
+#include "smallsig/balance.h"
+
 #include <algorithm>
 #include <cctype>
 #include <cerrno>
@@ -38,9 +40,31 @@ double spice_number(const std::string& text, const std::string& where) {
   throw DeviceError(where + ": '" + text + "' has an unknown suffix");
 }
 
-std::string device_id(Channel channel, double w, double l) {
+std::string device_id(Channel channel, double w, double l, int fingers) {
   std::string prefix = channel == Channel::n ? "nmos" : "pmos";
-  return prefix + "_w" + std::to_string(nanometres(w, prefix)) + "n_l" + std::to_string(nanometres(l, prefix)) + "n";
+  if (fingers < 1) throw DeviceError(prefix + ": ng = " + std::to_string(fingers) + " is below 1");
+  std::string id = prefix + "_w" + std::to_string(nanometres(w, prefix)) + "n_l" + std::to_string(nanometres(l, prefix)) + "n";
+  return fingers == 1 ? id : id + "_ng" + std::to_string(fingers);
+}
+
+int finger_count(const std::map<std::string, std::string>& parameters, const std::string& where) {
+  auto found = parameters.find("ng");
+  if (found == parameters.end()) throw DeviceError(where + ": no ng given");
+  double fingers = spice_number(found->second, where);
+  if (fingers < 1 || fingers != std::floor(fingers) || fingers > 1000)
+    throw DeviceError(where + ": ng = " + found->second + " is not a whole number of fingers");
+  return static_cast<int>(fingers);
+}
+
+std::string size_id(const std::string& model, const std::map<std::string, std::string>& parameters,
+                    const std::string& where) {
+  std::string lowered = spice::lower(model);
+  if (lowered != "sg13_lv_nmos" && lowered != "sg13_lv_pmos")
+    throw DeviceError(where + ": model " + model + " is not sg13_lv_nmos or sg13_lv_pmos");
+  for (const char* name : {"w", "l"})
+    if (!parameters.count(name)) throw DeviceError(where + ": no " + name + " given");
+  return device_id(lowered == "sg13_lv_nmos" ? Channel::n : Channel::p, spice_number(parameters.at("w"), where),
+                   spice_number(parameters.at("l"), where), finger_count(parameters, where));
 }
 
 std::string LoopDevice::instance_line() const {
@@ -52,35 +76,32 @@ std::string LoopDevice::instance_line() const {
 std::vector<LoopDevice> collect_loop_devices(const std::vector<CellNetlist>& cells) {
   std::map<std::string, LoopDevice> found;
   for (const auto& cell : cells) {
-    std::set<std::string> loop;
-    for (const auto& net : cell.description.loop_nets) loop.insert(spice::lower(net));
-    if (loop.empty()) throw DeviceError(cell.description.cell + ": no loop nets");
-    int on_loop = 0;
+    std::set<std::string> kept;
+    for (const auto& net : smallsig::kept_nets(cell.description, cell.subcircuit)) kept.insert(spice::lower(net));
+    if (kept.empty()) throw DeviceError(cell.description.cell + ": no kept nets");
+    int listed = 0;
 
     for (const auto& transistor : cell.subcircuit.devices) {
       bool touches = false;
-      for (const auto& node : transistor.nodes) touches = touches || loop.count(spice::lower(node));
+      for (const auto& node : transistor.nodes) touches = touches || kept.count(spice::lower(node));
       if (!touches) continue;
-      ++on_loop;
+      ++listed;
 
       std::string where = cell.description.cell + " " + transistor.name;
-      std::string model = spice::lower(transistor.model);
-      if (model != "sg13_lv_nmos" && model != "sg13_lv_pmos")
-        throw DeviceError(where + ": model " + transistor.model + " is not sg13_lv_nmos or sg13_lv_pmos");
       for (const auto& [name, value] : transistor.parameters)
         if (!kInstanceParameters.count(name)) throw DeviceError(where + ": unexpected instance parameter " + name);
       for (const auto& name : kInstanceParameters)
         if (!transistor.parameters.count(name)) throw DeviceError(where + ": no " + name + " given");
-      for (const char* single : {"ng", "m"})
-        if (spice_number(transistor.parameters.at(single), where) != 1)
-          throw DeviceError(where + ": " + single + " = " + transistor.parameters.at(single) + ", only 1 is fitted");
+      if (spice_number(transistor.parameters.at("m"), where) != 1)
+        throw DeviceError(where + ": m = " + transistor.parameters.at("m") + ", only 1 is fitted");
 
       LoopDevice device;
-      device.model = model;
-      device.channel = model == "sg13_lv_nmos" ? Channel::n : Channel::p;
+      device.id = size_id(transistor.model, transistor.parameters, where);
+      device.model = spice::lower(transistor.model);
+      device.channel = device.model == "sg13_lv_nmos" ? Channel::n : Channel::p;
       device.w = spice_number(transistor.parameters.at("w"), where);
       device.l = spice_number(transistor.parameters.at("l"), where);
-      device.id = device_id(device.channel, device.w, device.l);
+      device.fingers = finger_count(transistor.parameters, where);
       device.parameters = transistor.parameters;
 
       auto [entry, fresh] = found.emplace(device.id, device);
@@ -95,8 +116,9 @@ std::vector<LoopDevice> collect_loop_devices(const std::vector<CellNetlist>& cel
       auto& users = entry->second.cells;
       if (std::find(users.begin(), users.end(), cell.description.cell) == users.end())
         users.push_back(cell.description.cell);
+      entry->second.instances.push_back({cell.description.cell, transistor.name});
     }
-    if (on_loop == 0) throw DeviceError(cell.description.cell + ": no transistor touches the loop nets");
+    if (listed == 0) throw DeviceError(cell.description.cell + ": no transistor touches a kept net");
   }
 
   std::vector<LoopDevice> devices;

@@ -54,19 +54,22 @@ struct Residuals : Eigen::DenseFunctor<double> {
   const Mapping& mapping;
   const CurrentModel& model;
   double floor;
-  Eigen::VectorXd typical;  // scale of each free variable for the difference step
+  std::vector<double> scales;  // square root of each point's weight
+  Eigen::VectorXd typical;     // scale of each free variable for the difference step
 
-  Residuals(const std::vector<SweepPoint>& points_in, const Mapping& mapping_in, const CurrentModel& model_in,
-            double floor_in)
+  Residuals(const std::vector<SweepPoint>& points_in, const std::vector<double>& weights, const Mapping& mapping_in,
+            const CurrentModel& model_in, double floor_in)
       : DenseFunctor<double>(static_cast<int>(mapping_in.free.size()), static_cast<int>(points_in.size())),
-        points(points_in), mapping(mapping_in), model(model_in), floor(floor_in), typical(mapping_in.start().cwiseAbs()) {}
+        points(points_in), mapping(mapping_in), model(model_in), floor(floor_in), typical(mapping_in.start().cwiseAbs()) {
+    for (double weight : weights) scales.push_back(std::sqrt(weight));
+  }
 
   int operator()(const Eigen::VectorXd& u, Eigen::VectorXd& residual) const {
     auto values = mapping.values(u);
     for (std::size_t i = 0; i < points.size(); ++i) {
       double current = model(values, points[i]);
       if (!std::isfinite(current)) return -1;
-      residual[static_cast<Eigen::Index>(i)] = relative_error(current, points[i].id, floor);
+      residual[static_cast<Eigen::Index>(i)] = scales[i] * relative_error(current, points[i].id, floor);
     }
     return 0;
   }
@@ -125,7 +128,17 @@ double relative_error(double model_current, double kit_current, double current_f
 
 FitResult fit_currents(const std::vector<SweepPoint>& points, const std::vector<FitParameter>& parameters,
                        const CurrentModel& model, const FitOptions& options) {
+  return fit_currents(points, std::vector<double>(points.size(), 1.0), parameters, model, options);
+}
+
+FitResult fit_currents(const std::vector<SweepPoint>& points, const std::vector<double>& weights,
+                       const std::vector<FitParameter>& parameters, const CurrentModel& model,
+                       const FitOptions& options) {
   if (points.empty()) throw std::invalid_argument("no points to fit");
+  if (weights.size() != points.size())
+    throw std::invalid_argument(std::to_string(weights.size()) + " weights for " + std::to_string(points.size()) + " points");
+  for (double weight : weights)
+    if (!(weight > 0) || !std::isfinite(weight)) throw std::invalid_argument("a point weight is not a positive number");
   if (options.max_iterations < 1 || options.max_evaluations < 1 || !(options.current_floor > 0))
     throw std::invalid_argument("fit limits and the current floor must be positive");
   Mapping mapping(parameters);
@@ -135,7 +148,7 @@ FitResult fit_currents(const std::vector<SweepPoint>& points, const std::vector<
   FitResult result;
   for (const auto& p : parameters) result.names.push_back(p.name);
 
-  Residuals residuals(points, mapping, model, options.current_floor);
+  Residuals residuals(points, weights, mapping, model, options.current_floor);
   Eigen::LevenbergMarquardt<Residuals> solver(residuals);
   solver.setMaxfev(options.max_evaluations);
   solver.setXtol(options.tolerance);
@@ -193,6 +206,7 @@ FitResult fit_currents(const std::vector<SweepPoint>& points, const std::vector<
     result.reason = "the model returned a non-finite current at the solution";
     return result;
   }
+  for (std::size_t i = 0; i < points.size(); ++i) residual[static_cast<Eigen::Index>(i)] /= residuals.scales[i];
   result.converged = true;
   result.parameters = values;
   result.rms_error = std::sqrt(residual.squaredNorm() / static_cast<double>(points.size()));

@@ -57,6 +57,12 @@ constexpr double kRunOffFactor = 1e12;
 FitResult fit_currents(const std::vector<SweepPoint>& points, const std::vector<FitParameter>& parameters,
                        const CurrentModel& model, const FitOptions& options = {});
 
+// The same with a weight for every point in the squared sum, so a point of weight 4 has its
+// residual doubled. rms_error and worst_error stay unweighted.
+FitResult fit_currents(const std::vector<SweepPoint>& points, const std::vector<double>& weights,
+                       const std::vector<FitParameter>& parameters, const CurrentModel& model,
+                       const FitOptions& options = {});
+
 // Regions by overdrive Vgs - Vth with the kit's own vth at each point
 enum class Region { subthreshold, moderate, strong };
 constexpr double kModerateFrom = -0.1;  // V, subthreshold below

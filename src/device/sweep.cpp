@@ -247,8 +247,6 @@ DeviceSweep parse_device_sweep(const std::string& text, const std::string& sourc
   sweep.device.channel = sweep.device.model == "sg13_lv_nmos" ? Channel::n : Channel::p;
   sweep.device.w = number(table, "w");
   sweep.device.l = number(table, "l");
-  if (device_id(sweep.device.channel, sweep.device.w, sweep.device.l) != sweep.device.id)
-    throw DeviceError(source_name + ": device " + sweep.device.id + " does not match its model and size");
   if (auto* cells = table["cells"].as_array())
     for (const auto& cell : *cells) {
       auto name = cell.value<std::string>();
@@ -261,6 +259,9 @@ DeviceSweep parse_device_sweep(const std::string& text, const std::string& sourc
       if (!text_value) throw DeviceError(source_name + ": instance parameter " + std::string(name.str()) + " is not a string");
       sweep.device.parameters[std::string(name.str())] = *text_value;
     }
+  sweep.device.fingers = finger_count(sweep.device.parameters, source_name);
+  if (device_id(sweep.device.channel, sweep.device.w, sweep.device.l, sweep.device.fingers) != sweep.device.id)
+    throw DeviceError(source_name + ": device " + sweep.device.id + " does not match its model and size");
   sweep.corner = string("corner");
   sweep.vdd = number(table, "vdd");
   sweep.temperature = number(table, "temperature");
