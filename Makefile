@@ -16,7 +16,7 @@ CONFIGURE = if ! grep -qsx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR
 	  ! test -f $(CMAKE_DIR)/Makefile; then \
 	  rm -rf $(CMAKE_DIR) && cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release $(CMAKE_FLAGS); fi
 
-.PHONY: all models library devices plots test check sample signoff pending-check fixtures results clean force
+.PHONY: all models balance library devices plots test check sample signoff pending-check fixtures results clean force
 
 all: models
 
@@ -45,13 +45,35 @@ $(foreach corner,$(ALL_CORNERS),$(foreach cell,$(ALL_CELLS),$(eval $(call model_
 
 models: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),models/$(corner)/$(cell).toml))
 
-library:
-	$(MAKE) -k -j$(JOBS) models CELLS="$(CELLS)" CORNERS="$(CORNERS)"
+# Balance points of every storage loop: a flip-flop's master and slave, a latch's one loop. One
+# command writes all of a cell's loops at a corner.
+cell_loops = $(if $(shell grep -qx 'group = "latch"' cells/$(1).toml && echo latch),latch,master slave)
+balance_files = $(foreach loop,$(call cell_loops,$(2)),build/balance/$(1)/$(2).$(loop).toml)
 
-# Kit IV and CV sweeps of every loop transistor size, written to build/devices/CORNER/, and both
-# local-parameter fits of each
-models/%/devices.toml: $(BIN) decks/device_iv.sp decks/device_cv.sp corners.toml $(wildcard cells/*.toml)
-	$(BIN) devices --corner $*
+define balance_rule
+$(call balance_files,$(1),$(2)) &: $(BIN) build/netlists/$(2).sp decks/balance_point.sp corners.toml cells/$(2).toml
+	$(BIN) balance --cell $(2) --corner $(1)
+endef
+
+# The device fits read the balance points of every described cell, whatever CELLS holds
+KIT_CELLS := $(basename $(notdir $(wildcard cells/*.toml)))
+$(foreach corner,$(ALL_CORNERS),$(foreach cell,$(sort $(ALL_CELLS) $(KIT_CELLS)),\
+  $(eval $(call balance_rule,$(corner),$(cell)))))
+
+balance: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(call balance_files,$(corner),$(cell))))
+
+library:
+	$(MAKE) -k -j$(JOBS) models balance CELLS="$(CELLS)" CORNERS="$(CORNERS)"
+
+# Kit IV and CV sweeps of every transistor size of the cells, written to build/devices/CORNER/, and
+# the strong and balance fits of each with their errors at every transistor's balance bias
+define devices_rule
+models/$(1)/devices.toml: $(BIN) decks/device_iv.sp decks/device_cv.sp corners.toml $(wildcard cells/*.toml) \
+  $(foreach cell,$(KIT_CELLS),$(call balance_files,$(1),$(cell)))
+	$(BIN) devices --corner $(1)
+endef
+
+$(foreach corner,$(ALL_CORNERS),$(eval $(call devices_rule,$(corner))))
 
 devices: $(foreach corner,$(CORNERS),models/$(corner)/devices.toml)
 
@@ -66,8 +88,9 @@ test:
 
 # The CI sample, characterised from an empty cache
 sample:
-	rm -rf build/cache build/sweeps build/runs build/devices build/sample
+	rm -rf build/cache build/sweeps build/runs build/devices build/sample $(addprefix build/balance/,$(SAMPLE_CORNERS))
 	$(MAKE) -j$(JOBS) models CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
+	$(MAKE) -j$(JOBS) balance CELLS="$(KIT_CELLS)" CORNERS=tt
 	$(BIN) devices --corner tt --jobs $(JOBS) --out build/sample/devices/tt/devices.toml
 
 signoff: $(BIN)
