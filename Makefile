@@ -55,17 +55,25 @@ $(call balance_files,$(1),$(2)) &: $(BIN) build/netlists/$(2).sp decks/balance_p
 	$(BIN) balance --cell $(2) --corner $(1)
 endef
 
-$(foreach corner,$(ALL_CORNERS),$(foreach cell,$(ALL_CELLS),$(eval $(call balance_rule,$(corner),$(cell)))))
+# The device fits read the balance points of every described cell, whatever CELLS holds
+KIT_CELLS := $(basename $(notdir $(wildcard cells/*.toml)))
+$(foreach corner,$(ALL_CORNERS),$(foreach cell,$(sort $(ALL_CELLS) $(KIT_CELLS)),\
+  $(eval $(call balance_rule,$(corner),$(cell)))))
 
 balance: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(call balance_files,$(corner),$(cell))))
 
 library:
 	$(MAKE) -k -j$(JOBS) models balance CELLS="$(CELLS)" CORNERS="$(CORNERS)"
 
-# Kit IV and CV sweeps of every loop transistor size, written to build/devices/CORNER/, and both
-# local-parameter fits of each
-models/%/devices.toml: $(BIN) decks/device_iv.sp decks/device_cv.sp corners.toml $(wildcard cells/*.toml)
-	$(BIN) devices --corner $*
+# Kit IV and CV sweeps of every transistor size of the cells, written to build/devices/CORNER/, and
+# the strong and balance fits of each with their errors at every transistor's balance bias
+define devices_rule
+models/$(1)/devices.toml: $(BIN) decks/device_iv.sp decks/device_cv.sp corners.toml $(wildcard cells/*.toml) \
+  $(foreach cell,$(KIT_CELLS),$(call balance_files,$(1),$(cell)))
+	$(BIN) devices --corner $(1)
+endef
+
+$(foreach corner,$(ALL_CORNERS),$(eval $(call devices_rule,$(corner))))
 
 devices: $(foreach corner,$(CORNERS),models/$(corner)/devices.toml)
 
@@ -80,8 +88,9 @@ test:
 
 # The CI sample, characterised from an empty cache
 sample:
-	rm -rf build/cache build/sweeps build/runs build/devices build/sample
+	rm -rf build/cache build/sweeps build/runs build/devices build/sample $(addprefix build/balance/,$(SAMPLE_CORNERS))
 	$(MAKE) -j$(JOBS) models CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
+	$(MAKE) -j$(JOBS) balance CELLS="$(KIT_CELLS)" CORNERS=tt
 	$(BIN) devices --corner tt --jobs $(JOBS) --out build/sample/devices/tt/devices.toml
 
 signoff: $(BIN)
