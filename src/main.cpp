@@ -13,6 +13,8 @@
 #include "meta/report.h"
 #include "meta/sweep.h"
 #include "psp/claims.h"
+#include "smallsig/estimate.h"
+#include "study/study.h"
 #include "smallsig/balance.h"
 #include "smallsig/balance_run.h"
 #include "smallsig/loop.h"
@@ -55,6 +57,13 @@ const char* kUsage = R"(usage: circuitsettle COMMAND [options]
                                               build/balance/C/CELL.LOOP.toml with the kit's operating point
   kick     --cell CELL --loop L               signoff bench: tau_ss from the kit's operating point at $SIGNOFF_CORNER
                                               against a 1 uV kick from the balance point
+  smallsig --cell CELL --corner C             tau_ss of every loop by the kit's operating point and the four fits,
+                                              from build/balance/C and models/C/devices.toml, written to
+                                              build/study/C/CELL.toml
+  linear-kick --cell CELL --loop L --device X signoff bench: each fit's small-signal devices as a linear netlist,
+                                              kicked in ngspice against the C++ eigenvalue, and the gate
+                                              capacitance of transistor X against the kit's
+  study                                       tables of doc/study_results.rst, and build/study/study.csv
   devices  --corner C [--list] [--out FILE]  IV and CV sweeps of every transistor size of the cells at C,
                                              written to build/devices/C/ID.toml, the strong and balance fits of
                                              each on both paths, and their errors at every transistor's balance
@@ -103,7 +112,7 @@ Options parse_options(int argc, char** argv) {
   if (argc < 2) throw std::runtime_error(kUsage);
   Options options;
   options.command = argv[1];
-  static const std::set<std::string> known = {"cell", "corner", "edge", "kit", "pdk-root", "slew", "load", "jobs", "check", "count", "out", "loop"};
+  static const std::set<std::string> known = {"cell", "corner", "edge", "kit", "pdk-root", "slew", "load", "jobs", "check", "count", "out", "loop", "device"};
   for (int i = 2; i < argc; ++i) {
     std::string word = argv[i];
     if (word == "--no-cache") {
@@ -601,6 +610,120 @@ int command_kick(const Options& options) {
   return 0;
 }
 
+int command_smallsig(const Options& options) {
+  Context context = open_context(options);
+  auto corners = kit::read_corners("corners.toml");
+  auto corner = kit::find_corner(corners, options.get("corner"));
+  fs::path devices_file = fs::path("models") / corner.name / "devices.toml";
+  auto fits = device::read_device_fits(devices_file);
+
+  // a failed stage must leave no estimate behind for the study to read
+  fs::path out = smallsig::estimate_file(corner.name, context.cell.cell);
+  fs::remove(out);
+
+  smallsig::CellEstimate estimate;
+  estimate.cell = context.cell.cell;
+  estimate.corner = corner.name;
+  estimate.load = smallsig::kOutputLoad;
+  estimate.devices_sha256 = spice::sha256_file(devices_file);
+  for (auto loop : smallsig::cell_loops(context.cell)) {
+    fs::path balance_path = smallsig::balance_file(corner.name, context.cell.cell, loop);
+    auto point = smallsig::read_balance(balance_path);
+    if (point.corner != corner.name || point.loop != loop)
+      throw std::runtime_error(balance_path.string() + " holds another corner or loop");
+    auto loop_estimate = smallsig::estimate_loop(context.cell, context.subcircuit, point, estimate.load, fits);
+    loop_estimate.balance_sha256 = spice::sha256_file(balance_path);
+    estimate.loops.push_back(loop_estimate);
+
+    std::cout << context.cell.cell << " " << corner.name << " " << smallsig::loop_name(loop) << ":";
+    for (const auto& method : loop_estimate.methods) {
+      std::cout << " " << smallsig::method_name(method.method) << " ";
+      if (method.tau)
+        std::cout << std::setprecision(4) << *method.tau * 1e12 << " ps";
+      else
+        std::cout << "missing (" << method.missing << ")";
+    }
+    std::cout << "\n";
+  }
+
+  std::string text = smallsig::format_estimate(estimate);
+  smallsig::parse_estimate(text, out.string());
+  spice::write_text_atomic(out, text);
+  std::cout << "wrote " << out.string() << "\n";
+  return 0;
+}
+
+int command_linear_kick(const Options& options) {
+  Context context = open_context(options);
+  auto loop = smallsig::parse_loop(options.get("loop"), "--loop");
+  std::string gate_device = options.get("device");
+  auto corners = kit::read_corners("corners.toml");
+  auto corner = kit::find_corner(corners, environment("SIGNOFF_CORNER"));
+  fs::path work = environment("SIGNOFF_DIR");
+
+  auto point = smallsig::read_balance(smallsig::balance_file(corner.name, context.cell.cell, loop));
+  auto fits = device::read_device_fits(fs::path("models") / corner.name / "devices.toml");
+  spice::Runner runner(context.kit, work / "cache", false);
+  std::string template_text = spice::read_text("decks/linear_kick.sp");
+  std::string stamp = meta::deck_stamp(context.kit, context.kit.model_files("cornerMOSlv.lib"));
+
+  double worst_error = 0, worst_gate = 0;
+  for (auto method : smallsig::methods()) {
+    if (method == smallsig::Method::kit) continue;
+    std::string name = smallsig::method_name(method);
+    auto check = smallsig::linear_check(context.cell, context.subcircuit, point, smallsig::kOutputLoad, fits, method,
+                                        gate_device, corner, stamp, runner, template_text, work / name);
+    std::cout << std::setprecision(8) << "# " << name << ": tau_ss " << check.tau_ss * 1e12 << " ps, linear kick "
+              << check.tau_kick * 1e12 << " ps over " << check.points << " samples, error " << check.error
+              << "; " << gate_device << " gate capacitance " << check.gate_capacitance_error << " against the kit\n";
+    worst_error = std::max(worst_error, check.error);
+    worst_gate = std::max(worst_gate, std::fabs(check.gate_capacitance_error));
+  }
+  std::cout << std::setprecision(8) << "worst_error = " << worst_error << "\n"
+            << "gate_capacitance_error = " << worst_gate << "\n";
+  return 0;
+}
+
+int command_study(const Options&) {
+  std::vector<std::string> cells;
+  for (const auto& entry : fs::directory_iterator("cells"))
+    if (entry.path().extension() == ".toml") cells.push_back(entry.path().stem().string());
+  std::sort(cells.begin(), cells.end());
+
+  std::vector<study::StudyRow> rows;
+  for (const auto& cell : cells) {
+    auto description = kit::load_cell("cells", cell);
+    for (const auto& corner : kit::read_corners("corners.toml")) {
+      std::optional<smallsig::CellEstimate> estimate;
+      std::string problem;
+      try {
+        estimate = smallsig::read_estimate(smallsig::estimate_file(corner.name, cell));
+      } catch (const std::exception& error) {
+        problem = error.what();
+      }
+      for (auto loop : smallsig::cell_loops(description)) {
+        study::StudyRow row;
+        row.cell = cell;
+        row.corner = corner.name;
+        row.loop = loop;
+        row.problem = problem;
+        if (estimate) {
+          if (const auto* found = estimate->loop(loop))
+            row.estimate = *found;
+          else
+            row.problem = "the estimate has no " + smallsig::loop_name(loop) + " loop";
+        }
+        // the offset sweep times the loop that goes metastable at the active or closing edge
+        if (loop != smallsig::Loop::slave) row.transient = meta::read_model(fs::path("models") / corner.name / (cell + ".toml"));
+        rows.push_back(row);
+      }
+    }
+  }
+  spice::write_text_atomic("build/study/study.csv", study::format_csv(rows));
+  std::cout << study::format_study(rows);
+  return 0;
+}
+
 int main(int argc, char** argv) {
   try {
     Options options = parse_options(argc, argv);
@@ -615,6 +738,9 @@ int main(int argc, char** argv) {
     if (options.command == "devices") return command_devices(options);
     if (options.command == "balance") return command_balance(options);
     if (options.command == "kick") return command_kick(options);
+    if (options.command == "smallsig") return command_smallsig(options);
+    if (options.command == "linear-kick") return command_linear_kick(options);
+    if (options.command == "study") return command_study(options);
     if (options.command == "device-results") return command_device_results(options);
     if (options.command == "help" || options.command == "--help") {
       std::cout << kUsage;

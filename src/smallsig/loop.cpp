@@ -66,6 +66,90 @@ MethodEstimate estimate_method(Method method, const Network& network, const Loop
   return estimate;
 }
 
+device::FitRegion method_region(Method method) {
+  if (method == Method::linearised_strong || method == Method::charge_sheet_strong) return device::FitRegion::strong;
+  if (method == Method::linearised_balance || method == Method::charge_sheet_balance) return device::FitRegion::balance;
+  throw NetworkError("the kit method has no fit region");
+}
+
+psp::CurrentPath method_path(Method method) {
+  if (method == Method::linearised_strong || method == Method::linearised_balance) return psp::CurrentPath::linearised;
+  if (method == Method::charge_sheet_strong || method == Method::charge_sheet_balance) return psp::CurrentPath::charge_sheet;
+  throw NetworkError("the kit method has no current path");
+}
+
+StampMaker fitted_stamps(const std::vector<device::StoredDevice>& fits, Method method) {
+  auto region = method_region(method);
+  auto path = method_path(method);
+  return [&fits, region, path](const DeviceAtBalance& device) {
+    auto id = device::size_id(device.model, device.parameters, device.name);
+    return fitted_stamp(device, device::fitted_device(fits, id, region, path));
+  };
+}
+
+LoopEstimate estimate_loop(const kit::CellDescription& cell, const spice::Subcircuit& subcircuit,
+                           const BalancePoint& point, double load, const std::vector<device::StoredDevice>& fits) {
+  LoopEstimate estimate;
+  estimate.loop = point.loop;
+  estimate.balance = point.balance;
+  estimate.devices = static_cast<int>(point.devices.size());
+
+  auto kit_network = loop_network(cell, subcircuit, point, load, kit_stamp);
+  estimate.nets = static_cast<int>(kit_network.nets.size());
+  double kit_loop_gm = loop_transconductance(kit_network, point.hold.loop_nets);
+  estimate.methods[0] = estimate_method(Method::kit, kit_network, point.hold, kit_loop_gm);
+
+  // A fitted method may fail where its fit did, and the others still count
+  for (std::size_t k = 1; k < kMethods; ++k) {
+    Method method = methods()[k];
+    auto& result = estimate.methods[k];
+    try {
+      result = estimate_method(method, loop_network(cell, subcircuit, point, load, fitted_stamps(fits, method)),
+                               point.hold, kit_loop_gm);
+    } catch (const std::runtime_error& error) {
+      result = MethodEstimate{};
+      result.method = method;
+      result.missing = error.what();
+    }
+  }
+  return estimate;
+}
+
+double gate_capacitance_error(const DeviceStamp& fitted, const DeviceAtBalance& kit) {
+  double kit_gate = kit.op.cgg + kit.op.cgsol + kit.op.cgdol;
+  if (!(kit_gate > 0)) throw NetworkError(kit.name + ": the kit's gate capacitance is not positive");
+  double fitted_gate = fitted.charge[gate][gate] + fitted.gate_source + fitted.gate_drain;
+  return (fitted_gate - kit_gate) / kit_gate;
+}
+
+LinearCheck linear_check(const kit::CellDescription& cell, const spice::Subcircuit& subcircuit, const BalancePoint& point,
+                         double load, const std::vector<device::StoredDevice>& fits, Method method,
+                         const std::string& gate_device, const kit::Corner& corner, const std::string& stamp,
+                         const spice::Runner& runner, const std::string& template_text, const fs::path& run_dir) {
+  LinearCheck check;
+  check.method = method;
+  auto stamps = fitted_stamps(fits, method);
+  auto network = loop_network(cell, subcircuit, point, load, stamps);
+  auto mode = growth(assemble(network), point.hold.storage_node);
+  check.tau_ss = mode.tau;
+
+  auto plan = kick_plan(network, mode, point.hold.storage_node, corner, stamp);
+  plan.title += " " + cell.cell + " " + corner.name + " " + loop_name(point.loop) + " " + method_name(method);
+  auto result = runner.run(render_linear_kick(plan, template_text), run_dir);
+  auto samples = read_kick(spice::parse_output(result.output, run_dir.string()), run_dir.string());
+  auto fitted = fit_kick_growth(samples.time, samples.departure);
+  check.tau_kick = fitted.tau;
+  check.points = fitted.points;
+  check.error = compare_kick(fitted.tau, mode.tau).error;
+
+  const DeviceAtBalance* chosen = nullptr;
+  for (const auto& device : point.devices)
+    if (spice::lower(device.name) == spice::lower(gate_device)) chosen = &device;
+  if (!chosen) throw BalanceError(cell.cell + " has no transistor " + gate_device);
+  check.gate_capacitance_error = gate_capacitance_error(stamps(*chosen), *chosen);
+  return check;
+}
+
 KickResult transistor_kick(const BalancePlan& plan, const BalancePoint& point, const spice::Runner& runner,
                            const std::string& template_text, const fs::path& run_dir) {
   auto network = loop_network(plan.cell, plan.subcircuit, point, plan.load, kit_stamp);

@@ -1,5 +1,6 @@
 #pragma once
 
+#include "device/psp_fit.h"
 #include "smallsig/balance_run.h"
 #include "smallsig/estimate.h"
 #include "smallsig/linear_kick.h"
@@ -28,6 +29,36 @@ double next_rate(const Growth& growth);
 
 // tau_ss of one method, and the loop transconductance against the kit's
 MethodEstimate estimate_method(Method method, const Network& network, const LoopHold& hold, double kit_loop_gm);
+
+// A fitted method's region and current path
+device::FitRegion method_region(Method method);
+psp::CurrentPath method_path(Method method);
+
+// Every transistor of the balance point as one fitted method gives it, found by its size
+StampMaker fitted_stamps(const std::vector<device::StoredDevice>& fits, Method method);
+
+// tau_ss of every method for one loop. A fitted method that gives none is kept with the reason.
+LoopEstimate estimate_loop(const kit::CellDescription& cell, const spice::Subcircuit& subcircuit,
+                           const BalancePoint& point, double load, const std::vector<device::StoredDevice>& fits);
+
+// The fitted small-signal devices as a linear ngspice netlist, kicked along the C++ mode
+struct LinearCheck {
+  Method method = Method::kit;
+  double tau_ss = 0;    // s, C++ eigenvalue
+  double tau_kick = 0;  // s, growth of the linear netlist in ngspice
+  double error = 0;
+  int points = 0;
+  double gate_capacitance_error = 0;  // (fit - kit) / kit of one transistor's gate capacitance
+};
+
+// Fitted gate capacitance, intrinsic dQg/dVg plus both overlaps, against the kit's cgg + cgsol + cgdol
+double gate_capacitance_error(const DeviceStamp& fitted, const DeviceAtBalance& kit);
+
+LinearCheck linear_check(const kit::CellDescription& cell, const spice::Subcircuit& subcircuit, const BalancePoint& point,
+                         double load, const std::vector<device::StoredDevice>& fits, Method method,
+                         const std::string& gate_device, const kit::Corner& corner, const std::string& stamp,
+                         const spice::Runner& runner, const std::string& template_text,
+                         const std::filesystem::path& run_dir);
 
 // The transistor-level kick: 1 uV along the kit's growing mode, a step ceiling of 1 ps and a stop
 // once the storage node is 20 mV off its balance. Neither depends on tau_ss, so a wrong tau_ss
