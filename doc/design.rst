@@ -54,8 +54,8 @@ and data edge, so ``make -j`` does the job control.
      - ``circuitsettle psp-claims``
    * - Device sweeps and fits
      - kit SPICE library, ``cells/*.toml``, ``corners.toml``, ``decks/device_iv.sp``,
-       ``decks/device_cv.sp``
-     - ``build/devices/CORNER/ID.{toml,fit.csv}``, ``models/CORNER/devices.toml``
+       ``decks/device_cv.sp``, the balance points of the corner
+     - ``build/devices/CORNER/ID.{toml,fit.csv,balance.fit.csv}``, ``models/CORNER/devices.toml``
      - ``circuitsettle devices --corner C``
    * - Balance points
      - prepared netlist, ``corners.toml``, ``decks/balance_point.sp``
@@ -447,11 +447,15 @@ Intrinsic model and device fits
 explicit start and Newton steps or by bisection, the symmetric-linearised and the charge-sheet
 drain currents and the Ward-Dutton charges. ``doc/psp.rst`` describes it and gives the chapter's
 claims as ``circuitsettle psp-claims`` recomputes them. ``circuitsettle devices --corner C`` fits
-its local parameters to ngspice sweeps of the nine loop transistor sizes, once per current path,
-and writes ``models/C/devices.toml``. ``doc/device_fits.rst`` describes the sweeps and the fit and
-gives the errors by region. In strong inversion the fits follow the kit to 1.1 to 2.6 % RMS, but
-below threshold the model's current is far too low, because its subthreshold slope is about
-71 mV/dec against the kit's 85 to 89 mV/dec.
+its local parameters to ngspice sweeps of the eleven transistor sizes of the five cells, over
+strong inversion and again with the points around every transistor's balance bias weighted up,
+once per current path, and writes ``models/C/devices.toml`` with the errors of every fit at every
+transistor's balance. ``doc/device_fits.rst`` describes the sweeps and the fits and gives the
+errors. In strong inversion the strong fits follow the kit to 1.1 to 3.5 % RMS, but below
+threshold the model's current is far too low, because its subthreshold slope is about 71 mV/dec
+against the kit's 85 to 89 mV/dec. At the balance, the balance fits bring the nmos current of the
+transistors with the gate on a loop net to between 0.2 % low and 9.9 % high, and their gm to
+within 8.6 %.
 
 Balance points
 --------------

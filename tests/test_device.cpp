@@ -826,6 +826,7 @@ DeviceFit written_fit() {
     check.bias.cell = "sg13g2_dfrbpq_2";
     check.bias.loop = name == "XN15" ? "master" : "slave";
     check.bias.name = "XN15";
+    check.bias.loop_gate = name == "XN16";
     check.bias.magnitudes = {0.6, 0.55, 0};
     check.bias.id = 1e-4;
     check.bias.gm = 4e-4;
@@ -868,6 +869,8 @@ TEST(DeviceFile, RoundTripGivesTheSmallSignalDevice) {
   EXPECT_EQ(device.balance.points, 585);
   ASSERT_EQ(device.biases.size(), 2u);
   EXPECT_EQ(device.biases[1].loop, "slave");
+  EXPECT_FALSE(device.biases[0].loop_gate);
+  EXPECT_TRUE(device.biases[1].loop_gate);
   EXPECT_DOUBLE_EQ(device.biases[0].errors[0][1]->gds, 0.31);
   EXPECT_DOUBLE_EQ(device.biases[0].errors[1][0]->gm, -0.02);
   EXPECT_FALSE(device.biases[0].errors[1][1].has_value());
@@ -916,6 +919,7 @@ TEST(DeviceFile, ReaderRefusesAMissingRegionOrBiasValue) {
   no_kit.replace(no_kit.find("gm = 0.0004, "), 13, "");
   EXPECT_NE(refused_fits(no_kit).find("kit gm is missing"), std::string::npos) << refused_fits(no_kit);
   EXPECT_NE(refused_fits(replace_value(text, "[[device.bias]]", "vsb", "\"low\"")).find("vsb"), std::string::npos);
+  EXPECT_NE(refused_fits(replace_value(text, "[[device.bias]]", "loop_gate", "1")).find("loop_gate"), std::string::npos);
   std::string no_bias_region = text;
   no_bias_region.replace(no_bias_region.find("\nbalance = {"), 12, "\nbalanced = {");
   EXPECT_NE(refused_fits(no_bias_region).find("balance is missing"), std::string::npos) << refused_fits(no_bias_region);
@@ -975,6 +979,7 @@ TEST(DevicePspFit, BiasTableNamesTheWorstTransistorInEitherOrder) {
     b.cell = "sg13g2_dlhq_1";
     b.loop = "latch";
     b.name = name;
+    b.loop_gate = name == "XN7";
     for (std::size_t r = 0; r < 2; ++r) {
       b.errors[r][0] = BiasError{0.01, gm_linearised, 0.02};
       b.errors[r][1] = BiasError{0.01, gm_charge_sheet, 0.02};
@@ -991,16 +996,24 @@ TEST(DevicePspFit, BiasTableNamesTheWorstTransistorInEitherOrder) {
     if (swapped) std::swap(biases[0], biases[1]);
     device.biases = biases;
     std::string table = format_device_results({{"tt", {device}}});
-    std::string row = table.substr(table.find("tt      nmos_w740n_l130n          balance"));
-    row = row.substr(0, row.find('\n'));
-    EXPECT_NE(row.find("-5.05   sg13g2_dlhq_1 latch XN7"), std::string::npos) << row;
+    // the balance row of the first table
+    std::size_t at = table.find("balance  ", table.find("Kit gm (S)"));
+    std::string row = table.substr(at, table.find('\n', at) - at);
+    EXPECT_NE(row.find("-5.05   0           sg13g2_dlhq_1 latch XN7"), std::string::npos) << row;
     EXPECT_NE(table.find("* tt: nmos_w740n_l130n (-5.05 %, sg13g2_dlhq_1 latch XN7)"), std::string::npos) << table;
   }
 
+  // over the transistors with the gate on a loop net only XN7 counts, whose worst is its own
+  device.biases = {bias("XN7", 0.03, -0.02), bias("XN3", -0.09, 0.02)};
+  std::string table = format_device_results({{"tt", {device}}});
+  EXPECT_NE(table.find("* tt: nmos_w740n_l130n (-9.00 %, sg13g2_dlhq_1 latch XN3)"), std::string::npos) << table;
+  EXPECT_NE(table.find("at a transistor with the gate on a loop net:\n\n* none"), std::string::npos) << table;
+
   // just inside the 5 % limit no size is named
   device.biases = {bias("XN7", 0.0499, -0.0499)};
-  std::string table = format_device_results({{"tt", {device}}});
-  EXPECT_NE(table.find("* none"), std::string::npos) << table;
+  table = format_device_results({{"tt", {device}}});
+  EXPECT_NE(table.find("at some transistor:\n\n* none"), std::string::npos) << table;
+  EXPECT_NE(table.find("at a transistor with the gate on a loop net:\n\n* none"), std::string::npos) << table;
 }
 
 // Balance window and weights
@@ -1299,15 +1312,19 @@ TEST(BiasError, MatchesAHandCalculation) {
     device.ids = -id / 0.9;
     device.gm = gm / 0.8;
     device.gds = gds / 1.25;
-    auto bias = balance_bias(device, "sg13g2_dlhq_1", smallsig::Loop::latch);
+    auto bias = balance_bias(device, "sg13g2_dlhq_1", smallsig::Loop::latch, {"qint", "qint_b"});
     EXPECT_DOUBLE_EQ(bias.id, id / 0.9);
+    EXPECT_FALSE(bias.loop_gate);
     EXPECT_NEAR(bias.magnitudes.vgs, 0.6, 1e-12);
     auto error = bias_error(p, path, bias);
     EXPECT_NEAR(error.id, 0.1, 1e-9) << path_name(path);
     EXPECT_NEAR(error.gm, -0.2, 1e-9) << path_name(path);
     EXPECT_NEAR(error.gds, 0.25, 1e-9) << path_name(path);
 
+    device.gate = "qint_b";
+    EXPECT_TRUE(balance_bias(device, "sg13g2_dlhq_1", smallsig::Loop::latch, {"qint", "qint_b"}).loop_gate);
     device.ids = 0;
-    EXPECT_THROW(bias_error(p, path, balance_bias(device, "sg13g2_dlhq_1", smallsig::Loop::latch)), DeviceError);
+    EXPECT_THROW(bias_error(p, path, balance_bias(device, "sg13g2_dlhq_1", smallsig::Loop::latch, {"qint", "qint_b"})),
+                 DeviceError);
   }
 }

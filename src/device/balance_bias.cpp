@@ -25,7 +25,8 @@ Magnitudes conducting_frame(Channel channel, double vg, double vd, double vs, do
   return {sign * (vg - source), sign * (drain - source), sign * (source - vb)};
 }
 
-BalanceBias balance_bias(const smallsig::DeviceAtBalance& device, const std::string& cell, smallsig::Loop loop) {
+BalanceBias balance_bias(const smallsig::DeviceAtBalance& device, const std::string& cell, smallsig::Loop loop,
+                         const std::vector<std::string>& loop_nets) {
   std::string where = cell + " " + smallsig::loop_name(loop) + " " + device.name;
   BalanceBias bias;
   bias.cell = cell;
@@ -43,6 +44,8 @@ BalanceBias balance_bias(const smallsig::DeviceAtBalance& device, const std::str
   bias.id = bias.channel == Channel::n ? device.ids : -device.ids;
   bias.gm = device.gm;
   bias.gds = device.gds;
+  if (loop_nets.size() != 2) throw DeviceError(where + ": the loop has " + std::to_string(loop_nets.size()) + " nets, not two");
+  for (const auto& net : loop_nets) bias.loop_gate = bias.loop_gate || spice::lower(net) == spice::lower(device.gate);
   for (double value : {bias.vg, bias.vd, bias.vs, bias.vb, bias.id, bias.gm, bias.gds})
     if (!std::isfinite(value)) throw DeviceError(where + ": a balance value is not a finite number");
   return bias;
@@ -83,7 +86,7 @@ std::map<std::string, std::vector<BalanceBias>> balance_biases(const std::vector
         std::string at = where + " " + found->name;
         std::string id = size_id(found->model, found->parameters, at);
         if (id != device.id) throw DeviceError(at + ": size " + id + " at the balance, " + device.id + " in the netlist");
-        biases[device.id].push_back(balance_bias(*found, point.cell, point.loop));
+        biases[device.id].push_back(balance_bias(*found, point.cell, point.loop, point.hold.loop_nets));
       }
   }
   for (const auto& device : devices)

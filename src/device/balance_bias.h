@@ -32,10 +32,14 @@ struct BalanceBias {
   double vg = 0, vd = 0, vs = 0, vb = 0;  // node voltages, V
   Magnitudes magnitudes;
   double id = 0, gm = 0, gds = 0;  // A, S, S
+  // Gate on one of the loop's two nets, so its gm takes part in the loop gain. The others are
+  // held off, pass the loop current as closed switches or drive nets outside the loop.
+  bool loop_gate = false;
 };
 
 // PSP reports ids of a conducting pmos positive, so the current into its drain is -ids
-BalanceBias balance_bias(const smallsig::DeviceAtBalance& device, const std::string& cell, smallsig::Loop loop);
+BalanceBias balance_bias(const smallsig::DeviceAtBalance& device, const std::string& cell, smallsig::Loop loop,
+                         const std::vector<std::string>& loop_nets);
 
 // Balance points of every cell and loop at a corner, from root/build/balance. A missing file throws.
 std::vector<smallsig::BalancePoint> read_balance_points(const std::vector<CellNetlist>& cells,

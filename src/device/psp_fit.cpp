@@ -103,6 +103,13 @@ FitOptions device_fit_options() {
   return options;
 }
 
+FitOptions balance_fit_options() {
+  FitOptions options = device_fit_options();
+  options.max_iterations = 1000;
+  options.max_evaluations = 50000;
+  return options;
+}
+
 std::string path_name(psp::CurrentPath path) {
   return path == psp::CurrentPath::linearised ? "linearised" : "charge_sheet";
 }
@@ -226,7 +233,7 @@ FitRegion parse_fit_region(const std::string& text, const std::string& where) {
 
 namespace {
 
-// The same rule as smallsig::central_difference, which the device fits cannot link against
+// The rule of smallsig::central_difference, kept here while that has no definition in the library
 double central_difference(const std::function<double(double)>& function, double at) {
   const double step = smallsig::kDifferenceStep;
   return (function(at + step) - function(at - step)) / (2 * step);
@@ -315,7 +322,8 @@ BiasError bias_error(const psp::Parameters& parameters, psp::CurrentPath path, c
   return {relative(id, bias.id, "id"), relative(gm, bias.gm, "gm"), relative(gds, bias.gds, "gds")};
 }
 
-DeviceFit fit_device(const DeviceSweep& sweep, const std::vector<BalanceBias>& biases, const FitOptions& options) {
+DeviceFit fit_device(const DeviceSweep& sweep, const std::vector<BalanceBias>& biases, const FitOptions& strong_options,
+                     const FitOptions& balance_options) {
   std::clock_t started = std::clock();
   if (biases.empty()) throw DeviceError(sweep.device.id + ": no transistor of this size at a balance point");
   DeviceFit fit;
@@ -345,8 +353,8 @@ DeviceFit fit_device(const DeviceSweep& sweep, const std::vector<BalanceBias>& b
 
   fit.strong.region = FitRegion::strong;
   fit.balance.region = FitRegion::balance;
-  fit_region(fit.strong, sweep, base, points, strong, std::vector<double>(strong.size(), 1.0), options);
-  fit_region(fit.balance, sweep, base, points, window.points, window.weights, options, &fit.strong);
+  fit_region(fit.strong, sweep, base, points, strong, std::vector<double>(strong.size(), 1.0), strong_options);
+  fit_region(fit.balance, sweep, base, points, window.points, window.weights, balance_options, &fit.strong);
 
   for (const auto& bias : biases) {
     if (bias.channel != sweep.device.channel)
@@ -414,10 +422,10 @@ std::string format_device_fits(const std::string& corner, const std::vector<Devi
       << "# balance |Vsb| with no level within window_half_width, rounded to the sweep's step of VDD/48. The\n"
       << "# region errors are (I_model - I_kit) / max(|I_kit|, current_floor) over every point with\n"
       << "# |Vds| >= 1 mV, and rms_error and worst_error are the unweighted errors of the fitted points.\n"
-      << "# Every [[device.bias]] is one transistor at its loop's balance: vgs, vds and vsb with the polarity\n"
-      << "# applied and the source at the conducting end, the kit's current into the drain and its\n"
-      << "# derivatives by vg and vd, and (model - kit) / |kit| of each fit, the model's derivatives taken\n"
-      << "# over +-1 mV.\n"
+      << "# Every [[device.bias]] is one transistor at its loop's balance: whether its gate is on a loop net,\n"
+      << "# vgs, vds and vsb with the polarity applied and the source at the conducting end, the kit's\n"
+      << "# current into the drain and its derivatives by vg and vd, and (model - kit) / |kit| of each\n"
+      << "# fit, the model's derivatives taken over +-1 mV.\n"
       << "corner = \"" << corner << "\"\n"
       << "fit_current_floor = " << number(kFitCurrentFloor) << "\n"
       << "current_floor = " << number(kCurrentFloor) << "\n"
@@ -454,6 +462,7 @@ std::string format_device_fits(const std::string& corner, const std::vector<Devi
           << "cell = \"" << bias.cell << "\"\n"
           << "loop = \"" << bias.loop << "\"\n"
           << "name = \"" << bias.name << "\"\n"
+          << "loop_gate = " << (bias.loop_gate ? "true" : "false") << "\n"
           << "vgs = " << number(bias.magnitudes.vgs) << "\n"
           << "vds = " << number(bias.magnitudes.vds) << "\n"
           << "vsb = " << number(bias.magnitudes.vsb) << "\n"
@@ -593,6 +602,9 @@ std::vector<StoredDevice> read_device_fits(const std::filesystem::path& file) {
       check.loop = string_value(bias["loop"], where + " bias loop");
       check.name = string_value(bias["name"], where + " bias name");
       std::string at = where + " bias " + check.cell + " " + check.loop + " " + check.name;
+      const auto* loop_gate = bias["loop_gate"].as_boolean();
+      if (!loop_gate) throw DeviceError(at + " loop_gate is missing or not true or false");
+      check.loop_gate = loop_gate->get();
       check.magnitudes.vgs = finite_number(bias["vgs"], at + " vgs");
       check.magnitudes.vds = finite_number(bias["vds"], at + " vds");
       check.magnitudes.vsb = finite_number(bias["vsb"], at + " vsb");
@@ -704,17 +716,26 @@ struct WorstBias {
   const StoredBias* at = nullptr;
 };
 
-// Largest |error| of one quantity over a size's transistors and both paths of a region
-WorstBias worst_bias(const StoredDevice& device, FitRegion region, double BiasError::*quantity) {
+// Largest |error| of one quantity over a size's transistors (or those with the gate on a loop
+// net) and both paths of a region
+WorstBias worst_bias(const StoredDevice& device, FitRegion region, double BiasError::*quantity, bool loop_gate_only) {
   WorstBias worst;
   auto r = static_cast<std::size_t>(region);
-  for (const auto& bias : device.biases)
+  for (const auto& bias : device.biases) {
+    if (loop_gate_only && !bias.loop_gate) continue;
     for (const auto& error : bias.errors[r])
       if (error && (!worst.at || std::fabs((*error).*quantity) > std::fabs(worst.error))) {
         worst.error = (*error).*quantity;
         worst.at = &bias;
       }
+  }
   return worst;
+}
+
+std::string siemens(double value) {
+  std::ostringstream out;
+  out << std::setprecision(3) << value;
+  return out.str();
 }
 
 }  // namespace
@@ -773,45 +794,71 @@ std::string format_device_results(const std::vector<CornerFits>& corners) {
       << "of one device in any region.\n\n"
       << simple_table(summary) << "\n";
 
-  // Balance bias, worst transistor of every size
+  // Balance bias, worst transistor of every size, then of those with the gate on a loop net
   std::vector<std::vector<std::string>> bias_rows = {{"Corner", "Device", "Window", "Fit", "Id (%)", "Transistor",
+                                                      "gm (%)", "Kit gm (S)", "Transistor", "gds (%)", "Transistor"}};
+  std::vector<std::vector<std::string>> gate_rows = {{"Corner", "Device", "Fit", "Transistors", "Id (%)", "Transistor",
                                                       "gm (%)", "Transistor", "gds (%)", "Transistor"}};
-  std::vector<std::pair<std::string, std::string>> gm_misses;
+  std::vector<std::pair<std::string, std::string>> gm_misses, gate_misses;
   for (const auto& corner : corners)
-    for (const auto& device : corner.devices)
+    for (const auto& device : corner.devices) {
+      int loop_gates = 0;
+      for (const auto& bias : device.biases) loop_gates += bias.loop_gate ? 1 : 0;
       for (auto region : kFitRegions) {
-        std::vector<std::string> row = {corner.corner, device.id,
-                                        region == FitRegion::strong
-                                            ? std::to_string(device.window_transistors) + " / " +
-                                                  std::to_string(device.window_points)
-                                            : "",
-                                        fit_region_name(region)};
+        bool first = region == FitRegion::strong;
+        std::vector<std::string> row = {
+            corner.corner, first ? device.id : "",
+            first ? std::to_string(device.window_transistors) + " / " + std::to_string(device.window_points) : "",
+            fit_region_name(region)};
+        std::vector<std::string> gate_row = {corner.corner, first ? device.id : "", fit_region_name(region),
+                                             first ? std::to_string(loop_gates) : ""};
         for (auto quantity : {&BiasError::id, &BiasError::gm, &BiasError::gds}) {
-          auto worst = worst_bias(device, region, quantity);
+          auto worst = worst_bias(device, region, quantity, false);
           row.push_back(worst.at ? percent(worst.error) : "failed");
+          if (quantity == &BiasError::gm) row.push_back(worst.at ? siemens(worst.at->gm) : "");
           row.push_back(worst.at ? transistor_label(*worst.at) : "");
-          if (quantity == &BiasError::gm && region == FitRegion::balance && worst.at && std::fabs(worst.error) > kGmMiss)
+          auto gate = worst_bias(device, region, quantity, true);
+          gate_row.push_back(gate.at ? percent(gate.error) : loop_gates ? "failed" : "");
+          gate_row.push_back(gate.at ? transistor_label(*gate.at) : "");
+
+          if (quantity != &BiasError::gm || region != FitRegion::balance) continue;
+          if (worst.at && std::fabs(worst.error) > kGmMiss)
             gm_misses.push_back({corner.corner, device.id + " (" + percent(worst.error) + " %, " +
                                                     transistor_label(*worst.at) + ")"});
+          if (gate.at && std::fabs(gate.error) > kGmMiss)
+            gate_misses.push_back({corner.corner, device.id + " (" + percent(gate.error) + " %, " +
+                                                      transistor_label(*gate.at) + ")"});
         }
         bias_rows.push_back(row);
+        gate_rows.push_back(gate_row);
       }
+    }
+  auto miss_list = [&](const std::vector<std::pair<std::string, std::string>>& misses) {
+    std::string text;
+    if (misses.empty()) text += "* none\n";
+    for (const auto& corner : corners) {
+      std::string list;
+      for (const auto& [name, miss] : misses)
+        if (name == corner.corner) list += (list.empty() ? "" : ", ") + miss;
+      if (!list.empty()) text += "* " + corner.corner + ": " + list + "\n";
+    }
+    return text;
+  };
   out << "Errors at the balance bias\n~~~~~~~~~~~~~~~~~~~~~~~~~~\n\n"
       << "Largest relative error (model - kit) / |kit| of the drain current, gm and gds over every\n"
       << "transistor of a size at its own loop's balance and over both paths, with its sign and the\n"
       << "transistor (cell, loop, instance). \"Window\" gives the transistors of the size and the sweep\n"
-      << "points in its balance window.\n\n"
-      << simple_table(bias_rows) << "\n";
-
-  out << "Sizes whose balance fit misses gm by more than " << std::lround(100 * kGmMiss) << " % at some transistor:\n\n";
-  if (gm_misses.empty()) out << "* none\n";
-  for (const auto& corner : corners) {
-    std::string list;
-    for (const auto& [name, miss] : gm_misses)
-      if (name == corner.corner) list += (list.empty() ? "" : ", ") + miss;
-    if (!list.empty()) out << "* " << corner.corner << ": " << list << "\n";
-  }
-  out << "\n";
+      << "points in its balance window, and \"Kit gm\" the kit's gm of the transistor with the worst gm.\n\n"
+      << simple_table(bias_rows) << "\n"
+      << "Sizes whose balance fit misses gm by more than " << std::lround(100 * kGmMiss)
+      << " % at some transistor:\n\n"
+      << miss_list(gm_misses) << "\n"
+      << "The same over the transistors with the gate on one of the loop's two nets, whose gm takes\n"
+      << "part in the loop gain. \"Transistors\" counts them over every cell and loop.\n\n"
+      << simple_table(gate_rows) << "\n"
+      << "Sizes whose balance fit misses gm by more than " << std::lround(100 * kGmMiss)
+      << " % at a transistor with the gate on a loop net:\n\n"
+      << miss_list(gate_misses) << "\n";
 
   // Every device, fit and path
   std::vector<std::vector<std::string>> rows = {{"Corner", "Device", "Fit", "Path", "Steps", "Strong RMS/worst (%)",

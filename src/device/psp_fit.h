@@ -30,6 +30,10 @@ std::vector<SweepPoint> fit_points(const DeviceSweep& sweep);
 // matters for points that sit below it, and errors are reported with the 1 pA floor of kCurrentFloor.
 constexpr double kFitCurrentFloor = 1e-8;  // A
 FitOptions device_fit_options();
+// The balance fits end with two or three of the square-root parameters (MUE, ALP, CF) at zero,
+// which Levenberg-Marquardt approaches slowly, so they may take up to 1000 steps (543 and 720 for
+// nmos_w740n_l130n at tt)
+FitOptions balance_fit_options();
 
 struct PathFit {
   psp::CurrentPath path = psp::CurrentPath::linearised;
@@ -108,7 +112,8 @@ IntrinsicCapacitance model_capacitance(const psp::Parameters& parameters, const 
 
 // Both regions and both paths, and the errors of each at every transistor's balance bias
 DeviceFit fit_device(const DeviceSweep& sweep, const std::vector<BalanceBias>& biases,
-                     const FitOptions& options = device_fit_options());
+                     const FitOptions& strong_options = device_fit_options(),
+                     const FitOptions& balance_options = balance_fit_options());
 
 // models/CORNER/devices.toml
 std::string format_device_fits(const std::string& corner, const std::vector<DeviceFit>& fits);
@@ -134,6 +139,7 @@ struct StoredRegion {
 };
 struct StoredBias {
   std::string cell, loop, name;
+  bool loop_gate = false;
   Magnitudes magnitudes;
   double id = 0, gm = 0, gds = 0;  // the kit's
   std::array<std::array<std::optional<BiasError>, 2>, 2> errors;  // by region and path

@@ -5,7 +5,7 @@ metastability, so that a reliability engineer can sign off synchroniser MTBF. It
 the kit's transistor netlists, searches each cell's balance offset between data and clock, and fits
 the regeneration constant tau and the window Tw for every cell, corner and data edge. The models are
 played back in ngspice at offsets the fit never saw. The PSP chapter's intrinsic model is solved in
-C++ (`doc/psp.rst`) and fitted to the kit's loop transistors at every corner (`doc/device_fits.rst`).
+C++ (`doc/psp.rst`) and fitted to the kit's transistors of every cell at every corner (`doc/device_fits.rst`).
 Later stages compare three small-signal estimates of tau with the transient one, and write Liberty.
 How the method works is described in `doc/design.rst`.
 
@@ -21,18 +21,21 @@ Characterise every cell at every corner (the main job; about an hour on 8 cores)
     make library
     make library CELLS="sg13g2_dfrbp_1 sg13g2_dlhq_1" CORNERS=tt
 
-Sweep the nine loop transistor sizes at every corner and fit the intrinsic model to them, writing
-`models/CORNER/devices.toml` (about a minute on 5 cores), or one corner:
-
-    make devices
-    build/circuitsettle devices --corner tt
-
 Hold every storage loop at its metastable balance and record the kit's operating point there,
 writing `build/balance/CORNER/CELL.LOOP.toml` (about 2 minutes on 2 cores), or the loops of one
 cell at one corner (`make library` builds these too):
 
     make balance
     build/circuitsettle balance --cell sg13g2_dfrbp_1 --corner tt
+
+Sweep the eleven transistor sizes of the five cells at every corner, fit the intrinsic model to
+them in strong inversion and around every transistor's balance bias, and write
+`models/CORNER/devices.toml` with the errors at those biases. The device fits read the balance
+points of their corner, which make builds first. Each corner takes 3 to 8 minutes of CPU, most of
+it in the fits. All corners, or one:
+
+    make devices
+    build/circuitsettle devices --corner tt --jobs 2
 
 Write the result tables of `doc/results.rst` and `doc/device_results.rst` from the committed models
 and the sweeps just run, and draw fitted against kit device curves into `build/plots/` (needs
@@ -73,7 +76,7 @@ deliverable not met or not built yet, with its reason.
 | `src/meta/` | offset sweep, tau and Tw fit, model files, playback |
 | `src/flow/` | pending list |
 | `src/psp/` | the PSP chapter's intrinsic model: surface potential, currents, charges, claim reports |
-| `src/device/` | loop transistor list, device IV and CV sweeps, Levenberg-Marquardt fits, device files |
+| `src/device/` | transistor sizes, device IV and CV sweeps, balance windows, Levenberg-Marquardt fits, device files |
 | `src/smallsig/` | loop holds, balance-point decks, their readers and the balance files |
 | `scripts/` | `plot_devices.py`, fitted against kit curves |
 | `decks/` | SPICE deck templates |
