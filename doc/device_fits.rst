@@ -224,8 +224,9 @@ conducting pmos is negative, so a positive Id error there means the model conduc
 kit. gm and gds are positive for both polarities, and a positive error means the model's is larger.
 
 Most transistors of a cell are not part of the loop's gain at the balance. Some are held off
-(gm of 1e-14 to 1e-10 S) and some are switches held on with \|Vds\| near zero, whose gm is a few
-pS. Their relative errors run to several hundred percent without mattering to tau. The results
+(gm of 1e-15 to 1e-10 S) and some are switches held on with \|Vds\| near zero, whose gm is 1e-12
+to 1e-11 S. Their relative errors run to hundreds or thousands of percent without mattering to
+tau. The results
 therefore give each size's worst twice: over all of its transistors, and over the transistors
 with the gate on one of the loop's two nets (``loop_gate`` in the file), whose gm takes part in the
 loop gain.
