@@ -16,7 +16,7 @@ CONFIGURE = if ! grep -qsx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR
 	  ! test -f $(CMAKE_DIR)/Makefile; then \
 	  rm -rf $(CMAKE_DIR) && cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release $(CMAKE_FLAGS); fi
 
-.PHONY: all models balance library devices plots test check sample signoff pending-check fixtures results clean force
+.PHONY: all models balance library devices smallsig study plots test check sample signoff pending-check fixtures results clean force
 
 all: models
 
@@ -63,7 +63,7 @@ $(foreach corner,$(ALL_CORNERS),$(foreach cell,$(sort $(ALL_CELLS) $(KIT_CELLS))
 balance: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(call balance_files,$(corner),$(cell))))
 
 library:
-	$(MAKE) -k -j$(JOBS) models balance CELLS="$(CELLS)" CORNERS="$(CORNERS)"
+	$(MAKE) -k -j$(JOBS) models balance devices smallsig CELLS="$(CELLS)" CORNERS="$(CORNERS)"
 
 # Kit IV and CV sweeps of every transistor size of the cells, written to build/devices/CORNER/, and
 # the strong and balance fits of each with their errors at every transistor's balance bias
@@ -76,6 +76,24 @@ endef
 $(foreach corner,$(ALL_CORNERS),$(eval $(call devices_rule,$(corner))))
 
 devices: $(foreach corner,$(CORNERS),models/$(corner)/devices.toml)
+
+# tau_ss of every loop of a cell by the kit's operating point and the four fits
+define smallsig_rule
+build/study/$(1)/$(2).toml: $(BIN) $(call balance_files,$(1),$(2)) models/$(1)/devices.toml
+	$(BIN) smallsig --cell $(2) --corner $(1)
+endef
+
+$(foreach corner,$(ALL_CORNERS),$(foreach cell,$(ALL_CELLS),$(eval $(call smallsig_rule,$(corner),$(cell)))))
+
+smallsig: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/study/$(corner)/$(cell).toml))
+
+# Study tables from the committed models and build/study, and the error histograms (numpy and
+# matplotlib), copied to doc/ once they are committed
+study: $(BIN)
+	{ echo ".. Written by make study (build/circuitsettle study) from models/CORNER/CELL.toml and the"; \
+	  echo "   small-signal estimates under build/study."; echo; $(BIN) study; } > doc/study_results.rst.new
+	mv doc/study_results.rst.new doc/study_results.rst
+	/usr/bin/python3 scripts/plot_study.py --csv build/study/study.csv --out build/plots/study_errors.png
 
 # Fitted against kit currents of one corner, into build/plots/ (numpy and matplotlib)
 plots:
@@ -92,6 +110,7 @@ sample:
 	$(MAKE) -j$(JOBS) models CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
 	$(MAKE) -j$(JOBS) balance CELLS="$(KIT_CELLS)" CORNERS=tt
 	$(BIN) devices --corner tt --jobs $(JOBS) --out build/sample/devices/tt/devices.toml
+	for cell in $(SAMPLE_CELLS); do $(BIN) smallsig --cell $$cell --corner tt || exit 1; done
 
 signoff: $(BIN)
 	signoff run signoff/sample.toml -v
