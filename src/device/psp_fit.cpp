@@ -9,6 +9,7 @@
 #include <algorithm>
 #include <cmath>
 #include <ctime>
+#include <time.h>
 #include <functional>
 #include <iomanip>
 #include <limits>
@@ -20,6 +21,13 @@ namespace circuitsettle::device {
 namespace {
 
 constexpr double kZeroCelsius = 273.15;
+
+// The fits of a corner run on several threads, so each counts its own thread's time
+double thread_cpu_seconds() {
+  timespec now{};
+  clock_gettime(CLOCK_THREAD_CPUTIME_ID, &now);
+  return static_cast<double>(now.tv_sec) + 1e-9 * static_cast<double>(now.tv_nsec);
+}
 // Voltage step of the numerical capacitances, V
 constexpr double kChargeStep = 1e-4;
 
@@ -324,7 +332,7 @@ BiasError bias_error(const psp::Parameters& parameters, psp::CurrentPath path, c
 
 DeviceFit fit_device(const DeviceSweep& sweep, const std::vector<BalanceBias>& biases, const FitOptions& strong_options,
                      const FitOptions& balance_options) {
-  std::clock_t started = std::clock();
+  double started = thread_cpu_seconds();
   if (biases.empty()) throw DeviceError(sweep.device.id + ": no transistor of this size at a balance point");
   DeviceFit fit;
   fit.id = sweep.device.id;
@@ -368,7 +376,7 @@ DeviceFit fit_device(const DeviceSweep& sweep, const std::vector<BalanceBias>& b
       }
     fit.biases.push_back(check);
   }
-  fit.fit_cpu_seconds = static_cast<double>(std::clock() - started) / CLOCKS_PER_SEC;
+  fit.fit_cpu_seconds = thread_cpu_seconds() - started;
   return fit;
 }
 
