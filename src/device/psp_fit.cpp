@@ -241,12 +241,6 @@ FitRegion parse_fit_region(const std::string& text, const std::string& where) {
 
 namespace {
 
-// The rule of smallsig::central_difference, kept here while that has no definition in the library
-double central_difference(const std::function<double(double)>& function, double at) {
-  const double step = smallsig::kDifferenceStep;
-  return (function(at + step) - function(at - step)) / (2 * step);
-}
-
 void fit_region(RegionFit& region, const DeviceSweep& sweep, const psp::Parameters& base,
                 const std::vector<SweepPoint>& points, const std::vector<SweepPoint>& fitted,
                 const std::vector<double>& weights, const FitOptions& options, const RegionFit* warm = nullptr) {
@@ -315,8 +309,8 @@ BiasError bias_error(const psp::Parameters& parameters, psp::CurrentPath path, c
   double id = 0, gm = 0, gds = 0;
   try {
     id = current(bias.vg, bias.vd);
-    gm = central_difference([&](double vg) { return current(vg, bias.vd); }, bias.vg);
-    gds = central_difference([&](double vd) { return current(bias.vg, vd); }, bias.vd);
+    gm = smallsig::central_difference([&](double vg) { return current(vg, bias.vd); }, bias.vg);
+    gds = smallsig::central_difference([&](double vd) { return current(bias.vg, vd); }, bias.vd);
   } catch (const psp::ModelError& error) {
     throw DeviceError(where + ": the model refuses the balance bias: " + error.what());
   }
