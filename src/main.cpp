@@ -698,19 +698,31 @@ int command_linear_kick(const Options& options) {
   std::string stamp = meta::deck_stamp(context.kit, context.kit.model_files("cornerMOSlv.lib"));
 
   double worst_error = 0, worst_gate = 0;
+  int checked = 0;
   for (auto method : smallsig::methods()) {
     if (method == smallsig::Method::kit) continue;
     std::string name = smallsig::method_name(method);
-    auto check = smallsig::linear_check(context.cell, context.subcircuit, point, smallsig::kOutputLoad, fits, method,
-                                        gate_device, corner, stamp, runner, template_text, work / name);
+    // A method whose fit failed for some size has no small-signal devices to write. It is named
+    // here and in signoff/pending, and the figures cover the methods that have them.
+    smallsig::LinearCheck check;
+    try {
+      check = smallsig::linear_check(context.cell, context.subcircuit, point, smallsig::kOutputLoad, fits, method,
+                                     gate_device, corner, stamp, runner, template_text, work / name);
+    } catch (const device::DeviceError& error) {
+      std::cout << "# " << name << " not checked: " << error.what() << "\n";
+      continue;
+    }
+    ++checked;
     std::cout << std::setprecision(8) << "# " << name << ": tau_ss " << check.tau_ss * 1e12 << " ps, linear kick "
               << check.tau_kick * 1e12 << " ps over " << check.points << " samples, error " << check.error
               << "; " << gate_device << " gate capacitance " << check.gate_capacitance_error << " against the kit\n";
     worst_error = std::max(worst_error, check.error);
     worst_gate = std::max(worst_gate, std::fabs(check.gate_capacitance_error));
   }
+  if (checked == 0) throw std::runtime_error("no fitted method of " + context.cell.cell + " at " + corner.name + " could be checked");
   std::cout << std::setprecision(8) << "worst_error = " << worst_error << "\n"
-            << "gate_capacitance_error = " << worst_gate << "\n";
+            << "gate_capacitance_error = " << worst_gate << "\n"
+            << "methods = " << checked << "\n";
   return 0;
 }
 

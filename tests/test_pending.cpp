@@ -27,6 +27,9 @@ TEST(Pending, AccuracyGatesAreRecognised) {
   EXPECT_TRUE(is_accuracy_gate("library:reference"));
   EXPECT_TRUE(is_accuracy_gate("library:arcs:sg13g2_dfrbp_1/tt"));
   EXPECT_TRUE(is_accuracy_gate("circuitsettle:paths:sync2"));
+  EXPECT_TRUE(is_accuracy_gate("sample:spec:kick_sg13g2_dfrbp_1_slave"));
+  EXPECT_TRUE(is_accuracy_gate("sample:spec:linear_kick_sg13g2_dlhq_1"));
+  EXPECT_TRUE(is_accuracy_gate("library:spec:gate_capacitance_sg13g2_dlhq_1"));
 }
 
 TEST(Pending, OtherRowsAreNotGates) {
@@ -34,4 +37,6 @@ TEST(Pending, OtherRowsAreNotGates) {
   EXPECT_FALSE(is_accuracy_gate("circuitsettle:cells:sg13g2_dllrq_1"));
   EXPECT_FALSE(is_accuracy_gate("sample:spec:tau_playbac"));
   EXPECT_FALSE(is_accuracy_gate("sample:faults:swapped_edges"));
+  EXPECT_FALSE(is_accuracy_gate("sample:spec:kic"));
+  EXPECT_FALSE(is_accuracy_gate("circuitsettle:misses:kick_sg13g2_dfrbp_1_master"));
 }

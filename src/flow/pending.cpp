@@ -39,7 +39,8 @@ bool is_accuracy_gate(const std::string& key) {
   if (check == "arcs" || check == "reference" || check == "paths") return true;
   if (check != "spec") return false;
   if (parts.size() < 3 || parts[2].find('*') != std::string::npos) return true;
-  for (const char* prefix : {"tau_playback_", "balance_", "playback_points_"})
+  // playback of the models, and the small-signal tau against its kick and linear-netlist runs
+  for (const char* prefix : {"tau_playback_", "balance_", "playback_points_", "kick_", "linear_kick_", "gate_capacitance_"})
     if (parts[2].rfind(prefix, 0) == 0) return true;
   return false;
 }
