@@ -1,7 +1,7 @@
 #include "device/sweep.h"
 
-#include "meta/bench_setup.h"
 #include "spice/deck_template.h"
+#include "spice/stamp.h"
 
 #include <toml++/toml.hpp>
 
@@ -103,7 +103,7 @@ SweepPlan sweep_plan(const LoopDevice& device, const kit::Corner& corner, const 
 }
 
 SweepPlan sweep_plan(const kit::Kit& kit, const LoopDevice& device, const kit::Corner& corner) {
-  return sweep_plan(device, corner, meta::deck_stamp(kit, kit.model_files("cornerMOSlv.lib")));
+  return sweep_plan(device, corner, spice::deck_stamp(kit, kit.model_files("cornerMOSlv.lib")));
 }
 
 std::string deck_kind_name(DeckKind kind) { return kind == DeckKind::iv ? "iv" : "cv"; }

@@ -4,22 +4,11 @@
 #include "spice/deck_template.h"
 #include "spice/hash.h"
 #include "spice/netlist.h"
-#include "spice/runner.h"
-
-#include <sstream>
+#include "spice/stamp.h"
 
 namespace circuitsettle::meta {
 
 namespace fs = std::filesystem;
-
-std::string deck_stamp(const kit::Kit& kit, const std::vector<fs::path>& model_files) {
-  std::ostringstream out;
-  out << spice::ngspice_version();
-  for (const auto& file : model_files) out << " " << file.filename().string() << "=" << spice::sha256_file(file);
-  out << " .spiceinit=" << spice::sha256_file(kit.spiceinit());
-  for (const auto& file : kit.osdi_files()) out << " " << file.filename().string() << "=" << spice::sha256_file(file);
-  return out.str();
-}
 
 Thresholds corner_thresholds(const kit::Kit& kit, const kit::Corner& corner) {
   auto liberty = kit.liberty(corner.header_liberty);
@@ -31,7 +20,7 @@ BenchPlan sweep_plan(const kit::Kit& kit, const kit::CellDescription& cell, cons
   BenchPlan plan;
   plan.title = "circuitsettle offset sweep " + cell.cell + " " + corner.name + " " + kit::edge_name(edge) + " data";
   const std::string library = "cornerMOSlv.lib";
-  plan.stamp = deck_stamp(kit, kit.model_files(library));
+  plan.stamp = spice::deck_stamp(kit, kit.model_files(library));
   plan.header = ".lib " + library + " " + corner.section + "\n.temp " + spice::exact(corner.temperature) +
                 "\n.option seed=1\n.param vdd=" + spice::exact(corner.vdd);
   if (!fs::exists(prepared_netlist))
@@ -54,7 +43,7 @@ BenchPlan playback_plan(const kit::Kit& kit, const kit::CellDescription& cell, c
                         const fs::path& netlist) {
   BenchPlan plan;
   plan.title = "circuitsettle playback " + cell.cell + " " + corner.name + " " + kit::edge_name(edge.edge) + " data";
-  plan.stamp = deck_stamp(kit, {});
+  plan.stamp = spice::deck_stamp(kit, {});
   plan.header = ".include " + header.string();
   plan.netlist = ".include " + netlist.string();
   plan.cell = cell;

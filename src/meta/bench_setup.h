@@ -12,9 +12,6 @@
 
 namespace circuitsettle::meta {
 
-// The deck's comment line: ngspice version and the SHA-256 of every file the run depends on
-std::string deck_stamp(const kit::Kit& kit, const std::vector<std::filesystem::path>& model_files);
-
 Thresholds corner_thresholds(const kit::Kit& kit, const kit::Corner& corner);
 
 // Offset sweep of one data edge on the prepared netlist, timing both sides of the balance offset

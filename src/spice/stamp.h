@@ -1,0 +1,14 @@
+#pragma once
+
+#include "kit/kit.h"
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace circuitsettle::spice {
+
+// The deck's comment line: ngspice version and the SHA-256 of every file the run depends on
+std::string deck_stamp(const kit::Kit& kit, const std::vector<std::filesystem::path>& model_files);
+
+}  // namespace circuitsettle::spice
