@@ -16,7 +16,7 @@ CONFIGURE = if ! grep -qsx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR
 	  ! test -f $(CMAKE_DIR)/Makefile; then \
 	  rm -rf $(CMAKE_DIR) && cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release $(CMAKE_FLAGS); fi
 
-.PHONY: all models library devices plots test check sample signoff pending-check fixtures results clean force
+.PHONY: all models library devices plots packages test check sample signoff pending-check fixtures results clean force
 
 all: models
 
@@ -45,7 +45,7 @@ $(foreach corner,$(ALL_CORNERS),$(foreach cell,$(ALL_CELLS),$(eval $(call model_
 
 models: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),models/$(corner)/$(cell).toml))
 
-library:
+library: packages
 	$(MAKE) -k -j$(JOBS) models CELLS="$(CELLS)" CORNERS="$(CORNERS)"
 
 # Kit IV and CV sweeps of every loop transistor size, written to build/devices/CORNER/, and both
@@ -57,6 +57,7 @@ devices: $(foreach corner,$(CORNERS),models/$(corner)/devices.toml)
 
 # Fitted against kit currents of one corner, into build/plots/ (numpy and matplotlib)
 plots:
+	.ci/install-packages plots
 	/usr/bin/python3 scripts/plot_devices.py --corner $(or $(CORNER),tt)
 
 test:
@@ -78,8 +79,12 @@ pending-check: $(BIN)
 	@cat signoff/pending
 	$(BIN) pending --check signoff/pending
 
+# Debian packages of the build and the checks, installed only when one is missing
+packages:
+	.ci/install-packages build
+
 # Steps run one after another: signoff must judge what sample has just built
-check:
+check: packages
 	$(MAKE) test
 	$(BIN) psp-claims
 	$(MAKE) sample
