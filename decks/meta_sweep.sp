@@ -254,7 +254,7 @@ while phase < 4
       let delta0 = 0.5*(cap_off + miss_off)
       let bracket = width
       let cap_dir = 1 - 2*(cap_off lt miss_off)
-      let phase = 2
+      let phase = {{after_search}}
     end
   end
   if phase eq 0

@@ -41,7 +41,8 @@ const char* kUsage = R"(usage: circuitsettle COMMAND [options]
   prepare  --cell CELL                       copy the kit's subcircuit to build/netlists/CELL.sp
   sweep    --cell CELL --corner C --edge E    offset sweep of one data edge (rise or fall)
   fit      --cell CELL --corner C             fit both edges and write models/C/CELL.toml
-  playback --cell CELL                        signoff bench: replay the model at $SIGNOFF_CORNER
+  playback --cell CELL --part balance|timing   signoff bench at $SIGNOFF_CORNER: the balance search alone, or
+                                              the search and the model replayed at offsets the fit never saw
   results                                     tables of every cell and corner swept, for doc/results.rst
   device-results                              error tables of every committed device fit, for doc/device_results.rst
   pending  --check FILE                       print the pending list, fail if an accuracy gate waits there
@@ -93,7 +94,7 @@ Options parse_options(int argc, char** argv) {
   if (argc < 2) throw std::runtime_error(kUsage);
   Options options;
   options.command = argv[1];
-  static const std::set<std::string> known = {"cell", "corner", "edge", "kit", "pdk-root", "slew", "load", "jobs", "check", "count", "out"};
+  static const std::set<std::string> known = {"cell", "corner", "edge", "kit", "pdk-root", "slew", "load", "jobs", "check", "count", "out", "part"};
   for (int i = 2; i < argc; ++i) {
     std::string word = argv[i];
     if (word == "--no-cache") {
@@ -359,6 +360,9 @@ int command_results(const Options& options) {
 }
 
 int command_playback(const Options& options) {
+  std::string part = options.get("part");
+  if (part != "balance" && part != "timing") throw std::runtime_error("--part must be balance or timing, got '" + part + "'");
+  bool timing = part == "timing";
   Context context = open_context(options);
   std::string corner_name = environment("SIGNOFF_CORNER");
   fs::path header = environment("SIGNOFF_HEADER");
@@ -377,6 +381,7 @@ int command_playback(const Options& options) {
   std::vector<spice::RunJob> jobs;
   for (const auto& edge : model.edges) {
     auto plan = meta::playback_plan(context.kit, context.cell, corner, model, edge, vdd, header, netlist);
+    plan.time_points = timing;
     jobs.push_back({meta::render_bench(plan, spice::read_text("decks/meta_sweep.sp")),
                     work / ("playback_" + kit::edge_name(edge.edge))});
     plans.push_back(plan);
@@ -402,9 +407,11 @@ int command_playback(const Options& options) {
               << point.tcq_model * 1e12 << " ps, ratio " << point.ratio << "\n";
   for (const auto& problem : figures.problems) std::cout << "# unusable: " << problem << "\n";
 
-  std::cout << std::setprecision(6) << "worst_ratio = " << figures.worst_ratio << "\n"
-            << "balance_error_ps = " << figures.balance_error_ps << "\n"
-            << "points = " << figures.points << "\n";
+  std::cout << std::setprecision(6);
+  if (timing)
+    std::cout << "worst_ratio = " << figures.worst_ratio << "\n" << "points = " << figures.points << "\n";
+  else
+    std::cout << "balance_error_ps = " << figures.balance_error_ps << "\n";
   if (!figures.problems.empty()) {
     std::cerr << "playback: " << figures.problems.size() << " played-back points are unusable\n";
     return 1;

@@ -140,6 +140,21 @@ TEST(SweepDeck, RefusesPlanWithNothingToTime) {
   EXPECT_THROW(meta::render_bench(plan, sweep_template()), kit::KitError);
 }
 
+// A balance deck leaves the search loop where a sweep goes on to its timed points
+TEST(SweepDeck, BalanceDeckEndsWithTheBisection) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto plan = plan_for(kit, "sg13g2_dlhq_1", kit::Edge::rise);
+  const std::string step = "let cap_dir = 1 - 2*(cap_off lt miss_off)\n      let phase = ";
+  EXPECT_NE(meta::render_bench(plan, sweep_template()).find(step + "2\n"), std::string::npos);
+
+  plan.time_points = false;
+  EXPECT_THROW(meta::render_bench(plan, sweep_template()), kit::KitError);
+  plan.time_nominal = false;
+  auto deck = meta::render_bench(plan, sweep_template());
+  EXPECT_NE(deck.find(step + "4\n"), std::string::npos);
+  EXPECT_EQ(deck.find(step + "2\n"), std::string::npos);
+}
+
 // Review finding 1: offsets 1e-19 s apart, sent through the sweep deck's own splitting lines,
 // reach the circuit distinct and exact
 TEST(SweepDeck, OffsetsReachTheDeckExactly) {
@@ -370,6 +385,64 @@ TEST(SweepFixture, TruncatedOrGarbledOutputFails) {
   EXPECT_THROW(read_fixture(replace_first(text, "cap_ps = ", "cap_pz = "), kit::Edge::rise), spice::OutputError);
   // the rise plan against the fall output: Q holds the wrong level when initialisation ends
   EXPECT_THROW(read_fixture(fixture(kit::Edge::fall), kit::Edge::rise), spice::OutputError);
+}
+
+namespace {
+
+// The fixture as a balance deck would print it: the scan and bisection points, then the ends
+std::string search_only(const std::string& text) {
+  std::istringstream lines(text);
+  std::ostringstream kept;
+  std::string line, block;
+  bool in_block = false, search = false;
+  int count = 0;
+  while (std::getline(lines, line)) {
+    if (line.rfind("point = ", 0) == 0) {
+      in_block = true;
+      block.clear();
+    }
+    if (!in_block) {
+      kept << (line.rfind("sweep_end = ", 0) == 0 ? "sweep_end = " + std::to_string(count) : line) << "\n";
+      continue;
+    }
+    block += line + "\n";
+    if (line.rfind("phase = ", 0) == 0) search = line == "phase = 0" || line == "phase = 1";
+    if (line.rfind("point_end = ", 0) == 0) {
+      in_block = false;
+      if (search) kept << block, ++count;
+    }
+  }
+  return kept.str();
+}
+
+meta::SweepResult read_balance(const std::string& text, bool time_points) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto plan = plan_for(kit, "sg13g2_dfrbp_1", kit::Edge::rise);
+  plan.time_points = time_points;
+  plan.time_nominal = time_points;
+  return meta::read_sweep(spice::parse_output(text, "fixture"), plan, "fixture");
+}
+
+}  // namespace
+
+TEST(SweepFixture, BalanceDeckGivesTheSweepsBalanceAlone) {
+  std::string text = fixture(kit::Edge::rise);
+  auto full = read_fixture(text, kit::Edge::rise);
+  std::string balance = search_only(text);
+  auto searched = read_balance(balance, false);
+  EXPECT_EQ(searched.delta0, full.delta0);
+  EXPECT_EQ(searched.bracket, full.bracket);
+  EXPECT_EQ(searched.halvings, full.halvings);
+  EXPECT_TRUE(searched.timed.empty());
+  EXPECT_FALSE(searched.has_nominal);
+  // the fixture scanned four offsets
+  EXPECT_EQ(searched.transients, 4 + full.halvings);
+
+  // a timing plan misses its points in a balance output, and a balance plan refuses a timed point
+  EXPECT_THROW(read_balance(balance, true), spice::OutputError);
+  EXPECT_THROW(read_balance(text, false), spice::OutputError);
+  EXPECT_THROW(read_balance(replace_first(balance, "miss_ys = ", "miss_yz = "), false), spice::OutputError);
+  EXPECT_THROW(read_balance(balance.substr(0, balance.size() / 2), false), spice::OutputError);
 }
 
 // tau, T0 and delta0 of the fitter against two points of the same sweep, tightly enough to catch

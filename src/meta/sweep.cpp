@@ -94,6 +94,8 @@ std::string render_bench(const BenchPlan& plan, const std::string& template_text
   const std::string where = plan.title;
 
   if (plan.capture_deltas.empty() && plan.miss_deltas.empty()) throw kit::KitError(where + ": no offsets to time");
+  if (!plan.time_points && plan.time_nominal)
+    throw kit::KitError(where + ": a deck that ends with the bisection cannot time the nominal point");
   if (!(plan.observe > 0)) throw kit::KitError(where + ": the observation window must be positive");
   if (plan.scan_limit < 2 || plan.max_halvings < 1 || plan.scan_step <= 0 || plan.scan_growth < 1)
     throw kit::KitError(where + ": scan or bisection limits make no search");
@@ -164,7 +166,7 @@ std::string render_bench(const BenchPlan& plan, const std::string& template_text
     bisection += "\n    if halvings eq " + std::to_string(i) + "\n      let seed = " + exact(plan.seeds[i]) +
                  "\n      if (seed - cap_off)*(seed - miss_off) lt 0\n        let off = seed\n      end\n    end";
 
-  int timed = static_cast<int>(plan.capture_deltas.size() + plan.miss_deltas.size());
+  int timed = plan.time_points ? static_cast<int>(plan.capture_deltas.size() + plan.miss_deltas.size()) : 0;
   int max_points = plan.scan_limit + plan.max_halvings + timed + 2;
 
   bool rising = plan.data_edge == Edge::rise;
@@ -205,6 +207,7 @@ std::string render_bench(const BenchPlan& plan, const std::string& template_text
       {"min_bracket", exact(plan.min_bracket)},
       {"max_points", std::to_string(max_points)},
       {"relaxed", exact(plan.relaxed)},
+      {"after_search", plan.time_points ? "2" : "4"},
       {"after_timed", plan.time_nominal ? "3" : "4"},
       {"bisection_offset", bisection},
       {"t_step", "1e-12"},
@@ -243,7 +246,7 @@ SweepResult read_sweep(const spice::DeckOutput& output, const BenchPlan& plan, c
   result.unresolved_stop = output.at("unresolved_stop") != 0;
   double cap_dir = result.cap_offset < result.miss_offset ? -1 : 1;
 
-  std::size_t timed_count = plan.capture_deltas.size() + plan.miss_deltas.size();
+  std::size_t timed_count = plan.time_points ? plan.capture_deltas.size() + plan.miss_deltas.size() : 0;
   std::vector<bool> seen(timed_count, false);
   for (const auto& point : output.points) {
     std::string at = where + " point " + std::to_string(point.index);

@@ -45,7 +45,8 @@ Timeline make_timeline(const kit::CellDescription& cell, const Thresholds& thres
                        double observe = kObserveAfterEdge);
 double lead_time(Edge edge, const Thresholds& thresholds, double ramp);
 
-// One offset-search deck: scan, bisection toward the balance offset, then timed points
+// One offset-search deck: scan, bisection toward the balance offset, then timed points unless the
+// plan asks for the balance alone
 struct BenchPlan {
   std::string title;
   std::string stamp;
@@ -67,6 +68,7 @@ struct BenchPlan {
   double min_bracket = 1e-23;
   std::vector<double> capture_deltas;
   std::vector<double> miss_deltas;
+  bool time_points = true;  // false: the deck ends with the bisection
   bool time_nominal = true;
   double relaxed = 1e-9;
   double resolve_fraction = 0.4;
