@@ -16,7 +16,7 @@ CONFIGURE = if ! grep -qsx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR
 	  ! test -f $(CMAKE_DIR)/Makefile; then \
 	  rm -rf $(CMAKE_DIR) && cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release $(CMAKE_FLAGS); fi
 
-.PHONY: all models balance library devices smallsig study plots test check sample signoff pending-check fixtures results clean force
+.PHONY: all models balance library devices smallsig study plots packages test check sample signoff pending-check fixtures results clean force
 
 all: models
 
@@ -62,7 +62,7 @@ $(foreach corner,$(ALL_CORNERS),$(foreach cell,$(sort $(ALL_CELLS) $(KIT_CELLS))
 
 balance: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(call balance_files,$(corner),$(cell))))
 
-library:
+library: packages
 	$(MAKE) -k -j$(JOBS) models balance devices smallsig CELLS="$(CELLS)" CORNERS="$(CORNERS)"
 
 # Kit IV and CV sweeps of every transistor size of the cells, written to build/devices/CORNER/, and
@@ -87,9 +87,10 @@ $(foreach corner,$(ALL_CORNERS),$(foreach cell,$(ALL_CELLS),$(eval $(call smalls
 
 smallsig: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/study/$(corner)/$(cell).toml))
 
-# Study tables from the committed models and build/study, and the error histograms (numpy and
-# matplotlib), copied to doc/ once they are committed
+# Study tables from the committed models and build/study, and the error histograms into
+# build/plots/ (numpy and matplotlib). doc/study_errors.png is a committed copy of the histograms.
 study: $(BIN)
+	.ci/install-packages plots
 	{ echo ".. Written by make study (build/circuitsettle study) from models/CORNER/CELL.toml and the"; \
 	  echo "   small-signal estimates under build/study."; echo; $(BIN) study; } > doc/study_results.rst.new
 	mv doc/study_results.rst.new doc/study_results.rst
@@ -97,6 +98,7 @@ study: $(BIN)
 
 # Fitted against kit currents of one corner, into build/plots/ (numpy and matplotlib)
 plots:
+	.ci/install-packages plots
 	/usr/bin/python3 scripts/plot_devices.py --corner $(or $(CORNER),tt)
 
 test:
@@ -121,7 +123,11 @@ pending-check: $(BIN)
 	$(BIN) pending --check signoff/pending
 
 # Steps run one after another: signoff must judge what sample has just built
-check:
+# Debian packages of the build and the checks, installed only when one is missing
+packages:
+	.ci/install-packages build
+
+check: packages
 	$(MAKE) test
 	$(BIN) psp-claims
 	$(MAKE) sample

@@ -50,7 +50,7 @@ def main():
     # one bin width for every panel so the spreads compare by eye
     every = np.concatenate([np.array(values) for values in errors.values() if values])
     low, high = np.floor(every.min() / 5) * 5, np.ceil(every.max() / 5) * 5
-    bins = np.arange(low, high + 5, 2.5)
+    bins = np.arange(low, high + 1, 1.0)
 
     figure, axes = plt.subplots(1, len(METHODS), figsize=(16, 3.6), sharey=True)
     for axis, method in zip(axes, METHODS):

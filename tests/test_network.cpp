@@ -1,6 +1,6 @@
 #include "kit/corners.h"
 #include "kit/kit.h"
-#include "meta/bench_setup.h"
+#include "spice/stamp.h"
 #include "smallsig/linear_kick.h"
 #include "smallsig/network.h"
 #include "spice/deck_template.h"
@@ -637,7 +637,7 @@ TEST(NetworkNetlist, NgspiceKickGrowsAtTheAssembledRate) {
 
   auto kit = kit::open_kit("ihp-sg13g2");
   auto corner = kit::find_corner(kit::read_corners(fs::path(SOURCE_ROOT) / "corners.toml"), "tt");
-  auto plan = kick_plan(network, result, "a", corner, meta::deck_stamp(kit, kit.model_files("cornerMOSlv.lib")));
+  auto plan = kick_plan(network, result, "a", corner, spice::deck_stamp(kit, kit.model_files("cornerMOSlv.lib")));
   std::string deck = render_linear_kick(plan, spice::read_text(fs::path(SOURCE_ROOT) / "decks/linear_kick.sp"));
   EXPECT_NE(deck.find("\n.ic v(a)=" + spice::exact(1e-6) + "\n"), std::string::npos);
   EXPECT_NE(deck.find("\ncids_xn_b b 0 -"), std::string::npos);  // a negative reciprocal capacitor

@@ -1,7 +1,7 @@
 #include "smallsig/balance_run.h"
 
 #include "device/sweep.h"
-#include "meta/bench_setup.h"
+#include "spice/stamp.h"
 #include "spice/deck_template.h"
 #include "spice/hash.h"
 #include "spice/output.h"
@@ -200,7 +200,7 @@ BalancePlan balance_plan(const kit::Kit& kit, const kit::CellDescription& cell, 
   BalancePlan plan;
   plan.title = "circuitsettle balance point " + cell.cell + " " + corner.name + " " + loop_name(loop);
   const std::string library = "cornerMOSlv.lib";
-  plan.stamp = meta::deck_stamp(kit, kit.model_files(library));
+  plan.stamp = spice::deck_stamp(kit, kit.model_files(library));
   plan.header = ".lib " + library + " " + corner.section + "\n.temp " + spice::exact(corner.temperature) +
                 "\n.option seed=1";
   plan.netlist = spice::read_text(prepared_netlist);
@@ -219,7 +219,7 @@ BalancePlan included_balance_plan(const kit::Kit& kit, const kit::CellDescriptio
                                   const fs::path& netlist) {
   BalancePlan plan;
   plan.title = "circuitsettle balance point " + cell.cell + " " + corner + " " + loop_name(loop);
-  plan.stamp = meta::deck_stamp(kit, {});
+  plan.stamp = spice::deck_stamp(kit, {});
   plan.header = ".include " + header.string();
   plan.netlist = ".include " + netlist.string();
   plan.cell = cell;
