@@ -64,9 +64,10 @@ const char* kUsage = R"(usage: circuitsettle COMMAND [options]
   smallsig --cell CELL --corner C             tau_ss of every loop by the kit's operating point and the four fits,
                                               from build/balance/C and models/C/devices.toml, written to
                                               build/study/C/CELL.toml
-  linear-kick --cell CELL --loop L --device X signoff bench: each fit's small-signal devices as a linear netlist,
-                                              kicked in ngspice against the C++ eigenvalue, and the gate
-                                              capacitance of transistor X against the kit's
+  linear-kick --cell CELL --loop L --device X signoff bench: each fit's small-signal devices at the balance of
+                                              signoff's netlist as a linear netlist, kicked in ngspice against
+                                              the C++ eigenvalue, and the gate capacitance of transistor X
+                                              against the kit's
   study                                       tables of doc/study_results.rst, and build/study/study.csv
   devices  --corner C [--list] [--out FILE]  IV and CV sweeps of every transistor size of the cells at C,
                                              written to build/devices/C/ID.toml, the strong and balance fits of
@@ -697,11 +698,17 @@ int command_linear_kick(const Options& options) {
   std::string gate_device = options.get("device");
   auto corners = kit::read_corners("corners.toml");
   auto corner = kit::find_corner(corners, environment("SIGNOFF_CORNER"));
+  fs::path header = environment("SIGNOFF_HEADER");
+  fs::path netlist = environment("SIGNOFF_NETLIST");
   fs::path work = environment("SIGNOFF_DIR");
+  double vdd = parse_number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD");
+  double temperature = parse_number(environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP");
 
-  auto point = smallsig::read_balance(smallsig::balance_file(corner.name, context.cell.cell, loop));
-  auto fits = device::read_device_fits(fs::path("models") / corner.name / "devices.toml");
+  // The balance of signoff's own netlist, so the linear netlist stands on this circuit's nets and bias
+  auto plan = smallsig::included_balance_plan(context.kit, context.cell, corner.name, loop, vdd, temperature, header, netlist);
   spice::Runner runner(context.kit, work / "cache", false);
+  auto point = smallsig::run_balance(plan, runner, spice::read_text("decks/balance_point.sp"), work / "balance").point;
+  auto fits = device::read_device_fits(fs::path("models") / corner.name / "devices.toml");
   std::string template_text = spice::read_text("decks/linear_kick.sp");
   std::string stamp = spice::deck_stamp(context.kit, context.kit.model_files("cornerMOSlv.lib"));
 
@@ -714,8 +721,8 @@ int command_linear_kick(const Options& options) {
     // here and in signoff/pending, and the figures cover the methods that have them.
     smallsig::LinearCheck check;
     try {
-      check = smallsig::linear_check(context.cell, context.subcircuit, point, smallsig::kOutputLoad, fits, method,
-                                     gate_device, corner, stamp, runner, template_text, work / name);
+      check = smallsig::linear_check(plan.cell, plan.subcircuit, point, plan.load, fits, method, gate_device, corner,
+                                     stamp, runner, template_text, work / name);
     } catch (const device::DeviceError& error) {
       std::cout << "# " << name << " not checked: " << error.what() << "\n";
       continue;
