@@ -9,10 +9,11 @@ straight line that the settling time follows against the natural log of the dist
 the regeneration constant tau and the intercept gives the window Tw. The models are then played back
 in ngspice at offsets the fit never saw.
 
-The stages built so far are cell preparation, the offset sweep, the fit and the playback bench,
+The stages built so far are cell preparation, the offset sweep, the fit and the playback benches,
 and they cover all five cells at all five corners of ``cornerMOSlv.lib``. The intrinsic PSP model
-is a C++ library described in ``doc/psp.rst``. The device fits, the small-signal estimates, Liberty
-and MTBF are later stages, listed in ``signoff/pending``.
+is a C++ library described in ``doc/psp.rst``, and its local parameters are fitted to the kit's loop
+transistors at every corner, as *Device fits* describes. The small-signal estimates, Liberty and
+MTBF are later stages, listed in ``signoff/pending``.
 
 Flow
 ----
@@ -43,7 +44,7 @@ and data edge, so ``make -j`` does the job control.
    * - Playback
      - model file, signoff's header and netlist
      - figures on standard output
-     - ``circuitsettle playback --cell CELL`` (a signoff bench)
+     - ``circuitsettle playback --cell CELL --part balance|timing`` (two signoff benches)
    * - Result tables
      - model files, recorded sweeps, device fits
      - ``doc/results.rst``, ``doc/device_results.rst``
@@ -258,15 +259,16 @@ sum. An edge whose capture or miss side has no band is refused, so no model file
 Playback
 --------
 
-Playback is a signoff bench, one per cell. signoff runs ``circuitsettle playback --cell CELL`` at
-every corner of the locked limits and hands it its own header and the kit's netlist, so the
-playback never sees the prepared netlist the sweep used. It runs the same deck template, with the
-model's window, and another search. The first bracket runs from 2 ps below the model's delta0 to
-1 ps above it, and only if that bracket does not hold the balance do doubling steps (at most 8
-points) measure how far away it is. The bracket is lopsided on purpose. Where the sweep's own
-bisection ended on an unresolved point, the model's delta0 is that point, and a bracket centred on
-it puts the first bisection point there, where it cannot resolve either. That stopped the playback
-of sg13g2_dfrbpq_2 at ss after three transients with a 4 ps bracket in a first library run.
+Playback is two signoff benches per cell, ``circuitsettle playback --cell CELL --part balance`` and
+``--part timing``. signoff runs both at every corner of the locked limits and hands them its own
+header and the kit's netlist, so the playback never sees the prepared netlist the sweep used. Both
+run the same deck template as the sweep, with the model's window, and another search. The first
+bracket runs from 2 ps below the model's delta0 to 1 ps above it, and only if that bracket does not
+hold the balance do doubling steps (at most 8 points) measure how far away it is. The bracket is
+lopsided on purpose. Where the sweep's own bisection ended on an unresolved point, the model's
+delta0 is that point, and a bracket centred on it puts the first bisection point there, where it
+cannot resolve either. That stopped the playback of sg13g2_dfrbpq_2 at ss after three transients
+with a 4 ps bracket in a first library run.
 
 The first two bisection points go to the deepest offset of each side's band (delta0 minus the
 capture band's end, delta0 plus the miss band's end), where the sweep saw the cell resolve. When
@@ -275,24 +277,38 @@ below 1e-23 s. A seed that lies outside the current bracket is skipped for the m
 moved balance is found by ordinary halving. The seeds cut a playback edge of sg13g2_dfrbp_1 at tt
 from 108 to 80 transients and one of sg13g2_dlhq_1 from 116 to 87, with the same figures. For a
 sweep the bisection field renders to the plain midpoint, so the sweep decks are unchanged and
-keep their keys. Every offset 10^(-11 - (k + 0.5)/4) s that lies strictly inside a side's band is
-then timed on that side. The model's tcq comes from a - tau ln(Delta),
-with Delta taken from the playback's own delta0. A played-back point that is not usable makes the
-bench exit with status 1.
+keep their keys.
+
+The balance bench ends its deck with the bisection and prints ``balance_error_ps``. The timing
+bench runs the same search and then times every offset 10^(-11 - (k + 0.5)/4) s that lies
+strictly inside a side's band on that side. The model's tcq comes from a - tau ln(Delta), with
+Delta taken from the timing bench's own delta0. A played-back point that is not usable makes the
+timing bench exit with status 1.
+
+signoff simulates only the bench of the row that a fault names, so with the split a fault aimed at
+a balance row runs the search alone. The price is a second search in every clean run, because the
+timing bench measures its offsets from its own delta0. On the CI sample at tt the search takes 12
+transients an edge where the balance has not moved, against 79 to 87 for a whole timing edge. A
+fault that moves the balance by a few picoseconds or more needs 41 to 49, because the seeds no
+longer bracket it.
 
 .. list-table:: Playback figures
    :header-rows: 1
 
    * - Figure
+     - Bench
      - Meaning
      - Limit (specification)
-   * - ``worst_ratio``
-     - largest \|tcq_sim - tcq_model\| / max(5 % of \|tcq_sim\|, 2 ps), both edges and sides
-     - at most 1
    * - ``balance_error_ps``
+     - balance
      - largest \|delta0_sim - delta0_model\| plus half the played bracket, over both edges
      - at most 2
+   * - ``worst_ratio``
+     - timing
+     - largest \|tcq_sim - tcq_model\| / max(5 % of \|tcq_sim\|, 2 ps), both edges and sides
+     - at most 1
    * - ``points``
+     - timing
      - played-back offsets
      - at least 6
 
@@ -452,7 +468,8 @@ below threshold the model's current is far too low, because its subthreshold slo
 Continuous integration
 ----------------------
 
-``.ci/run`` installs the Debian packages, then runs ``make check``: the unit tests,
+``.ci/run`` installs any missing Debian package through ``.ci/install-packages``, which ``make
+check`` and ``make library`` also call, then runs ``make check``: the unit tests,
 ``circuitsettle psp-claims``, the CI sample (sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, and every loop
 device fit at tt) from an empty cache, the pending-list check and ``signoff run
 signoff/sample.toml`` whole. The pending check prints ``signoff/pending`` and fails when a row keys
@@ -476,10 +493,11 @@ project, each as a patch in ``tests/faults``.
        large.
      - The fit's own check refuses the model, because tcq_min then lies about 4 ns off its line
        (``make models`` exits 2 and prints "off its own line").
-   * - ``master_length_doubled``
-     - XN8 of the master loop of sg13g2_dfrbp_1 gets twice its drawn length in the prepared
-       netlist, so the sweeps describe another circuit than the kit netlist.
-     - ``balance_sg13g2_dfrbp_1``: delta0 of the rising edge moves from -102.28 ps to -118.70 ps.
+   * - ``latch_feedback_length_doubled``
+     - XN6 of sg13g2_dlhq_1, the n-channel device of the clocked feedback inverter from qint_b to
+       qint, gets twice its drawn length in the prepared netlist, so the sweeps describe another
+       circuit than the kit netlist.
+     - ``balance_sg13g2_dlhq_1``: delta0 of the rising edge moves from -106.04 ps to -110.22 ps.
    * - ``swapped_data_edges``
      - The fit of sg13g2_dlhq_1 files its rising-data model under the falling edge and the other
        way round. The sweeps are unchanged, so the copy refits its cached sweeps.
@@ -490,7 +508,67 @@ empty HOME and nothing else running, passed on 2026-12-20 in 49 min 26 s, agains
 specification's 60 minutes. The build, unit tests, ``psp-claims``, the sample's four sweeps and two
 fits and the device sweeps and fits at tt took about 16 min, signoff's playback rows 8 min 40 s and
 the three faults 25 min 9 s. ``signoff run signoff/sample.toml`` ended in SIGNOFF PASS with every
-fault caught on a value:
+fault caught on a value. The length-doubled fault then sat on XN8 of the master loop of
+sg13g2_dfrbp_1 and moved its balance by 16.4 ps.
+
+A tt sweep of sg13g2_dfrbp_1 took 509 s of CPU in this run against 316.6 s on 2026-12-19, so this
+machine is about 1.6 times slower per core than the one that measured the first budget. The issue
+tracker reports 1679 s for the CI run of the previous landing (commit fb6f613) on the CI machine.
+The margin on this machine is therefore about 10 minutes, and the faults, which rebuild and
+re-sweep a copy, remain the largest item.
+
+Savings in the faults
+~~~~~~~~~~~~~~~~~~~~~
+
+The faults were the largest item of that run, so three changes cut them. The length-doubled fault
+moved to XN6 of sg13g2_dlhq_1, whose sweeps cost about half a flip-flop's. Playback was split into a
+balance and a timing bench, so both faults on ``balance_sg13g2_dlhq_1`` run the search alone. When
+ccache is installed, CMake compiles through it with its cache in ``build/ccache`` and
+``CCACHE_BASEDIR`` at the project root. signoff copies ``build/`` into every fault copy, so a copy
+at another path starts with a warm cache and recompiles only what its patch touches.
+
+We timed ``signoff run signoff/sample.toml`` after ``make sample`` on two cores (``taskset -c 6,7``)
+before and after these changes on 2026-12-20, with other jobs on the other six cores. signoff runs
+two benches or two faults at a time, so the items overlap and the check totals are wall times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Before (commit e42c755)
+     - After (commit d4771d7)
+   * - ``make sample``
+     - 17 min 14 s, with the binary compiled
+     - 15 min 15 s, binary already built by ``make test``
+   * - Spec rows, whole check
+     - 556 s
+     - 536 s
+   * - Playback of sg13g2_dfrbp_1
+     - 556 s (79 and 80 transients)
+     - balance 79 s (12 and 12), timing 536 s (79 and 80)
+   * - Playback of sg13g2_dlhq_1
+     - 383 s (87 and 87)
+     - balance 60 s (12 and 12), timing 338 s (87 and 87)
+   * - Faults, whole check
+     - 1,421 s
+     - 669 s
+   * - Clean copy for ``tau_fit_log10``
+     - 107 s
+     - 4 s
+   * - ``tau_fit_log10``
+     - 233 s
+     - 6 s
+   * - ``swapped_data_edges``
+     - 771 s (build 243 s, playback 528 s)
+     - 153 s (build 11 s, balance 141 s)
+   * - Length-doubled fault
+     - 1,420 s on sg13g2_dfrbp_1 (build and sweeps 901 s, playback 519 s)
+     - 668 s on sg13g2_dlhq_1 (build and sweeps 574 s, balance 94 s)
+   * - Whole signoff run
+     - 32 min 58 s
+     - 20 min 6 s
+
+The run after the changes ended in SIGNOFF PASS with every fault caught on a value:
 
 .. list-table::
    :header-rows: 1
@@ -501,11 +579,26 @@ fault caught on a value:
      - ``make models`` exited with status 2 and printed "off its own line"
    * - ``swapped_data_edges``
      - ``balance_sg13g2_dlhq_1``: 71.6812 ps (at most 2)
-   * - ``master_length_doubled``
-     - ``balance_sg13g2_dfrbp_1``: 16.4167 ps (at most 2)
+   * - ``latch_feedback_length_doubled``
+     - ``balance_sg13g2_dlhq_1``: 4.18338 ps (at most 2)
 
-A tt sweep of sg13g2_dfrbp_1 took 509 s of CPU in this run against 316.6 s on 2026-12-19, so this
-machine is about 1.6 times slower per core than the one that measured the first budget. The issue
-tracker reports 1679 s for the CI run of the previous landing (commit fb6f613) on the CI machine.
-The margin on this machine is therefore about 10 minutes, and the faults, which rebuild and
-re-sweep a copy, remain the largest item.
+The length-doubled fault is now caught with a margin of about two rather than eight, and only on
+the rising edge (the falling balance moves by 0.32 ps). The compiler cache was timed on its own in a
+``cp -a`` copy of the project taken after ``make test``, with one source patched, by ``make
+build/circuitsettle`` on the same two cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patched file
+     - ccache disabled
+     - ccache
+   * - ``src/main.cpp`` (the length-doubled fault)
+     - 77.3 s
+     - 14.0 s
+   * - ``src/meta/fit.cpp`` (``tau_fit_log10``)
+     - 71.8 s
+     - 7.4 s
+
+``make test`` from an empty build folder, with the cache filling for the first time, took 144.6 s
+on the two cores. A whole ``.ci/run`` on a clean clone has not been timed since these changes.

@@ -216,3 +216,74 @@ built yet name the ``signoff/pending`` row that holds them.
      - medium
      - Each stage adds h/tau_x,m + (T_clk - t_su - h)/tau_x,s to the exponent.
      - Not built yet: ``circuitsettle:stages:mtbf``.
+
+Fifth round
+-----------
+
+Rows 28 to 32 came from a reading of the plan after the two fit regions, the master and slave
+small-signal tau, the Liberty sample in CI, the mapping and timed paths and the CI budget had been
+planned. The budgets were recomputed and nothing was simulated. The plan was fixed for each, and
+rows whose part is not built yet name the ``signoff/pending`` row or stage that brings it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - CI counted past 60 minutes on 2 cores. The worst measured run (52 min) plus the sample's
+       Liberty (15 min), the handoff sweeps with their row (10 min) and a fourth fault came to 72 to
+       81 minutes, with setup and hold at about 10 transients a point rather than 6.
+     - high
+     - Budget lines recounted. The fault copies share a compiler cache, playback is split into a
+       balance and a timing bench so that a fault on a balance row runs the search alone, and the
+       length-doubled fault sits in the latch. Constraint transients are short, the sample's
+       handoff runs on one data edge, and each stage measures CI on 2 cores before it lands.
+     - Measured for the parts built: ``signoff run signoff/sample.toml`` on two cores took 20 min 6 s
+       against 32 min 58 s before the compiler cache, the split playback and the latch fault, and
+       its faults 669 s against 1,421 s (circuitsettle design, Continuous integration). The short
+       constraint transients come with ``circuitsettle:stages:liberty`` and the one-edge handoff
+       with ``circuitsettle:stages:mtbf``.
+   * - 29
+     - Yosys's ``dfflibmap`` picks among matching cells by pin count and area, so with all five
+       cells in the library the two-flop synchroniser maps to sg13g2_dfrbpq_2, and a check for
+       exactly two sg13g2_dfrbp_1 fails on every full library.
+     - high
+     - The mapping check accepts any two flip-flops of ours with an active-low clear, and
+       ``pathcheck`` simulates the kit cell that the mapped netlist names.
+     - Not built yet: ``circuitsettle:stages:liberty``.
+   * - 30
+     - A constraint bracket seeded at the neighbour's result plus or minus 100 ps can lie wholly
+       on one side of the target (neighbour 180 ps, true setup 60 ps, both ends capture within
+       the pushout), and no rule recovers it.
+     - medium
+     - No step interpolates until the ends straddle the target. The end on the wrong side widens
+       by doubling, at most 4 times, and a point that still does not straddle is refused and
+       named. The search may take 16 transients at the first point and 12 at each later one.
+     - Not built yet: ``circuitsettle:stages:liberty``.
+   * - 31
+     - The kick row checked only the master's kit-path tau, so a capacitance 1000 times too large
+       in a fitted path or in the slave, or a central difference off by a factor of 2, passed CI.
+     - medium
+     - Kick rows for the master and the slave of sg13g2_dfrbp_1 and for sg13g2_dlhq_1. The fitted
+       paths' small-signal devices run as a linear ngspice netlist whose kick must match the C++
+       eigenvalue within 1 %, and the fitted gate capacitance is held within 30 % of the kit's. A
+       two-net hand reduction lands about 25 % low on sg13g2_dlhq_1, so it is not the check. The
+       central difference is unit-tested on a charge whose derivative is known.
+     - Not built yet: ``circuitsettle:stages:small_signal_tau`` and
+       ``circuitsettle:faults:capacitance_1000x``.
+   * - 32
+     - The ``balance`` fit window needed each device's balance bias from a deck that ran after the
+       fits, and the fits left out the conducting transmission gate (Vds near 0, Vsb near VDD/2)
+       and the slave's feedback devices. One size also sits at very different biases in
+       different places.
+     - medium
+     - Balance points are a stage of their own, ahead of the device fits. Every device on the
+       kept nets in both clock phases is fitted, a size's window is the union of its devices'
+       windows with Vsb included, and errors are recorded per device.
+     - Not built yet: the balance-point stage and the device fits at each device's balance bias,
+       which come ahead of ``circuitsettle:stages:small_signal_tau``.

@@ -11,10 +11,17 @@ How the method works is described in `doc/design.rst`.
 
 ## Set-up
 
-The project builds with CMake and a C++17 compiler and needs these Debian packages: cmake, g++,
-pkg-config, libeigen3-dev, libgtest-dev, libtomlplusplus-dev and libssl-dev. It also needs tools
-that come with the machine rather than from Debian: ngspice 45, the IHP SG13G2 kit under
-`$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command.
+The project builds with CMake and a C++17 compiler. `.ci/install-packages build` installs the
+Debian packages that the build and the checks use when any of them is missing, through sudo when it
+is not run as root. `make library`, `make check` and `.ci/run` call it before anything else, and
+`make plots` calls `.ci/install-packages plots` for numpy and matplotlib. On a fresh machine that
+lacks make itself, run `.ci/install-packages build` once by hand. The project also needs tools that
+come with the machine rather than from Debian: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`
+(default `/opt/pdk`), and `signoff`, the sign-off command.
+
+When ccache is installed, CMake compiles through it with its cache in `build/ccache` and paths
+taken relative to the project root. signoff copies `build/` into every fault copy, so a copy
+recompiles only the files that its patch touches.
 
 Characterise every cell at every corner (the main job; about an hour on 8 cores), or a part of it:
 
@@ -49,7 +56,8 @@ time the surface-potential solvers on one core (see `doc/psp.rst`):
 
 `signoff` is the sign-off command that the project needs and does not contain.
 `signoff run signoff/sample.toml` judges the sample that `make sample` has just built. It runs the
-playback bench of every cell at every corner of the locked limits, compares the device fits that
+two playback benches of every cell (the balance search alone, and the search followed by offsets
+the fit never saw) at every corner of the locked limits, compares the device fits that
 the sample has rebuilt at tt with the committed `models/tt/devices.toml`, and plants each fault
 listed in the configuration. `signoff run signoff/library.toml` judges the committed models of all
 five cells at all five corners in the same way. It takes about 45 minutes on 6 cores and is not
