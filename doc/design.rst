@@ -10,10 +10,12 @@ the regeneration constant tau and the intercept gives the window Tw. The models 
 in ngspice at offsets the fit never saw.
 
 The stages built so far are cell preparation, the offset sweep, the fit and the playback benches,
-and they cover all five cells at all five corners of ``cornerMOSlv.lib``. The intrinsic PSP model
-is a C++ library described in ``doc/psp.rst``, and its local parameters are fitted to the kit's loop
-transistors at every corner, as *Device fits* describes. The small-signal estimates, Liberty and
-MTBF are later stages, listed in ``signoff/pending``.
+the balance points of every storage loop and the small-signal estimates of tau, and they cover all
+five cells at all five corners of ``cornerMOSlv.lib``. The intrinsic PSP model is a C++ library
+described in ``doc/psp.rst``, and its local parameters are fitted to the kit's transistors at every
+corner, as *Device fits* describes. ``doc/study.rst`` sets the small-signal tau of the kit's
+operating point and of those fits against the transient tau. Liberty and MTBF are later stages,
+listed in ``signoff/pending``.
 
 Flow
 ----
@@ -62,6 +64,18 @@ and data edge, so ``make -j`` does the job control.
      - prepared netlist, ``corners.toml``, ``decks/balance_point.sp``
      - ``build/balance/CORNER/CELL.LOOP.toml``
      - ``circuitsettle balance --cell CELL --corner C [--loop L]``
+   * - Small-signal tau
+     - balance points, ``models/CORNER/devices.toml``
+     - ``build/study/CORNER/CELL.toml``
+     - ``circuitsettle smallsig --cell CELL --corner C``
+   * - Kick and linear-netlist checks
+     - signoff's header and netlist, ``decks/balance_kick.sp``, ``decks/linear_kick.sp``, device fits
+     - figures on standard output
+     - ``circuitsettle kick`` and ``circuitsettle linear-kick`` (signoff benches)
+   * - Study
+     - model files, small-signal estimates
+     - ``doc/study_results.rst``, ``build/study/study.csv``, ``build/plots/study_errors.png``
+     - ``make study``
 
 Cells and corners
 -----------------
@@ -595,6 +609,18 @@ the coarse deck, 1.8 to 5.2 s for the fine deck and 0.2 to 0.8 s for the op.
 
 The two D flip-flops share their core, so their balances agree to within 1e-8 V. In a flip-flop the
 slave balances 7 to 12 mV below the master at every corner.
+
+Small-signal tau
+----------------
+
+``circuitsettle smallsig`` assembles the conductance and capacitance matrices of every loop at its
+balance over the kept nets and takes tau_ss from the largest positive real eigenvalue, once with the
+kit's operating point and four times with our fitted model (two current paths, two fit regions).
+A fitted method whose fit failed for one of the cell's sizes is written as missing, with the reason.
+The kit method is checked by a transient kicked from the balance along the growing mode (3 %), and
+the fitted methods by a linear ngspice netlist of their small-signal devices (1 %), both as signoff
+rows. ``doc/study.rst`` describes the method and its checks and gives the results of every cell,
+corner and loop.
 
 Continuous integration
 ----------------------

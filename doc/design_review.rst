@@ -274,8 +274,11 @@ rows whose part is not built yet name the ``signoff/pending`` row or stage that 
        eigenvalue within 1 %, and the fitted gate capacitance is held within 30 % of the kit's. A
        two-net hand reduction lands about 25 % low on sg13g2_dlhq_1, so it is not the check. The
        central difference is unit-tested on a charge whose derivative is known.
-     - Not built yet: ``circuitsettle:stages:small_signal_tau`` and
-       ``circuitsettle:faults:capacitance_1000x``.
+     - Spec rows ``kick_sg13g2_dfrbp_1_master``, ``kick_sg13g2_dfrbp_1_slave``,
+       ``kick_sg13g2_dlhq_1``, ``linear_kick_sg13g2_dlhq_1`` and ``gate_capacitance_sg13g2_dlhq_1``
+       in ``signoff/sample.toml`` (every loop in ``signoff/library.toml``), the
+       ``capacitance_1000x`` fault, and the unit tests ``NetworkDifference.LinearChargeGivesItsCapacitance``
+       and ``BiasError.MatchesAHandCalculation``. The two-net reduction was not tried here.
    * - 32
      - The ``balance`` fit window needed each device's balance bias from a deck that ran after the
        fits, and the fits left out the conducting transmission gate (Vds near 0, Vsb near VDD/2)
@@ -285,5 +288,7 @@ rows whose part is not built yet name the ``signoff/pending`` row or stage that 
      - Balance points are a stage of their own, ahead of the device fits. Every device on the
        kept nets in both clock phases is fitted, a size's window is the union of its devices'
        windows with Vsb included, and errors are recorded per device.
-     - Not built yet: the balance-point stage and the device fits at each device's balance bias,
-       which come ahead of ``circuitsettle:stages:small_signal_tau``.
+     - ``make library`` and ``make sample`` build the balance points before the device fits, and
+       every ``models/CORNER/devices.toml`` lists each transistor at its own balance bias with its
+       errors. Unit tests ``BalanceWindow.UnionOfTwoBiasesExactCount`` and
+       ``BalanceWindow.WindowPointsWeighFourToOne``.

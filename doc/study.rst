@@ -1,0 +1,215 @@
+Small-signal tau study
+======================
+
+A storage loop held exactly at its balance is a linear circuit for small departures, so it leaves
+the balance as exp(t / tau_ss), where 1 / tau_ss is the one positive eigenvalue of that circuit.
+The offset sweeps measure the same tau from the outside, as the slope of the settling time against
+ln(Delta). This study asks how well tau_ss predicts the transient tau when the transistors are
+described by the kit's own PSP operating point, and when they are described by the PSP chapter's
+intrinsic model with fitted local parameters. Every number below comes from our own ngspice runs
+of the kit's netlists and models.
+
+Method
+------
+
+``circuitsettle balance`` holds each loop in its holding phase and finds its balance by forcing
+the storage node (see *Balance points* in ``doc/design.rst``). At the balance, ``.op`` prints every
+transistor's gm, gds, gmb, its 16 intrinsic capacitances, both overlaps (cgsol, cgdol) and both
+junctions (cjs, cjd). ``circuitsettle smallsig`` then assembles the conductance matrix G and the
+capacitance matrix C over the kept nets, which are every net of the cell except the supplies and
+the input ports. Supplies and inputs are at AC ground, and Q carries the 5 fF of the sweeps. The
+drain current of a transistor enters G as
+
+    dId = gm dVg + gds dVd + gmb dVb - (gm + gds + gmb) dVs
+
+for both polarities, because PSP 103 reports the signed derivatives of the current into the drain
+(checked against 1 mV differences of the kit's own current at one bias of each polarity). PSP
+reports cxy = -dQx/dVy off the diagonal, so the intrinsic matrix enters C with that sign turned
+round. The overlaps are placed gate to source and gate to drain, and the junctions source to bulk
+and drain to bulk. Eigen's generalised solver gives G v = -lambda C v, and tau_ss = 1 / lambda for
+the largest positive real lambda. A singular or badly conditioned C, or a network with no positive
+real eigenvalue, is refused. With two nets and no stack nodes this would reduce to loop capacitance
+over net transconductance. The loops have 10 to 26 kept nets, because clocked stacks, the
+transmission gates and the output stage all hang on the loop.
+
+The same assembly runs five times per loop:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Transistor values at the kit's balance voltages
+   * - kit
+     - the kit's PSP operating point
+   * - linearised strong
+     - our model, symmetric-linearised current, fitted over strong inversion
+   * - charge-sheet strong
+     - our model, original charge-sheet current, fitted over strong inversion
+   * - linearised balance
+     - our model, symmetric-linearised current, fitted with the points near each transistor's
+       balance bias weighted up
+   * - charge-sheet balance
+     - as above with the charge-sheet current
+
+For the fitted methods gm, gds, gmb and all 16 intrinsic derivatives dQx/dVy are central
+differences over +-1 mV of our model's current and Ward-Dutton charges, taken at the kit's balance
+voltages of each transistor. The fitted overlap and junction constants of ``doc/device_fits.rst``
+take the places of the kit's. A flip-flop has two loops: the master with the clock high and the
+slave with the clock low.
+
+The transient reference
+-----------------------
+
+The linearised loop describes the balance point itself, which the sweeps only approach as Delta
+falls. We therefore set tau_ss against the mean of the deep slopes (the slope over the deepest
+decade of each band) of both sides of both data edges, and give the spread of those four slopes
+beside it. The capture-band slopes are listed too. They lie up to a few per cent below the deep
+slopes where the line still bends, as on sg13g2_sdfbbp_1 with falling data, whose capture band is
+a shallow run dominated by Q (51.8 ps at tt) above the loop's own slope. A slave loop has no
+transient reference yet, because the offset sweeps keep the clock high and time the master only.
+The handoff sweeps of the MTBF stage will give one.
+
+Checks
+------
+
+Each estimate is checked against a second simulation. ``circuitsettle kick`` is a signoff bench:
+on the netlist and models that signoff hands over it finds the balance again, assembles the kit
+method, and starts a transient with every kept net at its balance voltage plus 1 uV times the
+growing mode. The growth time constant is the least-squares slope of ln|departure| of the storage
+node over the samples between 1e-5 and 1e-2 V, and it must match tau_ss within 3 %. The kick goes
+along the mode because a kick on the storage node alone also excites the stable modes: on the
+master of sg13g2_dfrbp_1 at tt (tau_ss 66.16 ps) such a kick, fitted over the same window in a
+one-off trial that was not kept, gave 63.9 ps, because the slowest stable mode (664 ps, the
+``next_rate`` of the estimate file) was still dying away. Neither the step ceiling
+(1 ps) nor the stop (20 mV off the balance, or 10 ns) depends on tau_ss, so a wrong tau_ss cannot
+coarsen the run that judges it. The ``capacitance_1000x`` fault multiplies every drain junction
+capacitance of the kit method by 1000; tau_ss then reads 6554 ps while the kick still grows at
+65.96 ps, and the row fails on 0.99 against its 0.03.
+
+The fitted methods cannot run as transistors in ngspice, so ``circuitsettle linear-kick`` writes
+their small-signal devices as a linear netlist on the cell's own nets and lets ngspice do the nodal
+assembly: G elements for gm, gds and gmb, capacitors for the reciprocal part of each intrinsic
+matrix, B sources with ddt() for the rest, and capacitors for the overlap and junction constants.
+ngspice 45 accepts the negative two-terminal capacitors that the reciprocal part can hold. Kicked
+along the C++ mode, the netlist must grow at the C++ eigenvalue within 1 %. The same bench holds
+the fitted gate capacitance of XN7 (intrinsic dQg/dVg plus both fitted overlaps) within 30 % of the
+kit's cgg + cgsol + cgdol at its balance bias.
+
+.. list-table:: Checks at tt, ``signoff run`` on 2026-12-20
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - ``kick_sg13g2_dfrbp_1_master``
+     - 0.0029 (tau_ss 66.16 ps, kick 65.97 ps)
+     - 0.03
+   * - ``kick_sg13g2_dfrbp_1_slave``
+     - 0.0019 (92.03 ps, 92.20 ps)
+     - 0.03
+   * - ``kick_sg13g2_dlhq_1``
+     - 0.0056 (57.49 ps, 57.17 ps)
+     - 0.03
+   * - ``linear_kick_sg13g2_dlhq_1``
+     - 0.00024 (both strong fits)
+     - 0.01
+   * - ``gate_capacitance_sg13g2_dlhq_1``
+     - 0.022
+     - 0.3
+
+The other loops at tt, run by hand through the same command, gave 0.21 % (sg13g2_dllrq_1), 0.52 %
+and 0.02 % (master and slave of sg13g2_sdfbbp_1) and 0.17 % (slave of sg13g2_dfrbpq_2).
+
+Findings
+--------
+
+The kit's own operating point predicts the transient tau well. Over the 25 master and latch rows
+its error has a median of +0.5 % and a mean magnitude of 1.1 %, and 21 rows lie within 1.0 %. The
+four rows beyond are sg13g2_sdfbbp_1 at tt, ss, sf and fs (+3.2 to +4.7 %), where the reference
+holds the shallow capture band of falling data described above. At tt that side's deep slope is
+50.5 ps against 59.6 to 60.0 ps for the other three sides, and tau_ss (60.1 ps) lies within 0.5 %
+of those three, so the small-signal figure is the better estimate of the loop and the reference is
+the one that is low.
+
+Our intrinsic model fitted over strong inversion, the usual extraction, gives tau_ss up to 9.7 %
+short (median -5.5 %; one row, sg13g2_sdfbbp_1 at ss, is 1.5 % long), on both current paths. The
+reason is mostly its transconductance at the balance. The sum of gm over the transistors whose gate
+is a loop net comes out up to 7.9 % above the kit's, and a loop regenerates on gm less gds, so the
+error in tau comes out larger than the error in gm (+6.2 % of loop gm gives -9.7 % of tau on the
+master of sg13g2_dfrbp_1 at tt). At ss, where the strong fit leaves the loop gm within 0.7 %,
+tau_ss is still 2.7 to 6.1 % short on four of the five cells, so the fitted capacitances and output
+conductances carry part of the error too. Fitted again with the points near each transistor's
+balance bias weighted four to one, the model gets the loop gm within -2.0 to +3.0 % and tau_ss
+within -2.0 to +3.1 % (median +0.8 %, mean magnitude 1.6 %) where the fit converges. The
+symmetric-linearised and the charge-sheet paths give tau_ss within 0.3 % of each other everywhere,
+which is the chapter's claimed 1 to 2 % current gap, or less, seen through a whole loop.
+
+.. list-table:: Error of each method over the master and latch rows (``make study``, 2026-12-20)
+   :header-rows: 1
+
+   * - Method
+     - Rows
+     - Median
+     - Mean magnitude
+     - Worst
+   * - kit
+     - 25
+     - +0.5 %
+     - 1.1 %
+     - +4.7 % (sg13g2_sdfbbp_1, fs)
+   * - linearised strong
+     - 25
+     - -5.5 %
+     - 5.4 %
+     - -9.7 % (sg13g2_dfrbp_1, tt)
+   * - charge-sheet strong
+     - 25
+     - -5.5 %
+     - 5.4 %
+     - -9.6 % (sg13g2_dfrbp_1, tt)
+   * - linearised balance
+     - 18
+     - +0.8 %
+     - 1.6 %
+     - +3.1 % (sg13g2_sdfbbp_1, fs)
+   * - charge-sheet balance
+     - 18
+     - +0.8 %
+     - 1.5 %
+     - +3.1 % (sg13g2_sdfbbp_1, fs)
+
+.. figure:: study_errors.png
+
+   Errors of tau_ss against the transient reference, one panel per method. Drawn by
+   ``scripts/plot_study.py`` from ``build/study/study.csv`` (``make study``); the committed PNG is
+   a copy of ``build/plots/study_errors.png``.
+
+The slave loops are slower than their masters in the flip-flops with Q_N: 92.0 against 66.2 ps for
+sg13g2_dfrbp_1 at tt, 85.2 against 60.1 ps for sg13g2_sdfbbp_1. Their storage node drives both
+output inverters. In sg13g2_dfrbpq_2, whose slave drives one smaller inverter, the slave (60.9 ps)
+is a little faster than the master (62.7 ps).
+
+Misses
+------
+
+Seven of the 110 balance fits stop at their 1000 steps without converging (``doc/device_fits.rst``),
+so both balance methods are missing wherever a cell uses such a size: at tt for sg13g2_dfrbpq_2,
+sg13g2_sdfbbp_1, sg13g2_dlhq_1 and sg13g2_dllrq_1, and at sf for the last three. Those are 7 of the
+25 master and latch rows and 3 of the 15 slave rows. For the same reason the linear-netlist check of
+sg13g2_dlhq_1 at tt covers the two strong fits only, and it prints the two methods it could not
+check. The fitted methods share the kit method's balance voltages, so they predict tau_ss at the
+kit's balance and say nothing about where our model would put the balance itself.
+
+Cost
+----
+
+The balance points of all 40 loops took about 2 minutes on two cores (``make -j2 balance``). One
+call of ``circuitsettle smallsig`` for a cell and corner takes well under a second. The device fits
+that the fitted methods need take 186 to 479 s of CPU per corner, much of it in the balance fits
+that run to their step limit. The kick bench costs about 6 s of ngspice CPU per loop and the
+linear-netlist bench about 7 s per cell (figures from the bench logs of the runs above).
+
+Tables
+------
+
+.. include:: study_results.rst
