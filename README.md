@@ -6,8 +6,8 @@ the kit's transistor netlists, searches each cell's balance offset between data 
 the regeneration constant tau and the window Tw for every cell, corner and data edge. The models are
 played back in ngspice at offsets the fit never saw. The PSP chapter's intrinsic model is solved in
 C++ (`doc/psp.rst`) and fitted to the kit's transistors of every cell at every corner (`doc/device_fits.rst`).
-Later stages compare three small-signal estimates of tau with the transient one, and write Liberty.
-How the method works is described in `doc/design.rst`.
+Three small-signal estimates of tau are set against the transient one (`doc/study.rst`). Liberty
+and MTBF are later stages. How the method works is described in `doc/design.rst`.
 
 ## Set-up
 
@@ -44,6 +44,14 @@ it in the fits. All corners, or one:
     make devices
     build/circuitsettle devices --corner tt --jobs 2
 
+Compute tau_ss of every loop from the kit's operating point and from the four fits, writing
+`build/study/CORNER/CELL.toml` (`make library` builds these too), and write the study tables of
+`doc/study_results.rst` with the error histograms in `build/plots/` (numpy and matplotlib):
+
+    make smallsig
+    build/circuitsettle smallsig --cell sg13g2_dfrbp_1 --corner tt
+    make study
+
 Write the result tables of `doc/results.rst` and `doc/device_results.rst` from the committed models
 and the sweeps just run, and draw fitted against kit device curves into `build/plots/` (needs
 python3-numpy and python3-matplotlib from Debian, not used by CI):
@@ -67,9 +75,10 @@ time the surface-potential solvers on one core (see `doc/psp.rst`):
 `signoff` is the sign-off command that the project needs and does not contain.
 `signoff run signoff/sample.toml` judges the sample that `make sample` has just built. It runs the
 two playback benches of every cell (the balance search alone, and the search followed by offsets
-the fit never saw) at every corner of the locked limits, compares the device fits that
-the sample has rebuilt at tt with the committed `models/tt/devices.toml`, and plants each fault
-listed in the configuration. `signoff run signoff/library.toml` judges the committed models of all
+the fit never saw) at every corner of the locked limits, the kick benches that hold the kit's
+small-signal tau to a transient kicked from the balance, and the linear-netlist bench of the fitted
+small-signal devices. It compares the device fits that the sample has rebuilt at tt with the
+committed `models/tt/devices.toml`, and plants each fault listed in the configuration. `signoff run signoff/library.toml` judges the committed models of all
 five cells at all five corners in the same way. It takes about 45 minutes on 6 cores and is not
 part of CI. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything failing is on `signoff/pending`, which lists every figure, cell, corner and
@@ -85,18 +94,19 @@ deliverable not met or not built yet, with its reason.
 | `src/flow/` | pending list |
 | `src/psp/` | the PSP chapter's intrinsic model: surface potential, currents, charges, claim reports |
 | `src/device/` | transistor sizes, device IV and CV sweeps, balance windows, Levenberg-Marquardt fits, device files |
-| `src/smallsig/` | loop holds, balance-point decks, their readers and the balance files |
-| `scripts/` | `plot_devices.py`, fitted against kit curves |
+| `src/smallsig/` | loop holds, balance points, small-signal matrices and eigenvalue, kick and linear-netlist checks, estimate files |
+| `src/study/` | study tables against the transient tau |
+| `scripts/` | plots only: `plot_devices.py` (fitted against kit curves), `plot_study.py` (tau_ss error histograms) |
 | `decks/` | SPICE deck templates |
 | `cells/`, `corners.toml` | cell and corner descriptions |
 | `models/` | fitted tau and Tw models, one file per corner and cell, and `devices.toml` per corner |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | unit tests, `tests/cases/` (inputs written here), `tests/fixtures/` (files from elsewhere), `tests/faults/` (planted faults) |
-| `doc/` | design, design review, result tables, intrinsic model (`doc/psp.rst`), device fits (`doc/device_fits.rst`) |
+| `doc/` | design, design review, result tables, intrinsic model (`doc/psp.rst`), device fits (`doc/device_fits.rst`), small-signal study (`doc/study.rst`) |
 
 ## Packages
 
 Every package that the statement of work names for the stages built so far is served by Debian:
 Eigen (libeigen3-dev), GoogleTest (libgtest-dev) and OpenSSL for SHA-256 (libssl-dev). toml++
 (libtomlplusplus-dev) reads the cell, corner and model files. Python with numpy and matplotlib
-(python3-numpy, python3-matplotlib) draws the device plots and nothing else.
+(python3-numpy, python3-matplotlib) draws the device plots and the study histograms and nothing else.
