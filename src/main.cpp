@@ -546,11 +546,18 @@ int command_devices(const Options& options) {
       for (auto path : device::kCurrentPaths) {
         const auto& path_fit = fit.region(region).path(path);
         std::cout << "\n  " << device::fit_region_name(region) << " " << device::path_name(path) << ": ";
-        if (path_fit.result.converged)
+        if (path_fit.result.converged) {
           std::cout << path_fit.result.iterations << " steps over " << fit.region(region).points << " points, rms "
                     << path_fit.result.rms_error << ", worst " << path_fit.result.worst_error;
-        else
-          std::cout << "FAILED (" << path_fit.result.reason << ")", ++failed;
+          if (!path_fit.result.held.empty()) {
+            std::cout << ", held at zero:";
+            for (const auto& name : path_fit.result.held) std::cout << " " << name;
+          }
+          if (path_fit.result.releases > 0) std::cout << ", " << path_fit.result.releases << " freed again";
+        } else {
+          std::cout << "FAILED (" << path_fit.result.reason << ")";
+          ++failed;
+        }
       }
     std::cout << "\n";
   }

@@ -486,6 +486,113 @@ TEST(DeviceFit, RefusesBadInputs) {
   EXPECT_TRUE(result.parameters.empty());
 }
 
+namespace {
+
+// A constant kit current and a model whose relative error is (gain - 1) + vg (slope - best), so the
+// error sum is n (gain - 1)^2 + (slope - best)^2 sum(vg^2) and the two parameters do not interact
+// because the gate voltages sum to zero
+std::vector<SweepPoint> bound_points() {
+  std::vector<SweepPoint> points;
+  for (int k = -10; k <= 10; ++k) {
+    SweepPoint point;
+    point.vg = 0.05 * k;
+    point.id = 1e-3;
+    points.push_back(point);
+  }
+  return points;
+}
+
+CurrentModel bound_model(double best) {
+  return [best](const std::vector<double>& p, const SweepPoint& point) {
+    return 1e-3 * (p[0] + point.vg * (p[1] - best));
+  };
+}
+
+std::vector<FitParameter> bound_start() {
+  return {{"gain", 0.5, true, false}, {"slope", 1.0, false, false, true}};
+}
+
+FitOptions holding(int interval) {
+  FitOptions options;
+  options.hold_interval = interval;
+  return options;
+}
+
+}  // namespace
+
+// The slope's minimum lies below zero, so the fit holds it there and ends with the gain exact
+TEST(DeviceFit, SquareRootParameterHeldAtItsBound) {
+  auto points = bound_points();
+  auto held = fit_currents(points, bound_start(), bound_model(-0.1), holding(1));
+  ASSERT_TRUE(held.converged) << held.reason;
+  EXPECT_EQ(held.parameters[1], 0.0);
+  EXPECT_EQ(held.held, std::vector<std::string>{"slope"});
+  EXPECT_EQ(held.releases, 0);
+  EXPECT_NEAR(held.parameters[0], 1.0, 1e-9);
+  // the error left is 0.1 vg at every point
+  double squares = 0;
+  for (const auto& point : points) squares += 0.01 * point.vg * point.vg;
+  EXPECT_NEAR(held.rms_error, std::sqrt(squares / static_cast<double>(points.size())), 1e-12);
+
+  // without holding, the square root creeps towards zero for longer
+  auto free_run = fit_currents(points, bound_start(), bound_model(-0.1));
+  EXPECT_GT(free_run.iterations, held.iterations);
+}
+
+// Held at the first step, the slope goes free again when its minimum lies above half the trial
+// step of kReleaseStep times its start, and stays at zero just below that
+TEST(DeviceFit, HeldParameterFreedJustPastTheReleaseStep) {
+  auto points = bound_points();
+  double step = kReleaseStep * bound_start()[1].start;
+  auto freed = fit_currents(points, bound_start(), bound_model(0.55 * step), holding(1));
+  ASSERT_TRUE(freed.converged) << freed.reason;
+  EXPECT_GE(freed.holds, 1);
+  EXPECT_EQ(freed.releases, 1);
+  EXPECT_TRUE(freed.held.empty());
+  EXPECT_NEAR(freed.parameters[1], 0.55 * step, 1e-3 * step);
+
+  auto kept = fit_currents(points, bound_start(), bound_model(0.45 * step), holding(1));
+  ASSERT_TRUE(kept.converged) << kept.reason;
+  EXPECT_EQ(kept.releases, 0);
+  EXPECT_EQ(kept.held, std::vector<std::string>{"slope"});
+  EXPECT_EQ(kept.parameters[1], 0.0);
+}
+
+// A parameter that does exactly as well at zero is held there, and without holding the same fit
+// fails because that parameter has no effect
+TEST(DeviceFit, ParameterWithoutEffectIsHeldAtZero) {
+  auto points = scale_points();
+  std::vector<FitParameter> start = {{"scale", 2e-3, true, false}, {"unused", 0.3, false, false, true}};
+  CurrentModel model = [](const std::vector<double>& p, const SweepPoint& point) { return scale_current(p, point); };
+  auto held = fit_currents(points, start, model, holding(50));
+  ASSERT_TRUE(held.converged) << held.reason;
+  EXPECT_EQ(held.held, std::vector<std::string>{"unused"});
+  EXPECT_EQ(held.parameters[1], 0.0);
+  EXPECT_NEAR(held.parameters[0], 1e-3, 1e-9);
+
+  auto free_run = fit_currents(points, start, model);
+  EXPECT_FALSE(free_run.converged);
+  EXPECT_NE(free_run.reason.find("unused has no effect"), std::string::npos) << free_run.reason;
+}
+
+TEST(DeviceFit, NoHoldingLeavesTheFitAsItWas) {
+  auto points = toy_points();
+  auto plain = fit_currents(points, toy_start(), toy_current);
+  auto zero = fit_currents(points, toy_start(), toy_current, holding(0));
+  ASSERT_TRUE(plain.converged) << plain.reason;
+  EXPECT_EQ(zero.parameters, plain.parameters);
+  EXPECT_EQ(zero.iterations, plain.iterations);
+  EXPECT_EQ(zero.holds, 0);
+}
+
+TEST(DeviceFit, RefusesABadHoldInterval) {
+  EXPECT_THROW(fit_currents(bound_points(), bound_start(), bound_model(0), holding(-1)), std::invalid_argument);
+  // from zero a square root has no slope, so it could never be freed again
+  auto start = bound_start();
+  start[1].start = 0;
+  EXPECT_THROW(fit_currents(bound_points(), start, bound_model(0), holding(1)), std::invalid_argument);
+}
+
 TEST(DeviceFit, RelativeErrorUsesTheFloor) {
   EXPECT_NEAR(relative_error(1.1e-6, 1e-6, kCurrentFloor), 0.1, 1e-12);
   EXPECT_NEAR(relative_error(-1.1e-6, -1e-6, kCurrentFloor), -0.1, 1e-12);

@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cmath>
 #include <limits>
+#include <memory>
 #include <stdexcept>
 
 namespace circuitsettle::device {
@@ -55,13 +56,16 @@ struct Residuals : Eigen::DenseFunctor<double> {
   const CurrentModel& model;
   double floor;
   std::vector<double> scales;  // square root of each point's weight
-  Eigen::VectorXd typical;     // scale of each free variable for the difference step
+  Eigen::VectorXd typical;     // scale of each free variable for the difference step, from the first start
 
   Residuals(const std::vector<SweepPoint>& points_in, const std::vector<double>& weights, const Mapping& mapping_in,
-            const CurrentModel& model_in, double floor_in)
+            const CurrentModel& model_in, double floor_in, const Eigen::VectorXd& scale)
       : DenseFunctor<double>(static_cast<int>(mapping_in.free.size()), static_cast<int>(points_in.size())),
-        points(points_in), mapping(mapping_in), model(model_in), floor(floor_in), typical(mapping_in.start().cwiseAbs()) {
+        points(points_in), mapping(mapping_in), model(model_in), floor(floor_in),
+        typical(static_cast<Eigen::Index>(mapping_in.free.size())) {
     for (double weight : weights) scales.push_back(std::sqrt(weight));
+    for (std::size_t j = 0; j < mapping.free.size(); ++j)
+      typical[static_cast<Eigen::Index>(j)] = scale[static_cast<Eigen::Index>(mapping.free[j])];
   }
 
   int operator()(const Eigen::VectorXd& u, Eigen::VectorXd& residual) const {
@@ -139,45 +143,163 @@ FitResult fit_currents(const std::vector<SweepPoint>& points, const std::vector<
     throw std::invalid_argument(std::to_string(weights.size()) + " weights for " + std::to_string(points.size()) + " points");
   for (double weight : weights)
     if (!(weight > 0) || !std::isfinite(weight)) throw std::invalid_argument("a point weight is not a positive number");
-  if (options.max_iterations < 1 || options.max_evaluations < 1 || !(options.current_floor > 0))
-    throw std::invalid_argument("fit limits and the current floor must be positive");
-  Mapping mapping(parameters);
-  if (mapping.free.empty()) throw std::invalid_argument("every parameter is fixed");
-  if (mapping.free.size() > points.size()) throw std::invalid_argument("more free parameters than points");
+  if (options.max_iterations < 1 || options.max_evaluations < 1 || !(options.current_floor > 0) ||
+      options.hold_interval < 0)
+    throw std::invalid_argument("fit limits and the current floor must be positive, the hold interval not negative");
+  for (const auto& p : parameters)
+    if (options.hold_interval > 0 && p.square && !p.fixed && !(p.start > 0))
+      throw std::invalid_argument("parameter " + p.name + " must start above zero to be held at zero and freed again");
+  Mapping given(parameters);
+  if (given.free.empty()) throw std::invalid_argument("every parameter is fixed");
+  if (given.free.size() > points.size()) throw std::invalid_argument("more free parameters than points");
+
+  // Difference steps keep the scale of the first start in every stage. Taken from a value near
+  // zero instead, they fall to where the model's own rounding swamps the slope.
+  Eigen::VectorXd scale = Eigen::VectorXd::Zero(static_cast<Eigen::Index>(parameters.size()));
+  Eigen::VectorXd first = given.start();
+  for (std::size_t j = 0; j < given.free.size(); ++j)
+    scale[static_cast<Eigen::Index>(given.free[j])] = std::fabs(first[static_cast<Eigen::Index>(j)]);
 
   FitResult result;
   for (const auto& p : parameters) result.names.push_back(p.name);
 
-  Residuals residuals(points, weights, mapping, model, options.current_floor);
-  Eigen::LevenbergMarquardt<Residuals> solver(residuals);
-  solver.setMaxfev(options.max_evaluations);
-  solver.setXtol(options.tolerance);
-  solver.setFtol(options.tolerance);
-  solver.setFactor(options.step_bound);
-  Eigen::VectorXd u = mapping.start();
+  // Each stage runs Levenberg-Marquardt from where the last one stopped, with the held parameters
+  // fixed at zero. A parameter is held once and freed once at most, so the stages end.
+  std::vector<FitParameter> stage = parameters;
+  std::vector<bool> held(parameters.size(), false), freed(parameters.size(), false);
+  std::vector<double> diagonal(parameters.size(), 1.0);
+  int evaluations = 0;
+  auto status = Eigen::LevenbergMarquardtSpace::NotStarted;
+  Eigen::VectorXd u;
+  std::unique_ptr<Mapping> mapping;
+  std::unique_ptr<Residuals> residuals;
+  for (;;) {
+    std::vector<FitParameter> fitted = stage;
+    for (std::size_t i = 0; i < fitted.size(); ++i)
+      if (held[i]) {
+        fitted[i].start = 0;
+        fitted[i].fixed = true;
+      }
+    if (result.iterations >= options.max_iterations || evaluations >= options.max_evaluations) {
+      result.reason = result.iterations >= options.max_iterations
+                          ? "iteration limit of " + std::to_string(options.max_iterations) + " reached"
+                          : status_text(Eigen::LevenbergMarquardtSpace::TooManyFunctionEvaluation);
+      result.evaluations = evaluations;
+      return result;
+    }
+    mapping = std::make_unique<Mapping>(fitted);
+    residuals = std::make_unique<Residuals>(points, weights, *mapping, model, options.current_floor, scale);
+    Eigen::LevenbergMarquardt<Residuals> solver(*residuals);
+    solver.setMaxfev(options.max_evaluations - evaluations);
+    solver.setXtol(options.tolerance);
+    solver.setFtol(options.tolerance);
+    solver.setFactor(options.step_bound);
+    u = mapping->start();
+    // A later stage keeps the variable scales that the solver has grown so far. Taken afresh from
+    // the Jacobian, a parameter near zero gets almost no scale and the first steps throw it far off.
+    bool later = result.iterations > 0;
+    if (later) {
+      solver.setExternalScaling(true);
+      solver.diag().resize(u.size());
+      for (std::size_t j = 0; j < mapping->free.size(); ++j)
+        solver.diag()[static_cast<Eigen::Index>(j)] = diagonal[mapping->free[j]];
+    }
 
-  auto status = solver.minimizeInit(u);
-  if (status != Eigen::LevenbergMarquardtSpace::NotStarted) {
-    result.reason = status == Eigen::LevenbergMarquardtSpace::UserAsked
-                        ? "the model returned a non-finite current at the start"
-                        : status_text(status);
-    return result;
-  }
+    status = solver.minimizeInit(u);
+    if (status != Eigen::LevenbergMarquardtSpace::NotStarted) {
+      result.reason = status == Eigen::LevenbergMarquardtSpace::UserAsked
+                          ? "the model returned a non-finite current at the start"
+                          : status_text(status);
+      return result;
+    }
 
-  for (result.iterations = 0; result.iterations < options.max_iterations;) {
-    status = solver.minimizeOneStep(u);
-    ++result.iterations;
-    if (status != Eigen::LevenbergMarquardtSpace::Running) break;
-  }
-  result.evaluations = static_cast<int>(solver.nfev());
-  if (status == Eigen::LevenbergMarquardtSpace::Running) {
-    result.reason = "iteration limit of " + std::to_string(options.max_iterations) + " reached";
-    return result;
-  }
-  result.reason = status_text(status);
-  if (!converged_status(status)) return result;
+    // Hold at zero every square-root parameter that does no worse there than at its value
+    auto hold_at_zero = [&]() {
+      if (options.hold_interval == 0) return false;
+      double now = solver.fvec().squaredNorm();
+      Eigen::VectorXd trial = u, residual(static_cast<Eigen::Index>(points.size()));
+      std::size_t free_left = mapping->free.size();
+      bool any = false;
+      for (std::size_t j = 0; j < mapping->free.size() && free_left > 1; ++j) {
+        auto i = mapping->free[j];
+        auto k = static_cast<Eigen::Index>(j);
+        if (!parameters[i].square || freed[i]) continue;
+        trial[k] = 0;
+        ++evaluations;
+        bool no_worse = (*residuals)(trial, residual) == 0 && residual.squaredNorm() <= now;
+        trial[k] = u[k];
+        if (!no_worse) continue;
+        held[i] = true;
+        ++result.holds;
+        --free_left;
+        any = true;
+      }
+      return any;
+    };
 
-  auto values = mapping.values(u);
+    bool restart = false;
+    while (result.iterations < options.max_iterations) {
+      status = solver.minimizeOneStep(u);
+      ++result.iterations;
+      if (later)
+        for (Eigen::Index j = 0; j < u.size(); ++j)
+          solver.diag()[j] = std::max(solver.diag()[j], solver.jacobian().col(j).blueNorm());
+      if (status != Eigen::LevenbergMarquardtSpace::Running) break;
+      if (options.hold_interval > 0 && result.iterations % options.hold_interval == 0 && hold_at_zero()) {
+        restart = true;
+        break;
+      }
+    }
+    // Near zero the square root has almost no slope, so the solver can stop there on its step
+    // tolerance before the other parameters have settled
+    if (converged_status(status) && hold_at_zero()) restart = true;
+    evaluations += static_cast<int>(solver.nfev());
+    for (std::size_t j = 0; j < mapping->free.size(); ++j)
+      diagonal[mapping->free[j]] = solver.diag()[static_cast<Eigen::Index>(j)];
+    auto values = mapping->values(u);
+    for (std::size_t i = 0; i < stage.size(); ++i) stage[i].start = values[i];
+    if (restart) continue;
+
+    if (status == Eigen::LevenbergMarquardtSpace::Running) {
+      result.reason = "iteration limit of " + std::to_string(options.max_iterations) + " reached";
+      result.evaluations = evaluations;
+      return result;
+    }
+    result.reason = status_text(status);
+    if (!converged_status(status)) {
+      result.evaluations = evaluations;
+      return result;
+    }
+
+    // A held parameter goes free again where the error sum falls as it rises from zero, because
+    // the minimum then lies above the bound. It starts again from that trial value.
+    auto weighted_sum = [&](const std::vector<double>& trial) {
+      ++evaluations;
+      double sum = 0;
+      for (std::size_t p = 0; p < points.size(); ++p) {
+        double error = relative_error(model(trial, points[p]), points[p].id, options.current_floor);
+        sum += weights[p] * error * error;
+      }
+      return sum;
+    };
+    bool release = false;
+    for (std::size_t i = 0; i < stage.size(); ++i) {
+      if (!held[i]) continue;
+      auto trial = values;
+      double at_zero = weighted_sum(trial);
+      trial[i] = kReleaseStep * parameters[i].start;
+      if (!(weighted_sum(trial) < at_zero)) continue;
+      held[i] = false;
+      freed[i] = true;
+      stage[i].start = trial[i];
+      ++result.releases;
+      release = true;
+    }
+    if (!release) break;
+  }
+  result.evaluations = evaluations;
+
+  auto values = mapping->values(u);
   for (std::size_t i = 0; i < parameters.size(); ++i) {
     const auto& p = parameters[i];
     if (p.log_scale && !p.fixed && (values[i] > p.start * kRunOffFactor || values[i] < p.start / kRunOffFactor)) {
@@ -189,26 +311,28 @@ FitResult fit_currents(const std::vector<SweepPoint>& points, const std::vector<
   // A column of zeros means the error does not see that parameter at all, as when the model's
   // current is so far off that a step changes it by less than rounding, and the fit then stops
   // where it started and reads as converged
-  Eigen::MatrixXd jacobian(static_cast<Eigen::Index>(points.size()), static_cast<Eigen::Index>(mapping.free.size()));
-  if (residuals.df(u, jacobian) < 0) {
+  Eigen::MatrixXd jacobian(static_cast<Eigen::Index>(points.size()), static_cast<Eigen::Index>(mapping->free.size()));
+  if (residuals->df(u, jacobian) < 0) {
     result.reason = "the model returned a non-finite current at the solution";
     return result;
   }
   for (Eigen::Index j = 0; j < jacobian.cols(); ++j)
     if (jacobian.col(j).cwiseAbs().maxCoeff() == 0) {
-      result.reason = "parameter " + parameters[mapping.free[static_cast<std::size_t>(j)]].name +
+      result.reason = "parameter " + parameters[mapping->free[static_cast<std::size_t>(j)]].name +
                       " has no effect on the error at the solution (" + result.reason + ")";
       return result;
     }
 
   Eigen::VectorXd residual(points.size());
-  if (residuals(u, residual) < 0) {
+  if ((*residuals)(u, residual) < 0) {
     result.reason = "the model returned a non-finite current at the solution";
     return result;
   }
-  for (std::size_t i = 0; i < points.size(); ++i) residual[static_cast<Eigen::Index>(i)] /= residuals.scales[i];
+  for (std::size_t i = 0; i < points.size(); ++i) residual[static_cast<Eigen::Index>(i)] /= residuals->scales[i];
   result.converged = true;
   result.parameters = values;
+  for (std::size_t i = 0; i < parameters.size(); ++i)
+    if (held[i]) result.held.push_back(parameters[i].name);
   result.rms_error = std::sqrt(residual.squaredNorm() / static_cast<double>(points.size()));
   result.worst_error = residual.cwiseAbs().maxCoeff();
   return result;

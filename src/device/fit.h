@@ -30,6 +30,9 @@ struct FitOptions {
   // toy EKV fit of the tests, 6 of 6 starts came back at 0.01 against 4 of 6 at 100, where the
   // first step threw a log-space parameter onto a plateau near zero.
   double step_bound = 0.01;
+  // Every this many steps, a square-root parameter that does no worse at zero than at its value is
+  // held at zero and the fit starts again from there (0 never holds one)
+  int hold_interval = 0;
 };
 
 // Drain current into the drain terminal, in the sign convention of SweepPoint::id
@@ -40,13 +43,18 @@ struct FitResult {
   std::string reason;
   std::vector<std::string> names;
   std::vector<double> parameters;  // empty unless converged
-  int iterations = 0;
+  int iterations = 0;   // over every stage
   int evaluations = 0;
+  int holds = 0, releases = 0;
+  std::vector<std::string> held;  // square-root parameters held at zero at the end
   double rms_error = 0;    // relative current error over every point, at the solution
   double worst_error = 0;
 };
 
 double relative_error(double model_current, double kit_current, double current_floor);
+
+// A held parameter is tried at this fraction of its start to see whether the error sum falls
+constexpr double kReleaseStep = 1e-6;
 
 // A log-space parameter that ends more than this factor away from its start has run onto a plateau
 constexpr double kRunOffFactor = 1e12;

@@ -115,6 +115,7 @@ FitOptions balance_fit_options() {
   FitOptions options = device_fit_options();
   options.max_iterations = 1000;
   options.max_evaluations = 50000;
+  options.hold_interval = kBalanceHoldInterval;
   return options;
 }
 
@@ -420,6 +421,7 @@ std::string format_device_fits(const std::string& corner, const std::vector<Devi
       << "# current paths. The strong fit takes the strong-inversion points. The balance fit adds every point\n"
       << "# within window_half_width of the balance |Vgs| and |Vsb| of one of the size's transistors, weighs\n"
       << "# those window_weight to 1 in the squared sum, and starts from the strong fit of its path (start).\n"
+      << "# A square-root parameter that the balance fit holds at its bound is written as exactly 0.\n"
       << "# Both weigh (I_model - I_kit) / max(|I_kit|, fit_current_floor). A body level is added at a\n"
       << "# balance |Vsb| with no level within window_half_width, rounded to the sweep's step of VDD/48. The\n"
       << "# region errors are (I_model - I_kit) / max(|I_kit|, current_floor) over every point with\n"

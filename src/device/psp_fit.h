@@ -30,9 +30,10 @@ std::vector<SweepPoint> fit_points(const DeviceSweep& sweep);
 // matters for points that sit below it, and errors are reported with the 1 pA floor of kCurrentFloor.
 constexpr double kFitCurrentFloor = 1e-8;  // A
 FitOptions device_fit_options();
-// The balance fits end with two or three of the square-root parameters (MUE, ALP, CF) at zero,
-// which Levenberg-Marquardt approaches slowly, so they may take up to 1000 steps (543 and 720 for
-// nmos_w740n_l130n at tt)
+// Most balance fits end with one to three square-root parameters at zero, and Levenberg-Marquardt
+// crawls towards that bound for hundreds of steps, so the balance fit holds each of them at zero
+// once zero does no worse
+constexpr int kBalanceHoldInterval = 10;  // steps
 FitOptions balance_fit_options();
 
 struct PathFit {
