@@ -193,17 +193,65 @@ end of lower n-equivalent potential, as on the sweep grid. For example, nmos_w74
 47 transistors over all cells and loops: the loop inverters near \|Vgs\| = VDD/2, switches held on
 at VDD and devices held off near 0 V. Its window holds 390 of the sweep's points.
 
-The balance fits end with two or three of the square-root parameters (MUE, ALP and CF) at zero,
-where the square root has no slope, and Levenberg-Marquardt approaches such a bound slowly. We
-tried them on the tt sweeps of 2026-12-20 with a one-off driver program, not kept. With a single
-transistor at \|Vgs\| = \|Vds\| = 0.6 V, nmos_w740n_l130n took 379 and 1240 steps (linearised and
-charge sheet) from the fixed start and 56 and 60 from the strong fit, to the same minimum. The
-balance fit therefore starts from the strong fit of its own path. A square-root parameter that
-the strong fit left below its fixed start keeps that start (MUE of the nmos ends near 1e-15 m/V),
+The balance fit starts from the strong fit of its own path. A square-root parameter that the
+strong fit left below its fixed start keeps that start (MUE of the nmos ends near 1e-15 m/V),
 because from zero the first step runs along the flat square root without bound. Started at the
-strong fit's own MUE, nmos_w420n_l130n stopped after one step without moving. Even from the strong
-fit, the windows of the real balance points take up to 791 steps, so the balance fits may take
-1000.
+strong fit's own MUE, nmos_w420n_l130n stopped after one step without moving.
+
+Parameters held at zero
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Most balance fits end with one to three square-root parameters at zero (MUE, ALP, CF, THESAT or
+AF). Near zero the square root has almost no slope and its linear model is poor, so
+Levenberg-Marquardt crawls towards the bound and spends most of its steps there. The balance fit
+therefore holds such a parameter at zero. Every 10 steps, and whenever the solver stops, each free
+square-root parameter is tried at zero with the others where they are. If the weighted error sum
+is no higher there, the parameter is held at zero and the fit starts again from that point with
+the rest. When the fit then converges, each held parameter is tried at 1e-6 of its start. If the
+error sum falls, the minimum lies above the bound, so the parameter is freed again from that value
+and the fit goes on. A parameter is held once and freed once at most, and the step limit counts
+the steps of every stage. A held parameter is written to the device file as exactly 0, and the
+command's output lists it (for example ``held at zero: mue alp cf``). The strong fits hold
+nothing and are as before.
+
+A minimum that lies above zero by less than half the trial value is missed, so a held parameter
+can end a little short of its best. The unit tests show this limit with a made-up slope. In the
+committed fits it does not matter. Over the 162 held parameters of the five corners, setting any
+one of them alone to values from 1e-12 to 3 times its fixed start lowered the error sum by at most
+1.2e-11 of itself, below the fit's own tolerance of 1e-10.
+
+The restarted solver keeps the variable scales it has grown so far and the difference steps of
+the first start. Given fresh scales from the Jacobian, a parameter near zero has almost no scale,
+the first steps throw it far off and the solver stops on its step tolerance where it stands. In a
+trial that did so, pmos_w2240n_l130n_ng2 at fs ended 0.14 % above its unheld error sum.
+
+Without holding, 7 of the 110 balance fits reached their 1000 steps: both paths of nmos_w550n_l130n
+at tt and sf, both of pmos_w2240n_l130n_ng2 at tt and the charge-sheet path of pmos_w640n_l130n at
+sf. We traced the tt fits with a one-off driver program, not kept. nmos_w550n_l130n (linearised)
+fell from an error norm of 8.33 to 2.4200 in 1000 steps and was still falling by 3e-4 of itself
+every 50 steps. ALP wandered between 3e-9 and 4e-4 (the strong fit has 0.147), MUE fell below 1e-14
+m/V, and CF crept down from 0.35 to 0.043 1/V while VFB, NSUB and AF moved along with it (-0.87 to
+-1.10 V, 9.1e23 to 2.2e24 m^-3 and 0.31 to 0.55 1/V). Left to run, it reached its minimum of
+2.416094 after 2120 steps, and after 1653 from the fixed start. The same fit with ALP held at zero
+from the start took 36 steps, and with MUE, ALP and CF held it took 13, to the same minimum.
+pmos_w2240n_l130n_ng2 had settled to 2e-8 of its error norm per 50 steps near 2.4472, while THESAT,
+CF and MUE kept creeping towards zero. With CF held it converged in 42 steps to a slightly lower
+sum.
+
+No logarithmic parameter ran onto a plateau in these fits, and the windows of the transistors held
+off played no part either. For nmos_w550n_l130n they hold 21 points with kit currents of 2 pA to 0.6
+nA, well under the fit's 10 nA floor, which give 0.1 % of the final sum, and pmos_w2240n_l130n_ng2
+has none. They matter more for pmos_w640n_l130n, whose window holds only transistors held off or
+switched on. At sf its 21 points below 4 nA give 21 % of the final sum of the charge-sheet fit.
+
+Over the five corners, no balance fit ends with a higher weighted error sum than it did without
+holding, except by rounding (at most 3.3e-11 of the sum). The largest fall is 1.5 % of the sum, for
+pmos_w1120n_l130n (charge sheet) at fs, whose unheld fit had stopped after 127 steps because the sum
+no longer fell. The warm start still matters with holding. In trials at tt from the fixed start, the
+fits took up to 129 steps against 33, and pmos_w1120n_l130n and pmos_w2240n_l130n_ng2 ended in other
+minima with 2.6 to 5.7 times the error sum. The test every 10 steps costs one pass per free
+square-root parameter, against 17 per step. Tests every 5, 10, 25, 50 and 100 steps took 53, 45, 58,
+81 and 93 s of fit CPU at tt in those trials.
 
 Overlap and junction capacitance are constants, fitted per set of points with that set's
 linearised charges and shared by both of its paths. Each is the mean of the kit's total for its
@@ -266,18 +314,17 @@ transistor from its model and its w, l and ng.
 Results
 -------
 
-The files were made on 2026-12-20 by ``make -j2 balance`` and then ``circuitsettle devices
---corner C --jobs 1`` for every corner, two corners at a time on two cores. The tables of
+The balance points were made on 2026-12-20 by ``make -j2 balance``. The device files were made
+on the same day by ``circuitsettle devices --corner C --jobs 2`` for every corner, one corner after
+another on two cores, with the ngspice results taken from the cache. The tables of
 ``doc/device_results.rst`` are generated from the committed files, and every figure below comes
 from them or from the same run's output.
 
 .. include:: device_results.rst
 
-Every strong fit converged, in 10 to 68 steps. Of the 110 balance fits, 7 reached their 1000
-steps: both paths of nmos_w550n_l130n at tt and sf, both of pmos_w2240n_l130n_ng2 at tt, and the
-charge-sheet path of pmos_w640n_l130n at sf (its linearised path converged in 791). The others took
-8 to 750 steps. A failed fit has no bias errors, and the small-signal stage must take the strong fit
-of those sizes or the other path.
+Every fit converged. The strong fits took 10 to 68 steps and the balance fits 8 to 54. 90 of the
+110 balance fits hold at least one parameter at zero, most often CF (62 fits) and MUE (55), and 15
+freed one or two of them again.
 
 The window points pull the balance fits away from the strong ones. Over strong inversion their RMS
 error grows from 1.1 to 3.5 % to 1.3 to 7.7 %, and their worst point lies 18 to 24 % off, where
@@ -301,7 +348,7 @@ net, the current of the nmos is 4.6 to 16.5 % low with the strong fit at tt, 18.
      - pmos, balance
    * - tt
      - 6.5 to 10.0
-     - 1.6 to 7.1
+     - 0.5 to 7.1
      - 2.2 to 7.1
      - -8.0 to 3.2
    * - ss
@@ -339,11 +386,11 @@ and to switches held on with \|Vds\| near zero. The kit's gm of the worst transi
 1e-10 S in most rows of the table. The Q drivers of sg13g2_dfrbpq_2 differ. The nmos
 (nmos_w1480n_l130n_ng2) is on with Q low, and its gm is 3.5 to 9.4 % low with the strong fit and
 2.3 to 7.2 % low with the balance fit. The pmos sits near its threshold (\|Vgs\| = 0.28 V at tt),
-where the strong fit's gm is 37 to 74 % low and the balance fit's 12 % low to 31 % high, and where
-the balance fit fails at tt.
+where the strong fit's gm is 37 to 74 % low and the balance fit's 12 % low to 31 % high (8.5 to
+12.5 % high at tt).
 
 The two paths agree with each other far better than either agrees with the kit. Their RMS errors
-differ by at most 0.23 % in the strong fits and 0.89 % in the balance fits (fs). The charge length
+differ by at most 0.23 % in the strong fits and 0.20 % in the balance fits (sf). The charge length
 comes out at 0.66 to 0.68 of leff for the nmos and 0.23 to 0.26 for the pmos in both sets.
 
 Below threshold the model falls short of the kit with either fit. The kit's devices have 85 mV/dec
@@ -369,32 +416,42 @@ Cost
    :header-rows: 1
 
    * - Corner
-     - ngspice
+     - ngspice (cached)
      - Fits
-     - Wall (one core)
+     - Fits without holding
+     - Wall (two cores)
    * - tt
      - 44.1
-     - 361
-     - 6 min 5 s
+     - 43.9
+     - 413
+     - 26 s
    * - ss
      - 43.7
-     - 251
-     - 4 min 15 s
+     - 51.9
+     - 208
+     - 30 s
    * - ff
      - 31.2
-     - 186
-     - 3 min 10 s
+     - 66.9
+     - 193
+     - 37 s
    * - sf
      - 48.5
-     - 479
-     - 8 min 1 s
+     - 40.5
+     - 562
+     - 25 s
    * - fs
      - 38.3
-     - 194
-     - 3 min 56 s
+     - 43.8
+     - 214
+     - 25 s
 
-A deck takes 0.51 to 1.22 s of CPU for IV and 1.8 to 5.3 s for CV. The balance fits take most of
-the fit time, up to 110 s for one size where they reach their 1000 steps (nmos_w550n_l130n at sf).
-The CI sample builds the balance points at tt and rebuilds ``models/tt/devices.toml`` from an empty
-cache, for signoff's ``[[rebuilt]]`` check against the committed file. That now takes about six
-minutes, most of it in the balance fits.
+The ngspice figures are those the cache recorded when the decks were run. The fits without
+holding are the same command on the same day with the balance fits as they were before, which
+reproduced the earlier files exactly and took 4 min 31 s of wall time at tt and 5 min 16 s at sf.
+Fit CPU varies by up to 40 % between runs on this shared machine (ss took 37.9 s and ff 51.4 s
+in a run just before), so only the ratio is worth reading. A deck takes 0.51 to 1.22 s of CPU for
+IV and 1.8 to 5.3 s for CV, and no size now needs more than 11 s for its four fits. The CI sample
+builds the balance points at tt and rebuilds ``models/tt/devices.toml`` from an empty cache, for
+signoff's ``[[rebuilt]]`` check against the committed file, so the fits are now a small part of
+its time.
