@@ -111,10 +111,10 @@ kit's cgg + cgsol + cgdol at its balance bias.
      - 0.0056 (57.49 ps, 57.17 ps)
      - 0.03
    * - ``linear_kick_sg13g2_dlhq_1``
-     - 0.00024 (both strong fits)
+     - 0.00024 (worst of the four fits)
      - 0.01
    * - ``gate_capacitance_sg13g2_dlhq_1``
-     - 0.022
+     - 0.024 (worst of the four fits)
      - 0.3
 
 The other loops at tt, run by hand through the same command, gave 0.21 % (sg13g2_dllrq_1), 0.52 %
@@ -140,9 +140,12 @@ master of sg13g2_dfrbp_1 at tt). At ss, where the strong fit leaves the loop gm 
 tau_ss is still 2.7 to 6.1 % short on four of the five cells, so the fitted capacitances and output
 conductances carry part of the error too. Fitted again with the points near each transistor's
 balance bias weighted four to one, the model gets the loop gm within -2.0 to +3.0 % and tau_ss
-within -2.0 to +3.1 % (median +0.8 %, mean magnitude 1.6 %) where the fit converges. The
-symmetric-linearised and the charge-sheet paths give tau_ss within 0.3 % of each other everywhere,
-which is the chapter's claimed 1 to 2 % current gap, or less, seen through a whole loop.
+within -2.1 to +3.5 % (median +0.7 %, mean magnitude 1.4 %). Per transistor the balance fit still
+misses gm by more than 5 % on four or five sizes at every corner, by up to 8.6 % (pmos_w1120n_l130n
+at XP14 of the slave of sg13g2_dfrbp_1 at ff), as ``doc/device_results.rst`` lists. Most of those
+transistors drive the outputs, and over a loop the errors partly cancel. The symmetric-linearised
+and the charge-sheet paths give tau_ss within 0.04 % of each other everywhere, well inside the 1 to
+2 % current gap that the chapter claims.
 
 .. list-table:: Error of each method over the master and latch rows (``make study``, 2026-12-20)
    :header-rows: 1
@@ -168,15 +171,15 @@ which is the chapter's claimed 1 to 2 % current gap, or less, seen through a who
      - 5.4 %
      - -9.6 % (sg13g2_dfrbp_1, tt)
    * - linearised balance
-     - 18
-     - +0.8 %
-     - 1.6 %
-     - +3.1 % (sg13g2_sdfbbp_1, fs)
+     - 25
+     - +0.7 %
+     - 1.4 %
+     - +3.5 % (sg13g2_sdfbbp_1, tt)
    * - charge-sheet balance
-     - 18
-     - +0.8 %
-     - 1.5 %
-     - +3.1 % (sg13g2_sdfbbp_1, fs)
+     - 25
+     - +0.7 %
+     - 1.4 %
+     - +3.5 % (sg13g2_sdfbbp_1, tt)
 
 .. figure:: study_errors.png
 
@@ -192,22 +195,21 @@ is a little faster than the master (62.7 ps).
 Misses
 ------
 
-Seven of the 110 balance fits stop at their 1000 steps without converging (``doc/device_fits.rst``),
-so both balance methods are missing wherever a cell uses such a size: at tt for sg13g2_dfrbpq_2,
-sg13g2_sdfbbp_1, sg13g2_dlhq_1 and sg13g2_dllrq_1, and at sf for the last three. Those are 7 of the
-25 master and latch rows and 3 of the 15 slave rows. For the same reason the linear-netlist check of
-sg13g2_dlhq_1 at tt covers the two strong fits only, and it prints the two methods it could not
-check. The fitted methods share the kit method's balance voltages, so they predict tau_ss at the
-kit's balance and say nothing about where our model would put the balance itself.
+The fitted methods share the kit method's balance voltages, so they predict tau_ss at the kit's
+balance and say nothing about where our model would put the balance itself. The slave loops have
+no transient reference until the handoff sweeps of the MTBF stage exist. The reference of
+sg13g2_sdfbbp_1 holds the shallow capture band of falling data, which the MTBF stage must not use
+either (``signoff/pending`` says so under the MTBF row).
 
 Cost
 ----
 
-The balance points of all 40 loops took about 2 minutes on two cores (``make -j2 balance``). One
-call of ``circuitsettle smallsig`` for a cell and corner takes well under a second. The device fits
-that the fitted methods need take 186 to 479 s of CPU per corner, much of it in the balance fits
-that run to their step limit. The kick bench costs about 6 s of ngspice CPU per loop and the
-linear-netlist bench about 7 s per cell (figures from the bench logs of the runs above).
+The balance points of all 40 loops took about 2 minutes on two cores (``make -j2 balance``), 1.4 to
+4.4 s of ngspice CPU per coarse deck, 1.8 to 5.2 s per fine deck and 0.2 to 0.9 s per op. One call
+of ``circuitsettle smallsig`` for a cell and corner takes well under a second. The device fits that
+the fitted methods need take 40 to 67 s of fit CPU per corner (``doc/device_fits.rst``). The kick
+bench adds one transient of 0.8 to 2.3 s of ngspice CPU to its own balance decks, and the
+linear-netlist bench four linear transients of under a second each.
 
 Tables
 ------

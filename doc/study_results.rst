@@ -48,27 +48,27 @@ Cell            Corner Loop   Reference Kit           Linearised strong Charge-s
 sg13g2_dfrbp_1  tt     master 65.82     66.16 (+0.5)  59.46 (-9.7)      59.47 (-9.6)        67.57 (+2.7)       67.55 (+2.6)
 sg13g2_dfrbp_1  ss     master 119.47    120.41 (+0.8) 112.16 (-6.1)     112.18 (-6.1)       118.18 (-1.1)      118.18 (-1.1)
 sg13g2_dfrbp_1  ff     master 38.25     38.39 (+0.4)  36.44 (-4.7)      36.44 (-4.7)        39.26 (+2.6)       39.25 (+2.6)
-sg13g2_dfrbp_1  sf     master 63.77     64.40 (+1.0)  57.93 (-9.2)      57.93 (-9.1)        65.17 (+2.2)       65.15 (+2.2)
-sg13g2_dfrbp_1  fs     master 71.20     70.94 (-0.4)  65.18 (-8.5)      65.20 (-8.4)        71.83 (+0.9)       71.78 (+0.8)
-sg13g2_dfrbpq_2 tt     master 62.45     62.66 (+0.3)  57.04 (-8.7)      57.05 (-8.6)        missing            missing
+sg13g2_dfrbp_1  sf     master 63.77     64.40 (+1.0)  57.93 (-9.2)      57.93 (-9.1)        65.16 (+2.2)       65.15 (+2.2)
+sg13g2_dfrbp_1  fs     master 71.20     70.94 (-0.4)  65.18 (-8.5)      65.20 (-8.4)        71.83 (+0.9)       71.82 (+0.9)
+sg13g2_dfrbpq_2 tt     master 62.45     62.66 (+0.3)  57.04 (-8.7)      57.05 (-8.6)        63.55 (+1.8)       63.54 (+1.7)
 sg13g2_dfrbpq_2 ss     master 114.78    115.14 (+0.3) 108.46 (-5.5)     108.48 (-5.5)       112.84 (-1.7)      112.84 (-1.7)
 sg13g2_dfrbpq_2 ff     master 35.57     35.82 (+0.7)  34.19 (-3.9)      34.20 (-3.9)        36.39 (+2.3)       36.38 (+2.3)
-sg13g2_dfrbpq_2 sf     master 60.68     61.03 (+0.6)  55.50 (-8.5)      55.50 (-8.5)        61.54 (+1.4)       61.53 (+1.4)
+sg13g2_dfrbpq_2 sf     master 60.68     61.03 (+0.6)  55.50 (-8.5)      55.50 (-8.5)        61.54 (+1.4)       61.52 (+1.4)
 sg13g2_dfrbpq_2 fs     master 65.95     65.70 (-0.4)  60.86 (-7.7)      60.88 (-7.7)        66.17 (+0.3)       66.17 (+0.3)
-sg13g2_dlhq_1   tt     latch  57.11     57.49 (+0.7)  53.43 (-6.5)      53.44 (-6.4)        missing            missing
-sg13g2_dlhq_1   ss     latch  108.03    108.71 (+0.6) 104.89 (-2.9)     104.91 (-2.9)       105.82 (-2.0)      105.82 (-2.1)
-sg13g2_dlhq_1   ff     latch  31.14     31.30 (+0.5)  30.08 (-3.4)      30.08 (-3.4)        31.48 (+1.1)       31.48 (+1.1)
-sg13g2_dlhq_1   sf     latch  55.91     56.31 (+0.7)  52.20 (-6.6)      52.20 (-6.6)        missing            missing
-sg13g2_dlhq_1   fs     latch  57.97     58.38 (+0.7)  54.70 (-5.6)      54.72 (-5.6)        57.70 (-0.5)       57.71 (-0.4)
-sg13g2_dllrq_1  tt     latch  61.33     61.31 (-0.0)  57.55 (-6.2)      57.56 (-6.2)        missing            missing
-sg13g2_dllrq_1  ss     latch  115.21    115.20 (-0.0) 112.06 (-2.7)     112.08 (-2.7)       113.57 (-1.4)      113.56 (-1.4)
+sg13g2_dlhq_1   tt     latch  57.11     57.49 (+0.7)  53.43 (-6.5)      53.44 (-6.4)        57.08 (-0.1)       57.07 (-0.1)
+sg13g2_dlhq_1   ss     latch  108.03    108.71 (+0.6) 104.89 (-2.9)     104.91 (-2.9)       105.82 (-2.0)      105.82 (-2.0)
+sg13g2_dlhq_1   ff     latch  31.14     31.30 (+0.5)  30.08 (-3.4)      30.08 (-3.4)        31.48 (+1.1)       31.47 (+1.1)
+sg13g2_dlhq_1   sf     latch  55.91     56.31 (+0.7)  52.20 (-6.6)      52.20 (-6.6)        56.03 (+0.2)       56.02 (+0.2)
+sg13g2_dlhq_1   fs     latch  57.97     58.38 (+0.7)  54.70 (-5.6)      54.72 (-5.6)        57.70 (-0.5)       57.70 (-0.5)
+sg13g2_dllrq_1  tt     latch  61.33     61.31 (-0.0)  57.55 (-6.2)      57.56 (-6.2)        61.65 (+0.5)       61.64 (+0.5)
+sg13g2_dllrq_1  ss     latch  115.21    115.20 (-0.0) 112.06 (-2.7)     112.08 (-2.7)       113.56 (-1.4)      113.56 (-1.4)
 sg13g2_dllrq_1  ff     latch  33.97     33.88 (-0.3)  32.89 (-3.2)      32.89 (-3.2)        34.21 (+0.7)       34.20 (+0.7)
-sg13g2_dllrq_1  sf     latch  60.26     60.17 (-0.1)  56.29 (-6.6)      56.29 (-6.6)        missing            missing
-sg13g2_dllrq_1  fs     latch  62.40     62.29 (-0.2)  58.96 (-5.5)      58.97 (-5.5)        62.67 (+0.4)       62.63 (+0.4)
-sg13g2_sdfbbp_1 tt     master 57.48     60.14 (+4.6)  56.13 (-2.4)      56.14 (-2.3)        missing            missing
+sg13g2_dllrq_1  sf     latch  60.26     60.17 (-0.1)  56.29 (-6.6)      56.29 (-6.6)        60.23 (-0.0)       60.23 (-0.0)
+sg13g2_dllrq_1  fs     latch  62.40     62.29 (-0.2)  58.96 (-5.5)      58.97 (-5.5)        62.67 (+0.4)       62.67 (+0.4)
+sg13g2_sdfbbp_1 tt     master 57.48     60.14 (+4.6)  56.13 (-2.4)      56.14 (-2.3)        59.48 (+3.5)       59.47 (+3.5)
 sg13g2_sdfbbp_1 ss     master 106.80    111.65 (+4.5) 108.38 (+1.5)     108.40 (+1.5)       109.36 (+2.4)      109.36 (+2.4)
 sg13g2_sdfbbp_1 ff     master 33.77     33.82 (+0.1)  32.37 (-4.1)      32.37 (-4.1)        33.37 (-1.2)       33.37 (-1.2)
-sg13g2_sdfbbp_1 sf     master 56.85     58.66 (+3.2)  54.60 (-4.0)      54.60 (-4.0)        missing            missing
+sg13g2_sdfbbp_1 sf     master 56.85     58.66 (+3.2)  54.60 (-4.0)      54.60 (-4.0)        57.94 (+1.9)       57.94 (+1.9)
 sg13g2_sdfbbp_1 fs     master 58.84     61.58 (+4.7)  57.83 (-1.7)      57.84 (-1.7)        60.67 (+3.1)       60.67 (+3.1)
 =============== ====== ====== ========= ============= ================= =================== ================== ====================
 
@@ -82,20 +82,20 @@ carry no error.
 Cell            Corner Kit    Linearised strong Charge-sheet strong Linearised balance Charge-sheet balance
 =============== ====== ====== ================= =================== ================== ====================
 sg13g2_dfrbp_1  tt     92.03  87.35             87.34               88.25              88.25
-sg13g2_dfrbp_1  ss     175.57 173.32            173.35              172.51             172.48
+sg13g2_dfrbp_1  ss     175.57 173.32            173.35              172.47             172.48
 sg13g2_dfrbp_1  ff     50.24  49.03             49.04               47.95              47.95
 sg13g2_dfrbp_1  sf     90.21  85.89             85.90               86.53              86.53
-sg13g2_dfrbp_1  fs     93.05  88.73             88.73               90.08              89.81
-sg13g2_dfrbpq_2 tt     60.87  56.98             56.98               missing            missing
+sg13g2_dfrbp_1  fs     93.05  88.73             88.73               90.08              90.09
+sg13g2_dfrbpq_2 tt     60.87  56.98             56.98               59.32              59.31
 sg13g2_dfrbpq_2 ss     116.24 112.75            112.77              113.56             113.56
 sg13g2_dfrbpq_2 ff     33.24  32.27             32.27               32.32              32.32
 sg13g2_dfrbpq_2 sf     59.42  55.65             55.66               58.06              58.05
 sg13g2_dfrbpq_2 fs     61.82  58.20             58.21               60.43              60.43
-sg13g2_sdfbbp_1 tt     85.24  82.24             82.25               missing            missing
-sg13g2_sdfbbp_1 ss     159.34 159.19            159.22              158.19             158.17
+sg13g2_sdfbbp_1 tt     85.24  82.24             82.25               86.13              86.13
+sg13g2_sdfbbp_1 ss     159.34 159.19            159.22              158.16             158.17
 sg13g2_sdfbbp_1 ff     46.58  46.44             46.44               47.91              47.89
-sg13g2_sdfbbp_1 sf     84.14  80.29             80.30               missing            missing
-sg13g2_sdfbbp_1 fs     86.60  84.74             84.75               87.95              87.79
+sg13g2_sdfbbp_1 sf     84.14  80.29             80.30               84.01              84.02
+sg13g2_sdfbbp_1 fs     86.60  84.74             84.75               87.95              87.96
 =============== ====== ====== ================= =================== ================== ====================
 
 Loop transconductance of the fits
@@ -115,9 +115,9 @@ sg13g2_dfrbp_1  ff     slave  +5.6              +5.6                -2.0        
 sg13g2_dfrbp_1  sf     master +6.8              +6.8                -0.4               -0.4
 sg13g2_dfrbp_1  sf     slave  +6.9              +6.9                -0.2               -0.1
 sg13g2_dfrbp_1  fs     master +5.4              +5.4                +0.1               +0.1
-sg13g2_dfrbp_1  fs     slave  +5.4              +5.4                +1.2               +0.9
-sg13g2_dfrbpq_2 tt     master +6.2              +6.2                missing            missing
-sg13g2_dfrbpq_2 tt     slave  +6.6              +6.6                missing            missing
+sg13g2_dfrbp_1  fs     slave  +5.4              +5.4                +1.2               +1.2
+sg13g2_dfrbpq_2 tt     master +6.2              +6.2                -0.3               -0.3
+sg13g2_dfrbpq_2 tt     slave  +6.6              +6.6                +1.1               +1.1
 sg13g2_dfrbpq_2 ss     master +0.2              +0.2                +2.3               +2.3
 sg13g2_dfrbpq_2 ss     slave  -0.1              -0.1                +1.4               +1.4
 sg13g2_dfrbpq_2 ff     master +5.1              +5.1                -1.4               -1.4
@@ -126,26 +126,26 @@ sg13g2_dfrbpq_2 sf     master +6.8              +6.8                -0.4        
 sg13g2_dfrbpq_2 sf     slave  +7.2              +7.2                +1.2               +1.2
 sg13g2_dfrbpq_2 fs     master +5.4              +5.4                +0.1               +0.1
 sg13g2_dfrbpq_2 fs     slave  +5.8              +5.8                +1.2               +1.2
-sg13g2_dlhq_1   tt     latch  +6.6              +6.6                missing            missing
+sg13g2_dlhq_1   tt     latch  +6.6              +6.6                +0.6               +0.6
 sg13g2_dlhq_1   ss     latch  +0.1              +0.1                +2.9               +2.9
 sg13g2_dlhq_1   ff     latch  +6.8              +6.8                -1.6               -1.6
-sg13g2_dlhq_1   sf     latch  +7.0              +7.0                missing            missing
-sg13g2_dlhq_1   fs     latch  +6.1              +6.1                +1.8               +1.5
-sg13g2_dllrq_1  tt     latch  +6.5              +6.5                missing            missing
+sg13g2_dlhq_1   sf     latch  +7.0              +7.0                -0.6               -0.5
+sg13g2_dlhq_1   fs     latch  +6.1              +6.1                +1.8               +1.8
+sg13g2_dllrq_1  tt     latch  +6.5              +6.5                +0.7               +0.7
 sg13g2_dllrq_1  ss     latch  -0.4              -0.4                +2.8               +2.8
 sg13g2_dllrq_1  ff     latch  +7.1              +7.1                -0.7               -0.7
-sg13g2_dllrq_1  sf     latch  +6.9              +6.9                missing            missing
-sg13g2_dllrq_1  fs     latch  +5.9              +5.9                +1.5               +1.3
-sg13g2_sdfbbp_1 tt     master +6.2              +6.2                missing            missing
-sg13g2_sdfbbp_1 tt     slave  +6.6              +6.6                missing            missing
+sg13g2_dllrq_1  sf     latch  +6.9              +6.9                -0.0               +0.0
+sg13g2_dllrq_1  fs     latch  +5.9              +5.9                +1.5               +1.5
+sg13g2_sdfbbp_1 tt     master +6.2              +6.2                +1.5               +1.5
+sg13g2_sdfbbp_1 tt     slave  +6.6              +6.6                +1.5               +1.5
 sg13g2_sdfbbp_1 ss     master -0.0              -0.1                +3.0               +3.0
 sg13g2_sdfbbp_1 ss     slave  -0.7              -0.7                +2.8               +2.8
 sg13g2_sdfbbp_1 ff     master +5.8              +5.8                +1.2               +1.3
 sg13g2_sdfbbp_1 ff     slave  +7.9              +7.9                +0.5               +0.5
-sg13g2_sdfbbp_1 sf     master +7.1              +7.1                missing            missing
-sg13g2_sdfbbp_1 sf     slave  +7.0              +7.0                missing            missing
+sg13g2_sdfbbp_1 sf     master +7.1              +7.1                +1.2               +1.2
+sg13g2_sdfbbp_1 sf     slave  +7.0              +7.0                +0.4               +0.4
 sg13g2_sdfbbp_1 fs     master +5.3              +5.3                +2.1               +2.1
-sg13g2_sdfbbp_1 fs     slave  +6.1              +6.1                +2.3               +2.1
+sg13g2_sdfbbp_1 fs     slave  +6.1              +6.1                +2.3               +2.3
 =============== ====== ====== ================= =================== ================== ====================
 
 Error of each method
@@ -159,6 +159,6 @@ Method               Rows Missing Median (%) Mean abs (%) Worst (%) Worst row
 kit                  25   0       +0.5       1.1          +4.7      sg13g2_sdfbbp_1 fs
 linearised_strong    25   0       -5.5       5.4          -9.7      sg13g2_dfrbp_1 tt
 charge_sheet_strong  25   0       -5.5       5.4          -9.6      sg13g2_dfrbp_1 tt
-linearised_balance   18   7       +0.8       1.6          +3.1      sg13g2_sdfbbp_1 fs
-charge_sheet_balance 18   7       +0.8       1.5          +3.1      sg13g2_sdfbbp_1 fs
+linearised_balance   25   0       +0.7       1.4          +3.5      sg13g2_sdfbbp_1 tt
+charge_sheet_balance 25   0       +0.7       1.4          +3.5      sg13g2_sdfbbp_1 tt
 ==================== ==== ======= ========== ============ ========= ==================
