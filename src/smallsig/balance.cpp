@@ -1,5 +1,6 @@
 #include "smallsig/balance.h"
 
+#include "smallsig/fields.h"
 #include "spice/deck_template.h"
 #include "spice/hash.h"
 
@@ -109,26 +110,12 @@ fs::path balance_file(const std::string& corner, const std::string& cell, Loop l
 
 namespace {
 
-std::string quoted(const std::string& text) { return "\"" + text + "\""; }
-
 // TOML keys that are not bare words, such as net names with a dot, are quoted
 std::string key(const std::string& text) {
   bool bare = !text.empty() && std::all_of(text.begin(), text.end(), [](char c) {
     return std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '-';
   });
-  return bare ? text : quoted(text);
-}
-
-double number(const toml::node_view<const toml::node>& node, const std::string& where) {
-  auto value = node.value<double>();
-  if (!value || !std::isfinite(*value)) throw BalanceError(where + " is missing or not a finite number");
-  return *value;
-}
-
-std::string text(const toml::node_view<const toml::node>& node, const std::string& where) {
-  auto value = node.value<std::string>();
-  if (!value || value->empty()) throw BalanceError(where + " is missing or not a string");
-  return *value;
+  return bare ? text : fields::quoted(text);
 }
 
 const std::vector<std::pair<const char*, double DeviceAtBalance::*>>& device_values() {
@@ -145,14 +132,15 @@ const std::vector<std::pair<const char*, double DeviceAtBalance::*>>& device_val
 std::string format_balance(const BalancePoint& point) {
   std::ostringstream out;
   out << "# Written by circuitsettle balance from the kit's PSP operating point at the loop's balance\n"
-      << "cell = " << quoted(point.cell) << "\n"
-      << "corner = " << quoted(point.corner) << "\n"
-      << "loop = " << quoted(loop_name(point.loop)) << "\n"
+      << "cell = " << fields::quoted(point.cell) << "\n"
+      << "corner = " << fields::quoted(point.corner) << "\n"
+      << "loop = " << fields::quoted(loop_name(point.loop)) << "\n"
       << "vdd = " << spice::exact(point.vdd) << "\n"
       << "temperature = " << spice::exact(point.temperature) << "\n"
-      << "storage_node = " << quoted(point.hold.storage_node) << "\n"
+      << "storage_node = " << fields::quoted(point.hold.storage_node) << "\n"
       << "loop_nets = [";
-  for (std::size_t i = 0; i < point.hold.loop_nets.size(); ++i) out << (i ? ", " : "") << quoted(point.hold.loop_nets[i]);
+  for (std::size_t i = 0; i < point.hold.loop_nets.size(); ++i)
+    out << (i ? ", " : "") << fields::quoted(point.hold.loop_nets[i]);
   out << "]\n"
       << "zeros = " << point.zeros << "\n"
       << "crossings = [";
@@ -160,9 +148,9 @@ std::string format_balance(const BalancePoint& point) {
   out << "]\n"
       << "balance = " << spice::exact(point.balance) << "\n"
       << "residual_current = " << spice::exact(point.residual_current) << "\n"
-      << "coarse_deck_sha256 = " << quoted(point.coarse_key) << "\n"
-      << "fine_deck_sha256 = " << quoted(point.fine_key) << "\n"
-      << "op_deck_sha256 = " << quoted(point.op_key) << "\n";
+      << "coarse_deck_sha256 = " << fields::quoted(point.coarse_key) << "\n"
+      << "fine_deck_sha256 = " << fields::quoted(point.fine_key) << "\n"
+      << "op_deck_sha256 = " << fields::quoted(point.op_key) << "\n";
 
   out << "\n[inputs]\n";
   for (const auto& [port, level] : point.hold.inputs) out << key(port) << " = " << level << "\n";
@@ -171,39 +159,34 @@ std::string format_balance(const BalancePoint& point) {
 
   for (const auto& device : point.devices) {
     out << "\n[[device]]\n"
-        << "name = " << quoted(device.name) << "\n"
-        << "model = " << quoted(device.model) << "\n"
-        << "drain = " << quoted(device.drain) << "\n"
-        << "gate = " << quoted(device.gate) << "\n"
-        << "source = " << quoted(device.source) << "\n"
-        << "bulk = " << quoted(device.bulk) << "\n";
+        << "name = " << fields::quoted(device.name) << "\n"
+        << "model = " << fields::quoted(device.model) << "\n"
+        << "drain = " << fields::quoted(device.drain) << "\n"
+        << "gate = " << fields::quoted(device.gate) << "\n"
+        << "source = " << fields::quoted(device.source) << "\n"
+        << "bulk = " << fields::quoted(device.bulk) << "\n";
     for (const auto& [name, member] : device_values()) out << name << " = " << spice::exact(device.*member) << "\n";
     for (const auto& value : device::operating_values())
       out << value.name << " = " << spice::exact(device.op.*value.member) << "\n";
     out << "[device.instance]\n";
-    for (const auto& [name, value] : device.parameters) out << key(name) << " = " << quoted(value) << "\n";
+    for (const auto& [name, value] : device.parameters) out << key(name) << " = " << fields::quoted(value) << "\n";
   }
   return out.str();
 }
 
 BalancePoint parse_balance(const std::string& file_text, const std::string& source_name) {
-  toml::table root;
-  try {
-    root = toml::parse(file_text, source_name);
-  } catch (const toml::parse_error& error) {
-    throw BalanceError(source_name + ": " + std::string(error.description()));
-  }
+  toml::table root = fields::parse(file_text, source_name);
   toml::node_view<const toml::node> table{root};
   const std::string& where = source_name;
 
   BalancePoint point;
-  point.cell = text(table["cell"], where + " cell");
-  point.corner = text(table["corner"], where + " corner");
-  point.loop = parse_loop(text(table["loop"], where + " loop"), where);
+  point.cell = fields::text(table["cell"], where + " cell");
+  point.corner = fields::text(table["corner"], where + " corner");
+  point.loop = parse_loop(fields::text(table["loop"], where + " loop"), where);
   point.hold.loop = point.loop;
-  point.vdd = number(table["vdd"], where + " vdd");
-  point.temperature = number(table["temperature"], where + " temperature");
-  point.hold.storage_node = text(table["storage_node"], where + " storage_node");
+  point.vdd = fields::number(table["vdd"], where + " vdd");
+  point.temperature = fields::number(table["temperature"], where + " temperature");
+  point.hold.storage_node = fields::text(table["storage_node"], where + " storage_node");
   auto* loop_nets = table["loop_nets"].as_array();
   if (!loop_nets || loop_nets->size() != 2) throw BalanceError(where + ": loop_nets must name two nets");
   for (const auto& net : *loop_nets) {
@@ -226,11 +209,11 @@ BalancePoint parse_balance(const std::string& file_text, const std::string& sour
     throw BalanceError(where + ": zeros = " + std::to_string(point.zeros) + " but " +
                        std::to_string(point.crossings.size()) + " crossings are listed");
   middle_zero(point.crossings, where);
-  point.balance = number(table["balance"], where + " balance");
-  point.residual_current = number(table["residual_current"], where + " residual_current");
-  point.coarse_key = text(table["coarse_deck_sha256"], where + " coarse_deck_sha256");
-  point.fine_key = text(table["fine_deck_sha256"], where + " fine_deck_sha256");
-  point.op_key = text(table["op_deck_sha256"], where + " op_deck_sha256");
+  point.balance = fields::number(table["balance"], where + " balance");
+  point.residual_current = fields::number(table["residual_current"], where + " residual_current");
+  point.coarse_key = fields::text(table["coarse_deck_sha256"], where + " coarse_deck_sha256");
+  point.fine_key = fields::text(table["fine_deck_sha256"], where + " fine_deck_sha256");
+  point.op_key = fields::text(table["op_deck_sha256"], where + " op_deck_sha256");
 
   auto* inputs = table["inputs"].as_table();
   if (!inputs || inputs->empty()) throw BalanceError(where + ": no [inputs] table");
@@ -257,18 +240,18 @@ BalancePoint parse_balance(const std::string& file_text, const std::string& sour
     if (!device_table) throw BalanceError(where + ": a [[device]] entry is not a table");
     toml::node_view<const toml::node> entry{device_table};
     DeviceAtBalance device;
-    device.name = text(entry["name"], where + " device name");
+    device.name = fields::text(entry["name"], where + " device name");
     std::string at = where + " " + device.name;
-    device.model = text(entry["model"], at + " model");
+    device.model = fields::text(entry["model"], at + " model");
     if (device.model != "sg13_lv_nmos" && device.model != "sg13_lv_pmos")
       throw BalanceError(at + ": model " + device.model + " is not sg13_lv_nmos or sg13_lv_pmos");
-    device.drain = text(entry["drain"], at + " drain");
-    device.gate = text(entry["gate"], at + " gate");
-    device.source = text(entry["source"], at + " source");
-    device.bulk = text(entry["bulk"], at + " bulk");
-    for (const auto& [name, member] : device_values()) device.*member = number(entry[name], at + " " + name);
+    device.drain = fields::text(entry["drain"], at + " drain");
+    device.gate = fields::text(entry["gate"], at + " gate");
+    device.source = fields::text(entry["source"], at + " source");
+    device.bulk = fields::text(entry["bulk"], at + " bulk");
+    for (const auto& [name, member] : device_values()) device.*member = fields::number(entry[name], at + " " + name);
     for (const auto& value : device::operating_values())
-      device.op.*value.member = number(entry[value.name], at + " " + value.name);
+      device.op.*value.member = fields::number(entry[value.name], at + " " + value.name);
     auto* instance = entry["instance"].as_table();
     if (!instance || instance->empty()) throw BalanceError(at + ": no [device.instance] table");
     for (const auto& [name, value] : *instance) {

@@ -1,5 +1,6 @@
 #include "smallsig/estimate.h"
 
+#include "smallsig/fields.h"
 #include "spice/deck_template.h"
 #include "spice/hash.h"
 
@@ -51,27 +52,6 @@ fs::path estimate_file(const std::string& corner, const std::string& cell) {
 
 namespace {
 
-std::string quoted(const std::string& text) {
-  std::string escaped;
-  for (char c : text) {
-    if (c == '"' || c == '\\') escaped += '\\';
-    escaped += c == '\n' ? ' ' : c;
-  }
-  return "\"" + escaped + "\"";
-}
-
-double finite(const toml::node_view<const toml::node>& node, const std::string& where) {
-  auto value = node.value<double>();
-  if (!value || !std::isfinite(*value)) throw BalanceError(where + " is missing or not a finite number");
-  return *value;
-}
-
-std::string text(const toml::node_view<const toml::node>& node, const std::string& where) {
-  auto value = node.value<std::string>();
-  if (!value || value->empty()) throw BalanceError(where + " is missing or not a string");
-  return *value;
-}
-
 int whole(const toml::node_view<const toml::node>& node, const std::string& where) {
   auto value = node.value<int64_t>();
   if (!value || *value <= 0) throw BalanceError(where + " is missing or not a positive whole number");
@@ -83,21 +63,21 @@ int whole(const toml::node_view<const toml::node>& node, const std::string& wher
 std::string format_estimate(const CellEstimate& estimate) {
   std::ostringstream out;
   out << "# Written by circuitsettle smallsig from the balance points and the device fits\n"
-      << "cell = " << quoted(estimate.cell) << "\n"
-      << "corner = " << quoted(estimate.corner) << "\n"
+      << "cell = " << fields::quoted(estimate.cell) << "\n"
+      << "corner = " << fields::quoted(estimate.corner) << "\n"
       << "load = " << spice::exact(estimate.load) << "\n"
-      << "devices_sha256 = " << quoted(estimate.devices_sha256) << "\n";
+      << "devices_sha256 = " << fields::quoted(estimate.devices_sha256) << "\n";
   for (const auto& loop : estimate.loops) {
     out << "\n[[loop]]\n"
-        << "loop = " << quoted(loop_name(loop.loop)) << "\n"
+        << "loop = " << fields::quoted(loop_name(loop.loop)) << "\n"
         << "balance = " << spice::exact(loop.balance) << "\n"
         << "nets = " << loop.nets << "\n"
         << "devices = " << loop.devices << "\n"
-        << "balance_sha256 = " << quoted(loop.balance_sha256) << "\n";
+        << "balance_sha256 = " << fields::quoted(loop.balance_sha256) << "\n";
     for (const auto& method : loop.methods) {
       out << "[loop." << method_name(method.method) << "]\n";
       if (!method.tau) {
-        out << "missing = " << quoted(method.missing) << "\n";
+        out << "missing = " << fields::quoted(method.missing) << "\n";
         continue;
       }
       out << "tau = " << spice::exact(*method.tau) << "\n"
@@ -109,20 +89,15 @@ std::string format_estimate(const CellEstimate& estimate) {
 }
 
 CellEstimate parse_estimate(const std::string& file_text, const std::string& source_name) {
-  toml::table root;
-  try {
-    root = toml::parse(file_text, source_name);
-  } catch (const toml::parse_error& error) {
-    throw BalanceError(source_name + ": " + std::string(error.description()));
-  }
+  toml::table root = fields::parse(file_text, source_name);
   toml::node_view<const toml::node> table{root};
   const std::string& where = source_name;
 
   CellEstimate estimate;
-  estimate.cell = text(table["cell"], where + " cell");
-  estimate.corner = text(table["corner"], where + " corner");
-  estimate.load = finite(table["load"], where + " load");
-  estimate.devices_sha256 = text(table["devices_sha256"], where + " devices_sha256");
+  estimate.cell = fields::text(table["cell"], where + " cell");
+  estimate.corner = fields::text(table["corner"], where + " corner");
+  estimate.load = fields::number(table["load"], where + " load");
+  estimate.devices_sha256 = fields::text(table["devices_sha256"], where + " devices_sha256");
 
   auto* loops = table["loop"].as_array();
   if (!loops || loops->empty()) throw BalanceError(where + ": no [[loop]] tables");
@@ -131,13 +106,13 @@ CellEstimate parse_estimate(const std::string& file_text, const std::string& sou
     if (!loop_table) throw BalanceError(where + ": a [[loop]] entry is not a table");
     toml::node_view<const toml::node> entry{loop_table};
     LoopEstimate loop;
-    loop.loop = parse_loop(text(entry["loop"], where + " loop"), where);
+    loop.loop = parse_loop(fields::text(entry["loop"], where + " loop"), where);
     std::string at = where + " " + loop_name(loop.loop);
     if (estimate.loop(loop.loop)) throw BalanceError(at + " is listed twice");
-    loop.balance = finite(entry["balance"], at + " balance");
+    loop.balance = fields::number(entry["balance"], at + " balance");
     loop.nets = whole(entry["nets"], at + " nets");
     loop.devices = whole(entry["devices"], at + " devices");
-    loop.balance_sha256 = text(entry["balance_sha256"], at + " balance_sha256");
+    loop.balance_sha256 = fields::text(entry["balance_sha256"], at + " balance_sha256");
     for (Method method : methods()) {
       auto& result = loop.methods[static_cast<std::size_t>(method)];
       result.method = method;
@@ -149,10 +124,10 @@ CellEstimate parse_estimate(const std::string& file_text, const std::string& sou
         result.missing = *missing;
         continue;
       }
-      result.tau = finite(section["tau"], method_where + " tau");
+      result.tau = fields::number(section["tau"], method_where + " tau");
       if (!(*result.tau > 0)) throw BalanceError(method_where + " tau is not positive");
-      result.next_rate = finite(section["next_rate"], method_where + " next_rate");
-      if (method != Method::kit) result.loop_gm_error = finite(section["loop_gm_error"], method_where + " loop_gm_error");
+      result.next_rate = fields::number(section["next_rate"], method_where + " next_rate");
+      if (method != Method::kit) result.loop_gm_error = fields::number(section["loop_gm_error"], method_where + " loop_gm_error");
     }
     estimate.loops.push_back(loop);
   }
