@@ -8,6 +8,8 @@
 #include "spice/netlist.h"
 #include "spice/output.h"
 
+#include "toy_latch.h"
+
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -18,6 +20,8 @@
 
 using namespace circuitsettle;
 using namespace circuitsettle::smallsig;
+using circuitsettle::testing::toy_cell;
+using circuitsettle::testing::toy_plan;
 namespace fs = std::filesystem;
 
 namespace {
@@ -55,35 +59,6 @@ std::string error_of(Call call) {
     return error.what();
   }
   return "";
-}
-
-kit::CellDescription toy_cell() {
-  kit::CellDescription cell;
-  cell.cell = "toy_latch";
-  cell.group = "latch";
-  cell.clock_pin = "GATE";
-  cell.clock_edge = kit::Edge::fall;
-  cell.data_pin = "D";
-  cell.output_pin = "Q";
-  cell.roles = {{"Q", "output"}, {"D", "data"}, {"GATE", "clock"}, {"VDD", "power"}, {"VSS", "ground"}};
-  cell.loop_nets = {"qint", "qint_b"};
-  cell.storage_node = "qint";
-  return cell;
-}
-
-BalancePlan toy_plan() {
-  BalancePlan plan;
-  plan.title = "circuitsettle balance point toy_latch tt latch";
-  plan.stamp = "ngspice-45";
-  plan.header = ".lib cornerMOSlv.lib mos_tt\n.temp 25\n.option seed=1";
-  plan.netlist = case_text("toy_latch.sp");
-  plan.cell = toy_cell();
-  plan.subcircuit = spice::parse_subcircuit(plan.netlist, "toy_latch", "toy_latch.sp");
-  plan.corner = "tt";
-  plan.vdd = 1.2;
-  plan.temperature = 25;
-  plan.hold = loop_hold(plan.cell, Loop::latch);
-  return plan;
 }
 
 SweepWindow toy_window() {

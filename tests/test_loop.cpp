@@ -1,6 +1,8 @@
 #include "smallsig/loop.h"
 #include "spice/hash.h"
 
+#include "toy_latch.h"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -8,40 +10,13 @@
 
 using namespace circuitsettle;
 using namespace circuitsettle::smallsig;
+using circuitsettle::testing::toy_cell;
+using circuitsettle::testing::toy_plan;
 namespace fs = std::filesystem;
 
 namespace {
 
 const fs::path kRoot = SOURCE_ROOT;
-
-kit::CellDescription toy_cell() {
-  kit::CellDescription cell;
-  cell.cell = "toy_latch";
-  cell.group = "latch";
-  cell.clock_pin = "GATE";
-  cell.clock_edge = kit::Edge::fall;
-  cell.data_pin = "D";
-  cell.output_pin = "Q";
-  cell.roles = {{"Q", "output"}, {"D", "data"}, {"GATE", "clock"}, {"VDD", "power"}, {"VSS", "ground"}};
-  cell.loop_nets = {"qint", "qint_b"};
-  cell.storage_node = "qint";
-  return cell;
-}
-
-BalancePlan toy_plan() {
-  BalancePlan plan;
-  plan.title = "circuitsettle balance point toy_latch tt latch";
-  plan.stamp = "ngspice-45";
-  plan.header = ".lib cornerMOSlv.lib mos_tt\n.temp 25\n.option seed=1";
-  plan.netlist = spice::read_text(kRoot / "tests/cases/balance/toy_latch.sp");
-  plan.cell = toy_cell();
-  plan.subcircuit = spice::parse_subcircuit(plan.netlist, "toy_latch", "toy_latch.sp");
-  plan.corner = "tt";
-  plan.vdd = 1.2;
-  plan.temperature = 25;
-  plan.hold = loop_hold(plan.cell, Loop::latch);
-  return plan;
-}
 
 // An inverter as one transconductor from in to out with its output conductance and a capacitor
 // to ground at its output
