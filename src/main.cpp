@@ -141,6 +141,24 @@ std::string environment(const char* name) {
   return value;
 }
 
+// What signoff hands a command bench: the corner, its model header and netlist, a run folder
+struct SignoffBench {
+  std::string corner;
+  fs::path header, netlist, work;
+  double vdd = 0, temperature = 0;
+};
+
+SignoffBench signoff_bench() {
+  SignoffBench bench;
+  bench.corner = environment("SIGNOFF_CORNER");
+  bench.header = environment("SIGNOFF_HEADER");
+  bench.netlist = environment("SIGNOFF_NETLIST");
+  bench.work = environment("SIGNOFF_DIR");
+  bench.vdd = parse_number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD");
+  bench.temperature = parse_number(environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP");
+  return bench;
+}
+
 struct Context {
   kit::Kit kit;
   kit::CellDescription cell;
@@ -387,12 +405,12 @@ int command_playback(const Options& options) {
   if (part != "balance" && part != "timing") throw std::runtime_error("--part must be balance or timing, got '" + part + "'");
   bool timing = part == "timing";
   Context context = open_context(options);
-  std::string corner_name = environment("SIGNOFF_CORNER");
-  fs::path header = environment("SIGNOFF_HEADER");
-  fs::path netlist = environment("SIGNOFF_NETLIST");
-  fs::path work = environment("SIGNOFF_DIR");
-  double vdd = parse_number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD");
-  double temperature = parse_number(environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP");
+  auto bench = signoff_bench();
+  const std::string& corner_name = bench.corner;
+  const fs::path& header = bench.header;
+  const fs::path& netlist = bench.netlist;
+  const fs::path& work = bench.work;
+  double vdd = bench.vdd, temperature = bench.temperature;
 
   auto model = meta::read_model(fs::path("models") / corner_name / (context.cell.cell + ".toml"));
   if (std::fabs(model.vdd - vdd) > 1e-9 || std::fabs(model.temperature - temperature) > 1e-9)
@@ -633,18 +651,15 @@ int command_psp_benchmark(const Options& options) {
 int command_kick(const Options& options) {
   Context context = open_context(options);
   auto loop = smallsig::parse_loop(options.get("loop"), "--loop");
-  std::string corner = environment("SIGNOFF_CORNER");
-  fs::path header = environment("SIGNOFF_HEADER");
-  fs::path netlist = environment("SIGNOFF_NETLIST");
-  fs::path work = environment("SIGNOFF_DIR");
-  double vdd = parse_number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD");
-  double temperature = parse_number(environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP");
+  auto bench = signoff_bench();
+  const std::string& corner = bench.corner;
 
-  auto plan = smallsig::included_balance_plan(context.kit, context.cell, corner, loop, vdd, temperature, header, netlist);
-  spice::Runner runner(context.kit, work / "cache", false);
-  auto balance = smallsig::run_balance(plan, runner, spice::read_text("decks/balance_point.sp"), work / "balance");
+  auto plan = smallsig::included_balance_plan(context.kit, context.cell, corner, loop, bench.vdd, bench.temperature,
+                                              bench.header, bench.netlist);
+  spice::Runner runner(context.kit, bench.work / "cache", false);
+  auto balance = smallsig::run_balance(plan, runner, spice::read_text("decks/balance_point.sp"), bench.work / "balance");
   auto kick = smallsig::transistor_kick(plan, balance.point, runner, spice::read_text("decks/balance_kick.sp"),
-                                        work / "kick");
+                                        bench.work / "kick");
 
   std::cout << std::setprecision(10) << "# " << context.cell.cell << " " << smallsig::loop_name(loop) << " at "
             << corner << ": balance " << balance.point.balance << " V, residual " << balance.point.residual_current
@@ -704,15 +719,13 @@ int command_linear_kick(const Options& options) {
   auto loop = smallsig::parse_loop(options.get("loop"), "--loop");
   std::string gate_device = options.get("device");
   auto corners = kit::read_corners("corners.toml");
-  auto corner = kit::find_corner(corners, environment("SIGNOFF_CORNER"));
-  fs::path header = environment("SIGNOFF_HEADER");
-  fs::path netlist = environment("SIGNOFF_NETLIST");
-  fs::path work = environment("SIGNOFF_DIR");
-  double vdd = parse_number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD");
-  double temperature = parse_number(environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP");
+  auto bench = signoff_bench();
+  auto corner = kit::find_corner(corners, bench.corner);
+  const fs::path& work = bench.work;
 
   // The balance of signoff's own netlist, so the linear netlist stands on this circuit's nets and bias
-  auto plan = smallsig::included_balance_plan(context.kit, context.cell, corner.name, loop, vdd, temperature, header, netlist);
+  auto plan = smallsig::included_balance_plan(context.kit, context.cell, corner.name, loop, bench.vdd, bench.temperature,
+                                              bench.header, bench.netlist);
   spice::Runner runner(context.kit, work / "cache", false);
   auto point = smallsig::run_balance(plan, runner, spice::read_text("decks/balance_point.sp"), work / "balance").point;
   auto fits = device::read_device_fits(fs::path("models") / corner.name / "devices.toml");
