@@ -627,16 +627,18 @@ Continuous integration
 
 ``.ci/run`` installs any missing Debian package through ``.ci/install-packages``, which ``make
 check`` and ``make library`` also call, then runs ``make check``: the unit tests,
-``circuitsettle psp-claims``, the CI sample (sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, and every loop
-device fit at tt) from an empty cache, the pending-list check and ``signoff run
-signoff/sample.toml`` whole. The pending check prints ``signoff/pending`` and fails when a row keys
-an accuracy gate (the playback rows, arcs, kit reference or timed paths). signoff's ``[[rebuilt]]``
-check compares the device file that the sample has just written with the committed
-``models/tt/devices.toml``, so a change to the decks, the model or the fit that moves any fitted
-figure must come with a new committed file.
+``circuitsettle psp-claims``, the CI sample from an empty cache, the pending-list check and
+``signoff run signoff/sample.toml`` whole. The sample sweeps and fits sg13g2_dfrbp_1 and
+sg13g2_dlhq_1 at tt, finds the balance of every loop of the five cells at tt, rebuilds every device
+fit at tt and computes the small-signal estimates of both sample cells. The pending check prints
+``signoff/pending`` and fails when a row keys an accuracy gate (the playback, kick and
+linear-netlist rows, arcs, kit reference or timed paths). signoff's ``[[rebuilt]]`` check compares
+the device file that the sample has just written with the committed ``models/tt/devices.toml``, so
+a change to the decks, the model or the fit that moves any fitted figure must come with a new
+committed file.
 
 sg13g2_dlhq_1 is the cell whose rise and fall balance offsets differ most at tt, so the sample
-already holds it and no third cell joins. Three faults are planted by signoff in a copy of the
+already holds it and no third cell joins. Four faults are planted by signoff in a copy of the
 project, each as a patch in ``tests/faults``.
 
 .. list-table::
@@ -659,30 +661,56 @@ project, each as a patch in ``tests/faults``.
      - The fit of sg13g2_dlhq_1 files its rising-data model under the falling edge and the other
        way round. The sweeps are unchanged, so the copy refits its cached sweeps.
      - ``balance_sg13g2_dlhq_1``: the balance offsets lie 71.7 ps apart.
+   * - ``capacitance_1000x``
+     - The kit method of the small-signal assembly takes every drain junction capacitance 1000
+       times too large.
+     - ``kick_sg13g2_dfrbp_1_master``: tau_ss reads 6554 ps while the kick still grows at
+       65.96 ps, an error of 0.99 against the row's 0.03.
 
-``.ci/run`` on a clean clone of commit 10a5453, pinned to two cores (``taskset -c 0,1``) with an
-empty HOME and nothing else running, passed on 2026-12-20 in 49 min 26 s, against the
-specification's 60 minutes. The build, unit tests, ``psp-claims``, the sample's four sweeps and two
-fits and the device sweeps and fits at tt took about 16 min, signoff's playback rows 8 min 40 s and
-the three faults 25 min 9 s. ``signoff run signoff/sample.toml`` ended in SIGNOFF PASS with every
-fault caught on a value. The length-doubled fault then sat on XN8 of the master loop of
-sg13g2_dfrbp_1 and moved its balance by 16.4 ps.
+``.ci/run`` on a clean clone of commit a24d5e1, pinned to two cores (``taskset -c 0,1``) with an
+empty HOME, passed on 2026-12-20 in 34 min 2 s, against the specification's 60 minutes, while
+``signoff run signoff/library.toml`` ran on the other six cores. ``signoff run
+signoff/sample.toml`` ended in SIGNOFF PASS with every fault caught on a value.
 
-A tt sweep of sg13g2_dfrbp_1 took 509 s of CPU in this run against 316.6 s on 2026-12-19, so this
-machine is about 1.6 times slower per core than the one that measured the first budget. The issue
-tracker reports 1679 s for the CI run of the previous landing (commit fb6f613) on the CI machine.
-The margin on this machine is therefore about 10 minutes, and the faults, which rebuild and
-re-sweep a copy, remain the largest item.
+.. list-table:: Parts of that run
+   :header-rows: 1
+
+   * - Part
+     - Wall time
+   * - Build with a cold compiler cache, unit tests, ``psp-claims``
+     - about 4 min
+   * - The sample's four sweeps and two fits
+     - 11 min 30 s
+   * - Balance points of the eight loops at tt
+     - 25 s
+   * - Device sweeps (47.8 s of ngspice CPU) and fits (50.8 s of fit CPU) at tt
+     - about 1 min
+   * - signoff spec rows (playback, kick and linear-netlist benches)
+     - 561 s
+   * - signoff faults
+     - 465 s
+
+Two earlier runs of the same day show what the latest changes saved. The same check on commit
+495fb6e took 48 min 26 s, with 981 s of faults and about 5 min of device fits, because four
+balance fits ran to their step limit and every fault copy rebuilt the binary from nothing. The
+fits now hold a square-root parameter at zero (*Device fits*), and the compiler cache pins the
+locale variables that ccache hashes: signoff sets LC_CTYPE for its fault copies where CI's own
+build has none, so before that pin no fault copy ever hit the cache. A fault copy's rebuild with
+one patched file then takes about 6 s on two cores. The issue tracker reports 2219 s for the CI run
+of the previous landing (commit 3961f33) on the CI machine, against 40 to 52 minutes for nearly the
+same code on this machine's two cores, so this machine is the slower of the two.
 
 Savings in the faults
 ~~~~~~~~~~~~~~~~~~~~~
 
-The faults were the largest item of that run, so three changes cut them. The length-doubled fault
+The faults were the largest item of the CI run on commit 10a5453 (49 min 26 s on this machine's
+two cores, 25 min 9 s of it faults), so three changes cut them. The length-doubled fault
 moved to XN6 of sg13g2_dlhq_1, whose sweeps cost about half a flip-flop's. Playback was split into a
 balance and a timing bench, so both faults on ``balance_sg13g2_dlhq_1`` run the search alone. When
 ccache is installed, CMake compiles through it with its cache in ``build/ccache`` and
 ``CCACHE_BASEDIR`` at the project root. signoff copies ``build/`` into every fault copy, so a copy
-at another path starts with a warm cache and recompiles only what its patch touches.
+at another path starts with a warm cache and recompiles only what its patch touches, once the
+locale variables are pinned as described above.
 
 We timed ``signoff run signoff/sample.toml`` after ``make sample`` on two cores (``taskset -c 6,7``)
 before and after these changes on 2026-12-20, with other jobs on the other six cores. signoff runs
