@@ -18,7 +18,7 @@
 #include "study/study.h"
 #include "smallsig/balance.h"
 #include "smallsig/balance_run.h"
-#include "smallsig/loop.h"
+#include "smallsig/stage.h"
 #include "spice/deck_template.h"
 #include "spice/hash.h"
 #include "spice/netlist.h"
@@ -142,14 +142,8 @@ std::string environment(const char* name) {
 }
 
 // What signoff hands a command bench: the corner, its model header and netlist, a run folder
-struct SignoffBench {
-  std::string corner;
-  fs::path header, netlist, work;
-  double vdd = 0, temperature = 0;
-};
-
-SignoffBench signoff_bench() {
-  SignoffBench bench;
+smallsig::SignoffBench signoff_bench() {
+  smallsig::SignoffBench bench;
   bench.corner = environment("SIGNOFF_CORNER");
   bench.header = environment("SIGNOFF_HEADER");
   bench.netlist = environment("SIGNOFF_NETLIST");
@@ -650,152 +644,31 @@ int command_psp_benchmark(const Options& options) {
 
 int command_kick(const Options& options) {
   Context context = open_context(options);
-  auto loop = smallsig::parse_loop(options.get("loop"), "--loop");
-  auto bench = signoff_bench();
-  const std::string& corner = bench.corner;
-
-  auto plan = smallsig::included_balance_plan(context.kit, context.cell, corner, loop, bench.vdd, bench.temperature,
-                                              bench.header, bench.netlist);
-  spice::Runner runner(context.kit, bench.work / "cache", false);
-  auto balance = smallsig::run_balance(plan, runner, spice::read_text("decks/balance_point.sp"), bench.work / "balance");
-  auto kick = smallsig::transistor_kick(plan, balance.point, runner, spice::read_text("decks/balance_kick.sp"),
-                                        bench.work / "kick");
-
-  std::cout << std::setprecision(10) << "# " << context.cell.cell << " " << smallsig::loop_name(loop) << " at "
-            << corner << ": balance " << balance.point.balance << " V, residual " << balance.point.residual_current
-            << " A, kick over " << kick.points << " samples, " << std::setprecision(4) << kick.cpu_seconds
-            << " s CPU\n"
-            << std::setprecision(8) << "tau_ss_ps = " << kick.tau_ss * 1e12 << "\n"
-            << "tau_kick_ps = " << kick.tau_kick * 1e12 << "\n"
-            << "error = " << kick.error << "\n";
+  smallsig::kick_bench(context.kit, context.cell, smallsig::parse_loop(options.get("loop"), "--loop"), signoff_bench(),
+                       std::cout);
   return 0;
 }
 
 int command_smallsig(const Options& options) {
   Context context = open_context(options);
-  auto corners = kit::read_corners("corners.toml");
-  auto corner = kit::find_corner(corners, options.get("corner"));
-  fs::path devices_file = fs::path("models") / corner.name / "devices.toml";
-  auto fits = device::read_device_fits(devices_file);
-
-  // a failed stage must leave no estimate behind for the study to read
-  fs::path out = smallsig::estimate_file(corner.name, context.cell.cell);
-  fs::remove(out);
-
-  smallsig::CellEstimate estimate;
-  estimate.cell = context.cell.cell;
-  estimate.corner = corner.name;
-  estimate.load = smallsig::kOutputLoad;
-  estimate.devices_sha256 = spice::sha256_file(devices_file);
-  for (auto loop : smallsig::cell_loops(context.cell)) {
-    fs::path balance_path = smallsig::balance_file(corner.name, context.cell.cell, loop);
-    auto point = smallsig::read_balance(balance_path);
-    if (point.corner != corner.name || point.loop != loop)
-      throw std::runtime_error(balance_path.string() + " holds another corner or loop");
-    auto loop_estimate = smallsig::estimate_loop(context.cell, context.subcircuit, point, estimate.load, fits);
-    loop_estimate.balance_sha256 = spice::sha256_file(balance_path);
-    estimate.loops.push_back(loop_estimate);
-
-    std::cout << context.cell.cell << " " << corner.name << " " << smallsig::loop_name(loop) << ":";
-    for (const auto& method : loop_estimate.methods) {
-      std::cout << " " << smallsig::method_name(method.method) << " ";
-      if (method.tau)
-        std::cout << std::setprecision(4) << *method.tau * 1e12 << " ps";
-      else
-        std::cout << "missing (" << method.missing << ")";
-    }
-    std::cout << "\n";
-  }
-
-  std::string text = smallsig::format_estimate(estimate);
-  smallsig::parse_estimate(text, out.string());
-  spice::write_text_atomic(out, text);
-  std::cout << "wrote " << out.string() << "\n";
+  auto corner = kit::find_corner(kit::read_corners("corners.toml"), options.get("corner"));
+  smallsig::write_estimate(context.cell, context.subcircuit, corner, fs::path("models") / corner.name / "devices.toml",
+                           std::cout);
   return 0;
 }
 
 int command_linear_kick(const Options& options) {
   Context context = open_context(options);
-  auto loop = smallsig::parse_loop(options.get("loop"), "--loop");
-  std::string gate_device = options.get("device");
-  auto corners = kit::read_corners("corners.toml");
   auto bench = signoff_bench();
-  auto corner = kit::find_corner(corners, bench.corner);
-  const fs::path& work = bench.work;
-
-  // The balance of signoff's own netlist, so the linear netlist stands on this circuit's nets and bias
-  auto plan = smallsig::included_balance_plan(context.kit, context.cell, corner.name, loop, bench.vdd, bench.temperature,
-                                              bench.header, bench.netlist);
-  spice::Runner runner(context.kit, work / "cache", false);
-  auto point = smallsig::run_balance(plan, runner, spice::read_text("decks/balance_point.sp"), work / "balance").point;
-  auto fits = device::read_device_fits(fs::path("models") / corner.name / "devices.toml");
-  std::string template_text = spice::read_text("decks/linear_kick.sp");
-  std::string stamp = spice::deck_stamp(context.kit, context.kit.model_files("cornerMOSlv.lib"));
-
-  double worst_error = 0, worst_gate = 0;
-  int checked = 0;
-  for (auto method : smallsig::methods()) {
-    if (method == smallsig::Method::kit) continue;
-    std::string name = smallsig::method_name(method);
-    // A method whose fit failed for some size has no small-signal devices to write. It is named
-    // here and in signoff/pending, and the figures cover the methods that have them.
-    smallsig::LinearCheck check;
-    try {
-      check = smallsig::linear_check(plan.cell, plan.subcircuit, point, plan.load, fits, method, gate_device, corner,
-                                     stamp, runner, template_text, work / name);
-    } catch (const device::DeviceError& error) {
-      std::cout << "# " << name << " not checked: " << error.what() << "\n";
-      continue;
-    }
-    ++checked;
-    std::cout << std::setprecision(8) << "# " << name << ": tau_ss " << check.tau_ss * 1e12 << " ps, linear kick "
-              << check.tau_kick * 1e12 << " ps over " << check.points << " samples, error " << check.error
-              << "; " << gate_device << " gate capacitance " << check.gate_capacitance_error << " against the kit\n";
-    worst_error = std::max(worst_error, check.error);
-    worst_gate = std::max(worst_gate, std::fabs(check.gate_capacitance_error));
-  }
-  if (checked == 0) throw std::runtime_error("no fitted method of " + context.cell.cell + " at " + corner.name + " could be checked");
-  std::cout << std::setprecision(8) << "worst_error = " << worst_error << "\n"
-            << "gate_capacitance_error = " << worst_gate << "\n"
-            << "methods = " << checked << "\n";
+  auto corner = kit::find_corner(kit::read_corners("corners.toml"), bench.corner);
+  smallsig::linear_bench(context.kit, context.cell, smallsig::parse_loop(options.get("loop"), "--loop"),
+                         options.get("device"), corner, fs::path("models") / corner.name / "devices.toml", bench,
+                         std::cout);
   return 0;
 }
 
 int command_study(const Options&) {
-  std::vector<std::string> cells;
-  for (const auto& entry : fs::directory_iterator("cells"))
-    if (entry.path().extension() == ".toml") cells.push_back(entry.path().stem().string());
-  std::sort(cells.begin(), cells.end());
-
-  std::vector<study::StudyRow> rows;
-  for (const auto& cell : cells) {
-    auto description = kit::load_cell("cells", cell);
-    for (const auto& corner : kit::read_corners("corners.toml")) {
-      std::optional<smallsig::CellEstimate> estimate;
-      std::string problem;
-      try {
-        estimate = smallsig::read_estimate(smallsig::estimate_file(corner.name, cell));
-      } catch (const std::exception& error) {
-        problem = error.what();
-      }
-      for (auto loop : smallsig::cell_loops(description)) {
-        study::StudyRow row;
-        row.cell = cell;
-        row.corner = corner.name;
-        row.loop = loop;
-        row.problem = problem;
-        if (estimate) {
-          if (const auto* found = estimate->loop(loop))
-            row.estimate = *found;
-          else
-            row.problem = "the estimate has no " + smallsig::loop_name(loop) + " loop";
-        }
-        // the offset sweep times the loop that goes metastable at the active or closing edge
-        if (loop != smallsig::Loop::slave) row.transient = meta::read_model(fs::path("models") / corner.name / (cell + ".toml"));
-        rows.push_back(row);
-      }
-    }
-  }
+  auto rows = study::collect_rows("cells", "corners.toml", "models");
   spice::write_text_atomic("build/study/study.csv", study::format_csv(rows));
   std::cout << study::format_study(rows);
   return 0;

@@ -1,5 +1,7 @@
 #include "study/study.h"
 
+#include "kit/cells.h"
+#include "kit/corners.h"
 #include "meta/report.h"
 
 #include <algorithm>
@@ -42,6 +44,45 @@ const meta::SideModel& side_of(const meta::EdgeRecord& edge, meta::Side side) {
 bool has_reference(const StudyRow& row) { return row.transient && row.estimate; }
 
 }  // namespace
+
+std::vector<StudyRow> collect_rows(const std::filesystem::path& cells_dir, const std::filesystem::path& corners_file,
+                                   const std::filesystem::path& models_dir) {
+  std::vector<std::string> cells;
+  for (const auto& entry : std::filesystem::directory_iterator(cells_dir))
+    if (entry.path().extension() == ".toml") cells.push_back(entry.path().stem().string());
+  std::sort(cells.begin(), cells.end());
+
+  std::vector<StudyRow> rows;
+  for (const auto& cell : cells) {
+    auto description = kit::load_cell(cells_dir, cell);
+    for (const auto& corner : kit::read_corners(corners_file)) {
+      std::optional<smallsig::CellEstimate> estimate;
+      std::string problem;
+      try {
+        estimate = smallsig::read_estimate(smallsig::estimate_file(corner.name, cell));
+      } catch (const std::exception& error) {
+        problem = error.what();
+      }
+      for (auto loop : smallsig::cell_loops(description)) {
+        StudyRow row;
+        row.cell = cell;
+        row.corner = corner.name;
+        row.loop = loop;
+        row.problem = problem;
+        if (estimate) {
+          if (const auto* found = estimate->loop(loop))
+            row.estimate = *found;
+          else
+            row.problem = "the estimate has no " + smallsig::loop_name(loop) + " loop";
+        }
+        // the offset sweep times the loop that goes metastable at the active or closing edge
+        if (loop != smallsig::Loop::slave) row.transient = meta::read_model(models_dir / corner.name / (cell + ".toml"));
+        rows.push_back(row);
+      }
+    }
+  }
+  return rows;
+}
 
 double reference_tau(const meta::ModelFile& model) {
   auto slopes = deep_slopes(model);

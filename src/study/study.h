@@ -3,6 +3,7 @@
 #include "meta/model_file.h"
 #include "smallsig/estimate.h"
 
+#include <filesystem>
 #include <optional>
 #include <string>
 #include <vector>
@@ -18,6 +19,12 @@ struct StudyRow {
   std::optional<smallsig::LoopEstimate> estimate;
   std::string problem;  // why the estimate or the transient model is missing
 };
+
+// Every cell of cells_dir at every corner of corners_file, each loop a row: the estimate from
+// build/study where there is one (or the reason there is none) and the transient model from
+// models_dir for master and latch rows
+std::vector<StudyRow> collect_rows(const std::filesystem::path& cells_dir, const std::filesystem::path& corners_file,
+                                   const std::filesystem::path& models_dir);
 
 // Reference for the small-signal tau: the mean of the deep slopes of both sides of both data
 // edges, because the linearised loop describes the balance point itself, where the sweeps end
