@@ -423,6 +423,11 @@ As at tt before, the largest ratios sit at the shallow end of a band, where the 
 The balance errors are a few times 1e-23 s, half the played bracket, because the model and the
 playback run the same deck on the same netlist text.
 
+A second run on the same day, after playback was split into a balance and a timing bench and the
+kick and linear-netlist rows were added (commit a24d5e1, 47 min 2 s on ``taskset -c 2-7`` beside a
+CI run on the other two cores), gave the same playback figures to the digits above and passed all
+27 rows at all five corners. Its small-signal rows are in ``doc/study.rst``.
+
 Cost
 ~~~~
 

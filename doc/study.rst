@@ -117,8 +117,11 @@ kit's cgg + cgsol + cgdol at its balance bias.
      - 0.024 (worst of the four fits)
      - 0.3
 
-The other loops at tt, run by hand through the same command, gave 0.21 % (sg13g2_dllrq_1), 0.52 %
-and 0.02 % (master and slave of sg13g2_sdfbbp_1) and 0.17 % (slave of sg13g2_dfrbpq_2).
+``signoff run signoff/library.toml`` holds every loop of the five cells to the kick row and both
+latches to the linear-netlist and gate-capacitance rows at all five corners. Its run of 2026-12-20
+(commit a24d5e1) passed every row: the largest kick error was 0.71 % (sg13g2_dlhq_1 at ss), the
+largest linear-netlist error 0.028 % (sg13g2_dllrq_1 at ff) and the largest gate-capacitance error
+3.2 % (XN7 of sg13g2_dllrq_1 at fs).
 
 Findings
 --------
