@@ -122,11 +122,11 @@ pending-check: $(BIN)
 	@cat signoff/pending
 	$(BIN) pending --check signoff/pending
 
-# Steps run one after another: signoff must judge what sample has just built
 # Debian packages of the build and the checks, installed only when one is missing
 packages:
 	.ci/install-packages build
 
+# Steps run one after another: signoff must judge what sample has just built
 check: packages
 	$(MAKE) test
 	$(BIN) psp-claims

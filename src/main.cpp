@@ -401,13 +401,10 @@ int command_playback(const Options& options) {
   Context context = open_context(options);
   auto bench = signoff_bench();
   const std::string& corner_name = bench.corner;
-  const fs::path& header = bench.header;
-  const fs::path& netlist = bench.netlist;
-  const fs::path& work = bench.work;
-  double vdd = bench.vdd, temperature = bench.temperature;
+  const double vdd = bench.vdd;
 
   auto model = meta::read_model(fs::path("models") / corner_name / (context.cell.cell + ".toml"));
-  if (std::fabs(model.vdd - vdd) > 1e-9 || std::fabs(model.temperature - temperature) > 1e-9)
+  if (std::fabs(model.vdd - vdd) > 1e-9 || std::fabs(model.temperature - bench.temperature) > 1e-9)
     throw std::runtime_error("the model of corner " + corner_name + " was made at another supply or temperature");
   auto corners = kit::read_corners("corners.toml");
   auto corner = kit::find_corner(corners, corner_name);
@@ -415,15 +412,15 @@ int command_playback(const Options& options) {
   std::vector<meta::BenchPlan> plans;
   std::vector<spice::RunJob> jobs;
   for (const auto& edge : model.edges) {
-    auto plan = meta::playback_plan(context.kit, context.cell, corner, model, edge, vdd, header, netlist);
+    auto plan = meta::playback_plan(context.kit, context.cell, corner, model, edge, vdd, bench.header, bench.netlist);
     plan.time_points = timing;
     jobs.push_back({meta::render_bench(plan, spice::read_text("decks/meta_sweep.sp")),
-                    work / ("playback_" + kit::edge_name(edge.edge))});
+                    bench.work / ("playback_" + kit::edge_name(edge.edge))});
     plans.push_back(plan);
   }
 
   int parallel = static_cast<int>(options.number("jobs", "2"));
-  spice::Runner runner(context.kit, work / "cache", false);
+  spice::Runner runner(context.kit, bench.work / "cache", false);
   auto results = runner.run_all(jobs, parallel);
 
   meta::PlaybackFigures figures;
@@ -588,11 +585,10 @@ int command_devices(const Options& options) {
   std::string text = device::format_device_fits(corner.name, fits);
   spice::write_text_atomic(model_file, text);
   device::read_device_fits(model_file);
-  // A failed fit is written to the file with its reason, and the methods that need it say so
-  // downstream, so it does not fail the corner
+  // The file keeps a failed fit with its reason for a look, and the corner fails
   std::cout << "wrote " << model_file.string() << (failed ? ", with " + std::to_string(failed) + " failed fits" : "")
             << "\n";
-  return 0;
+  return failed ? 1 : 0;
 }
 
 int command_balance(const Options& options) {

@@ -9,7 +9,6 @@
 #include <algorithm>
 #include <cmath>
 #include <ctime>
-#include <time.h>
 #include <functional>
 #include <iomanip>
 #include <limits>
@@ -28,6 +27,7 @@ double thread_cpu_seconds() {
   clock_gettime(CLOCK_THREAD_CPUTIME_ID, &now);
   return static_cast<double>(now.tv_sec) + 1e-9 * static_cast<double>(now.tv_nsec);
 }
+
 // Voltage step of the numerical capacitances, V
 constexpr double kChargeStep = 1e-4;
 
@@ -314,6 +314,8 @@ BiasError bias_error(const psp::Parameters& parameters, psp::CurrentPath path, c
     gds = smallsig::central_difference([&](double vd) { return current(bias.vg, vd); }, bias.vd);
   } catch (const psp::ModelError& error) {
     throw DeviceError(where + ": the model refuses the balance bias: " + error.what());
+  } catch (const smallsig::NetworkError& error) {
+    throw DeviceError(where + ": no derivative at the balance bias: " + error.what());
   }
   auto relative = [&](double model, double kit, const char* name) {
     if (kit == 0 || !std::isfinite(kit))

@@ -86,16 +86,8 @@ void linear_bench(const kit::Kit& kit, const kit::CellDescription& cell, Loop lo
   for (auto method : methods()) {
     if (method == Method::kit) continue;
     std::string name = method_name(method);
-    // A method whose fit failed for one of the cell's sizes has no small-signal devices to write.
-    // It is named here, and the figures cover the methods that have them.
-    LinearCheck check;
-    try {
-      check = linear_check(plan.cell, plan.subcircuit, point, plan.load, fits, method, gate_device, corner, stamp,
-                           runner, template_text, bench.work / name);
-    } catch (const device::DeviceError& error) {
-      out << "# " << name << " not checked: " << error.what() << "\n";
-      continue;
-    }
+    auto check = linear_check(plan.cell, plan.subcircuit, point, plan.load, fits, method, gate_device, corner, stamp,
+                              runner, template_text, bench.work / name);
     ++checked;
     out << std::setprecision(8) << "# " << name << ": tau_ss " << check.tau_ss * 1e12 << " ps, linear kick "
         << check.tau_kick * 1e12 << " ps over " << check.points << " samples, error " << check.error << "; "
@@ -103,7 +95,6 @@ void linear_bench(const kit::Kit& kit, const kit::CellDescription& cell, Loop lo
     worst_error = std::max(worst_error, check.error);
     worst_gate = std::max(worst_gate, std::fabs(check.gate_capacitance_error));
   }
-  if (checked == 0) throw BalanceError("no fitted method of " + cell.cell + " at " + corner.name + " could be checked");
   out << std::setprecision(8) << "worst_error = " << worst_error << "\n"
       << "gate_capacitance_error = " << worst_gate << "\n"
       << "methods = " << checked << "\n";

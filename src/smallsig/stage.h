@@ -31,7 +31,8 @@ void kick_bench(const kit::Kit& kit, const kit::CellDescription& cell, Loop loop
                 std::ostream& out);
 
 // Every fitted method's small-signal devices at the balance of signoff's netlist as a linear
-// netlist, against the C++ eigenvalue, and one transistor's gate capacitance against the kit's
+// netlist, against the C++ eigenvalue, and one transistor's gate capacitance against the kit's. A
+// method whose fit failed for one of the cell's sizes fails the bench.
 void linear_bench(const kit::Kit& kit, const kit::CellDescription& cell, Loop loop, const std::string& gate_device,
                   const kit::Corner& corner, const std::filesystem::path& devices_file, const SignoffBench& bench,
                   std::ostream& out);
