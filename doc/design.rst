@@ -701,7 +701,8 @@ balance fits ran to their step limit and every fault copy rebuilt the binary fro
 fits now hold a square-root parameter at zero (*Device fits*), and the compiler cache pins the
 locale variables that ccache hashes: signoff sets LC_CTYPE for its fault copies where CI's own
 build has none, so before that pin no fault copy ever hit the cache. A fault copy's rebuild with
-one patched file then takes about 6 s on two cores. The issue tracker reports 2219 s for the CI run
+one patched file then took 5.9 s on two cores (``make build/circuitsettle`` in a copy of a CI
+clone run under signoff's environment, timed once). The issue tracker reports 2219 s for the CI run
 of the previous landing (commit 3961f33) on the CI machine, against 40 to 52 minutes for nearly the
 same code on this machine's two cores, so this machine is the slower of the two.
 

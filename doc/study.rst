@@ -23,7 +23,8 @@ drain current of a transistor enters G as
     dId = gm dVg + gds dVd + gmb dVb - (gm + gds + gmb) dVs
 
 for both polarities, because PSP 103 reports the signed derivatives of the current into the drain
-(checked against 1 mV differences of the kit's own current at one bias of each polarity). PSP
+(checked against 1 mV differences of the kit's own current at one bias of each polarity, in a
+one-off run that was not kept). PSP
 reports cxy = -dQx/dVy off the diagonal, so the intrinsic matrix enters C with that sign turned
 round. The overlaps are placed gate to source and gate to drain, and the junctions source to bulk
 and drain to bulk. Eigen's generalised solver gives G v = -lambda C v, and tau_ss = 1 / lambda for
@@ -83,19 +84,21 @@ one-off trial that was not kept, gave 63.9 ps, because the slowest stable mode (
 ``next_rate`` of the estimate file) was still dying away. Neither the step ceiling
 (1 ps) nor the stop (20 mV off the balance, or 10 ns) depends on tau_ss, so a wrong tau_ss cannot
 coarsen the run that judges it. The ``capacitance_1000x`` fault multiplies every drain junction
-capacitance of the kit method by 1000; tau_ss then reads 6554 ps while the kick still grows at
-65.96 ps, and the row fails on 0.99 against its 0.03.
+capacitance of the kit method by 1000. The bench run by hand on the patched binary printed tau_ss
+6554 ps against a kick of 65.96 ps, and in every CI run below the row fails on 0.99 against its
+0.03.
 
 The fitted methods cannot run as transistors in ngspice, so ``circuitsettle linear-kick`` writes
 their small-signal devices as a linear netlist on the cell's own nets and lets ngspice do the nodal
 assembly: G elements for gm, gds and gmb, capacitors for the reciprocal part of each intrinsic
 matrix, B sources with ddt() for the rest, and capacitors for the overlap and junction constants.
-ngspice 45 accepts the negative two-terminal capacitors that the reciprocal part can hold. Kicked
+ngspice 45 accepts the negative two-terminal capacitors that the reciprocal part can hold (an RC
+probe with 2 pF and -1 pF on one node settled with the 1 pF time constant). Kicked
 along the C++ mode, the netlist must grow at the C++ eigenvalue within 1 %. The same bench holds
 the fitted gate capacitance of XN7 (intrinsic dQg/dVg plus both fitted overlaps) within 30 % of the
 kit's cgg + cgsol + cgdol at its balance bias.
 
-.. list-table:: Checks at tt, ``signoff run`` on 2026-12-20
+.. list-table:: Checks at tt, ``signoff run signoff/sample.toml`` in ``.ci/run`` on commit 24f970f (2026-12-20)
    :header-rows: 1
 
    * - Row
@@ -207,12 +210,13 @@ either (``signoff/pending`` says so under the MTBF row).
 Cost
 ----
 
-The balance points of all 40 loops took about 2 minutes on two cores (``make -j2 balance``), 1.4 to
+The balance points of all 40 loops took about 2 minutes on two cores (``make -j2 balance`` on
+2026-12-20 as the stage was built), 1.4 to
 4.4 s of ngspice CPU per coarse deck, 1.8 to 5.2 s per fine deck and 0.2 to 0.9 s per op. One call
 of ``circuitsettle smallsig`` for a cell and corner takes well under a second. The device fits that
-the fitted methods need take 40 to 67 s of fit CPU per corner (``doc/device_fits.rst``). The kick
-bench adds one transient of 0.8 to 2.3 s of ngspice CPU to its own balance decks, and the
-linear-netlist bench four linear transients of under a second each.
+the fitted methods need take 40 to 67 s of fit CPU per corner (``doc/device_fits.rst``). In the
+library sign-off above, the kick bench's transient took 0.73 to 4.1 s of ngspice CPU on top of its
+own balance decks, and the linear-netlist bench adds four linear transients.
 
 Tables
 ------
