@@ -1,8 +1,8 @@
 #include "device/sweep.h"
 #include "kit/cells.h"
 #include "kit/kit.h"
-#include "smallsig/balance.h"
-#include "smallsig/balance_run.h"
+#include "balance/balance.h"
+#include "balance/balance_run.h"
 #include "spice/deck_template.h"
 #include "spice/hash.h"
 #include "spice/netlist.h"
@@ -19,7 +19,7 @@
 #include <vector>
 
 using namespace circuitsettle;
-using namespace circuitsettle::smallsig;
+using namespace circuitsettle::balance;
 using circuitsettle::testing::toy_cell;
 using circuitsettle::testing::toy_plan;
 namespace fs = std::filesystem;
@@ -113,7 +113,7 @@ BalancePoint sample_point() {
     device.gds = 6.9545879624840493e-06 * (i + 2);
     device.gmb = 1.8153575919202750e-05 + i * 1e-9;
     double value = 1.1e-16 * (i + 1);
-    for (const auto& op_value : device::operating_values()) {
+    for (const auto& op_value : balance::operating_values()) {
       device.op.*op_value.member = value;
       value *= -1.0371;
     }
@@ -404,7 +404,7 @@ TEST(BalanceFile, RoundTripKeepsEveryValue) {
     EXPECT_EQ(b.gm, a.gm);
     EXPECT_EQ(b.gds, a.gds);
     EXPECT_EQ(b.gmb, a.gmb);
-    for (const auto& value : device::operating_values()) EXPECT_EQ(b.op.*value.member, a.op.*value.member) << value.name;
+    for (const auto& value : balance::operating_values()) EXPECT_EQ(b.op.*value.member, a.op.*value.member) << value.name;
   }
 }
 

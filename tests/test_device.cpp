@@ -5,7 +5,7 @@
 #include "device/sweep.h"
 #include "kit/corners.h"
 #include "kit/kit.h"
-#include "smallsig/balance.h"
+#include "balance/balance.h"
 #include "spice/deck_template.h"
 #include "spice/hash.h"
 #include "spice/netlist.h"
@@ -50,7 +50,7 @@ const KitRun& kit_run(const std::string& id) {
   // ctest runs each test in its own process, several at once, so every process runs in its own
   // folder and they share a cache
   fs::path dir = kRoot / "build/test_scratch/device" / (id + "_" + std::to_string(::getpid()));
-  spice::Runner runner(kit, kRoot / "build/test_scratch/device_cache");
+  spice::Runner runner(kit.simulator(), kRoot / "build/test_scratch/device_cache");
   run.iv_output = runner
                       .run(render_device_deck(run.plan, DeckKind::iv, spice::read_text(kRoot / "decks/device_iv.sp")),
                            dir / "iv")
@@ -349,7 +349,7 @@ TEST(DeviceSweep, CurrentMatchesASeparateOperatingPoint) {
                        "\nvs s 0 0\nvb b 0 " + spice::exact(point.vb) + "\nx1 d g s b " + run.plan.device.model + " " +
                        run.plan.device.instance_line() +
                        "\n.control\nset num_threads=1\nset numdgt=17\nop\nlet id = -i(vd)\nprint id\nquit 0\n.endc\n.end\n";
-    spice::Runner runner(kit, kRoot / "build/test_scratch/device_cache", false);
+    spice::Runner runner(kit.simulator(), kRoot / "build/test_scratch/device_cache", false);
     fs::path dir = kRoot / "build/test_scratch/device" / ("op_" + id + "_" + std::to_string(::getpid()));
     auto result = runner.run(deck, dir);
     fs::remove_all(dir);
@@ -1294,9 +1294,9 @@ TEST(BalanceWindow, ConductingFrame) {
 
 namespace {
 
-smallsig::DeviceAtBalance balance_device(const std::string& name, const std::string& model, const std::string& w,
+balance::DeviceAtBalance balance_device(const std::string& name, const std::string& model, const std::string& w,
                                          const std::string& ng) {
-  smallsig::DeviceAtBalance device;
+  balance::DeviceAtBalance device;
   device.name = name;
   device.model = model;
   device.parameters = {{"w", w}, {"l", "130.00n"}, {"ng", ng}, {"m", "1"}, {"as", "1.428e-13"},
@@ -1314,9 +1314,9 @@ smallsig::DeviceAtBalance balance_device(const std::string& name, const std::str
   return device;
 }
 
-smallsig::BalancePoint balance_point(const std::string& cell, const std::string& corner, smallsig::Loop loop,
-                                     const std::vector<smallsig::DeviceAtBalance>& devices) {
-  smallsig::BalancePoint point;
+balance::BalancePoint balance_point(const std::string& cell, const std::string& corner, balance::Loop loop,
+                                     const std::vector<balance::DeviceAtBalance>& devices) {
+  balance::BalancePoint point;
   point.cell = cell;
   point.corner = corner;
   point.loop = loop;
@@ -1344,20 +1344,20 @@ TEST(BalancePoints, MissingFileIsRefused) {
   try {
     read_balance_points({cell}, "tt", root);
     ADD_FAILURE() << "a missing balance file was read";
-  } catch (const smallsig::BalanceError& error) {
+  } catch (const balance::BalanceError& error) {
     EXPECT_NE(std::string(error.what()).find("cell.latch.toml"), std::string::npos) << error.what();
     EXPECT_NE(std::string(error.what()).find("circuitsettle balance"), std::string::npos) << error.what();
   }
 
-  auto point = balance_point("cell", "tt", smallsig::Loop::latch,
+  auto point = balance_point("cell", "tt", balance::Loop::latch,
                              {balance_device("XN1", "sg13_lv_nmos", "420.00n", "1")});
-  spice::write_text_atomic(root / smallsig::balance_file("tt", "cell", smallsig::Loop::latch),
-                           smallsig::format_balance(point));
+  spice::write_text_atomic(root / balance::balance_file("tt", "cell", balance::Loop::latch),
+                           balance::format_balance(point));
   ASSERT_EQ(read_balance_points({cell}, "tt", root).size(), 1u);
   // a file of another corner under this corner's name
   point.corner = "ss";
-  spice::write_text_atomic(root / smallsig::balance_file("tt", "cell", smallsig::Loop::latch),
-                           smallsig::format_balance(point));
+  spice::write_text_atomic(root / balance::balance_file("tt", "cell", balance::Loop::latch),
+                           balance::format_balance(point));
   EXPECT_THROW(read_balance_points({cell}, "tt", root), DeviceError);
   fs::remove_all(root);
 }
@@ -1368,17 +1368,17 @@ TEST(BalancePoints, EveryListedTransistorBySize) {
   auto n1 = balance_device("XN1", "sg13_lv_nmos", "1.48u", "2");
   auto n2 = balance_device("XN2", "sg13_lv_nmos", "420.00n", "1");
   EXPECT_EQ(size_id(n1.model, n1.parameters, "XN1"), "nmos_w1480n_l130n_ng2");
-  auto biases = balance_biases(devices, {balance_point("cell", "tt", smallsig::Loop::latch, {n2, n1})});
+  auto biases = balance_biases(devices, {balance_point("cell", "tt", balance::Loop::latch, {n2, n1})});
   ASSERT_EQ(biases.size(), 2u);
   ASSERT_EQ(biases.at("nmos_w1480n_l130n_ng2").size(), 1u);
   EXPECT_EQ(biases.at("nmos_w1480n_l130n_ng2")[0].name, "XN1");
   EXPECT_EQ(biases.at("nmos_w420n_l130n")[0].loop, "latch");
 
-  EXPECT_THROW(balance_biases(devices, {balance_point("cell", "tt", smallsig::Loop::latch, {n2})}), DeviceError);
+  EXPECT_THROW(balance_biases(devices, {balance_point("cell", "tt", balance::Loop::latch, {n2})}), DeviceError);
   auto resized = balance_device("XN1", "sg13_lv_nmos", "1.48u", "1");
-  EXPECT_THROW(balance_biases(devices, {balance_point("cell", "tt", smallsig::Loop::latch, {n2, resized})}),
+  EXPECT_THROW(balance_biases(devices, {balance_point("cell", "tt", balance::Loop::latch, {n2, resized})}),
                DeviceError);
-  auto point = balance_point("cell", "tt", smallsig::Loop::latch, {n1, n2});
+  auto point = balance_point("cell", "tt", balance::Loop::latch, {n1, n2});
   EXPECT_THROW(balance_biases(devices, {point, point}), DeviceError);
   EXPECT_THROW(balance_biases(devices, {}), DeviceError);
 }
@@ -1419,7 +1419,7 @@ TEST(BiasError, MatchesAHandCalculation) {
     device.ids = -id / 0.9;
     device.gm = gm / 0.8;
     device.gds = gds / 1.25;
-    auto bias = balance_bias(device, "sg13g2_dlhq_1", smallsig::Loop::latch, {"qint", "qint_b"});
+    auto bias = balance_bias(device, "sg13g2_dlhq_1", balance::Loop::latch, {"qint", "qint_b"});
     EXPECT_DOUBLE_EQ(bias.id, id / 0.9);
     EXPECT_FALSE(bias.loop_gate);
     EXPECT_NEAR(bias.magnitudes.vgs, 0.6, 1e-12);
@@ -1429,9 +1429,9 @@ TEST(BiasError, MatchesAHandCalculation) {
     EXPECT_NEAR(error.gds, 0.25, 1e-9) << path_name(path);
 
     device.gate = "qint_b";
-    EXPECT_TRUE(balance_bias(device, "sg13g2_dlhq_1", smallsig::Loop::latch, {"qint", "qint_b"}).loop_gate);
+    EXPECT_TRUE(balance_bias(device, "sg13g2_dlhq_1", balance::Loop::latch, {"qint", "qint_b"}).loop_gate);
     device.ids = 0;
-    EXPECT_THROW(bias_error(p, path, balance_bias(device, "sg13g2_dlhq_1", smallsig::Loop::latch, {"qint", "qint_b"})),
+    EXPECT_THROW(bias_error(p, path, balance_bias(device, "sg13g2_dlhq_1", balance::Loop::latch, {"qint", "qint_b"})),
                  DeviceError);
   }
 }

@@ -1,6 +1,7 @@
 #include "kit/cells.h"
 #include "kit/corners.h"
 #include "kit/kit.h"
+#include "kit/liberty.h"
 #include "spice/hash.h"
 #include "spice/netlist.h"
 

@@ -9,6 +9,7 @@
 #include <filesystem>
 
 using namespace circuitsettle;
+using namespace circuitsettle::balance;
 using namespace circuitsettle::smallsig;
 using circuitsettle::testing::toy_cell;
 using circuitsettle::testing::toy_plan;

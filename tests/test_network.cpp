@@ -17,6 +17,7 @@
 #include <vector>
 
 using namespace circuitsettle;
+using namespace circuitsettle::balance;
 using namespace circuitsettle::smallsig;
 namespace fs = std::filesystem;
 
@@ -268,28 +269,6 @@ TEST(NetworkEigen, ModeThatMissesTheStorageNodeThrows) {
   EXPECT_NE(error_of([&] { growth(assemble(network), "q"); }).find("q is not a kept net"), std::string::npos);
 }
 
-// Differences
-
-TEST(NetworkDifference, LinearChargeGivesItsCapacitance) {
-  double c = 3.7e-15;
-  EXPECT_NEAR(central_difference([&](double v) { return c * v; }, 0.6) / c - 1, 0, 1e-12);
-  EXPECT_NEAR(central_difference([&](double v) { return c * v; }, -0.45) / c - 1, 0, 1e-12);
-}
-
-TEST(NetworkDifference, CubicGivesItsDerivativePlusTheStepTerm) {
-  // (f(x + h) - f(x - h)) / 2h = 3x^2 + h^2 for f = x^3
-  double x = 0.6, h = kDifferenceStep;
-  EXPECT_NEAR(central_difference([](double v) { return v * v * v; }, x), 3 * x * x + h * h, 1e-12);
-  EXPECT_NEAR(central_difference([](double v) { return v * v * v; }, x, 1e-2), 3 * x * x + 1e-4, 1e-12);
-}
-
-TEST(NetworkDifference, BadStepOrFunctionThrows) {
-  EXPECT_THROW(central_difference([](double v) { return v; }, 0.6, 0), NetworkError);
-  EXPECT_THROW(central_difference([](double v) { return v; }, 0.6, -1e-3), NetworkError);
-  EXPECT_THROW(central_difference([](double v) { return v; }, kNaN), NetworkError);
-  EXPECT_THROW(central_difference([](double v) { return v > 0.6 ? kNaN : v; }, 0.6), NetworkError);
-}
-
 // Stamps
 
 TEST(NetworkStamp, KitStampSignsAndPlacements) {
@@ -360,8 +339,8 @@ DeviceAtBalance balance_device(const std::string& model, double vg, double vd, d
   return device;
 }
 
-FittedDevice fitted_device(psp::Channel channel) {
-  FittedDevice fitted;
+device::FittedDevice fitted_device(psp::Channel channel) {
+  device::FittedDevice fitted;
   fitted.current.channel = channel;
   fitted.current.width = 0.42e-6;
   fitted.current.length = 0.13e-6;
@@ -637,13 +616,13 @@ TEST(NetworkNetlist, NgspiceKickGrowsAtTheAssembledRate) {
 
   auto kit = kit::open_kit("ihp-sg13g2");
   auto corner = kit::find_corner(kit::read_corners(fs::path(SOURCE_ROOT) / "corners.toml"), "tt");
-  auto plan = kick_plan(network, result, "a", corner, spice::deck_stamp(kit, kit.model_files("cornerMOSlv.lib")));
+  auto plan = kick_plan(network, result, "a", corner, spice::deck_stamp(kit.simulator(), kit.model_files("cornerMOSlv.lib")));
   std::string deck = render_linear_kick(plan, spice::read_text(fs::path(SOURCE_ROOT) / "decks/linear_kick.sp"));
   EXPECT_NE(deck.find("\n.ic v(a)=" + spice::exact(1e-6) + "\n"), std::string::npos);
   EXPECT_NE(deck.find("\ncids_xn_b b 0 -"), std::string::npos);  // a negative reciprocal capacitor
 
   fs::path dir = scratch("linear_kick");
-  spice::Runner runner(kit, dir / "cache", false);
+  spice::Runner runner(kit.simulator(), dir / "cache", false);
   auto run = runner.run(deck, dir / "run");
   auto samples = read_kick(spice::parse_output(run.output, "linear_kick"), "linear_kick");
   auto fit = fit_kick_growth(samples.time, samples.departure);

@@ -1,8 +1,8 @@
-#include "flow/pending.h"
+#include "study/pending.h"
 
 #include <gtest/gtest.h>
 
-using namespace circuitsettle::flow;
+using namespace circuitsettle::study;
 
 TEST(Pending, ReadsRowsAndSkipsComments) {
   auto rows = parse_pending("# open items\n\ncircuitsettle:cells:sg13g2_dllrq_1   not characterised yet\n", "case");

@@ -1,4 +1,5 @@
 #include "psp/claims.h"
+#include "psp/difference.h"
 #include "psp/model.h"
 
 #include <gtest/gtest.h>
@@ -332,4 +333,26 @@ TEST(PspClaims, BenchmarkCount) {
   Benchmark benchmark = run_benchmark(1);
   EXPECT_EQ(benchmark.evaluations, 1407);
   EXPECT_EQ(benchmark.current_calls, 441);
+}
+
+// Differences
+
+TEST(PspDifference, LinearChargeGivesItsCapacitance) {
+  double c = 3.7e-15;
+  EXPECT_NEAR(central_difference([&](double v) { return c * v; }, 0.6) / c - 1, 0, 1e-12);
+  EXPECT_NEAR(central_difference([&](double v) { return c * v; }, -0.45) / c - 1, 0, 1e-12);
+}
+
+TEST(PspDifference, CubicGivesItsDerivativePlusTheStepTerm) {
+  // (f(x + h) - f(x - h)) / 2h = 3x^2 + h^2 for f = x^3
+  double x = 0.6, h = kDifferenceStep;
+  EXPECT_NEAR(central_difference([](double v) { return v * v * v; }, x), 3 * x * x + h * h, 1e-12);
+  EXPECT_NEAR(central_difference([](double v) { return v * v * v; }, x, 1e-2), 3 * x * x + 1e-4, 1e-12);
+}
+
+TEST(PspDifference, BadStepOrFunctionThrows) {
+  EXPECT_THROW(central_difference([](double v) { return v; }, 0.6, 0), DifferenceError);
+  EXPECT_THROW(central_difference([](double v) { return v; }, 0.6, -1e-3), DifferenceError);
+  EXPECT_THROW(central_difference([](double v) { return v; }, kNaN), DifferenceError);
+  EXPECT_THROW(central_difference([](double v) { return v > 0.6 ? kNaN : v; }, 0.6), DifferenceError);
 }

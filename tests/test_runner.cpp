@@ -28,7 +28,7 @@ std::string case_text(const std::string& name) { return spice::read_text(fs::pat
 TEST(Runner, FailingTransientSpoilsOnlyItsOwnPoint) {
   auto kit = kit::open_kit("ihp-sg13g2");
   fs::path dir = scratch("two_transients");
-  spice::Runner runner(kit, dir / "cache");
+  spice::Runner runner(kit.simulator(), dir / "cache");
   for (int failing : {0, 1}) {
     std::string name = failing == 0 ? "two_transients_fail_first.sp" : "two_transients_fail_second.sp";
     auto result = runner.run(case_text(name), dir / name);
@@ -45,7 +45,7 @@ TEST(Runner, FailingTransientSpoilsOnlyItsOwnPoint) {
 TEST(Runner, CacheReturnsTheSameOutputAndSkipsFailedRuns) {
   auto kit = kit::open_kit("ihp-sg13g2");
   fs::path dir = scratch("cache");
-  spice::Runner runner(kit, dir / "cache");
+  spice::Runner runner(kit.simulator(), dir / "cache");
   std::string deck = "* cache probe\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet i = -v1#branch\necho \"current = $&i\"\nquit 0\n.endc\n.end\n";
   auto fresh = runner.run(deck, dir / "first");
   EXPECT_FALSE(fresh.from_cache);
@@ -68,7 +68,7 @@ TEST(Runner, CacheReturnsTheSameOutputAndSkipsFailedRuns) {
 TEST(Runner, RunsNgspiceWithOneThreadAndItsOwnFolder) {
   auto kit = kit::open_kit("ihp-sg13g2");
   fs::path dir = scratch("folder");
-  spice::Runner runner(kit, dir / "cache", false);
+  spice::Runner runner(kit.simulator(), dir / "cache", false);
   std::string deck = "* folder probe\nv1 a 0 1\nr1 a 0 1k\n.control\nset num_threads=1\nop\nquit 0\n.endc\n.end\n";
   runner.run(deck, dir / "run");
   EXPECT_TRUE(fs::exists(dir / "run/.spiceinit"));

@@ -33,7 +33,7 @@ meta::ModelFile model_with(const std::string& cell, std::array<double, 4> deep) 
 
 smallsig::LoopEstimate estimate_with(double kit_tau) {
   smallsig::LoopEstimate loop;
-  loop.loop = smallsig::Loop::master;
+  loop.loop = balance::Loop::master;
   loop.balance = 0.6;
   loop.nets = 17;
   loop.devices = 34;
@@ -52,7 +52,7 @@ study::StudyRow row_with(const std::string& cell, double kit_tau, std::array<dou
   study::StudyRow row;
   row.cell = cell;
   row.corner = "tt";
-  row.loop = smallsig::Loop::master;
+  row.loop = balance::Loop::master;
   row.transient = model_with(cell, deep);
   row.estimate = estimate_with(kit_tau);
   return row;
@@ -100,7 +100,7 @@ TEST(Study, EqualErrorsGoToTheEarlierRow) {
 TEST(Study, SlaveRowsAndMissingMethodsAreNotCounted) {
   auto master = row_with("cell", 63e-12, {60e-12, 60e-12, 60e-12, 60e-12});
   auto slave = master;
-  slave.loop = smallsig::Loop::slave;
+  slave.loop = balance::Loop::slave;
   slave.transient.reset();
   auto failed = row_with("failed", 63e-12, {60e-12, 60e-12, 60e-12, 60e-12});
   auto& result = failed.estimate->methods[static_cast<std::size_t>(Method::linearised_balance)];
@@ -155,15 +155,15 @@ TEST(Estimate, GarbledFilesAreRefused) {
     EXPECT_NE(at, std::string::npos) << cut;
     return text.erase(at, cut.size());
   };
-  EXPECT_THROW(smallsig::parse_estimate(without("[loop.charge_sheet_balance]\n"), "no method"), smallsig::BalanceError);
-  EXPECT_THROW(smallsig::parse_estimate(without("nets = 17\n"), "no nets"), smallsig::BalanceError);
-  EXPECT_THROW(smallsig::parse_estimate(good.substr(0, good.size() / 2), "truncated"), smallsig::BalanceError);
+  EXPECT_THROW(smallsig::parse_estimate(without("[loop.charge_sheet_balance]\n"), "no method"), balance::BalanceError);
+  EXPECT_THROW(smallsig::parse_estimate(without("nets = 17\n"), "no nets"), balance::BalanceError);
+  EXPECT_THROW(smallsig::parse_estimate(good.substr(0, good.size() / 2), "truncated"), balance::BalanceError);
 
   std::string negative = good;
   negative.replace(negative.find("tau = "), 6, "tau = -");
-  EXPECT_THROW(smallsig::parse_estimate(negative, "negative tau"), smallsig::BalanceError);
+  EXPECT_THROW(smallsig::parse_estimate(negative, "negative tau"), balance::BalanceError);
   std::string both = good;
   both.replace(both.find("[loop.kit]\n"), 11, "[loop.kit]\nmissing = \"none\"\n");
-  EXPECT_THROW(smallsig::parse_estimate(both, "tau and missing"), smallsig::BalanceError);
-  EXPECT_THROW(smallsig::read_estimate("build/study/nokit/none.toml"), smallsig::BalanceError);
+  EXPECT_THROW(smallsig::parse_estimate(both, "tau and missing"), balance::BalanceError);
+  EXPECT_THROW(smallsig::read_estimate("build/study/nokit/none.toml"), balance::BalanceError);
 }

@@ -187,7 +187,7 @@ TEST(SweepDeck, OffsetsReachTheDeckExactly) {
 
   auto kit = kit::open_kit("ihp-sg13g2");
   fs::path dir = scratch("offset_probe");
-  spice::Runner runner(kit, dir / "cache", false);
+  spice::Runner runner(kit.simulator(), dir / "cache", false);
   auto output = spice::parse_output(runner.run(deck.str(), dir / "run").output, "offset probe");
   ASSERT_EQ(output.points.size(), 6u);
   for (std::size_t i = 0; i < 6; ++i)
@@ -274,7 +274,7 @@ TEST(SweepDeck, SettlingTimeMatchesHandCalculation) {
 
   auto kit = kit::open_kit("ihp-sg13g2");
   fs::path dir = scratch("settling_probe");
-  spice::Runner runner(kit, dir / "cache", false);
+  spice::Runner runner(kit.simulator(), dir / "cache", false);
   auto output = spice::parse_output(runner.run(deck.str(), dir / "run").output, "settling probe");
   ASSERT_EQ(output.points.size(), 5u);
 
@@ -541,7 +541,7 @@ TEST(PlaybackDeck, SeedsBracketTheBalanceOrGiveWayToHalving) {
           << "  if off lt truth\n    let cap_off = off\n  else\n    let miss_off = off\n  end\n"
           << "  let halvings = halvings + 1\nend\nquit 0\n.endc\n.end\n";
     fs::path dir = scratch("seed_probe");
-    spice::Runner runner(kit, dir / "cache", false);
+    spice::Runner runner(kit.simulator(), dir / "cache", false);
     return spice::parse_output(runner.run(probe.str(), dir / "run").output, "seed probe");
   };
 

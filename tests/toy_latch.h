@@ -1,7 +1,7 @@
 #pragma once
 
 #include "kit/cells.h"
-#include "smallsig/balance_run.h"
+#include "balance/balance_run.h"
 #include "spice/hash.h"
 #include "spice/netlist.h"
 
@@ -24,8 +24,8 @@ inline kit::CellDescription toy_cell() {
   return cell;
 }
 
-inline smallsig::BalancePlan toy_plan() {
-  smallsig::BalancePlan plan;
+inline balance::BalancePlan toy_plan() {
+  balance::BalancePlan plan;
   plan.title = "circuitsettle balance point toy_latch tt latch";
   plan.stamp = "ngspice-45";
   plan.header = ".lib cornerMOSlv.lib mos_tt\n.temp 25\n.option seed=1";
@@ -35,7 +35,7 @@ inline smallsig::BalancePlan toy_plan() {
   plan.corner = "tt";
   plan.vdd = 1.2;
   plan.temperature = 25;
-  plan.hold = smallsig::loop_hold(plan.cell, smallsig::Loop::latch);
+  plan.hold = balance::loop_hold(plan.cell, balance::Loop::latch);
   return plan;
 }
 

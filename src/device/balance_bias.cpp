@@ -25,12 +25,12 @@ Magnitudes conducting_frame(Channel channel, double vg, double vd, double vs, do
   return {sign * (vg - source), sign * (drain - source), sign * (source - vb)};
 }
 
-BalanceBias balance_bias(const smallsig::DeviceAtBalance& device, const std::string& cell, smallsig::Loop loop,
+BalanceBias balance_bias(const balance::DeviceAtBalance& device, const std::string& cell, balance::Loop loop,
                          const std::vector<std::string>& loop_nets) {
-  std::string where = cell + " " + smallsig::loop_name(loop) + " " + device.name;
+  std::string where = cell + " " + balance::loop_name(loop) + " " + device.name;
   BalanceBias bias;
   bias.cell = cell;
-  bias.loop = smallsig::loop_name(loop);
+  bias.loop = balance::loop_name(loop);
   bias.name = device.name;
   if (device.model == "sg13_lv_nmos") bias.channel = Channel::n;
   else if (device.model == "sg13_lv_pmos") bias.channel = Channel::p;
@@ -51,35 +51,35 @@ BalanceBias balance_bias(const smallsig::DeviceAtBalance& device, const std::str
   return bias;
 }
 
-std::vector<smallsig::BalancePoint> read_balance_points(const std::vector<CellNetlist>& cells,
+std::vector<balance::BalancePoint> read_balance_points(const std::vector<CellNetlist>& cells,
                                                         const std::string& corner,
                                                         const std::filesystem::path& root) {
-  std::vector<smallsig::BalancePoint> points;
+  std::vector<balance::BalancePoint> points;
   for (const auto& cell : cells)
-    for (auto loop : smallsig::cell_loops(cell.description)) {
-      auto file = root / smallsig::balance_file(corner, cell.description.cell, loop);
-      auto point = smallsig::read_balance(file);
+    for (auto loop : balance::cell_loops(cell.description)) {
+      auto file = root / balance::balance_file(corner, cell.description.cell, loop);
+      auto point = balance::read_balance(file);
       if (point.cell != cell.description.cell || point.corner != corner || point.loop != loop)
         throw DeviceError(file.string() + ": holds " + point.cell + " " + point.corner + " " +
-                          smallsig::loop_name(point.loop) + ", not " + cell.description.cell + " " + corner + " " +
-                          smallsig::loop_name(loop));
+                          balance::loop_name(point.loop) + ", not " + cell.description.cell + " " + corner + " " +
+                          balance::loop_name(loop));
       points.push_back(std::move(point));
     }
   return points;
 }
 
 std::map<std::string, std::vector<BalanceBias>> balance_biases(const std::vector<LoopDevice>& devices,
-                                                               const std::vector<smallsig::BalancePoint>& points) {
+                                                               const std::vector<balance::BalancePoint>& points) {
   std::map<std::string, std::vector<BalanceBias>> biases;
   std::set<std::string> seen;
   for (const auto& point : points) {
-    std::string where = point.cell + " " + point.corner + " " + smallsig::loop_name(point.loop);
+    std::string where = point.cell + " " + point.corner + " " + balance::loop_name(point.loop);
     if (!seen.insert(where).second) throw DeviceError(where + ": balance point given twice");
 
     for (const auto& device : devices)
       for (const auto& instance : device.instances) {
         if (instance.cell != point.cell) continue;
-        auto found = std::find_if(point.devices.begin(), point.devices.end(), [&](const smallsig::DeviceAtBalance& d) {
+        auto found = std::find_if(point.devices.begin(), point.devices.end(), [&](const balance::DeviceAtBalance& d) {
           return spice::lower(d.name) == spice::lower(instance.name);
         });
         if (found == point.devices.end()) throw DeviceError(where + ": no transistor " + instance.name + " at the balance");

@@ -2,7 +2,7 @@
 
 #include "device/devices.h"
 #include "device/sweep.h"
-#include "smallsig/balance.h"
+#include "balance/balance.h"
 
 #include <filesystem>
 #include <map>
@@ -38,18 +38,18 @@ struct BalanceBias {
 };
 
 // PSP reports ids of a conducting pmos positive, so the current into its drain is -ids
-BalanceBias balance_bias(const smallsig::DeviceAtBalance& device, const std::string& cell, smallsig::Loop loop,
+BalanceBias balance_bias(const balance::DeviceAtBalance& device, const std::string& cell, balance::Loop loop,
                          const std::vector<std::string>& loop_nets);
 
 // Balance points of every cell and loop at a corner, from root/build/balance. A missing file throws.
-std::vector<smallsig::BalancePoint> read_balance_points(const std::vector<CellNetlist>& cells,
+std::vector<balance::BalancePoint> read_balance_points(const std::vector<CellNetlist>& cells,
                                                         const std::string& corner,
                                                         const std::filesystem::path& root = ".");
 
 // The listed transistors at every balance point, by size id. A listed transistor that a balance
 // point of its cell lacks, or lists with another size, throws, and so does a size left without one.
 std::map<std::string, std::vector<BalanceBias>> balance_biases(const std::vector<LoopDevice>& devices,
-                                                               const std::vector<smallsig::BalancePoint>& points);
+                                                               const std::vector<balance::BalancePoint>& points);
 
 // 0 and kBodyBias, then a level at every balance |Vsb| with no level within kWindowHalfWidth,
 // rounded to the sweep's step and taken in rising order of |Vsb|

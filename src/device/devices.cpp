@@ -1,6 +1,6 @@
 #include "device/devices.h"
 
-#include "smallsig/balance.h"
+#include "balance/balance.h"
 
 #include <algorithm>
 #include <cctype>
@@ -77,7 +77,7 @@ std::vector<LoopDevice> collect_loop_devices(const std::vector<CellNetlist>& cel
   std::map<std::string, LoopDevice> found;
   for (const auto& cell : cells) {
     std::set<std::string> kept;
-    for (const auto& net : smallsig::kept_nets(cell.description, cell.subcircuit)) kept.insert(spice::lower(net));
+    for (const auto& net : balance::kept_nets(cell.description, cell.subcircuit)) kept.insert(spice::lower(net));
     if (kept.empty()) throw DeviceError(cell.description.cell + ": no kept nets");
     int listed = 0;
 

@@ -1,5 +1,6 @@
 #include "device/psp_fit.h"
 
+#include "psp/difference.h"
 #include "spice/deck_template.h"
 #include "spice/hash.h"
 #include "spice/output.h"
@@ -310,11 +311,11 @@ BiasError bias_error(const psp::Parameters& parameters, psp::CurrentPath path, c
   double id = 0, gm = 0, gds = 0;
   try {
     id = current(bias.vg, bias.vd);
-    gm = smallsig::central_difference([&](double vg) { return current(vg, bias.vd); }, bias.vg);
-    gds = smallsig::central_difference([&](double vd) { return current(bias.vg, vd); }, bias.vd);
+    gm = psp::central_difference([&](double vg) { return current(vg, bias.vd); }, bias.vg);
+    gds = psp::central_difference([&](double vd) { return current(bias.vg, vd); }, bias.vd);
   } catch (const psp::ModelError& error) {
     throw DeviceError(where + ": the model refuses the balance bias: " + error.what());
-  } catch (const smallsig::NetworkError& error) {
+  } catch (const psp::DifferenceError& error) {
     throw DeviceError(where + ": no derivative at the balance bias: " + error.what());
   }
   auto relative = [&](double model, double kit, const char* name) {
@@ -640,7 +641,7 @@ std::vector<StoredDevice> read_device_fits(const std::filesystem::path& file) {
   return stored;
 }
 
-smallsig::FittedDevice fitted_device(const std::vector<StoredDevice>& devices, const std::string& id, FitRegion region,
+FittedDevice fitted_device(const std::vector<StoredDevice>& devices, const std::string& id, FitRegion region,
                                      psp::CurrentPath path) {
   auto found = std::find_if(devices.begin(), devices.end(), [&](const StoredDevice& d) { return d.id == id; });
   if (found == devices.end()) throw DeviceError("no device fit of size " + id);
@@ -650,7 +651,7 @@ smallsig::FittedDevice fitted_device(const std::vector<StoredDevice>& devices, c
   if (!stored_path.converged) throw DeviceError(where + ": the fit failed (" + stored_path.reason + ")");
   if (!(stored_region.charge_length > 0)) throw DeviceError(where + ": no charge length, the linearised fit failed");
 
-  smallsig::FittedDevice fitted;
+  FittedDevice fitted;
   fitted.path = path;
   fitted.current = stored_path.parameters;
   fitted.charge = stored_path.parameters;

@@ -4,7 +4,6 @@
 #include "device/fit.h"
 #include "device/sweep.h"
 #include "psp/model.h"
-#include "smallsig/network.h"
 
 #include <array>
 #include <filesystem>
@@ -158,9 +157,17 @@ struct StoredDevice {
 };
 std::vector<StoredDevice> read_device_fits(const std::filesystem::path& file);
 
-// What the small-signal stage takes for one size, region and path. A size that is missing, a failed
-// fit or one without a charge length throws.
-smallsig::FittedDevice fitted_device(const std::vector<StoredDevice>& devices, const std::string& id, FitRegion region,
+// What the small-signal stage takes for one size, region and path: current from one path's
+// parameters, intrinsic charges from the same parameters at the charge length, and the fitted
+// constant overlap and junction capacitances. A size that is missing, a failed fit or one without a
+// charge length throws.
+struct FittedDevice {
+  psp::Parameters current;
+  psp::Parameters charge;
+  psp::CurrentPath path = psp::CurrentPath::linearised;
+  double gate_source = 0, gate_drain = 0, source_bulk = 0, drain_bulk = 0;  // F
+};
+FittedDevice fitted_device(const std::vector<StoredDevice>& devices, const std::string& id, FitRegion region,
                                      psp::CurrentPath path);
 
 // A size whose balance fit misses the kit's gm by more than this at one of its transistors is named

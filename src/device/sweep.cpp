@@ -33,7 +33,7 @@ std::set<std::string> point_names(DeckKind kind) {
   if (kind == DeckKind::iv) {
     names.insert("id");
   } else {
-    for (const auto& value : operating_values()) names.insert(value.name);
+    for (const auto& value : balance::operating_values()) names.insert(value.name);
   }
   return names;
 }
@@ -103,7 +103,7 @@ SweepPlan sweep_plan(const LoopDevice& device, const kit::Corner& corner, const 
 }
 
 SweepPlan sweep_plan(const kit::Kit& kit, const LoopDevice& device, const kit::Corner& corner) {
-  return sweep_plan(device, corner, spice::deck_stamp(kit, kit.model_files("cornerMOSlv.lib")));
+  return sweep_plan(device, corner, spice::deck_stamp(kit.simulator(), kit.model_files("cornerMOSlv.lib")));
 }
 
 std::string deck_kind_name(DeckKind kind) { return kind == DeckKind::iv ? "iv" : "cv"; }
@@ -131,20 +131,6 @@ std::string render_device_deck(const SweepPlan& plan, DeckKind kind, const std::
   return spice::expand_template(template_text, fields, "device_" + deck_kind_name(kind) + ".sp");
 }
 
-const std::array<OperatingValue, 24>& operating_values() {
-  static const std::array<OperatingValue, 24> values = {{
-      {"cgg", &OperatingPoint::cgg},     {"cgd", &OperatingPoint::cgd},     {"cgs", &OperatingPoint::cgs},
-      {"cgb", &OperatingPoint::cgb},     {"cdg", &OperatingPoint::cdg},     {"cdd", &OperatingPoint::cdd},
-      {"cds", &OperatingPoint::cds},     {"cdb", &OperatingPoint::cdb},     {"csg", &OperatingPoint::csg},
-      {"csd", &OperatingPoint::csd},     {"css", &OperatingPoint::css},     {"csb", &OperatingPoint::csb},
-      {"cbg", &OperatingPoint::cbg},     {"cbd", &OperatingPoint::cbd},     {"cbs", &OperatingPoint::cbs},
-      {"cbb", &OperatingPoint::cbb},     {"cgsol", &OperatingPoint::cgsol}, {"cgdol", &OperatingPoint::cgdol},
-      {"cjs", &OperatingPoint::cjs},     {"cjd", &OperatingPoint::cjd},     {"vth", &OperatingPoint::vth},
-      {"weff", &OperatingPoint::weff},   {"leff", &OperatingPoint::leff},   {"lp_tox", &OperatingPoint::lp_tox},
-  }};
-  return values;
-}
-
 DeviceSweep read_device_sweep(const SweepPlan& plan, const spice::DeckOutput& iv, const spice::DeckOutput& cv,
                               const std::string& iv_source, const std::string& cv_source) {
   check_deck(plan, DeckKind::iv, iv, iv_source);
@@ -166,7 +152,7 @@ DeviceSweep read_device_sweep(const SweepPlan& plan, const spice::DeckOutput& iv
     point.vs = current.at("vs");
     point.vb = current.at("vb");
     point.id = current.at("id");
-    for (const auto& value : operating_values()) point.op.*value.member = charge.at(value.name);
+    for (const auto& value : balance::operating_values()) point.op.*value.member = charge.at(value.name);
     sweep.points.push_back(point);
   }
   return sweep;
@@ -216,7 +202,7 @@ std::string format_device_sweep(const DeviceSweep& sweep) {
   column("vs", [](const SweepPoint& p) { return p.vs; });
   column("vb", [](const SweepPoint& p) { return p.vb; });
   column("id", [](const SweepPoint& p) { return p.id; });
-  for (const auto& value : operating_values())
+  for (const auto& value : balance::operating_values())
     column(value.name, [&](const SweepPoint& p) { return p.op.*value.member; });
   return out.str();
 }
@@ -290,7 +276,7 @@ DeviceSweep parse_device_sweep(const std::string& text, const std::string& sourc
   if (!points) throw DeviceError(source_name + ": no [points] table");
   std::map<std::string, std::vector<double>> columns;
   std::vector<std::string> names = {"curve", "vg", "vd", "vs", "vb", "id"};
-  for (const auto& value : operating_values()) names.push_back(value.name);
+  for (const auto& value : balance::operating_values()) names.push_back(value.name);
   std::size_t count = 0;
   for (const auto& name : names) {
     auto* array = (*points)[name].as_array();
@@ -316,7 +302,7 @@ DeviceSweep parse_device_sweep(const std::string& text, const std::string& sourc
     point.vs = columns["vs"][i];
     point.vb = columns["vb"][i];
     point.id = columns["id"][i];
-    for (const auto& value : operating_values()) point.op.*value.member = columns[value.name][i];
+    for (const auto& value : balance::operating_values()) point.op.*value.member = columns[value.name][i];
     sweep.points.push_back(point);
   }
   return sweep;

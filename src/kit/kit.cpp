@@ -102,25 +102,6 @@ std::map<std::string, std::string> Kit::environment() const {
   return {{"PDK_ROOT", pdk_root.string()}, {"PDK", name}};
 }
 
-std::map<std::string, std::string> read_liberty_header(const fs::path& liberty) {
-  std::ifstream in(liberty);
-  if (!in) throw KitError("cannot read Liberty " + liberty.string());
-  static const std::regex attribute(R"re(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*:\s*"?([^";]*)"?\s*;\s*$)re");
-  static const std::regex cell_group(R"(^\s*cell\s*\()");
-  std::map<std::string, std::string> header;
-  std::string line;
-  int depth = 0;
-  while (std::getline(in, line)) {
-    if (std::regex_search(line, cell_group)) break;
-    std::smatch match;
-    if (depth == 1 && std::regex_match(line, match, attribute)) header[match[1]] = match[2];
-    for (char c : line) {
-      if (c == '{') ++depth;
-      if (c == '}') --depth;
-    }
-  }
-  if (header.empty()) throw KitError("Liberty " + liberty.string() + " has no library header");
-  return header;
-}
+spice::SimulatorSetup Kit::simulator() const { return {spiceinit(), environment(), osdi_files()}; }
 
 }  // namespace circuitsettle::kit

@@ -1,5 +1,7 @@
 #pragma once
 
+#include "spice/runner.h"
+
 #include <filesystem>
 #include <map>
 #include <stdexcept>
@@ -31,12 +33,11 @@ struct Kit {
   std::vector<fs::path> model_files(const std::string& library_file) const;
   // Environment that ngspice needs to find the kit through .spiceinit
   std::map<std::string, std::string> environment() const;
+  // .spiceinit, its environment and its OSDI files, as the runner and the deck stamp take them
+  spice::SimulatorSetup simulator() const;
 };
 
 // name must be ihp-sg13g2; pdk_root defaults to $PDK_ROOT, then /opt/pdk
 Kit open_kit(const std::string& name, const std::string& pdk_root = "");
-
-// Reads "attribute : value ;" lines of a Liberty file up to its first cell group
-std::map<std::string, std::string> read_liberty_header(const fs::path& liberty);
 
 }  // namespace circuitsettle::kit

@@ -10,17 +10,12 @@ namespace circuitsettle::meta {
 
 namespace fs = std::filesystem;
 
-Thresholds corner_thresholds(const kit::Kit& kit, const kit::Corner& corner) {
-  auto liberty = kit.liberty(corner.header_liberty);
-  return thresholds_from_header(kit::read_liberty_header(liberty), liberty.string());
-}
-
 BenchPlan sweep_plan(const kit::Kit& kit, const kit::CellDescription& cell, const kit::Corner& corner, Edge edge,
                      double slew, double load, const fs::path& prepared_netlist) {
   BenchPlan plan;
   plan.title = "circuitsettle offset sweep " + cell.cell + " " + corner.name + " " + kit::edge_name(edge) + " data";
   const std::string library = "cornerMOSlv.lib";
-  plan.stamp = spice::deck_stamp(kit, kit.model_files(library));
+  plan.stamp = spice::deck_stamp(kit.simulator(), kit.model_files(library));
   plan.header = ".lib " + library + " " + corner.section + "\n.temp " + spice::exact(corner.temperature) +
                 "\n.option seed=1\n.param vdd=" + spice::exact(corner.vdd);
   if (!fs::exists(prepared_netlist))
@@ -32,7 +27,7 @@ BenchPlan sweep_plan(const kit::Kit& kit, const kit::CellDescription& cell, cons
   plan.vdd = corner.vdd;
   plan.slew = slew;
   plan.load = load;
-  plan.thresholds = corner_thresholds(kit, corner);
+  plan.thresholds = kit::corner_thresholds(kit, corner);
   plan.capture_deltas = sweep_deltas();
   plan.miss_deltas = sweep_deltas();
   return plan;
@@ -43,7 +38,7 @@ BenchPlan playback_plan(const kit::Kit& kit, const kit::CellDescription& cell, c
                         const fs::path& netlist) {
   BenchPlan plan;
   plan.title = "circuitsettle playback " + cell.cell + " " + corner.name + " " + kit::edge_name(edge.edge) + " data";
-  plan.stamp = spice::deck_stamp(kit, {});
+  plan.stamp = spice::deck_stamp(kit.simulator(), {});
   plan.header = ".include " + header.string();
   plan.netlist = ".include " + netlist.string();
   plan.cell = cell;
@@ -52,7 +47,7 @@ BenchPlan playback_plan(const kit::Kit& kit, const kit::CellDescription& cell, c
   plan.vdd = vdd;
   plan.slew = model.slew;
   plan.load = model.load;
-  plan.thresholds = corner_thresholds(kit, corner);
+  plan.thresholds = kit::corner_thresholds(kit, corner);
   // The balance point must lie within 2 ps of the model's. Wider, doubling steps only measure how
   // far off it is when it does not. The first bracket runs from 2 ps below to 1 ps above the
   // model's delta0, so no bisection point lands on it: where the sweep's own bisection ended on an

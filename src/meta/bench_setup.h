@@ -12,8 +12,6 @@
 
 namespace circuitsettle::meta {
 
-Thresholds corner_thresholds(const kit::Kit& kit, const kit::Corner& corner);
-
 // Offset sweep of one data edge on the prepared netlist, timing both sides of the balance offset
 BenchPlan sweep_plan(const kit::Kit& kit, const kit::CellDescription& cell, const kit::Corner& corner, Edge edge,
                      double slew, double load, const std::filesystem::path& prepared_netlist);

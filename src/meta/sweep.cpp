@@ -13,19 +13,6 @@ using spice::exact;
 
 namespace {
 
-double percent(const std::map<std::string, std::string>& header, const std::string& key, const std::string& where) {
-  auto found = header.find(key);
-  if (found == header.end()) throw kit::KitError(where + ": Liberty header lacks " + key);
-  try {
-    std::size_t used = 0;
-    double value = std::stod(found->second, &used);
-    if (used != found->second.size()) throw std::invalid_argument(key);
-    return value;
-  } catch (const std::exception&) {
-    throw kit::KitError(where + ": " + key + " is not a number: " + found->second);
-  }
-}
-
 std::string level_text(int level) { return level ? "{vdd}" : "0"; }
 
 std::string node_of(const kit::CellDescription& cell, const std::string& port) {
@@ -36,26 +23,6 @@ std::string node_of(const kit::CellDescription& cell, const std::string& port) {
 }
 
 }  // namespace
-
-Thresholds thresholds_from_header(const std::map<std::string, std::string>& header, const std::string& where) {
-  Thresholds t;
-  t.input_rise = percent(header, "input_threshold_pct_rise", where) / 100;
-  t.input_fall = percent(header, "input_threshold_pct_fall", where) / 100;
-  double output_rise = percent(header, "output_threshold_pct_rise", where) / 100;
-  double output_fall = percent(header, "output_threshold_pct_fall", where) / 100;
-  // The last crossing of Q can go either way, so one output threshold must serve both
-  if (output_rise != output_fall) throw kit::KitError(where + ": rise and fall output thresholds differ");
-  t.output = output_rise;
-  t.slew_lower = percent(header, "slew_lower_threshold_pct_rise", where) / 100;
-  t.slew_upper = percent(header, "slew_upper_threshold_pct_rise", where) / 100;
-  if (t.slew_lower != percent(header, "slew_lower_threshold_pct_fall", where) / 100 ||
-      t.slew_upper != percent(header, "slew_upper_threshold_pct_fall", where) / 100)
-    throw kit::KitError(where + ": rise and fall slew thresholds differ");
-  t.slew_derate = percent(header, "slew_derate_from_library", where);
-  if (!(t.slew_upper > t.slew_lower) || t.slew_derate <= 0)
-    throw kit::KitError(where + ": slew thresholds or derate make no ramp");
-  return t;
-}
 
 double lead_time(Edge edge, const Thresholds& thresholds, double ramp) {
   return edge == Edge::rise ? thresholds.input_rise * ramp : (1 - thresholds.input_fall) * ramp;

@@ -3,6 +3,7 @@
 #include "kit/cells.h"
 #include "kit/corners.h"
 #include "kit/kit.h"
+#include "kit/liberty.h"
 #include "spice/output.h"
 
 #include <map>
@@ -13,15 +14,7 @@ namespace circuitsettle::meta {
 
 using kit::Edge;
 
-// Thresholds as fractions of VDD, read from a kit Liberty header
-struct Thresholds {
-  double input_rise = 0.5, input_fall = 0.5;
-  double output = 0.5;
-  double slew_lower = 0.2, slew_upper = 0.8;
-  double slew_derate = 1.0;
-};
-
-Thresholds thresholds_from_header(const std::map<std::string, std::string>& header, const std::string& where);
+using kit::Thresholds;
 
 // Input edges and their times. Every time is where the edge crosses its input threshold.
 struct Timeline {

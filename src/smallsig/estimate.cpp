@@ -1,6 +1,6 @@
 #include "smallsig/estimate.h"
 
-#include "smallsig/fields.h"
+#include "balance/fields.h"
 #include "spice/deck_template.h"
 #include "spice/hash.h"
 
@@ -33,14 +33,14 @@ const std::array<Method, kMethods>& methods() {
 Method parse_method(const std::string& text, const std::string& where) {
   for (Method method : methods())
     if (method_name(method) == text) return method;
-  throw BalanceError(where + ": unknown method '" + text + "'");
+  throw balance::BalanceError(where + ": unknown method '" + text + "'");
 }
 
 const MethodEstimate& LoopEstimate::method(Method which) const {
   return methods[static_cast<std::size_t>(which)];
 }
 
-const LoopEstimate* CellEstimate::loop(Loop which) const {
+const LoopEstimate* CellEstimate::loop(balance::Loop which) const {
   for (const auto& entry : loops)
     if (entry.loop == which) return &entry;
   return nullptr;
@@ -54,7 +54,7 @@ namespace {
 
 int whole(const toml::node_view<const toml::node>& node, const std::string& where) {
   auto value = node.value<int64_t>();
-  if (!value || *value <= 0) throw BalanceError(where + " is missing or not a positive whole number");
+  if (!value || *value <= 0) throw balance::BalanceError(where + " is missing or not a positive whole number");
   return static_cast<int>(*value);
 }
 
@@ -63,21 +63,21 @@ int whole(const toml::node_view<const toml::node>& node, const std::string& wher
 std::string format_estimate(const CellEstimate& estimate) {
   std::ostringstream out;
   out << "# Written by circuitsettle smallsig from the balance points and the device fits\n"
-      << "cell = " << fields::quoted(estimate.cell) << "\n"
-      << "corner = " << fields::quoted(estimate.corner) << "\n"
+      << "cell = " << balance::fields::quoted(estimate.cell) << "\n"
+      << "corner = " << balance::fields::quoted(estimate.corner) << "\n"
       << "load = " << spice::exact(estimate.load) << "\n"
-      << "devices_sha256 = " << fields::quoted(estimate.devices_sha256) << "\n";
+      << "devices_sha256 = " << balance::fields::quoted(estimate.devices_sha256) << "\n";
   for (const auto& loop : estimate.loops) {
     out << "\n[[loop]]\n"
-        << "loop = " << fields::quoted(loop_name(loop.loop)) << "\n"
+        << "loop = " << balance::fields::quoted(balance::loop_name(loop.loop)) << "\n"
         << "balance = " << spice::exact(loop.balance) << "\n"
         << "nets = " << loop.nets << "\n"
         << "devices = " << loop.devices << "\n"
-        << "balance_sha256 = " << fields::quoted(loop.balance_sha256) << "\n";
+        << "balance_sha256 = " << balance::fields::quoted(loop.balance_sha256) << "\n";
     for (const auto& method : loop.methods) {
       out << "[loop." << method_name(method.method) << "]\n";
       if (!method.tau) {
-        out << "missing = " << fields::quoted(method.missing) << "\n";
+        out << "missing = " << balance::fields::quoted(method.missing) << "\n";
         continue;
       }
       out << "tau = " << spice::exact(*method.tau) << "\n"
@@ -89,45 +89,45 @@ std::string format_estimate(const CellEstimate& estimate) {
 }
 
 CellEstimate parse_estimate(const std::string& file_text, const std::string& source_name) {
-  toml::table root = fields::parse(file_text, source_name);
+  toml::table root = balance::fields::parse(file_text, source_name);
   toml::node_view<const toml::node> table{root};
   const std::string& where = source_name;
 
   CellEstimate estimate;
-  estimate.cell = fields::text(table["cell"], where + " cell");
-  estimate.corner = fields::text(table["corner"], where + " corner");
-  estimate.load = fields::number(table["load"], where + " load");
-  estimate.devices_sha256 = fields::text(table["devices_sha256"], where + " devices_sha256");
+  estimate.cell = balance::fields::text(table["cell"], where + " cell");
+  estimate.corner = balance::fields::text(table["corner"], where + " corner");
+  estimate.load = balance::fields::number(table["load"], where + " load");
+  estimate.devices_sha256 = balance::fields::text(table["devices_sha256"], where + " devices_sha256");
 
   auto* loops = table["loop"].as_array();
-  if (!loops || loops->empty()) throw BalanceError(where + ": no [[loop]] tables");
+  if (!loops || loops->empty()) throw balance::BalanceError(where + ": no [[loop]] tables");
   for (const auto& node : *loops) {
     auto* loop_table = node.as_table();
-    if (!loop_table) throw BalanceError(where + ": a [[loop]] entry is not a table");
+    if (!loop_table) throw balance::BalanceError(where + ": a [[loop]] entry is not a table");
     toml::node_view<const toml::node> entry{loop_table};
     LoopEstimate loop;
-    loop.loop = parse_loop(fields::text(entry["loop"], where + " loop"), where);
-    std::string at = where + " " + loop_name(loop.loop);
-    if (estimate.loop(loop.loop)) throw BalanceError(at + " is listed twice");
-    loop.balance = fields::number(entry["balance"], at + " balance");
+    loop.loop = balance::parse_loop(balance::fields::text(entry["loop"], where + " loop"), where);
+    std::string at = where + " " + balance::loop_name(loop.loop);
+    if (estimate.loop(loop.loop)) throw balance::BalanceError(at + " is listed twice");
+    loop.balance = balance::fields::number(entry["balance"], at + " balance");
     loop.nets = whole(entry["nets"], at + " nets");
     loop.devices = whole(entry["devices"], at + " devices");
-    loop.balance_sha256 = fields::text(entry["balance_sha256"], at + " balance_sha256");
+    loop.balance_sha256 = balance::fields::text(entry["balance_sha256"], at + " balance_sha256");
     for (Method method : methods()) {
       auto& result = loop.methods[static_cast<std::size_t>(method)];
       result.method = method;
       auto section = entry[method_name(method)];
       std::string method_where = at + " " + method_name(method);
-      if (!section.is_table()) throw BalanceError(method_where + " is missing");
+      if (!section.is_table()) throw balance::BalanceError(method_where + " is missing");
       if (auto missing = section["missing"].value<std::string>()) {
-        if (section["tau"]) throw BalanceError(method_where + " has both a tau and a reason it is missing");
+        if (section["tau"]) throw balance::BalanceError(method_where + " has both a tau and a reason it is missing");
         result.missing = *missing;
         continue;
       }
-      result.tau = fields::number(section["tau"], method_where + " tau");
-      if (!(*result.tau > 0)) throw BalanceError(method_where + " tau is not positive");
-      result.next_rate = fields::number(section["next_rate"], method_where + " next_rate");
-      if (method != Method::kit) result.loop_gm_error = fields::number(section["loop_gm_error"], method_where + " loop_gm_error");
+      result.tau = balance::fields::number(section["tau"], method_where + " tau");
+      if (!(*result.tau > 0)) throw balance::BalanceError(method_where + " tau is not positive");
+      result.next_rate = balance::fields::number(section["next_rate"], method_where + " next_rate");
+      if (method != Method::kit) result.loop_gm_error = balance::fields::number(section["loop_gm_error"], method_where + " loop_gm_error");
     }
     estimate.loops.push_back(loop);
   }
@@ -135,7 +135,7 @@ CellEstimate parse_estimate(const std::string& file_text, const std::string& sou
 }
 
 CellEstimate read_estimate(const fs::path& file) {
-  if (!fs::exists(file)) throw BalanceError("no small-signal estimate " + file.string() + ": run circuitsettle smallsig first");
+  if (!fs::exists(file)) throw balance::BalanceError("no small-signal estimate " + file.string() + ": run circuitsettle smallsig first");
   return parse_estimate(spice::read_text(file), file.string());
 }
 

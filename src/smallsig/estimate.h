@@ -1,6 +1,6 @@
 #pragma once
 
-#include "smallsig/balance.h"
+#include "balance/balance.h"
 
 #include <array>
 #include <filesystem>
@@ -28,7 +28,7 @@ struct MethodEstimate {
 };
 
 struct LoopEstimate {
-  Loop loop = Loop::latch;
+  balance::Loop loop = balance::Loop::latch;
   double balance = 0;   // storage-node voltage, V
   int nets = 0;         // kept nets
   int devices = 0;
@@ -44,7 +44,7 @@ struct CellEstimate {
   std::string devices_sha256;   // of models/CORNER/devices.toml
   std::vector<LoopEstimate> loops;
 
-  const LoopEstimate* loop(Loop which) const;
+  const LoopEstimate* loop(balance::Loop which) const;
 };
 
 std::string format_estimate(const CellEstimate& estimate);

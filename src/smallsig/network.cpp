@@ -1,5 +1,6 @@
 #include "smallsig/network.h"
 
+#include "psp/difference.h"
 #include "spice/netlist.h"
 
 #include <Eigen/Eigenvalues>
@@ -197,7 +198,7 @@ Growth growth(const Matrices& matrices, const std::string& storage_node) {
   return result;
 }
 
-DeviceStamp kit_stamp(const DeviceAtBalance& device) {
+DeviceStamp kit_stamp(const balance::DeviceAtBalance& device) {
   DeviceStamp stamp;
   stamp.name = device.name;
   stamp.nodes = {device.gate, device.drain, device.source, device.bulk};
@@ -222,17 +223,7 @@ DeviceStamp kit_stamp(const DeviceAtBalance& device) {
   return stamp;
 }
 
-double central_difference(const std::function<double(double)>& function, double at, double step) {
-  if (!(step > 0) || !std::isfinite(step)) throw NetworkError("difference step " + number_text(step) + " is not positive");
-  if (!std::isfinite(at)) throw NetworkError("difference point is not a finite number");
-  double above = function(at + step);
-  double below = function(at - step);
-  if (!std::isfinite(above) || !std::isfinite(below))
-    throw NetworkError("the function is not finite within " + number_text(step) + " of " + number_text(at));
-  return (above - below) / (2 * step);
-}
-
-DeviceStamp fitted_stamp(const DeviceAtBalance& device, const FittedDevice& fitted) {
+DeviceStamp fitted_stamp(const balance::DeviceAtBalance& device, const device::FittedDevice& fitted) {
   std::string where = "device " + device.name;
   psp::Channel channel = model_channel(device.model, where);
   if (fitted.current.channel != channel || fitted.charge.channel != channel)
@@ -253,7 +244,7 @@ DeviceStamp fitted_stamp(const DeviceAtBalance& device, const FittedDevice& fitt
 
   // conductances
   auto current_by = [&](int terminal) {
-    return central_difference(
+    return psp::central_difference(
         [&](double voltage) { return psp::drain_current(fitted.current, moved(terminal, voltage), fitted.path); },
         at[terminal]);
   };
@@ -262,14 +253,15 @@ DeviceStamp fitted_stamp(const DeviceAtBalance& device, const FittedDevice& fitt
   stamp.gmb = current_by(bulk);
 
   // intrinsic charges
-  for (int y = 0; y < 4; ++y) {
-    std::array<psp::Charges, 2> ends;
-    for (int side = 0; side < 2; ++side)
-      ends[side] = psp::terminal_charges(fitted.charge, moved(y, at[y] + (side == 0 ? kDifferenceStep : -kDifferenceStep)));
-    const double above[4] = {ends[0].qg, ends[0].qd, ends[0].qs, ends[0].qb};
-    const double below[4] = {ends[1].qg, ends[1].qd, ends[1].qs, ends[1].qb};
-    for (int x = 0; x < 4; ++x) stamp.charge[x][y] = (above[x] - below[x]) / (2 * kDifferenceStep);
-  }
+  for (int y = 0; y < 4; ++y)
+    for (int x = 0; x < 4; ++x)
+      stamp.charge[x][y] = psp::central_difference(
+          [&](double voltage) {
+            auto charges = psp::terminal_charges(fitted.charge, moved(y, voltage));
+            const double by_terminal[4] = {charges.qg, charges.qd, charges.qs, charges.qb};
+            return by_terminal[x];
+          },
+          at[y]);
 
   stamp.gate_source = fitted.gate_source;
   stamp.gate_drain = fitted.gate_drain;

@@ -1,7 +1,8 @@
 #pragma once
 
+#include "balance/balance.h"
+#include "device/psp_fit.h"
 #include "psp/model.h"
-#include "smallsig/balance.h"
 
 #include <Eigen/Dense>
 
@@ -65,22 +66,9 @@ constexpr double kRealTolerance = 1e-9;  // imaginary part below this fraction o
 std::size_t largest_positive_real(const std::vector<std::complex<double>>& eigenvalues);
 
 // The kit's own operating point as a stamp: cgsol, cgdol, cjs and cjd as the two-terminal capacitors
-DeviceStamp kit_stamp(const DeviceAtBalance& device);
-
-// Central difference over +-step, divided by 2 step
-constexpr double kDifferenceStep = 1e-3;  // V
-double central_difference(const std::function<double(double)>& function, double at, double step = kDifferenceStep);
-
-// A fitted device: current from one path's parameters, intrinsic charges from the same parameters
-// at the charge length, and the fitted constant overlap and junction capacitances
-struct FittedDevice {
-  psp::Parameters current;
-  psp::Parameters charge;
-  psp::CurrentPath path = psp::CurrentPath::linearised;
-  double gate_source = 0, gate_drain = 0, source_bulk = 0, drain_bulk = 0;  // F
-};
+DeviceStamp kit_stamp(const balance::DeviceAtBalance& device);
 
 // gm, gds, gmb and the 16 intrinsic derivatives by central differences at the kit's balance voltages
-DeviceStamp fitted_stamp(const DeviceAtBalance& device, const FittedDevice& fitted);
+DeviceStamp fitted_stamp(const balance::DeviceAtBalance& device, const device::FittedDevice& fitted);
 
 }  // namespace circuitsettle::smallsig

@@ -18,8 +18,8 @@ namespace circuitsettle::spice {
 
 namespace fs = std::filesystem;
 
-Runner::Runner(kit::Kit kit, fs::path cache_dir, bool use_cache, std::string ngspice)
-    : kit_(std::move(kit)), cache_dir_(std::move(cache_dir)), use_cache_(use_cache), ngspice_(std::move(ngspice)) {}
+Runner::Runner(SimulatorSetup setup, fs::path cache_dir, bool use_cache, std::string ngspice)
+    : setup_(std::move(setup)), cache_dir_(std::move(cache_dir)), use_cache_(use_cache), ngspice_(std::move(ngspice)) {}
 
 std::string Runner::key_of(const std::string& deck_text) { return sha256_hex(deck_text); }
 
@@ -50,9 +50,9 @@ Runner::Started Runner::start(const std::string& deck_text, const fs::path& run_
   write_text_atomic(run_dir / "deck.sp", deck_text);
   // the kit's files may be read-only, and a copy keeps that mode
   fs::remove(run_dir / ".spiceinit");
-  fs::copy_file(kit_.spiceinit(), run_dir / ".spiceinit");
+  fs::copy_file(setup_.spiceinit, run_dir / ".spiceinit");
 
-  auto environment = kit_.environment();
+  const auto& environment = setup_.variables;
   int pid = ::fork();
   if (pid < 0) throw RunError("fork failed: " + std::string(std::strerror(errno)));
   if (pid == 0) {

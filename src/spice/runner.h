@@ -1,8 +1,8 @@
 #pragma once
 
-#include "kit/kit.h"
-
 #include <filesystem>
+#include <map>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -10,6 +10,14 @@ namespace circuitsettle::spice {
 
 struct RunError : std::runtime_error {
   using std::runtime_error::runtime_error;
+};
+
+// What ngspice needs of a kit: the .spiceinit copied beside each deck, the variables that file
+// expands, and the OSDI files it loads
+struct SimulatorSetup {
+  std::filesystem::path spiceinit;
+  std::map<std::string, std::string> variables;
+  std::vector<std::filesystem::path> osdi_files;
 };
 
 struct RunResult {
@@ -24,11 +32,11 @@ struct RunJob {
   std::filesystem::path run_dir;
 };
 
-// Runs ngspice decks in their own folders, with the kit's .spiceinit beside each deck. Results of
+// Runs ngspice decks in their own folders, with the setup's .spiceinit beside each deck. Results of
 // runs that exit with status 0 are kept in cache_dir under the SHA-256 of the deck text.
 class Runner {
  public:
-  Runner(kit::Kit kit, std::filesystem::path cache_dir, bool use_cache = true,
+  Runner(SimulatorSetup setup, std::filesystem::path cache_dir, bool use_cache = true,
          std::string ngspice = "ngspice");
 
   RunResult run(const std::string& deck_text, const std::filesystem::path& run_dir) const;
@@ -49,7 +57,7 @@ class Runner {
   Started start(const std::string& deck_text, const std::filesystem::path& run_dir) const;
   RunResult finish(const Started& started, int status, double cpu_seconds) const;
 
-  kit::Kit kit_;
+  SimulatorSetup setup_;
   std::filesystem::path cache_dir_;
   bool use_cache_;
   std::string ngspice_;

@@ -1,18 +1,17 @@
 #include "spice/stamp.h"
 
 #include "spice/hash.h"
-#include "spice/runner.h"
 
 #include <sstream>
 
 namespace circuitsettle::spice {
 
-std::string deck_stamp(const kit::Kit& kit, const std::vector<std::filesystem::path>& model_files) {
+std::string deck_stamp(const SimulatorSetup& setup, const std::vector<std::filesystem::path>& model_files) {
   std::ostringstream out;
   out << ngspice_version();
   for (const auto& file : model_files) out << " " << file.filename().string() << "=" << sha256_file(file);
-  out << " .spiceinit=" << sha256_file(kit.spiceinit());
-  for (const auto& file : kit.osdi_files()) out << " " << file.filename().string() << "=" << sha256_file(file);
+  out << " .spiceinit=" << sha256_file(setup.spiceinit);
+  for (const auto& file : setup.osdi_files) out << " " << file.filename().string() << "=" << sha256_file(file);
   return out.str();
 }
 

@@ -1,6 +1,6 @@
 #pragma once
 
-#include "kit/kit.h"
+#include "spice/runner.h"
 
 #include <filesystem>
 #include <string>
@@ -9,6 +9,6 @@
 namespace circuitsettle::spice {
 
 // The deck's comment line: ngspice version and the SHA-256 of every file the run depends on
-std::string deck_stamp(const kit::Kit& kit, const std::vector<std::filesystem::path>& model_files);
+std::string deck_stamp(const SimulatorSetup& setup, const std::vector<std::filesystem::path>& model_files);
 
 }  // namespace circuitsettle::spice

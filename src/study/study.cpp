@@ -63,7 +63,7 @@ std::vector<StudyRow> collect_rows(const std::filesystem::path& cells_dir, const
       } catch (const std::exception& error) {
         problem = error.what();
       }
-      for (auto loop : smallsig::cell_loops(description)) {
+      for (auto loop : balance::cell_loops(description)) {
         StudyRow row;
         row.cell = cell;
         row.corner = corner.name;
@@ -73,10 +73,10 @@ std::vector<StudyRow> collect_rows(const std::filesystem::path& cells_dir, const
           if (const auto* found = estimate->loop(loop))
             row.estimate = *found;
           else
-            row.problem = "the estimate has no " + smallsig::loop_name(loop) + " loop";
+            row.problem = "the estimate has no " + balance::loop_name(loop) + " loop";
         }
         // the offset sweep times the loop that goes metastable at the active or closing edge
-        if (loop != smallsig::Loop::slave) row.transient = meta::read_model(models_dir / corner.name / (cell + ".toml"));
+        if (loop != balance::Loop::slave) row.transient = meta::read_model(models_dir / corner.name / (cell + ".toml"));
         rows.push_back(row);
       }
     }
@@ -162,11 +162,11 @@ std::string format_study(const std::vector<StudyRow>& rows) {
   std::vector<std::string> missing;
   for (const auto& row : rows) {
     if (!row.estimate) {
-      missing.push_back(row.cell + " at " + row.corner + ", " + smallsig::loop_name(row.loop) + ": " + row.problem);
+      missing.push_back(row.cell + " at " + row.corner + ", " + balance::loop_name(row.loop) + ": " + row.problem);
       continue;
     }
-    if (row.loop == smallsig::Loop::slave) continue;
-    std::vector<std::string> cells = {row.cell, row.corner, smallsig::loop_name(row.loop)};
+    if (row.loop == balance::Loop::slave) continue;
+    std::vector<std::string> cells = {row.cell, row.corner, balance::loop_name(row.loop)};
     std::optional<double> reference;
     if (row.transient) reference = reference_tau(*row.transient);
     cells.push_back(reference ? ps(*reference) : "none");
@@ -191,7 +191,7 @@ std::string format_study(const std::vector<StudyRow>& rows) {
   // slave loops
   table.clear();
   for (const auto& row : rows) {
-    if (row.loop != smallsig::Loop::slave || !row.estimate) continue;
+    if (row.loop != balance::Loop::slave || !row.estimate) continue;
     std::vector<std::string> cells = {row.cell, row.corner};
     for (Method method : smallsig::methods()) {
       const auto& result = row.estimate->method(method);
@@ -210,7 +210,7 @@ std::string format_study(const std::vector<StudyRow>& rows) {
   table.clear();
   for (const auto& row : rows) {
     if (!row.estimate) continue;
-    std::vector<std::string> cells = {row.cell, row.corner, smallsig::loop_name(row.loop)};
+    std::vector<std::string> cells = {row.cell, row.corner, balance::loop_name(row.loop)};
     for (Method method : smallsig::methods()) {
       if (method == Method::kit) continue;
       const auto& result = row.estimate->method(method);
@@ -255,7 +255,7 @@ std::string format_csv(const std::vector<StudyRow>& rows) {
     for (Method method : smallsig::methods()) {
       const auto& result = row.estimate->method(method);
       if (!result.tau) continue;
-      out << row.cell << "," << row.corner << "," << smallsig::loop_name(row.loop) << "," << smallsig::method_name(method)
+      out << row.cell << "," << row.corner << "," << balance::loop_name(row.loop) << "," << smallsig::method_name(method)
           << "," << format("%.6e", *result.tau);
       if (row.transient) {
         double reference = reference_tau(*row.transient);

@@ -14,7 +14,7 @@ namespace circuitsettle::study {
 // rows have none until the handoff sweeps exist.
 struct StudyRow {
   std::string cell, corner;
-  smallsig::Loop loop = smallsig::Loop::latch;
+  balance::Loop loop = balance::Loop::latch;
   std::optional<meta::ModelFile> transient;
   std::optional<smallsig::LoopEstimate> estimate;
   std::string problem;  // why the estimate or the transient model is missing

@@ -1,6 +1,6 @@
 #pragma once
 
-#include "device/sweep.h"
+#include "balance/operating_point.h"
 #include "kit/cells.h"
 #include "kit/corners.h"
 #include "kit/kit.h"
@@ -13,7 +13,7 @@
 #include <string>
 #include <vector>
 
-namespace circuitsettle::smallsig {
+namespace circuitsettle::balance {
 
 struct BalanceError : std::runtime_error {
   using std::runtime_error::runtime_error;
@@ -54,7 +54,7 @@ struct DeviceAtBalance {
   // ids is PSP's own channel current, which is positive for a conducting p-channel device too, so
   // the current into a p-channel drain is -ids
   double ids = 0, gm = 0, gds = 0, gmb = 0;
-  device::OperatingPoint op;
+  OperatingPoint op;
 };
 
 struct BalancePoint {
@@ -84,4 +84,4 @@ BalancePoint read_balance(const std::filesystem::path& file);
 
 std::filesystem::path balance_file(const std::string& corner, const std::string& cell, Loop loop);
 
-}  // namespace circuitsettle::smallsig
+}  // namespace circuitsettle::balance

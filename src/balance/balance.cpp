@@ -1,6 +1,6 @@
-#include "smallsig/balance.h"
+#include "balance/balance.h"
 
-#include "smallsig/fields.h"
+#include "balance/fields.h"
 #include "spice/deck_template.h"
 #include "spice/hash.h"
 
@@ -12,7 +12,7 @@
 #include <set>
 #include <sstream>
 
-namespace circuitsettle::smallsig {
+namespace circuitsettle::balance {
 
 namespace fs = std::filesystem;
 
@@ -166,7 +166,7 @@ std::string format_balance(const BalancePoint& point) {
         << "source = " << fields::quoted(device.source) << "\n"
         << "bulk = " << fields::quoted(device.bulk) << "\n";
     for (const auto& [name, member] : device_values()) out << name << " = " << spice::exact(device.*member) << "\n";
-    for (const auto& value : device::operating_values())
+    for (const auto& value : operating_values())
       out << value.name << " = " << spice::exact(device.op.*value.member) << "\n";
     out << "[device.instance]\n";
     for (const auto& [name, value] : device.parameters) out << key(name) << " = " << fields::quoted(value) << "\n";
@@ -250,7 +250,7 @@ BalancePoint parse_balance(const std::string& file_text, const std::string& sour
     device.source = fields::text(entry["source"], at + " source");
     device.bulk = fields::text(entry["bulk"], at + " bulk");
     for (const auto& [name, member] : device_values()) device.*member = fields::number(entry[name], at + " " + name);
-    for (const auto& value : device::operating_values())
+    for (const auto& value : operating_values())
       device.op.*value.member = fields::number(entry[value.name], at + " " + value.name);
     auto* instance = entry["instance"].as_table();
     if (!instance || instance->empty()) throw BalanceError(at + ": no [device.instance] table");
@@ -269,4 +269,4 @@ BalancePoint read_balance(const fs::path& file) {
   return parse_balance(spice::read_text(file), file.string());
 }
 
-}  // namespace circuitsettle::smallsig
+}  // namespace circuitsettle::balance

@@ -1,6 +1,6 @@
-#include "smallsig/balance_run.h"
+#include "balance/balance_run.h"
 
-#include "device/sweep.h"
+#include "balance/operating_point.h"
 #include "spice/stamp.h"
 #include "spice/deck_template.h"
 #include "spice/hash.h"
@@ -15,7 +15,7 @@
 #include <set>
 #include <sstream>
 
-namespace circuitsettle::smallsig {
+namespace circuitsettle::balance {
 
 namespace fs = std::filesystem;
 
@@ -60,12 +60,6 @@ void check_word(const std::string& name, const std::string& what, const std::str
 
 std::string net_value_name(const std::string& net) { return "v_" + spice::lower(net); }
 
-// ngspice node of a net as seen from the top level
-std::string net_node(const BalancePlan& plan, const std::string& net) {
-  if (plan.subcircuit.has_port(net)) return port_node(plan.cell, net);
-  return "xdut." + spice::lower(net);
-}
-
 std::string device_path(const spice::Device& device, const std::string& where) {
   std::string model = spice::lower(device.model);
   if (model != "sg13_lv_nmos" && model != "sg13_lv_pmos")
@@ -76,65 +70,6 @@ std::string device_path(const spice::Device& device, const std::string& where) {
   check_word(device.name, "device", where);
   // The PSP instance sits inside the kit's wrapper subcircuit as N<model>
   return "n.xdut." + spice::lower(device.name) + ".n" + model;
-}
-
-std::map<std::string, std::string> common_fields(const BalancePlan& plan, BalanceDeck deck) {
-  const std::string where = plan.title;
-  const auto& cell = plan.cell;
-
-  std::set<std::string> held;
-  for (const auto& [port, level] : plan.hold.inputs) {
-    if (!plan.subcircuit.has_port(port) || !is_input(cell, port))
-      throw BalanceError(where + ": " + port + " is held but is no input port of " + cell.cell);
-    held.insert(port);
-  }
-
-  std::ostringstream inputs, nodes;
-  for (std::size_t i = 0; i < plan.subcircuit.ports.size(); ++i) {
-    const std::string& port = plan.subcircuit.ports[i];
-    nodes << (i ? " " : "") << port_node(cell, port);
-    if (!is_input(cell, port)) continue;
-    if (!held.count(port)) throw BalanceError(where + ": input " + port + " has no held level");
-    std::string node = spice::lower(port);
-    inputs << "v" << node << " " << node << " 0 " << (plan.hold.inputs.at(port) ? spice::exact(plan.vdd) : "0") << "\n";
-  }
-
-  std::set<std::string> value_names;
-  std::ostringstream nets;
-  for (const auto& net : plan.subcircuit.nets()) {
-    check_word(net, "net", where);
-    std::string name = net_value_name(net);
-    if (!value_names.insert(name).second) throw BalanceError(where + ": two nets share the name " + net);
-    nets << "  let " << name << " = v(" << net_node(plan, net) << ")\n  print " << name << "\n";
-  }
-
-  std::ostringstream devices;
-  for (std::size_t i = 0; i < plan.subcircuit.devices.size(); ++i)
-    devices << (i ? " " : "") << device_path(plan.subcircuit.devices[i], where);
-
-  check_word(plan.hold.storage_node, "storage node", where);
-  if (plan.subcircuit.has_port(plan.hold.storage_node))
-    throw BalanceError(where + ": the storage node " + plan.hold.storage_node + " is a port");
-
-  // the template puts its own line end after each list
-  std::string net_lines = nets.str(), input_lines = inputs.str();
-  if (!net_lines.empty()) net_lines.pop_back();
-  if (!input_lines.empty()) input_lines.pop_back();
-  return {
-      {"title", plan.title + " " + deck_name(deck)},
-      {"stamp", plan.stamp},
-      {"header", plan.header},
-      {"netlist", plan.netlist},
-      {"vdd", spice::exact(plan.vdd)},
-      {"inputs", input_lines},
-      {"instance_nodes", nodes.str()},
-      {"cell", cell.cell},
-      {"output_node", port_node(cell, cell.output_pin)},
-      {"load", spice::exact(plan.load)},
-      {"storage_node", spice::lower(plan.hold.storage_node)},
-      {"net_values", net_lines},
-      {"devices", devices.str()},
-  };
 }
 
 std::vector<std::string> split_lines(const std::string& text) {
@@ -193,6 +128,71 @@ std::string voltage_list(const std::vector<double>& voltages) {
 
 }  // namespace
 
+// ngspice node of a net as seen from the top level
+std::string net_node(const BalancePlan& plan, const std::string& net) {
+  if (plan.subcircuit.has_port(net)) return port_node(plan.cell, net);
+  return "xdut." + spice::lower(net);
+}
+
+std::map<std::string, std::string> deck_fields(const BalancePlan& plan, BalanceDeck deck) {
+  const std::string where = plan.title;
+  const auto& cell = plan.cell;
+
+  std::set<std::string> held;
+  for (const auto& [port, level] : plan.hold.inputs) {
+    if (!plan.subcircuit.has_port(port) || !is_input(cell, port))
+      throw BalanceError(where + ": " + port + " is held but is no input port of " + cell.cell);
+    held.insert(port);
+  }
+
+  std::ostringstream inputs, nodes;
+  for (std::size_t i = 0; i < plan.subcircuit.ports.size(); ++i) {
+    const std::string& port = plan.subcircuit.ports[i];
+    nodes << (i ? " " : "") << port_node(cell, port);
+    if (!is_input(cell, port)) continue;
+    if (!held.count(port)) throw BalanceError(where + ": input " + port + " has no held level");
+    std::string node = spice::lower(port);
+    inputs << "v" << node << " " << node << " 0 " << (plan.hold.inputs.at(port) ? spice::exact(plan.vdd) : "0") << "\n";
+  }
+
+  std::set<std::string> value_names;
+  std::ostringstream nets;
+  for (const auto& net : plan.subcircuit.nets()) {
+    check_word(net, "net", where);
+    std::string name = net_value_name(net);
+    if (!value_names.insert(name).second) throw BalanceError(where + ": two nets share the name " + net);
+    nets << "  let " << name << " = v(" << net_node(plan, net) << ")\n  print " << name << "\n";
+  }
+
+  std::ostringstream devices;
+  for (std::size_t i = 0; i < plan.subcircuit.devices.size(); ++i)
+    devices << (i ? " " : "") << device_path(plan.subcircuit.devices[i], where);
+
+  check_word(plan.hold.storage_node, "storage node", where);
+  if (plan.subcircuit.has_port(plan.hold.storage_node))
+    throw BalanceError(where + ": the storage node " + plan.hold.storage_node + " is a port");
+
+  // the template puts its own line end after each list
+  std::string net_lines = nets.str(), input_lines = inputs.str();
+  if (!net_lines.empty()) net_lines.pop_back();
+  if (!input_lines.empty()) input_lines.pop_back();
+  return {
+      {"title", plan.title + " " + deck_name(deck)},
+      {"stamp", plan.stamp},
+      {"header", plan.header},
+      {"netlist", plan.netlist},
+      {"vdd", spice::exact(plan.vdd)},
+      {"inputs", input_lines},
+      {"instance_nodes", nodes.str()},
+      {"cell", cell.cell},
+      {"output_node", port_node(cell, cell.output_pin)},
+      {"load", spice::exact(plan.load)},
+      {"storage_node", spice::lower(plan.hold.storage_node)},
+      {"net_values", net_lines},
+      {"devices", devices.str()},
+  };
+}
+
 BalancePlan balance_plan(const kit::Kit& kit, const kit::CellDescription& cell, const kit::Corner& corner, Loop loop,
                          const fs::path& prepared_netlist) {
   if (!fs::exists(prepared_netlist))
@@ -200,7 +200,7 @@ BalancePlan balance_plan(const kit::Kit& kit, const kit::CellDescription& cell, 
   BalancePlan plan;
   plan.title = "circuitsettle balance point " + cell.cell + " " + corner.name + " " + loop_name(loop);
   const std::string library = "cornerMOSlv.lib";
-  plan.stamp = spice::deck_stamp(kit, kit.model_files(library));
+  plan.stamp = spice::deck_stamp(kit.simulator(), kit.model_files(library));
   plan.header = ".lib " + library + " " + corner.section + "\n.temp " + spice::exact(corner.temperature) +
                 "\n.option seed=1";
   plan.netlist = spice::read_text(prepared_netlist);
@@ -219,7 +219,7 @@ BalancePlan included_balance_plan(const kit::Kit& kit, const kit::CellDescriptio
                                   const fs::path& netlist) {
   BalancePlan plan;
   plan.title = "circuitsettle balance point " + cell.cell + " " + corner + " " + loop_name(loop);
-  plan.stamp = spice::deck_stamp(kit, {});
+  plan.stamp = spice::deck_stamp(kit.simulator(), {});
   plan.header = ".include " + header.string();
   plan.netlist = ".include " + netlist.string();
   plan.cell = cell;
@@ -258,7 +258,7 @@ std::string render_sweep_deck(const BalancePlan& plan, BalanceDeck deck, const S
     throw BalanceError(plan.title + ": sweep window " + spice::exact(window.start) + " to " +
                        spice::exact(window.stop) + " V does not hold " + std::to_string(window.points) +
                        " points " + spice::exact(window.step) + " V apart");
-  auto fields = common_fields(plan, deck);
+  auto fields = deck_fields(plan, deck);
   fields["sweep"] = "1";
   fields["force"] = spice::exact(window.start);
   fields["start"] = spice::exact(window.start);
@@ -268,7 +268,7 @@ std::string render_sweep_deck(const BalancePlan& plan, BalanceDeck deck, const S
 }
 
 std::string render_op_deck(const BalancePlan& plan, double balance, const std::string& template_text) {
-  auto fields = common_fields(plan, BalanceDeck::op);
+  auto fields = deck_fields(plan, BalanceDeck::op);
   fields["sweep"] = "0";
   fields["force"] = spice::exact(balance);
   // the sweep branch never runs here and is given the balance alone
@@ -276,34 +276,6 @@ std::string render_op_deck(const BalancePlan& plan, double balance, const std::s
   fields["stop"] = spice::exact(balance);
   fields["step"] = spice::exact(kFineStep);
   return spice::expand_template(template_text, fields, "balance_point.sp");
-}
-
-std::string render_kick_deck(const BalancePlan& plan, const TransistorKick& kick, const std::string& template_text) {
-  auto fields = common_fields(plan, BalanceDeck::op);
-  fields.erase("net_values");
-  fields.erase("devices");
-  fields["title"] = plan.title + " kick";
-
-  std::ostringstream initial;
-  auto kept = kept_nets(plan.cell, plan.subcircuit);
-  for (const auto& net : kept) {
-    auto found = kick.start.find(net);
-    if (found == kick.start.end()) throw BalanceError(plan.title + ": the kick gives no start for kept net " + net);
-    initial << ".ic v(" << net_node(plan, net) << ")=" << spice::exact(found->second) << "\n";
-  }
-  if (kick.start.size() != kept.size()) throw BalanceError(plan.title + ": the kick starts a net that is not kept");
-  if (!(kick.stop_departure > 0) || !(kick.step > 0) || !(kick.stop > kick.step))
-    throw BalanceError(plan.title + ": the kick needs a positive stop departure, step and stop time");
-
-  std::string initial_lines = initial.str();
-  initial_lines.pop_back();
-  fields["initial"] = initial_lines;
-  fields["balance"] = spice::exact(kick.balance);
-  fields["stop_high"] = spice::exact(kick.balance + kick.stop_departure);
-  fields["stop_low"] = spice::exact(kick.balance - kick.stop_departure);
-  fields["step"] = spice::exact(kick.step);
-  fields["tstop"] = spice::exact(kick.stop);
-  return spice::expand_template(template_text, fields, "balance_kick.sp");
 }
 
 ForcedSweep read_forced_sweep(const std::string& output_text, const SweepWindow& window, const std::string& source) {
@@ -359,7 +331,7 @@ OperatingDump read_operating_dump(const std::string& output_text, const BalanceP
 
   std::set<std::string> block_names;
   for (const char* name : conductance_names()) block_names.insert(name);
-  for (const auto& value : device::operating_values()) block_names.insert(value.name);
+  for (const auto& value : operating_values()) block_names.insert(value.name);
 
   for (std::size_t i = 0; i < devices.size(); ++i) {
     const auto& point = output.points[i];
@@ -384,7 +356,7 @@ OperatingDump read_operating_dump(const std::string& output_text, const BalanceP
     device.gm = point.at("gm");
     device.gds = point.at("gds");
     device.gmb = point.at("gmb");
-    for (const auto& value : device::operating_values()) device.op.*value.member = point.at(value.name);
+    for (const auto& value : operating_values()) device.op.*value.member = point.at(value.name);
     dump.devices.push_back(device);
   }
   return dump;
@@ -499,4 +471,4 @@ int write_balance_points(const kit::Kit& kit, const kit::CellDescription& cell, 
   return refused;
 }
 
-}  // namespace circuitsettle::smallsig
+}  // namespace circuitsettle::balance

@@ -1,6 +1,6 @@
 #pragma once
 
-#include "smallsig/balance.h"
+#include "balance/balance.h"
 
 #include <toml++/toml.hpp>
 
@@ -8,7 +8,7 @@
 #include <string>
 
 // Fields of the stage's own TOML files, read strictly and written back the same way
-namespace circuitsettle::smallsig::fields {
+namespace circuitsettle::balance::fields {
 
 inline toml::table parse(const std::string& text, const std::string& source_name) {
   try {
@@ -39,4 +39,4 @@ inline std::string text(const toml::node_view<const toml::node>& node, const std
   return *value;
 }
 
-}  // namespace circuitsettle::smallsig::fields
+}  // namespace circuitsettle::balance::fields

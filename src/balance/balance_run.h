@@ -3,7 +3,7 @@
 #include "kit/cells.h"
 #include "kit/corners.h"
 #include "kit/kit.h"
-#include "smallsig/balance.h"
+#include "balance/balance.h"
 #include "spice/netlist.h"
 #include "spice/runner.h"
 
@@ -14,7 +14,7 @@
 #include <string>
 #include <vector>
 
-namespace circuitsettle::smallsig {
+namespace circuitsettle::balance {
 
 constexpr double kCoarseStep = 1e-3;     // V, from 0 to VDD
 constexpr double kFineHalfWidth = 1e-3;  // V, either side of the coarse middle zero
@@ -58,6 +58,11 @@ struct SweepWindow {
 SweepWindow coarse_window(double vdd);
 SweepWindow fine_window(double middle);
 
+// ngspice node of a net as seen from the top level, and the fields that every deck of the plan
+// shares (supplies, held inputs, the cell and its load, the net and device lists)
+std::string net_node(const BalancePlan& plan, const std::string& net);
+std::map<std::string, std::string> deck_fields(const BalancePlan& plan, BalanceDeck deck);
+
 std::string render_sweep_deck(const BalancePlan& plan, BalanceDeck deck, const SweepWindow& window,
                               const std::string& template_text);
 std::string render_op_deck(const BalancePlan& plan, double balance, const std::string& template_text);
@@ -98,19 +103,6 @@ FineCrossing fine_crossing(const ForcedSweep& fine, const std::string& where);
 // The forcing current at the op must be smaller in size than the current change over one fine step
 void check_residual(double residual, double step_change, const std::string& where);
 
-// A kick from the balance point at transistor level: every kept net starts at its balance voltage
-// plus a small step along the growing mode, and the run stops once the storage node has left its
-// balance by stop_departure either way
-struct TransistorKick {
-  std::map<std::string, double> start;  // kept net, V
-  double balance = 0;                   // storage node, V
-  double stop_departure = 0;            // V
-  double step = 0, stop = 0;            // step ceiling and stop time, s
-};
-
-// decks/balance_kick.sp
-std::string render_kick_deck(const BalancePlan& plan, const TransistorKick& kick, const std::string& template_text);
-
 struct DeckRun {
   std::string key;
   double cpu_seconds = 0;
@@ -131,4 +123,4 @@ BalanceRun run_balance(const BalancePlan& plan, const spice::Runner& runner, con
 int write_balance_points(const kit::Kit& kit, const kit::CellDescription& cell, const kit::Corner& corner,
                          const std::vector<Loop>& loops, const spice::Runner& runner, std::ostream& out);
 
-}  // namespace circuitsettle::smallsig
+}  // namespace circuitsettle::balance

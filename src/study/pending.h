@@ -3,7 +3,7 @@
 #include <string>
 #include <vector>
 
-namespace circuitsettle::flow {
+namespace circuitsettle::study {
 
 struct PendingRow {
   std::string key;
@@ -18,4 +18,4 @@ std::vector<PendingRow> parse_pending(const std::string& text, const std::string
 // An accuracy gate (kit median, unseen points, timed paths) may never wait on the pending list
 bool is_accuracy_gate(const std::string& key);
 
-}  // namespace circuitsettle::flow
+}  // namespace circuitsettle::study

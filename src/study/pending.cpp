@@ -1,9 +1,9 @@
-#include "flow/pending.h"
+#include "study/pending.h"
 
 #include <sstream>
 #include <stdexcept>
 
-namespace circuitsettle::flow {
+namespace circuitsettle::study {
 
 std::vector<PendingRow> parse_pending(const std::string& text, const std::string& source_name) {
   std::vector<PendingRow> rows;
@@ -45,4 +45,4 @@ bool is_accuracy_gate(const std::string& key) {
   return false;
 }
 
-}  // namespace circuitsettle::flow
+}  // namespace circuitsettle::study
