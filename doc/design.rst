@@ -77,6 +77,53 @@ and data edge, so ``make -j`` does the job control.
      - ``doc/study_results.rst``, ``build/study/study.csv``, ``build/plots/study_errors.png``
      - ``make study``
 
+Source layout
+-------------
+
+Each stage is one folder under ``src/`` with its own command file (``stage.cpp``, ``command.cpp``
+for the intrinsic model). ``src/main.cpp`` parses the command line into ``kit::Options`` and looks
+the command up in its dispatch table, and holds nothing else. The folders stand in data-flow order,
+and a folder includes only itself and the folders above it in this table, so data moves one way
+from the kit's netlist to the study.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Folder
+     - Contents
+   * - ``src/spice/``
+     - deck templates, netlist reader, runner and cache, output parser, deck stamp; it knows no kit
+       and is handed the ``.spiceinit`` path, the kit's variables and its OSDI files as plain values
+       (``spice::SimulatorSetup``)
+   * - ``src/psp/``
+     - the intrinsic model, its claims and benchmark, and the central difference that every stage
+       takes a derivative of it with
+   * - ``src/kit/``
+     - kit paths, cells, corners, every reading of the kit's Liberty (header and thresholds), the
+       command-line options and the environment that signoff hands a command bench
+   * - ``src/meta/``
+     - offset sweep, tau and Tw fit, model files, result tables, playback
+   * - ``src/balance/``
+     - balance point of every storage loop, and the operating-point record of each transistor there
+   * - ``src/device/``
+     - device sweeps and parameter fits, with errors at each transistor's balance bias
+   * - ``src/smallsig/``
+     - small-signal matrices with kit and fitted stamps, eigenvalue, kick and linear-netlist checks
+   * - ``src/timing/``, ``src/liberty/``, ``src/mtbf/``
+     - not built yet (clock-to-Q and constraints, our Liberty writer, MTBF)
+   * - ``src/study/``
+     - study tables, and the pending-list check, which read every stage above
+
+A record that several stages share lives in the earliest stage that writes it. The operating point
+of a transistor is written by the balance stage, so it is declared there and read by the device
+fits and the small-signal stage. The fitted device that the small-signal stage stamps is declared by
+the device stage that fits it, and the stamp itself is made in ``src/smallsig/``.
+
+``IncludeOrder.TreeKeepsTheStageOrder`` reads every ``#include "FOLDER/..."`` under ``src/`` and
+fails on an include of a later folder or of a folder the order does not name, giving the file and
+line. ``IncludeOrder.PlantedBackwardIncludeFails`` applies ``tests/faults/backward_include.patch``
+to a copy of ``src/`` and expects exactly that line to be named.
+
 Cells and corners
 -----------------
 

@@ -277,7 +277,7 @@ rows whose part is not built yet name the ``signoff/pending`` row or stage that 
      - Spec rows ``kick_sg13g2_dfrbp_1_master``, ``kick_sg13g2_dfrbp_1_slave``,
        ``kick_sg13g2_dlhq_1``, ``linear_kick_sg13g2_dlhq_1`` and ``gate_capacitance_sg13g2_dlhq_1``
        in ``signoff/sample.toml`` (every loop in ``signoff/library.toml``), the
-       ``capacitance_1000x`` fault, and the unit tests ``NetworkDifference.LinearChargeGivesItsCapacitance``
+       ``capacitance_1000x`` fault, and the unit tests ``PspDifference.LinearChargeGivesItsCapacitance``
        and ``BiasError.MatchesAHandCalculation``. The two-net reduction was not tried here.
    * - 32
      - The ``balance`` fit window needed each device's balance bias from a deck that ran after the
@@ -292,3 +292,61 @@ rows whose part is not built yet name the ``signoff/pending`` row or stage that 
        every ``models/CORNER/devices.toml`` lists each transistor at its own balance bias with its
        errors. Unit tests ``BalanceWindow.UnionOfTwoBiasesExactCount`` and
        ``BalanceWindow.WindowPointsWeighFourToOne``.
+
+Review of the layout
+--------------------
+
+The plan's layout (stages as folders in data-flow order, each command in its own stage) was read
+against the requirements, the plan and the include lines of the code before the move.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The length-doubled and swapped-edge fault patches edited the prepare and fit commands in
+       ``src/main.cpp``. Once the commands moved to their stages neither hunk applied, signoff could
+       not plant either fault, and CI failed.
+     - high
+     - Both patches were regenerated against ``src/meta/stage.cpp`` in the commit that moved the
+       commands, and all four faults were run before the move landed.
+     - The ``[[fault]]`` entries of ``signoff/sample.toml`` in ``.ci/run``, each caught on the same
+       value as before the move (see *Continuous integration* in ``doc/design.rst``).
+   * - 34
+     - The study stood before ``src/mtbf/``, but its slave rows wait for their transient reference
+       from the handoff sweeps, so the pending row ``study_slave_reference`` could never close.
+     - medium
+     - ``src/study/`` is the last folder, and no folder includes it.
+     - ``IncludeOrder.TreeKeepsTheStageOrder``.
+   * - 35
+     - The operating-point record shared by the device fits and the small-signal stage sat in the
+       device stage, but the balance stage writes it and now comes before both, so the balance
+       command would not compile.
+     - high
+     - A shared record lives in the earliest stage that writes it. ``OperatingPoint`` moved to
+       ``src/balance/operating_point.h``.
+     - The build, ``IncludeOrder.TreeKeepsTheStageOrder``, and the balance files of the CI sample
+       written afresh, equal byte for byte to those of the previous main.
+   * - 36
+     - The header reader was listed under ``src/liberty/``, after the sweep, playback and timing
+       stages that read the kit's thresholds and index templates before any Liberty is written.
+     - medium
+     - Every reading of the kit's Liberty stays in ``src/kit/`` (``kit/liberty.h``: the header and
+       its thresholds). ``src/liberty/`` will hold only our writer.
+     - ``IncludeOrder.TreeKeepsTheStageOrder`` and ``Kit.ReadsTheShippedLibertyHeader``.
+   * - 37
+     - The device stage took gm and gds for its bias errors with the small-signal stage's central
+       difference. Moving the fitted stamps up would leave that include behind, and a private copy
+       would escape the unit test that catches a 1 mV step taken as 2 mV.
+     - medium
+     - The central difference, its step and its error type moved to ``src/psp/difference.h``. The
+       device bias errors and every derivative of a fitted stamp (gm, gds, gmb and the 16 intrinsic
+       capacitances) go through it.
+     - ``PspDifference.CubicGivesItsDerivativePlusTheStepTerm``, ``BiasError.MatchesAHandCalculation``,
+       and ``models/tt/devices.toml`` and the study files of the CI sample written afresh, equal byte
+       for byte to those of the previous main.

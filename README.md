@@ -86,16 +86,21 @@ deliverable not met or not built yet, with its reason.
 
 ## Layout
 
+Each stage is a folder under `src/` with its command in `stage.cpp` (`command.cpp` for the
+intrinsic model), and `src/main.cpp` only parses the command line and dispatches. The folders are
+listed in data-flow order, and a folder includes only itself and the folders above it, which the
+unit test `IncludeOrder.TreeKeepsTheStageOrder` holds.
+
 | Folder | Contents |
 |---|---|
-| `src/spice/` | template expansion, netlist reader, ngspice runner and cache, output parser |
-| `src/kit/` | kit paths, Liberty header, cell and corner descriptions |
+| `src/spice/` | template expansion, netlist reader, ngspice runner and cache, output parser, deck stamp |
+| `src/psp/` | the PSP chapter's intrinsic model: surface potential, currents, charges, claim reports, central difference |
+| `src/kit/` | kit paths, Liberty header and thresholds, cell and corner descriptions, command options, signoff's bench environment |
 | `src/meta/` | offset sweep, tau and Tw fit, model files, playback |
-| `src/flow/` | pending list |
-| `src/psp/` | the PSP chapter's intrinsic model: surface potential, currents, charges, claim reports |
+| `src/balance/` | loop holds, balance points and the kit's operating point of every transistor there |
 | `src/device/` | transistor sizes, device IV and CV sweeps, balance windows, Levenberg-Marquardt fits, device files |
-| `src/smallsig/` | loop holds, balance points, small-signal matrices and eigenvalue, kick and linear-netlist checks, estimate files |
-| `src/study/` | study tables against the transient tau |
+| `src/smallsig/` | small-signal matrices and eigenvalue, kit and fitted stamps, kick and linear-netlist checks, estimate files |
+| `src/study/` | study tables against the transient tau, pending-list check |
 | `scripts/` | plots only: `plot_devices.py` (fitted against kit curves), `plot_study.py` (tau_ss error histograms) |
 | `decks/` | SPICE deck templates |
 | `cells/`, `corners.toml` | cell and corner descriptions |
