@@ -1,0 +1,86 @@
+#include "spice/deck_template.h"
+#include "timing/table_file.h"
+
+#include <gtest/gtest.h>
+
+#include <string>
+
+using namespace circuitsettle::timing;
+using circuitsettle::spice::exact;
+
+namespace {
+
+TableFile sample_file() {
+  TableFile file;
+  file.cell = "sg13g2_dfrbp_1";
+  file.corner = "tt";
+  file.kind = "clock_to_q";
+  file.vdd = 1.2;
+  file.temperature = 25;
+  file.deck_sha256 = {std::string(64, 'a')};
+  file.transients = 4;
+  file.cpu_seconds = 3.25;
+  TimingArc arc;
+  arc.pin = "Q";
+  arc.related_pin = "CLK";
+  arc.timing_type = "rising_edge";
+  arc.timing_sense = "non_unate";
+  arc.variable_1 = "input_net_transition";
+  arc.variable_2 = "total_output_net_capacitance";
+  arc.index_1 = {1.86e-11, 9.66e-11};
+  arc.index_2 = {1e-15, 2.34e-14};
+  arc.tables["cell_rise"] = {{1.1e-10, 2.2e-10}, {1.3e-10, 2.4e-10}};
+  arc.tables["fall_transition"] = {{3.1e-11, 9.2e-11}, {3.3e-11, 9.4e-11}};
+  arc.transients = 4;
+  file.arcs.push_back(arc);
+  file.capacitances.push_back({"D", 1.5e-15, 1.6e-15});
+  return file;
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+  auto at = text.find(from);
+  EXPECT_NE(at, std::string::npos) << from;
+  if (at != std::string::npos) text.replace(at, from.size(), to);
+  return text;
+}
+
+}  // namespace
+
+TEST(TableFile, RoundTripKeepsEveryValue) {
+  auto file = sample_file();
+  auto parsed = parse_table_file(format_table_file(file), "round trip");
+  ASSERT_EQ(parsed.arcs.size(), 1u);
+  EXPECT_EQ(parsed.arcs[0].tables, file.arcs[0].tables);
+  EXPECT_EQ(parsed.arcs[0].index_1, file.arcs[0].index_1);
+  EXPECT_EQ(parsed.arcs[0].timing_sense, "non_unate");
+  EXPECT_EQ(parsed.capacitances[0].fall, 1.6e-15);
+  EXPECT_EQ(format_table_file(parsed), format_table_file(file));
+  auto table = parsed.arcs[0].table("cell_rise");
+  EXPECT_EQ(table.values[1][0], 1.3e-10);
+  EXPECT_THROW(parsed.arcs[0].table("cell_fall"), TableError);
+}
+
+TEST(TableFile, GarbledOrIncompleteFilesAreRefused) {
+  std::string good = format_table_file(sample_file());
+  EXPECT_THROW(parse_table_file(good.substr(0, good.size() / 2), "truncated"), TableError);
+  EXPECT_THROW(parse_table_file(replaced(good, "vdd = ", "vdd_typo = "), "unknown key"), TableError);
+  EXPECT_THROW(parse_table_file(replaced(good, "timing_type = \"rising_edge\"", "timing_type = \"rising\""), "type"),
+               TableError);
+  std::string loads = "[" + exact(1e-15) + ", " + exact(2.34e-14) + "]";
+  EXPECT_THROW(parse_table_file(replaced(good, loads, "[" + exact(2.34e-14) + ", " + exact(1e-15) + "]"), "falling index"),
+               TableError);
+  EXPECT_THROW(parse_table_file(replaced(good, "  [" + exact(1.3e-10) + ", " + exact(2.4e-10) + "],\n", ""), "short table"),
+               TableError);
+  EXPECT_THROW(parse_table_file(replaced(good, "cell_rise = [", "rise_constraint = ["), "constraint in a delay"),
+               TableError);
+  EXPECT_THROW(parse_table_file(replaced(good, "rise = " + exact(1.5e-15), "rise = -" + exact(1.5e-15)), "negative capacitance"), TableError);
+  EXPECT_THROW(parse_table_file(replaced(good, "cpu_seconds = 3.25", "cpu_seconds = \"fast\""), "text number"),
+               TableError);
+  EXPECT_THROW(read_table_file("build/tables/nokit/none.toml"), TableError);
+}
+
+TEST(TableFile, RepeatedArcIsRefused) {
+  auto file = sample_file();
+  file.arcs.push_back(file.arcs[0]);
+  EXPECT_THROW(parse_table_file(format_table_file(file), "twice"), TableError);
+}
