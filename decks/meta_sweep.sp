@@ -56,7 +56,7 @@ let timed_k = 0
 let delta0 = 0
 let bracket = 0
 let cap_dir = -1
-let failed = 0
+let failed = 0{{secant_state}}
 
 * Every transient is one point, and a point's echo lines sit between its point and point_end lines.
 * The host ties any error line between them to that point alone.
@@ -213,7 +213,7 @@ while phase < 4
     * carry the result into the const plot before the transient is dropped
     set result_plot = $curplot
     setplot const
-    let state = {$result_plot}.point_state
+    let state = {$result_plot}.point_state{{secant_carry}}
     destroy all
     let point = point + 1
   else
@@ -238,7 +238,7 @@ while phase < 4
     end
   end
   if phase eq 1
-    let halvings = halvings + 1
+    let halvings = halvings + 1{{secant_update}}
     if state eq 1
       let cap_off = off
     end

@@ -18,7 +18,7 @@ int command_balance(const kit::Options& options) {
     auto loop = parse_loop(options.get("loop"), "--loop");
     if (std::find(loops.begin(), loops.end(), loop) == loops.end())
       throw std::runtime_error(context.cell.cell + " has no " + options.get("loop") + " loop");
-    loops = {loop};
+    loops.assign(1, loop);
   }
 
   spice::Runner runner(context.kit.simulator(), "build/cache", !options.no_cache);

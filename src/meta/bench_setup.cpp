@@ -66,6 +66,7 @@ BenchPlan playback_plan(const kit::Kit& kit, const kit::CellDescription& cell, c
   // thirty halvings, and when it has they are two more points of an ordinary bisection. The miss
   // seed sits at half its band's end, so that no later midpoint lands on delta0 itself, which
   // is the sweep's own last point and may not resolve.
+  for (const auto& side : edge.sides) plan.secant_tau += side.tau / edge.sides.size();
   for (const auto& side : edge.sides)
     plan.seeds.push_back(side.side == Side::capture ? edge.delta0 - side.band_last
                                                     : edge.delta0 + 0.5 * side.band_last);

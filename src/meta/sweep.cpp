@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <sstream>
+#include <tuple>
 
 namespace circuitsettle::meta {
 
@@ -126,8 +127,35 @@ std::string render_bench(const BenchPlan& plan, const std::string& template_text
     flags << (first_value ? "" : " ") << 0;
     first_value = false;
   }
-  // Without seeds this is the plain midpoint line, so a sweep deck reads as it always has
+  // Without seeds or a secant tau this is the plain midpoint line, so a sweep deck reads as it
+  // always has and keeps the key its committed model records
   std::string bisection = "    let off = 0.5*(cap_off + miss_off)";
+  std::string secant_state, secant_carry, secant_update;
+  if (plan.secant_tau < 0 || !std::isfinite(plan.secant_tau)) throw kit::KitError(where + ": secant tau must be positive");
+  if (plan.secant_tau > 0) {
+    // Near the balance the settling time is a - tau ln|off - delta0| on each side, so
+    // exp(-tcq/tau) is a distance from delta0 and the step puts its zero between the two ends.
+    // The end kept twice in a row has its weight halved (the Illinois rule), so a lopsided line
+    // cannot stall the step at one end.
+    secant_state =
+        "\nlet cap_timed = 0\nlet miss_timed = 0\nlet cap_tcq = 0\nlet miss_tcq = 0"
+        "\nlet cap_weight = 1\nlet miss_weight = 1\nlet last_end = -1";
+    secant_carry = "\n    let point_timed = {$result_plot}.settle_any\n    let point_tcq = {$result_plot}.settle_time";
+    for (const auto& [state, end, other] : {std::tuple<const char*, const char*, const char*>{"1", "cap", "miss"},
+                                            {"0", "miss", "cap"}})
+      secant_update += std::string("\n    if state eq ") + state + "\n      let " + end + "_timed = point_timed\n      let " +
+                       end + "_tcq = point_tcq\n      let " + end + "_weight = 1\n      if last_end eq " + state +
+                       "\n        let " + other + "_weight = " + other + "_weight/2\n      end\n      let last_end = " +
+                       state + "\n    end";
+    std::string tau = exact(plan.secant_tau), floor = exact(kSecantShareFloor), ceiling = exact(1 - kSecantShareFloor);
+    bisection +=
+        "\n    if cap_timed + miss_timed eq 2\n      let t_low = cap_tcq\n      if miss_tcq lt t_low\n        let t_low = "
+        "miss_tcq\n      end\n      let p_cap = cap_weight*exp((t_low - cap_tcq)/" + tau +
+        ")\n      let p_miss = miss_weight*exp((t_low - miss_tcq)/" + tau +
+        ")\n      let share = p_cap/(p_cap + p_miss)\n      if share lt " + floor + "\n        let share = " + floor +
+        "\n      end\n      if share gt " + ceiling + "\n        let share = " + ceiling +
+        "\n      end\n      let off = cap_off + share*(miss_off - cap_off)\n    end";
+  }
   if (static_cast<int>(plan.seeds.size()) > plan.max_halvings) throw kit::KitError(where + ": more seeds than halvings");
   for (std::size_t i = 0; i < plan.seeds.size(); ++i)
     bisection += "\n    if halvings eq " + std::to_string(i) + "\n      let seed = " + exact(plan.seeds[i]) +
@@ -177,6 +205,9 @@ std::string render_bench(const BenchPlan& plan, const std::string& template_text
       {"after_search", plan.time_points ? "2" : "4"},
       {"after_timed", plan.time_nominal ? "3" : "4"},
       {"bisection_offset", bisection},
+      {"secant_state", secant_state},
+      {"secant_carry", secant_carry},
+      {"secant_update", secant_update},
       {"t_step", "1e-12"},
       {"t_max", exact(plan.t_max)},
   };

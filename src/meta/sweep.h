@@ -70,6 +70,9 @@ struct BenchPlan {
   double observe = kObserveAfterEdge;  // time from the reference edge to the end of each transient
   // Offsets tried as the first bisection points, each only where it lies inside the bracket
   std::vector<double> seeds;
+  // With a tau, each search step is a secant on the settling time once both ends of the bracket
+  // carry one; zero keeps plain halving
+  double secant_tau = 0;
 };
 
 // Expands the template and refuses a plan whose data edge could start within
@@ -111,6 +114,9 @@ struct SweepResult {
 // Reads a deck's output back against the plan that made it. A void deck, a failed search or a
 // missing value throws.
 SweepResult read_sweep(const spice::DeckOutput& output, const BenchPlan& plan, const std::string& source_name);
+
+// Share of the bracket from the capturing end at which a secant step may land, at least
+constexpr double kSecantShareFloor = 1e-3;
 
 double offset_from_parts(double sign, double picoseconds, double attoseconds, double yoctoseconds);
 
