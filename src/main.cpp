@@ -1,6 +1,7 @@
 #include "balance/stage.h"
 #include "device/stage.h"
 #include "kit/command.h"
+#include "liberty/stage.h"
 #include "meta/stage.h"
 #include "psp/command.h"
 #include "smallsig/stage.h"
@@ -41,6 +42,10 @@ const char* kUsage = R"(usage: circuitsettle COMMAND [options]
                                               the C++ eigenvalue, and the gate capacitance of transistor X
                                               against the kit's
   study                                       tables of doc/study_results.rst, and build/study/study.csv
+  liberty  --corner C [--cells "A B"] [--tables DIR] [--out FILE]
+                                             Liberty of the listed cells (default every cell in cells/) from
+                                             the table files in DIR (default build/tables/C), written to FILE
+                                             (default lib/circuitsettle_C.lib)
   devices  --corner C [--list] [--out FILE]  IV and CV sweeps of every transistor size of the cells at C,
                                              written to build/devices/C/ID.toml, the strong and balance fits of
                                              each on both paths, and their errors at every transistor's balance
@@ -55,7 +60,8 @@ kit::Options parse_options(int argc, char** argv) {
   kit::Options options;
   options.command = argv[1];
   static const std::set<std::string> known = {"cell", "corner", "edge", "kit", "pdk-root", "slew", "load", "jobs",
-                                              "check", "count", "out", "loop", "device", "part"};
+                                              "check", "count", "out", "loop", "device", "part",
+                                              "cells", "tables"};
   for (int i = 2; i < argc; ++i) {
     std::string word = argv[i];
     if (word == "--no-cache") {
@@ -93,6 +99,7 @@ const std::map<std::string, Command>& commands() {
       {"linear-kick", smallsig::command_linear_kick},
       {"study", study::command_study},
       {"pending", study::command_pending},
+      {"liberty", liberty::command_liberty},
   };
   return table;
 }

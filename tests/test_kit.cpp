@@ -9,6 +9,8 @@
 
 #include <algorithm>
 #include <filesystem>
+#include <functional>
+#include <set>
 
 using namespace circuitsettle;
 namespace fs = std::filesystem;
@@ -56,6 +58,83 @@ TEST(Kit, FlipFlopsNameTheirSlaveAndLatchesDoNot) {
 TEST(Kit, GarbledDescriptionFails) {
   EXPECT_THROW(kit::read_cell_description(kRoot / "tests/cases/cells/sg13g2_dlhq_1.toml"), kit::KitError);
   EXPECT_THROW(kit::read_cell_description(kRoot / "tests/cases/cells/missing.toml"), kit::KitError);
+}
+
+namespace {
+
+// A copy of a cell description with one text replaced, written under the scratch folder
+fs::path edited_description(const std::string& cell, const std::string& from, const std::string& to) {
+  std::string text = spice::read_text(kRoot / "cells" / (cell + ".toml"));
+  auto at = text.find(from);
+  EXPECT_NE(at, std::string::npos) << from;
+  if (at != std::string::npos) text.replace(at, from.size(), to);
+  auto file = kRoot / "build/test_scratch/cells" / (cell + "." + std::to_string(std::hash<std::string>{}(to)) + ".toml");
+  spice::write_text_atomic(file, text);
+  return file;
+}
+
+void expect_liberty_refused(const fs::path& file, const std::string& words) {
+  try {
+    kit::read_cell_description(file);
+    FAIL() << file << " was accepted";
+  } catch (const kit::KitError& error) {
+    EXPECT_NE(std::string(error.what()).find(words), std::string::npos) << error.what();
+  }
+}
+
+}  // namespace
+
+TEST(Kit, EveryCellHasItsLibertyGroup) {
+  for (const auto& entry : fs::directory_iterator(kRoot / "cells")) {
+    auto description = kit::read_cell_description(entry.path());
+    EXPECT_TRUE(description.liberty.present) << entry.path();
+    for (const auto& [port, role] : description.roles)
+      if (role == "output" || role == "output_inverted") EXPECT_TRUE(description.liberty.functions.count(port)) << port;
+  }
+  auto scan = kit::read_cell_description(kRoot / "cells/sg13g2_sdfbbp_1.toml");
+  EXPECT_EQ(scan.liberty.clear, "!RESET_B");
+  EXPECT_EQ(scan.liberty.preset, "!SET_B");
+  EXPECT_EQ(scan.liberty.clear_preset_var1, "H");
+  EXPECT_EQ(scan.liberty.functions.at("Q_N"), "IQN");
+  auto latch = kit::read_cell_description(kRoot / "cells/sg13g2_dllrq_1.toml");
+  EXPECT_EQ(latch.liberty.enable, "!GATE_N");
+  EXPECT_TRUE(latch.liberty.next_state.empty());
+}
+
+TEST(Kit, LibertyExpressionsAreReadStrictly) {
+  EXPECT_EQ(kit::liberty_expression_names("(D & !SCE) | (SCD & SCE)", "case"),
+            (std::set<std::string>{"D", "SCE", "SCD"}));
+  EXPECT_EQ(kit::liberty_expression_names("A' B + 1", "case"), (std::set<std::string>{"A", "B"}));
+  for (const char* garbled : {"", "D &", "(D | SCE", "D | | E", "D ) E", "D $ E"})
+    EXPECT_THROW(kit::liberty_expression_names(garbled, "case"), kit::KitError) << garbled;
+}
+
+TEST(Kit, LibertyTableNamesOnlyPinsTheCellHas) {
+  expect_liberty_refused(edited_description("sg13g2_dfrbp_1", "Q_N = \"IQN\"", "Q_N = \"IQN\"\nQX = \"IQ\""),
+                         "'QX', which is not an output pin");
+  expect_liberty_refused(edited_description("sg13g2_dfrbp_1", "Q = \"IQ\"", "Q = \"IQX\""),
+                         "names 'IQX', which is neither an input pin nor a state variable");
+  expect_liberty_refused(edited_description("sg13g2_dfrbp_1", "clear = \"!RESET_B\"", "clear = \"!Q\""),
+                         "clear names 'Q', which is not an input pin");
+  expect_liberty_refused(edited_description("sg13g2_dfrbp_1", "Q_N = \"IQN\"\n", ""), "output Q_N has no function");
+  expect_liberty_refused(edited_description("sg13g2_dfrbp_1", "clocked_on", "clock_on"), "unknown key clock_on");
+  expect_liberty_refused(edited_description("sg13g2_dfrbp_1", "next_state = \"D\"", "next_state = \"D &\""),
+                         "ends where an operand belongs");
+  expect_liberty_refused(edited_description("sg13g2_dfrbp_1", "state = [\"IQ\", \"IQN\"]", "state = [\"IQ\", \"D\"]"),
+                         "is a pin");
+}
+
+TEST(Kit, LibertyGroupFitsTheCellKind) {
+  expect_liberty_refused(edited_description("sg13g2_dlhq_1", "enable = \"GATE\"", "clocked_on = \"GATE\""),
+                         "a latch takes data_in and enable");
+  expect_liberty_refused(edited_description("sg13g2_dfrbp_1", "clocked_on = \"CLK\"", "enable = \"CLK\""),
+                         "an ff takes next_state and clocked_on");
+  expect_liberty_refused(edited_description("sg13g2_sdfbbp_1", "clear_preset_var1 = \"H\"\n", ""),
+                         "with both clear and preset");
+  expect_liberty_refused(edited_description("sg13g2_sdfbbp_1", "clear_preset_var2 = \"L\"", "clear_preset_var2 = \"Z\""),
+                         "must be one of L, H, N, T, X");
+  expect_liberty_refused(edited_description("sg13g2_dfrbp_1", "clear = \"!RESET_B\"", "clear = \"!RESET_B\"\nclear_preset_var1 = \"L\""),
+                         "need both clear and preset");
 }
 
 TEST(Kit, UnknownCellFailsClearly) {

@@ -5,6 +5,7 @@
 
 #include <filesystem>
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -14,6 +15,22 @@ enum class Edge { rise, fall };
 
 std::string edge_name(Edge edge);
 Edge parse_edge(const std::string& text, const std::string& where);
+
+// The Liberty ff or latch group of a cell and the function of each output, as labelled by reading
+// its subcircuit. Expressions are in Liberty's syntax and name input pins and the two state
+// variables.
+struct LibertyCell {
+  bool present = false;
+  std::string state, state_inverted;
+  std::string next_state, clocked_on;  // ff
+  std::string data_in, enable;         // latch
+  std::string clear, preset;
+  std::string clear_preset_var1, clear_preset_var2;
+  std::map<std::string, std::string> functions;  // output pin -> function
+};
+
+// Every name a Liberty boolean expression uses; a malformed expression throws
+std::set<std::string> liberty_expression_names(const std::string& expression, const std::string& where);
 
 // What the kit's netlist does not say about a cell, from cells/CELL.toml
 struct CellDescription {
@@ -30,6 +47,8 @@ struct CellDescription {
   // A flip-flop's slave latch, which holds while the clock is back at its idle level
   std::vector<std::string> slave_loop_nets;
   std::string slave_storage_node;
+  // Optional here; the Liberty writer refuses a cell without it
+  LibertyCell liberty;
 
   bool is_latch() const { return group == "latch"; }
 };

@@ -50,6 +50,8 @@ fs::path Kit::liberty(const std::string& library_name) const {
   return root() / "libs.ref/sg13g2_stdcell/lib" / (library_name + ".lib");
 }
 
+fs::path Kit::cell_lef() const { return root() / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"; }
+
 std::vector<fs::path> Kit::osdi_files() const {
   std::istringstream in(spice::read_text(spiceinit()));
   std::vector<fs::path> files;

@@ -26,6 +26,7 @@ struct Kit {
   fs::path spiceinit() const;
   fs::path models_dir() const;
   fs::path liberty(const std::string& library_name) const;
+  fs::path cell_lef() const;
 
   // OSDI files that .spiceinit loads, with $PDK_ROOT and $PDK expanded
   std::vector<fs::path> osdi_files() const;

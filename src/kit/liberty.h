@@ -6,11 +6,58 @@
 #include <filesystem>
 #include <map>
 #include <string>
+#include <vector>
 
 namespace circuitsettle::kit {
 
-// Reads "attribute : value ;" lines of a Liberty file up to its first cell group
+// Simple attributes of a Liberty file's library group, up to its first cell group
 std::map<std::string, std::string> read_liberty_header(const fs::path& liberty);
+
+// One statement of a Liberty file: "name : value ;", "name (arguments) ;" or a group
+// "name (arguments) { ... }"
+struct LibertyStatement {
+  enum class Kind { simple, complex, group };
+  Kind kind = Kind::simple;
+  std::string name;
+  std::string value;
+  std::vector<std::string> arguments;
+  std::vector<LibertyStatement> children;
+  int line = 0;
+};
+
+// The library group of a Liberty file, read up to its first cell group. A file that ends before a
+// cell group or the library's closing brace, or that breaks the statement syntax, is refused.
+LibertyStatement read_library_head(const std::string& text, const std::string& source_name);
+// The whole library group, cells included; nothing may follow its closing brace
+LibertyStatement read_library(const std::string& text, const std::string& source_name);
+
+// What our Liberty must match in the kit's header. Numbers are kept as read and written back in
+// their shortest exact form; the unit scales give SI units per Liberty unit.
+struct LibertyHeader {
+  std::string library;
+  std::string delay_model;
+  std::string time_unit, voltage_unit, current_unit, pulling_resistance_unit, leakage_power_unit;
+  double capacitive_load_value = 0;
+  std::string capacitive_load_unit;  // ff, pf or nf
+  double seconds_per_time_unit = 0, farads_per_capacitance_unit = 0;
+  double input_threshold_pct_rise = 0, input_threshold_pct_fall = 0;
+  double output_threshold_pct_rise = 0, output_threshold_pct_fall = 0;
+  double slew_lower_threshold_pct_rise = 0, slew_lower_threshold_pct_fall = 0;
+  double slew_upper_threshold_pct_rise = 0, slew_upper_threshold_pct_fall = 0;
+  double slew_derate_from_library = 0;
+  double nom_process = 0, nom_temperature = 0, nom_voltage = 0;
+  std::string operating_conditions;
+  double process = 0, temperature = 0, voltage = 0;
+  std::string default_operating_conditions;
+};
+
+LibertyHeader parse_liberty_header(const std::string& text, const std::string& source_name);
+LibertyHeader read_kit_header(const fs::path& liberty);
+
+// The header our Liberty of a corner carries. A corner with a kit library of its own takes that
+// header and must agree with it on voltage and temperature; a corner without one (sf, fs) takes
+// the header that corners.toml names with its own voltage, temperature and operating conditions.
+LibertyHeader corner_header(const Kit& kit, const Corner& corner);
 
 // Thresholds as fractions of VDD, read from a kit Liberty header
 struct Thresholds {

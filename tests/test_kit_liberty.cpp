@@ -1,0 +1,152 @@
+#include "kit/corners.h"
+#include "kit/kit.h"
+#include "kit/liberty.h"
+#include "spice/hash.h"
+
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <string>
+
+using namespace circuitsettle;
+namespace fs = std::filesystem;
+
+namespace {
+
+const fs::path kRoot = SOURCE_ROOT;
+const std::string kTypical = "sg13g2_stdcell_typ_1p20V_25C";
+
+std::string kit_text(const std::string& library) {
+  return spice::read_text(kit::open_kit("ihp-sg13g2").liberty(library));
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+  auto at = text.find(from);
+  EXPECT_NE(at, std::string::npos) << from;
+  if (at != std::string::npos) text.replace(at, from.size(), to);
+  return text;
+}
+
+void expect_refused(const std::string& text, const std::string& words) {
+  try {
+    kit::parse_liberty_header(text, "copy");
+    FAIL() << "accepted a header that should fail with: " << words;
+  } catch (const kit::KitError& error) {
+    EXPECT_NE(std::string(error.what()).find(words), std::string::npos) << error.what();
+  }
+}
+
+}  // namespace
+
+// Expected values as the kit file writes them
+TEST(KitHeader, TypicalHeaderMatchesTheFile) {
+  auto header = kit::read_kit_header(kit::open_kit("ihp-sg13g2").liberty(kTypical));
+  EXPECT_EQ(header.library, kTypical);
+  EXPECT_EQ(header.delay_model, "table_lookup");
+  EXPECT_EQ(header.time_unit, "1ns");
+  EXPECT_EQ(header.voltage_unit, "1V");
+  EXPECT_EQ(header.current_unit, "1uA");
+  EXPECT_EQ(header.pulling_resistance_unit, "1kohm");
+  EXPECT_EQ(header.leakage_power_unit, "1pW");
+  EXPECT_EQ(header.capacitive_load_value, 1.0);
+  EXPECT_EQ(header.capacitive_load_unit, "pf");
+  EXPECT_DOUBLE_EQ(header.seconds_per_time_unit, 1e-9);
+  EXPECT_DOUBLE_EQ(header.farads_per_capacitance_unit, 1e-12);
+  EXPECT_EQ(header.input_threshold_pct_rise, 50);
+  EXPECT_EQ(header.input_threshold_pct_fall, 50);
+  EXPECT_EQ(header.output_threshold_pct_rise, 50);
+  EXPECT_EQ(header.output_threshold_pct_fall, 50);
+  EXPECT_EQ(header.slew_lower_threshold_pct_rise, 20);
+  EXPECT_EQ(header.slew_lower_threshold_pct_fall, 20);
+  EXPECT_EQ(header.slew_upper_threshold_pct_rise, 80);
+  EXPECT_EQ(header.slew_upper_threshold_pct_fall, 80);
+  EXPECT_EQ(header.slew_derate_from_library, 1);
+  EXPECT_EQ(header.nom_process, 1);
+  EXPECT_EQ(header.nom_temperature, 25);
+  EXPECT_EQ(header.nom_voltage, 1.2);
+  EXPECT_EQ(header.operating_conditions, kTypical);
+  EXPECT_EQ(header.process, 1);
+  EXPECT_EQ(header.temperature, 25);
+  EXPECT_EQ(header.voltage, 1.2);
+  EXPECT_EQ(header.default_operating_conditions, kTypical);
+}
+
+TEST(KitHeader, GarbledHeaderIsRefused) {
+  std::string text = kit_text(kTypical);
+  expect_refused(replaced(text, "time_unit : \"1ns\";", "time_unit : \"1ns\""), "is not closed by ';'");
+  expect_refused(replaced(text, "nom_voltage : 1.2;", "nom_voltage : 1.2V;"), "nom_voltage is not a number");
+  expect_refused(replaced(text, "time_unit : \"1ns\";", "time_unit : \"1parsec\";"), "is not a multiple of s");
+  expect_refused(replaced(text, "  slew_derate_from_library : 1;\n", ""), "lacks slew_derate_from_library");
+  expect_refused(replaced(text, "nom_voltage : 1.2;", "nom_voltage : 1.2;\n  nom_voltage : 1.5;"), "given twice");
+  expect_refused(replaced(text, "capacitive_load_unit (1,pf);", "capacitive_load_unit (1,pf;"), "garbled");
+  expect_refused(replaced(text, "    voltage : 1.2;\n", "    voltage : 1.32;\n"), "conditions differ");
+  expect_refused(replaced(text, "library (", "libary ("), "expected the library group");
+}
+
+TEST(KitHeader, TruncatedHeaderIsRefused) {
+  std::string text = kit_text(kTypical);
+  auto inside_conditions = text.find("    temperature : 25;");
+  ASSERT_NE(inside_conditions, std::string::npos);
+  expect_refused(text.substr(0, inside_conditions), "truncated");
+
+  // Every value present, but the file stops before any cell
+  auto first_cell = text.find("  cell (");
+  ASSERT_NE(first_cell, std::string::npos);
+  expect_refused(text.substr(0, first_cell), "truncated");
+  expect_refused(text.substr(0, 40), "comment is never closed");
+  expect_refused("", "the file is empty");
+}
+
+TEST(KitHeader, CornersTakeTheirHeader) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto corners = kit::read_corners(kRoot / "corners.toml");
+
+  auto typical = kit::corner_header(kit, kit::find_corner(corners, "tt"));
+  EXPECT_EQ(typical.operating_conditions, kTypical);
+
+  auto slow = kit::corner_header(kit, kit::find_corner(corners, "ss"));
+  EXPECT_EQ(slow.nom_voltage, 1.08);
+  EXPECT_EQ(slow.nom_temperature, 125);
+  EXPECT_EQ(slow.operating_conditions, "sg13g2_stdcell_slow_1p08V_125C");
+
+  // sf has no kit library, so it carries the typical header under conditions of its own
+  auto sf = kit::corner_header(kit, kit::find_corner(corners, "sf"));
+  EXPECT_EQ(sf.library, kTypical);
+  EXPECT_EQ(sf.operating_conditions, "sf_1p20V_25C");
+  EXPECT_EQ(sf.default_operating_conditions, "sf_1p20V_25C");
+  EXPECT_EQ(sf.slew_lower_threshold_pct_rise, typical.slew_lower_threshold_pct_rise);
+  EXPECT_EQ(sf.time_unit, typical.time_unit);
+
+  kit::Corner cold = kit::find_corner(corners, "sf");
+  cold.name = "cold";
+  cold.vdd = 1.32;
+  cold.temperature = -40;
+  EXPECT_EQ(kit::corner_header(kit, cold).operating_conditions, "cold_1p32V_m40C");
+  EXPECT_EQ(kit::corner_header(kit, cold).voltage, 1.32);
+
+  // A corner whose own kit library sits at another voltage is refused
+  kit::Corner wrong = kit::find_corner(corners, "tt");
+  wrong.vdd = 1.32;
+  EXPECT_THROW(kit::corner_header(kit, wrong), kit::KitError);
+}
+
+TEST(KitHeader, WrongKitOrLibraryFails) {
+  try {
+    kit::open_kit("nokit");
+    FAIL() << "kit nokit was accepted";
+  } catch (const kit::KitError& error) {
+    EXPECT_NE(std::string(error.what()).find("nokit"), std::string::npos);
+  }
+  auto kit = kit::open_kit("ihp-sg13g2");
+  EXPECT_THROW(kit::read_kit_header(kit.liberty("nokit_stdcell_typ")), kit::KitError);
+}
+
+TEST(KitHeader, ReadsAWholeLibraryAndRefusesTrailingText) {
+  std::string text = "library (small) {\n  time_unit : \"1ns\";\n  cell (a) {\n    area : 1;\n  }\n}\n";
+  auto library = kit::read_library(text, "small");
+  ASSERT_EQ(library.children.size(), 2u);
+  EXPECT_EQ(library.children[1].name, "cell");
+  EXPECT_EQ(library.children[1].children.at(0).value, "1");
+  EXPECT_THROW(kit::read_library(text + "}\n", "small"), kit::KitError);
+  EXPECT_THROW(kit::read_library(text.substr(0, text.size() - 2), "small"), kit::KitError);
+}
