@@ -99,8 +99,8 @@ class Writer {
   void opening_comment() {
     out_ << "/* Written by circuitsettle liberty from these table files in " << library_.tables_folder << ":\n";
     for (const auto& file : library_.table_files) out_ << "   " << file << "\n";
-    out_ << "   The header is that of the kit library " << library_.header.library << ", the areas come from "
-         << library_.lef << ", and every table value is one of our own ngspice measurements. */\n";
+    out_ << "   Header values from the kit library " << library_.header.library << ", cell areas from "
+         << library_.lef << ". */\n";
   }
 
   void header() {
