@@ -8,6 +8,7 @@
 #include "spice/netlist.h"
 #include "spice/output.h"
 
+#include "text_edit.h"
 #include "toy_latch.h"
 
 #include <gtest/gtest.h>
@@ -31,15 +32,7 @@ const double kToyBalance = 0.6004337373547179;
 
 std::string case_text(const std::string& name) { return spice::read_text(kRoot / "tests/cases/balance" / name); }
 
-// Fails the test when the text to edit is not there, so a case never passes by editing nothing
-std::string replaced(const std::string& text, const std::string& from, const std::string& to) {
-  auto at = text.find(from);
-  if (at == std::string::npos) {
-    ADD_FAILURE() << "text to replace not found: " << from;
-    return text;
-  }
-  return text.substr(0, at) + to + text.substr(at + from.size());
-}
+using circuitsettle::testing::replaced;
 
 std::string without_section(const std::string& text, const std::string& header) {
   auto at = text.find("\n" + header + "\n");

@@ -5,12 +5,15 @@
 #include "spice/hash.h"
 #include "spice/netlist.h"
 
+#include "text_edit.h"
+
 #include <gtest/gtest.h>
 
 #include <algorithm>
 #include <filesystem>
 #include <functional>
 #include <set>
+#include <vector>
 
 using namespace circuitsettle;
 namespace fs = std::filesystem;
@@ -64,10 +67,7 @@ namespace {
 
 // A copy of a cell description with one text replaced, written under the scratch folder
 fs::path edited_description(const std::string& cell, const std::string& from, const std::string& to) {
-  std::string text = spice::read_text(kRoot / "cells" / (cell + ".toml"));
-  auto at = text.find(from);
-  EXPECT_NE(at, std::string::npos) << from;
-  if (at != std::string::npos) text.replace(at, from.size(), to);
+  std::string text = circuitsettle::testing::replaced(spice::read_text(kRoot / "cells" / (cell + ".toml")), from, to);
   auto file = kRoot / "build/test_scratch/cells" / (cell + "." + std::to_string(std::hash<std::string>{}(to)) + ".toml");
   spice::write_text_atomic(file, text);
   return file;
@@ -109,32 +109,35 @@ TEST(Kit, LibertyExpressionsAreReadStrictly) {
     EXPECT_THROW(kit::liberty_expression_names(garbled, "case"), kit::KitError) << garbled;
 }
 
+struct DescriptionEdit {
+  std::string cell, from, to, words;
+};
+
+void expect_edits_refused(const std::vector<DescriptionEdit>& edits) {
+  for (const auto& edit : edits) expect_liberty_refused(edited_description(edit.cell, edit.from, edit.to), edit.words);
+}
+
 TEST(Kit, LibertyTableNamesOnlyPinsTheCellHas) {
-  expect_liberty_refused(edited_description("sg13g2_dfrbp_1", "Q_N = \"IQN\"", "Q_N = \"IQN\"\nQX = \"IQ\""),
-                         "'QX', which is not an output pin");
-  expect_liberty_refused(edited_description("sg13g2_dfrbp_1", "Q = \"IQ\"", "Q = \"IQX\""),
-                         "names 'IQX', which is neither an input pin nor a state variable");
-  expect_liberty_refused(edited_description("sg13g2_dfrbp_1", "clear = \"!RESET_B\"", "clear = \"!Q\""),
-                         "clear names 'Q', which is not an input pin");
-  expect_liberty_refused(edited_description("sg13g2_dfrbp_1", "Q_N = \"IQN\"\n", ""), "output Q_N has no function");
-  expect_liberty_refused(edited_description("sg13g2_dfrbp_1", "clocked_on", "clock_on"), "unknown key clock_on");
-  expect_liberty_refused(edited_description("sg13g2_dfrbp_1", "next_state = \"D\"", "next_state = \"D &\""),
-                         "ends where an operand belongs");
-  expect_liberty_refused(edited_description("sg13g2_dfrbp_1", "state = [\"IQ\", \"IQN\"]", "state = [\"IQ\", \"D\"]"),
-                         "is a pin");
+  expect_edits_refused({
+      {"sg13g2_dfrbp_1", "Q_N = \"IQN\"", "Q_N = \"IQN\"\nQX = \"IQ\"", "'QX', which is not an output pin"},
+      {"sg13g2_dfrbp_1", "Q = \"IQ\"", "Q = \"IQX\"", "names 'IQX', which is neither an input pin nor a state variable"},
+      {"sg13g2_dfrbp_1", "clear = \"!RESET_B\"", "clear = \"!Q\"", "clear names 'Q', which is not an input pin"},
+      {"sg13g2_dfrbp_1", "Q_N = \"IQN\"\n", "", "output Q_N has no function"},
+      {"sg13g2_dfrbp_1", "clocked_on", "clock_on", "unknown key clock_on"},
+      {"sg13g2_dfrbp_1", "next_state = \"D\"", "next_state = \"D &\"", "ends where an operand belongs"},
+      {"sg13g2_dfrbp_1", "state = [\"IQ\", \"IQN\"]", "state = [\"IQ\", \"D\"]", "is a pin"},
+  });
 }
 
 TEST(Kit, LibertyGroupFitsTheCellKind) {
-  expect_liberty_refused(edited_description("sg13g2_dlhq_1", "enable = \"GATE\"", "clocked_on = \"GATE\""),
-                         "a latch takes data_in and enable");
-  expect_liberty_refused(edited_description("sg13g2_dfrbp_1", "clocked_on = \"CLK\"", "enable = \"CLK\""),
-                         "an ff takes next_state and clocked_on");
-  expect_liberty_refused(edited_description("sg13g2_sdfbbp_1", "clear_preset_var1 = \"H\"\n", ""),
-                         "with both clear and preset");
-  expect_liberty_refused(edited_description("sg13g2_sdfbbp_1", "clear_preset_var2 = \"L\"", "clear_preset_var2 = \"Z\""),
-                         "must be one of L, H, N, T, X");
-  expect_liberty_refused(edited_description("sg13g2_dfrbp_1", "clear = \"!RESET_B\"", "clear = \"!RESET_B\"\nclear_preset_var1 = \"L\""),
-                         "need both clear and preset");
+  expect_edits_refused({
+      {"sg13g2_dlhq_1", "enable = \"GATE\"", "clocked_on = \"GATE\"", "a latch takes data_in and enable"},
+      {"sg13g2_dfrbp_1", "clocked_on = \"CLK\"", "enable = \"CLK\"", "an ff takes next_state and clocked_on"},
+      {"sg13g2_sdfbbp_1", "clear_preset_var1 = \"H\"\n", "", "with both clear and preset"},
+      {"sg13g2_sdfbbp_1", "clear_preset_var2 = \"L\"", "clear_preset_var2 = \"Z\"", "must be one of L, H, N, T, X"},
+      {"sg13g2_dfrbp_1", "clear = \"!RESET_B\"", "clear = \"!RESET_B\"\nclear_preset_var1 = \"L\"",
+       "need both clear and preset"},
+  });
 }
 
 TEST(Kit, UnknownCellFailsClearly) {

@@ -3,6 +3,8 @@
 #include "kit/liberty.h"
 #include "spice/hash.h"
 
+#include "text_edit.h"
+
 #include <gtest/gtest.h>
 
 #include <filesystem>
@@ -20,12 +22,7 @@ std::string kit_text(const std::string& library) {
   return spice::read_text(kit::open_kit("ihp-sg13g2").liberty(library));
 }
 
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-  auto at = text.find(from);
-  EXPECT_NE(at, std::string::npos) << from;
-  if (at != std::string::npos) text.replace(at, from.size(), to);
-  return text;
-}
+using circuitsettle::testing::replaced;
 
 void expect_refused(const std::string& text, const std::string& words) {
   try {

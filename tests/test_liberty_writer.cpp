@@ -5,6 +5,8 @@
 #include "liberty/writer.h"
 #include "spice/hash.h"
 
+#include "text_edit.h"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -56,11 +58,7 @@ fs::path cases_without(const std::string& file) {
 
 fs::path cases_with(const std::string& file, const std::string& from, const std::string& to) {
   fs::path copy = cases_without("");
-  std::string text = spice::read_text(kCases / file);
-  auto at = text.find(from);
-  EXPECT_NE(at, std::string::npos) << from;
-  if (at != std::string::npos) text.replace(at, from.size(), to);
-  spice::write_text_atomic(copy / file, text);
+  spice::write_text_atomic(copy / file, circuitsettle::testing::replaced(spice::read_text(kCases / file), from, to));
   return copy;
 }
 
@@ -155,9 +153,8 @@ TEST(LibertyWriter, MissingTableFileIsRefusedByName) {
 
 TEST(LibertyWriter, CellWithAnUnknownFunctionPinIsRefused) {
   auto file = kRoot / "build/test_scratch/liberty_cells/sg13g2_dfrbp_1.toml";
-  std::string text = spice::read_text(kRoot / "cells/sg13g2_dfrbp_1.toml");
-  text.replace(text.find("Q_N = \"IQN\""), 11, "Q_N = \"IQN\"\nQB = \"IQN\"");
-  spice::write_text_atomic(file, text);
+  spice::write_text_atomic(file, circuitsettle::testing::replaced(spice::read_text(kRoot / "cells/sg13g2_dfrbp_1.toml"),
+                                                   "Q_N = \"IQN\"", "Q_N = \"IQN\"\nQB = \"IQN\""));
   try {
     kit::read_cell_description(file);
     FAIL() << "a function of pin QB was accepted";
@@ -167,22 +164,22 @@ TEST(LibertyWriter, CellWithAnUnknownFunctionPinIsRefused) {
 }
 
 TEST(LibertyWriter, TablesThatDoNotFitTheCellAreRefused) {
-  expect_refused(cases_with("sg13g2_dfrbp_1.constraint.toml", "timing_type = \"hold_rising\"",
-                            "timing_type = \"hold_falling\""),
-                 "no CLK to D hold_rising arc");
-  expect_refused(cases_with("sg13g2_dlhq_1.clock_to_q.toml", "timing_type = \"rising_edge\"",
-                            "timing_type = \"falling_edge\""),
-                 "no GATE to Q rising_edge arc");
-  expect_refused(cases_with("sg13g2_dfrbp_1.clock_to_q.toml", "pin = \"Q_N\"", "pin = \"QB\""),
-                 "names a pin the cell does not have");
-  expect_refused(cases_with("sg13g2_dfrbp_1.pin_capacitance.toml", "pin = \"RESET_B\"", "pin = \"Q\""),
-                 "capacitance of Q, which is not an input pin");
-  expect_refused(cases_with("sg13g2_dlhq_1.pin_capacitance.toml", "corner = \"tt\"", "corner = \"ss\""),
-                 "the file is of corner ss");
-  expect_refused(cases_with("sg13g2_dlhq_1.d_to_q.toml", "vdd = 1.2", "vdd = 1.08"),
-                 "another voltage or temperature");
-  expect_refused(cases_with("sg13g2_dlhq_1.d_to_q.toml", "  [1.286e-10, 1.891e-10],\n", ""),
-                 "does not have one row per index_1 entry");
+  struct Edit {
+    std::string file, from, to, words;
+  };
+  const std::vector<Edit> edits = {
+      {"sg13g2_dfrbp_1.constraint.toml", "timing_type = \"hold_rising\"", "timing_type = \"hold_falling\"",
+       "no CLK to D hold_rising arc"},
+      {"sg13g2_dlhq_1.clock_to_q.toml", "timing_type = \"rising_edge\"", "timing_type = \"falling_edge\"",
+       "no GATE to Q rising_edge arc"},
+      {"sg13g2_dfrbp_1.clock_to_q.toml", "pin = \"Q_N\"", "pin = \"QB\"", "names a pin the cell does not have"},
+      {"sg13g2_dfrbp_1.pin_capacitance.toml", "pin = \"RESET_B\"", "pin = \"Q\"",
+       "capacitance of Q, which is not an input pin"},
+      {"sg13g2_dlhq_1.pin_capacitance.toml", "corner = \"tt\"", "corner = \"ss\"", "the file is of corner ss"},
+      {"sg13g2_dlhq_1.d_to_q.toml", "vdd = 1.2", "vdd = 1.08", "another voltage or temperature"},
+      {"sg13g2_dlhq_1.d_to_q.toml", "  [1.286e-10, 1.891e-10],\n", "", "does not have one row per index_1 entry"},
+  };
+  for (const auto& edit : edits) expect_refused(cases_with(edit.file, edit.from, edit.to), edit.words);
 }
 
 TEST(LibertyWriter, NumbersKeepSevenDigitsWithoutExponents) {

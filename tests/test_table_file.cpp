@@ -1,6 +1,8 @@
 #include "spice/deck_template.h"
 #include "timing/table_file.h"
 
+#include "text_edit.h"
+
 #include <gtest/gtest.h>
 
 #include <string>
@@ -37,12 +39,7 @@ TableFile sample_file() {
   return file;
 }
 
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-  auto at = text.find(from);
-  EXPECT_NE(at, std::string::npos) << from;
-  if (at != std::string::npos) text.replace(at, from.size(), to);
-  return text;
-}
+using circuitsettle::testing::replaced;
 
 }  // namespace
 

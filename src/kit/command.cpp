@@ -1,5 +1,6 @@
 #include "kit/command.h"
 
+#include <cmath>
 #include <cstdlib>
 #include <stdexcept>
 
@@ -29,7 +30,8 @@ double parse_number(const std::string& text, const std::string& what) {
   } catch (const std::exception&) {
     used = 0;
   }
-  if (used == 0 || used != text.size()) throw std::runtime_error(what + " is not a number: '" + text + "'");
+  if (used == 0 || used != text.size() || !std::isfinite(value))
+    throw KitError(what + " is not a number: '" + text + "'");
   return value;
 }
 

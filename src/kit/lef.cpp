@@ -1,8 +1,8 @@
 #include "kit/lef.h"
 
+#include "kit/command.h"
 #include "spice/hash.h"
 
-#include <cmath>
 #include <sstream>
 
 namespace circuitsettle::kit {
@@ -10,15 +10,8 @@ namespace circuitsettle::kit {
 namespace {
 
 double dimension(const std::string& text, const std::string& where) {
-  std::size_t used = 0;
-  double value = 0;
-  try {
-    value = std::stod(text, &used);
-  } catch (const std::exception&) {
-    used = 0;
-  }
-  if (used == 0 || used != text.size() || !std::isfinite(value) || !(value > 0))
-    throw KitError(where + ": SIZE holds '" + text + "', which is not a positive length");
+  double value = parse_number(text, where + ": SIZE");
+  if (!(value > 0)) throw KitError(where + ": SIZE holds '" + text + "', which is not a positive length");
   return value;
 }
 

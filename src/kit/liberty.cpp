@@ -1,5 +1,6 @@
 #include "kit/liberty.h"
 
+#include "kit/command.h"
 #include "spice/hash.h"
 #include "spice/netlist.h"
 
@@ -15,14 +16,7 @@ namespace {
 double percent(const std::map<std::string, std::string>& header, const std::string& key, const std::string& where) {
   auto found = header.find(key);
   if (found == header.end()) throw KitError(where + ": Liberty header lacks " + key);
-  try {
-    std::size_t used = 0;
-    double value = std::stod(found->second, &used);
-    if (used != found->second.size()) throw std::invalid_argument(key);
-    return value;
-  } catch (const std::exception&) {
-    throw KitError(where + ": " + key + " is not a number: " + found->second);
-  }
+  return parse_number(found->second, where + ": " + key);
 }
 
 }  // namespace
@@ -228,21 +222,8 @@ std::string header_text(const LibertyStatement& group, const std::string& name, 
   return statement->value;
 }
 
-double number_text(const std::string& text, const std::string& what, const std::string& where) {
-  std::size_t used = 0;
-  double value = 0;
-  try {
-    value = std::stod(text, &used);
-  } catch (const std::exception&) {
-    used = 0;
-  }
-  if (used == 0 || used != text.size() || !std::isfinite(value))
-    throw KitError(where + ": " + what + " is not a number: '" + text + "'");
-  return value;
-}
-
 double header_number(const LibertyStatement& group, const std::string& name, const std::string& where) {
-  return number_text(header_text(group, name, where), name, where);
+  return parse_number(header_text(group, name, where), where + ": " + name);
 }
 
 double threshold(const LibertyStatement& group, const std::string& name, const std::string& where) {
@@ -301,7 +282,7 @@ LibertyHeader parse_liberty_header(const std::string& text, const std::string& s
   auto* load = find_statement(library, "capacitive_load_unit", LibertyStatement::Kind::complex, where);
   if (!load) throw KitError(where + ": the header lacks capacitive_load_unit");
   if (load->arguments.size() != 2) throw KitError(where + ": capacitive_load_unit needs a value and a unit");
-  header.capacitive_load_value = number_text(load->arguments[0], "capacitive_load_unit", where);
+  header.capacitive_load_value = parse_number(load->arguments[0], where + ": capacitive_load_unit");
   header.capacitive_load_unit = load->arguments[1];
   header.farads_per_capacitance_unit =
       unit_scale(spice::lower(load->arguments[0] + load->arguments[1]), "f", "capacitive_load_unit", where);
