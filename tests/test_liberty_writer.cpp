@@ -73,8 +73,8 @@ void expect_refused(const fs::path& tables, const std::string& words) {
 
 }  // namespace
 
-// cell_rise at (18.6 ps, 1 fF) is 1.234e-10 s, so 0.1234 ns; D draws 1.5 fF rising and 1.7 fF
-// falling, so 0.0015 and 0.0017 pF
+// cell_rise at (18.6 ps, 1 fF) is 1.234e-10 s, which is 0.1234 ns. D draws 1.5 fF rising and
+// 1.7 fF falling, which are 0.0015 and 0.0017 pF.
 TEST(LibertyWriter, SecondsAndFaradsComeOutInNanosecondsAndPicofarads) {
   auto text = liberty::format_library(sample());
   auto library = kit::read_library(text, "written");

@@ -29,7 +29,7 @@ struct LibertyCell {
   std::map<std::string, std::string> functions;  // output pin -> function
 };
 
-// Every name a Liberty boolean expression uses; a malformed expression throws
+// Every name a Liberty boolean expression uses. A malformed expression throws.
 std::set<std::string> liberty_expression_names(const std::string& expression, const std::string& where);
 
 // What the kit's netlist does not say about a cell, from cells/CELL.toml
@@ -47,7 +47,7 @@ struct CellDescription {
   // A flip-flop's slave latch, which holds while the clock is back at its idle level
   std::vector<std::string> slave_loop_nets;
   std::string slave_storage_node;
-  // Optional here; the Liberty writer refuses a cell without it
+  // Optional here, but the Liberty writer refuses a cell without it
   LibertyCell liberty;
 
   bool is_latch() const { return group == "latch"; }

@@ -23,7 +23,7 @@ struct Options {
   double number(const std::string& key, const std::string& fallback) const;
 };
 
-// The whole text must be a finite number; anything else throws KitError
+// The whole text must be a finite number, or KitError is thrown
 double parse_number(const std::string& text, const std::string& what);
 
 // --kit and --pdk-root

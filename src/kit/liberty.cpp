@@ -232,7 +232,7 @@ double threshold(const LibertyStatement& group, const std::string& name, const s
   return value;
 }
 
-// SI units per Liberty unit, such as 1e-9 for "1ns"; the base unit must be the one expected
+// SI units per Liberty unit, such as 1e-9 for "1ns". The base unit must be the one expected.
 double unit_scale(const std::string& text, const std::string& base, const std::string& what, const std::string& where) {
   static const std::map<std::string, double> prefixes = {{"", 1},     {"m", 1e-3},  {"u", 1e-6}, {"n", 1e-9},
                                                          {"p", 1e-12}, {"f", 1e-15}, {"k", 1e3},  {"M", 1e6}};

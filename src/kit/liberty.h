@@ -28,11 +28,10 @@ struct LibertyStatement {
 // The library group of a Liberty file, read up to its first cell group. A file that ends before a
 // cell group or the library's closing brace, or that breaks the statement syntax, is refused.
 LibertyStatement read_library_head(const std::string& text, const std::string& source_name);
-// The whole library group, cells included; nothing may follow its closing brace
+// The whole library group, cells included. Nothing may follow its closing brace.
 LibertyStatement read_library(const std::string& text, const std::string& source_name);
 
-// What our Liberty must match in the kit's header. Numbers are kept as read and written back in
-// their shortest exact form; the unit scales give SI units per Liberty unit.
+// What our Liberty must match in the kit's header. The unit scales give SI units per Liberty unit.
 struct LibertyHeader {
   std::string library;
   std::string delay_model;
@@ -55,8 +54,8 @@ LibertyHeader parse_liberty_header(const std::string& text, const std::string& s
 LibertyHeader read_kit_header(const fs::path& liberty);
 
 // The header our Liberty of a corner carries. A corner with a kit library of its own takes that
-// header and must agree with it on voltage and temperature; a corner without one (sf, fs) takes
-// the header that corners.toml names with its own voltage, temperature and operating conditions.
+// header and must agree with it on voltage and temperature. A corner without one (sf, fs) takes
+// the header that corners.toml names, with its own voltage, temperature and operating conditions.
 LibertyHeader corner_header(const Kit& kit, const Corner& corner);
 
 // Thresholds as fractions of VDD, read from a kit Liberty header

@@ -181,7 +181,7 @@ class Writer {
       for (const auto& file : entry.tables)
         for (const auto& capacitance : file.capacitances)
           if (capacitance.pin == pin) {
-            // STA takes rise and fall apart where they are given; the plain value is the larger
+            // The plain value is the larger one, for readers that ignore rise and fall
             out_ << "      capacitance : " << liberty_number(std::max(capacitance.rise, capacitance.fall) / capacitance_scale_)
                  << ";\n"
                  << "      rise_capacitance : " << liberty_number(capacitance.rise / capacitance_scale_) << ";\n"
