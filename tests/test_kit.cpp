@@ -5,10 +5,15 @@
 #include "spice/hash.h"
 #include "spice/netlist.h"
 
+#include "text_edit.h"
+
 #include <gtest/gtest.h>
 
 #include <algorithm>
 #include <filesystem>
+#include <functional>
+#include <set>
+#include <vector>
 
 using namespace circuitsettle;
 namespace fs = std::filesystem;
@@ -56,6 +61,83 @@ TEST(Kit, FlipFlopsNameTheirSlaveAndLatchesDoNot) {
 TEST(Kit, GarbledDescriptionFails) {
   EXPECT_THROW(kit::read_cell_description(kRoot / "tests/cases/cells/sg13g2_dlhq_1.toml"), kit::KitError);
   EXPECT_THROW(kit::read_cell_description(kRoot / "tests/cases/cells/missing.toml"), kit::KitError);
+}
+
+namespace {
+
+// A copy of a cell description with one text replaced, written under the scratch folder
+fs::path edited_description(const std::string& cell, const std::string& from, const std::string& to) {
+  std::string text = circuitsettle::testing::replaced(spice::read_text(kRoot / "cells" / (cell + ".toml")), from, to);
+  auto file = kRoot / "build/test_scratch/cells" / (cell + "." + std::to_string(std::hash<std::string>{}(to)) + ".toml");
+  spice::write_text_atomic(file, text);
+  return file;
+}
+
+void expect_liberty_refused(const fs::path& file, const std::string& words) {
+  try {
+    kit::read_cell_description(file);
+    FAIL() << file << " was accepted";
+  } catch (const kit::KitError& error) {
+    EXPECT_NE(std::string(error.what()).find(words), std::string::npos) << error.what();
+  }
+}
+
+}  // namespace
+
+TEST(Kit, EveryCellHasItsLibertyGroup) {
+  for (const auto& entry : fs::directory_iterator(kRoot / "cells")) {
+    auto description = kit::read_cell_description(entry.path());
+    EXPECT_TRUE(description.liberty.present) << entry.path();
+    for (const auto& [port, role] : description.roles)
+      if (role == "output" || role == "output_inverted") EXPECT_TRUE(description.liberty.functions.count(port)) << port;
+  }
+  auto scan = kit::read_cell_description(kRoot / "cells/sg13g2_sdfbbp_1.toml");
+  EXPECT_EQ(scan.liberty.clear, "!RESET_B");
+  EXPECT_EQ(scan.liberty.preset, "!SET_B");
+  EXPECT_EQ(scan.liberty.clear_preset_var1, "H");
+  EXPECT_EQ(scan.liberty.functions.at("Q_N"), "IQN");
+  auto latch = kit::read_cell_description(kRoot / "cells/sg13g2_dllrq_1.toml");
+  EXPECT_EQ(latch.liberty.enable, "!GATE_N");
+  EXPECT_TRUE(latch.liberty.next_state.empty());
+}
+
+TEST(Kit, LibertyExpressionsAreReadStrictly) {
+  EXPECT_EQ(kit::liberty_expression_names("(D & !SCE) | (SCD & SCE)", "case"),
+            (std::set<std::string>{"D", "SCE", "SCD"}));
+  EXPECT_EQ(kit::liberty_expression_names("A' B + 1", "case"), (std::set<std::string>{"A", "B"}));
+  for (const char* garbled : {"", "D &", "(D | SCE", "D | | E", "D ) E", "D $ E"})
+    EXPECT_THROW(kit::liberty_expression_names(garbled, "case"), kit::KitError) << garbled;
+}
+
+struct DescriptionEdit {
+  std::string cell, from, to, words;
+};
+
+void expect_edits_refused(const std::vector<DescriptionEdit>& edits) {
+  for (const auto& edit : edits) expect_liberty_refused(edited_description(edit.cell, edit.from, edit.to), edit.words);
+}
+
+TEST(Kit, LibertyTableNamesOnlyPinsTheCellHas) {
+  expect_edits_refused({
+      {"sg13g2_dfrbp_1", "Q_N = \"IQN\"", "Q_N = \"IQN\"\nQX = \"IQ\"", "'QX', which is not an output pin"},
+      {"sg13g2_dfrbp_1", "Q = \"IQ\"", "Q = \"IQX\"", "names 'IQX', which is neither an input pin nor a state variable"},
+      {"sg13g2_dfrbp_1", "clear = \"!RESET_B\"", "clear = \"!Q\"", "clear names 'Q', which is not an input pin"},
+      {"sg13g2_dfrbp_1", "Q_N = \"IQN\"\n", "", "output Q_N has no function"},
+      {"sg13g2_dfrbp_1", "clocked_on", "clock_on", "unknown key clock_on"},
+      {"sg13g2_dfrbp_1", "next_state = \"D\"", "next_state = \"D &\"", "ends where an operand belongs"},
+      {"sg13g2_dfrbp_1", "state = [\"IQ\", \"IQN\"]", "state = [\"IQ\", \"D\"]", "is a pin"},
+  });
+}
+
+TEST(Kit, LibertyGroupFitsTheCellKind) {
+  expect_edits_refused({
+      {"sg13g2_dlhq_1", "enable = \"GATE\"", "clocked_on = \"GATE\"", "a latch takes data_in and enable"},
+      {"sg13g2_dfrbp_1", "clocked_on = \"CLK\"", "enable = \"CLK\"", "an ff takes next_state and clocked_on"},
+      {"sg13g2_sdfbbp_1", "clear_preset_var1 = \"H\"\n", "", "with both clear and preset"},
+      {"sg13g2_sdfbbp_1", "clear_preset_var2 = \"L\"", "clear_preset_var2 = \"Z\"", "must be one of L, H, N, T, X"},
+      {"sg13g2_dfrbp_1", "clear = \"!RESET_B\"", "clear = \"!RESET_B\"\nclear_preset_var1 = \"L\"",
+       "need both clear and preset"},
+  });
 }
 
 TEST(Kit, UnknownCellFailsClearly) {
