@@ -16,7 +16,7 @@ CONFIGURE = if ! grep -qsx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR
 	  ! test -f $(CMAKE_DIR)/Makefile; then \
 	  rm -rf $(CMAKE_DIR) && cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release $(CMAKE_FLAGS); fi
 
-.PHONY: all models balance library devices smallsig study plots packages test check sample signoff pending-check fixtures results clean force
+.PHONY: all models balance library devices smallsig study plots packages test check sample signoff pending-check fixtures results paths clean force
 
 all: models
 
@@ -153,6 +153,40 @@ results: $(BIN)
 	{ echo ".. Written by make results (build/circuitsettle device-results) from models/CORNER/devices.toml."; \
 	  echo; $(BIN) device-results; } > doc/device_results.rst.new
 	mv doc/device_results.rst.new doc/device_results.rst
+
+# The synchroniser mapped by Yosys on one Liberty, checked, timed by OpenSTA and held against the
+# same kit cells in ngspice, one folder per design under build/paths/CORNER/:
+#   make paths LIB=lib/circuitsettle_tt.lib CORNER=tt
+# Every step runs afresh, because LIB may name another file from one run to the next.
+PATH_DESIGNS := sync2 sync2_fanout4
+flip_flops_sync2 := 2
+flip_flops_sync2_fanout4 := 5
+PATHS_OUT = build/paths/$(CORNER)
+
+define paths_rule
+paths-$(1): $(BIN) force
+	@test -n "$(LIB)" && test -n "$(CORNER)" || { echo "make paths needs LIB=FILE and CORNER=NAME" >&2; exit 1; }
+	@test -f "$(LIB)" || { echo "no Liberty $(LIB)" >&2; exit 1; }
+	rm -rf $(PATHS_OUT)/$(1)
+	mkdir -p $(PATHS_OUT)/$(1)
+	ln -s $(abspath $(LIB)) $(PATHS_OUT)/$(1)/library.lib
+	ln -s $(abspath tests/cases/$(1).v) $(PATHS_OUT)/$(1)/design.v
+	cd $(PATHS_OUT)/$(1) && TMPDIR=/tmp yosys -q -l map.log -s $(CURDIR)/tcl/map_sync.ys
+	$(BIN) mapcheck --netlist $(PATHS_OUT)/$(1)/mapped.v --liberty $(LIB) --log $(PATHS_OUT)/$(1)/map.log \
+	  --flip-flops $(flip_flops_$(1)) > $(PATHS_OUT)/$(1)/mapcheck.txt || { cat $(PATHS_OUT)/$(1)/mapcheck.txt; exit 1; }
+	cat $(PATHS_OUT)/$(1)/mapcheck.txt
+	PATHS_LIBERTY=$(abspath $(LIB)) PATHS_NETLIST=$(PATHS_OUT)/$(1)/mapped.v PATHS_TOP=$(1) \
+	  PATHS_REPORT=$(PATHS_OUT)/$(1)/sta.rpt sta -no_init -no_splash -exit tcl/time_sync.tcl \
+	  > $(PATHS_OUT)/$(1)/sta.log 2>&1 || { cat $(PATHS_OUT)/$(1)/sta.log; exit 1; }
+	$(BIN) pathcheck --netlist $(PATHS_OUT)/$(1)/mapped.v --liberty $(LIB) --report $(PATHS_OUT)/$(1)/sta.rpt \
+	  --log $(PATHS_OUT)/$(1)/sta.log --corner $(CORNER) > $(PATHS_OUT)/$(1)/pathcheck.txt || \
+	  { cat $(PATHS_OUT)/$(1)/pathcheck.txt; exit 1; }
+	cat $(PATHS_OUT)/$(1)/pathcheck.txt
+endef
+
+$(foreach design,$(PATH_DESIGNS),$(eval $(call paths_rule,$(design))))
+
+paths: $(addprefix paths-,$(PATH_DESIGNS))
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 #include "balance/stage.h"
 #include "device/stage.h"
 #include "kit/command.h"
+#include "liberty/paths_stage.h"
 #include "meta/stage.h"
 #include "psp/command.h"
 #include "smallsig/stage.h"
@@ -46,6 +47,13 @@ const char* kUsage = R"(usage: circuitsettle COMMAND [options]
                                              each on both paths, and their errors at every transistor's balance
                                              bias from build/balance/C, written to models/C/devices.toml;
                                              --list prints the sizes and cells
+  mapcheck --netlist F --liberty L --log Y [--flip-flops N]
+                                             a Yosys-mapped netlist must hold exactly N (default 2) flip-flops
+                                             of library L with an active-low clear from an input port and no
+                                             other cell, and Yosys log Y no warning
+  pathcheck --netlist F --liberty L --report R --log S --corner C
+                                             the launch-to-capture path of OpenSTA report R (log S) against the
+                                             same kit cells in ngspice, both output edges, within 10 %
 
 common options: --kit ihp-sg13g2  --pdk-root DIR  --slew S  --load F  --jobs N  --no-cache
 )";
@@ -55,7 +63,8 @@ kit::Options parse_options(int argc, char** argv) {
   kit::Options options;
   options.command = argv[1];
   static const std::set<std::string> known = {"cell", "corner", "edge", "kit", "pdk-root", "slew", "load", "jobs",
-                                              "check", "count", "out", "loop", "device", "part"};
+                                              "check", "count", "out", "loop", "device", "part",
+                                              "netlist", "liberty", "report", "log", "flip-flops"};
   for (int i = 2; i < argc; ++i) {
     std::string word = argv[i];
     if (word == "--no-cache") {
@@ -93,6 +102,8 @@ const std::map<std::string, Command>& commands() {
       {"linear-kick", smallsig::command_linear_kick},
       {"study", study::command_study},
       {"pending", study::command_pending},
+      {"mapcheck", liberty::command_mapcheck},
+      {"pathcheck", liberty::command_pathcheck},
   };
   return table;
 }

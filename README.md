@@ -17,7 +17,8 @@ is not run as root. `make library`, `make check` and `.ci/run` call it before an
 `make plots` calls `.ci/install-packages plots` for numpy and matplotlib. On a fresh machine that
 lacks make itself, run `.ci/install-packages build` once by hand. The project also needs tools that
 come with the machine rather than from Debian: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`
-(default `/opt/pdk`), and `signoff`, the sign-off command.
+(default `/opt/pdk`), `signoff`, the sign-off command, and Yosys and OpenSTA (`yosys` and `sta` on
+the path) for the mapping and timed paths.
 
 When ccache is installed, CMake compiles through it with its cache in `build/ccache` and paths
 taken relative to the project root. signoff copies `build/` into every fault copy, so a copy
@@ -70,6 +71,28 @@ time the surface-potential solvers on one core (see `doc/psp.rst`):
     build/circuitsettle psp-claims
     taskset -c 0 build/circuitsettle psp-benchmark --count 100
 
+## Mapping and timed paths
+
+A Liberty of ours is checked with the two-flop synchroniser `tests/cases/sync2.v` and with
+`tests/cases/sync2_fanout4.v`, where the first flip-flop also drives three more D pins. For each
+design, `make paths` maps it with Yosys (`tcl/map_sync.ys`), checks the mapping
+(`circuitsettle mapcheck`), times it with OpenSTA (`tcl/time_sync.tcl`) and runs the same kit cells
+in ngspice (`circuitsettle pathcheck`), writing everything to `build/paths/CORNER/DESIGN/`:
+
+    make paths LIB=lib/circuitsettle_tt.lib CORNER=tt
+
+The mapping must hold exactly the design's flip-flops (2 or 5), each a flip-flop of the library
+with an active-low clear, and no other cell. Yosys chooses among matching cells itself, so the
+check prints the cell it chose. OpenSTA reports the path from the first flip-flop's clock pin
+through its output to the second one's D pin, once for each edge at that pin, with the clock and
+inputs at a 0.0966 ns slew. `pathcheck` runs the mapped netlist with the kit's subcircuits at the
+corner, reset held inactive and the data settled over a nanosecond before each edge, and prints
+both arrivals and their error for each edge. Both edges are compared because the synchroniser
+passes rising and falling data, and each edge reads its own delay table. The specification's limit
+is 10 % on the whole path. Any step that fails, a warning in the Yosys or OpenSTA log, or a run
+with no clean crossing fails make. `tests/cases/paths/made_up.lib` holds made-up numbers and only
+serves to run the chain before a real library exists.
+
 ## Sign-off
 
 `signoff` is the sign-off command that the project needs and does not contain.
@@ -100,7 +123,9 @@ unit test `IncludeOrder.TreeKeepsTheStageOrder` holds.
 | `src/balance/` | loop holds, balance points and the kit's operating point of every transistor there |
 | `src/device/` | transistor sizes, device IV and CV sweeps, balance windows, Levenberg-Marquardt fits, device files |
 | `src/smallsig/` | small-signal matrices and eigenvalue, kit and fitted stamps, kick and linear-netlist checks, estimate files |
+| `src/liberty/` | Liberty and mapped-netlist readers, the mapping check, the OpenSTA report reader and the timed-path bench |
 | `src/study/` | study tables against the transient tau, pending-list check |
+| `tcl/` | Yosys mapping script and OpenSTA timing script of the synchroniser |
 | `scripts/` | plots only: `plot_devices.py` (fitted against kit curves), `plot_study.py` (tau_ss error histograms) |
 | `decks/` | SPICE deck templates |
 | `cells/`, `corners.toml` | cell and corner descriptions |
