@@ -73,6 +73,30 @@ TEST(Mapping, LibraryCellsAreReadWithTheirStorageAndClear) {
   EXPECT_EQ(latch.active_low_clear(), "");
   EXPECT_EQ(library.header.at("nom_voltage"), "1.2");
   EXPECT_EQ(library.header.at("capacitive_load_unit"), "1, pf");
+  EXPECT_EQ(library.capacitance_unit(), 1e-12);
+  EXPECT_EQ(flop.pin_capacitances.at("D").load(true), 0.0018);
+  EXPECT_EQ(flop.pin_capacitances.at("Q").load(false), -1);
+}
+
+TEST(Mapping, EdgeCapacitanceTakesPrecedence) {
+  std::string text = replaced(read_text(kLibrary), "capacitance : 0.0018;", "capacitance : 0.0018;\n      rise_capacitance : 0.0021;");
+  text = replaced(text, "capacitance : 0.002;", "capacitance : 0.002;\n      fall_capacitance : 0.0015;");
+  auto library = read_library(parse_liberty(text, "edge capacitance"), "edge capacitance");
+  const auto& flop = library.cells.at("sg13g2_dfrbp_1");
+  EXPECT_EQ(flop.pin_capacitances.at("D").load(true), 0.0021);
+  EXPECT_EQ(flop.pin_capacitances.at("D").load(false), 0.0018);
+  EXPECT_EQ(flop.pin_capacitances.at("CLK").load(true), 0.002);
+  EXPECT_EQ(flop.pin_capacitances.at("CLK").load(false), 0.0015);
+
+  EXPECT_THROW(read_library(parse_liberty(replaced(read_text(kLibrary), "capacitance : 0.0018;", "capacitance : 1.8fF;"), "unit"),
+                            "unit"),
+               MappingError);
+  auto femto = read_library(parse_liberty(replaced(read_text(kLibrary), "capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);"),
+                                          "femto"),
+                            "femto");
+  EXPECT_EQ(femto.capacitance_unit(), 1e-15);
+  auto unitless = read_library(parse_liberty(replaced(read_text(kLibrary), "capacitive_load_unit (1,pf);", ""), "no unit"), "no unit");
+  EXPECT_THROW(unitless.capacitance_unit(), MappingError);
 }
 
 TEST(Mapping, OnlyAnInvertedInputPinIsAnActiveLowClear) {

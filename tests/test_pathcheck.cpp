@@ -143,6 +143,24 @@ TEST(PathCheck, ReportThatDisagreesWithTheNetlistIsRefused) {
                PathError);
 }
 
+TEST(PathCheck, LoadMustBeThePinCapacitanceOfTheNet) {
+  auto netlist = parse_netlist(case_text("sync2_mapped.v"), "case netlist");
+  auto paths = reported_paths(parse_sta_report(case_text("sync2.rpt"), "case report"), netlist);
+  std::string text = case_text("made_up.lib");
+  auto library = read_library(parse_liberty(text, "made up"), "made up");
+  for (const auto& path : paths) EXPECT_NO_THROW(check_path_load(path, netlist, library));
+
+  // the capture D pin of sg13g2_dfrbpq_2, as if a wire load had been added or the pin were another
+  std::string dfrbpq = text.substr(text.find("cell (sg13g2_dfrbpq_2)"));
+  std::string heavier = text.substr(0, text.find("cell (sg13g2_dfrbpq_2)")) +
+                        replaced(dfrbpq, "capacitance : 0.0018;", "capacitance : 0.0018;\n      rise_capacitance : 0.0019;");
+  auto heavy = read_library(parse_liberty(heavier, "heavier"), "heavier");
+  EXPECT_THROW(check_path_load(paths[0], netlist, heavy), PathError);
+  EXPECT_NO_THROW(check_path_load(paths[1], netlist, heavy));
+  std::string bare = text.substr(0, text.find("cell (sg13g2_dfrbpq_2)")) + replaced(dfrbpq, "capacitance : 0.0018;", "");
+  EXPECT_THROW(check_path_load(paths[0], netlist, read_library(parse_liberty(bare, "bare"), "bare")), PathError);
+}
+
 TEST(PathCheck, ErrorAtOnePointByHand) {
   // OpenSTA 181.25 ps against ngspice 187.90 ps: (181.25 - 187.90) / 187.90 = -6.65 / 187.90
   EXPECT_NEAR(relative_error(181.25e-12, 187.90e-12), -0.0353912, 1e-7);
@@ -215,6 +233,9 @@ TEST(PathCheck, DeckHoldsSideInputsAndRefusesOpenInputs) {
   auto unheld = toy_bench();
   unheld.cells["toy_ff"].side_inputs.clear();
   EXPECT_THROW(render_path_deck(unheld, template_text()), PathError);
+  auto falling = toy_bench();
+  falling.clock_edge = kit::Edge::fall;
+  EXPECT_THROW(render_path_deck(falling, template_text()), PathError);
   auto steep = toy_bench();
   steep.clock_slew = 1.263e-9;
   EXPECT_THROW(render_path_deck(steep, template_text()), PathError);

@@ -194,7 +194,40 @@ std::string pin_of_expression(std::string expression, bool& inverted) {
   return std::regex_match(expression, plain_pin) ? expression : "";
 }
 
+// A capacitance attribute of a pin group, or -1 where the pin does not give it
+double capacitance_value(const LibertyGroup& pin, const std::string& name, const std::string& where) {
+  std::string text = pin.attribute(name);
+  if (text.empty()) return -1;
+  std::size_t used = 0;
+  double value = -1;
+  try {
+    value = std::stod(text, &used);
+  } catch (const std::exception&) {
+    used = 0;
+  }
+  if (used == 0 || used != text.size() || !(value >= 0))
+    throw MappingError(where + ": " + name + " of pin " + (pin.arguments.empty() ? "?" : pin.arguments[0]) +
+                       " is not a capacitance: " + text);
+  return value;
+}
+
 }  // namespace
+
+double PinCapacitance::load(bool rising) const {
+  double edge = rising ? rise : fall;
+  return edge >= 0 ? edge : nominal;
+}
+
+double Library::capacitance_unit() const {
+  static const std::regex unit(R"(^\s*([0-9.]+)\s*,\s*(ff|pf|nf)\s*$)", std::regex::icase);
+  auto found = header.find("capacitive_load_unit");
+  std::smatch match;
+  if (found == header.end() || !std::regex_match(found->second, match, unit))
+    throw MappingError("library " + name + " has no readable capacitive_load_unit");
+  std::string prefix = match[2];
+  double scale = std::tolower(prefix[0]) == 'f' ? 1e-15 : std::tolower(prefix[0]) == 'p' ? 1e-12 : 1e-9;
+  return std::stod(match[1]) * scale;
+}
 
 std::string LibertyGroup::attribute(const std::string& name) const {
   std::string found;
@@ -264,9 +297,14 @@ Library read_library(const LibertyGroup& group, const std::string& source_name) 
         if (direction != "input" && direction != "output" && direction != "inout" && direction != "internal")
           throw MappingError(source_name + ": pin " + cell.name + "/" + (child.arguments.empty() ? "?" : child.arguments[0]) +
                              " has no valid direction");
+        PinCapacitance capacitance;
+        capacitance.nominal = capacitance_value(child, "capacitance", source_name);
+        capacitance.rise = capacitance_value(child, "rise_capacitance", source_name);
+        capacitance.fall = capacitance_value(child, "fall_capacitance", source_name);
         for (const auto& pin : child.arguments) {
           if (pin.empty() || !cell.pin_directions.emplace(pin, direction).second)
             throw MappingError(source_name + ": cell " + cell.name + " names pin '" + pin + "' twice or empty");
+          cell.pin_capacitances[pin] = capacitance;
         }
       }
     }

@@ -28,11 +28,20 @@ struct LibertyGroup {
 // library throws with the line.
 LibertyGroup parse_liberty(const std::string& text, const std::string& source_name);
 
+// Input pin capacitance in the library's unit; a value the pin does not give is negative
+struct PinCapacitance {
+  double nominal = -1, rise = -1, fall = -1;
+
+  // What a rising or falling edge on the pin loads its driver with
+  double load(bool rising) const;
+};
+
 struct LibraryCell {
   std::string name;
   std::string storage;  // ff, latch, or empty for a cell without either group
   std::map<std::string, std::string> storage_attributes;  // clocked_on, next_state, clear, preset, ...
   std::map<std::string, std::string> pin_directions;
+  std::map<std::string, PinCapacitance> pin_capacitances;
 
   bool is_flip_flop() const { return storage == "ff"; }
   // The input pin whose low level clears an ff, or empty when the clear is not that
@@ -45,6 +54,9 @@ struct Library {
   std::string name;
   std::map<std::string, std::string> header;
   std::map<std::string, LibraryCell> cells;
+
+  // Farads per capacitance unit, from capacitive_load_unit
+  double capacitance_unit() const;
 };
 
 Library read_library(const LibertyGroup& library, const std::string& source_name);

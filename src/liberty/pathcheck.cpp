@@ -117,6 +117,7 @@ std::vector<ReportedPath> reported_paths(const StaReport& report, const Netlist&
     reported.capture_cell = capture.cell;
     reported.capture_pin = capture.pin;
     reported.clock_slew = rows[2].at("Slew") * report.time_unit;
+    reported.load = rows[3].at("Cap") * report.capacitance_unit;
     reported.arrival = (path.data_arrival - clock_time) * report.time_unit;
     if (!(reported.clock_slew > 0) || !(reported.arrival > 0))
       throw PathError(where + ": clock slew and arrival must be positive");
@@ -154,12 +155,37 @@ std::vector<ReportedPath> reported_paths(const StaReport& report, const Netlist&
   return paths;
 }
 
+void check_path_load(const ReportedPath& path, const Netlist& netlist, const Library& library) {
+  double pins = 0;
+  for (const auto& instance : netlist.instances) {
+    auto cell = library.cells.find(instance.cell);
+    if (cell == library.cells.end()) throw PathError("instance " + instance.name + " is not a cell of " + library.name);
+    for (const auto& [pin, net] : instance.pins) {
+      if (net != path.net) continue;
+      auto direction = cell->second.pin_directions.find(pin);
+      if (direction == cell->second.pin_directions.end())
+        throw PathError(instance.cell + " has no pin " + pin + " in " + library.name);
+      if (direction->second != "input") continue;
+      double load = cell->second.pin_capacitances.at(pin).load(path.edge == Edge::rise);
+      if (load < 0) throw PathError(instance.cell + "/" + pin + " has no capacitance in " + library.name);
+      pins += load;
+    }
+  }
+  pins *= library.capacitance_unit();
+  // the report rounds to 1e-6 of its unit, which is at least 1 aF below what we compare
+  if (std::fabs(path.load - pins) > 1e-18 + 1e-6 * pins)
+    throw PathError("OpenSTA loads " + path.launch + "/" + path.launch_output_pin + " with " + exact(path.load) +
+                    " F, but the input pins on net " + path.net + " give " + exact(pins) + " F in " + library.name);
+}
+
 PathTimeline path_timeline(const PathBench& bench) {
   const auto& launch = bench.netlist.instance(bench.launch);
   auto described = bench.cells.find(launch.cell);
   if (described == bench.cells.end()) throw PathError("no description of cell " + launch.cell);
   const auto& cell = described->second;
   if (cell.is_latch()) throw PathError("the launch cell " + cell.cell + " is a latch; the bench times flip-flops");
+  if (cell.clock_edge != bench.clock_edge)
+    throw PathError("OpenSTA clocks " + bench.launch + " on the other edge than the kit cell " + cell.cell);
 
   PathTimeline timeline;
   const auto& thresholds = bench.thresholds;

@@ -30,6 +30,7 @@ struct ReportedPath {
   std::string capture, capture_cell, capture_pin;
   std::string net;        // launch output to capture pin
   double clock_slew = 0;  // at the launch clock pin
+  double load = 0;        // on the launch output, F
   double arrival = 0;     // at the capture pin, from the launching clock edge
   double setup = 0;       // library setup time of the capture pin
 };
@@ -38,6 +39,10 @@ struct ReportedPath {
 // launch and capture, each running straight from the launch clock pin to the capture pin
 std::vector<ReportedPath> reported_paths(const StaReport& report, const Netlist& netlist);
 
+// The load OpenSTA put on the launch output must be the library's capacitance of the input pins
+// on that net for the path's edge, so that no wire load stands in the path that the bench lacks
+void check_path_load(const ReportedPath& path, const Netlist& netlist, const Library& library);
+
 // Everything the transistor-level run of a mapped netlist needs
 struct PathBench {
   std::string title, stamp;
@@ -45,6 +50,7 @@ struct PathBench {
   double vdd = 0;
   kit::Thresholds thresholds;
   double clock_slew = 0;
+  kit::Edge clock_edge = kit::Edge::rise;  // at the launch clock pin in the report
   Netlist netlist;
   std::map<std::string, spice::Subcircuit> subcircuits;  // kit subcircuit of every cell used
   std::map<std::string, kit::CellDescription> cells;

@@ -77,6 +77,7 @@ int command_pathcheck(const kit::Options& options) {
   auto library = load_library(liberty_file);
   auto report = read_sta_report(options.get("report"));
   auto paths = reported_paths(report, netlist);
+  for (const auto& path : paths) check_path_load(path, netlist, library);
 
   // The library must be of this corner, with the kit header's thresholds
   auto thresholds = kit::thresholds_from_header(library.header, liberty_file);
@@ -95,6 +96,7 @@ int command_pathcheck(const kit::Options& options) {
   bench.vdd = corner.vdd;
   bench.thresholds = thresholds;
   bench.clock_slew = paths[0].clock_slew;
+  bench.clock_edge = paths[0].clock_edge;
   bench.netlist = netlist;
   bench.launch = paths[0].launch;
   bench.launch_output_pin = paths[0].launch_output_pin;
