@@ -46,9 +46,11 @@ std::vector<const kit::LibertyStatement*> timing_groups(const kit::LibertyStatem
 
 std::string value_of(const kit::LibertyStatement& group, const std::string& name) { return child(group, name).value; }
 
-// The table cases under the scratch folder, less one file
+// The table cases in a scratch folder of the running test's own, less one file, because ctest runs
+// the tests side by side
 fs::path cases_without(const std::string& file) {
-  fs::path copy = kRoot / "build/test_scratch/liberty_cases" / file;
+  fs::path copy = kRoot / "build/test_scratch/liberty_cases" /
+                  (std::string(::testing::UnitTest::GetInstance()->current_test_info()->name()) + "_" + file);
   fs::remove_all(copy);
   fs::create_directories(copy);
   for (const auto& entry : fs::directory_iterator(kCases))

@@ -18,6 +18,7 @@
 #include <optional>
 #include <stdexcept>
 #include <regex>
+#include <set>
 #include <sstream>
 
 using namespace circuitsettle;
@@ -559,4 +560,54 @@ TEST(PlaybackDeck, SeedsBracketTheBalanceOrGiveWayToHalving) {
   ASSERT_EQ(moved.points.size(), 5u);
   EXPECT_NEAR(moved.points[0].at("gap"), -0.5e-12 - 1e-21, 1e-20);
   EXPECT_NEAR(moved.points[2].at("gap"), 0.5 * (3e-21 + 1e-12) - 0.5e-12, 1e-20);
+}
+
+// The playback's secant step, run on settling lines placed by hand: tcq = a - tau ln|off - truth|,
+// with the missing side's a 50 ps below the capturing side's (as sg13g2_dlhq_1's two sides differ).
+// It must close a 3 ps bracket to the search's 1e-23 s in far fewer steps than halving's 39, with
+// the deck's tau right and 1.5 times too large, keep the balance inside the bracket and never run
+// one offset twice.
+TEST(PlaybackDeck, SecantStepClosesTheBracketFasterThanHalving) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  const double truth = -1.0604e-10, tau = 57e-12;
+
+  auto run = [&](double deck_tau) {
+    auto plan = plan_for(kit, "sg13g2_dlhq_1", kit::Edge::rise);
+    plan.secant_tau = deck_tau;
+    auto lines = meta::search_lines(plan);
+    std::ostringstream probe;
+    probe << "* secant probe\n.control\nset num_threads=1\n"
+          << "let halvings = 0\nlet off = 0\nlet state = -1\n" << lines.state << "\n"
+          << "let cap_off = " << spice::exact(truth - 2e-12) << "\nlet miss_off = " << spice::exact(truth + 1e-12)
+          << "\nlet truth = " << spice::exact(truth) << "\n"
+          << "while halvings lt " << plan.max_halvings << "\n"
+          << "  if abs(cap_off - miss_off) lt " << spice::exact(plan.min_bracket) << "\n    break\n  end\n"
+          << lines.offset << "\n"
+          << "  let state = off lt truth\n  let point_timed = 1\n"
+          << "  let distance = abs(off - truth)\n  if distance lt 1e-30\n    let distance = 1e-30\n  end\n"
+          << "  let point_tcq = 0.9e-9 - " << spice::exact(tau) << "*ln(distance)\n"
+          << "  if state eq 0\n    let point_tcq = point_tcq - 50e-12\n  end\n"
+          << "  let gap = off - truth\n"
+          << "  echo \"point = $&halvings\"\n  echo \"gap = $&gap\"\n  echo \"point_end = $&halvings\"\n"
+          << "  let halvings = halvings + 1" << lines.update << "\n"
+          << "  if state eq 1\n    let cap_off = off\n  else\n    let miss_off = off\n  end\nend\n"
+          << "let cap_gap = cap_off - truth\nlet miss_gap = miss_off - truth\n"
+          << "echo \"cap_gap = $&cap_gap\"\necho \"miss_gap = $&miss_gap\"\nquit 0\n.endc\n.end\n";
+    fs::path dir = scratch("secant_probe");
+    spice::Runner runner(kit.simulator(), dir / "cache", false);
+    return spice::parse_output(runner.run(probe.str(), dir / "run").output, "secant probe");
+  };
+
+  // halving needs 39 steps from 3 ps to 1e-23 s
+  for (auto [deck_tau, most_steps] : {std::pair<double, std::size_t>{tau, 14}, {1.5 * tau, 30}}) {
+    auto output = run(deck_tau);
+    SCOPED_TRACE(deck_tau);
+    EXPECT_LE(output.points.size(), most_steps);
+    EXPECT_LT(output.at("cap_gap"), 0);
+    // a step that lands on the balance itself counts as missing
+    EXPECT_GE(output.at("miss_gap"), 0);
+    EXPECT_LT(output.at("miss_gap") - output.at("cap_gap"), 1e-23);
+    std::set<double> seen;
+    for (const auto& point : output.points) EXPECT_TRUE(seen.insert(point.at("gap")).second) << point.at("gap");
+  }
 }

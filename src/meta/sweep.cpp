@@ -56,6 +56,102 @@ std::vector<double> sweep_deltas() {
 
 std::string side_name(Side side) { return side == Side::capture ? "capture" : "miss"; }
 
+SearchLines search_lines(const BenchPlan& plan) {
+  // Without seeds or a secant tau this is the plain midpoint line, so a sweep deck reads as it
+  // always has and keeps the key its committed model records
+  SearchLines lines;
+  lines.offset = "    let off = 0.5*(cap_off + miss_off)";
+  if (plan.secant_tau < 0 || !std::isfinite(plan.secant_tau)) throw kit::KitError(plan.title + ": secant tau must be positive");
+  if (plan.secant_tau > 0) {
+    // Near the balance the settling time is a - tau ln|off - delta0| on each side, so
+    // exp(-tcq/tau) measures the distance from delta0. Two points on one side give delta0 at
+    // once, because a cancels. Otherwise the step weighs the two ends of the bracket by that
+    // distance; the sides' a differ by tens of picoseconds, so the end kept twice in a row has its
+    // weight halved (the Illinois rule) and the step cannot stall at one end. A pair whose second
+    // point came less than twice as close is not used, because near the bracket's floor the
+    // settling times differ by solver noise and the estimate lands on the last point again.
+    const std::string tau = exact(plan.secant_tau);
+    // The deck passes the part of an offset below one attosecond as yoctoseconds with six digits,
+    // so a step within a yoctosecond of an end would run that end again
+    const std::string floor = exact(kSecantShareFloor), quantum = exact(2 * kOffsetQuantum);
+    lines.state = R"(
+let cap_timed = 0
+let miss_timed = 0
+let cap_tcq = 0
+let miss_tcq = 0
+let cap_weight = 1
+let miss_weight = 1
+let last_end = -1
+let last_off = 0
+let last_tcq = 0
+let last_timed = 0
+let pair_ready = 0
+let pair_gap = 0
+let pair_ratio = 0)";
+    lines.carry = R"(
+    let point_timed = {$result_plot}.settle_any
+    let point_tcq = {$result_plot}.settle_time)";
+    lines.update = R"(
+    if state ge 0
+      let pair_ready = 0
+      if state eq last_end
+        if point_timed + last_timed eq 2
+          let pair_ready = 1
+          let pair_gap = off - last_off
+          let pair_ratio = exp((last_tcq - point_tcq)/)" + tau + R"()
+        end
+      end
+      let last_off = off
+      let last_tcq = point_tcq
+      let last_timed = point_timed
+    end)";
+    for (const auto& [state, end, other] : {std::tuple<const char*, const char*, const char*>{"1", "cap", "miss"},
+                                            {"0", "miss", "cap"}})
+      lines.update += std::string("\n    if state eq ") + state + "\n      let " + end + "_timed = point_timed\n      let " +
+                       end + "_tcq = point_tcq\n      let " + end + "_weight = 1\n      if last_end eq " + state +
+                       "\n        let " + other + "_weight = " + other + "_weight/2\n      end\n      let last_end = " +
+                       state + "\n    end";
+    lines.offset += R"(
+    let share_floor = )" + floor + R"(
+    if share_floor lt )" + quantum + R"(/abs(miss_off - cap_off)
+      let share_floor = )" + quantum + R"(/abs(miss_off - cap_off)
+    end
+    if cap_timed + miss_timed eq 2
+      let t_low = cap_tcq
+      if miss_tcq lt t_low
+        let t_low = miss_tcq
+      end
+      let p_cap = cap_weight*exp((t_low - cap_tcq)/)" + tau + R"()
+      let p_miss = miss_weight*exp((t_low - miss_tcq)/)" + tau + R"()
+      let share = p_cap/(p_cap + p_miss)
+      if share lt share_floor
+        let share = share_floor
+      end
+      if share gt 1 - share_floor
+        let share = 1 - share_floor
+      end
+      let off = cap_off + share*(miss_off - cap_off)
+    end
+    if pair_ready eq 1
+      if pair_ratio lt )" + exact(kPairRatioLimit) + R"(
+        let pair_off = last_off + pair_ratio*pair_gap/(1 - pair_ratio)
+        let share = (pair_off - cap_off)/(miss_off - cap_off)
+        if share gt share_floor
+          if share lt 1 - share_floor
+            let off = pair_off
+          end
+        end
+      end
+    end)";
+  }
+  if (static_cast<int>(plan.seeds.size()) > plan.max_halvings) throw kit::KitError(plan.title + ": more seeds than halvings");
+  for (std::size_t i = 0; i < plan.seeds.size(); ++i)
+    lines.offset += "\n    if halvings eq " + std::to_string(i) + "\n      let seed = " + exact(plan.seeds[i]) +
+                 "\n      if (seed - cap_off)*(seed - miss_off) lt 0\n        let off = seed\n      end\n    end";
+
+  return lines;
+}
+
 std::string render_bench(const BenchPlan& plan, const std::string& template_text) {
   const auto& cell = plan.cell;
   Timeline timeline = make_timeline(cell, plan.thresholds, plan.slew, plan.observe);
@@ -127,40 +223,7 @@ std::string render_bench(const BenchPlan& plan, const std::string& template_text
     flags << (first_value ? "" : " ") << 0;
     first_value = false;
   }
-  // Without seeds or a secant tau this is the plain midpoint line, so a sweep deck reads as it
-  // always has and keeps the key its committed model records
-  std::string bisection = "    let off = 0.5*(cap_off + miss_off)";
-  std::string secant_state, secant_carry, secant_update;
-  if (plan.secant_tau < 0 || !std::isfinite(plan.secant_tau)) throw kit::KitError(where + ": secant tau must be positive");
-  if (plan.secant_tau > 0) {
-    // Near the balance the settling time is a - tau ln|off - delta0| on each side, so
-    // exp(-tcq/tau) is a distance from delta0 and the step puts its zero between the two ends.
-    // The end kept twice in a row has its weight halved (the Illinois rule), so a lopsided line
-    // cannot stall the step at one end.
-    secant_state =
-        "\nlet cap_timed = 0\nlet miss_timed = 0\nlet cap_tcq = 0\nlet miss_tcq = 0"
-        "\nlet cap_weight = 1\nlet miss_weight = 1\nlet last_end = -1";
-    secant_carry = "\n    let point_timed = {$result_plot}.settle_any\n    let point_tcq = {$result_plot}.settle_time";
-    for (const auto& [state, end, other] : {std::tuple<const char*, const char*, const char*>{"1", "cap", "miss"},
-                                            {"0", "miss", "cap"}})
-      secant_update += std::string("\n    if state eq ") + state + "\n      let " + end + "_timed = point_timed\n      let " +
-                       end + "_tcq = point_tcq\n      let " + end + "_weight = 1\n      if last_end eq " + state +
-                       "\n        let " + other + "_weight = " + other + "_weight/2\n      end\n      let last_end = " +
-                       state + "\n    end";
-    std::string tau = exact(plan.secant_tau), floor = exact(kSecantShareFloor), ceiling = exact(1 - kSecantShareFloor);
-    bisection +=
-        "\n    if cap_timed + miss_timed eq 2\n      let t_low = cap_tcq\n      if miss_tcq lt t_low\n        let t_low = "
-        "miss_tcq\n      end\n      let p_cap = cap_weight*exp((t_low - cap_tcq)/" + tau +
-        ")\n      let p_miss = miss_weight*exp((t_low - miss_tcq)/" + tau +
-        ")\n      let share = p_cap/(p_cap + p_miss)\n      if share lt " + floor + "\n        let share = " + floor +
-        "\n      end\n      if share gt " + ceiling + "\n        let share = " + ceiling +
-        "\n      end\n      let off = cap_off + share*(miss_off - cap_off)\n    end";
-  }
-  if (static_cast<int>(plan.seeds.size()) > plan.max_halvings) throw kit::KitError(where + ": more seeds than halvings");
-  for (std::size_t i = 0; i < plan.seeds.size(); ++i)
-    bisection += "\n    if halvings eq " + std::to_string(i) + "\n      let seed = " + exact(plan.seeds[i]) +
-                 "\n      if (seed - cap_off)*(seed - miss_off) lt 0\n        let off = seed\n      end\n    end";
-
+  auto search = search_lines(plan);
   int timed = plan.time_points ? static_cast<int>(plan.capture_deltas.size() + plan.miss_deltas.size()) : 0;
   int max_points = plan.scan_limit + plan.max_halvings + timed + 2;
 
@@ -204,10 +267,10 @@ std::string render_bench(const BenchPlan& plan, const std::string& template_text
       {"relaxed", exact(plan.relaxed)},
       {"after_search", plan.time_points ? "2" : "4"},
       {"after_timed", plan.time_nominal ? "3" : "4"},
-      {"bisection_offset", bisection},
-      {"secant_state", secant_state},
-      {"secant_carry", secant_carry},
-      {"secant_update", secant_update},
+      {"bisection_offset", search.offset},
+      {"secant_state", search.state},
+      {"secant_carry", search.carry},
+      {"secant_update", search.update},
       {"t_step", "1e-12"},
       {"t_max", exact(plan.t_max)},
   };

@@ -75,6 +75,13 @@ struct BenchPlan {
   double secant_tau = 0;
 };
 
+// Control-block lines of the balance search: the step's offset, and for a secant plan the state it
+// keeps, what it carries out of each transient and how it takes in each result
+struct SearchLines {
+  std::string offset, state, carry, update;
+};
+SearchLines search_lines(const BenchPlan& plan);
+
 // Expands the template and refuses a plan whose data edge could start within
 // kEdgeClearance of the end of initialisation
 std::string render_bench(const BenchPlan& plan, const std::string& template_text);
@@ -117,6 +124,10 @@ SweepResult read_sweep(const spice::DeckOutput& output, const BenchPlan& plan, c
 
 // Share of the bracket from the capturing end at which a secant step may land, at least
 constexpr double kSecantShareFloor = 1e-3;
+// Smallest offset step the deck's three-part offsets resolve, s
+constexpr double kOffsetQuantum = 1e-24;
+// A same-side pair steers the step only when its second point is this much closer than its first
+constexpr double kPairRatioLimit = 0.5;
 
 double offset_from_parts(double sign, double picoseconds, double attoseconds, double yoctoseconds);
 
