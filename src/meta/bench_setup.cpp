@@ -10,14 +10,22 @@ namespace circuitsettle::meta {
 
 namespace fs = std::filesystem;
 
+CornerHeader corner_header(const kit::Kit& kit, const kit::Corner& corner) {
+  const std::string library = "cornerMOSlv.lib";
+  CornerHeader lines;
+  lines.stamp = spice::deck_stamp(kit.simulator(), kit.model_files(library));
+  lines.header = ".lib " + library + " " + corner.section + "\n.temp " + spice::exact(corner.temperature) +
+                 "\n.option seed=1\n.param vdd=" + spice::exact(corner.vdd);
+  return lines;
+}
+
 BenchPlan sweep_plan(const kit::Kit& kit, const kit::CellDescription& cell, const kit::Corner& corner, Edge edge,
                      double slew, double load, const fs::path& prepared_netlist) {
   BenchPlan plan;
   plan.title = "circuitsettle offset sweep " + cell.cell + " " + corner.name + " " + kit::edge_name(edge) + " data";
-  const std::string library = "cornerMOSlv.lib";
-  plan.stamp = spice::deck_stamp(kit.simulator(), kit.model_files(library));
-  plan.header = ".lib " + library + " " + corner.section + "\n.temp " + spice::exact(corner.temperature) +
-                "\n.option seed=1\n.param vdd=" + spice::exact(corner.vdd);
+  auto lines = corner_header(kit, corner);
+  plan.stamp = lines.stamp;
+  plan.header = lines.header;
   if (!fs::exists(prepared_netlist))
     throw kit::KitError("no prepared netlist " + prepared_netlist.string() + ": run prepare first");
   plan.netlist = spice::read_text(prepared_netlist);

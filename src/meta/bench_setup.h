@@ -12,6 +12,14 @@
 
 namespace circuitsettle::meta {
 
+// Model library, temperature, seed and vdd lines of a cell deck at a corner, and the stamp of every
+// file they load
+struct CornerHeader {
+  std::string stamp;
+  std::string header;
+};
+CornerHeader corner_header(const kit::Kit& kit, const kit::Corner& corner);
+
 // Offset sweep of one data edge on the prepared netlist, timing both sides of the balance offset
 BenchPlan sweep_plan(const kit::Kit& kit, const kit::CellDescription& cell, const kit::Corner& corner, Edge edge,
                      double slew, double load, const std::filesystem::path& prepared_netlist);

@@ -15,14 +15,19 @@ namespace {
 
 std::string level_text(int level) { return level ? "{vdd}" : "0"; }
 
-std::string node_of(const kit::CellDescription& cell, const std::string& port) {
+}  // namespace
+
+std::string port_node(const kit::CellDescription& cell, const std::string& port) {
   auto role = cell.roles.at(port);
   if (role == "power") return "vdd";
   if (role == "ground") return "vss";
   return spice::lower(port);
 }
 
-}  // namespace
+// Liberty's transition times the derate is the time between the slew thresholds
+double ramp_time(const Thresholds& thresholds, double transition) {
+  return transition * thresholds.slew_derate / (thresholds.slew_upper - thresholds.slew_lower);
+}
 
 double lead_time(Edge edge, const Thresholds& thresholds, double ramp) {
   return edge == Edge::rise ? thresholds.input_rise * ramp : (1 - thresholds.input_fall) * ramp;
@@ -30,8 +35,7 @@ double lead_time(Edge edge, const Thresholds& thresholds, double ramp) {
 
 Timeline make_timeline(const kit::CellDescription& cell, const Thresholds& thresholds, double slew, double observe) {
   Timeline timeline;
-  // Liberty's transition times the derate is the time between the slew thresholds
-  timeline.ramp = slew * thresholds.slew_derate / (thresholds.slew_upper - thresholds.slew_lower);
+  timeline.ramp = ramp_time(thresholds, slew);
   timeline.init_end = timeline.t_second + timeline.ramp;
   timeline.t_ref = timeline.init_end + kSettleAfterInit;
   timeline.t_stop = timeline.t_ref + observe;
@@ -111,7 +115,7 @@ std::string render_bench(const BenchPlan& plan, const std::string& template_text
   std::ostringstream nodes;
   for (std::size_t i = 0; i < plan.ports.size(); ++i) {
     if (!cell.roles.count(plan.ports[i])) throw kit::KitError(where + ": port " + plan.ports[i] + " has no role");
-    nodes << (i ? " " : "") << node_of(cell, plan.ports[i]);
+    nodes << (i ? " " : "") << port_node(cell, plan.ports[i]);
   }
 
   std::ostringstream deltas, flags;

@@ -37,6 +37,10 @@ constexpr double kOldStateBand = 0.1;
 Timeline make_timeline(const kit::CellDescription& cell, const Thresholds& thresholds, double slew,
                        double observe = kObserveAfterEdge);
 double lead_time(Edge edge, const Thresholds& thresholds, double ramp);
+// 0 to 100 % time of a straight edge whose Liberty transition is the given one
+double ramp_time(const Thresholds& thresholds, double transition);
+// Top-level node of a port: vdd, vss or the port's name in lower case
+std::string port_node(const kit::CellDescription& cell, const std::string& port);
 
 // One offset-search deck: scan, bisection toward the balance offset, then timed points unless the
 // plan asks for the balance alone
