@@ -117,3 +117,78 @@ TEST(Kit, FollowsModelIncludes) {
   auto osdi = kit.osdi_files();
   EXPECT_TRUE(std::any_of(osdi.begin(), osdi.end(), [](const fs::path& f) { return f.filename() == "psp103.osdi"; }));
 }
+
+namespace {
+
+std::string kit_liberty_text(const kit::Kit& kit) {
+  return spice::read_text(kit.liberty("sg13g2_stdcell_typ_1p20V_25C"));
+}
+
+std::string replaced_once(std::string text, const std::string& from, const std::string& to) {
+  auto at = text.find(from);
+  EXPECT_NE(at, std::string::npos) << from;
+  if (at != std::string::npos) text.replace(at, from.size(), to);
+  return text;
+}
+
+}  // namespace
+
+TEST(IndexTemplate, ReadsTheKitGridsInSeconds) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto delay = kit::read_index_template(kit.liberty("sg13g2_stdcell_typ_1p20V_25C"), "TIMING_DELAY_7x7ds1");
+  EXPECT_EQ(delay.variable_1, "input_net_transition");
+  EXPECT_EQ(delay.variable_2, "total_output_net_capacitance");
+  EXPECT_EQ(delay.index_1,
+            (std::vector<double>{0.0186e-9, 0.0966e-9, 0.174e-9, 0.3294e-9, 0.6408e-9, 1.263e-9, 2.5074e-9}));
+  EXPECT_EQ(delay.index_2,
+            (std::vector<double>{0.001e-12, 0.0234e-12, 0.039e-12, 0.0648e-12, 0.108e-12, 0.18e-12, 0.3e-12}));
+
+  auto constraint = kit::read_index_template(kit.liberty("sg13g2_stdcell_typ_1p20V_25C"), "CONSTRAINT_4x4");
+  EXPECT_EQ(constraint.variable_1, "constrained_pin_transition");
+  EXPECT_EQ(constraint.variable_2, "related_pin_transition");
+  std::vector<double> grid = {0.0186e-9, 0.51636e-9, 1.263e-9, 2.5074e-9};
+  EXPECT_EQ(constraint.index_1, grid);
+  EXPECT_EQ(constraint.index_2, grid);
+}
+
+TEST(IndexTemplate, FollowsTheLibraryUnits) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto text = replaced_once(kit_liberty_text(kit), "capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);");
+  text = replaced_once(text, "time_unit : \"1ns\";", "time_unit : \"1ps\";");
+  auto grid = kit::parse_index_template(text, "TIMING_DELAY_7x7ds1", "units in ps and fF");
+  EXPECT_EQ(grid.index_1.front(), 0.0186e-12);
+  EXPECT_EQ(grid.index_2.back(), 0.3e-15);
+}
+
+TEST(IndexTemplate, GarbledMissingOrTruncatedIsRefused) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto text = kit_liberty_text(kit);
+  EXPECT_THROW(kit::parse_index_template(text, "TIMING_DELAY_9x9", "kit"), kit::KitError);
+  EXPECT_THROW(kit::parse_index_template(text, "mpw_CONSTRAINT_4x4", "one-dimensional"), kit::KitError);
+  EXPECT_THROW(kit::parse_index_template(text, "CONSTRAINT_4x4) {", "not a name"), kit::KitError);
+
+  std::string cell = "index_1 (\"0.0186, 0.51636, 1.263, 2.5074\");";
+  EXPECT_THROW(kit::parse_index_template(replaced_once(text, cell, "index_1 (\"0.0186, 0.5x1636, 1.263, 2.5074\");"),
+                                         "CONSTRAINT_4x4", "garbled number"),
+               kit::KitError);
+  EXPECT_THROW(kit::parse_index_template(replaced_once(text, cell, "index_1 (\"0.0186, 1.263, 0.51636, 2.5074\");"),
+                                         "CONSTRAINT_4x4", "falling index"),
+               kit::KitError);
+  EXPECT_THROW(kit::parse_index_template(replaced_once(text, "variable_1 : constrained_pin_transition;", ""),
+                                         "CONSTRAINT_4x4", "no variable_1"),
+               kit::KitError);
+  EXPECT_THROW(kit::parse_index_template(replaced_once(text, "variable_1 : constrained_pin_transition;",
+                                                       "variable_1 : constrained_pin_voltage;"),
+                                         "CONSTRAINT_4x4", "unknown variable"),
+               kit::KitError);
+  EXPECT_THROW(kit::parse_index_template(replaced_once(text, "time_unit : \"1ns\";", "time_unit : \"1qs\";"),
+                                         "CONSTRAINT_4x4", "unit"),
+               kit::KitError);
+  EXPECT_THROW(kit::parse_index_template(replaced_once(text, "time_unit : \"1ns\";", ""), "CONSTRAINT_4x4", "no unit"),
+               kit::KitError);
+
+  auto at = text.find("lu_table_template (TIMING_DELAY_7x7ds1)");
+  ASSERT_NE(at, std::string::npos);
+  EXPECT_THROW(kit::parse_index_template(text.substr(0, at + 120), "TIMING_DELAY_7x7ds1", "truncated"), kit::KitError);
+  EXPECT_THROW(kit::read_index_template(fs::path(SOURCE_ROOT) / "build/no_such.lib", "CONSTRAINT_4x4"), kit::KitError);
+}
