@@ -5,6 +5,7 @@
 #include "psp/command.h"
 #include "smallsig/stage.h"
 #include "study/stage.h"
+#include "timing/stage.h"
 
 #include <functional>
 #include <iostream>
@@ -40,6 +41,8 @@ const char* kUsage = R"(usage: circuitsettle COMMAND [options]
                                               signoff's netlist as a linear netlist, kicked in ngspice against
                                               the C++ eigenvalue, and the gate capacitance of transistor X
                                               against the kit's
+  tables   --cell CELL --corner C --kind K    timing tables of one kind (clock_to_q, d_to_q for a latch, or
+                                              pin_capacitance), written to build/tables/C/CELL.K.toml
   study                                       tables of doc/study_results.rst, and build/study/study.csv
   devices  --corner C [--list] [--out FILE]  IV and CV sweeps of every transistor size of the cells at C,
                                              written to build/devices/C/ID.toml, the strong and balance fits of
@@ -55,7 +58,8 @@ kit::Options parse_options(int argc, char** argv) {
   kit::Options options;
   options.command = argv[1];
   static const std::set<std::string> known = {"cell", "corner", "edge", "kit", "pdk-root", "slew", "load", "jobs",
-                                              "check", "count", "out", "loop", "device", "part"};
+                                              "check", "count", "out", "loop", "device", "part",
+                                              "kind"};
   for (int i = 2; i < argc; ++i) {
     std::string word = argv[i];
     if (word == "--no-cache") {
@@ -91,6 +95,7 @@ const std::map<std::string, Command>& commands() {
       {"smallsig", smallsig::command_smallsig},
       {"kick", smallsig::command_kick},
       {"linear-kick", smallsig::command_linear_kick},
+      {"tables", timing::command_tables},
       {"study", study::command_study},
       {"pending", study::command_pending},
   };

@@ -84,3 +84,34 @@ TEST(TableFile, RepeatedArcIsRefused) {
   file.arcs.push_back(file.arcs[0]);
   EXPECT_THROW(parse_table_file(format_table_file(file), "twice"), TableError);
 }
+
+TEST(TableFile, ArcNotesRoundTripAndAreChecked) {
+  auto file = sample_file();
+  auto& arc = file.arcs[0];
+  arc.index_1 = {1.86e-11, 5.76e-11, 9.66e-11};
+  arc.tables["cell_rise"] = {{1.1e-10, 2.2e-10}, {1.2e-10, 2.3e-10}, {1.3e-10, 2.4e-10}};
+  arc.tables["fall_transition"] = {{3.1e-11, 9.2e-11}, {3.2e-11, 9.3e-11}, {3.3e-11, 9.4e-11}};
+  arc.added_index_1 = {5.76e-11};
+  arc.other_pin = "Q_N";
+  arc.other_pin_load = 1e-15;
+  arc.side_states = {"SCE=0 SCD=1", "SCE=1 D=0"};
+  arc.side_state_slowdown = 4.5e-13;
+  std::string text = format_table_file(file);
+  auto parsed = parse_table_file(text, "notes");
+  EXPECT_EQ(parsed.arcs[0].added_index_1, arc.added_index_1);
+  EXPECT_TRUE(parsed.arcs[0].added_index_2.empty());
+  EXPECT_EQ(parsed.arcs[0].other_pin, "Q_N");
+  EXPECT_EQ(parsed.arcs[0].side_states, arc.side_states);
+  EXPECT_EQ(parsed.arcs[0].side_state_slowdown, 4.5e-13);
+  EXPECT_EQ(format_table_file(parsed), text);
+
+  EXPECT_THROW(parse_table_file(replaced(text, "added_index_1 = [5.76e-11]", "added_index_1 = [5.8e-11]"),
+                                "not in the index"),
+               TableError);
+  EXPECT_THROW(parse_table_file(replaced(text, "other_pin = \"Q_N\"\n", ""), "load without pin"), TableError);
+  EXPECT_THROW(parse_table_file(replaced(text, "other_pin_load = 1.0000000000000001e-15", "other_pin_load = 0"),
+                                "no load"),
+               TableError);
+  EXPECT_THROW(parse_table_file(replaced(text, "side_state_slowdown = 4.5e-13\n", ""), "no slowdown"),
+               TableError);
+}

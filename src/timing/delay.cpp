@@ -107,6 +107,23 @@ std::vector<DelayArc> delay_arcs(const CellBench& bench, DelayKind kind, double 
   return arcs;
 }
 
+std::vector<SideState> other_side_states(const CellBench& bench, const DelayArc& arc) {
+  if (arc.kind != DelayKind::clock_to_q) return {};
+  std::string enable, scan_data;
+  for (const auto& port : input_ports(bench)) {
+    if (bench.cell.roles.at(port) == "scan_enable") enable = port;
+    if (bench.cell.roles.at(port) == "scan_data") scan_data = port;
+  }
+  if (enable.empty() || scan_data.empty()) return {};
+  auto named = [](const std::string& pin, int level) { return pin + "=" + std::to_string(level); };
+  std::vector<SideState> states;
+  states.push_back({named(enable, 0) + " " + named(scan_data, 1), arc.data_pin, {{enable, 0}, {scan_data, 1}}});
+  for (int level : {0, 1})
+    states.push_back({named(enable, 1) + " " + named(arc.data_pin, level), scan_data,
+                      {{enable, 1}, {arc.data_pin, level}}});
+  return states;
+}
+
 PointTimes point_times(const DelayDeckPlan& plan, const GridPoint& point) {
   const auto& thresholds = plan.bench.thresholds;
   const auto& arc = plan.arc;

@@ -32,6 +32,16 @@ struct DelayArc {
 // and for D to Q a latch held open
 std::vector<DelayArc> delay_arcs(const CellBench& bench, DelayKind kind, double other_load);
 
+// Another static state of the side inputs in which the same clock edge loads new data. On a scan
+// flip-flop that is scan data held high, and scan enabled with the scan data stepped while D is
+// held low or high.
+struct SideState {
+  std::string name;
+  std::string data_pin;
+  std::map<std::string, int> held;
+};
+std::vector<SideState> other_side_states(const CellBench& bench, const DelayArc& arc);
+
 struct GridPoint {
   double slew = 0;  // Liberty transition of the related pin, s
   double load = 0;  // F on the timed output

@@ -5,6 +5,7 @@
 
 #include <toml++/toml.hpp>
 
+#include <algorithm>
 #include <cmath>
 #include <set>
 #include <sstream>
@@ -83,6 +84,35 @@ std::vector<double> index(const toml::table& table, const std::string& key, cons
   return values;
 }
 
+// Added index points, the other output's load and the side states, each optional
+void read_arc_notes(const toml::table& table, TimingArc& arc, const std::string& at) {
+  for (int axis : {1, 2}) {
+    std::string key = "added_index_" + std::to_string(axis);
+    if (!table.get(key)) continue;
+    auto added = numbers(table.get(key), at + " " + key);
+    const auto& index = axis == 1 ? arc.index_1 : arc.index_2;
+    for (double value : added)
+      if (std::find(index.begin(), index.end(), value) == index.end())
+        throw TableError(at + ": " + key + " holds " + spice::exact(value) + ", which is not in the index");
+    (axis == 1 ? arc.added_index_1 : arc.added_index_2) = added;
+  }
+  if (table.get("other_pin") || table.get("other_pin_load")) {
+    arc.other_pin = text(table, "other_pin", at);
+    arc.other_pin_load = number(table, "other_pin_load", at);
+    if (!(arc.other_pin_load > 0)) throw TableError(at + ": other_pin_load must be positive");
+  }
+  if (table.get("side_states") || table.get("side_state_slowdown")) {
+    auto* states = table["side_states"].as_array();
+    if (!states || states->empty()) throw TableError(at + ": side_states is missing or empty");
+    for (const auto& state : *states) {
+      auto value = state.value<std::string>();
+      if (!value) throw TableError(at + ": side_states holds something that is not a string");
+      arc.side_states.push_back(*value);
+    }
+    arc.side_state_slowdown = number(table, "side_state_slowdown", at);
+  }
+}
+
 }  // namespace
 
 bool TimingArc::is_constraint() const { return kConstraintTypes.count(timing_type) != 0; }
@@ -117,6 +147,15 @@ std::string format_table_file(const TableFile& file) {
         << "index_1 = " << number_list(arc.index_1) << "\n"
         << "index_2 = " << number_list(arc.index_2) << "\n"
         << "transients = " << arc.transients << "\n";
+    if (!arc.added_index_1.empty()) out << "added_index_1 = " << number_list(arc.added_index_1) << "\n";
+    if (!arc.added_index_2.empty()) out << "added_index_2 = " << number_list(arc.added_index_2) << "\n";
+    if (!arc.other_pin.empty())
+      out << "other_pin = " << quoted(arc.other_pin) << "\nother_pin_load = " << spice::exact(arc.other_pin_load) << "\n";
+    if (!arc.side_states.empty()) {
+      out << "side_states = [";
+      for (std::size_t i = 0; i < arc.side_states.size(); ++i) out << (i ? ", " : "") << quoted(arc.side_states[i]);
+      out << "]\nside_state_slowdown = " << spice::exact(arc.side_state_slowdown) << "\n";
+    }
     for (const auto& [name, rows] : arc.tables) {
       out << name << " = [\n";
       for (const auto& row : rows) out << "  " << number_list(row) << ",\n";
@@ -177,6 +216,8 @@ TableFile parse_table_file(const std::string& file_text, const std::string& sour
       std::set<std::string> allowed = {"pin", "related_pin", "timing_type", "variable_1", "variable_2", "index_1",
                                        "index_2", "transients"};
       if (!constraint) allowed.insert("timing_sense");
+      allowed.insert({"added_index_1", "added_index_2", "other_pin", "other_pin_load", "side_states",
+                      "side_state_slowdown"});
       allowed.insert(table_names.begin(), table_names.end());
       only_keys(*table, allowed, at);
 
@@ -210,6 +251,7 @@ TableFile parse_table_file(const std::string& file_text, const std::string& sour
         arc.tables[name] = values;
       }
       if (arc.tables.empty()) throw TableError(at + ": no tables");
+      read_arc_notes(*table, arc, at);
       for (const auto& other : file.arcs)
         if (other.pin == arc.pin && other.related_pin == arc.related_pin && other.timing_type == arc.timing_type)
           throw TableError(at + ": listed twice");

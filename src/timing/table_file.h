@@ -31,6 +31,15 @@ struct TimingArc {
   // cell_rise, cell_fall, rise_transition, fall_transition, rise_constraint or fall_constraint
   std::map<std::string, std::vector<std::vector<double>>> tables;
   int transients = 0;
+  // Index points added to the kit's grid where interpolation missed a probe between points
+  std::vector<double> added_index_1, added_index_2;
+  // The output that is not timed and the load it carries meanwhile
+  std::string other_pin;
+  double other_pin_load = 0;
+  // Other static states of the side inputs, timed at the grid's corners, and the most that any
+  // of them slows a delay or transition down (negative when all are faster)
+  std::vector<std::string> side_states;
+  double side_state_slowdown = 0;
 
   bool is_constraint() const;
   Table table(const std::string& name) const;
