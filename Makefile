@@ -16,7 +16,7 @@ CONFIGURE = if ! grep -qsx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR
 	  ! test -f $(CMAKE_DIR)/Makefile; then \
 	  rm -rf $(CMAKE_DIR) && cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release $(CMAKE_FLAGS); fi
 
-.PHONY: all models balance library devices smallsig study plots packages test check sample signoff pending-check fixtures results clean force
+.PHONY: all models balance library devices smallsig tables study plots packages test check sample signoff pending-check fixtures results clean force
 
 all: models
 
@@ -86,6 +86,21 @@ endef
 $(foreach corner,$(ALL_CORNERS),$(foreach cell,$(ALL_CELLS),$(eval $(call smallsig_rule,$(corner),$(cell)))))
 
 smallsig: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/study/$(corner)/$(cell).toml))
+
+# Timing tables, one target for each cell, corner and kind. Latches add the D to Q arc.
+table_kinds = clock_to_q pin_capacitance $(if $(shell grep -qx 'group = "latch"' cells/$(1).toml && echo latch),d_to_q)
+table_deck = $(if $(filter pin_capacitance,$(1)),decks/pin_cap.sp,decks/clock_to_q.sp)
+table_files = $(foreach kind,$(call table_kinds,$(2)),build/tables/$(1)/$(2).$(kind).toml)
+
+define table_rule
+build/tables/$(1)/$(2).$(3).toml: $(BIN) build/netlists/$(2).sp $(call table_deck,$(3)) corners.toml cells/$(2).toml
+	$(BIN) tables --cell $(2) --corner $(1) --kind $(3)
+endef
+
+$(foreach corner,$(ALL_CORNERS),$(foreach cell,$(ALL_CELLS),$(foreach kind,$(call table_kinds,$(cell)),\
+  $(eval $(call table_rule,$(corner),$(cell),$(kind))))))
+
+tables: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(call table_files,$(corner),$(cell))))
 
 # Study tables from the committed models and build/study, and the error histograms into
 # build/plots/ (numpy and matplotlib). doc/study_errors.png is a committed copy of the histograms.

@@ -8,6 +8,8 @@
 #include "spice/runner.h"
 #include "timing/bench.h"
 
+#include "timing_bench.h"
+
 #include <gtest/gtest.h>
 
 #include <filesystem>
@@ -19,19 +21,10 @@ namespace {
 
 const fs::path kRoot = SOURCE_ROOT;
 
-fs::path scratch(const std::string& name) {
-  fs::path dir = kRoot / "build/test_scratch" / name;
-  fs::remove_all(dir);
-  fs::create_directories(dir);
-  return dir;
-}
+using circuitsettle::testing::scratch;
 
 timing::CellBench bench_for(const kit::Kit& kit, const std::string& cell_name) {
-  fs::path netlist = kRoot / "build/test_scratch/netlists" / (cell_name + ".sp");
-  spice::write_text_atomic(netlist, spice::read_subcircuit(kit.cell_library(), cell_name).text);
-  auto cell = kit::load_cell(kRoot / "cells", cell_name);
-  auto corner = kit::find_corner(kit::read_corners(kRoot / "corners.toml"), "tt");
-  return timing::cell_bench(kit, cell, corner, "bench test", netlist);
+  return circuitsettle::testing::timing_bench(kit, cell_name, "bench test");
 }
 
 }  // namespace

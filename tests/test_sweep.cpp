@@ -9,6 +9,8 @@
 #include "spice/output.h"
 #include "spice/runner.h"
 
+#include "scratch.h"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -27,19 +29,9 @@ namespace {
 
 const fs::path kRoot = SOURCE_ROOT;
 
-fs::path scratch(const std::string& name) {
-  fs::path dir = kRoot / "build/test_scratch" / name;
-  fs::remove_all(dir);
-  fs::create_directories(dir);
-  return dir;
-}
+using circuitsettle::testing::scratch;
 
-// The kit's subcircuit written out as prepare would, so these tests need no earlier stage
-fs::path prepared(const kit::Kit& kit, const std::string& cell) {
-  fs::path file = kRoot / "build/test_scratch/netlists" / (cell + ".sp");
-  spice::write_text_atomic(file, spice::read_subcircuit(kit.cell_library(), cell).text);
-  return file;
-}
+fs::path prepared(const kit::Kit& kit, const std::string& cell) { return circuitsettle::testing::prepared_netlist(kit, cell); }
 
 meta::BenchPlan plan_for(const kit::Kit& kit, const std::string& cell_name, kit::Edge edge) {
   auto cell = kit::load_cell(kRoot / "cells", cell_name);

@@ -170,6 +170,14 @@ std::string crossing_lines(const std::string& name, const std::string& wave, con
   return out.str();
 }
 
+void check_point_count(const spice::DeckOutput& output, std::size_t expected, const std::string& what,
+                       const std::string& source_name) {
+  if (!output.has("deck_end")) throw spice::OutputError(source_name + ": output ends before the last point");
+  if (output.points.size() != expected || output.at("deck_end") != static_cast<double>(expected))
+    throw spice::OutputError(source_name + ": " + std::to_string(output.points.size()) + " points for " +
+                             std::to_string(expected) + " " + what);
+}
+
 std::string render_cell_deck(const CellBench& bench, const std::string& template_text,
                              const std::string& template_name, std::map<std::string, std::string> fields) {
   for (const auto& shared : {"title", "stamp", "header", "netlist", "instance", "supplies"})

@@ -4,6 +4,7 @@
 #include "kit/corners.h"
 #include "kit/kit.h"
 #include "kit/liberty.h"
+#include "spice/output.h"
 
 #include <filesystem>
 #include <map>
@@ -80,6 +81,11 @@ void check_ramps(const kit::Thresholds& thresholds, const std::vector<std::pair<
 // (1 or 0), and need n = length(time) and index = vector(n-1) to be set.
 std::string crossing_lines(const std::string& name, const std::string& wave, const std::string& level,
                            kit::Edge direction, const std::string& after, const std::string& indent = "  ");
+
+// A deck that times one point per entry must close with deck_end = that count, and hold exactly
+// that many points
+void check_point_count(const spice::DeckOutput& output, std::size_t expected, const std::string& what,
+                       const std::string& source_name);
 
 // Expands a template with the shared fields title, stamp, header, netlist, instance and supplies
 // added to the deck's own

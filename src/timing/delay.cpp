@@ -270,10 +270,7 @@ std::string render_delay_deck(const DelayDeckPlan& plan, const std::string& temp
 std::vector<DelayPoint> read_delay_deck(const spice::DeckOutput& output, const DelayDeckPlan& plan,
                                         const std::string& source_name) {
   const std::string& where = source_name;
-  if (!output.has("deck_end")) throw spice::OutputError(where + ": output ends before the last point");
-  if (output.points.size() != plan.points.size() || output.at("deck_end") != static_cast<double>(plan.points.size()))
-    throw spice::OutputError(where + ": " + std::to_string(output.points.size()) + " points for " +
-                             std::to_string(plan.points.size()) + " grid points");
+  check_point_count(output, plan.points.size(), "grid points", where);
 
   const auto& thresholds = plan.bench.thresholds;
   double vdd = plan.bench.corner.vdd;

@@ -180,4 +180,34 @@ DelayGrid build_delay_grid(const std::vector<double>& index_1, const std::vector
   return grid;
 }
 
+SideStateVerdict judge_side_states(const DelayGrid& grid, const std::vector<SideStateRun>& runs) {
+  SideStateVerdict verdict;
+  bool first = true;
+  for (const auto& run : runs)
+    for (const auto& point : run.points) {
+      std::string at = run.state + " at slew " + exact(point.point.slew) + " s, load " + exact(point.point.load) + " F";
+      if (!point.usable) throw BenchError("side state " + at + ": " + point.status);
+      auto row = std::find(grid.index_1.begin(), grid.index_1.end(), point.point.slew);
+      auto column = std::find(grid.index_2.begin(), grid.index_2.end(), point.point.load);
+      if (row == grid.index_1.end() || column == grid.index_2.end())
+        throw BenchError("side state " + at + ": not a grid point");
+      auto i = static_cast<std::size_t>(row - grid.index_1.begin());
+      auto j = static_cast<std::size_t>(column - grid.index_2.begin());
+      for (const auto& name : delay_table_names()) {
+        double base = grid.tables.at(name)[i][j];
+        double difference = point.value(name) - base;
+        double ratio = difference / between_bound(base);
+        if (first || difference > verdict.slowdown) verdict.slowdown = difference;
+        if (first || ratio > verdict.worst_ratio) {
+          verdict.worst_ratio = ratio;
+          verdict.worst = run.state + " " + name + " at slew " + exact(point.point.slew) + " s, load " +
+                          exact(point.point.load) + " F";
+        }
+        first = false;
+      }
+    }
+  if (first) throw BenchError("no side state points to judge");
+  return verdict;
+}
+
 }  // namespace circuitsettle::timing

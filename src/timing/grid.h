@@ -47,4 +47,19 @@ DelayGrid build_delay_grid(const std::vector<double>& index_1, const std::vector
 
 double between_bound(double simulated);
 
+// Points of one other side state, timed on grid points
+struct SideStateRun {
+  std::string state;
+  std::vector<DelayPoint> points;
+};
+
+// The side state that slows a delay or transition down most against the grid, as a share of
+// the bound there. An unusable point, or one off the grid, throws.
+struct SideStateVerdict {
+  double slowdown = 0;  // s, largest over every state, point and table
+  double worst_ratio = 0;
+  std::string worst;    // state, table and point of the largest ratio
+};
+SideStateVerdict judge_side_states(const DelayGrid& grid, const std::vector<SideStateRun>& runs);
+
 }  // namespace circuitsettle::timing

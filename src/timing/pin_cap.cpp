@@ -132,10 +132,7 @@ std::string render_pin_cap_deck(const PinCapPlan& plan, const std::string& templ
 std::vector<PinCapacitance> read_pin_cap_deck(const spice::DeckOutput& output, const PinCapPlan& plan,
                                               const std::string& source_name) {
   const std::string& where = source_name;
-  if (!output.has("deck_end")) throw spice::OutputError(where + ": output ends before the last pin");
-  if (output.points.size() != plan.pins.size() || output.at("deck_end") != static_cast<double>(plan.pins.size()))
-    throw spice::OutputError(where + ": " + std::to_string(output.points.size()) + " points for " +
-                             std::to_string(plan.pins.size()) + " pins");
+  check_point_count(output, plan.pins.size(), "pins", where);
   double vdd = plan.bench.corner.vdd;
   std::vector<PinCapacitance> capacitances;
   for (std::size_t k = 0; k < plan.pins.size(); ++k) {

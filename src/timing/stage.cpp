@@ -94,43 +94,23 @@ void check_side_states(TableRun& run, const DelayDeckPlan& base, const DelayGrid
   for (double slew : {grid.index_1.front(), grid.index_1.back()})
     for (double load : {grid.index_2.front(), grid.index_2.back()}) corners.push_back({slew, load});
 
-  double slowdown = -1;
-  double worst_ratio = -1;
-  std::string worst;
+  std::vector<SideStateRun> runs;
   for (const auto& state : states) {
     DelayDeckPlan plan = base;
     plan.arc.data_pin = state.data_pin;
     plan.arc.held = state.held;
-    auto results = simulate_arc(run, plan, corners, arc_name(base.arc) + "_side", template_text);
-    arc.transients += static_cast<int>(results.size());
-    run.file.transients += static_cast<int>(results.size());
-    for (const auto& result : results) {
-      if (!result.usable)
-        throw BenchError(run.bench("tables").title + " " + arc_name(base.arc) + " side state " + state.name +
-                         ": " + result.status);
-      std::size_t i = static_cast<std::size_t>(
-          std::find(grid.index_1.begin(), grid.index_1.end(), result.point.slew) - grid.index_1.begin());
-      std::size_t j = static_cast<std::size_t>(
-          std::find(grid.index_2.begin(), grid.index_2.end(), result.point.load) - grid.index_2.begin());
-      for (const auto& name : delay_table_names()) {
-        double base_value = grid.tables.at(name)[i][j];
-        double difference = result.value(name) - base_value;
-        double ratio = difference / between_bound(base_value);
-        slowdown = std::max(slowdown, difference);
-        if (ratio > worst_ratio) {
-          worst_ratio = ratio;
-          worst = state.name + " " + name + " at slew " + exact(result.point.slew) + " s, load " +
-                  exact(result.point.load) + " F";
-        }
-      }
-    }
+    runs.push_back({state.name, simulate_arc(run, plan, corners, arc_name(base.arc) + "_side", template_text)});
+    arc.transients += static_cast<int>(corners.size());
+    run.file.transients += static_cast<int>(corners.size());
     arc.side_states.push_back(state.name);
   }
-  arc.side_state_slowdown = slowdown;
-  std::cout << "  side states: slowest is " << worst << ", " << slowdown * 1e12 << " ps slower\n";
-  if (worst_ratio > kInsertShare)
-    throw BenchError(arc_name(base.arc) + ": side state " + worst + " is slower by " + exact(slowdown) +
-                     " s, more than the share of the bound that the table may leave to another state");
+  auto verdict = judge_side_states(grid, runs);
+  arc.side_state_slowdown = verdict.slowdown;
+  std::cout << "  side states: " << verdict.slowdown * 1e12 << " ps slower at most, worst " << verdict.worst << " ("
+            << verdict.worst_ratio << " of the bound)\n";
+  if (verdict.worst_ratio > kInsertShare)
+    throw BenchError(arc_name(base.arc) + ": side state " + verdict.worst + " is slower by more than " +
+                     exact(kInsertShare) + " of the bound, so the table would have to come from that state");
 }
 
 void delay_tables(TableRun& run, DelayKind kind) {
