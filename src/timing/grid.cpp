@@ -88,6 +88,13 @@ std::set<std::size_t> around(const std::vector<double>& index, const std::vector
   return near;
 }
 
+GridProbe probe_at(double slew, double load, int axis) {
+  GridProbe probe;
+  probe.point = {slew, load};
+  probe.axis = axis;
+  return probe;
+}
+
 }  // namespace
 
 double between_bound(double simulated) { return std::max(kBetweenRelative * std::fabs(simulated), kBetweenAbsolute); }
@@ -111,9 +118,9 @@ DelayGrid build_delay_grid(const std::vector<double>& index_1, const std::vector
   for (int pass = 0; pass <= kMaxRefinePasses && (!slew_intervals.empty() || !load_intervals.empty()); ++pass) {
     std::vector<GridProbe> probes;
     for (double slew : middles(grid.index_1, slew_intervals))
-      for (double load : {grid.index_2.front(), grid.index_2.back()}) probes.push_back({{slew, load}, 1, "", 0});
+      for (double load : {grid.index_2.front(), grid.index_2.back()}) probes.push_back(probe_at(slew, load, 1));
     for (double load : middles(grid.index_2, load_intervals))
-      for (double slew : {grid.index_1.front(), grid.index_1.back()}) probes.push_back({{slew, load}, 2, "", 0});
+      for (double slew : {grid.index_1.front(), grid.index_1.back()}) probes.push_back(probe_at(slew, load, 2));
     std::vector<GridPoint> wanted;
     for (const auto& probe : probes) wanted.push_back(probe.point);
     known.run(wanted, simulate);
@@ -167,8 +174,11 @@ DelayGrid build_delay_grid(const std::vector<double>& index_1, const std::vector
     for (const auto& name : delay_table_names()) {
       double interpolated =
           interpolate(table_of(known, grid.index_1, grid.index_2, name), probe.point.slew, probe.point.load);
-      probe.final_ratio =
-          std::max(probe.final_ratio, std::fabs(simulated.value(name) - interpolated) / between_bound(simulated.value(name)));
+      double ratio = std::fabs(simulated.value(name) - interpolated) / between_bound(simulated.value(name));
+      if (ratio > probe.final_ratio) {
+        probe.final_ratio = ratio;
+        probe.final_table = name;
+      }
     }
   }
 

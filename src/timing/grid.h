@@ -27,6 +27,7 @@ struct GridProbe {
   std::string worst_table;
   double worst_ratio = 0;  // |simulated - interpolated| / bound, largest over the four tables
   double final_ratio = 0;  // the same against the finished grid, zero where the probe became a point
+  std::string final_table;
 };
 
 struct DelayGrid {

@@ -146,13 +146,18 @@ void delay_tables(TableRun& run, DelayKind kind) {
     arc.other_pin_load = delay_arc.other_load;
     run.file.transients += grid.transients;
 
-    double worst_probe = 0;
-    for (const auto& probe : grid.probes) worst_probe = std::max(worst_probe, probe.final_ratio);
+    const GridProbe* worst = nullptr;
+    for (const auto& probe : grid.probes)
+      if (!worst || probe.final_ratio > worst->final_ratio) worst = &probe;
+    double worst_probe = worst ? worst->final_ratio : 0;
     std::cout << std::setprecision(6) << run.context.cell.cell << " " << run.corner.name << " " << name << ": "
               << grid.index_1.size() << " by " << grid.index_2.size() << " points, " << grid.added_1.size()
               << " slews and " << grid.added_2.size() << " loads added, " << grid.probes.size()
               << " probes (worst " << worst_probe << " of the bound on the final grid), " << grid.transients << " transients in "
               << run.decks - decks_before << " decks\n";
+    if (worst)
+      std::cout << "  worst probe " << worst->final_table << " at slew " << worst->point.slew * 1e9 << " ns, load " << worst->point.load * 1e12
+                << " pF\n";
     for (double slew : grid.added_1) std::cout << "  added slew " << slew * 1e9 << " ns\n";
     for (double load : grid.added_2) std::cout << "  added load " << load * 1e12 << " pF\n";
 

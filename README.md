@@ -52,6 +52,15 @@ Compute tau_ss of every loop from the kit's operating point and from the four fi
     build/circuitsettle smallsig --cell sg13g2_dfrbp_1 --corner tt
     make study
 
+Measure the timing tables that the Liberty writer reads, one file for each cell, corner and kind
+under `build/tables/CORNER/`: clock-to-Q on the kit's 7 by 7 delay grid with points added where
+interpolation between grid points misses our own probes, D to Q of the latches held open, and the
+input pin capacitances. All five cells at tt take about 10 minutes on 2 cores (15 minutes of CPU),
+or one kind of one cell:
+
+    make -j2 tables CORNERS=tt
+    build/circuitsettle tables --cell sg13g2_dlhq_1 --corner tt --kind clock_to_q --jobs 2
+
 Write the result tables of `doc/results.rst` and `doc/device_results.rst` from the committed models
 and the sweeps just run, and draw fitted against kit device curves into `build/plots/` (needs
 python3-numpy and python3-matplotlib from Debian, not used by CI):
