@@ -5,6 +5,8 @@
 #include "spice/hash.h"
 #include "spice/netlist.h"
 
+#include "text_edit.h"
+
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -124,12 +126,7 @@ std::string kit_liberty_text(const kit::Kit& kit) {
   return spice::read_text(kit.liberty("sg13g2_stdcell_typ_1p20V_25C"));
 }
 
-std::string replaced_once(std::string text, const std::string& from, const std::string& to) {
-  auto at = text.find(from);
-  EXPECT_NE(at, std::string::npos) << from;
-  if (at != std::string::npos) text.replace(at, from.size(), to);
-  return text;
-}
+using circuitsettle::testing::replaced;
 
 }  // namespace
 
@@ -153,8 +150,8 @@ TEST(IndexTemplate, ReadsTheKitGridsInSeconds) {
 
 TEST(IndexTemplate, FollowsTheLibraryUnits) {
   auto kit = kit::open_kit("ihp-sg13g2");
-  auto text = replaced_once(kit_liberty_text(kit), "capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);");
-  text = replaced_once(text, "time_unit : \"1ns\";", "time_unit : \"1ps\";");
+  auto text = replaced(kit_liberty_text(kit), "capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);");
+  text = replaced(text, "time_unit : \"1ns\";", "time_unit : \"1ps\";");
   auto grid = kit::parse_index_template(text, "TIMING_DELAY_7x7ds1", "units in ps and fF");
   EXPECT_EQ(grid.index_1.front(), 0.0186e-12);
   EXPECT_EQ(grid.index_2.back(), 0.3e-15);
@@ -168,23 +165,23 @@ TEST(IndexTemplate, GarbledMissingOrTruncatedIsRefused) {
   EXPECT_THROW(kit::parse_index_template(text, "CONSTRAINT_4x4) {", "not a name"), kit::KitError);
 
   std::string cell = "index_1 (\"0.0186, 0.51636, 1.263, 2.5074\");";
-  EXPECT_THROW(kit::parse_index_template(replaced_once(text, cell, "index_1 (\"0.0186, 0.5x1636, 1.263, 2.5074\");"),
+  EXPECT_THROW(kit::parse_index_template(replaced(text, cell, "index_1 (\"0.0186, 0.5x1636, 1.263, 2.5074\");"),
                                          "CONSTRAINT_4x4", "garbled number"),
                kit::KitError);
-  EXPECT_THROW(kit::parse_index_template(replaced_once(text, cell, "index_1 (\"0.0186, 1.263, 0.51636, 2.5074\");"),
+  EXPECT_THROW(kit::parse_index_template(replaced(text, cell, "index_1 (\"0.0186, 1.263, 0.51636, 2.5074\");"),
                                          "CONSTRAINT_4x4", "falling index"),
                kit::KitError);
-  EXPECT_THROW(kit::parse_index_template(replaced_once(text, "variable_1 : constrained_pin_transition;", ""),
+  EXPECT_THROW(kit::parse_index_template(replaced(text, "variable_1 : constrained_pin_transition;", ""),
                                          "CONSTRAINT_4x4", "no variable_1"),
                kit::KitError);
-  EXPECT_THROW(kit::parse_index_template(replaced_once(text, "variable_1 : constrained_pin_transition;",
+  EXPECT_THROW(kit::parse_index_template(replaced(text, "variable_1 : constrained_pin_transition;",
                                                        "variable_1 : constrained_pin_voltage;"),
                                          "CONSTRAINT_4x4", "unknown variable"),
                kit::KitError);
-  EXPECT_THROW(kit::parse_index_template(replaced_once(text, "time_unit : \"1ns\";", "time_unit : \"1qs\";"),
+  EXPECT_THROW(kit::parse_index_template(replaced(text, "time_unit : \"1ns\";", "time_unit : \"1qs\";"),
                                          "CONSTRAINT_4x4", "unit"),
                kit::KitError);
-  EXPECT_THROW(kit::parse_index_template(replaced_once(text, "time_unit : \"1ns\";", ""), "CONSTRAINT_4x4", "no unit"),
+  EXPECT_THROW(kit::parse_index_template(replaced(text, "time_unit : \"1ns\";", ""), "CONSTRAINT_4x4", "no unit"),
                kit::KitError);
 
   auto at = text.find("lu_table_template (TIMING_DELAY_7x7ds1)");
