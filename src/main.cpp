@@ -7,6 +7,7 @@
 #include "psp/command.h"
 #include "smallsig/stage.h"
 #include "study/stage.h"
+#include "timing/stage.h"
 
 #include <functional>
 #include <iostream>
@@ -42,6 +43,8 @@ const char* kUsage = R"(usage: circuitsettle COMMAND [options]
                                               signoff's netlist as a linear netlist, kicked in ngspice against
                                               the C++ eigenvalue, and the gate capacitance of transistor X
                                               against the kit's
+  tables   --cell CELL --corner C --kind K    timing tables of one kind (clock_to_q, d_to_q for a latch, or
+                                              pin_capacitance), written to build/tables/C/CELL.K.toml
   study                                       tables of doc/study_results.rst, and build/study/study.csv
   liberty  --corner C [--cells "A B"] [--tables DIR] [--out FILE]
                                              Liberty of the listed cells (default every cell in cells/) from
@@ -69,7 +72,8 @@ kit::Options parse_options(int argc, char** argv) {
   options.command = argv[1];
   static const std::set<std::string> known = {"cell", "corner", "edge", "kit", "pdk-root", "slew", "load", "jobs",
                                               "check", "count", "out", "loop", "device", "part",
-                                              "cells", "tables", "netlist", "liberty", "report", "log", "flip-flops"};
+                                              "cells", "tables", "netlist", "liberty", "report", "log", "flip-flops",
+                                              "kind"};
   for (int i = 2; i < argc; ++i) {
     std::string word = argv[i];
     if (word == "--no-cache") {
@@ -105,6 +109,7 @@ const std::map<std::string, Command>& commands() {
       {"smallsig", smallsig::command_smallsig},
       {"kick", smallsig::command_kick},
       {"linear-kick", smallsig::command_linear_kick},
+      {"tables", timing::command_tables},
       {"study", study::command_study},
       {"pending", study::command_pending},
       {"liberty", liberty::command_liberty},

@@ -7,7 +7,10 @@
 #include <cctype>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <regex>
+#include <set>
+#include <sstream>
 
 namespace circuitsettle::kit {
 
@@ -369,6 +372,112 @@ Thresholds thresholds_from_header(const std::map<std::string, std::string>& head
 Thresholds corner_thresholds(const Kit& kit, const Corner& corner) {
   auto liberty = kit.liberty(corner.header_liberty);
   return thresholds_from_header(read_liberty_header(liberty), liberty.string());
+}
+
+namespace {
+
+// Power of ten of a unit such as ns or pf, from its prefix
+int unit_exponent(const std::string& unit, char base, const std::string& where) {
+  static const std::map<char, int> prefixes = {{'f', -15}, {'p', -12}, {'n', -9}, {'u', -6}, {'m', -3}};
+  std::string lower;
+  for (char c : unit) lower += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  if (lower.size() == 1 && lower[0] == base) return 0;
+  if (lower.size() != 2 || lower[1] != base || !prefixes.count(lower[0]))
+    throw KitError(where + ": unit " + unit + " is not understood");
+  return prefixes.at(lower[0]);
+}
+
+// A Liberty number in SI units. The exponent is shifted in the text, so 0.0186 ns reads exactly
+// as the literal 0.0186e-9 would.
+double scaled(const std::string& text, int exponent, const std::string& where) {
+  static const std::regex number(R"(^\s*([+-]?(?:\d+\.?\d*|\.\d+))(?:[eE]([+-]?\d+))?\s*$)");
+  std::smatch match;
+  if (!std::regex_match(text, match, number)) throw KitError(where + ": '" + text + "' is not a number");
+  int shifted = exponent + (match[2].matched ? std::stoi(match[2].str()) : 0);
+  return std::stod(match[1].str() + "e" + std::to_string(shifted));
+}
+
+std::vector<double> index_values(const std::string& quoted, int exponent, const std::string& where) {
+  std::vector<double> values;
+  std::stringstream list(quoted);
+  std::string item;
+  while (std::getline(list, item, ',')) values.push_back(scaled(item, exponent, where));
+  if (values.empty()) throw KitError(where + ": empty index");
+  for (std::size_t i = 1; i < values.size(); ++i)
+    if (!(values[i] > values[i - 1])) throw KitError(where + ": index does not rise strictly");
+  return values;
+}
+
+int variable_exponent(const std::string& variable, int time, int capacitance, const std::string& where) {
+  static const std::set<std::string> transitions = {"input_net_transition", "constrained_pin_transition",
+                                                    "related_pin_transition", "input_transition_time"};
+  if (transitions.count(variable)) return time;
+  if (variable == "total_output_net_capacitance") return capacitance;
+  throw KitError(where + ": index variable '" + variable + "' is not known");
+}
+
+}  // namespace
+
+IndexTemplate parse_index_template(const std::string& liberty_text, const std::string& name,
+                                   const std::string& source_name) {
+  using Kind = LibertyStatement::Kind;
+  std::string where = source_name + " template " + name;
+  auto library = read_library_head(liberty_text, source_name);
+
+  // units of the library
+  auto one_statement = [&](const LibertyStatement& group, const std::string& statement_name, Kind kind,
+                           const std::string& what) -> const LibertyStatement& {
+    const LibertyStatement* found = nullptr;
+    for (const auto& statement : group.children)
+      if (statement.name == statement_name && statement.kind == kind &&
+          (kind != Kind::group || (statement.arguments.size() == 1 && statement.arguments[0] == name))) {
+        if (found) throw KitError(where + ": " + what + " stands more than once");
+        found = &statement;
+      }
+    if (!found) throw KitError(where + ": no " + what);
+    return *found;
+  };
+  static const std::regex one_unit(R"(^\s*1\s*([A-Za-z]+)\s*$)");
+  std::smatch match;
+  const std::string time_text = one_statement(library, "time_unit", Kind::simple, "time_unit").value;
+  if (!std::regex_match(time_text, match, one_unit)) throw KitError(where + ": no time_unit of 1 s, ns or ps");
+  int time = unit_exponent(match[1].str(), 's', where);
+  const auto& load = one_statement(library, "capacitive_load_unit", Kind::complex, "capacitive_load_unit");
+  if (load.arguments.size() != 2 || load.arguments[0] != "1")
+    throw KitError(where + ": no capacitive_load_unit of 1 F, pF or fF");
+  int capacitance = unit_exponent(load.arguments[1], 'f', where);
+
+  // the template's group, which must stand once and hold two variables and two indices alone
+  const auto& group = one_statement(library, "lu_table_template", Kind::group, "such lu_table_template");
+  std::map<std::string, std::string> statements;
+  for (const auto& statement : group.children) {
+    bool variable = statement.kind == Kind::simple && (statement.name == "variable_1" || statement.name == "variable_2");
+    bool index = statement.kind == Kind::complex && statement.arguments.size() == 1 &&
+                 (statement.name == "index_1" || statement.name == "index_2");
+    if (!variable && !index) throw KitError(where + ": " + statement.name + " makes it no two-dimensional template");
+    if (!statements.emplace(statement.name, variable ? statement.value : statement.arguments[0]).second)
+      throw KitError(where + ": " + statement.name + " is given twice");
+  }
+  for (const auto* key : {"variable_1", "variable_2", "index_1", "index_2"})
+    if (!statements.count(key)) throw KitError(where + ": " + key + " is missing");
+
+  IndexTemplate grid;
+  grid.name = name;
+  grid.variable_1 = statements["variable_1"];
+  grid.variable_2 = statements["variable_2"];
+  grid.index_1 = index_values(statements["index_1"], variable_exponent(grid.variable_1, time, capacitance, where),
+                              where + " index_1");
+  grid.index_2 = index_values(statements["index_2"], variable_exponent(grid.variable_2, time, capacitance, where),
+                              where + " index_2");
+  return grid;
+}
+
+IndexTemplate read_index_template(const fs::path& liberty, const std::string& name) {
+  std::ifstream in(liberty);
+  if (!in) throw KitError("cannot read Liberty " + liberty.string());
+  std::stringstream text;
+  text << in.rdbuf();
+  return parse_index_template(text.str(), name, liberty.string());
 }
 
 }  // namespace circuitsettle::kit
