@@ -335,14 +335,32 @@ delta0 is that point, and a bracket centred on it puts the first bisection point
 cannot resolve either. That stopped the playback of sg13g2_dfrbpq_2 at ss after three transients
 with a 4 ps bracket in a first library run.
 
-The first two bisection points go to the deepest offset of each side's band (delta0 minus the
+The first two search points go to the deepest offset of each side's band (delta0 minus the
 capture band's end, delta0 plus the miss band's end), where the sweep saw the cell resolve. When
-the balance has not moved, they bracket it at once, and a few more halvings bring the bracket
-below 1e-23 s. A seed that lies outside the current bracket is skipped for the midpoint, so a
-moved balance is found by ordinary halving. The seeds cut a playback edge of sg13g2_dfrbp_1 at tt
-from 108 to 80 transients and one of sg13g2_dlhq_1 from 116 to 87, with the same figures. For a
-sweep the bisection field renders to the plain midpoint, so the sweep decks are unchanged and
-keep their keys.
+the balance has not moved, they bracket it at once. A seed that lies outside the current bracket is
+skipped. The seeds cut a playback edge of sg13g2_dfrbp_1 at tt from 108 to 80 transients and one
+of sg13g2_dlhq_1 from 116 to 87, with the same figures.
+
+After the seeds, the playback steps by secant on the settling time rather than by halving. Near
+the balance each side follows tcq = a - tau ln|offset - delta0|, so exp(-tcq/tau) measures the
+distance from delta0, with tau taken from the model. Two points in a row on one side give delta0
+directly, because their a cancels, and that estimate is taken when the second point came at least
+twice as close as the first. Otherwise the step splits the bracket in the ratio of the two ends'
+distances. The two sides' a differ by tens of picoseconds, so the end kept twice in a row has its
+weight halved (the Illinois rule). A step stays at least 2e-24 s from either end, because the deck
+carries an offset's part below one attosecond as yoctoseconds with six digits, and a finer step
+runs the same offset again. ``PlaybackDeck.SecantStepClosesTheBracketFasterThanHalving`` runs the
+step lines in ngspice on settling lines placed by hand (sides 50 ps apart): a 3 ps bracket closes
+to 1e-23 s in at most 14 steps with the right tau and 30 with tau 1.5 times too large, where
+halving takes 39.
+
+On sg13g2_dlhq_1 at tt (playback balance bench, one core each, 2026-12-21) the search with the
+secant took 11 and 8 transients for the rising and falling edge against 12 and 12 with halving,
+and with the two edges' models swapped (the ``swapped_data_edges`` fault, balance 71.7 ps away)
+27 and 26 against 49 and 49, at 53 and 49 s of CPU against 101 and 104 s. The sweep keeps plain
+halving: for a sweep the search fields render to the plain midpoint line, so the sweep decks are
+unchanged and keep the keys their committed models record, and a secant there would have meant
+sweeping all 25 cells and corners again for about two minutes of CI.
 
 The balance bench ends its deck with the bisection and prints ``balance_error_ps``. The timing
 bench runs the same search and then times every offset 10^(-11 - (k + 0.5)/4) s that lies
@@ -353,9 +371,9 @@ timing bench exit with status 1.
 signoff simulates only the bench of the row that a fault names, so with the split a fault aimed at
 a balance row runs the search alone. The price is a second search in every clean run, because the
 timing bench measures its offsets from its own delta0. On the CI sample at tt the search takes 12
-transients an edge where the balance has not moved, against 79 to 87 for a whole timing edge. A
-fault that moves the balance by a few picoseconds or more needs 41 to 49, because the seeds no
-longer bracket it.
+transients an edge where the balance has not moved (before the secant step), against 79 to 87
+for a whole timing edge. A fault that moves the balance by a few picoseconds or more needed 41 to
+49 with halving, because the seeds no longer bracket it.
 
 .. list-table:: Playback figures
    :header-rows: 1
