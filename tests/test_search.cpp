@@ -9,39 +9,48 @@ using namespace circuitsettle::timing;
 
 namespace {
 
-// Clock-to-Q against offset near the balance, as the sweeps see it: nominal far away, rising by
-// tau ln(1 + w/d) at a distance d from the balance, and no capture on the far side or where the
-// cell has not settled 1.5 ns after the edge.
+// Clock-to-Q against offset near the balance, shaped like the sweeps and the constraint runs of
+// sg13g2_dfrbp_1 at tt: tau ln(w/d) close to the balance, falling off about exponentially further
+// out, and no capture on the far side or where the cell has not settled 1.5 ns after the edge
 struct Pushout {
   double balance = -100e-12;
   int relaxed_side = -1;
-  double nominal = 250e-12;
+  double nominal = 190e-12;
   double tau = 65e-12;
-  double width = 9.4e-12;
+  double width = 13e-12;
+  double decay = 39e-12;
   double end_of_window = 1.5e-9;
 
-  double distance(double offset) const { return relaxed_side * (offset - balance); }
+  double pushout(double d) const { return tau * std::log1p(width / d * std::exp(-d / decay)); }
 
   Outcome operator()(double offset) const {
-    double d = distance(offset);
+    double d = relaxed_side * (offset - balance);
     if (!(d > 0)) return {};
-    double tcq = nominal + tau * std::log1p(width / d);
+    double tcq = nominal + pushout(d);
     if (tcq > end_of_window) return {};
     return {true, tcq};
   }
 
   double target() const { return 1.1 * nominal; }
-  double answer() const { return balance + relaxed_side * width / std::expm1(0.1 * nominal / tau); }
+  double answer() const {
+    double near = 0, far = 1e-9;
+    for (int i = 0; i < 200; ++i) {
+      double middle = 0.5 * (near + far);
+      (pushout(middle) > 0.1 * nominal ? near : far) = middle;
+    }
+    return balance + relaxed_side * far;
+  }
 };
 
 Pushout tt_setup() { return {}; }
-Pushout ff_setup() { return {-80e-12, -1, 160e-12, 31e-12, 13.5e-12}; }
-Pushout ss_setup() { return {-150e-12, -1, 500e-12, 120e-12, 10e-12}; }
-Pushout tt_hold() { return {-90e-12, 1, 230e-12, 66e-12, 9e-12}; }
+Pushout ff_setup() { return {-80e-12, -1, 140e-12, 31e-12, 13.5e-12, 24e-12}; }
+Pushout ss_setup() { return {-150e-12, -1, 400e-12, 120e-12, 10e-12, 60e-12}; }
+Pushout tt_hold() { return {-90e-12, 1, 170e-12, 66e-12, 12e-12, 39e-12}; }
 
 SearchSpec spec_for(const Pushout& curve, double first, double second, int transients) {
   SearchSpec spec;
   spec.target = curve.target();
+  spec.baseline = curve.nominal;
   spec.relaxed_side = curve.relaxed_side;
   spec.first = first;
   spec.second = second;
@@ -191,25 +200,33 @@ TEST(ConstraintSearch, TransientLimitJustInsideAndJustPast) {
   }
 }
 
-TEST(ConstraintSearch, LatchHoldOnTheHeldLevelDisturbance) {
-  // Q's excursion from its held level falls off with the distance past the balance, and the whole
-  // swing where the data change is caught
-  double balance = 30e-12, vdd = 1.2;
-  auto disturbance = [&](double offset) {
+TEST(ConstraintSearch, LatchHoldOnTheHeldLevelExcursion) {
+  // Q's excursion from its held level as sg13g2_dlhq_1 shows it: a latch that loses its level
+  // has no value, and one that keeps it is pulled away steeply within a few ps of the balance
+  double balance = -88.8e-12, vdd = 1.2;
+  auto excursion = [&](double offset) {
     double d = offset - balance;
-    if (d <= 0) return Outcome{true, vdd};
-    return Outcome{true, vdd * std::exp(-d / 12e-12)};
+    if (d <= 0) return Outcome{};
+    return Outcome{true, 0.0009 + 0.2 * std::exp(-d / 1.1e-12) + 0.03 * std::exp(-d / 10e-12)};
   };
-  SearchSpec spec;
-  spec.target = 0.1 * vdd;
-  spec.relaxed_side = 1;
-  spec.first = balance;
-  spec.second = balance + 1e-9;
-  spec.max_transients = 16;
-  auto result = run_search(spec, disturbance);
-  ASSERT_TRUE(result.found) << result.refusal;
-  EXPECT_NEAR(result.offset, balance + 12e-12 * std::log(10.0), 0.5e-12);
-  EXPECT_LE(disturbance(result.offset).value, spec.target);
+  double low = balance, high = balance + 50e-12;
+  for (int i = 0; i < 100; ++i) {
+    double middle = 0.5 * (low + high);
+    (excursion(middle).value > 0.1 * vdd ? low : high) = middle;
+  }
+
+  for (double first : {balance - 17e-12, high - 100e-12}) {
+    SearchSpec spec;
+    spec.target = 0.1 * vdd;
+    spec.relaxed_side = 1;
+    spec.first = first;
+    spec.second = first == high - 100e-12 ? high + 100e-12 : balance + 1e-9;
+    spec.max_transients = first == high - 100e-12 ? 12 : 16;
+    auto result = run_search(spec, excursion);
+    ASSERT_TRUE(result.found) << result.refusal;
+    EXPECT_NEAR(result.offset, high, 0.5e-12);
+    EXPECT_GE(result.offset, high);
+  }
 }
 
 TEST(ConstraintSearch, RefusesBadSpecsAndValues) {
@@ -218,6 +235,9 @@ TEST(ConstraintSearch, RefusesBadSpecsAndValues) {
   EXPECT_FALSE(run_search(spec, curve).found);
   spec = spec_for(curve, -300e-12, -100e-12, 12);
   spec.relaxed_side = 0;
+  EXPECT_THROW(ConstraintSearch{spec}, std::invalid_argument);
+  spec = spec_for(curve, -300e-12, -100e-12, 12);
+  spec.baseline = spec.target;
   EXPECT_THROW(ConstraintSearch{spec}, std::invalid_argument);
   spec = spec_for(curve, -300e-12, -100e-12, 12);
   ConstraintSearch search(spec);

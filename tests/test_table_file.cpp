@@ -84,3 +84,32 @@ TEST(TableFile, RepeatedArcIsRefused) {
   file.arcs.push_back(file.arcs[0]);
   EXPECT_THROW(parse_table_file(format_table_file(file), "twice"), TableError);
 }
+
+TEST(TableFile, PointTransientCountsRoundTripAndAreChecked) {
+  auto file = sample_file();
+  TimingArc setup;
+  setup.pin = "D";
+  setup.related_pin = "CLK";
+  setup.timing_type = "setup_rising";
+  setup.variable_1 = "constrained_pin_transition";
+  setup.variable_2 = "related_pin_transition";
+  setup.index_1 = {1.86e-11, 5.1636e-10};
+  setup.index_2 = {1.86e-11, 5.1636e-10};
+  setup.tables["rise_constraint"] = {{1.2e-10, 4e-11}, {2.7e-10, 1.9e-10}};
+  setup.point_transients["rise_constraint"] = {{13, 9}, {10, 11}};
+  setup.transients = 43;
+  file.arcs.push_back(setup);
+
+  std::string text = format_table_file(file);
+  auto parsed = parse_table_file(text, "counts");
+  ASSERT_EQ(parsed.arcs.size(), 2u);
+  EXPECT_EQ(parsed.arcs[1].point_transients, setup.point_transients);
+  EXPECT_TRUE(parsed.arcs[0].point_transients.empty());
+  EXPECT_EQ(format_table_file(parsed), text);
+
+  EXPECT_THROW(parse_table_file(replaced(text, "[13, 9]", "[13, 0]"), "zero count"), TableError);
+  EXPECT_THROW(parse_table_file(replaced(text, "[13, 9]", "[13, 9.5]"), "fraction"), TableError);
+  EXPECT_THROW(parse_table_file(replaced(text, "[13, 9]", "[13]"), "short row"), TableError);
+  EXPECT_THROW(parse_table_file(replaced(text, "rise_constraint_transients", "fall_constraint_transients"), "no table"),
+               TableError);
+}

@@ -25,8 +25,11 @@ ConstraintSearch::ConstraintSearch(const SearchSpec& spec) : spec_(spec) {
     throw std::invalid_argument("constraint search: relaxed_side must be +1 or -1");
   if (!(spec.tolerance > 0) || spec.max_transients < 2 || spec.max_widenings < 0)
     throw std::invalid_argument("constraint search: tolerance, transient or widening limit makes no search");
-  if (!std::isfinite(spec.first) || !std::isfinite(spec.second) || !std::isfinite(spec.target))
-    throw std::invalid_argument("constraint search: bracket or target is not finite");
+  if (!std::isfinite(spec.first) || !std::isfinite(spec.second) || !std::isfinite(spec.target) ||
+      !std::isfinite(spec.baseline))
+    throw std::invalid_argument("constraint search: bracket, target or baseline is not finite");
+  if (!(spec.target > spec.baseline))
+    throw std::invalid_argument("constraint search: the target must lie above the baseline");
   if (spec.first == spec.second) {
     refuse("the seeded bracket has no width");
     return;
@@ -42,6 +45,11 @@ double ConstraintSearch::next_offset() const {
 
 bool ConstraintSearch::works(const Outcome& outcome) const {
   return outcome.valued && outcome.value <= spec_.target;
+}
+
+std::optional<double> ConstraintSearch::residual(const Outcome& outcome) const {
+  if (!outcome.valued || !(outcome.value > spec_.baseline)) return std::nullopt;
+  return std::log(outcome.value - spec_.baseline) - std::log(spec_.target - spec_.baseline);
 }
 
 void ConstraintSearch::refuse(const std::string& reason) {
@@ -100,8 +108,9 @@ void ConstraintSearch::record(const Outcome& outcome) {
       // Anderson-Bjorck: the end that stays is scaled by how much the new point gained on the one
       // it replaces, or halved as in Illinois where it gained nothing. On the synthetic pushout
       // curves of the unit tests plain Illinois halving took up to 14 transients, this at most 11.
-      if (next_kind_ == StepKind::secant) {
-        double scale = 1 - (outcome.value - spec_.target) / (replaced.value - spec_.target);
+      auto gained = residual(outcome), had = residual(replaced);
+      if (next_kind_ == StepKind::secant && gained && had) {
+        double scale = 1 - *gained / *had;
         if (!(scale > 0)) scale = 0.5;
         (moved_relaxed ? balance_weight_ : relaxed_weight_) *= scale;
       } else {
@@ -169,15 +178,16 @@ void ConstraintSearch::plan_next() {
   // bracket, and then the next step bisects too.
   widths_.push_back(width);
   bool slow = widths_.size() > 3 && width > 0.5 * widths_[widths_.size() - 4];
-  if (!balance_outcome_.valued || slow) {
+  auto relaxed_residual = residual(relaxed_outcome_), balance_residual = residual(balance_outcome_);
+  if (!relaxed_residual || !balance_residual || slow) {
     widths_.clear();
     next_kind_ = StepKind::bisect;
     next_ = 0.5 * (relaxed_ + balance_);
     return;
   }
 
-  double below = (relaxed_outcome_.value - spec_.target) * relaxed_weight_;
-  double above = (balance_outcome_.value - spec_.target) * balance_weight_;
+  double below = *relaxed_residual * relaxed_weight_;
+  double above = *balance_residual * balance_weight_;
   double fraction = -below / (above - below);
   double step = balance_ - relaxed_;
   double offset = relaxed_ + fraction * step;

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <functional>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -19,6 +20,10 @@ struct Outcome {
 
 struct SearchSpec {
   double target = 0;
+  // The secant works on ln(value - baseline), because a pushout falls off roughly exponentially
+  // with the distance from the balance. A value at or below the baseline cannot be interpolated
+  // and the next step bisects instead.
+  double baseline = 0;
   // -1 when the cell works at smaller offsets (setup), +1 when it works at larger ones (hold)
   int relaxed_side = -1;
   double first = 0, second = 0;
@@ -58,6 +63,8 @@ class ConstraintSearch {
 
  private:
   bool works(const Outcome& outcome) const;
+  // ln(value - baseline) less its target, or nothing where the value is at or below the baseline
+  std::optional<double> residual(const Outcome& outcome) const;
   void plan_next();
   void refuse(const std::string& reason);
   void classify_ends();

@@ -121,6 +121,15 @@ std::string format_table_file(const TableFile& file) {
       out << name << " = [\n";
       for (const auto& row : rows) out << "  " << number_list(row) << ",\n";
       out << "]\n";
+      auto counts = arc.point_transients.find(name);
+      if (counts == arc.point_transients.end()) continue;
+      out << name << "_transients = [\n";
+      for (const auto& row : counts->second) {
+        out << "  [";
+        for (std::size_t i = 0; i < row.size(); ++i) out << (i ? ", " : "") << row[i];
+        out << "],\n";
+      }
+      out << "]\n";
     }
   }
   for (const auto& capacitance : file.capacitances)
@@ -178,6 +187,7 @@ TableFile parse_table_file(const std::string& file_text, const std::string& sour
                                        "index_2", "transients"};
       if (!constraint) allowed.insert("timing_sense");
       allowed.insert(table_names.begin(), table_names.end());
+      for (const auto& name : table_names) allowed.insert(name + "_transients");
       only_keys(*table, allowed, at);
 
       if (!constraint) {
@@ -210,6 +220,29 @@ TableFile parse_table_file(const std::string& file_text, const std::string& sour
         arc.tables[name] = values;
       }
       if (arc.tables.empty()) throw TableError(at + ": no tables");
+      for (const auto& name : table_names) {
+        auto* rows = table->get(name + "_transients");
+        if (!rows) continue;
+        std::string what = at + ": " + name + "_transients";
+        if (!arc.tables.count(name)) throw TableError(what + " stands without its table");
+        auto* array_of_rows = rows->as_array();
+        if (!array_of_rows || array_of_rows->size() != arc.index_1.size())
+          throw TableError(what + " does not have one row per index_1 entry");
+        std::vector<std::vector<int>> counts;
+        for (const auto& row : *array_of_rows) {
+          auto* entries = row.as_array();
+          if (!entries || entries->size() != arc.index_2.size())
+            throw TableError(what + ": a row does not have one entry per index_2 entry");
+          std::vector<int> row_counts;
+          for (const auto& entry : *entries) {
+            auto value = entry.value<int64_t>();
+            if (!entry.is_integer() || !value || *value < 1) throw TableError(what + " holds a count that is not a whole number above 0");
+            row_counts.push_back(static_cast<int>(*value));
+          }
+          counts.push_back(row_counts);
+        }
+        arc.point_transients[name] = counts;
+      }
       for (const auto& other : file.arcs)
         if (other.pin == arc.pin && other.related_pin == arc.related_pin && other.timing_type == arc.timing_type)
           throw TableError(at + ": listed twice");

@@ -31,6 +31,8 @@ struct TimingArc {
   // cell_rise, cell_fall, rise_transition, fall_transition, rise_constraint or fall_constraint
   std::map<std::string, std::vector<std::vector<double>>> tables;
   int transients = 0;
+  // Transients behind each entry of a table, by table name, where a point takes more than one
+  std::map<std::string, std::vector<std::vector<int>>> point_transients;
 
   bool is_constraint() const;
   Table table(const std::string& name) const;

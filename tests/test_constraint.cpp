@@ -1,0 +1,211 @@
+#include "kit/cells.h"
+#include "kit/corners.h"
+#include "kit/kit.h"
+#include "spice/deck_template.h"
+#include "spice/hash.h"
+#include "spice/netlist.h"
+#include "spice/output.h"
+#include "timing/bench.h"
+#include "timing/constraint.h"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <filesystem>
+#include <regex>
+
+using namespace circuitsettle;
+using timing::ConstraintCase;
+using timing::ConstraintKind;
+using timing::Measure;
+namespace fs = std::filesystem;
+
+namespace {
+
+const fs::path kRoot = SOURCE_ROOT;
+
+timing::CellBench bench_for(const kit::Kit& kit, const std::string& cell_name) {
+  fs::path netlist = kRoot / "build/test_scratch/netlists" / (cell_name + ".sp");
+  spice::write_text_atomic(netlist, spice::read_subcircuit(kit.cell_library(), cell_name).text);
+  auto cell = kit::load_cell(kRoot / "cells", cell_name);
+  auto corner = kit::find_corner(kit::read_corners(kRoot / "corners.toml"), "tt");
+  return timing::cell_bench(kit, cell, corner, "constraint test", netlist);
+}
+
+const ConstraintCase& find_case(const std::vector<ConstraintCase>& cases, const std::string& name) {
+  for (const auto& c : cases)
+    if (c.name() == name) return c;
+  throw std::runtime_error("no case " + name);
+}
+
+std::string deck_template() { return spice::read_text(kRoot / "decks/constraint.sp"); }
+
+timing::ConstraintDeckPlan plan_for(const timing::CellBench& bench, const std::string& name, double offset) {
+  timing::ConstraintDeckPlan plan;
+  plan.bench = bench;
+  plan.constraint = find_case(timing::constraint_cases(bench), name);
+  plan.point = {0.0186e-9, 0.51636e-9};
+  plan.offset = offset;
+  return plan;
+}
+
+std::string output_text(double q_check, double q_end, int cross, double tcq, double tdq, double excursion) {
+  using spice::exact;
+  return "point = 0\nstop = 1\nq_check = " + exact(q_check) + "\nq_end = " + exact(q_end) + "\ncross = " +
+         std::to_string(cross) + "\ntcq = " + exact(tcq) + "\ntdq = " + exact(tdq) + "\nexcursion = " +
+         exact(excursion) + "\npoint_end = 0\n";
+}
+
+}  // namespace
+
+TEST(Constraint, FlipFlopCasesReadQOnTheRightEdge) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto bench = bench_for(kit, "sg13g2_dfrbp_1");
+  auto cases = timing::constraint_cases(bench);
+  ASSERT_EQ(cases.size(), 4u);
+  EXPECT_EQ(timing::constraint_timing_type(bench.cell, ConstraintKind::setup), "setup_rising");
+  EXPECT_EQ(timing::constraint_timing_type(bench.cell, ConstraintKind::hold), "hold_rising");
+
+  // setup: D rises and Q rises with it
+  auto setup = find_case(cases, "D setup rise_constraint");
+  EXPECT_EQ(setup.q_old, 0);
+  EXPECT_EQ(setup.q_new, 1);
+  EXPECT_EQ(setup.data_edge, kit::Edge::rise);
+  EXPECT_FALSE(setup.preparation);
+  EXPECT_EQ(setup.relaxed_side(), -1);
+  EXPECT_EQ(setup.measure, Measure::clock_to_q);
+
+  // hold: D rises after the edge, so Q must fall to the low level D held before it
+  auto hold = find_case(cases, "D hold rise_constraint");
+  EXPECT_EQ(hold.q_old, 1);
+  EXPECT_EQ(hold.q_new, 0);
+  EXPECT_EQ(hold.pin_initial, 1);
+  EXPECT_TRUE(hold.preparation);
+  EXPECT_EQ(hold.data_edge, kit::Edge::rise);
+  EXPECT_EQ(hold.relaxed_side(), 1);
+
+  auto hold_fall = find_case(cases, "D hold fall_constraint");
+  EXPECT_EQ(hold_fall.q_old, 0);
+  EXPECT_EQ(hold_fall.q_new, 1);
+  EXPECT_EQ(hold_fall.data_edge, kit::Edge::fall);
+}
+
+TEST(Constraint, LatchCasesTimeDataToQAndTheHeldLevel) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto bench = bench_for(kit, "sg13g2_dlhq_1");
+  auto cases = timing::constraint_cases(bench);
+  ASSERT_EQ(cases.size(), 4u);
+  EXPECT_EQ(timing::constraint_timing_type(bench.cell, ConstraintKind::setup), "setup_falling");
+  EXPECT_EQ(find_case(cases, "D setup fall_constraint").measure, Measure::data_to_q);
+  auto hold = find_case(cases, "D hold rise_constraint");
+  EXPECT_EQ(hold.measure, Measure::excursion);
+  EXPECT_EQ(hold.q_old, 0);
+  EXPECT_EQ(hold.q_new, 0);
+  EXPECT_FALSE(hold.preparation);
+
+  auto gate_n = bench_for(kit, "sg13g2_dllrq_1");
+  EXPECT_EQ(timing::constraint_timing_type(gate_n.cell, ConstraintKind::hold), "hold_rising");
+}
+
+TEST(Constraint, ScanPinsFollowTheMultiplexer) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto bench = bench_for(kit, "sg13g2_sdfbbp_1");
+  const auto& cell = bench.cell;
+  EXPECT_EQ(timing::next_state(cell, {{"D", 1}, {"SCD", 0}, {"SCE", 0}}), 1);
+  EXPECT_EQ(timing::next_state(cell, {{"D", 1}, {"SCD", 0}, {"SCE", 1}}), 0);
+  EXPECT_EQ(timing::next_state(cell, {{"D", 0}, {"SCD", 1}, {"SCE", 1}}), 1);
+  EXPECT_THROW(timing::next_state(cell, {{"D", 0}, {"SCE", 1}}), timing::BenchError);
+
+  auto cases = timing::constraint_cases(bench);
+  EXPECT_EQ(cases.size(), 16u);
+  auto scan_data = find_case(cases, "SCD setup fall_constraint");
+  EXPECT_EQ(scan_data.held.at("SCE"), 1);
+  EXPECT_EQ(scan_data.held.at("D"), scan_data.q_old);
+  EXPECT_EQ(scan_data.q_old, 1);
+
+  // SCE rising selects SCD: Q follows whichever way the two data inputs differ
+  auto up = find_case(cases, "SCE setup rise_constraint D0_SCD1");
+  EXPECT_EQ(up.q_old, 0);
+  EXPECT_EQ(up.q_new, 1);
+  EXPECT_EQ(up.data_edge, kit::Edge::rise);
+  auto down = find_case(cases, "SCE setup rise_constraint D1_SCD0");
+  EXPECT_EQ(down.q_new, 0);
+  EXPECT_EQ(down.data_edge, kit::Edge::fall);
+  auto hold = find_case(cases, "SCE hold fall_constraint D1_SCD0");
+  EXPECT_EQ(hold.pin_initial, 0);
+  EXPECT_EQ(hold.q_old, 1);
+  EXPECT_EQ(hold.q_new, 0);
+}
+
+TEST(Constraint, DeckCarriesTheOffsetExactlyAndOrdersItsEdges) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto bench = bench_for(kit, "sg13g2_dfrbp_1");
+  double offset = -1.1971321720778161e-10;
+  auto plan = plan_for(bench, "D hold rise_constraint", offset);
+  auto deck = timing::render_constraint_deck(plan, deck_template());
+  EXPECT_NE(deck.find("offset=" + spice::exact(offset)), std::string::npos);
+  auto nearby = plan;
+  nearby.offset = offset + 1e-22;
+  EXPECT_NE(timing::render_constraint_deck(nearby, deck_template()), deck);
+
+  auto times = timing::constraint_times(plan);
+  EXPECT_LT(times.t_back, times.t_preparation);
+  EXPECT_LE(times.t_preparation, times.t_ref - timing::kRelaxedOffset);
+  EXPECT_NEAR(times.t_stop - times.t_ref, 1.5e-9, 1e-21);
+  EXPECT_LT(times.t_check, times.t_ref);
+
+  // t_ref stays put over the relaxed range and moves out only for a bracket widened beyond it
+  auto relaxed = plan;
+  relaxed.offset = -timing::kRelaxedOffset;
+  EXPECT_EQ(timing::constraint_times(relaxed).t_ref, times.t_ref);
+  relaxed.offset = 1e-9;
+  EXPECT_EQ(timing::constraint_times(relaxed).t_ref, times.t_ref);
+  relaxed.offset = -2e-9;
+  EXPECT_NEAR(timing::constraint_times(relaxed).t_ref, times.t_ref + 1e-9, 1e-18);
+
+  auto latch = bench_for(kit, "sg13g2_dlhq_1");
+  auto latch_deck = timing::render_constraint_deck(plan_for(latch, "D hold rise_constraint", 2e-11), deck_template());
+  std::smatch source;
+  ASSERT_TRUE(std::regex_search(latch_deck, source, std::regex("vd d 0 pwl\\(([^\\n]*)\\)")));
+  std::string points = source.str(1);
+  EXPECT_EQ(std::count(points.begin(), points.end(), '{'), 3);  // one edge and the rail
+
+  plan.point.pin_transition = 0;
+  EXPECT_THROW(timing::render_constraint_deck(plan, deck_template()), timing::BenchError);
+}
+
+TEST(Constraint, OutcomeReadsTheMeasureOfTheCase) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto bench = bench_for(kit, "sg13g2_dfrbp_1");
+  auto plan = plan_for(bench, "D setup rise_constraint", -1e-10);
+  auto read = [&](const std::string& text) {
+    return timing::read_constraint_deck(spice::parse_output(text, "probe"), plan, "probe");
+  };
+  auto outcome = read(output_text(0.001, 1.199, 1, 2.1e-10, 3.1e-10, 1.2));
+  EXPECT_TRUE(outcome.valued);
+  EXPECT_DOUBLE_EQ(outcome.value, 2.1e-10);
+  // Q that did not settle to the new level, just past the band, or no crossing: no capture
+  EXPECT_FALSE(read(output_text(0.001, 1.2 - 0.121, 1, 2.1e-10, 3.1e-10, 1.2)).valued);
+  EXPECT_TRUE(read(output_text(0.001, 1.2 - 0.119, 1, 2.1e-10, 3.1e-10, 1.2)).valued);
+  EXPECT_FALSE(read(output_text(0.001, 1.199, 0, 0, 0, 1.2)).valued);
+  // the old state was not loaded
+  EXPECT_THROW(read(output_text(0.121, 1.199, 1, 2.1e-10, 3.1e-10, 1.2)), spice::OutputError);
+  // garbled or cut short
+  EXPECT_THROW(read("point = 0\nstop = 1\npoint_end = 0\n"), spice::OutputError);
+  EXPECT_THROW(read("point = 0\nstop = 0\nq_check = 0\npoint_end = 0\n"), spice::OutputError);
+  EXPECT_THROW(read("point = 0\nError: timestep too small\nstop = 1\npoint_end = 0\n"), spice::OutputError);
+
+  auto latch = bench_for(kit, "sg13g2_dlhq_1");
+  auto setup = plan_for(latch, "D setup rise_constraint", -1e-10);
+  auto setup_outcome = timing::read_constraint_deck(
+      spice::parse_output(output_text(0.0, 1.2, 1, 2.1e-10, 3.1e-10, 1.2), "probe"), setup, "probe");
+  EXPECT_DOUBLE_EQ(setup_outcome.value, 3.1e-10);
+  auto hold = plan_for(latch, "D hold fall_constraint", 1e-10);
+  auto kept = timing::read_constraint_deck(
+      spice::parse_output(output_text(1.2, 1.15, 0, 0, 0, 0.07), "probe"), hold, "probe");
+  EXPECT_TRUE(kept.valued);
+  EXPECT_DOUBLE_EQ(kept.value, 0.07);
+  auto lost = timing::read_constraint_deck(
+      spice::parse_output(output_text(1.2, 0.05, 1, 0, 0, 1.15), "probe"), hold, "probe");
+  EXPECT_FALSE(lost.valued);
+}
