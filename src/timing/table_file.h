@@ -33,6 +33,15 @@ struct TimingArc {
   int transients = 0;
   // Transients behind each entry of a table, by table name, where a point takes more than one
   std::map<std::string, std::vector<std::vector<int>>> point_transients;
+  // Index points added to the kit's grid where interpolation missed a probe between points
+  std::vector<double> added_index_1, added_index_2;
+  // The output that is not timed and the load it carries meanwhile
+  std::string other_pin;
+  double other_pin_load = 0;
+  // Other static states of the side inputs, timed at the grid's corners, and the most that any
+  // of them slows a delay or transition down (negative when all are faster)
+  std::vector<std::string> side_states;
+  double side_state_slowdown = 0;
 
   bool is_constraint() const;
   Table table(const std::string& name) const;
