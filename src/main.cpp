@@ -41,8 +41,9 @@ const char* kUsage = R"(usage: circuitsettle COMMAND [options]
                                               signoff's netlist as a linear netlist, kicked in ngspice against
                                               the C++ eigenvalue, and the gate capacitance of transistor X
                                               against the kit's
-  tables   --cell CELL --corner C --kind K    timing tables of one kind (clock_to_q, d_to_q for a latch, or
-                                              pin_capacitance), written to build/tables/C/CELL.K.toml
+  tables   --cell CELL --corner C --kind K    timing tables of one kind (clock_to_q, d_to_q for a latch,
+                                              pin_capacitance, or constraint for setup and hold), written to
+                                              build/tables/C/CELL.K.toml
   study                                       tables of doc/study_results.rst, and build/study/study.csv
   devices  --corner C [--list] [--out FILE]  IV and CV sweeps of every transistor size of the cells at C,
                                              written to build/devices/C/ID.toml, the strong and balance fits of

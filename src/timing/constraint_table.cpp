@@ -1,11 +1,16 @@
 #include "timing/constraint_table.h"
 
 #include "spice/deck_template.h"
+#include "spice/hash.h"
+#include "kit/liberty.h"
+#include "meta/model_file.h"
 #include "spice/output.h"
 
 #include <algorithm>
 #include <cmath>
+#include <iomanip>
 #include <set>
+#include <sstream>
 #include <stdexcept>
 
 namespace circuitsettle::timing {
@@ -109,6 +114,7 @@ void ConstraintChain::advance_search() {
   current_.found = result.found;
   current_.offset = result.offset;
   current_.search_transients = result.transients;
+  current_.widenings = result.widenings;
   current_.steps = result.steps;
   current_.refusal = result.refusal;
   finish_point();
@@ -162,6 +168,7 @@ ConstraintRun run_constraints(const ConstraintJob& job, const spice::Runner& run
     run.chains.emplace_back(constraint, job.pin_transitions, job.clock_transitions, delta0->second,
                             job.bench.corner.vdd);
   }
+  run.chain_cpu_seconds.assign(run.chains.size(), 0);
   if (run.chains.empty()) throw BenchError(job.bench.title + ": no constraint to measure");
 
   // Each round runs one transient of every chain still going, so the loop ends within the
@@ -205,6 +212,7 @@ ConstraintRun run_constraints(const ConstraintJob& job, const spice::Runner& run
       ++run.transients;
       run.cached += result.from_cache ? 1 : 0;
       run.cpu_seconds += result.cpu_seconds;
+      run.chain_cpu_seconds[active[k]] += result.cpu_seconds;
       if (keys.insert(result.key).second) run.deck_keys.push_back(result.key);
       std::string source = decks[k].run_dir.string();
       try {
@@ -285,6 +293,59 @@ TableFile constraint_table_file(const ConstraintJob& job, const ConstraintRun& r
       }
   }
   return file;
+}
+
+void report_constraints(const ConstraintRun& run, std::ostream& out) {
+  for (std::size_t i = 0; i < run.chains.size(); ++i) {
+    const auto& chain = run.chains[i];
+    int first = 0, later_least = 0, later_most = 0, later_sum = 0, later_count = 0, widened = 0, refused = 0;
+    for (const auto& [row, column] : grid_order(chain.records().size(), chain.records().front().size())) {
+      const auto& record = chain.records()[row][column];
+      widened += record.widenings > 0 ? 1 : 0;
+      refused += record.found ? 0 : 1;
+      if (row == 0 && column == 0) {
+        first = record.transients;
+        continue;
+      }
+      later_least = later_count ? std::min(later_least, record.transients) : record.transients;
+      later_most = std::max(later_most, record.transients);
+      later_sum += record.transients;
+      ++later_count;
+    }
+    std::ostringstream line;
+    line << std::fixed << std::setprecision(1) << chain.constraint().name() << ": first point " << first
+         << " transients, later " << later_least << " to " << later_most << " (mean "
+         << (later_count ? static_cast<double>(later_sum) / later_count : 0.0) << "), " << widened
+         << " points widened, " << refused << " refused, " << run.chain_cpu_seconds.at(i) << " s CPU\n";
+    out << line.str();
+  }
+}
+
+TableFile constraint_tables(const CellBench& bench, const kit::Kit& kit, const spice::Runner& runner, int jobs,
+                            const fs::path& run_root, std::ostream& report) {
+  const auto& corner = bench.corner;
+  ConstraintJob job;
+  job.bench = bench;
+  auto grid = kit::read_index_template(kit.liberty(corner.header_liberty), "CONSTRAINT_4x4");
+  if (grid.variable_1 != "constrained_pin_transition" || grid.variable_2 != "related_pin_transition")
+    throw BenchError(bench.title + ": CONSTRAINT_4x4 is not indexed by constrained and related pin transition");
+  job.pin_transitions = grid.index_1;
+  job.clock_transitions = grid.index_2;
+  auto model = meta::read_model(fs::path("models") / corner.name / (bench.cell.cell + ".toml"));
+  for (auto edge : {kit::Edge::rise, kit::Edge::fall}) job.delta0[edge] = model.edge(edge).delta0;
+  job.load = model.load;
+  job.template_text = spice::read_text("decks/constraint.sp");
+  job.run_root = run_root;
+  job.jobs = jobs;
+
+  auto run = run_constraints(job, runner);
+  report_constraints(run, report);
+  auto refused = refused_points(run);
+  for (const auto& point : refused) report << "refused: " << point << "\n";
+  if (!refused.empty())
+    throw BenchError(bench.title + ": " + std::to_string(refused.size()) + " constraint points refused");
+  report << run.transients << " transients, " << run.cached << " from the cache\n";
+  return constraint_table_file(job, run);
 }
 
 }  // namespace circuitsettle::timing

@@ -6,6 +6,7 @@
 #include "timing/table_file.h"
 
 #include <filesystem>
+#include <ostream>
 #include <map>
 #include <optional>
 #include <string>
@@ -34,6 +35,7 @@ struct PointRecord {
   double nominal = 0;  // the pushout's reference at the relaxed offset; zero for a latch hold
   int transients = 0;  // decks run for the point, the nominal among them
   int search_transients = 0;
+  int widenings = 0;
   std::vector<SearchStep> steps;
   std::string refusal;
 };
@@ -92,6 +94,7 @@ struct ConstraintJob {
 
 struct ConstraintRun {
   std::vector<ConstraintChain> chains;
+  std::vector<double> chain_cpu_seconds;
   std::vector<std::string> deck_keys;
   int transients = 0;
   int cached = 0;
@@ -106,5 +109,13 @@ std::vector<std::string> refused_points(const ConstraintRun& run);
 
 // The setup and hold arcs of a finished run in SI units, patterns folded to the worst value
 TableFile constraint_table_file(const ConstraintJob& job, const ConstraintRun& run);
+
+// Transients per point, widenings, refusals and CPU time of every chain, one line each
+void report_constraints(const ConstraintRun& run, std::ostream& out);
+
+// Setup and hold of every constrained pin of a cell on the kit's CONSTRAINT_4x4 grid, seeded from
+// the balance offsets in models/CORNER/CELL.toml. Any refused point fails the whole file.
+TableFile constraint_tables(const CellBench& bench, const kit::Kit& kit, const spice::Runner& runner, int jobs,
+                            const std::filesystem::path& run_root, std::ostream& report);
 
 }  // namespace circuitsettle::timing

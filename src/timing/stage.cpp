@@ -7,6 +7,7 @@
 #include "spice/output.h"
 #include "spice/runner.h"
 #include "timing/bench.h"
+#include "timing/constraint_table.h"
 #include "timing/delay.h"
 #include "timing/grid.h"
 #include "timing/pin_cap.h"
@@ -191,6 +192,12 @@ void pin_capacitance_table(TableRun& run) {
               << ": rise " << capacitance.rise * 1e15 << " fF, fall " << capacitance.fall * 1e15 << " fF\n";
 }
 
+void constraint_table(TableRun& run) {
+  run.file = constraint_tables(run.bench("tables constraint"), run.context.kit, run.runner, run.jobs, run.run_base,
+                               std::cout);
+  run.decks = run.file.transients;
+}
+
 using KindBuilder = std::function<void(TableRun&)>;
 
 const std::map<std::string, KindBuilder>& kinds() {
@@ -198,6 +205,7 @@ const std::map<std::string, KindBuilder>& kinds() {
       {"clock_to_q", [](TableRun& run) { delay_tables(run, DelayKind::clock_to_q); }},
       {"d_to_q", [](TableRun& run) { delay_tables(run, DelayKind::d_to_q); }},
       {"pin_capacitance", pin_capacitance_table},
+      {"constraint", constraint_table},
   };
   return table;
 }

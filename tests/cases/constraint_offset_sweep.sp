@@ -28,9 +28,12 @@ foreach off {{offsets}}
   reset
   echo "point = $&k"
   tran 1p 4.5n 0 2p
+  let t_q = 0
   meas tran t_q when v(q)=0.6 rise=last
   let tcq = t_q - 3e-9
-  echo "tcq = $&tcq"
+  if t_q gt 0
+    echo "tcq = $&tcq"
+  end
   echo "point_end = $&k"
   setplot const
   destroy all
