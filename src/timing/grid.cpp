@@ -88,6 +88,13 @@ std::set<std::size_t> around(const std::vector<double>& index, const std::vector
   return near;
 }
 
+GridProbe probe_at(double slew, double load, int axis) {
+  GridProbe probe;
+  probe.point = {slew, load};
+  probe.axis = axis;
+  return probe;
+}
+
 }  // namespace
 
 double between_bound(double simulated) { return std::max(kBetweenRelative * std::fabs(simulated), kBetweenAbsolute); }
@@ -111,9 +118,9 @@ DelayGrid build_delay_grid(const std::vector<double>& index_1, const std::vector
   for (int pass = 0; pass <= kMaxRefinePasses && (!slew_intervals.empty() || !load_intervals.empty()); ++pass) {
     std::vector<GridProbe> probes;
     for (double slew : middles(grid.index_1, slew_intervals))
-      for (double load : {grid.index_2.front(), grid.index_2.back()}) probes.push_back({{slew, load}, 1, "", 0});
+      for (double load : {grid.index_2.front(), grid.index_2.back()}) probes.push_back(probe_at(slew, load, 1));
     for (double load : middles(grid.index_2, load_intervals))
-      for (double slew : {grid.index_1.front(), grid.index_1.back()}) probes.push_back({{slew, load}, 2, "", 0});
+      for (double slew : {grid.index_1.front(), grid.index_1.back()}) probes.push_back(probe_at(slew, load, 2));
     std::vector<GridPoint> wanted;
     for (const auto& probe : probes) wanted.push_back(probe.point);
     known.run(wanted, simulate);
@@ -167,8 +174,11 @@ DelayGrid build_delay_grid(const std::vector<double>& index_1, const std::vector
     for (const auto& name : delay_table_names()) {
       double interpolated =
           interpolate(table_of(known, grid.index_1, grid.index_2, name), probe.point.slew, probe.point.load);
-      probe.final_ratio =
-          std::max(probe.final_ratio, std::fabs(simulated.value(name) - interpolated) / between_bound(simulated.value(name)));
+      double ratio = std::fabs(simulated.value(name) - interpolated) / between_bound(simulated.value(name));
+      if (ratio > probe.final_ratio) {
+        probe.final_ratio = ratio;
+        probe.final_table = name;
+      }
     }
   }
 
@@ -178,6 +188,36 @@ DelayGrid build_delay_grid(const std::vector<double>& index_1, const std::vector
     grid.tables[name] = table_of(known, grid.index_1, grid.index_2, name).values;
   grid.transients = known.transients;
   return grid;
+}
+
+SideStateVerdict judge_side_states(const DelayGrid& grid, const std::vector<SideStateRun>& runs) {
+  SideStateVerdict verdict;
+  bool first = true;
+  for (const auto& run : runs)
+    for (const auto& point : run.points) {
+      std::string at = run.state + " at slew " + exact(point.point.slew) + " s, load " + exact(point.point.load) + " F";
+      if (!point.usable) throw BenchError("side state " + at + ": " + point.status);
+      auto row = std::find(grid.index_1.begin(), grid.index_1.end(), point.point.slew);
+      auto column = std::find(grid.index_2.begin(), grid.index_2.end(), point.point.load);
+      if (row == grid.index_1.end() || column == grid.index_2.end())
+        throw BenchError("side state " + at + ": not a grid point");
+      auto i = static_cast<std::size_t>(row - grid.index_1.begin());
+      auto j = static_cast<std::size_t>(column - grid.index_2.begin());
+      for (const auto& name : delay_table_names()) {
+        double base = grid.tables.at(name)[i][j];
+        double difference = point.value(name) - base;
+        double ratio = difference / between_bound(base);
+        if (first || difference > verdict.slowdown) verdict.slowdown = difference;
+        if (first || ratio > verdict.worst_ratio) {
+          verdict.worst_ratio = ratio;
+          verdict.worst = run.state + " " + name + " at slew " + exact(point.point.slew) + " s, load " +
+                          exact(point.point.load) + " F";
+        }
+        first = false;
+      }
+    }
+  if (first) throw BenchError("no side state points to judge");
+  return verdict;
 }
 
 }  // namespace circuitsettle::timing

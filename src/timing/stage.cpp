@@ -95,43 +95,23 @@ void check_side_states(TableRun& run, const DelayDeckPlan& base, const DelayGrid
   for (double slew : {grid.index_1.front(), grid.index_1.back()})
     for (double load : {grid.index_2.front(), grid.index_2.back()}) corners.push_back({slew, load});
 
-  double slowdown = -1;
-  double worst_ratio = -1;
-  std::string worst;
+  std::vector<SideStateRun> runs;
   for (const auto& state : states) {
     DelayDeckPlan plan = base;
     plan.arc.data_pin = state.data_pin;
     plan.arc.held = state.held;
-    auto results = simulate_arc(run, plan, corners, arc_name(base.arc) + "_side", template_text);
-    arc.transients += static_cast<int>(results.size());
-    run.file.transients += static_cast<int>(results.size());
-    for (const auto& result : results) {
-      if (!result.usable)
-        throw BenchError(run.bench("tables").title + " " + arc_name(base.arc) + " side state " + state.name +
-                         ": " + result.status);
-      std::size_t i = static_cast<std::size_t>(
-          std::find(grid.index_1.begin(), grid.index_1.end(), result.point.slew) - grid.index_1.begin());
-      std::size_t j = static_cast<std::size_t>(
-          std::find(grid.index_2.begin(), grid.index_2.end(), result.point.load) - grid.index_2.begin());
-      for (const auto& name : delay_table_names()) {
-        double base_value = grid.tables.at(name)[i][j];
-        double difference = result.value(name) - base_value;
-        double ratio = difference / between_bound(base_value);
-        slowdown = std::max(slowdown, difference);
-        if (ratio > worst_ratio) {
-          worst_ratio = ratio;
-          worst = state.name + " " + name + " at slew " + exact(result.point.slew) + " s, load " +
-                  exact(result.point.load) + " F";
-        }
-      }
-    }
+    runs.push_back({state.name, simulate_arc(run, plan, corners, arc_name(base.arc) + "_side", template_text)});
+    arc.transients += static_cast<int>(corners.size());
+    run.file.transients += static_cast<int>(corners.size());
     arc.side_states.push_back(state.name);
   }
-  arc.side_state_slowdown = slowdown;
-  std::cout << "  side states: slowest is " << worst << ", " << slowdown * 1e12 << " ps slower\n";
-  if (worst_ratio > kInsertShare)
-    throw BenchError(arc_name(base.arc) + ": side state " + worst + " is slower by " + exact(slowdown) +
-                     " s, more than the share of the bound that the table may leave to another state");
+  auto verdict = judge_side_states(grid, runs);
+  arc.side_state_slowdown = verdict.slowdown;
+  std::cout << "  side states: " << verdict.slowdown * 1e12 << " ps slower at most, worst " << verdict.worst << " ("
+            << verdict.worst_ratio << " of the bound)\n";
+  if (verdict.worst_ratio > kInsertShare)
+    throw BenchError(arc_name(base.arc) + ": side state " + verdict.worst + " is slower by more than " +
+                     exact(kInsertShare) + " of the bound, so the table would have to come from that state");
 }
 
 void delay_tables(TableRun& run, DelayKind kind) {
@@ -167,13 +147,18 @@ void delay_tables(TableRun& run, DelayKind kind) {
     arc.other_pin_load = delay_arc.other_load;
     run.file.transients += grid.transients;
 
-    double worst_probe = 0;
-    for (const auto& probe : grid.probes) worst_probe = std::max(worst_probe, probe.final_ratio);
+    const GridProbe* worst = nullptr;
+    for (const auto& probe : grid.probes)
+      if (!worst || probe.final_ratio > worst->final_ratio) worst = &probe;
+    double worst_probe = worst ? worst->final_ratio : 0;
     std::cout << std::setprecision(6) << run.context.cell.cell << " " << run.corner.name << " " << name << ": "
               << grid.index_1.size() << " by " << grid.index_2.size() << " points, " << grid.added_1.size()
               << " slews and " << grid.added_2.size() << " loads added, " << grid.probes.size()
               << " probes (worst " << worst_probe << " of the bound on the final grid), " << grid.transients << " transients in "
               << run.decks - decks_before << " decks\n";
+    if (worst)
+      std::cout << "  worst probe " << worst->final_table << " at slew " << worst->point.slew * 1e9 << " ns, load " << worst->point.load * 1e12
+                << " pF\n";
     for (double slew : grid.added_1) std::cout << "  added slew " << slew * 1e9 << " ns\n";
     for (double load : grid.added_2) std::cout << "  added load " << load * 1e12 << " pF\n";
 
