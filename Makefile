@@ -87,14 +87,20 @@ $(foreach corner,$(ALL_CORNERS),$(foreach cell,$(ALL_CELLS),$(eval $(call smalls
 
 smallsig: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/study/$(corner)/$(cell).toml))
 
-# Timing tables, one target for each cell, corner and kind. Latches add the D to Q arc.
-table_kinds = clock_to_q pin_capacitance $(if $(shell grep -qx 'group = "latch"' cells/$(1).toml && echo latch),d_to_q)
-table_deck = $(if $(filter pin_capacitance,$(1)),decks/pin_cap.sp,decks/clock_to_q.sp)
+# Timing tables, one target for each cell, corner and kind. Latches add the D to Q arc. Setup and
+# hold start from the balance offsets of the committed model, and their searches run TABLE_JOBS
+# ngspice processes side by side (sg13g2_sdfbbp_1 alone has 16 of them). The model file is read
+# as committed and is not a prerequisite, because its own rule would sweep the cell again. After a
+# new fit, remove the constraint file to have it made again.
+TABLE_JOBS ?= 1
+table_kinds = clock_to_q pin_capacitance constraint $(if $(shell grep -qx 'group = "latch"' cells/$(1).toml && echo latch),d_to_q)
+table_deck = $(if $(filter pin_capacitance,$(1)),decks/pin_cap.sp,$(if $(filter constraint,$(1)),decks/constraint.sp,decks/clock_to_q.sp))
+table_options = $(if $(filter constraint,$(1)),--jobs $(TABLE_JOBS))
 table_files = $(foreach kind,$(call table_kinds,$(2)),build/tables/$(1)/$(2).$(kind).toml)
 
 define table_rule
 build/tables/$(1)/$(2).$(3).toml: $(BIN) build/netlists/$(2).sp $(call table_deck,$(3)) corners.toml cells/$(2).toml
-	$(BIN) tables --cell $(2) --corner $(1) --kind $(3)
+	$(BIN) tables --cell $(2) --corner $(1) --kind $(3) $(call table_options,$(3))
 endef
 
 $(foreach corner,$(ALL_CORNERS),$(foreach cell,$(ALL_CELLS),$(foreach kind,$(call table_kinds,$(cell)),\

@@ -6,6 +6,7 @@
 #include "spice/netlist.h"
 #include "spice/output.h"
 #include "timing/bench.h"
+#include "timing_bench.h"
 #include "timing/constraint.h"
 
 #include <gtest/gtest.h>
@@ -23,14 +24,6 @@ namespace fs = std::filesystem;
 namespace {
 
 const fs::path kRoot = SOURCE_ROOT;
-
-timing::CellBench bench_for(const kit::Kit& kit, const std::string& cell_name) {
-  fs::path netlist = kRoot / "build/test_scratch/netlists" / (cell_name + ".sp");
-  spice::write_text_atomic(netlist, spice::read_subcircuit(kit.cell_library(), cell_name).text);
-  auto cell = kit::load_cell(kRoot / "cells", cell_name);
-  auto corner = kit::find_corner(kit::read_corners(kRoot / "corners.toml"), "tt");
-  return timing::cell_bench(kit, cell, corner, "constraint test", netlist);
-}
 
 const ConstraintCase& find_case(const std::vector<ConstraintCase>& cases, const std::string& name) {
   for (const auto& c : cases)
@@ -60,7 +53,7 @@ std::string output_text(double q_check, double q_end, int cross, double tcq, dou
 
 TEST(Constraint, FlipFlopCasesReadQOnTheRightEdge) {
   auto kit = kit::open_kit("ihp-sg13g2");
-  auto bench = bench_for(kit, "sg13g2_dfrbp_1");
+  auto bench = circuitsettle::testing::timing_bench(kit, "sg13g2_dfrbp_1", "constraint test");
   auto cases = timing::constraint_cases(bench);
   ASSERT_EQ(cases.size(), 4u);
   EXPECT_EQ(timing::constraint_timing_type(bench.cell, ConstraintKind::setup), "setup_rising");
@@ -92,7 +85,7 @@ TEST(Constraint, FlipFlopCasesReadQOnTheRightEdge) {
 
 TEST(Constraint, LatchCasesTimeDataToQAndTheHeldLevel) {
   auto kit = kit::open_kit("ihp-sg13g2");
-  auto bench = bench_for(kit, "sg13g2_dlhq_1");
+  auto bench = circuitsettle::testing::timing_bench(kit, "sg13g2_dlhq_1", "constraint test");
   auto cases = timing::constraint_cases(bench);
   ASSERT_EQ(cases.size(), 4u);
   EXPECT_EQ(timing::constraint_timing_type(bench.cell, ConstraintKind::setup), "setup_falling");
@@ -103,13 +96,13 @@ TEST(Constraint, LatchCasesTimeDataToQAndTheHeldLevel) {
   EXPECT_EQ(hold.q_new, 0);
   EXPECT_FALSE(hold.preparation);
 
-  auto gate_n = bench_for(kit, "sg13g2_dllrq_1");
+  auto gate_n = circuitsettle::testing::timing_bench(kit, "sg13g2_dllrq_1", "constraint test");
   EXPECT_EQ(timing::constraint_timing_type(gate_n.cell, ConstraintKind::hold), "hold_rising");
 }
 
 TEST(Constraint, ScanPinsFollowTheMultiplexer) {
   auto kit = kit::open_kit("ihp-sg13g2");
-  auto bench = bench_for(kit, "sg13g2_sdfbbp_1");
+  auto bench = circuitsettle::testing::timing_bench(kit, "sg13g2_sdfbbp_1", "constraint test");
   const auto& cell = bench.cell;
   EXPECT_EQ(timing::next_state(cell, {{"D", 1}, {"SCD", 0}, {"SCE", 0}}), 1);
   EXPECT_EQ(timing::next_state(cell, {{"D", 1}, {"SCD", 0}, {"SCE", 1}}), 0);
@@ -139,7 +132,7 @@ TEST(Constraint, ScanPinsFollowTheMultiplexer) {
 
 TEST(Constraint, DeckCarriesTheOffsetExactlyAndOrdersItsEdges) {
   auto kit = kit::open_kit("ihp-sg13g2");
-  auto bench = bench_for(kit, "sg13g2_dfrbp_1");
+  auto bench = circuitsettle::testing::timing_bench(kit, "sg13g2_dfrbp_1", "constraint test");
   double offset = -1.1971321720778161e-10;
   auto plan = plan_for(bench, "D hold rise_constraint", offset);
   auto deck = timing::render_constraint_deck(plan, deck_template());
@@ -163,7 +156,7 @@ TEST(Constraint, DeckCarriesTheOffsetExactlyAndOrdersItsEdges) {
   relaxed.offset = -2e-9;
   EXPECT_NEAR(timing::constraint_times(relaxed).t_ref, times.t_ref + 1e-9, 1e-18);
 
-  auto latch = bench_for(kit, "sg13g2_dlhq_1");
+  auto latch = circuitsettle::testing::timing_bench(kit, "sg13g2_dlhq_1", "constraint test");
   auto latch_deck = timing::render_constraint_deck(plan_for(latch, "D hold rise_constraint", 2e-11), deck_template());
   std::smatch source;
   ASSERT_TRUE(std::regex_search(latch_deck, source, std::regex("vd d 0 pwl\\(([^\\n]*)\\)")));
@@ -176,7 +169,7 @@ TEST(Constraint, DeckCarriesTheOffsetExactlyAndOrdersItsEdges) {
 
 TEST(Constraint, OutcomeReadsTheMeasureOfTheCase) {
   auto kit = kit::open_kit("ihp-sg13g2");
-  auto bench = bench_for(kit, "sg13g2_dfrbp_1");
+  auto bench = circuitsettle::testing::timing_bench(kit, "sg13g2_dfrbp_1", "constraint test");
   auto plan = plan_for(bench, "D setup rise_constraint", -1e-10);
   auto read = [&](const std::string& text) {
     return timing::read_constraint_deck(spice::parse_output(text, "probe"), plan, "probe");
@@ -195,7 +188,7 @@ TEST(Constraint, OutcomeReadsTheMeasureOfTheCase) {
   EXPECT_THROW(read("point = 0\nstop = 0\nq_check = 0\npoint_end = 0\n"), spice::OutputError);
   EXPECT_THROW(read("point = 0\nError: timestep too small\nstop = 1\npoint_end = 0\n"), spice::OutputError);
 
-  auto latch = bench_for(kit, "sg13g2_dlhq_1");
+  auto latch = circuitsettle::testing::timing_bench(kit, "sg13g2_dlhq_1", "constraint test");
   auto setup = plan_for(latch, "D setup rise_constraint", -1e-10);
   auto setup_outcome = timing::read_constraint_deck(
       spice::parse_output(output_text(0.0, 1.2, 1, 2.1e-10, 3.1e-10, 1.2), "probe"), setup, "probe");

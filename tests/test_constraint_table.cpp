@@ -9,6 +9,7 @@
 #include "spice/output.h"
 #include "spice/runner.h"
 #include "timing/bench.h"
+#include "timing_bench.h"
 #include "timing/constraint_table.h"
 
 #include <gtest/gtest.h>
@@ -28,14 +29,6 @@ namespace fs = std::filesystem;
 namespace {
 
 const fs::path kRoot = SOURCE_ROOT;
-
-timing::CellBench bench_for(const kit::Kit& kit, const std::string& cell_name) {
-  fs::path netlist = kRoot / "build/test_scratch/netlists" / (cell_name + ".sp");
-  spice::write_text_atomic(netlist, spice::read_subcircuit(kit.cell_library(), cell_name).text);
-  auto cell = kit::load_cell(kRoot / "cells", cell_name);
-  auto corner = kit::find_corner(kit::read_corners(kRoot / "corners.toml"), "tt");
-  return timing::cell_bench(kit, cell, corner, "constraint table test", netlist);
-}
 
 ConstraintCase setup_case() {
   ConstraintCase c;
@@ -163,7 +156,7 @@ TEST(ConstraintTable, RefusedPointsAreNamedAndTheChainGoesOn) {
 TEST(ConstraintTable, SecondPatternKeepsTheWorseValueAtEachPoint) {
   auto kit = kit::open_kit("ihp-sg13g2");
   timing::ConstraintJob job;
-  job.bench = bench_for(kit, "sg13g2_sdfbbp_1");
+  job.bench = circuitsettle::testing::timing_bench(kit, "sg13g2_sdfbbp_1", "constraint table test");
   job.pin_transitions = {0.0186e-9};
   job.clock_transitions = {0.0186e-9, 0.51636e-9};
   auto cases = timing::constraint_cases(job.bench);
@@ -223,15 +216,14 @@ TEST(ConstraintTable, SetupAgreesWithAnOffsetSweepOfItsOwn) {
   auto kit = kit::open_kit("ihp-sg13g2");
   const double pin_slew = 0.0186e-9, clock_slew = 0.51636e-9;
   timing::ConstraintJob job;
-  job.bench = bench_for(kit, "sg13g2_dfrbp_1");
+  job.bench = circuitsettle::testing::timing_bench(kit, "sg13g2_dfrbp_1", "constraint table test");
   job.pin_transitions = {pin_slew};
   job.clock_transitions = {clock_slew};
   auto model = meta::read_model(kRoot / "models/tt/sg13g2_dfrbp_1.toml");
   job.delta0[kit::Edge::rise] = model.edge(kit::Edge::rise).delta0;
   job.delta0[kit::Edge::fall] = model.edge(kit::Edge::fall).delta0;
   job.template_text = spice::read_text(kRoot / "decks/constraint.sp");
-  fs::path dir = kRoot / "build/test_scratch/constraint_second";
-  fs::remove_all(dir);
+  fs::path dir = circuitsettle::testing::scratch("constraint_second");
   job.run_root = dir / "runs";
   job.jobs = 2;
   job.only = {"D setup rise_constraint", "D setup fall_constraint"};

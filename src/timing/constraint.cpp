@@ -98,6 +98,9 @@ std::vector<ConstraintCase> constraint_cases(const CellBench& bench) {
           c.pattern = pattern;
           c.held = held;
           c.data_edge = edge_to(after);
+          // rise_constraint is the table of the constrained pin rising. A setup search times Q
+          // taking the level that edge selects, a hold search Q taking the level selected before
+          // it, so the hold rise_constraint of D is read on Q falling.
           bool latch = cell.is_latch();
           if (kind == ConstraintKind::setup) {
             c.pin_initial = pin_before;

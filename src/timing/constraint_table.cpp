@@ -1,9 +1,9 @@
 #include "timing/constraint_table.h"
 
-#include "spice/deck_template.h"
-#include "spice/hash.h"
 #include "kit/liberty.h"
 #include "meta/model_file.h"
+#include "spice/deck_template.h"
+#include "spice/hash.h"
 #include "spice/output.h"
 
 #include <algorithm>

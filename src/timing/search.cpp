@@ -106,8 +106,8 @@ void ConstraintSearch::record(const Outcome& outcome) {
       bool moved_relaxed = works(outcome);
       Outcome& replaced = moved_relaxed ? relaxed_outcome_ : balance_outcome_;
       // Anderson-Bjorck: the end that stays is scaled by how much the new point gained on the one
-      // it replaces, or halved as in Illinois where it gained nothing. On the synthetic pushout
-      // curves of the unit tests plain Illinois halving took up to 14 transients, this at most 11.
+      // it replaces, or halved as in Illinois where it gained nothing. Plain Illinois halving crept
+      // up on the steep side of a pushout curve and took several transients more.
       auto gained = residual(outcome), had = residual(replaced);
       if (next_kind_ == StepKind::secant && gained && had) {
         double scale = 1 - *gained / *had;
