@@ -61,6 +61,16 @@ or one kind of one cell:
     make -j2 tables CORNERS=tt
     build/circuitsettle tables --cell sg13g2_dlhq_1 --corner tt --kind clock_to_q --jobs 2
 
+Setup and hold (kind `constraint`) are searched point by point on the kit's 4 by 4 constraint grid,
+starting from the balance offsets in the committed `models/CORNER/CELL.toml`. They cost far more
+than the other kinds. At tt the five cells took 4,848 transients and 2.0 hours of CPU, from about
+5 minutes for a latch to 39 minutes for sg13g2_sdfbbp_1 on 2 cores. `TABLE_JOBS` sets how many
+searches of one cell run side by side, and any point that cannot be bracketed is named and fails
+its cell:
+
+    make tables CORNERS=tt TABLE_JOBS=2
+    build/circuitsettle tables --cell sg13g2_dfrbp_1 --corner tt --kind constraint --jobs 2
+
 Write the result tables of `doc/results.rst` and `doc/device_results.rst` from the committed models
 and the sweeps just run, and draw fitted against kit device curves into `build/plots/` (needs
 python3-numpy and python3-matplotlib from Debian, not used by CI):
