@@ -31,6 +31,8 @@ struct TimingArc {
   // cell_rise, cell_fall, rise_transition, fall_transition, rise_constraint or fall_constraint
   std::map<std::string, std::vector<std::vector<double>>> tables;
   int transients = 0;
+  // Transients behind each entry of a table, by table name, where a point takes more than one
+  std::map<std::string, std::vector<std::vector<int>>> point_transients;
   // Index points added to the kit's grid where interpolation missed a probe between points
   std::vector<double> added_index_1, added_index_2;
   // The output that is not timed and the load it carries meanwhile
