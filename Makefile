@@ -62,19 +62,6 @@ $(foreach corner,$(ALL_CORNERS),$(foreach cell,$(sort $(ALL_CELLS) $(KIT_CELLS))
 
 balance: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(call balance_files,$(corner),$(cell))))
 
-# Liberty of a corner from the table files of LIB_CELLS. A cell that misses an accuracy gate is
-# left out by naming the others in LIB_CELLS.
-LIB_CELLS ?= $(CELLS)
-table_kinds = clock_to_q $(if $(filter latch,$(call cell_loops,$(1))),d_to_q) constraint pin_capacitance
-liberty_tables = $(foreach cell,$(LIB_CELLS),$(foreach kind,$(call table_kinds,$(cell)),build/tables/$(1)/$(cell).$(kind).toml))
-
-define liberty_rule
-lib/circuitsettle_$(1).lib: $(BIN) corners.toml $(foreach cell,$(LIB_CELLS),cells/$(cell).toml) $(call liberty_tables,$(1))
-	$(BIN) liberty --corner $(1) --cells "$(LIB_CELLS)"
-endef
-
-$(foreach corner,$(ALL_CORNERS),$(eval $(call liberty_rule,$(corner))))
-
 library: packages
 	$(MAKE) -k -j$(JOBS) models balance devices smallsig CELLS="$(CELLS)" CORNERS="$(CORNERS)"
 
@@ -120,6 +107,18 @@ $(foreach corner,$(ALL_CORNERS),$(foreach cell,$(ALL_CELLS),$(foreach kind,$(cal
   $(eval $(call table_rule,$(corner),$(cell),$(kind))))))
 
 tables: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(call table_files,$(corner),$(cell))))
+
+# Liberty of a corner from the table files of LIB_CELLS. A cell that misses an accuracy gate is
+# left out by naming the others in LIB_CELLS.
+LIB_CELLS ?= $(CELLS)
+liberty_tables = $(foreach cell,$(LIB_CELLS),$(foreach kind,$(call table_kinds,$(cell)),build/tables/$(1)/$(cell).$(kind).toml))
+
+define liberty_rule
+lib/circuitsettle_$(1).lib: $(BIN) corners.toml $(foreach cell,$(LIB_CELLS),cells/$(cell).toml) $(call liberty_tables,$(1))
+	$(BIN) liberty --corner $(1) --cells "$(LIB_CELLS)"
+endef
+
+$(foreach corner,$(ALL_CORNERS),$(eval $(call liberty_rule,$(corner))))
 
 # Study tables from the committed models and build/study, and the error histograms into
 # build/plots/ (numpy and matplotlib). doc/study_errors.png is a committed copy of the histograms.
