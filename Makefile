@@ -16,7 +16,7 @@ CONFIGURE = if ! grep -qsx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR
 	  ! test -f $(CMAKE_DIR)/Makefile; then \
 	  rm -rf $(CMAKE_DIR) && cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release $(CMAKE_FLAGS); fi
 
-.PHONY: all models balance library devices smallsig tables study plots packages test check sample signoff pending-check fixtures results paths clean force
+.PHONY: all models balance library devices smallsig tables liberty-tt study plots packages test check sample signoff pending-check fixtures results paths clean force
 
 all: models
 
@@ -139,13 +139,27 @@ test:
 	cmake --build $(CMAKE_DIR) -j$(JOBS)
 	cd $(CMAKE_DIR) && ctest --output-on-failure -j$(JOBS)
 
-# The CI sample, characterised from an empty cache
+# The CI sample, characterised from an empty cache. The delay tables run beside the sweeps; setup
+# and hold start from the balance offsets the sweeps have just fitted, so they run beside the
+# balance points once the models are written.
+sample_tables = $(foreach cell,$(SAMPLE_CELLS),$(foreach kind,$(filter-out constraint,$(call table_kinds,$(cell))),\
+  build/tables/tt/$(cell).$(kind).toml))
+sample_constraints = $(foreach cell,$(SAMPLE_CELLS),build/tables/tt/$(cell).constraint.toml)
+
 sample:
-	rm -rf build/cache build/sweeps build/runs build/devices build/sample $(addprefix build/balance/,$(SAMPLE_CORNERS))
-	$(MAKE) -j$(JOBS) models CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
-	$(MAKE) -j$(JOBS) balance CELLS="$(KIT_CELLS)" CORNERS=tt
+	rm -rf build/cache build/sweeps build/runs build/devices build/sample build/tables/tt \
+	  $(addprefix build/balance/,$(SAMPLE_CORNERS))
+	$(MAKE) -j$(JOBS) models $(sample_tables) CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
+	$(MAKE) -j$(JOBS) balance $(sample_constraints) CELLS="$(KIT_CELLS)" CORNERS=tt TABLE_JOBS=$(JOBS)
 	$(BIN) devices --corner tt --jobs $(JOBS) --out build/sample/devices/tt/devices.toml
 	for cell in $(SAMPLE_CELLS); do $(BIN) smallsig --cell $$cell --corner tt || exit 1; done
+	$(BIN) liberty --corner tt --cells "$(SAMPLE_CELLS)" --out build/sample/lib/circuitsettle_tt.lib
+
+# Both Liberty files of tt from the tables under build/tables/tt: the library of every cell and the
+# committed copy of the sample's two cells that signoff's rebuilt check compares with CI's
+liberty-tt: $(BIN) $(foreach cell,$(CELLS),$(call table_files,tt,$(cell)))
+	$(BIN) liberty --corner tt --cells "$(CELLS)"
+	$(BIN) liberty --corner tt --cells "$(SAMPLE_CELLS)" --out lib/sample/circuitsettle_tt.lib
 
 signoff: $(BIN)
 	signoff run signoff/sample.toml -v
@@ -164,6 +178,7 @@ check: packages
 	$(MAKE) test
 	$(BIN) psp-claims
 	$(MAKE) sample
+	$(MAKE) paths LIB=build/sample/lib/circuitsettle_tt.lib CORNER=tt
 	$(MAKE) pending-check
 	$(MAKE) signoff
 

@@ -1,7 +1,7 @@
 * {{title}}
 * {{stamp}}
 {{header}}
-.option reltol={{reltol}}
+.option {{solver_options}}
 
 .param t_ref={{t_ref}} offset={{offset}}
 

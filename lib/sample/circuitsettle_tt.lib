@@ -76,18 +76,18 @@ library (circuitsettle_tt) {
         rise_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.119641, 0.04631026, 0.005341014, -0.03662855", \
-            "0.2810384, 0.1933669, 0.1456715, 0.1005126", \
-            "0.4183558, 0.3139831, 0.2572721, 0.2069166", \
-            "0.5624232, 0.4437705, 0.3782745, 0.3215279");
+          values ("0.1195098, 0.04643534, 0.005369997, -0.0365887", \
+            "0.2810086, 0.193426, 0.1457429, 0.1004563", \
+            "0.4184338, 0.3143219, 0.2574207, 0.2067519", \
+            "0.5623001, 0.4438568, 0.3785646, 0.3219449");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.1188488, -0.007604493, -0.08740275, -0.1680071", \
-            "0.2970108, 0.1723931, 0.08935173, 0.005392114", \
-            "0.4513478, 0.3290137, 0.2479924, 0.1635548", \
-            "0.6219981, 0.4967451, 0.42043, 0.338516");
+          values ("0.1187799, -0.007405699, -0.08703606, -0.1676427", \
+            "0.2967739, 0.1724399, 0.08953388, 0.00559418", \
+            "0.450909, 0.3288298, 0.2482976, 0.1637832", \
+            "0.6219487, 0.4968915, 0.4206316, 0.338784");
         }
       }
       timing () {
@@ -96,18 +96,18 @@ library (circuitsettle_tt) {
         rise_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("-0.04385851, -0.0002746692, 0.03040938, 0.0653717", \
-            "-0.1587397, -0.1304982, -0.1003753, -0.06553329", \
-            "-0.2212216, -0.2243459, -0.1967228, -0.1619172", \
-            "-0.2743872, -0.3138808, -0.2949372, -0.2630025");
+          values ("-0.04388723, -0.0002777558, 0.03035116, 0.06532625", \
+            "-0.1580207, -0.1306085, -0.1004281, -0.06542346", \
+            "-0.2207943, -0.224643, -0.1971189, -0.1622186", \
+            "-0.2736768, -0.3144063, -0.2957377, -0.2636982");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("-0.02170319, 0.07699941, 0.1419816, 0.2121588", \
-            "-0.1604852, -0.07945616, -0.01636699, 0.05477499", \
-            "-0.2403623, -0.2008216, -0.147853, -0.0807607", \
-            "-0.3170773, -0.3281588, -0.2914719, -0.2329753");
+          values ("-0.02166496, 0.0767956, 0.1420117, 0.2120752", \
+            "-0.160037, -0.07927887, -0.01636525, 0.05446473", \
+            "-0.2394087, -0.2009115, -0.1481442, -0.08117118", \
+            "-0.3166532, -0.3281115, -0.2915499, -0.2333716");
         }
       }
     }
@@ -248,18 +248,18 @@ library (circuitsettle_tt) {
         rise_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.09665785, 0.09749108, 0.1486157, 0.2252078", \
-            "0.2090035, 0.1893104, 0.2119317, 0.2554169", \
-            "0.2869795, 0.2551502, 0.2638445, 0.2906887", \
-            "0.3723583, 0.3306923, 0.3275749, 0.3412652");
+          values ("0.0965812, 0.09720013, 0.1486976, 0.2256932", \
+            "0.2088434, 0.1892873, 0.2118612, 0.2554271", \
+            "0.2867489, 0.2552338, 0.2639293, 0.2909031", \
+            "0.3720559, 0.3308429, 0.3275746, 0.3413829");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.04183127, -0.07366727, -0.1422674, -0.21101", \
-            "0.1483706, 0.02695617, -0.04539457, -0.1196359", \
-            "0.2121288, 0.08515819, 0.008958937, -0.06826969", \
-            "0.2725137, 0.1395505, 0.0595218, -0.02122792");
+          values ("0.04170756, -0.07350719, -0.142036, -0.2107885", \
+            "0.1480821, 0.02699011, -0.04533446, -0.1195327", \
+            "0.2118374, 0.08514274, 0.008983415, -0.06825256", \
+            "0.272153, 0.1395336, 0.05953525, -0.02118572");
         }
       }
       timing () {
@@ -268,18 +268,18 @@ library (circuitsettle_tt) {
         rise_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("-0.08850803, -0.05594553, -0.03458056, -0.01155653", \
-            "-0.2029087, -0.166645, -0.1471079, -0.1236704", \
-            "-0.281815, -0.2393775, -0.2199436, -0.1969328", \
-            "-0.3677028, -0.318734, -0.2978615, -0.2755386");
+          values ("-0.08829141, -0.05599921, -0.03470257, -0.01172755", \
+            "-0.2027582, -0.1664233, -0.1468756, -0.1234381", \
+            "-0.2816644, -0.2392269, -0.2199705, -0.1968931", \
+            "-0.3675837, -0.3188098, -0.297817, -0.2754716");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("-0.03360108, 0.08163329, 0.1531177, 0.2283677", \
-            "-0.1419448, -0.02124171, 0.05219579, 0.1287583", \
-            "-0.2060073, -0.08022608, -0.003272957, 0.07524267", \
-            "-0.2663042, -0.1346636, -0.05444483, 0.02719579");
+          values ("-0.03360108, 0.08124267, 0.152727, 0.2281177", \
+            "-0.1414136, -0.02149171, 0.05233642, 0.1288989", \
+            "-0.2058667, -0.08008546, -0.003522957, 0.07538329", \
+            "-0.265773, -0.134773, -0.05469483, 0.02694579");
         }
       }
     }

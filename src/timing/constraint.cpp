@@ -233,7 +233,7 @@ std::string render_constraint_deck(const ConstraintDeckPlan& plan, const std::st
 
   double vdd = bench.corner.vdd;
   std::map<std::string, std::string> fields = {
-      {"reltol", exact(plan.reltol)},
+      {"solver_options", plan.solver_options},
       {"t_ref", exact(times.t_ref)},
       {"offset", exact(plan.offset)},
       {"held", held_inputs(bench, levels, driven)},

@@ -73,11 +73,12 @@ struct ConstraintDeckPlan {
   double offset = 0;  // t50 of the constrained edge less t50 of the clock edge
   double load = 5e-15;
   double fast_transition = 18.6e-12;  // every edge that is neither the clock's timed one nor constrained
-  // A 5 ps ceiling moved clock-to-Q by 0.04 ps against 1 ps and took a third of the time. It sits
-  // just off 5 ps, because a ceiling that divides the time to a ramp corner exactly can end a
-  // transient with "timestep too small" in ngspice 45.
-  double t_max = 4.9973e-12;
-  double reltol = 1e-4;
+  // The delay decks' settings. Against a 1 ps ceiling at reltol 1e-6, the sg13g2_dfrbp_1 tables
+  // at tt came out within 0.91 ps (median 0.17 ps), where a 5 ps ceiling at reltol 1e-4 gave
+  // 0.79 ps at half as much CPU again. The ceiling sits just off a round value, because one that
+  // divides the time to a ramp corner exactly can end a transient with "timestep too small".
+  double t_max = 49.73e-12;
+  std::string solver_options = "reltol=1e-5 trtol=1";
 };
 
 ConstraintTimes constraint_times(const ConstraintDeckPlan& plan);
