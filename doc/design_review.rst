@@ -36,18 +36,25 @@ Review of the plan
    * - 3
      - The small-signal capacitance held PSP's intrinsic matrix only.
      - high
-     - Planned: intrinsic plus overlap and junction capacitance.
-     - Not built yet (small-signal stage, on the pending list).
+     - C holds the intrinsic matrix plus the overlap and junction capacitances, and the fitted
+       methods their fitted extrinsic capacitances in the same places.
+     - Spec row ``kick_sg13g2_dfrbp_1_master`` (a 1 uV kick against tau_ss within 3 %) and the
+       ``capacitance_1000x`` fault, which it catches.
    * - 4
      - Latch clock-to-Q timed from the closing edge has no usable point.
      - high
-     - Planned: opening-edge arc and a D to Q table.
-     - Not built yet (timing tables).
+     - A latch's clock-to-Q arc starts at its opening edge with the data settled while closed, and a
+       ``combinational`` D to Q table is timed with the latch held open.
+     - ``DelayArcs.LatchesTimeTheOpeningEdgeAndDWithTheLatchOpen``, and signoff's arcs check on
+       sg13g2_dlhq_1 and sg13g2_dllrq_1 at tt (``signoff/library.toml``).
    * - 5
      - The hold search looked only after the clock edge, but most kit holds are negative.
      - high
-     - Planned: negative brackets seeded from delta0.
-     - Not built yet (timing tables).
+     - Hold brackets may be negative, the first point is bracketed from delta0 and the relaxed
+       offset, later points from the neighbour, and a wrong-side end widens by doubling.
+     - ``ConstraintSearch.WidensTowardTheBalanceWhenBothEndsWork``; the hold tables of every cell
+       at tt, where 185 of the kit's 224 hold entries and 186 of ours are negative (signoff's
+       reference listing of the first library run), and signoff's hold items.
    * - 6
      - ngspice reports a failed point with error lines and exits 0, and one bad point voided a
        whole sweep.
@@ -59,8 +66,9 @@ Review of the plan
    * - 7
      - A latch's setup from the closing edge has no 10 % pushout.
      - high
-     - Planned: push out D to Q from the data edge.
-     - Not built yet (timing tables).
+     - A latch's setup pushes out D to Q, timed from the data edge.
+     - ``Constraint.LatchCasesTimeDataToQAndTheHeldLevel``; every latch setup point at tt brackets
+       and converges, and signoff's setup items for both latches pass.
    * - 8
      - MTBF gave a latch chain a full period to settle.
      - high
@@ -81,8 +89,10 @@ Review of the plan
    * - 11
      - Setup and hold by plain bisection cost too many transients.
      - high
-     - Planned: Illinois secant.
-     - Not built yet (timing tables).
+     - Bracketed regula falsi with Anderson-Bjorck scaling (a refinement of Illinois) on the
+       logarithm of the pushout, to 0.5 ps.
+     - ``ConstraintSearch.TransientLimitJustInsideAndJustPast``; the constraint tables at tt take
+       6 to 12 transients a point plus the nominal run (``doc/liberty.rst``).
    * - 12
      - Playback repeated the full scan at every corner and fault.
      - medium
@@ -93,8 +103,10 @@ Review of the plan
    * - 13
      - A constraint bracket end that does not capture has no clock-to-Q.
      - high
-     - Planned: such an end counts as above the target.
-     - Not built yet (timing tables).
+     - An end that does not capture counts as above the target, and the search bisects toward the
+       capturing end until both ends give a value.
+     - ``ConstraintSearch.WidensTowardTheRelaxedSideWhenBothEndsFail`` and
+       ``ConstraintSearch.RefusesACellThatFailsTowardTheRelaxedSide``.
    * - 14
      - A reset pulse cannot load Q = 1 for falling data.
      - high
@@ -116,8 +128,10 @@ Review of the plan
    * - 17
      - A latch's hold pushed out a delay that does not move after closing.
      - high
-     - Planned: hold is the earliest change that leaves Q within 10 % of its held level.
-     - Not built yet (timing tables).
+     - A latch's hold is the earliest change after closing that leaves Q within 10 % of VDD of its
+       held level.
+     - ``ConstraintSearch.LatchHoldOnTheHeldLevelExcursion``; signoff's hold items of both latches
+       at tt, which check that the held output does not move by half its swing at the written hold.
 
 Third and fourth rounds
 -----------------------
@@ -255,7 +269,8 @@ rows whose part is not built yet name the ``signoff/pending`` row or stage that 
      - high
      - The mapping check accepts any two flip-flops of ours with an active-low clear, and
        ``pathcheck`` simulates the kit cell that the mapped netlist names.
-     - Not built yet: ``circuitsettle:stages:liberty``.
+     - ``Mapping.TwoFlipFlopsOfOursPassAndNameTheirCell``, ``Mapping.WrongCountOrForeignCellIsRefused``,
+       and ``make paths`` on the sample and the full tt library (``doc/liberty.rst``).
    * - 30
      - A constraint bracket seeded at the neighbour's result plus or minus 100 ps can lie wholly
        on one side of the target (neighbour 180 ps, true setup 60 ps, both ends capture within
@@ -264,7 +279,9 @@ rows whose part is not built yet name the ``signoff/pending`` row or stage that 
      - No step interpolates until the ends straddle the target. The end on the wrong side widens
        by doubling, at most 4 times, and a point that still does not straddle is refused and
        named. The search may take 16 transients at the first point and 12 at each later one.
-     - Not built yet: ``circuitsettle:stages:liberty``.
+     - ``ConstraintSearch.WidensAtMostFourTimesThenRefuses``, ``ConstraintSearch.FifthWideningIsNotTaken``
+       and ``ConstraintSearch.LaterPointInsideItsSeededBracket``; at ss the setup fall of
+       sg13g2_dfrbp_1 needed widening at all 15 later points and converged in 8 to 10.
    * - 31
      - The kick row checked only the master's kit-path tau, so a capacitance 1000 times too large
        in a fitted path or in the slave, or a central difference off by a factor of 2, passed CI.

@@ -27,6 +27,108 @@ The project's reading check is signoff's ``liberty`` check, which has OpenSTA an
 file and compares pins, area and conditions with the other views. Its ``logic`` check simulates
 each cell in ngspice against the Liberty functions.
 
+How the tables are measured
+---------------------------
+
+Every table comes from ``circuitsettle tables`` on the prepared netlist of the cell at the corner,
+with the kit's ``cornerMOSlv.lib`` section, ``.temp`` and ``.option seed=1``. Input edges are
+straight ramps whose 20-80 % time is the index value, so a ramp of transition S runs from rail to
+rail in S/0.6. Delays are taken between the 50 % crossings of the input and the output, and
+transitions between the 20 % and 80 % crossings, as the kit header says (``slew_derate_from_library``
+is 1). Edges that are not timed use the smallest index transition, 18.6 ps. The decks run at
+``reltol=1e-5 trtol=1`` with a 49.73 ps step ceiling. Against a 0.5 ps ceiling at reltol 1e-6
+these settings put clock-to-Q within 0.3 ps, and against a 1 ps ceiling at reltol 1e-6 the setup
+and hold of sg13g2_dfrbp_1 within 0.91 ps (median 0.17 ps), for about a third of the CPU of the
+5 ps ceiling tried first.
+
+Clock-to-Q
+~~~~~~~~~~
+
+One deck per arc loads the models once and runs every grid point from its control block. Each point
+is one transient. A first clock pulse loads the old state, the data steps while the clock is back,
+and two timed clock edges then capture a rising and a falling output, so one transient fills all
+four tables (``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``) at that point.
+A flip-flop is timed from its active clock edge to Q and to Q_N. A latch is timed from its opening
+edge with the data settled while it was closed (GATE rising on sg13g2_dlhq_1, GATE_N falling on
+sg13g2_dllrq_1), and a second table gives D to Q with the latch held open. The output that is not
+timed carries 1 fF, the smallest index load. Loading Q_N with 0.3 pF instead made Q of
+sg13g2_dfrbp_1 about 9 ps faster at the smallest slew and load (178.9 against 170.0 ps).
+
+signoff judges a timing group without ``when`` at its slowest side state. On sg13g2_sdfbbp_1 the
+tables are timed with SCE and SCD low, and the command also times the other three scan states at
+the grid's corners and fails the cell if any is slower by more than the bound between points. At
+tt the slowest of them was 0.59 ps slower, 0.21 of that bound.
+
+Points between the grid
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The grid starts from the kit's ``TIMING_DELAY_7x7ds1`` index. signoff re-simulates the middle of a
+grid cell and needs it within 5 % or 2 ps, so we probe the middle of every slew interval at the
+smallest and largest load, and of every load interval at the smallest and largest slew. A probe
+that bilinear interpolation misses by more than half of that bound adds its middle to the index
+and the new row or column is simulated. There are at most two passes and at most 4 points added
+per axis, the second pass probing only the new intervals. At tt every added point is a load
+(from the table files of the tt run): 6.6 fF and 12.2 fF on the clock arcs of sg13g2_dfrbp_1,
+sg13g2_sdfbbp_1 and sg13g2_dlhq_1, 12.2 fF on sg13g2_dfrbpq_2 and on the D to Q arc of
+sg13g2_dlhq_1, and none on sg13g2_dllrq_1. The small loads are where the output transition
+bends, between the cell's own capacitance and a load that dominates it. Probes and added rows cost
+42 % over the plain 49 points. A separate script (not kept) simulated the middle of every grid cell of the nine arcs, and
+the worst miss was 0.62 of the bound (Q_N fall transition of sg13g2_dfrbp_1).
+
+Setup and hold
+~~~~~~~~~~~~~~
+
+Setup and hold are searched at each point of the kit's ``CONSTRAINT_4x4`` index (constrained pin
+transition by clock transition) with a 10 % pushout. One transient runs per deck and ends 1.5 ns
+after the clock edge, and the offset reaches the deck with 17 digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell kind
+     - Setup
+     - Hold
+   * - flip-flop
+     - the offset at which clock-to-Q is 1.10 times its value with the data 1 ns ahead
+     - the same, with the data changing back after the edge; it may be negative
+   * - latch
+     - the offset at which D to Q, timed from the data edge, is 1.10 times its value with the
+       data 1 ns ahead of the closing edge
+     - the earliest change after the closing edge at which Q stays within 10 % of VDD of its
+       held level
+
+``rise_constraint`` is the constraint of a rising edge on the pin. A setup is read on the Q edge
+that the pin's edge selects, and a hold on the Q edge of the level held before it, so the rising
+hold of D is read on Q falling. SCD of sg13g2_sdfbbp_1 is searched with SCE high, and SCE twice,
+with D and SCD at opposite levels either way round, keeping the larger value.
+
+The search is a bracketed regula falsi to 0.5 ps with Anderson-Bjorck scaling (a refinement of the
+Illinois rule) on the logarithm of the pushout, which follows the settling line near the balance.
+The first grid point is bracketed by the balance offset delta0 of the committed model and the
+relaxed offset of 1 ns, each later point by its neighbour's result plus and minus 100 ps. An end
+that does not capture counts as above the target. No step interpolates until the two ends
+straddle the target. An end on the wrong side is widened away from the other end by doubling, at
+most 4 times, and a point that still does not straddle is refused and named. A point may take 16
+transients at the first point and 12 later (each plus its nominal run). On measured curves of
+sg13g2_dfrbp_1 a plain secant on the pushout took 15 transients at a first point where this takes
+6.
+
+``ConstraintTable.SetupAgreesWithAnOffsetSweepOfItsOwn`` checks one grid point against an
+independent deck. For sg13g2_dfrbp_1 at a pin transition of 18.6 ps and a clock transition of
+516.36 ps, an offset sweep written by hand around the written setup (46.17 ps) has clock-to-Q
+357.318 ps there against the target of 1.10 times 324.642 ps (357.106 ps), and the falling value
+read as the rising one gives no capture.
+
+Pin capacitance
+~~~~~~~~~~~~~~~
+
+Every input is swung once up and once down (down first where it idles high) at a 96.6 ps transition
+with the other inputs at their idle levels, which are the cell file's side inputs and low for the
+rest. The charge its own source delivers over each swing, divided by the swing, gives
+``rise_capacitance`` and ``fall_capacitance``, and ``capacitance`` is the larger of the two.
+``PinCap.KnownCapacitorsMatchTheHandCalculation`` runs the same measurement on known capacitors
+(``tests/cases/known_capacitor.sp``) and agrees within 0.05 %.
+
 The header
 ----------
 
