@@ -14,8 +14,11 @@ the balance points of every storage loop and the small-signal estimates of tau, 
 five cells at all five corners of ``cornerMOSlv.lib``. The intrinsic PSP model is a C++ library
 described in ``doc/psp.rst``, and its local parameters are fitted to the kit's transistors at every
 corner, as *Device fits* describes. ``doc/study.rst`` sets the small-signal tau of the kit's
-operating point and of those fits against the transient tau. Liberty and MTBF are later stages,
-listed in ``signoff/pending``.
+operating point and of those fits against the transient tau. Clock-to-Q, setup and hold of all
+five cells are written as Liberty at tt, as ``doc/liberty.rst`` describes, and a two-flop
+synchroniser is mapped with it by Yosys and timed by OpenSTA against the same kit cells in
+ngspice. The other corners of the Liberty and MTBF are later stages, listed in
+``signoff/pending``.
 
 Flow
 ----
@@ -72,6 +75,19 @@ and data edge, so ``make -j`` does the job control.
      - signoff's header and netlist, ``decks/balance_kick.sp``, ``decks/linear_kick.sp``, device fits
      - figures on standard output
      - ``circuitsettle kick`` and ``circuitsettle linear-kick`` (signoff benches)
+   * - Timing tables
+     - prepared netlist, ``corners.toml``, the kit's index templates, ``decks/clock_to_q.sp``,
+       ``decks/constraint.sp``, ``decks/pin_cap.sp``, the model file (setup and hold seeds)
+     - ``build/tables/CORNER/CELL.KIND.toml``
+     - ``circuitsettle tables --cell CELL --corner C --kind K``
+   * - Liberty
+     - table files, the kit's Liberty header and LEF, ``cells/CELL.toml``
+     - ``lib/circuitsettle_CORNER.lib``
+     - ``circuitsettle liberty --corner C``
+   * - Mapping and timed paths
+     - a Liberty of ours, ``tests/cases/sync2*.v``, ``tcl/map_sync.ys``, ``tcl/time_sync.tcl``
+     - ``build/paths/CORNER/DESIGN/``
+     - ``make paths LIB=FILE CORNER=C`` (``circuitsettle mapcheck`` and ``pathcheck``)
    * - Study
      - model files, small-signal estimates
      - ``doc/study_results.rst``, ``build/study/study.csv``, ``build/plots/study_errors.png``
@@ -109,8 +125,13 @@ from the kit's netlist to the study.
      - device sweeps and parameter fits, with errors at each transistor's balance bias
    * - ``src/smallsig/``
      - small-signal matrices with kit and fitted stamps, eigenvalue, kick and linear-netlist checks
-   * - ``src/timing/``, ``src/liberty/``, ``src/mtbf/``
-     - not built yet (clock-to-Q and constraints, our Liberty writer, MTBF)
+   * - ``src/timing/``
+     - timing decks of a cell, clock-to-Q and D-to-Q tables with points added between the grid,
+       the setup and hold search, pin capacitance, table files and bilinear interpolation
+   * - ``src/liberty/``
+     - our Liberty writer, the mapping check and the timed-path check
+   * - ``src/mtbf/``
+     - not built yet (MTBF)
    * - ``src/study/``
      - study tables, and the pending-list check, which read every stage above
 

@@ -2,7 +2,6 @@
 """Fitted against kit currents for every device fit of one corner, one PNG per device."""
 
 import argparse
-import csv
 import pathlib
 import sys
 
@@ -11,16 +10,13 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from csv_rows import read_rows  # noqa: E402
 
 COLUMNS = ["curve", "kind", "body", "held", "vg", "vd", "vs", "vb", "id_kit", "id_linearised", "id_charge_sheet"]
 
 
 def read_fit(path):
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames != COLUMNS:
-            sys.exit(f"{path}: expected the columns {','.join(COLUMNS)}, found {reader.fieldnames}")
-        rows = list(reader)
+    rows = read_rows(path, COLUMNS)
     if not rows:
         sys.exit(f"{path}: no points")
     table = {name: np.array([row[name] for row in rows]) for name in ("kind",)}

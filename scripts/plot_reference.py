@@ -2,7 +2,6 @@
 """Histograms of our Liberty against the kit's tables of one corner, one panel per kind of table."""
 
 import argparse
-import csv
 import pathlib
 import sys
 
@@ -11,6 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from csv_rows import read_rows  # noqa: E402
 
 COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 KINDS = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "setup", "hold"]
@@ -25,11 +25,7 @@ def kind_of(row):
 
 
 def read_errors(path):
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames != COLUMNS:
-            sys.exit(f"{path}: expected the columns {','.join(COLUMNS)}, found {reader.fieldnames}")
-        rows = list(reader)
+    rows = read_rows(path, COLUMNS)
     errors = {kind: [] for kind in KINDS}
     for number, row in enumerate(rows, start=2):
         kind = kind_of(row)

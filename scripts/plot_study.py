@@ -2,7 +2,6 @@
 """Histograms of the small-signal tau errors against the transient reference, one panel per method."""
 
 import argparse
-import csv
 import pathlib
 import sys
 
@@ -11,17 +10,14 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from csv_rows import read_rows  # noqa: E402
 
 COLUMNS = ["cell", "corner", "loop", "method", "tau", "reference", "error"]
 METHODS = ["kit", "linearised_strong", "charge_sheet_strong", "linearised_balance", "charge_sheet_balance"]
 
 
 def read_errors(path):
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames != COLUMNS:
-            sys.exit(f"{path}: expected the columns {','.join(COLUMNS)}, found {reader.fieldnames}")
-        rows = list(reader)
+    rows = read_rows(path, COLUMNS)
     errors = {method: [] for method in METHODS}
     for number, row in enumerate(rows, start=2):
         if row["method"] not in errors:

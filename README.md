@@ -7,7 +7,8 @@ the regeneration constant tau and the window Tw for every cell, corner and data 
 played back in ngspice at offsets the fit never saw. The PSP chapter's intrinsic model is solved in
 C++ (`doc/psp.rst`) and fitted to the kit's transistors of every cell at every corner (`doc/device_fits.rst`).
 Three small-signal estimates of tau are set against the transient one (`doc/study.rst`). Liberty
-and MTBF are later stages. How the method works is described in `doc/design.rst`.
+with clock-to-Q, setup and hold is written at tt for all five cells (`doc/liberty.rst`); the other
+corners and MTBF are later stages. How the method works is described in `doc/design.rst`.
 
 ## Set-up
 
@@ -64,13 +65,26 @@ or one kind of one cell:
 
 Setup and hold (kind `constraint`) are searched point by point on the kit's 4 by 4 constraint grid,
 starting from the balance offsets in the committed `models/CORNER/CELL.toml`. They cost far more
-than the other kinds. At tt the five cells took 4,848 transients and 2.0 hours of CPU, from about
-5 minutes for a latch to 39 minutes for sg13g2_sdfbbp_1 on 2 cores. `TABLE_JOBS` sets how many
+than the other kinds. At tt the five cells took 4,853 transients and 1.3 hours of CPU (a run of
+2026-12-21 on this machine), from about 3 minutes for a latch to 24 minutes for sg13g2_sdfbbp_1
+on 2 cores. `TABLE_JOBS` sets how many
 searches of one cell run side by side, and any point that cannot be bracketed is named and fails
 its cell:
 
     make tables CORNERS=tt TABLE_JOBS=2
     build/circuitsettle tables --cell sg13g2_dfrbp_1 --corner tt --kind constraint --jobs 2
+
+Write the Liberty of tt from the tables under `build/tables/tt/`: `lib/circuitsettle_tt.lib` with
+every cell, and `lib/sample/circuitsettle_tt.lib` with the two cells of the CI sample, which signoff
+compares with the one CI writes afresh. Both are generated files and are committed. A cell that
+misses an accuracy gate is left out by naming the others in `CELLS` and stands in `signoff/pending`
+with its error. Then check the library with signoff's Liberty checks (seconds to a minute), and draw
+its errors against the kit's tables from signoff's listing (numpy and matplotlib):
+
+    make liberty-tt
+    signoff run signoff/library.toml --only liberty,logic,arcs,reference
+    /usr/bin/python3 scripts/plot_reference.py --csv build/signoff/library/models/reference.tt.csv \
+        --out build/plots/reference_tt.png --corner tt
 
 Write the result tables of `doc/results.rst` and `doc/device_results.rst` from the committed models
 and the sweeps just run, and draw fitted against kit device curves into `build/plots/` (needs
@@ -115,8 +129,10 @@ serves to run the chain before a real library exists.
 ## Sign-off
 
 `signoff` is the sign-off command that the project needs and does not contain.
-`signoff run signoff/sample.toml` judges the sample that `make sample` has just built. It runs the
-two playback benches of every cell (the balance search alone, and the search followed by offsets
+`signoff run signoff/sample.toml` judges the sample that `make sample` has just built. It reads the
+sample's Liberty in OpenSTA and Yosys, simulates its functions, re-simulates its delays, slews and
+constraints in ngspice, compares it with the kit's tables and with the committed
+`lib/sample/circuitsettle_tt.lib`, and it runs the two playback benches of every cell (the balance search alone, and the search followed by offsets
 the fit never saw) at every corner of the locked limits, the kick benches that hold the kit's
 small-signal tau to a transient kicked from the balance, and the linear-netlist bench of the fitted
 small-signal devices. It compares the device fits that the sample has rebuilt at tt with the
@@ -142,16 +158,18 @@ unit test `IncludeOrder.TreeKeepsTheStageOrder` holds.
 | `src/balance/` | loop holds, balance points and the kit's operating point of every transistor there |
 | `src/device/` | transistor sizes, device IV and CV sweeps, balance windows, Levenberg-Marquardt fits, device files |
 | `src/smallsig/` | small-signal matrices and eigenvalue, kit and fitted stamps, kick and linear-netlist checks, estimate files |
-| `src/liberty/` | Liberty and mapped-netlist readers, the mapping check, the OpenSTA report reader and the timed-path bench |
+| `src/timing/` | timing decks of a cell, clock-to-Q and D-to-Q tables with the points added between the grid, the setup and hold search, pin capacitance, table files, bilinear interpolation |
+| `src/liberty/` | our Liberty writer, the mapping check with its mapped-netlist reader, the OpenSTA report reader and the timed-path bench |
 | `src/study/` | study tables against the transient tau, pending-list check |
 | `tcl/` | Yosys mapping script and OpenSTA timing script of the synchroniser |
-| `scripts/` | plots only: `plot_devices.py` (fitted against kit curves), `plot_study.py` (tau_ss error histograms) |
+| `scripts/` | plots only: `plot_devices.py` (fitted against kit curves), `plot_study.py` (tau_ss error histograms), `plot_reference.py` (Liberty against the kit's tables), and `csv_rows.py`, the CSV reader they share |
 | `decks/` | SPICE deck templates |
 | `cells/`, `corners.toml` | cell and corner descriptions |
+| `lib/` | generated Liberty: `circuitsettle_tt.lib` and the sample's two cells in `lib/sample/` |
 | `models/` | fitted tau and Tw models, one file per corner and cell, and `devices.toml` per corner |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | unit tests, `tests/cases/` (inputs written here), `tests/fixtures/` (files from elsewhere), `tests/faults/` (planted faults) |
-| `doc/` | design, design review, result tables, intrinsic model (`doc/psp.rst`), device fits (`doc/device_fits.rst`), small-signal study (`doc/study.rst`) |
+| `doc/` | design, design review, result tables, intrinsic model (`doc/psp.rst`), device fits (`doc/device_fits.rst`), small-signal study (`doc/study.rst`), Liberty (`doc/liberty.rst`) |
 
 ## Packages
 
