@@ -139,18 +139,21 @@ test:
 	cmake --build $(CMAKE_DIR) -j$(JOBS)
 	cd $(CMAKE_DIR) && ctest --output-on-failure -j$(JOBS)
 
-# The CI sample, characterised from an empty cache. The delay tables run beside the sweeps; setup
-# and hold start from the balance offsets the sweeps have just fitted, so they run beside the
-# balance points once the models are written.
-sample_tables = $(foreach cell,$(SAMPLE_CELLS),$(foreach kind,$(filter-out constraint,$(call table_kinds,$(cell))),\
-  build/tables/tt/$(cell).$(kind).toml))
-sample_constraints = $(foreach cell,$(SAMPLE_CELLS),build/tables/tt/$(cell).constraint.toml)
+# The CI sample, characterised from an empty cache, in one make run so that the cores stay busy.
+# Setup and hold start from the balance offsets of the models the sweeps are fitting, so here each
+# cell's constraint file waits for its model.
+sample_models = $(foreach cell,$(SAMPLE_CELLS),models/tt/$(cell).toml)
+sample_tables = $(foreach cell,$(SAMPLE_CELLS),$(call table_files,tt,$(cell)))
+sample_balance = $(foreach cell,$(KIT_CELLS),$(call balance_files,tt,$(cell)))
+
+ifdef CONSTRAINTS_AFTER_MODELS
+$(foreach cell,$(SAMPLE_CELLS),$(eval build/tables/tt/$(cell).constraint.toml: | models/tt/$(cell).toml))
+endif
 
 sample:
 	rm -rf build/cache build/sweeps build/runs build/devices build/sample build/tables/tt \
 	  $(addprefix build/balance/,$(SAMPLE_CORNERS))
-	$(MAKE) -j$(JOBS) models $(sample_tables) CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)"
-	$(MAKE) -j$(JOBS) balance $(sample_constraints) CELLS="$(KIT_CELLS)" CORNERS=tt TABLE_JOBS=$(JOBS)
+	$(MAKE) -j$(JOBS) $(sample_models) $(sample_tables) $(sample_balance) CONSTRAINTS_AFTER_MODELS=1 TABLE_JOBS=$(JOBS)
 	$(BIN) devices --corner tt --jobs $(JOBS) --out build/sample/devices/tt/devices.toml
 	for cell in $(SAMPLE_CELLS); do $(BIN) smallsig --cell $$cell --corner tt || exit 1; done
 	$(BIN) liberty --corner tt --cells "$(SAMPLE_CELLS)" --out build/sample/lib/circuitsettle_tt.lib

@@ -269,6 +269,126 @@ writer also refuses an arc given twice, a capacitance on a pin that is not an in
 whose arcs do not cover its pins. For example, sg13g2_dlhq_1 needs a ``rising_edge`` arc from
 GATE to Q, a ``combinational`` arc from D to Q and ``setup_falling`` and ``hold_falling`` on D.
 
+Results at tt
+-------------
+
+``lib/circuitsettle_tt.lib`` holds all five cells. ``signoff run signoff/library.toml`` (started
+2026-12-21 at 04:37 on six cores of this machine, commit of the tt library) passed ``liberty``
+(19 of 19 items), ``logic`` (7 of 7 outputs through every input vector), ``arcs`` (117 of 117
+items) and ``reference`` at tt. Of the 61 delay and slew items of ``arcs`` in the run before it
+(same tables), the worst used 0.58 of its bound: CLK to Q rising of sg13g2_dfrbp_1 at 96.6 ps and
+23.4 fF, 278.3 ps in the table against 270.5 ps in signoff's simulation, at a grid point. Our deck
+loads the output that is not timed with 1 fF. With Q_N loaded by the same 23.4 fF as Q, our own
+deck gives 270.47 ps, and no setting of the deck's timing, edges, reset or solver moved that entry
+by more than 0.1 ps, so signoff appears to load both outputs alike. Loading Q_N equally makes Q of
+sg13g2_dfrbp_1 up to 10.6 ps (3.2 %) faster across the grid, because both outputs hang off net5.
+We keep 1 fF, the load of an unused Q_N, and state it here. signoff compares setup, hold and pin
+capacitance only roughly, and every one of those items passed.
+
+The reference check takes the median over every delay and slew entry against the kit's
+``sg13g2_stdcell_typ_1p20V_25C``: 2.12 % over 2,100 entries, against the specification's 25 %.
+The kit's tables come from the same plain netlists as far as the figures show, so the agreement is
+closer than the specification asks. Constraints are not judged there, and sit 4.3 % from the kit's
+at the median. By kind of table, from signoff's listing of that run (``scripts/plot_reference.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Entries
+     - Median of \|ours - kit\|
+     - Largest
+   * - ``cell_rise``
+     - 525
+     - 2.59 %
+     - 9.3 %
+   * - ``cell_fall``
+     - 525
+     - 3.35 %
+     - 10.1 %
+   * - ``rise_transition``
+     - 525
+     - 1.01 %
+     - 10.3 %
+   * - ``fall_transition``
+     - 525
+     - 1.53 %
+     - 11.6 %
+   * - setup
+     - 224
+     - 7.66 ps
+     - 127.5 ps
+   * - hold
+     - 224
+     - 6.71 ps
+     - 239.5 ps
+
+By cell, the delay and slew medians are 2.0 % (sg13g2_dfrbp_1), 3.8 % (sg13g2_dfrbpq_2), 2.8 %
+(sg13g2_sdfbbp_1), 1.7 % (sg13g2_dlhq_1) and 1.5 % (sg13g2_dllrq_1). Our delays are mostly a few
+percent below the kit's. The constraints that differ most are those of SCE on sg13g2_sdfbbp_1, where
+our hold is up to 240 ps later than the kit's (hold rise, both transitions 2.5 ns). We search SCE
+with D and SCD at opposite levels both ways round and keep the larger value, and the kit's value
+agrees with neither pattern alone at those points, so its definition there is not ours.
+
+.. figure:: reference_tt.png
+
+   Our library against the kit's tables at tt, from signoff's listing of the library run above.
+   Delays and slews in percent, setup and hold in picoseconds, both clipped at 50.
+
+Mapping and timed paths
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With the full library, Yosys maps the synchroniser onto sg13g2_dfrbpq_2 (fewer pins), and with the
+sample library onto sg13g2_dfrbp_1. ``make paths`` ran both designs on both libraries at tt
+(2026-12-21, the full library by hand and the sample's in the CI run of ``make check``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Library
+     - Design
+     - Cell
+     - OpenSTA rise / fall (ps)
+     - ngspice rise / fall (ps)
+     - Worst error
+   * - full
+     - ``sync2``
+     - sg13g2_dfrbpq_2
+     - 188.95 / 184.99
+     - 187.90 / 184.15
+     - 0.56 %
+   * - full
+     - ``sync2_fanout4``
+     - sg13g2_dfrbpq_2
+     - 198.68 / 193.89
+     - 195.66 / 191.51
+     - 1.54 %
+   * - sample
+     - ``sync2``
+     - sg13g2_dfrbp_1
+     - 214.55 / 194.51
+     - 214.91 / 194.30
+     - 0.17 %
+   * - sample
+     - ``sync2_fanout4``
+     - sg13g2_dfrbp_1
+     - 231.65 / 209.42
+     - 226.63 / 205.07
+     - 2.22 %
+
+The specification allows 10 % on the whole path. The fanout case reads its delay between the load
+points of the grid, with four D pins on the first flip-flop's Q.
+
+Cost
+~~~~
+
+At tt the five cells took 5,659 transients and 5,547 s of CPU (1.54 hours), of which setup and hold
+were 4,853 transients and 4,617 s, from the table files of the run of 2026-12-21 with the solver
+settings above. sg13g2_sdfbbp_1 alone took 2,398 constraint transients and 2,838 s, because it has
+three constrained pins and SCE is searched twice. The whole ``make -j3 tables CORNERS=tt
+TABLE_JOBS=3`` took 17 min 23 s on eight cores, with the delay tables taken from the cache. The CI
+sample's two cells cost 1,594 transients and 1,257 s of CPU.
+
 Layout of the written library
 -----------------------------
 
