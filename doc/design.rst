@@ -380,8 +380,9 @@ secant took 11 and 8 transients for the rising and falling edge against 12 and 1
 and with the two edges' models swapped (the ``swapped_data_edges`` fault, balance 71.7 ps away)
 27 and 26 against 49 and 49, at 53 and 49 s of CPU against 101 and 104 s. The sweep keeps plain
 halving: for a sweep the search fields render to the plain midpoint line, so the sweep decks are
-unchanged and keep the keys their committed models record, and a secant there would have meant
-sweeping all 25 cells and corners again for about two minutes of CI.
+unchanged and keep the keys their committed models record. A secant there would have meant
+sweeping all 25 cells and corners again, for a saving we estimate from the counts at two to three
+minutes of CI (about 35 of the 130 transients of each of the sample's four sweeps), not measured.
 
 The balance bench ends its deck with the bisection and prints ``balance_error_ps``. The timing
 bench runs the same search and then times every offset 10^(-11 - (k + 0.5)/4) s that lies
