@@ -515,6 +515,13 @@ kick and linear-netlist rows were added (commit a24d5e1, 47 min 2 s on ``taskset
 CI run on the other two cores), gave the same playback figures to the digits above and passed all
 27 rows at all five corners. Its small-signal rows are in ``doc/study.rst``.
 
+A third run on 2026-12-21, with the playback's secant step and the tt Liberty (45 min 37 s on
+``taskset -c 2-7``, beside a CI run and the timing tables on the other cores), again passed all 27
+rows at all five corners and ended in SIGNOFF PASS, with the Liberty checks of ``doc/liberty.rst``.
+worst_ratio and the fewest points per cell came out as in the table above, the balance errors at
+most 3.3e-11 ps. The timing benches ran 4,003 transients (3.6 hours of CPU) and the balance benches
+500 (0.53 hours).
+
 Cost
 ~~~~
 
