@@ -272,10 +272,11 @@ GATE to Q, a ``combinational`` arc from D to Q and ``setup_falling`` and ``hold_
 Results at tt
 -------------
 
-``lib/circuitsettle_tt.lib`` holds all five cells. ``signoff run signoff/library.toml`` (started
-2026-12-21 at 04:37 on six cores of this machine, commit of the tt library) passed ``liberty``
-(19 of 19 items), ``logic`` (7 of 7 outputs through every input vector), ``arcs`` (117 of 117
-items) and ``reference`` at tt. Of the 61 delay and slew items of ``arcs`` in the run before it
+``lib/circuitsettle_tt.lib`` holds all five cells. ``signoff run signoff/library.toml``, run whole
+on 2026-12-21 on six cores of this machine (45 min 37 s, most of it the playback rows of
+``doc/design.rst``), ended in SIGNOFF PASS. At tt it passed ``liberty`` (19 of 19 items),
+``logic`` (7 of 7 outputs through every input vector), ``arcs`` (117 of 117 items) and
+``reference``. Of the 61 delay and slew items of ``arcs`` in the run before it
 (same tables), the worst used 0.58 of its bound: CLK to Q rising of sg13g2_dfrbp_1 at 96.6 ps and
 23.4 fF, 278.3 ps in the table against 270.5 ps in signoff's simulation, at a grid point. Our deck
 loads the output that is not timed with 1 fF. With Q_N loaded by the same 23.4 fF as Q, our own
