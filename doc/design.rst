@@ -725,16 +725,22 @@ Continuous integration
 ----------------------
 
 ``.ci/run`` installs any missing Debian package through ``.ci/install-packages``, which ``make
-check`` and ``make library`` also call, then runs ``make check``: the unit tests,
-``circuitsettle psp-claims``, the CI sample from an empty cache, the pending-list check and
-``signoff run signoff/sample.toml`` whole. The sample sweeps and fits sg13g2_dfrbp_1 and
-sg13g2_dlhq_1 at tt, finds the balance of every loop of the five cells at tt, rebuilds every device
-fit at tt and computes the small-signal estimates of both sample cells. The pending check prints
+check`` and ``make library`` also call, checks that ngspice, signoff, Yosys and OpenSTA are on the
+path, then runs ``make check``: the unit tests, ``circuitsettle psp-claims``, the CI sample from an
+empty cache, the mapping and timed paths on the sample's Liberty, the pending-list check and
+``signoff run signoff/sample.toml`` whole. In one make run, the sample sweeps and fits
+sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, measures their timing tables with full grids (setup and
+hold of each cell wait for its model, because the searches start from its balance offsets) and
+finds the balance of every loop of the five cells at tt. It then rebuilds every device fit at tt,
+computes the small-signal estimates of both sample cells and writes their Liberty to
+``build/sample/lib/circuitsettle_tt.lib``. ``make paths`` maps both synchroniser designs on that
+Liberty and holds each timed path to the specification's 10 %. The pending check prints
 ``signoff/pending`` and fails when a row keys an accuracy gate (the playback, kick and
-linear-netlist rows, arcs, kit reference or timed paths). signoff's ``[[rebuilt]]`` check compares
-the device file that the sample has just written with the committed ``models/tt/devices.toml``, so
-a change to the decks, the model or the fit that moves any fitted figure must come with a new
-committed file.
+linear-netlist rows, arcs, kit reference or timed paths). signoff reads, simulates and compares
+the sample's Liberty, and its ``[[rebuilt]]`` check compares it with the committed
+``lib/sample/circuitsettle_tt.lib`` (the same two cells as in ``lib/circuitsettle_tt.lib``, written
+from the same tables) and the device file with the committed ``models/tt/devices.toml``, so a
+change that moves any figure of either must come with new committed files.
 
 sg13g2_dlhq_1 is the cell whose rise and fall balance offsets differ most at tt, so the sample
 already holds it and no third cell joins. Four faults are planted by signoff in a copy of the
@@ -766,10 +772,57 @@ project, each as a patch in ``tests/faults``.
      - ``kick_sg13g2_dfrbp_1_master``: tau_ss reads 6554 ps while the kick still grows at
        65.96 ps, an error of 0.99 against the row's 0.03.
 
+``.ci/run`` on a clean clone of commit 8a62414, pinned to two cores (``taskset -c 0,1``) with an
+empty HOME, passed on 2026-12-21 in 48 min 18 s, against the specification's 60 minutes, and
+``signoff run signoff/sample.toml`` ended in SIGNOFF PASS with every fault caught on the same
+value as before. The other six cores were busy with the library sign-off for its first nine
+minutes. An earlier run of nearly the same code (commit 16e3f2c with the delay decks' solver
+settings in the constraint decks, and the sample in two make runs) took 44 min 45 s beside the
+library sign-off and the timing tables.
+
+.. list-table:: Parts of the run on commit 8a62414
+   :header-rows: 1
+
+   * - Part
+     - Wall time
+   * - Build with a cold compiler cache, 320 unit tests, ``psp-claims``
+     - about 6 min 15 s
+   * - The sample: four sweeps and two fits, timing tables of both cells (1,594 transients),
+       balance points of the eight loops, device sweeps and fits, estimates, Liberty
+     - about 23 min
+   * - ``make paths`` on the sample's Liberty, both designs
+     - about 30 s
+   * - signoff's Liberty checks (``liberty``, ``logic``, ``arcs``, ``reference``) beside the spec
+       rows (playback, kick and linear-netlist benches)
+     - 10 min 30 s
+   * - signoff faults
+     - 482 s
+
+On this machine the sample is now the largest part. In that run its setup and hold searches cost
+687 s of CPU and its four sweeps 1,555 s (the flip-flop's two sweeps 537 and 530 s, while the
+library sign-off still ran beside them), and the one make run keeps both cores busy. The CI
+machine ran the previous landing (commit e6c3c3d) in 1,492 s, where nearly the same code (commit
+9907bda) took 42 min 33 s here, so the machine CI runs on is the faster of the two.
+
+The issue asked for five savings with this stage, and each is built or measured as follows. The
+playback split, the latch fault and the compiler cache came earlier (below). Setup and hold are
+seeded from delta0 and the neighbouring point, and their decks take the delay decks' solver
+settings, which cut the sample's constraint CPU from 1,330 s to about 910 s (sg13g2_dfrbp_1 836 to
+561 s, sg13g2_dlhq_1 494 to 333 s, one run each on 2026-12-21). The balance search steps by secant
+on the settling time in the playback, as *Playback* describes, where it halved the search of the
+swapped-edge fault. It does not step so in the sweep, where the decks would change and every
+committed model would have to be swept again. The timed points of the two sides were not split
+into two decks: on two cores the sample already runs four sweeps side by side, and each playback
+bench runs its two edges side by side, so a split would not shorten the chain.
+
+Earlier runs
+~~~~~~~~~~~~
+
 ``.ci/run`` on a clean clone of commit a24d5e1, pinned to two cores (``taskset -c 0,1``) with an
 empty HOME, passed on 2026-12-20 in 34 min 2 s, against the specification's 60 minutes, while
 ``signoff run signoff/library.toml`` ran on the other six cores. ``signoff run
-signoff/sample.toml`` ended in SIGNOFF PASS with every fault caught on a value.
+signoff/sample.toml`` ended in SIGNOFF PASS with every fault caught on a value. That was before
+the Liberty.
 
 .. list-table:: Parts of that run
    :header-rows: 1
@@ -789,16 +842,14 @@ signoff/sample.toml`` ended in SIGNOFF PASS with every fault caught on a value.
    * - signoff faults
      - 465 s
 
-Two earlier runs of the same day show what the latest changes saved. The same check on commit
-495fb6e took 48 min 26 s, with 981 s of faults and about 5 min of device fits, because four
+Two earlier runs of the same day show what the changes of that time saved. The same check on
+commit 495fb6e took 48 min 26 s, with 981 s of faults and about 5 min of device fits, because four
 balance fits ran to their step limit and every fault copy rebuilt the binary from nothing. The
 fits now hold a square-root parameter at zero (*Device fits*), and the compiler cache pins the
 locale variables that ccache hashes: signoff sets LC_CTYPE for its fault copies where CI's own
 build has none, so before that pin no fault copy ever hit the cache. A fault copy's rebuild with
 one patched file then took 5.9 s on two cores (``make build/circuitsettle`` in a copy of a CI
-clone run under signoff's environment, timed once). The issue tracker reports 2219 s for the CI run
-of the previous landing (commit 3961f33) on the CI machine, against 40 to 52 minutes for nearly the
-same code on this machine's two cores, so this machine is the slower of the two.
+clone run under signoff's environment, timed once).
 
 Savings in the faults
 ~~~~~~~~~~~~~~~~~~~~~
