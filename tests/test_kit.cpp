@@ -88,8 +88,11 @@ TEST(Kit, EveryCellHasItsLibertyGroup) {
   for (const auto& entry : fs::directory_iterator(kRoot / "cells")) {
     auto description = kit::read_cell_description(entry.path());
     EXPECT_TRUE(description.liberty.present) << entry.path();
-    for (const auto& [port, role] : description.roles)
-      if (role == "output" || role == "output_inverted") EXPECT_TRUE(description.liberty.functions.count(port)) << port;
+    for (const auto& [port, role] : description.roles) {
+      if (role == "output" || role == "output_inverted") {
+        EXPECT_TRUE(description.liberty.functions.count(port)) << port;
+      }
+    }
   }
   auto scan = kit::read_cell_description(kRoot / "cells/sg13g2_sdfbbp_1.toml");
   EXPECT_EQ(scan.liberty.clear, "!RESET_B");

@@ -17,6 +17,8 @@ namespace {
 
 const fs::path kRoot = SOURCE_ROOT;
 const std::string kTypical = "sg13g2_stdcell_typ_1p20V_25C";
+const std::string kSlow = "sg13g2_stdcell_slow_1p08V_125C";
+const std::string kFast = "sg13g2_stdcell_fast_1p32V_m40C";
 
 std::string kit_text(const std::string& library) {
   return spice::read_text(kit::open_kit("ihp-sg13g2").liberty(library));
@@ -33,12 +35,8 @@ void expect_refused(const std::string& text, const std::string& words) {
   }
 }
 
-}  // namespace
-
-// Expected values as the kit file writes them
-TEST(KitHeader, TypicalHeaderMatchesTheFile) {
-  auto header = kit::read_kit_header(kit::open_kit("ihp-sg13g2").liberty(kTypical));
-  EXPECT_EQ(header.library, kTypical);
+// Units, thresholds and derate, which the three kit files write alike
+void expect_kit_units(const kit::LibertyHeader& header) {
   EXPECT_EQ(header.delay_model, "table_lookup");
   EXPECT_EQ(header.time_unit, "1ns");
   EXPECT_EQ(header.voltage_unit, "1V");
@@ -58,6 +56,15 @@ TEST(KitHeader, TypicalHeaderMatchesTheFile) {
   EXPECT_EQ(header.slew_upper_threshold_pct_rise, 80);
   EXPECT_EQ(header.slew_upper_threshold_pct_fall, 80);
   EXPECT_EQ(header.slew_derate_from_library, 1);
+}
+
+}  // namespace
+
+// Expected values as the kit files write them
+TEST(KitHeader, TypicalHeaderMatchesTheFile) {
+  auto header = kit::read_kit_header(kit::open_kit("ihp-sg13g2").liberty(kTypical));
+  expect_kit_units(header);
+  EXPECT_EQ(header.library, kTypical);
   EXPECT_EQ(header.nom_process, 1);
   EXPECT_EQ(header.nom_temperature, 25);
   EXPECT_EQ(header.nom_voltage, 1.2);
@@ -66,6 +73,34 @@ TEST(KitHeader, TypicalHeaderMatchesTheFile) {
   EXPECT_EQ(header.temperature, 25);
   EXPECT_EQ(header.voltage, 1.2);
   EXPECT_EQ(header.default_operating_conditions, kTypical);
+}
+
+TEST(KitHeader, SlowHeaderMatchesTheFile) {
+  auto header = kit::read_kit_header(kit::open_kit("ihp-sg13g2").liberty(kSlow));
+  expect_kit_units(header);
+  EXPECT_EQ(header.library, kSlow);
+  EXPECT_EQ(header.nom_process, 1);
+  EXPECT_EQ(header.nom_temperature, 125);
+  EXPECT_EQ(header.nom_voltage, 1.08);
+  EXPECT_EQ(header.operating_conditions, kSlow);
+  EXPECT_EQ(header.process, 1);
+  EXPECT_EQ(header.temperature, 125);
+  EXPECT_EQ(header.voltage, 1.08);
+  EXPECT_EQ(header.default_operating_conditions, kSlow);
+}
+
+TEST(KitHeader, FastHeaderMatchesTheFile) {
+  auto header = kit::read_kit_header(kit::open_kit("ihp-sg13g2").liberty(kFast));
+  expect_kit_units(header);
+  EXPECT_EQ(header.library, kFast);
+  EXPECT_EQ(header.nom_process, 1);
+  EXPECT_EQ(header.nom_temperature, -40);
+  EXPECT_EQ(header.nom_voltage, 1.32);
+  EXPECT_EQ(header.operating_conditions, kFast);
+  EXPECT_EQ(header.process, 1);
+  EXPECT_EQ(header.temperature, -40);
+  EXPECT_EQ(header.voltage, 1.32);
+  EXPECT_EQ(header.default_operating_conditions, kFast);
 }
 
 TEST(KitHeader, GarbledHeaderIsRefused) {
@@ -106,13 +141,32 @@ TEST(KitHeader, CornersTakeTheirHeader) {
   EXPECT_EQ(slow.nom_temperature, 125);
   EXPECT_EQ(slow.operating_conditions, "sg13g2_stdcell_slow_1p08V_125C");
 
-  // sf has no kit library, so it carries the typical header under conditions of its own
-  auto sf = kit::corner_header(kit, kit::find_corner(corners, "sf"));
-  EXPECT_EQ(sf.library, kTypical);
-  EXPECT_EQ(sf.operating_conditions, "sf_1p20V_25C");
-  EXPECT_EQ(sf.default_operating_conditions, "sf_1p20V_25C");
-  EXPECT_EQ(sf.slew_lower_threshold_pct_rise, typical.slew_lower_threshold_pct_rise);
-  EXPECT_EQ(sf.time_unit, typical.time_unit);
+  auto fast = kit::corner_header(kit, kit::find_corner(corners, "ff"));
+  expect_kit_units(fast);
+  EXPECT_EQ(fast.library, kFast);
+  EXPECT_EQ(fast.nom_voltage, 1.32);
+  EXPECT_EQ(fast.voltage, 1.32);
+  EXPECT_EQ(fast.nom_temperature, -40);
+  EXPECT_EQ(fast.temperature, -40);
+  EXPECT_EQ(fast.operating_conditions, kFast);
+  EXPECT_EQ(fast.default_operating_conditions, kFast);
+
+  // sf and fs have no kit library, so they carry the typical header under conditions of their own
+  for (const std::string name : {"sf", "fs"}) {
+    auto cross = kit::corner_header(kit, kit::find_corner(corners, name));
+    expect_kit_units(cross);
+    EXPECT_EQ(cross.library, kTypical);
+    EXPECT_EQ(cross.nom_process, typical.nom_process);
+    EXPECT_EQ(cross.process, typical.process);
+    EXPECT_EQ(cross.nom_voltage, 1.2);
+    EXPECT_EQ(cross.voltage, 1.2);
+    EXPECT_EQ(cross.nom_temperature, 25);
+    EXPECT_EQ(cross.temperature, 25);
+    EXPECT_EQ(cross.operating_conditions, name + "_1p20V_25C");
+    EXPECT_EQ(cross.default_operating_conditions, name + "_1p20V_25C");
+    EXPECT_EQ(cross.slew_lower_threshold_pct_rise, typical.slew_lower_threshold_pct_rise);
+    EXPECT_EQ(cross.time_unit, typical.time_unit);
+  }
 
   kit::Corner cold = kit::find_corner(corners, "sf");
   cold.name = "cold";
@@ -125,6 +179,24 @@ TEST(KitHeader, CornersTakeTheirHeader) {
   kit::Corner wrong = kit::find_corner(corners, "tt");
   wrong.vdd = 1.32;
   EXPECT_THROW(kit::corner_header(kit, wrong), kit::KitError);
+}
+
+TEST(KitHeader, OnlyCrossCornersGoWithoutAKitLibrary) {
+  auto kit = kit::open_kit("ihp-sg13g2");
+  auto corners = kit::read_corners(kRoot / "corners.toml");
+  for (const std::string name : {"ss", "tt"}) {
+    kit::Corner corner = kit::find_corner(corners, name);
+    corner.reference_liberty.clear();
+    try {
+      kit::corner_header(kit, corner);
+      FAIL() << "corner " << name << " was accepted without its kit library";
+    } catch (const kit::KitError& error) {
+      std::string message = error.what();
+      EXPECT_NE(message.find("corner " + name), std::string::npos) << message;
+      EXPECT_NE(message.find("the kit ships a library for it"), std::string::npos) << message;
+      EXPECT_NE(message.find("only the cross corners sf and fs"), std::string::npos) << message;
+    }
+  }
 }
 
 TEST(KitHeader, WrongKitOrLibraryFails) {

@@ -110,9 +110,13 @@ TEST(ConstraintSearch, LaterPointInsideItsSeededBracket) {
 
 TEST(ConstraintSearch, WidensTowardTheBalanceWhenBothEndsWork) {
   // neighbour 180 ps out on the relaxed side: both ends capture within the pushout
-  for (auto curve : {tt_setup(), ss_setup(), tt_hold()}) {
+  for (auto curve : {tt_setup(), ff_setup(), ss_setup(), tt_hold()}) {
     double neighbour = curve.answer() + curve.relaxed_side * 180e-12;
     auto spec = spec_for(curve, neighbour - 100e-12, neighbour + 100e-12, 12);
+    for (double end : {spec.first, spec.second}) {
+      auto there = curve(end);
+      ASSERT_TRUE(there.valued && there.value <= curve.target()) << "end " << end << " does not work";
+    }
     auto result = run_search(spec, curve);
     expect_converged(result, curve);
     EXPECT_EQ(result.widenings, 1);
@@ -124,10 +128,14 @@ TEST(ConstraintSearch, WidensTowardTheBalanceWhenBothEndsWork) {
 
 TEST(ConstraintSearch, WidensTowardTheRelaxedSideWhenBothEndsFail) {
   // a bracket wholly past the balance, where the cell never captures
-  for (auto curve : {tt_setup(), ff_setup(), tt_hold()}) {
+  for (auto curve : {tt_setup(), ff_setup(), ss_setup(), tt_hold()}) {
     double near = curve.balance - curve.relaxed_side * 20e-12;
     double far = curve.balance - curve.relaxed_side * 70e-12;
     auto spec = spec_for(curve, near, far, 12);
+    for (double end : {near, far}) {
+      auto there = curve(end);
+      ASSERT_FALSE(there.valued && there.value <= curve.target()) << "end " << end << " works";
+    }
     auto result = run_search(spec, curve);
     expect_converged(result, curve);
     EXPECT_GE(result.widenings, 1);

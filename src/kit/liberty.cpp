@@ -342,6 +342,11 @@ LibertyHeader corner_header(const Kit& kit, const Corner& corner) {
       throw KitError(where + ": " + corner.header_liberty + " is not at the corner's voltage and temperature");
     return header;
   }
+
+  // The kit ships a library for every corner but the cross ones, which take the typical header
+  if (corner.section != "mos_sf" && corner.section != "mos_fs")
+    throw KitError(where + " (" + corner.section + ") names no reference_liberty, but the kit ships a library for it " +
+                   "and only the cross corners sf and fs take the typical header");
   header.nom_voltage = header.voltage = corner.vdd;
   header.nom_temperature = header.temperature = corner.temperature;
   header.operating_conditions = corner.name + "_" + condition_suffix(corner.vdd, corner.temperature);

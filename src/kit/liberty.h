@@ -54,8 +54,9 @@ LibertyHeader parse_liberty_header(const std::string& text, const std::string& s
 LibertyHeader read_kit_header(const fs::path& liberty);
 
 // The header our Liberty of a corner carries. A corner with a kit library of its own takes that
-// header and must agree with it on voltage and temperature. A corner without one (sf, fs) takes
-// the header that corners.toml names, with its own voltage, temperature and operating conditions.
+// header and must agree with it on voltage and temperature. A cross corner (mos_sf, mos_fs) has
+// none and takes the header that corners.toml names, with its own voltage, temperature and
+// operating conditions. Any other corner without a kit library is refused.
 LibertyHeader corner_header(const Kit& kit, const Corner& corner);
 
 // Thresholds as fractions of VDD, read from a kit Liberty header

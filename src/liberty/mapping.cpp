@@ -22,14 +22,6 @@ std::string trimmed(const std::string& text) {
   return text.substr(first, last - first + 1);
 }
 
-std::string unquoted(const std::string& text) {
-  std::string value = trimmed(text);
-  if (value.size() >= 2 && value.front() == '"' && value.back() == '"' &&
-      value.find('"', 1) == value.size() - 1)
-    return value.substr(1, value.size() - 2);
-  return value;
-}
-
 std::string pin_of_expression(std::string expression, bool& inverted) {
   expression.erase(std::remove_if(expression.begin(), expression.end(), [](char c) { return std::isspace(static_cast<unsigned char>(c)); }),
                    expression.end());
