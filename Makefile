@@ -16,7 +16,7 @@ CONFIGURE = if ! grep -qsx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR
 	  ! test -f $(CMAKE_DIR)/Makefile; then \
 	  rm -rf $(CMAKE_DIR) && cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release $(CMAKE_FLAGS); fi
 
-.PHONY: all models balance library devices smallsig tables liberty-tt study plots packages test check sample signoff pending-check fixtures results paths clean force
+.PHONY: all models balance library devices smallsig tables liberty study plots packages test check sample signoff pending-check fixtures results paths clean force
 
 all: models
 
@@ -62,8 +62,14 @@ $(foreach corner,$(ALL_CORNERS),$(foreach cell,$(sort $(ALL_CELLS) $(KIT_CELLS))
 
 balance: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(call balance_files,$(corner),$(cell))))
 
+# Every stage at every corner, then each corner's Liberty, mapped and timed on its own paths. Setup
+# and hold start from the balance offsets of the models the sweeps are fitting.
 library: packages
-	$(MAKE) -k -j$(JOBS) models balance devices smallsig CELLS="$(CELLS)" CORNERS="$(CORNERS)"
+	$(MAKE) -k -j$(JOBS) models balance devices smallsig tables CELLS="$(CELLS)" CORNERS="$(CORNERS)" \
+	  CONSTRAINTS_AFTER_MODELS=1
+	$(MAKE) liberty CELLS="$(CELLS)" CORNERS="$(CORNERS)"
+	for corner in $(CORNERS); do \
+	  $(MAKE) paths LIB=lib/circuitsettle_$$corner.lib CORNER=$$corner || exit 1; done
 
 # Kit IV and CV sweeps of every transistor size of the cells, written to build/devices/CORNER/, and
 # the strong and balance fits of each with their errors at every transistor's balance bias
@@ -147,7 +153,8 @@ sample_tables = $(foreach cell,$(SAMPLE_CELLS),$(call table_files,tt,$(cell)))
 sample_balance = $(foreach cell,$(KIT_CELLS),$(call balance_files,tt,$(cell)))
 
 ifdef CONSTRAINTS_AFTER_MODELS
-$(foreach cell,$(SAMPLE_CELLS),$(eval build/tables/tt/$(cell).constraint.toml: | models/tt/$(cell).toml))
+$(foreach corner,$(ALL_CORNERS),$(foreach cell,$(ALL_CELLS),\
+  $(eval build/tables/$(corner)/$(cell).constraint.toml: | models/$(corner)/$(cell).toml)))
 endif
 
 sample:
@@ -158,11 +165,14 @@ sample:
 	for cell in $(SAMPLE_CELLS); do $(BIN) smallsig --cell $$cell --corner tt || exit 1; done
 	$(BIN) liberty --corner tt --cells "$(SAMPLE_CELLS)" --out build/sample/lib/circuitsettle_tt.lib
 
-# Both Liberty files of tt from the tables under build/tables/tt: the library of every cell and the
-# committed copy of the sample's two cells that signoff's rebuilt check compares with CI's
-liberty-tt: $(BIN) $(foreach cell,$(CELLS),$(call table_files,tt,$(cell)))
-	$(BIN) liberty --corner tt --cells "$(CELLS)"
-	$(BIN) liberty --corner tt --cells "$(SAMPLE_CELLS)" --out lib/sample/circuitsettle_tt.lib
+# The Liberty of every corner from the tables under build/tables/CORNER, and at tt the committed
+# copy of the sample's two cells that signoff's rebuilt check compares with CI's
+lib/sample/circuitsettle_tt.lib: $(BIN) corners.toml $(foreach cell,$(SAMPLE_CELLS),cells/$(cell).toml) \
+  $(foreach cell,$(SAMPLE_CELLS),$(call table_files,tt,$(cell)))
+	$(BIN) liberty --corner tt --cells "$(SAMPLE_CELLS)" --out $@
+
+liberty: $(foreach corner,$(CORNERS),lib/circuitsettle_$(corner).lib) \
+  $(if $(filter tt,$(CORNERS)),lib/sample/circuitsettle_tt.lib)
 
 signoff: $(BIN)
 	signoff run signoff/sample.toml -v

@@ -15,10 +15,10 @@ five cells at all five corners of ``cornerMOSlv.lib``. The intrinsic PSP model i
 described in ``doc/psp.rst``, and its local parameters are fitted to the kit's transistors at every
 corner, as *Device fits* describes. ``doc/study.rst`` sets the small-signal tau of the kit's
 operating point and of those fits against the transient tau. Clock-to-Q, setup and hold of all
-five cells are written as Liberty at tt, as ``doc/liberty.rst`` describes, and a two-flop
-synchroniser is mapped with it by Yosys and timed by OpenSTA against the same kit cells in
-ngspice. The other corners of the Liberty and MTBF are later stages, listed in
-``signoff/pending``.
+five cells are written as Liberty at every corner, as ``doc/liberty.rst`` describes, and a
+two-flop synchroniser is mapped with each library by Yosys and timed by OpenSTA against the same
+kit cells in ngspice. MTBF is a later stage, listed in ``signoff/pending`` with the other open
+items.
 
 Flow
 ----
@@ -194,7 +194,9 @@ cells that have it.
 
 ``corners.toml`` names the five process sections of ``cornerMOSlv.lib`` with their supply and
 temperature, and the kit Liberty whose header gives the thresholds. sf and fs take the header of
-the typical Liberty, because the kit ships no library at those corners.
+the typical Liberty with their own voltage and temperature, because the kit ships no library at
+those corners. Any other corner must name the kit library of its own conditions, and one that
+does not is refused.
 
 Decks and the runner
 --------------------

@@ -50,8 +50,11 @@ and two timed clock edges then capture a rising and a falling output, so one tra
 four tables (``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``) at that point.
 A flip-flop is timed from its active clock edge to Q and to Q_N. A latch is timed from its opening
 edge with the data settled while it was closed (GATE rising on sg13g2_dlhq_1, GATE_N falling on
-sg13g2_dllrq_1), and a second table gives D to Q with the latch held open. The output that is not
-timed carries 1 fF, the smallest index load. Loading Q_N with 0.3 pF instead made Q of
+sg13g2_dllrq_1), and a second table gives D to Q with the latch held open. Each timed edge is
+watched for 0.6 ns plus 24 ns per pF of load after its ramp ends, and the output must have settled
+within 2 % of VDD of its rail by then. At ss, Q_N of sg13g2_dfrbp_1 at 300 fF switches with a
+1.87 ns transition and was still 30 mV short of its rail after the 12 ns per pF first used, so
+the window was doubled. The output that is not timed carries 1 fF, the smallest index load. Loading Q_N with 0.3 pF instead made Q of
 sg13g2_dfrbp_1 about 9 ps faster at the smallest slew and load (178.9 against 170.0 ps).
 
 signoff judges a timing group without ``when`` at its slowest side state. On sg13g2_sdfbbp_1 the
@@ -80,7 +83,10 @@ Setup and hold
 
 Setup and hold are searched at each point of the kit's ``CONSTRAINT_4x4`` index (constrained pin
 transition by clock transition) with a 10 % pushout. One transient runs per deck and ends 1.5 ns
-after the clock edge, and the offset reaches the deck with 17 digits.
+after the clock edge, and the offset reaches the deck with 17 digits. A flip-flop first loads its
+old state with a 0.5 ns clock pulse, and a latch is held open for as long, because at ss Q of
+sg13g2_dllrq_1 needed about 500 ps to follow D after the opening edge. The timed edges start at
+least 0.3 ns after that, and Q must sit at its old level just before the first of them.
 
 .. list-table::
    :header-rows: 1

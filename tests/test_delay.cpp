@@ -119,8 +119,8 @@ TEST(DelayDeck, TimesLeaveRoomForTheRampsAndTheLoad) {
     EXPECT_LT(times.t_two + times.window, times.t_stop + 1e-12);
     EXPECT_EQ(std::round(times.t_stop / 1e-12) * 1e-12, times.t_stop);
   }
-  // 12 ns per pF of load, and the ramp's second half, go into the window
-  EXPECT_NEAR(heavy.window - light.window, 12e3 * (3e-13 - 1e-15) + 0.5 / 0.6 * (2.5074e-9 - 1.86e-11), 1e-15);
+  // 24 ns per pF of load, and the ramp's second half, go into the window
+  EXPECT_NEAR(heavy.window - light.window, 24e3 * (3e-13 - 1e-15) + 0.5 / 0.6 * (2.5074e-9 - 1.86e-11), 1e-15);
   EXPECT_THROW(timing::render_delay_deck(plan, spice::read_text(kRoot / "decks/clock_to_q.sp")), timing::BenchError);
 }
 

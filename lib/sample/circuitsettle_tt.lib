@@ -127,46 +127,46 @@ library (circuitsettle_tt) {
         cell_rise (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.178924, 0.197581, 0.213639, 0.245065, 0.288288, 0.359581, 0.478695, 0.676764, 1.00691", \
-            "0.212147, 0.230836, 0.246881, 0.278305, 0.321545, 0.392815, 0.511906, 0.710046, 1.04017", \
-            "0.238902, 0.257584, 0.27365, 0.305052, 0.348276, 0.419566, 0.538689, 0.736829, 1.06697", \
-            "0.278892, 0.297586, 0.313635, 0.345005, 0.38828, 0.459604, 0.578689, 0.776843, 1.10694", \
-            "0.336066, 0.354767, 0.370819, 0.402208, 0.445511, 0.516747, 0.635767, 0.834031, 1.16422", \
-            "0.416309, 0.435049, 0.451082, 0.482461, 0.525751, 0.596986, 0.71616, 0.914349, 1.24455", \
-            "0.526902, 0.545905, 0.56193, 0.593249, 0.636565, 0.707846, 0.826973, 1.02515, 1.35542");
+          values ("0.178924, 0.197581, 0.213639, 0.245065, 0.288288, 0.359507, 0.478623, 0.676757, 1.00681", \
+            "0.212147, 0.230836, 0.246881, 0.278305, 0.321545, 0.392809, 0.511843, 0.710001, 1.04012", \
+            "0.238902, 0.257584, 0.27365, 0.305052, 0.348276, 0.419517, 0.538611, 0.736751, 1.06693", \
+            "0.278892, 0.297586, 0.313635, 0.345005, 0.38828, 0.459589, 0.578674, 0.776832, 1.10692", \
+            "0.336066, 0.354767, 0.370819, 0.402208, 0.445511, 0.516653, 0.635715, 0.834048, 1.1642", \
+            "0.416309, 0.435049, 0.451082, 0.482461, 0.525751, 0.597017, 0.716197, 0.914385, 1.24457", \
+            "0.526902, 0.545905, 0.56193, 0.593249, 0.636565, 0.707867, 0.826943, 1.02521, 1.35537");
         }
         rise_transition (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0194521, 0.0376128, 0.0585729, 0.102776, 0.164781, 0.268091, 0.440934, 0.727911, 1.20724", \
-            "0.0194199, 0.0376387, 0.0586109, 0.102746, 0.164807, 0.267685, 0.440169, 0.728108, 1.20721", \
-            "0.0194545, 0.0376467, 0.0586818, 0.102753, 0.164747, 0.268085, 0.440466, 0.727614, 1.20735", \
-            "0.0194535, 0.0376586, 0.0586815, 0.102552, 0.164604, 0.268061, 0.440926, 0.727906, 1.20707", \
-            "0.019507, 0.0376702, 0.058679, 0.102673, 0.164575, 0.267863, 0.44094, 0.728105, 1.2074", \
-            "0.019706, 0.0376768, 0.0586801, 0.102695, 0.16494, 0.268101, 0.440731, 0.727979, 1.20737", \
-            "0.0207848, 0.0382518, 0.0589931, 0.102697, 0.165011, 0.268065, 0.440925, 0.728154, 1.2074");
+          values ("0.0194521, 0.0376128, 0.0585729, 0.102776, 0.164781, 0.267933, 0.440111, 0.728105, 1.20727", \
+            "0.0194199, 0.0376387, 0.0586109, 0.102746, 0.164807, 0.267652, 0.44001, 0.728115, 1.20727", \
+            "0.0194545, 0.0376467, 0.0586818, 0.102753, 0.164747, 0.267968, 0.439961, 0.72816, 1.20729", \
+            "0.0194535, 0.0376586, 0.0586815, 0.102552, 0.164604, 0.268117, 0.440885, 0.727886, 1.20708", \
+            "0.019507, 0.0376702, 0.058679, 0.102673, 0.164575, 0.267798, 0.440859, 0.728083, 1.20716", \
+            "0.019706, 0.0376768, 0.0586801, 0.102695, 0.16494, 0.268095, 0.440865, 0.727872, 1.2074", \
+            "0.0207848, 0.0382518, 0.0589931, 0.102697, 0.165011, 0.268067, 0.440962, 0.728157, 1.20719");
         }
         cell_fall (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.158932, 0.175283, 0.188726, 0.214088, 0.248584, 0.305311, 0.400045, 0.55779, 0.820639", \
-            "0.192411, 0.208745, 0.222188, 0.247549, 0.282058, 0.338785, 0.433603, 0.591289, 0.854135", \
-            "0.218863, 0.235213, 0.248653, 0.274019, 0.308512, 0.365286, 0.460073, 0.617843, 0.880623", \
-            "0.257289, 0.273634, 0.287079, 0.312426, 0.346957, 0.403717, 0.498433, 0.656187, 0.919016", \
-            "0.310139, 0.326488, 0.339931, 0.365285, 0.399797, 0.45649, 0.551217, 0.709134, 0.971872", \
-            "0.379583, 0.395938, 0.409382, 0.434727, 0.469239, 0.525948, 0.620724, 0.778493, 1.04139", \
-            "0.469164, 0.485494, 0.498923, 0.524267, 0.558792, 0.615463, 0.710342, 0.868152, 1.13098");
+          values ("0.158937, 0.175277, 0.188725, 0.21409, 0.248581, 0.305346, 0.400066, 0.557908, 0.820771", \
+            "0.192402, 0.208744, 0.2222, 0.247547, 0.282074, 0.338806, 0.433603, 0.591381, 0.854247", \
+            "0.218864, 0.235209, 0.248662, 0.273993, 0.308512, 0.365276, 0.460041, 0.617859, 0.880717", \
+            "0.257284, 0.273629, 0.287079, 0.312435, 0.346954, 0.403683, 0.498375, 0.656195, 0.919109", \
+            "0.310132, 0.32649, 0.339924, 0.365294, 0.399796, 0.456484, 0.551211, 0.709125, 0.971984", \
+            "0.379588, 0.39594, 0.409381, 0.434724, 0.469241, 0.525956, 0.620786, 0.778603, 1.0414", \
+            "0.469155, 0.485492, 0.498926, 0.524285, 0.558774, 0.615463, 0.710353, 0.868154, 1.13098");
         }
         fall_transition (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.015345, 0.0302159, 0.0458327, 0.0781169, 0.123859, 0.200201, 0.328281, 0.54217, 0.898471", \
-            "0.0152997, 0.0302168, 0.0458374, 0.0781102, 0.123864, 0.20021, 0.328431, 0.542135, 0.898408", \
-            "0.015268, 0.0302145, 0.0458291, 0.0781127, 0.123856, 0.200251, 0.328432, 0.541998, 0.898528", \
-            "0.0152575, 0.0301836, 0.0458341, 0.0781241, 0.123879, 0.200252, 0.328313, 0.542202, 0.898218", \
-            "0.0153771, 0.0302091, 0.0458237, 0.0781186, 0.123859, 0.200228, 0.328298, 0.542268, 0.898338", \
-            "0.015301, 0.0302047, 0.0458324, 0.0781231, 0.123864, 0.200179, 0.328415, 0.541994, 0.898522", \
-            "0.0152791, 0.0301809, 0.0457997, 0.0781019, 0.123888, 0.200189, 0.328423, 0.542206, 0.898528");
+          values ("0.0153077, 0.0302184, 0.0458314, 0.0781193, 0.123862, 0.200243, 0.328399, 0.542004, 0.898403", \
+            "0.0153089, 0.0302135, 0.0458345, 0.0781047, 0.123897, 0.200234, 0.328431, 0.54201, 0.898415", \
+            "0.0153116, 0.0302104, 0.0458374, 0.0781218, 0.123856, 0.200245, 0.328428, 0.542037, 0.898503", \
+            "0.015301, 0.030191, 0.0458419, 0.0781243, 0.123888, 0.200218, 0.32826, 0.542206, 0.898241", \
+            "0.0153095, 0.0302151, 0.0458303, 0.0781241, 0.123872, 0.200228, 0.32831, 0.542275, 0.898488", \
+            "0.0153401, 0.0302148, 0.0458329, 0.0781131, 0.123858, 0.200204, 0.328428, 0.542041, 0.898502", \
+            "0.0152612, 0.0301802, 0.0458118, 0.0781048, 0.123853, 0.20016, 0.328425, 0.542217, 0.898528");
         }
       }
     }
@@ -180,46 +180,46 @@ library (circuitsettle_tt) {
         cell_rise (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.122685, 0.149328, 0.169594, 0.204591, 0.249029, 0.320607, 0.440015, 0.63812, 0.968575", \
-            "0.156158, 0.182807, 0.203053, 0.238053, 0.28248, 0.35408, 0.473465, 0.671628, 1.00199", \
-            "0.182614, 0.20926, 0.229515, 0.264505, 0.308887, 0.380509, 0.499906, 0.698183, 1.02837", \
-            "0.221018, 0.247682, 0.267936, 0.302904, 0.347281, 0.418946, 0.538178, 0.736591, 1.06685", \
-            "0.273872, 0.300531, 0.320788, 0.355782, 0.400171, 0.471752, 0.590878, 0.78946, 1.11965", \
-            "0.343396, 0.369947, 0.390188, 0.425168, 0.469595, 0.541177, 0.660588, 0.85869, 1.18918", \
-            "0.433078, 0.459452, 0.479571, 0.514444, 0.55884, 0.630486, 0.749815, 0.948076, 1.27842");
+          values ("0.122698, 0.149323, 0.16959, 0.204584, 0.248995, 0.320596, 0.439864, 0.638122, 0.968468", \
+            "0.156169, 0.182798, 0.203052, 0.238046, 0.282479, 0.354068, 0.473454, 0.671743, 1.00197", \
+            "0.182629, 0.209259, 0.229515, 0.2645, 0.308913, 0.380523, 0.499743, 0.698183, 1.02847", \
+            "0.22104, 0.247691, 0.267941, 0.302898, 0.347286, 0.418945, 0.538189, 0.736582, 1.06685", \
+            "0.273868, 0.300533, 0.320788, 0.355778, 0.40017, 0.471772, 0.590881, 0.78944, 1.11975", \
+            "0.343396, 0.369941, 0.39019, 0.425167, 0.469587, 0.541201, 0.660414, 0.858709, 1.1892", \
+            "0.433062, 0.459453, 0.47958, 0.514445, 0.55884, 0.63043, 0.749769, 0.948002, 1.27843");
         }
         rise_transition (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0249208, 0.0486703, 0.0698465, 0.110521, 0.169432, 0.270273, 0.442283, 0.72961, 1.2089", \
-            "0.0248921, 0.0486645, 0.0698484, 0.110704, 0.169466, 0.270408, 0.442405, 0.72953, 1.20885", \
-            "0.0248003, 0.0486657, 0.0698401, 0.110692, 0.169762, 0.270363, 0.442395, 0.729532, 1.20871", \
-            "0.0248078, 0.0486619, 0.069801, 0.110669, 0.169748, 0.27048, 0.441775, 0.729076, 1.20869", \
-            "0.0249017, 0.0487135, 0.0698916, 0.110737, 0.169786, 0.270034, 0.441955, 0.729316, 1.20863", \
-            "0.0247375, 0.0486285, 0.0698565, 0.110575, 0.16952, 0.270367, 0.442246, 0.729371, 1.2089", \
-            "0.0249323, 0.048454, 0.0695785, 0.110487, 0.169477, 0.270481, 0.442243, 0.729609, 1.20889");
+          values ("0.0249999, 0.0487015, 0.0698483, 0.11067, 0.169762, 0.270255, 0.442412, 0.72961, 1.2087", \
+            "0.0249768, 0.0486569, 0.0698104, 0.110557, 0.169425, 0.270359, 0.442229, 0.729534, 1.20879", \
+            "0.0249635, 0.0486634, 0.0698441, 0.110708, 0.169426, 0.27024, 0.442403, 0.729532, 1.2089", \
+            "0.0250003, 0.0486816, 0.069785, 0.11064, 0.169742, 0.270478, 0.4417, 0.729117, 1.20868", \
+            "0.0248371, 0.048681, 0.0698915, 0.110751, 0.169788, 0.270422, 0.441966, 0.729106, 1.20891", \
+            "0.0248007, 0.0486159, 0.0698303, 0.110769, 0.169559, 0.270296, 0.442399, 0.72936, 1.20889", \
+            "0.0247531, 0.0484579, 0.069594, 0.110443, 0.169481, 0.27039, 0.442526, 0.729496, 1.20889");
         }
         cell_fall (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.136501, 0.168688, 0.191247, 0.226032, 0.265555, 0.324931, 0.420557, 0.578134, 0.839817", \
-            "0.169727, 0.201909, 0.224479, 0.259265, 0.298812, 0.358192, 0.453832, 0.611499, 0.873416", \
-            "0.196479, 0.228627, 0.251198, 0.286003, 0.325556, 0.38495, 0.480603, 0.638379, 0.900462", \
-            "0.236466, 0.268562, 0.29114, 0.325987, 0.365578, 0.424977, 0.520766, 0.678721, 0.940962", \
-            "0.293615, 0.325639, 0.348195, 0.383075, 0.422682, 0.482149, 0.577893, 0.736112, 0.998608", \
-            "0.3732, 0.405667, 0.428333, 0.463317, 0.502995, 0.5625, 0.658306, 0.816583, 1.07937", \
-            "0.480936, 0.515813, 0.539275, 0.574831, 0.614741, 0.674375, 0.770324, 0.928589, 1.19168");
+          values ("0.136501, 0.168688, 0.191247, 0.226032, 0.265555, 0.324912, 0.420559, 0.578584, 0.841631", \
+            "0.169727, 0.201909, 0.224479, 0.259265, 0.298812, 0.358155, 0.453841, 0.611887, 0.87492", \
+            "0.196479, 0.228627, 0.251198, 0.286003, 0.325556, 0.38493, 0.480633, 0.638655, 0.901724", \
+            "0.236466, 0.268562, 0.29114, 0.325987, 0.365578, 0.424979, 0.520772, 0.678893, 0.941883", \
+            "0.293615, 0.325639, 0.348195, 0.383075, 0.422682, 0.48215, 0.577889, 0.73618, 0.999142", \
+            "0.3732, 0.405667, 0.428333, 0.463317, 0.502995, 0.562479, 0.658297, 0.816639, 1.07958", \
+            "0.480936, 0.515813, 0.539275, 0.574831, 0.614741, 0.674396, 0.770394, 0.928623, 1.19177");
         }
         fall_transition (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0317056, 0.0551553, 0.0722839, 0.101087, 0.141134, 0.211081, 0.33467, 0.5463, 0.901687", \
-            "0.0318269, 0.055193, 0.0723228, 0.101139, 0.141164, 0.211108, 0.334754, 0.54624, 0.901685", \
-            "0.0315777, 0.0552199, 0.0723577, 0.101126, 0.141176, 0.211077, 0.334731, 0.546236, 0.901728", \
-            "0.0317458, 0.0554129, 0.0725284, 0.101257, 0.141183, 0.211141, 0.334606, 0.546076, 0.901935", \
-            "0.0321196, 0.0556459, 0.0727185, 0.1014, 0.141308, 0.211187, 0.334717, 0.546288, 0.901906", \
-            "0.0341941, 0.0569164, 0.07358, 0.101908, 0.141553, 0.21133, 0.334811, 0.546339, 0.902006", \
-            "0.039879, 0.0615398, 0.0770686, 0.104038, 0.142856, 0.212017, 0.335083, 0.546244, 0.902015");
+          values ("0.0317056, 0.0551553, 0.0722839, 0.101087, 0.141134, 0.211069, 0.334733, 0.546229, 0.901754", \
+            "0.0318269, 0.055193, 0.0723228, 0.101139, 0.141164, 0.211128, 0.33472, 0.5462, 0.901812", \
+            "0.0315777, 0.0552199, 0.0723577, 0.101126, 0.141176, 0.211099, 0.334714, 0.54623, 0.901794", \
+            "0.0317458, 0.0554129, 0.0725284, 0.101257, 0.141183, 0.211143, 0.334595, 0.546077, 0.90195", \
+            "0.0321196, 0.0556459, 0.0727185, 0.1014, 0.141308, 0.211187, 0.334605, 0.54629, 0.901941", \
+            "0.0341941, 0.0569164, 0.07358, 0.101908, 0.141553, 0.211336, 0.33483, 0.546338, 0.901981", \
+            "0.039879, 0.0615398, 0.0770686, 0.104038, 0.142856, 0.212018, 0.335019, 0.546258, 0.902007");
         }
       }
     }
@@ -248,18 +248,18 @@ library (circuitsettle_tt) {
         rise_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.0965812, 0.09720013, 0.1486976, 0.2256932", \
-            "0.2088434, 0.1892873, 0.2118612, 0.2554271", \
-            "0.2867489, 0.2552338, 0.2639293, 0.2909031", \
-            "0.3720559, 0.3308429, 0.3275746, 0.3413829");
+          values ("0.09661944, 0.09701808, 0.1478953, 0.2258718", \
+            "0.2089719, 0.1894113, 0.2119193, 0.2555356", \
+            "0.2869033, 0.255411, 0.2641275, 0.2912908", \
+            "0.3722137, 0.3309923, 0.3277348, 0.3413748");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.04170756, -0.07350719, -0.142036, -0.2107885", \
-            "0.1480821, 0.02699011, -0.04533446, -0.1195327", \
-            "0.2118374, 0.08514274, 0.008983415, -0.06825256", \
-            "0.272153, 0.1395336, 0.05953525, -0.02118572");
+          values ("0.04176921, -0.07346614, -0.1420216, -0.2107352", \
+            "0.1482023, 0.02711938, -0.04522945, -0.1194554", \
+            "0.2119921, 0.08528025, 0.009520272, -0.06810172", \
+            "0.2722927, 0.1396675, 0.05968011, -0.02104586");
         }
       }
       timing () {
@@ -268,18 +268,18 @@ library (circuitsettle_tt) {
         rise_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("-0.08829141, -0.05599921, -0.03470257, -0.01172755", \
-            "-0.2027582, -0.1664233, -0.1468756, -0.1234381", \
-            "-0.2816644, -0.2392269, -0.2199705, -0.1968931", \
-            "-0.3675837, -0.3188098, -0.297817, -0.2754716");
+          values ("-0.08850803, -0.05622678, -0.03520618, -0.01201868", \
+            "-0.2028374, -0.1668999, -0.1473165, -0.123879", \
+            "-0.2817437, -0.2395562, -0.2202646, -0.1973042", \
+            "-0.36775, -0.3190157, -0.2980499, -0.2758078");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ("-0.03360108, 0.08124267, 0.152727, 0.2281177", \
-            "-0.1414136, -0.02149171, 0.05233642, 0.1288989", \
+            "-0.1418042, -0.02149171, 0.05194579, 0.1285083", \
             "-0.2058667, -0.08008546, -0.003522957, 0.07538329", \
-            "-0.265773, -0.134773, -0.05469483, 0.02694579");
+            "-0.266023, -0.134773, -0.05469483, 0.02694579");
         }
       }
     }
@@ -293,46 +293,46 @@ library (circuitsettle_tt) {
         cell_rise (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.145203, 0.163572, 0.179696, 0.211089, 0.25429, 0.325602, 0.444608, 0.642622, 0.972677", \
-            "0.176096, 0.194472, 0.210594, 0.241984, 0.285166, 0.356446, 0.47561, 0.673568, 1.00347", \
-            "0.199265, 0.217637, 0.233757, 0.265133, 0.30838, 0.379662, 0.498739, 0.696699, 1.02671", \
-            "0.233411, 0.25178, 0.267887, 0.299289, 0.342478, 0.413719, 0.532919, 0.730887, 1.06089", \
-            "0.281385, 0.299765, 0.315886, 0.347261, 0.390532, 0.46164, 0.580604, 0.778916, 1.10893", \
-            "0.344372, 0.362847, 0.378943, 0.410306, 0.453595, 0.524878, 0.643976, 0.841964, 1.17207", \
-            "0.420187, 0.438925, 0.455026, 0.486413, 0.529691, 0.600874, 0.720063, 0.918115, 1.24817");
+          values ("0.145203, 0.163572, 0.179696, 0.211089, 0.25429, 0.325522, 0.444433, 0.642273, 0.972319", \
+            "0.176096, 0.194472, 0.210594, 0.241984, 0.285166, 0.356428, 0.475426, 0.673347, 1.00324", \
+            "0.199265, 0.217637, 0.233757, 0.265133, 0.30838, 0.379591, 0.498597, 0.696377, 1.02649", \
+            "0.233411, 0.25178, 0.267887, 0.299289, 0.342478, 0.413702, 0.53275, 0.730701, 1.06064", \
+            "0.281385, 0.299765, 0.315886, 0.347261, 0.390532, 0.461732, 0.580526, 0.778496, 1.1087", \
+            "0.344372, 0.362847, 0.378943, 0.410306, 0.453595, 0.52482, 0.64379, 0.841679, 1.17169", \
+            "0.420187, 0.438925, 0.455026, 0.486413, 0.529691, 0.600766, 0.719948, 0.917926, 1.24783");
         }
         rise_transition (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0166853, 0.0364358, 0.0579602, 0.102299, 0.164299, 0.267783, 0.440911, 0.728195, 1.20743", \
-            "0.0166775, 0.0364534, 0.0579264, 0.1023, 0.16447, 0.267326, 0.440727, 0.728133, 1.20719", \
-            "0.0166461, 0.0364349, 0.0579509, 0.10212, 0.164278, 0.267669, 0.440336, 0.728195, 1.20736", \
-            "0.0167372, 0.03647, 0.0579535, 0.102291, 0.164475, 0.267823, 0.440613, 0.728146, 1.20736", \
-            "0.0167803, 0.03655, 0.0579581, 0.102264, 0.164468, 0.267812, 0.440175, 0.728033, 1.20743", \
-            "0.0172365, 0.036667, 0.0580755, 0.102265, 0.164635, 0.267869, 0.440154, 0.72769, 1.20738", \
-            "0.0183132, 0.0371505, 0.0583044, 0.102452, 0.164542, 0.267765, 0.440939, 0.728184, 1.2072");
+          values ("0.0166853, 0.0364358, 0.0579602, 0.102299, 0.164299, 0.267717, 0.440909, 0.728154, 1.20722", \
+            "0.0166775, 0.0364534, 0.0579264, 0.1023, 0.16447, 0.267772, 0.44066, 0.728087, 1.20726", \
+            "0.0166461, 0.0364349, 0.0579509, 0.10212, 0.164278, 0.267796, 0.440839, 0.728179, 1.20741", \
+            "0.0167372, 0.03647, 0.0579535, 0.102291, 0.164475, 0.267702, 0.440635, 0.727926, 1.20736", \
+            "0.0167803, 0.03655, 0.0579581, 0.102264, 0.164468, 0.267921, 0.440843, 0.728184, 1.20744", \
+            "0.0172365, 0.036667, 0.0580755, 0.102265, 0.164635, 0.26774, 0.44091, 0.727961, 1.20715", \
+            "0.0183132, 0.0371505, 0.0583044, 0.102452, 0.164542, 0.267649, 0.440519, 0.727865, 1.20709");
         }
         cell_fall (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.149818, 0.166594, 0.180122, 0.205446, 0.239927, 0.296703, 0.391489, 0.549293, 0.812042", \
-            "0.181973, 0.198756, 0.212286, 0.237605, 0.27212, 0.328862, 0.423647, 0.581379, 0.844225", \
-            "0.204864, 0.22165, 0.235182, 0.260516, 0.294973, 0.351733, 0.446466, 0.604339, 0.867069", \
-            "0.237306, 0.254097, 0.267629, 0.292961, 0.327423, 0.384211, 0.479043, 0.636846, 0.899574", \
-            "0.279965, 0.296784, 0.310283, 0.335617, 0.370119, 0.42685, 0.521635, 0.679334, 0.942296", \
-            "0.332082, 0.348874, 0.362395, 0.387735, 0.422263, 0.478972, 0.573717, 0.731573, 0.994444", \
-            "0.390988, 0.407791, 0.421319, 0.446647, 0.481178, 0.537899, 0.632673, 0.790458, 1.05336");
+          values ("0.149813, 0.166589, 0.180122, 0.205448, 0.239927, 0.296702, 0.391489, 0.549299, 0.812169", \
+            "0.181976, 0.198756, 0.212284, 0.237616, 0.272094, 0.32886, 0.42364, 0.581461, 0.844294", \
+            "0.204866, 0.221643, 0.235177, 0.260504, 0.295021, 0.351745, 0.446602, 0.604397, 0.867221", \
+            "0.23731, 0.254099, 0.267625, 0.292944, 0.327469, 0.384122, 0.478968, 0.636839, 0.899627", \
+            "0.279964, 0.296751, 0.310324, 0.335617, 0.370125, 0.426828, 0.521598, 0.679321, 0.942304", \
+            "0.33208, 0.348874, 0.362379, 0.387732, 0.422224, 0.478976, 0.573718, 0.731597, 0.994457", \
+            "0.390985, 0.407791, 0.421319, 0.446653, 0.481157, 0.537905, 0.632662, 0.790453, 1.05339");
         }
         fall_transition (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0149044, 0.0300883, 0.0456601, 0.0778744, 0.123694, 0.200148, 0.328421, 0.541959, 0.898507", \
-            "0.0149026, 0.0300903, 0.0456882, 0.0778754, 0.123722, 0.200147, 0.328421, 0.5421, 0.898536", \
-            "0.0149324, 0.0300874, 0.0456871, 0.0778684, 0.123684, 0.200119, 0.32838, 0.54194, 0.898387", \
-            "0.0149162, 0.0301258, 0.0456911, 0.077903, 0.123682, 0.200131, 0.328431, 0.542213, 0.898465", \
-            "0.0149248, 0.0300937, 0.0456832, 0.077889, 0.123678, 0.200043, 0.328279, 0.542091, 0.898409", \
-            "0.0149397, 0.0301083, 0.0456851, 0.0778813, 0.123726, 0.20015, 0.328396, 0.541993, 0.898482", \
-            "0.0149741, 0.0301286, 0.0457047, 0.077875, 0.123724, 0.200146, 0.328414, 0.542075, 0.898544");
+          values ("0.0148983, 0.0300882, 0.0456603, 0.0778741, 0.123694, 0.200148, 0.328421, 0.541957, 0.898538", \
+            "0.0149191, 0.0300902, 0.0456917, 0.0778731, 0.123699, 0.200147, 0.328421, 0.541956, 0.898237", \
+            "0.0149027, 0.0300941, 0.0456867, 0.0778773, 0.123722, 0.200145, 0.32843, 0.542185, 0.898536", \
+            "0.0149217, 0.0300913, 0.0456764, 0.0779012, 0.123722, 0.200039, 0.32832, 0.542204, 0.89847", \
+            "0.0149226, 0.0301219, 0.0456864, 0.0778842, 0.123724, 0.20004, 0.328281, 0.542116, 0.898316", \
+            "0.0149432, 0.0301136, 0.0456844, 0.0778822, 0.123688, 0.200152, 0.328403, 0.542005, 0.898536", \
+            "0.0149747, 0.0301361, 0.0457047, 0.0778747, 0.123715, 0.200154, 0.328406, 0.542051, 0.898546");
         }
       }
       timing () {
@@ -364,24 +364,24 @@ library (circuitsettle_tt) {
         cell_fall (delay_template_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.143414, 0.173565, 0.198935, 0.233523, 0.290297, 0.38516, 0.542602, 0.804311", \
-            "0.174196, 0.204328, 0.229717, 0.264253, 0.321091, 0.415942, 0.573555, 0.835467", \
-            "0.195836, 0.225972, 0.251365, 0.285922, 0.342742, 0.437648, 0.595335, 0.857493", \
-            "0.22576, 0.255887, 0.281261, 0.315842, 0.372661, 0.467507, 0.625412, 0.887809", \
-            "0.265549, 0.295703, 0.32109, 0.355637, 0.412477, 0.507411, 0.665325, 0.928065", \
-            "0.316537, 0.346742, 0.372143, 0.406684, 0.46346, 0.55845, 0.716394, 0.979384", \
-            "0.378203, 0.408513, 0.433936, 0.468502, 0.525276, 0.620234, 0.778199, 1.04126");
+          values ("0.143437, 0.173627, 0.199038, 0.233605, 0.290471, 0.385391, 0.543288, 0.806278", \
+            "0.174203, 0.204384, 0.229799, 0.264376, 0.321231, 0.416142, 0.574071, 0.83702", \
+            "0.195829, 0.226023, 0.251436, 0.286038, 0.342891, 0.437841, 0.595783, 0.858744", \
+            "0.225751, 0.255951, 0.281338, 0.315961, 0.372804, 0.467773, 0.625711, 0.888705", \
+            "0.265557, 0.295755, 0.321175, 0.355755, 0.412634, 0.507654, 0.665519, 0.928604", \
+            "0.316547, 0.346779, 0.372214, 0.406814, 0.463648, 0.558681, 0.716576, 0.979748", \
+            "0.378183, 0.408541, 0.433996, 0.468603, 0.525418, 0.620412, 0.778444, 1.0416");
         }
         fall_transition (delay_template_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0144942, 0.0455841, 0.0778653, 0.123658, 0.200119, 0.328389, 0.542268, 0.898224", \
-            "0.0144785, 0.0455975, 0.077857, 0.123693, 0.200147, 0.32836, 0.542272, 0.898213", \
-            "0.0144803, 0.0455948, 0.0778331, 0.123671, 0.200147, 0.328389, 0.54227, 0.898546", \
-            "0.0145167, 0.0456119, 0.0778804, 0.123705, 0.200154, 0.328281, 0.542267, 0.898281", \
-            "0.0145654, 0.0455934, 0.0778918, 0.1237, 0.200128, 0.328418, 0.542017, 0.898262", \
-            "0.0147146, 0.0456888, 0.0779036, 0.12374, 0.200102, 0.328369, 0.542271, 0.898577", \
-            "0.0149782, 0.0458179, 0.0779989, 0.123781, 0.200103, 0.328417, 0.542042, 0.898527");
+          values ("0.0144779, 0.0455896, 0.0778736, 0.123687, 0.200148, 0.328361, 0.542267, 0.898167", \
+            "0.0144773, 0.0455977, 0.0778462, 0.123682, 0.20015, 0.328355, 0.542269, 0.898189", \
+            "0.0145046, 0.0455818, 0.077875, 0.12366, 0.200136, 0.328409, 0.542221, 0.898328", \
+            "0.0145234, 0.0456131, 0.0778806, 0.123703, 0.20015, 0.328376, 0.542267, 0.898445", \
+            "0.0145655, 0.0456239, 0.0778924, 0.1237, 0.200103, 0.32833, 0.542249, 0.898216", \
+            "0.0146777, 0.0456807, 0.0779074, 0.123733, 0.200126, 0.3284, 0.542247, 0.898573", \
+            "0.0150094, 0.0458318, 0.0779859, 0.123768, 0.200116, 0.328405, 0.542051, 0.898542");
         }
       }
     }

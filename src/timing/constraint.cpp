@@ -142,7 +142,9 @@ ConstraintTimes constraint_times(const ConstraintDeckPlan& plan) {
   kit::Edge timed_clock = cell.clock_edge;
   kit::Edge first_clock = cell.is_latch() ? opposite(timed_clock) : timed_clock;
   times.t_load = kFirstEdge;
-  double loaded = ramp_span(thresholds, first_clock, times.t_load, fast).end;
+  // A latch stays open as long as a flip-flop's loading pulse. At ss, Q of sg13g2_dllrq_1 took
+  // about 500 ps to follow D after the opening edge.
+  double loaded = ramp_span(thresholds, first_clock, times.t_load, fast).end + kLoadPulse;
   if (!cell.is_latch()) {
     times.t_back = times.t_load + kLoadPulse;
     loaded = ramp_span(thresholds, opposite(timed_clock), times.t_back, fast).end;

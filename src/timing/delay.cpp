@@ -18,7 +18,9 @@ constexpr double kLoadPulse = 0.4e-9;     // width of the pulse that loads the o
 constexpr double kDataAhead = 0.3e-9;     // data step after the clock has returned
 constexpr double kSetupMargin = 1e-9;     // data settled this long before a timed ramp starts
 constexpr double kWindowBase = 0.6e-9;    // past the end of a timed ramp, at no load
-constexpr double kWindowPerLoad = 12e3;  // s/F, that is 12 ns/pF of extra observation
+// s/F, that is 24 ns/pF of extra observation. At ss, Q_N of sg13g2_dfrbp_1 at 300 fF switches with
+// a 1.87 ns transition and needs about 6 ns to settle, where 12 ns/pF left it 30 mV short.
+constexpr double kWindowPerLoad = 24e3;
 constexpr double kSettledBand = 0.02;     // of VDD: an output this close to its rail has settled
 
 kit::Edge opposite(kit::Edge edge) { return edge == kit::Edge::rise ? kit::Edge::fall : kit::Edge::rise; }

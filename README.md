@@ -74,17 +74,20 @@ its cell:
     make tables CORNERS=tt TABLE_JOBS=2
     build/circuitsettle tables --cell sg13g2_dfrbp_1 --corner tt --kind constraint --jobs 2
 
-Write the Liberty of tt from the tables under `build/tables/tt/`: `lib/circuitsettle_tt.lib` with
-every cell, and `lib/sample/circuitsettle_tt.lib` with the two cells of the CI sample, which signoff
-compares with the one CI writes afresh. Both are generated files and are committed. A cell that
-misses an accuracy gate is left out by naming the others in `CELLS` and stands in `signoff/pending`
-with its error. Then check the library with signoff's Liberty checks (seconds to a minute), and draw
-its errors against the kit's tables from signoff's listing (numpy and matplotlib):
+Write the Liberty of every corner from the tables under `build/tables/CORNER/`:
+`lib/circuitsettle_CORNER.lib` with every cell, and at tt also `lib/sample/circuitsettle_tt.lib`
+with the two cells of the CI sample, which signoff compares with the one CI writes afresh. All are
+generated files and are committed. A cell that misses an accuracy gate is left out by naming the
+others in `LIB_CELLS` and stands in `signoff/pending` with its error. Then check the libraries with
+signoff's Liberty checks (a few minutes per corner), and draw the errors of a corner against the
+kit's tables from signoff's listing (numpy and matplotlib). The kit ships Liberty at tt, ss and ff
+only, so there is no such listing at sf and fs:
 
-    make liberty-tt
+    make liberty
+    make liberty CORNERS=ss
     signoff run signoff/library.toml --only liberty,logic,arcs,reference
-    /usr/bin/python3 scripts/plot_reference.py --csv build/signoff/library/models/reference.tt.csv \
-        --out build/plots/reference_tt.png --corner tt
+    /usr/bin/python3 scripts/plot_reference.py --csv build/signoff/library/models/reference.ss.csv \
+        --out build/plots/reference_ss.png --corner ss
 
 Write the result tables of `doc/results.rst` and `doc/device_results.rst` from the committed models
 and the sweeps just run, and draw fitted against kit device curves into `build/plots/` (needs
@@ -114,7 +117,8 @@ in ngspice (`circuitsettle pathcheck`), writing everything to `build/paths/CORNE
 
     make paths LIB=lib/circuitsettle_tt.lib CORNER=tt
 
-The mapping must hold exactly the design's flip-flops (2 or 5), each a flip-flop of the library
+`make library` runs both designs on the Liberty of every corner, and CI on the sample's Liberty at
+tt. The mapping must hold exactly the design's flip-flops (2 or 5), each a flip-flop of the library
 with an active-low clear, and no other cell. Yosys chooses among matching cells itself, so the
 check prints the cell it chose. OpenSTA reports the path from the first flip-flop's clock pin
 through its output to the second one's D pin, once for each edge at that pin, with the clock and
