@@ -524,6 +524,11 @@ worst_ratio and the fewest points per cell came out as in the table above, the b
 most 3.3e-11 ps. The timing benches ran 4,003 transients (3.6 hours of CPU) and the balance benches
 500 (0.53 hours).
 
+A fourth run on 2026-12-21, with the Liberty of every corner (commit 93c75af, 32 min 45 s on
+``taskset -c 2-7`` beside a CI run on the other two cores), passed all 27 rows at all five corners
+and every Liberty check of ``doc/liberty.rst``, and ended in SIGNOFF PASS. worst_ratio and the
+fewest points per cell came out as in the table above, and the balance errors at most 3.3e-11 ps.
+
 Cost
 ~~~~
 
@@ -565,6 +570,13 @@ then come from a guess rather than from the sweep's own line.
      - (not budgeted)
      - 32 to 35 s of ngspice CPU and 10 to 38 s of fitting; 1 min 14 s wall time for all five
        corners at once
+   * - sg13g2_sdfbbp_1 tables at one corner, D, SCD and SCE constrained
+     - about 2,000 transients, 30 min
+     - 2,489 to 2,701 transients, 36 to 43 min of CPU (tables of 2026-12-21, ``doc/liberty.rst``)
+   * - Timing tables of 5 cells at one corner
+     - (not budgeted)
+     - 5,463 to 5,724 transients, 1.00 to 1.19 hours of CPU; all five corners in 63 min wall time
+       on 8 cores
 
 The playback CPU was taken inside the library sign-off run above, with the ngspice runs of the
 five benches sharing six cores. Against the first library run, which started its bisection at the
@@ -774,33 +786,34 @@ project, each as a patch in ``tests/faults``.
      - ``kick_sg13g2_dfrbp_1_master``: tau_ss reads 6554 ps while the kick still grows at
        65.96 ps, an error of 0.99 against the row's 0.03.
 
-``.ci/run`` on a clean clone of commit 8a62414, pinned to two cores (``taskset -c 0,1``) with an
-empty HOME, passed on 2026-12-21 in 48 min 18 s, against the specification's 60 minutes, and
-``signoff run signoff/sample.toml`` ended in SIGNOFF PASS with every fault caught on the same
-value as before. The other six cores were busy with the library sign-off for its first nine
-minutes. An earlier run of nearly the same code (commit 16e3f2c with the delay decks' solver
-settings in the constraint decks, and the sample in two make runs) took 44 min 45 s beside the
-library sign-off and the timing tables.
+``.ci/run`` on a clean clone of commit 93c75af, pinned to two cores (``taskset -c 0,1``) with an
+empty HOME, passed on 2026-12-21 in 33 min 45 s, against the specification's 60 minutes, while
+``signoff run signoff/library.toml`` ran on the other six cores. ``signoff run
+signoff/sample.toml`` ended in SIGNOFF PASS with every fault caught on the same value as before,
+and the pending check printed 17 rows, none of them an accuracy gate. The parts below are read off
+the times at which the run wrote its files.
 
-.. list-table:: Parts of the run on commit 8a62414
+.. list-table:: Parts of the run on commit 93c75af
    :header-rows: 1
 
    * - Part
      - Wall time
-   * - Build with a cold compiler cache, 320 unit tests, ``psp-claims``
-     - about 6 min 15 s
-   * - The sample: four sweeps and two fits, timing tables of both cells (1,594 transients),
+   * - Build with a cold compiler cache, 323 unit tests, ``psp-claims``
+     - about 4 min 20 s
+   * - The sample: four sweeps and two fits, timing tables of both cells (1,597 transients),
        balance points of the eight loops, device sweeps and fits, estimates, Liberty
-     - about 23 min
+     - about 16 min 10 s
    * - ``make paths`` on the sample's Liberty, both designs
-     - about 30 s
-   * - signoff's Liberty checks (``liberty``, ``logic``, ``arcs``, ``reference``) beside the spec
-       rows (playback, kick and linear-netlist benches)
-     - 10 min 30 s
-   * - signoff faults
-     - 482 s
+     - about 20 s
+   * - the pending check and ``signoff run signoff/sample.toml`` (its Liberty checks, spec rows of
+       417 s and faults of 356 s, partly side by side)
+     - about 12 min 55 s
 
-On this machine the sample is now the largest part. In that run its setup and hold searches cost
+The run on commit 8a62414, before the other corners' Liberty, took 48 min 18 s with the library
+sign-off on the other cores for only its first nine minutes, and its sample alone about 23 min.
+Wall times on this machine vary by 20 to 40 % with what the other cores run.
+
+On this machine the sample is the largest part. In the run on 8a62414 its setup and hold searches cost
 687 s of CPU and its four sweeps 1,555 s (the flip-flop's two sweeps 537 and 530 s, while the
 library sign-off still ran beside them), and the one make run keeps both cores busy. The CI
 machine ran the previous landing (commit e6c3c3d) in 1,492 s, where nearly the same code (commit

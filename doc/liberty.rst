@@ -11,10 +11,12 @@ the writer measures nothing itself and copies no value from a shipped table.
 Writing and checking a library
 ------------------------------
 
-The library of a corner is a make target that depends on the table files of the cells it holds::
+The library of a corner is a make target that depends on the table files of the cells it holds,
+and ``make liberty`` writes the library of every corner in ``CORNERS``::
 
     make lib/circuitsettle_tt.lib
     make lib/circuitsettle_tt.lib LIB_CELLS="sg13g2_dfrbp_1 sg13g2_dlhq_1"
+    make liberty
 
 ``LIB_CELLS`` defaults to ``CELLS``. A cell that misses an accuracy gate is left out by naming only
 the others, and it is then listed by name with its error in ``signoff/pending``. The command can
@@ -173,9 +175,13 @@ clock-to-Q of 1.234e-10 s is written as 0.1234 and a load of 2.34e-14 F as 0.023
 seven significant digits and never use exponent form, so rounding costs far less than the 1 %
 that signoff's rebuilt comparison allows.
 
-A corner with its own kit library (tt, ss, ff) must agree with it on voltage and temperature, or
-the header is refused. sf and fs have no kit library. They take the typical header with their own
-voltage and temperature, under operating conditions named after the corner (``sf_1p20V_25C``).
+The slow and fast files ``sg13g2_stdcell_slow_1p08V_125C`` and ``sg13g2_stdcell_fast_1p32V_m40C``
+carry the same units, thresholds and derate, and their own process 1, voltage and temperature
+(1.08 V at 125 C and 1.32 V at -40 C) under operating conditions named after the file. A corner
+with its own kit library (tt, ss, ff) must agree with it on voltage and temperature, or the header
+is refused. sf and fs have no kit library. They take the typical header with their own voltage and
+temperature, under operating conditions named after the corner (``sf_1p20V_25C``). Any other corner
+that names no kit library of its own is refused, because only the cross corners lack one.
 
 Cell groups and functions
 -------------------------
@@ -275,126 +281,408 @@ writer also refuses an arc given twice, a capacitance on a pin that is not an in
 whose arcs do not cover its pins. For example, sg13g2_dlhq_1 needs a ``rising_edge`` arc from
 GATE to Q, a ``combinational`` arc from D to Q and ``setup_falling`` and ``hold_falling`` on D.
 
-Results at tt
--------------
+Results
+-------
 
-``lib/circuitsettle_tt.lib`` holds all five cells. ``signoff run signoff/library.toml``, run whole
-on 2026-12-21 on six cores of this machine (45 min 37 s, most of it the playback rows of
-``doc/design.rst``), ended in SIGNOFF PASS. At tt it passed ``liberty`` (19 of 19 items),
-``logic`` (7 of 7 outputs through every input vector), ``arcs`` (117 of 117 items) and
-``reference``. Of the 61 delay and slew items of ``arcs`` in the run before it
-(same tables), the worst used 0.58 of its bound: CLK to Q rising of sg13g2_dfrbp_1 at 96.6 ps and
-23.4 fF, 278.3 ps in the table against 270.5 ps in signoff's simulation, at a grid point. Our deck
-loads the output that is not timed with 1 fF. With Q_N loaded by the same 23.4 fF as Q, our own
+``lib/`` holds the library of every corner with all five cells. ``signoff run
+signoff/library.toml`` judges all five libraries whole. Its run of 2026-12-21 (commit 93c75af, on
+six cores of this machine, 32 min 45 s, most of it the playback rows of ``doc/design.rst``)
+ended
+in SIGNOFF PASS, with these Liberty checks over the five corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Items
+     - What it judged
+   * - ``liberty``
+     - 95 of 95
+     - OpenSTA and Yosys read every library; pins, area and conditions agree with the other views
+   * - ``logic``
+     - 35 of 35
+     - every output of every cell at every corner, through every input vector, in ngspice
+   * - ``arcs``
+     - 585 of 585
+     - delays and slews at a grid point and between points within 5 % or 2 ps of ngspice; setup,
+       hold and pin capacitance roughly
+   * - ``reference``
+     - 3 of 3
+     - the kit median at tt, ss and ff; sf and fs were not compared
+
+The worst delay or slew item at each corner, as a share of its bound (the larger of 5 % and 2 ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Share
+     - Item
+     - Table against ngspice (ps)
+   * - tt
+     - 0.58
+     - sg13g2_dfrbp_1, CLK to Q rising, at a grid point (96.6 ps, 23.4 fF)
+     - 278.3 against 270.5
+   * - ss
+     - 0.54
+     - sg13g2_dllrq_1, D to Q falling, between points (1885 ps, 12.2 fF)
+     - 583.0 against 599.2
+   * - ff
+     - 0.59
+     - sg13g2_dlhq_1, D to Q falling, between points (1885 ps, 6.6 fF)
+     - 236.6 against 243.8
+   * - sf
+     - 0.50
+     - sg13g2_dfrbp_1, Q_N fall transition, between points (1885 ps, 3.8 fF)
+     - 46.79 against 47.98
+   * - fs
+     - 0.51
+     - sg13g2_sdfbbp_1, CLK to Q rising, at a grid point (18.6 ps, 23.4 fF)
+     - 357.9 against 349.0
+
+Both latch items lie inside the grid, in its last slew interval, and the timing stage probes
+between points only along the grid's edges.
+
+The tt item is the one that came out worst in the earlier library run as well. Our deck loads the
+output that is not timed with 1 fF. With Q_N loaded by the same 23.4 fF as Q, our own
 deck gives 270.47 ps, and no setting of the deck's timing, edges, reset or solver moved that entry
 by more than 0.1 ps, so signoff appears to load both outputs alike. Loading Q_N equally makes Q of
 sg13g2_dfrbp_1 up to 10.6 ps (3.2 %) faster across the grid, because both outputs hang off net5.
 We keep 1 fF, the load of an unused Q_N, and state it here. signoff compares setup, hold and pin
 capacitance only roughly, and every one of those items passed.
 
-The reference check takes the median over every delay and slew entry against the kit's
-``sg13g2_stdcell_typ_1p20V_25C``: 2.12 % over 2,100 entries, against the specification's 25 %.
-The kit's tables come from the same plain netlists as far as the figures show, so the agreement is
-closer than the specification asks. Constraints are not judged there, and sit 4.3 % from the kit's
-at the median. By kind of table, from signoff's listing of that run (``scripts/plot_reference.py``):
+The libraries of tt written before and after the two deck changes of this section's run (the
+longer observation window and the latch held open) differ by at most 2.0 ps in any entry (0.24 %
+of that entry), because the measured edges are the same and only the solver's steps moved.
+
+Against the kit's tables
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reference check takes the median over every delay and slew entry against the kit's library of
+the same corner. The kit ships ``sg13g2_stdcell_typ_1p20V_25C``, ``sg13g2_stdcell_slow_1p08V_125C``
+and ``sg13g2_stdcell_fast_1p32V_m40C`` and none at sf or fs. signoff cannot be told so with
+``unlike_kit``, because the corners come from the locked limits and it refuses that key on an
+included corner, but it finds no kit cell at those conditions and notes sf and fs as not
+compared. By kind of table, from signoff's listing of the run above (``scripts/plot_reference.py``):
 
 .. list-table::
    :header-rows: 1
 
    * - Table
-     - Entries
-     - Median of \|ours - kit\|
-     - Largest
+     - tt
+     - ss
+     - ff
    * - ``cell_rise``
-     - 525
      - 2.59 %
-     - 9.3 %
+     - 2.80 %
+     - 2.76 %
    * - ``cell_fall``
-     - 525
-     - 3.35 %
-     - 10.1 %
+     - 3.34 %
+     - 3.38 %
+     - 3.32 %
    * - ``rise_transition``
-     - 525
-     - 1.01 %
-     - 10.3 %
+     - 1.00 %
+     - 0.80 %
+     - 1.11 %
    * - ``fall_transition``
-     - 525
-     - 1.53 %
-     - 11.6 %
+     - 1.52 %
+     - 1.05 %
+     - 1.73 %
+   * - every delay and slew
+     - 2.11 % (2,100)
+     - 2.15 % (2,100)
+     - 2.12 % (1,988)
    * - setup
-     - 224
      - 7.66 ps
-     - 127.5 ps
+     - 12.14 ps
+     - 8.95 ps
    * - hold
-     - 224
-     - 6.71 ps
-     - 239.5 ps
+     - 6.62 ps
+     - 13.28 ps
+     - 5.20 ps
 
-By cell, the delay and slew medians are 2.0 % (sg13g2_dfrbp_1), 3.8 % (sg13g2_dfrbpq_2), 2.8 %
-(sg13g2_sdfbbp_1), 1.7 % (sg13g2_dlhq_1) and 1.5 % (sg13g2_dllrq_1). Our delays are mostly a few
-percent below the kit's. The constraints that differ most are those of SCE on sg13g2_sdfbbp_1, where
-our hold is up to 240 ps later than the kit's (hold rise, both transitions 2.5 ns). We search SCE
-with D and SCD at opposite levels both ways round and keep the larger value, and the kit's value
-agrees with neither pattern alone at those points, so its definition there is not ours.
-
-.. figure:: reference_tt.png
-
-   Our library against the kit's tables at tt, from signoff's listing of the library run above.
-   Delays and slews in percent, setup and hold in picoseconds, both clipped at 50.
-
-Mapping and timed paths
-~~~~~~~~~~~~~~~~~~~~~~~
-
-With the full library, Yosys maps the synchroniser onto sg13g2_dfrbpq_2 (fewer pins), and with the
-sample library onto sg13g2_dfrbp_1. ``make paths`` ran both designs on both libraries at tt
-(2026-12-21, the full library by hand and the sample's in the CI run of ``make check``):
+Each figure is the median of \|ours - kit\| over 525 entries of a kind (497 at ff) and 224 of
+setup or hold, against the specification's 25 % for delays and slews. Constraints are not judged
+there, and signoff puts them 4 % (tt), 5 % (ss) and 6 % (ff) from the kit's at the median. The
+largest single delay or slew error is 9.3 to 11.7 % at every corner. By cell, the delay and slew
+medians are:
 
 .. list-table::
    :header-rows: 1
 
-   * - Library
+   * - Cell
+     - tt
+     - ss
+     - ff
+   * - sg13g2_dfrbp_1
+     - 2.00 %
+     - 2.03 %
+     - 2.06 %
+   * - sg13g2_dfrbpq_2
+     - 3.79 %
+     - 4.10 %
+     - 3.57 %
+   * - sg13g2_sdfbbp_1
+     - 2.82 %
+     - 2.79 %
+     - 2.94 %
+   * - sg13g2_dlhq_1
+     - 1.72 %
+     - 1.68 %
+     - 1.77 %
+   * - sg13g2_dllrq_1
+     - 1.48 %
+     - 1.34 %
+     - 1.72 %
+
+Our delays are mostly a few percent below the kit's at all three corners. The constraints that
+differ most are those of SCE on sg13g2_sdfbbp_1, where our hold is later than the kit's by up to
+240 ps at tt, 332 ps at ss and 189 ps at ff (hold rise, both transitions 2.5 ns). We search SCE
+with D and SCD at opposite levels both ways round and keep the larger value, and at tt the kit's
+value agrees with neither pattern alone at those points, so its definition there is not ours.
+Away from SCE, the largest constraint difference is 142 ps at ss (hold fall of sg13g2_dfrbpq_2 at
+a 2.5 ns data transition) and 86 ps at ff (setup rise of sg13g2_dlhq_1 at a 2.5 ns clock
+transition).
+
+.. figure:: reference_tt.png
+
+   Our library against the kit's tables at tt, drawn by ``scripts/plot_reference.py`` from
+   signoff's listing of the library run above. Delays and slews in percent, setup and hold in
+   picoseconds, both clipped at 50.
+
+.. figure:: reference_ss.png
+
+   The same at ss, drawn the same way.
+
+.. figure:: reference_ff.png
+
+   The same at ff, drawn the same way.
+
+How the corners differ
+~~~~~~~~~~~~~~~~~~~~~~
+
+Clock-to-Q at a clock transition of 96.6 ps and 23.4 fF on Q, and the larger of the rising and
+falling setup and hold of D with both transitions at 18.6 ps, from the table files of the run
+above (ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - ff
+     - tt
+     - sf
+     - fs
+     - ss
+   * - sg13g2_dfrbp_1, Q rise / fall
+     - 189.6 / 174.1
+     - 278.3 / 247.5
+     - 268.6 / 255.6
+     - 286.4 / 241.2
+     - 417.0 / 376.9
+   * - sg13g2_dfrbp_1, setup / hold
+     - 78.7 / -14.0
+     - 119.5 / -21.7
+     - 124.3 / -14.1
+     - 127.0 / -28.4
+     - 206.0 / -29.8
+   * - sg13g2_sdfbbp_1, Q rise / fall
+     - 256.4 / 222.9
+     - 378.9 / 322.3
+     - 367.9 / 328.6
+     - 389.8 / 317.3
+     - 579.8 / 495.2
+   * - sg13g2_sdfbbp_1, setup / hold
+     - 108.0 / -61.0
+     - 174.1 / -89.9
+     - 160.4 / -86.1
+     - 185.6 / -85.4
+     - 282.6 / -150.0
+   * - sg13g2_dlhq_1, Q rise / fall
+     - 164.7 / 165.4
+     - 242.0 / 237.6
+     - 233.9 / 245.9
+     - 249.4 / 230.7
+     - 363.9 / 362.5
+   * - sg13g2_dlhq_1, setup / hold
+     - 63.2 / -26.3
+     - 96.6 / -33.6
+     - 92.6 / -40.3
+     - 101.5 / -34.4
+     - 155.5 / -54.6
+
+From tt, delays grow by about half at ss and shrink by about a third at ff, and setup follows them
+(1.6 to 1.7 times at ss, 0.62 to 0.66 times at ff). The cross corners move these delays by only 1.6
+to 3.5 % from tt, but they split the edges: at sf (slow nmos, fast pmos) Q rises sooner and falls
+later than at tt, and at fs the other way round, as the output stage predicts. Setup moves by up to
+8 % there, and hold stays negative at every corner.
+
+Searches at the corners
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The balance offset that seeds the first grid point moves with the corner, and the 10 % pushout
+point with it, because tau runs from 31 ps (ff) to 120 ps (ss). At every corner, every search of
+every cell was bracketed and converged, and none was refused. Transients per grid point, from the
+command's summary of each search, count the nominal run of a pushout search too (a latch hold has
+none), so the limits read 17 at the first point and 13 later:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First point
+     - Later points
+     - Points that widened
+   * - tt
+     - 6 to 15
+     - 5 to 12
+     - 130 of 512
+   * - ss
+     - 7 to 15
+     - 5 to 12
+     - 269 of 512
+   * - ff
+     - 6 to 14
+     - 6 to 13
+     - 38 of 512
+   * - sf
+     - 6 to 15
+     - 5 to 13
+     - 237 of 512
+   * - fs
+     - 7 to 15
+     - 5 to 12
+     - 112 of 512
+
+A later point starts from its neighbour's result plus and minus 100 ps, and at ss the constraint
+moves by more than that from one transition to the next (setup of sg13g2_dfrbp_1 rises by about
+200 ps per step of the data transition), so about half the points widen. A widening costs one
+transient. The first points that come closest to their limit are the latch holds, which stand in
+``signoff/pending``.
+
+Mapping and timed paths
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With the full library, Yosys maps the synchroniser onto sg13g2_dfrbpq_2 (fewer pins) at every
+corner, and with the sample library onto sg13g2_dfrbp_1. ``make paths`` ran both designs on the
+library of every corner (2026-12-21, commit 93c75af, by hand with the commands ``make library``
+runs), and CI runs them on the sample's library at tt. Arrival at the second D pin (ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
      - Design
-     - Cell
-     - OpenSTA rise / fall (ps)
-     - ngspice rise / fall (ps)
+     - OpenSTA rise / fall
+     - ngspice rise / fall
      - Worst error
-   * - full
+   * - tt
      - ``sync2``
-     - sg13g2_dfrbpq_2
-     - 188.95 / 184.99
+     - 188.95 / 184.98
      - 187.90 / 184.15
      - 0.56 %
-   * - full
+   * - tt
      - ``sync2_fanout4``
-     - sg13g2_dfrbpq_2
      - 198.68 / 193.89
      - 195.66 / 191.51
      - 1.54 %
-   * - sample
+   * - ss
      - ``sync2``
-     - sg13g2_dfrbp_1
-     - 214.55 / 194.51
-     - 214.91 / 194.30
-     - 0.17 %
-   * - sample
+     - 278.11 / 272.22
+     - 276.50 / 270.88
+     - 0.58 %
+   * - ss
      - ``sync2_fanout4``
-     - sg13g2_dfrbp_1
-     - 231.65 / 209.42
-     - 226.63 / 205.07
-     - 2.22 %
+     - 292.44 / 285.67
+     - 288.07 / 282.02
+     - 1.52 %
+   * - ff
+     - ``sync2``
+     - 132.99 / 131.82
+     - 132.41 / 131.37
+     - 0.44 %
+   * - ff
+     - ``sync2_fanout4``
+     - 139.02 / 137.32
+     - 137.78 / 136.53
+     - 0.90 %
+   * - sf
+     - ``sync2``
+     - 188.96 / 185.78
+     - 188.22 / 185.06
+     - 0.39 %
+   * - sf
+     - ``sync2_fanout4``
+     - 196.92 / 193.98
+     - 195.65 / 192.59
+     - 0.72 %
+   * - fs
+     - ``sync2``
+     - 188.33 / 184.07
+     - 187.20 / 183.26
+     - 0.60 %
+   * - fs
+     - ``sync2_fanout4``
+     - 198.70 / 192.72
+     - 195.25 / 190.50
+     - 1.77 %
 
 The specification allows 10 % on the whole path. The fanout case reads its delay between the load
-points of the grid, with four D pins on the first flip-flop's Q.
+points of the grid, with four D pins on the first flip-flop's Q. On the sample library at tt (sg13g2_dfrbp_1),
+the CI run of the same commit gave 214.55 / 194.51 ps against 214.91 / 194.30 ps for ``sync2``
+(0.17 %) and 231.65 / 209.42 ps against 226.63 / 205.07 ps for ``sync2_fanout4`` (2.22 %).
 
 Cost
 ~~~~
 
-At tt the five cells took 5,659 transients and 5,547 s of CPU (1.54 hours), of which setup and hold
-were 4,853 transients and 4,617 s, from the table files of the run of 2026-12-21 with the solver
-settings above. sg13g2_sdfbbp_1 alone took 2,398 constraint transients and 2,838 s, because it has
-three constrained pins and SCE is searched twice. The whole ``make -j3 tables CORNERS=tt
-TABLE_JOBS=3`` took 17 min 23 s on eight cores, with the delay tables taken from the cache. The CI
-sample's two cells cost 1,594 transients and 1,257 s of CPU.
+Every corner was tabulated afresh on 2026-12-21 with the decks as they stand, on the eight cores of
+this machine (``make -k -j6 TABLE_JOBS=1`` for four corners from 06:38, joined at 07:01 by
+``make -k -j4 TABLE_JOBS=2`` for tt and for the delay and latch tables that the two deck changes
+above made again, so that up to twelve ngspice runs shared the cores). All of it ended at 07:41,
+63 minutes of wall time, with sg13g2_sdfbbp_1's setup and hold searches at ff and sf, run as one job
+each, the last to finish. The figures below come from the table files. Their CPU seconds were
+taken with the cores shared in that way, so they read high by perhaps a quarter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transients
+     - of them setup and hold
+     - CPU (hours)
+     - sg13g2_sdfbbp_1 alone (transients, CPU hours)
+   * - tt
+     - 5,662
+     - 4,856
+     - 1.10
+     - 2,610, 0.65
+   * - ss
+     - 5,463
+     - 4,657
+     - 1.00
+     - 2,489, 0.60
+   * - ff
+     - 5,684
+     - 4,914
+     - 1.16
+     - 2,628, 0.70
+   * - sf
+     - 5,724
+     - 4,927
+     - 1.19
+     - 2,701, 0.72
+   * - fs
+     - 5,480
+     - 4,683
+     - 1.07
+     - 2,523, 0.63
+
+A corner costs about 5,500 transients and an hour of CPU, three quarters of it setup and hold, and
+sg13g2_sdfbbp_1 takes almost half, because it has three constrained pins and SCE is searched twice.
+The slow corner cost no more than the others. Run as one job, the setup and hold searches of
+sg13g2_sdfbbp_1 take 32 to 38 minutes of CPU at a corner and set the pace of the whole run, so
+``TABLE_JOBS`` above 1 shortens it where cores are free. The CI sample's two cells at tt cost 1,597
+transients and 0.25 hours of CPU.
 
 Layout of the written library
 -----------------------------

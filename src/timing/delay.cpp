@@ -19,7 +19,8 @@ constexpr double kDataAhead = 0.3e-9;     // data step after the clock has retur
 constexpr double kSetupMargin = 1e-9;     // data settled this long before a timed ramp starts
 constexpr double kWindowBase = 0.6e-9;    // past the end of a timed ramp, at no load
 // s/F, that is 24 ns/pF of extra observation. At ss, Q_N of sg13g2_dfrbp_1 at 300 fF switches with
-// a 1.87 ns transition and needs about 6 ns to settle, where 12 ns/pF left it 30 mV short.
+// a 1.87 ns transition, so it needs about 6 ns to come within 2 % of its rail, and 12 ns/pF left it
+// 30 mV short.
 constexpr double kWindowPerLoad = 24e3;
 constexpr double kSettledBand = 0.02;     // of VDD: an output this close to its rail has settled
 

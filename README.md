@@ -7,8 +7,8 @@ the regeneration constant tau and the window Tw for every cell, corner and data 
 played back in ngspice at offsets the fit never saw. The PSP chapter's intrinsic model is solved in
 C++ (`doc/psp.rst`) and fitted to the kit's transistors of every cell at every corner (`doc/device_fits.rst`).
 Three small-signal estimates of tau are set against the transient one (`doc/study.rst`). Liberty
-with clock-to-Q, setup and hold is written at tt for all five cells (`doc/liberty.rst`); the other
-corners and MTBF are later stages. How the method works is described in `doc/design.rst`.
+with clock-to-Q, setup and hold is written at all five corners for all five cells
+(`doc/liberty.rst`); MTBF is a later stage. How the method works is described in `doc/design.rst`.
 
 ## Set-up
 
@@ -25,7 +25,8 @@ When ccache is installed, CMake compiles through it with its cache in `build/cca
 taken relative to the project root. signoff copies `build/` into every fault copy, so a copy
 recompiles only the files that its patch touches.
 
-Characterise every cell at every corner (the main job; about an hour on 8 cores), or a part of it:
+Characterise every cell at every corner and write, map and time the Liberty of each (the main
+job; on 8 cores the sweeps took 51 minutes and the timing tables another 63), or a part of it:
 
     make library
     make library CELLS="sg13g2_dfrbp_1 sg13g2_dlhq_1" CORNERS=tt
@@ -141,8 +142,8 @@ the fit never saw) at every corner of the locked limits, the kick benches that h
 small-signal tau to a transient kicked from the balance, and the linear-netlist bench of the fitted
 small-signal devices. It compares the device fits that the sample has rebuilt at tt with the
 committed `models/tt/devices.toml`, and plants each fault listed in the configuration. `signoff run signoff/library.toml` judges the committed models of all
-five cells at all five corners in the same way. It takes about 45 minutes on 6 cores and is not
-part of CI. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+five cells at all five corners in the same way, with the committed Liberty of every corner. It
+took 33 to 46 minutes on 6 cores in the runs of 2026-12-21 and is not part of CI. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything failing is on `signoff/pending`, which lists every figure, cell, corner and
 deliverable not met or not built yet, with its reason.
 
@@ -169,7 +170,7 @@ unit test `IncludeOrder.TreeKeepsTheStageOrder` holds.
 | `scripts/` | plots only: `plot_devices.py` (fitted against kit curves), `plot_study.py` (tau_ss error histograms), `plot_reference.py` (Liberty against the kit's tables), and `csv_rows.py`, the CSV reader they share |
 | `decks/` | SPICE deck templates |
 | `cells/`, `corners.toml` | cell and corner descriptions |
-| `lib/` | generated Liberty: `circuitsettle_tt.lib` and the sample's two cells in `lib/sample/` |
+| `lib/` | generated Liberty: `circuitsettle_CORNER.lib` of every corner and the sample's two cells at tt in `lib/sample/` |
 | `models/` | fitted tau and Tw models, one file per corner and cell, and `devices.toml` per corner |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | unit tests, `tests/cases/` (inputs written here), `tests/fixtures/` (files from elsewhere), `tests/faults/` (planted faults) |
