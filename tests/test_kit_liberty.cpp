@@ -58,50 +58,29 @@ void expect_kit_units(const kit::LibertyHeader& header) {
   EXPECT_EQ(header.slew_derate_from_library, 1);
 }
 
+// Name, process, voltage and temperature of a kit file, nominal and operating alike
+void expect_kit_conditions(const std::string& library, double voltage, double temperature) {
+  auto header = kit::read_kit_header(kit::open_kit("ihp-sg13g2").liberty(library));
+  expect_kit_units(header);
+  EXPECT_EQ(header.library, library);
+  EXPECT_EQ(header.nom_process, 1);
+  EXPECT_EQ(header.nom_temperature, temperature);
+  EXPECT_EQ(header.nom_voltage, voltage);
+  EXPECT_EQ(header.operating_conditions, library);
+  EXPECT_EQ(header.process, 1);
+  EXPECT_EQ(header.temperature, temperature);
+  EXPECT_EQ(header.voltage, voltage);
+  EXPECT_EQ(header.default_operating_conditions, library);
+}
+
 }  // namespace
 
 // Expected values as the kit files write them
-TEST(KitHeader, TypicalHeaderMatchesTheFile) {
-  auto header = kit::read_kit_header(kit::open_kit("ihp-sg13g2").liberty(kTypical));
-  expect_kit_units(header);
-  EXPECT_EQ(header.library, kTypical);
-  EXPECT_EQ(header.nom_process, 1);
-  EXPECT_EQ(header.nom_temperature, 25);
-  EXPECT_EQ(header.nom_voltage, 1.2);
-  EXPECT_EQ(header.operating_conditions, kTypical);
-  EXPECT_EQ(header.process, 1);
-  EXPECT_EQ(header.temperature, 25);
-  EXPECT_EQ(header.voltage, 1.2);
-  EXPECT_EQ(header.default_operating_conditions, kTypical);
-}
+TEST(KitHeader, TypicalHeaderMatchesTheFile) { expect_kit_conditions(kTypical, 1.2, 25); }
 
-TEST(KitHeader, SlowHeaderMatchesTheFile) {
-  auto header = kit::read_kit_header(kit::open_kit("ihp-sg13g2").liberty(kSlow));
-  expect_kit_units(header);
-  EXPECT_EQ(header.library, kSlow);
-  EXPECT_EQ(header.nom_process, 1);
-  EXPECT_EQ(header.nom_temperature, 125);
-  EXPECT_EQ(header.nom_voltage, 1.08);
-  EXPECT_EQ(header.operating_conditions, kSlow);
-  EXPECT_EQ(header.process, 1);
-  EXPECT_EQ(header.temperature, 125);
-  EXPECT_EQ(header.voltage, 1.08);
-  EXPECT_EQ(header.default_operating_conditions, kSlow);
-}
+TEST(KitHeader, SlowHeaderMatchesTheFile) { expect_kit_conditions(kSlow, 1.08, 125); }
 
-TEST(KitHeader, FastHeaderMatchesTheFile) {
-  auto header = kit::read_kit_header(kit::open_kit("ihp-sg13g2").liberty(kFast));
-  expect_kit_units(header);
-  EXPECT_EQ(header.library, kFast);
-  EXPECT_EQ(header.nom_process, 1);
-  EXPECT_EQ(header.nom_temperature, -40);
-  EXPECT_EQ(header.nom_voltage, 1.32);
-  EXPECT_EQ(header.operating_conditions, kFast);
-  EXPECT_EQ(header.process, 1);
-  EXPECT_EQ(header.temperature, -40);
-  EXPECT_EQ(header.voltage, 1.32);
-  EXPECT_EQ(header.default_operating_conditions, kFast);
-}
+TEST(KitHeader, FastHeaderMatchesTheFile) { expect_kit_conditions(kFast, 1.32, -40); }
 
 TEST(KitHeader, GarbledHeaderIsRefused) {
   std::string text = kit_text(kTypical);
