@@ -287,8 +287,7 @@ Results
 ``lib/`` holds the library of every corner with all five cells. ``signoff run
 signoff/library.toml`` judges all five libraries whole. Its run of 2026-12-21 (commit 93c75af, on
 six cores of this machine, 32 min 45 s, most of it the playback rows of ``doc/design.rst``)
-ended
-in SIGNOFF PASS, with these Liberty checks over the five corners:
+ended in SIGNOFF PASS, with these Liberty checks over the five corners:
 
 .. list-table::
    :header-rows: 1
@@ -351,9 +350,10 @@ sg13g2_dfrbp_1 up to 10.6 ps (3.2 %) faster across the grid, because both output
 We keep 1 fF, the load of an unused Q_N, and state it here. signoff compares setup, hold and pin
 capacitance only roughly, and every one of those items passed.
 
-The libraries of tt written before and after the two deck changes of this section's run (the
-longer observation window and the latch held open) differ by at most 2.0 ps in any entry (0.24 %
-of that entry), because the measured edges are the same and only the solver's steps moved.
+The libraries of tt written before and after the two deck changes described under *Clock-to-Q*
+and *Setup and hold* (the longer observation window and the latch held open) differ by at most
+2.0 ps in any entry (an entry of 804 ps, so 0.24 %). The largest change relative to its entry is
+0.54 ps on a constraint of 9.0 ps.
 
 Against the kit's tables
 ~~~~~~~~~~~~~~~~~~~~~~~~
