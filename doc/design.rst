@@ -809,6 +809,11 @@ the times at which the run wrote its files.
        417 s and faults of 356 s, partly side by side)
      - about 12 min 55 s
 
+A second run on commit b1e4105, which differs from 93c75af only in a unit test's helper and in the
+notes, took 30 min 40 s with the rest of the machine idle (build and tests about 4 min 30 s, the
+sample about 14 min, paths 20 s, pending check and signoff about 11 min 40 s), again with SIGNOFF
+PASS and the same fault values.
+
 The run on commit 8a62414, before the other corners' Liberty, took 48 min 18 s with the library
 sign-off on the other cores for only its first nine minutes, and its sample alone about 23 min.
 Wall times on this machine vary by 20 to 40 % with what the other cores run.
