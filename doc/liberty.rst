@@ -523,8 +523,8 @@ Searches at the corners
 The balance offset that seeds the first grid point moves with the corner, and the 10 % pushout
 point with it, because tau runs from 31 ps (ff) to 120 ps (ss). At every corner, every search of
 every cell was bracketed and converged, and none was refused. Transients per grid point, from the
-command's summary of each search, count the nominal run of a pushout search too (a latch hold has
-none), so the limits read 17 at the first point and 13 later:
+command's summary of each search, count the nominal run of a pushout search too, so its limits read
+17 at the first point and 13 later. A latch hold has no nominal run and keeps 16 and 12:
 
 .. list-table::
    :header-rows: 1
@@ -636,7 +636,7 @@ Cost
 ~~~~
 
 Every corner was tabulated afresh on 2026-12-21 with the decks as they stand, on the eight cores of
-this machine (``make -k -j6 TABLE_JOBS=1`` for four corners from 06:38, joined at 07:01 by
+this machine (``make -k -j6 TABLE_JOBS=1`` for four corners from 06:38, joined at 07:02 by
 ``make -k -j4 TABLE_JOBS=2`` for tt and for the delay and latch tables that the two deck changes
 above made again, so that up to twelve ngspice runs shared the cores). All of it ended at 07:41,
 63 minutes of wall time, with sg13g2_sdfbbp_1's setup and hold searches at ff and sf, run as one job

@@ -163,6 +163,16 @@ TEST(Constraint, DeckCarriesTheOffsetExactlyAndOrdersItsEdges) {
   std::string points = source.str(1);
   EXPECT_EQ(std::count(points.begin(), points.end(), '{'), 3);  // one edge and the rail
 
+  // the latch stays open 0.5 ns and quiet 0.3 ns before any timed edge starts
+  auto latch_plan = plan_for(latch, "D setup fall_constraint", -1e-9);
+  auto latch_times = timing::constraint_times(latch_plan);
+  auto ramps = latch.thresholds;
+  double opened = timing::ramp_span(ramps, kit::Edge::rise, latch_times.t_load, latch_plan.fast_transition).end;
+  double clock_start = timing::ramp_span(ramps, kit::Edge::fall, latch_times.t_ref, latch_plan.point.clock_transition).start;
+  double pin_start = timing::ramp_span(ramps, kit::Edge::fall, latch_times.t_ref + latch_plan.offset,
+                                       latch_plan.point.pin_transition).start;
+  EXPECT_NEAR(std::min(clock_start, pin_start) - opened, 0.8e-9, 1e-15);
+
   plan.point.pin_transition = 0;
   EXPECT_THROW(timing::render_constraint_deck(plan, deck_template()), timing::BenchError);
 }

@@ -142,10 +142,12 @@ ConstraintTimes constraint_times(const ConstraintDeckPlan& plan) {
   kit::Edge timed_clock = cell.clock_edge;
   kit::Edge first_clock = cell.is_latch() ? opposite(timed_clock) : timed_clock;
   times.t_load = kFirstEdge;
-  // A latch stays open as long as a flip-flop's loading pulse. At ss, Q of sg13g2_dllrq_1 took
-  // about 500 ps to follow D after the opening edge.
-  double loaded = ramp_span(thresholds, first_clock, times.t_load, fast).end + kLoadPulse;
-  if (!cell.is_latch()) {
+  double loaded = 0;
+  if (cell.is_latch()) {
+    // Held open as long as a flip-flop's loading pulse, because at ss Q of sg13g2_dllrq_1 took
+    // about 500 ps to follow D after the opening edge
+    loaded = ramp_span(thresholds, first_clock, times.t_load, fast).end + kLoadPulse;
+  } else {
     times.t_back = times.t_load + kLoadPulse;
     loaded = ramp_span(thresholds, opposite(timed_clock), times.t_back, fast).end;
   }
@@ -222,7 +224,8 @@ std::string render_constraint_deck(const ConstraintDeckPlan& plan, const std::st
     if (preparation.end > pin_start) throw BenchError(where + ": the preparation edge overlaps the constrained one");
     pin_start = preparation.start;
   }
-  if (pin_start < spans[cell.is_latch() ? 0 : 1].second.end + 0.5 * kQuiet)
+  double old_state_loaded = cell.is_latch() ? spans[0].second.end + kLoadPulse : spans[1].second.end;
+  if (pin_start < old_state_loaded + 0.5 * kQuiet)
     throw BenchError(where + ": the constrained pin moves before the old state is loaded");
 
   std::map<std::string, int> levels = c.held;
