@@ -362,8 +362,8 @@ The reference check takes the median over every delay and slew entry against the
 the same corner. The kit ships ``sg13g2_stdcell_typ_1p20V_25C``, ``sg13g2_stdcell_slow_1p08V_125C``
 and ``sg13g2_stdcell_fast_1p32V_m40C`` and none at sf or fs. signoff cannot be told so with
 ``unlike_kit``, because the corners come from the locked limits and it refuses that key on an
-included corner, but it finds no kit cell at those conditions and notes sf and fs as not
-compared. By kind of table, from signoff's listing of the run above (``scripts/plot_reference.py``):
+included corner (a ``tool:`` row in ``signoff/pending``), but it finds no kit cell at those
+conditions and notes sf and fs as not compared. By kind of table, from signoff's listing of the run above (``scripts/plot_reference.py``):
 
 .. list-table::
    :header-rows: 1
