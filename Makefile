@@ -16,7 +16,7 @@ CONFIGURE = if ! grep -qsx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR
 	  ! test -f $(CMAKE_DIR)/Makefile; then \
 	  rm -rf $(CMAKE_DIR) && cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release $(CMAKE_FLAGS); fi
 
-.PHONY: all models balance library devices smallsig tables liberty study plots packages test check sample signoff pending-check fixtures results paths clean force
+.PHONY: all models balance library devices smallsig handoff mtbf-records tables liberty study plots packages test check sample signoff pending-check fixtures results paths clean force
 
 all: models
 
@@ -67,6 +67,7 @@ balance: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(call balance_file
 library: packages
 	$(MAKE) -k -j$(JOBS) models balance devices smallsig tables CELLS="$(CELLS)" CORNERS="$(CORNERS)" \
 	  CONSTRAINTS_AFTER_MODELS=1
+	$(MAKE) -k -j$(JOBS) mtbf-records CELLS="$(CELLS)" CORNERS="$(CORNERS)"
 	$(MAKE) liberty CELLS="$(CELLS)" CORNERS="$(CORNERS)"
 	for corner in $(CORNERS); do \
 	  $(MAKE) paths LIB=lib/circuitsettle_$$corner.lib CORNER=$$corner || exit 1; done
@@ -92,6 +93,32 @@ endef
 $(foreach corner,$(ALL_CORNERS),$(foreach cell,$(ALL_CELLS),$(eval $(call smallsig_rule,$(corner),$(cell)))))
 
 smallsig: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/study/$(corner)/$(cell).toml))
+
+# Handoff sweeps of every flip-flop, two handoff times for each data edge, and the MTBF record of
+# every cell: the slave's bands and the kit's tau_ss of each loop. The handoff times come from the
+# committed model, which is read as it stands (its own rule would sweep the cell again); the record
+# refuses sweeps made from another model.
+HANDOFFS := early late
+is_latch = $(shell grep -qx 'group = "latch"' cells/$(1).toml && echo latch)
+handoff_files = $(if $(call is_latch,$(2)),,$(foreach edge,$(EDGES),$(foreach handoff,$(HANDOFFS),\
+  build/handoff/$(1)/$(2).$(edge).$(handoff).toml)))
+
+define handoff_rule
+build/handoff/$(1)/$(2).$(3).$(4).toml: $(BIN) build/netlists/$(2).sp decks/meta_sweep.sp corners.toml cells/$(2).toml
+	$(BIN) handoff --cell $(2) --corner $(1) --edge $(3) --handoff $(4)
+endef
+
+define mtbf_record_rule
+models/$(1)/$(2).mtbf.toml: $(call handoff_files,$(1),$(2)) build/study/$(1)/$(2).toml
+	$(BIN) handoff-fit --cell $(2) --corner $(1)
+endef
+
+$(foreach corner,$(ALL_CORNERS),$(foreach cell,$(ALL_CELLS),$(if $(call is_latch,$(cell)),,$(foreach edge,$(EDGES),\
+  $(foreach handoff,$(HANDOFFS),$(eval $(call handoff_rule,$(corner),$(cell),$(edge),$(handoff))))))))
+$(foreach corner,$(ALL_CORNERS),$(foreach cell,$(ALL_CELLS),$(eval $(call mtbf_record_rule,$(corner),$(cell)))))
+
+handoff: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(call handoff_files,$(corner),$(cell))))
+mtbf-records: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),models/$(corner)/$(cell).mtbf.toml))
 
 # Timing tables, one target for each cell, corner and kind. Latches add the D to Q arc. Setup and
 # hold start from the balance offsets of the committed model, and their searches run TABLE_JOBS

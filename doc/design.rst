@@ -17,8 +17,9 @@ corner, as *Device fits* describes. ``doc/study.rst`` sets the small-signal tau 
 operating point and of those fits against the transient tau. Clock-to-Q, setup and hold of all
 five cells are written as Liberty at every corner, as ``doc/liberty.rst`` describes, and a
 two-flop synchroniser is mapped with each library by Yosys and timed by OpenSTA against the same
-kit cells in ngspice. MTBF is a later stage, listed in ``signoff/pending`` with the other open
-items.
+kit cells in ngspice. Handoff sweeps time the slave loop of every flip-flop once the clock returns,
+and ``circuitsettle mtbf`` gives a synchroniser's MTBF at every corner from the model files and our
+Liberty, as ``doc/mtbf.rst`` describes. What is not built yet stands in ``signoff/pending``.
 
 Flow
 ----
@@ -88,8 +89,25 @@ and data edge, so ``make -j`` does the job control.
      - a Liberty of ours, ``tests/cases/sync2*.v``, ``tcl/map_sync.ys``, ``tcl/time_sync.tcl``
      - ``build/paths/CORNER/DESIGN/``
      - ``make paths LIB=FILE CORNER=C`` (``circuitsettle mapcheck`` and ``pathcheck``)
+   * - Handoff sweep
+     - prepared netlist, ``models/CORNER/CELL.toml``, the kit's minimum clock pulse,
+       ``decks/meta_sweep.sp``
+     - ``build/handoff/CORNER/CELL.EDGE.early|late.{sp,out,toml}``
+     - ``circuitsettle handoff --cell CELL --corner C --edge E --handoff early|late``
+   * - Handoff fit
+     - both handoff sweeps of both edges, the small-signal estimates
+     - ``models/CORNER/CELL.mtbf.toml``
+     - ``circuitsettle handoff-fit --cell CELL --corner C``
+   * - Handoff playback, window and chain checks
+     - model files, MTBF records, our Liberty, signoff's header and netlist
+     - figures on standard output
+     - ``circuitsettle handoff-playback``, ``window-check`` and ``chain-check`` (signoff benches)
+   * - MTBF
+     - model files and MTBF records of every corner, ``lib/circuitsettle_CORNER.lib``
+     - one row per corner and the worst corner, on standard output
+     - ``circuitsettle mtbf --cell CELL ...`` or ``--first A --second B ...``
    * - Study
-     - model files, small-signal estimates
+     - model files, MTBF records, small-signal estimates
      - ``doc/study_results.rst``, ``build/study/study.csv``, ``build/plots/study_errors.png``
      - ``make study``
 
@@ -131,7 +149,8 @@ from the kit's netlist to the study.
    * - ``src/liberty/``
      - our Liberty writer, the mapping check and the timed-path check
    * - ``src/mtbf/``
-     - not built yet (MTBF)
+     - handoff sweeps and their records, the MTBF calculator, the setup time read from our
+       Liberty, and the window and chain benches
    * - ``src/study/``
      - study tables, and the pending-list check, which read every stage above
 
@@ -469,8 +488,9 @@ balanced, comes back later than the loop settles. The band rule takes the longes
 the capture band of this edge covers the shallow part (tau 51.8 ps at tt, and likewise at ss, sf
 and fs) and the model underestimates the deep slope there. Only at ff is the deep run the longer
 one, and there the capture band runs from 5.6e-18 to 1e-21 s with the master's tau. Playback judges the model inside its bands only, so this
-does not show as a playback miss. The MTBF stage must extrapolate with the deepest slope, and its
-row in ``signoff/pending`` says so.
+does not show as a playback miss. The MTBF calculator extrapolates beyond the deepest point with
+the largest of the band's tau, its deep slope and the small-signal tau, so the shallow band does
+not make it optimistic.
 
 Playback of the library
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -577,6 +597,11 @@ then come from a guess rather than from the sweep's own line.
      - (not budgeted)
      - 5,463 to 5,724 transients, 1.00 to 1.19 hours of CPU; all five corners in 63 min wall time
        on 8 cores
+   * - Handoff sweeps of one flip-flop at one corner, 2 per edge
+     - about 520 transients, 21 min
+     - 401 to 433 transients, 16.6 to 35.1 min of CPU (sg13g2_sdfbbp_1 27 to 35 min); all 60
+       sweeps 6,155 transients and 5.74 hours of CPU with 8 to 16 runs sharing 8 cores
+       (``make handoff``, 2026-12-21)
 
 The playback CPU was taken inside the library sign-off run above, with the ngspice runs of the
 five benches sharing six cores. Against the first library run, which started its bisection at the
@@ -734,6 +759,17 @@ The kit method is checked by a transient kicked from the balance along the growi
 the fitted methods by a linear ngspice netlist of their small-signal devices (1 %), both as signoff
 rows. ``doc/study.rst`` describes the method and its checks and gives the results of every cell,
 corner and loop.
+
+MTBF
+----
+
+A flip-flop settles in two loops, so the offset sweep, which keeps the clock at its active level,
+describes only the master. For each flip-flop, corner and data edge two handoff sweeps return the
+clock after h, on the offset sweep's own deck with the slave's loop nets timed, and
+``circuitsettle handoff-fit`` fits the slave's band below the master's knee and writes
+``models/CORNER/CELL.mtbf.toml``. ``circuitsettle mtbf`` splits the resolution time between the two
+loops by the duty cycle and gives the failure rate at every corner. ``doc/mtbf.rst`` describes the
+handoff times, the rule, its checks and the results.
 
 Continuous integration
 ----------------------

@@ -72,8 +72,9 @@ Review of the plan
    * - 8
      - MTBF gave a latch chain a full period to settle.
      - high
-     - Planned: opposite-phase pair only, S = T_clk/2 - t_su.
-     - Not built yet (MTBF).
+     - An opposite-phase pair only, with the time that the duty cycle leaves (row 23).
+     - ``Mtbf.SamePhaseLatchPairIsRefused`` and ``Mtbf.LatchPairsInBothOrders``; ``circuitsettle mtbf``
+       refuses a single latch with ``--cell``.
    * - 9
      - The cache key ignored ``.spiceinit`` and the OSDI files.
      - medium
@@ -123,8 +124,12 @@ Review of the plan
    * - 16
      - The MTBF extrapolation used tau_deep although the slope is still rising.
      - high
-     - Planned: the largest of tau, tau_deep and the kit's small-signal tau.
-     - Not built yet (MTBF).
+     - Beyond the deepest point of a line, the calculator extrapolates with the largest of tau,
+       tau_deep and the kit's small-signal tau, and for the master also the tau between the two
+       handoffs.
+     - ``MtbfOptions.ExtrapolationTakesTheSmallSignalTau`` (the trial's 64.8 and 66.2 ps give 1.479
+       times the rate 1.2 ns past the deepest point), ``Mtbf.TauXIsTheLargestOfTheThreeSlopes`` and
+       ``MtbfOptions.MasterTauBetweenHandoffsJoinsTauX``.
    * - 17
      - A latch's hold pushed out a delay that does not move after closing.
      - high
@@ -158,7 +163,10 @@ built yet name the ``signoff/pending`` row that holds them.
      - high
      - Handoff sweeps return the clock at two times and fit the slave's tau, and the calculator
        splits the settling time between the two loops by the duty cycle.
-     - Not built yet: ``circuitsettle:stages:mtbf``.
+     - The handoff sweeps of the three flip-flops at every corner (``make mtbf-records``), the
+       ``handoff_playback_*`` rows at a third handoff time in both signoff configurations,
+       ``Mtbf.DutyCycleSplitsTheTimeBetweenMasterAndSlave`` and the ``window_check_sg13g2_dfrbp_1``
+       row, which times the window of one flip-flop in ngspice.
    * - 19
      - The last 50 % crossing of Q shows the resolution on one side of the balance only, because Q
        sits at a level of its own while the loop is balanced.
@@ -183,7 +191,8 @@ built yet name the ``signoff/pending`` row that holds them.
      - medium
      - The option is ``--data-transitions-per-second``, and the help and report say that a square
        wave has two per period.
-     - Not built yet: ``circuitsettle:stages:mtbf``.
+     - ``MtbfOptions.RateInHertzIsRefused`` (an option in hertz is refused), ``Mtbf.SquareWaveMtbfByHand``
+       and ``Mtbf.SquareWaveFrequencyGivenAsRateDoublesTheMtbf``.
    * - 22
      - With sg13g2_sdfbbp_1 in the CI sample, timing tables and all, CI would pass 60 minutes on 2
        cores.
@@ -198,7 +207,8 @@ built yet name the ``signoff/pending`` row that holds them.
      - high
      - (1 - H) T_clk - t_su when the first latch closes on the falling edge, H T_clk - t_su in the
        other order, and a pair with no positive time is refused.
-     - Not built yet: ``circuitsettle:stages:mtbf``.
+     - ``Mtbf.LatchPairsInBothOrders`` (H = 0.3 and 0.7), ``Mtbf.SamePhaseLatchPairIsRefused`` and
+       ``Mtbf.NonPositiveTimeIsRefused``.
    * - 24
      - Fixed handoff times of 0.5 and 1.0 ns: at ff the master of sg13g2_dfrbp_1 settles by 1007 ps
        even at 1e-21 s, so the 1.0 ns handoff measures the master again and would be recorded as
@@ -206,14 +216,20 @@ built yet name the ``signoff/pending`` row that holds them.
      - high
      - Handoff times are chosen per cell and corner so that the master's knee lies at least 3
        decades above the deepest offset, and the slave band is fitted only below the knee.
-     - Not built yet: ``circuitsettle:stages:mtbf``.
+     - ``Handoff.TimesComeFromTheMastersLine``, ``Handoff.BandThatRunsUpToTheKneeIsRefused``,
+       ``MtbfRecord.BandAtTheKneeIsRefused``, and the handoff sweeps of sg13g2_dfrbp_1 at tt and ff,
+       whose bands all start below their knees (``doc/mtbf.rst``). The knees were placed 5 and 9
+       decades up, because at 3 the slave's slope had not settled within the 1.5 decades a band
+       needs.
    * - 25
      - The handoff window and the tau_x rule both claimed the extrapolated case and differed by
        about 5e5 at 100 MHz on sg13g2_dfrbp_1.
      - high
      - One rule: h at tau_x of the master and the rest at tau_x of the slave, each the largest of
        its fitted, deep and small-signal slopes.
-     - Not built yet: ``circuitsettle:stages:mtbf``.
+     - ``Mtbf.SquareWaveMtbfByHand`` (worked by hand at one corner, duty cycle and rate), and the
+       ``handoff_playback_*`` rows, whose model at the third handoff time is this rule with the
+       fitted slopes.
    * - 26
      - With the stages still to come, CI counted to 64 to 69 minutes on 2 cores.
      - high
@@ -229,7 +245,10 @@ built yet name the ``signoff/pending`` row that holds them.
        6e5, optimistic wherever tau_s < tau_m.
      - medium
      - Each stage adds h/tau_x,m + (T_clk - t_su - h)/tau_x,s to the exponent.
-     - Not built yet: ``circuitsettle:stages:mtbf``.
+     - ``Mtbf.ChainFactorForOneTwoAndThreeStages``, and the ``chain_check_sg13g2_dfrbp_1`` row,
+       which bisects the window of two sg13g2_dfrbp_1 in series in ngspice. The calculator comes
+       out 1.68 times the direct window there, on the safe side, a miss listed in
+       ``signoff/pending``.
 
 Fifth round
 -----------

@@ -66,9 +66,10 @@ falls. We therefore set tau_ss against the mean of the deep slopes (the slope ov
 decade of each band) of both sides of both data edges, and give the spread of those four slopes
 beside it. The capture-band slopes are listed too. They lie up to a few per cent below the deep
 slopes where the line still bends, as on sg13g2_sdfbbp_1 with falling data, whose capture band is
-a shallow run dominated by Q (51.8 ps at tt) above the loop's own slope. A slave loop has no
-transient reference yet, because the offset sweeps keep the clock high and time the master only.
-The handoff sweeps of the MTBF stage will give one.
+a shallow run dominated by Q (51.8 ps at tt) above the loop's own slope. The offset sweeps keep
+the clock high and time the master only, so a slave's reference comes from the handoff sweeps of
+``doc/mtbf.rst``: on each side of each edge the mean of the two handoffs' slopes, and again the
+mean of the four deep slopes as the reference.
 
 Checks
 ------
@@ -189,23 +190,27 @@ and the charge-sheet paths give tau_ss within 0.04 % of each other everywhere, w
 
 .. figure:: study_errors.png
 
-   Errors of tau_ss against the transient reference, one panel per method. Drawn by
+   Errors of tau_ss of the master and latch loops against the transient reference, one panel per
+   method. Drawn by
    ``scripts/plot_study.py`` from ``build/study/study.csv`` (``make study``); the committed PNG is
    a copy of ``build/plots/study_errors.png``.
 
 The slave loops are slower than their masters in the flip-flops with Q_N: 92.0 against 66.2 ps for
 sg13g2_dfrbp_1 at tt, 85.2 against 60.1 ps for sg13g2_sdfbbp_1. Their storage node drives both
 output inverters. In sg13g2_dfrbpq_2, whose slave drives one smaller inverter, the slave (60.9 ps)
-is a little faster than the master (62.7 ps).
+is a little faster than the master (62.7 ps). Against the handoff sweeps the kit's tau_ss of the
+15 slave loops has a median error of +0.3 % and a worst of +1.1 % (sg13g2_dfrbpq_2 at sf), and the
+fitted methods lie 1.7 to 3.3 % low in the median and at most 5.7 % off (``make study`` on the
+records of 2026-12-21, ``doc/study_results.rst``).
 
 Misses
 ------
 
 The fitted methods share the kit method's balance voltages, so they predict tau_ss at the kit's
-balance and say nothing about where our model would put the balance itself. The slave loops have
-no transient reference until the handoff sweeps of the MTBF stage exist. The reference of
-sg13g2_sdfbbp_1 holds the shallow capture band of falling data, which the MTBF stage must not use
-either (``signoff/pending`` says so under the MTBF row).
+balance and say nothing about where our model would put the balance itself. The reference of
+sg13g2_sdfbbp_1 holds the shallow capture band of falling data. The MTBF calculator does not rely
+on that band beyond its deepest point, because it extrapolates with the largest of the band's tau,
+the deep slope and tau_ss.
 
 Cost
 ----

@@ -22,8 +22,8 @@ def read_errors(path):
     for number, row in enumerate(rows, start=2):
         if row["method"] not in errors:
             sys.exit(f"{path}:{number}: unknown method {row['method']}")
-        # slave rows have no transient reference yet
-        if row["error"] == "":
+        # the panels hold the master and latch rows; slave rows are tabulated in study_results.rst
+        if row["error"] == "" or row["loop"] == "slave":
             continue
         try:
             errors[row["method"]].append(100 * float(row["error"]))

@@ -4,6 +4,8 @@
 #include "liberty/stage.h"
 #include "liberty/paths_stage.h"
 #include "meta/stage.h"
+#include "mtbf/second.h"
+#include "mtbf/stage.h"
 #include "psp/command.h"
 #include "smallsig/stage.h"
 #include "study/stage.h"
@@ -63,6 +65,24 @@ const char* kUsage = R"(usage: circuitsettle COMMAND [options]
   pathcheck --netlist F --liberty L --report R --log S --corner C
                                              the launch-to-capture path of OpenSTA report R (log S) against the
                                              same kit cells in ngspice, both output edges, within 10 %
+  handoff  --cell CELL --corner C --edge E --handoff early|late
+                                             offset sweep with the clock back after the earlier or later
+                                             handoff time chosen from models/C/CELL.toml, the slave's loop
+                                             nets timed, written to build/handoff/C/
+  handoff-fit --cell CELL --corner C         slave bands of both handoffs and edges, and the kit's tau_ss
+                                             of every loop, written to models/C/CELL.mtbf.toml
+  handoff-playback --cell CELL [--edge E]    signoff bench at $SIGNOFF_CORNER: the handoff model against
+                                             the cell with the clock back at the third handoff time
+  mtbf --cell CELL --clock-hz F --duty-cycle H --data-transitions-per-second R [--stages N]
+  mtbf --first LATCH --second LATCH --clock-hz F --duty-cycle H --data-transitions-per-second R
+                                             MTBF of a synchroniser at every corner from models/C/ and
+                                             lib/circuitsettle_C.lib, and the worst corner; R counts every
+                                             data transition, so a square wave of f hertz is R = 2f
+  window-check --cell CELL --edge E --clock-hz F --duty-cycle H
+                                             signoff bench at $SIGNOFF_CORNER: the calculator's window of one
+                                             flip-flop against offsets timed in ngspice around it
+  chain-check --cell CELL --edge E --clock-hz F --duty-cycle H
+                                             signoff bench: the same for two flip-flops in series
 
 common options: --kit ihp-sg13g2  --pdk-root DIR  --slew S  --load F  --jobs N  --no-cache
 )";
@@ -74,7 +94,8 @@ kit::Options parse_options(int argc, char** argv) {
   static const std::set<std::string> known = {"cell", "corner", "edge", "kit", "pdk-root", "slew", "load", "jobs",
                                               "check", "count", "out", "loop", "device", "part",
                                               "cells", "tables", "netlist", "liberty", "report", "log", "flip-flops",
-                                              "kind"};
+                                              "kind", "handoff", "clock-hz", "duty-cycle",
+                                              "data-transitions-per-second", "stages", "first", "second"};
   for (int i = 2; i < argc; ++i) {
     std::string word = argv[i];
     if (word == "--no-cache") {
@@ -116,6 +137,12 @@ const std::map<std::string, Command>& commands() {
       {"liberty", liberty::command_liberty},
       {"mapcheck", liberty::command_mapcheck},
       {"pathcheck", liberty::command_pathcheck},
+      {"handoff", mtbf::command_handoff},
+      {"handoff-fit", mtbf::command_handoff_fit},
+      {"handoff-playback", mtbf::command_handoff_playback},
+      {"mtbf", mtbf::command_mtbf},
+      {"window-check", mtbf::command_window_check},
+      {"chain-check", mtbf::command_chain_check},
   };
   return table;
 }

@@ -113,8 +113,46 @@ TEST(Study, SlaveRowsAndMissingMethodsAreNotCounted) {
   EXPECT_NEAR(summary.worst, 0.26, 1e-12);
 
   auto text = study::format_study({master, slave, failed});
-  EXPECT_NE(text.find("No transient reference exists for a slave loop"), std::string::npos);
+  EXPECT_NE(text.find("a row without them shows none"), std::string::npos);
   EXPECT_NE(text.find("missing"), std::string::npos);
+
+  // with the handoff sweeps' reference the slave counts among the slave rows, never the others
+  auto referenced = row_with("cell", 99e-12, {90e-12, 90e-12, 90e-12, 90e-12});
+  referenced.loop = balance::Loop::slave;
+  EXPECT_EQ(study::summarise({master, referenced}, Method::kit).rows, 1);
+  auto slaves = study::summarise({master, referenced}, Method::kit, true);
+  EXPECT_EQ(slaves.rows, 1);
+  EXPECT_NEAR(slaves.worst, 0.1, 1e-12);
+}
+
+// The reference of a slave is the mean over both handoffs of each side's deep slope
+TEST(Study, SlaveReferenceAveragesBothHandoffs) {
+  mtbf::MtbfRecord record;
+  record.cell = "sg13g2_dfrbp_1";
+  record.corner = "tt";
+  double deep[2][2][2] = {{{90e-12, 92e-12}, {91e-12, 95e-12}}, {{93e-12, 89e-12}, {90e-12, 90e-12}}};
+  for (int e = 0; e < 2; ++e) {
+    mtbf::EdgeHandoffs edge;
+    edge.edge = e == 0 ? kit::Edge::rise : kit::Edge::fall;
+    for (int h = 0; h < 2; ++h) {
+      mtbf::HandoffRecord handoff;
+      for (int s = 0; s < 2; ++s) {
+        mtbf::HandoffSide side;
+        side.side = s == 0 ? meta::Side::capture : meta::Side::miss;
+        side.tau = 100e-12;
+        side.tau_deep = deep[e][h][s];
+        handoff.sides.push_back(side);
+      }
+      edge.handoffs.push_back(handoff);
+    }
+    record.edges.push_back(edge);
+  }
+  auto model = study::slave_reference(record);
+  // (90 + 91)/2, (92 + 95)/2, (93 + 90)/2, (89 + 90)/2 = 90.5, 93.5, 91.5, 89.5; mean 91.25
+  EXPECT_NEAR(study::reference_tau(model), 91.25e-12, 1e-18);
+  EXPECT_NEAR(model.edge(kit::Edge::rise).sides[1].tau_deep, 93.5e-12, 1e-18);
+  record.edges.pop_back();
+  EXPECT_THROW(study::slave_reference(record), std::runtime_error);
 }
 
 TEST(Estimate, RoundTrip) {

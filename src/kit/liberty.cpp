@@ -1,6 +1,7 @@
 #include "kit/liberty.h"
 
 #include "kit/command.h"
+#include "spice/deck_template.h"
 #include "spice/hash.h"
 #include "spice/netlist.h"
 
@@ -483,6 +484,75 @@ IndexTemplate read_index_template(const fs::path& liberty, const std::string& na
   std::stringstream text;
   text << in.rdbuf();
   return parse_index_template(text.str(), name, liberty.string());
+}
+
+}  // namespace circuitsettle::kit
+
+namespace circuitsettle::kit {
+
+double parse_min_pulse_width(const std::string& liberty_text, const std::string& source_name, const std::string& cell,
+                             const std::string& pin, Edge level, double transition) {
+  using Kind = LibertyStatement::Kind;
+  std::string where = source_name + " cell " + cell + " pin " + pin;
+  auto library = read_library(liberty_text, source_name);
+  int time = unit_exponent(header_text(library, "time_unit", source_name).substr(1), 's', source_name);
+  if (header_text(library, "time_unit", source_name).rfind("1", 0) != 0)
+    throw KitError(source_name + ": time_unit is not 1 s, ns or ps");
+
+  auto only_group = [&](const LibertyStatement& parent, const std::string& name, const std::string& argument,
+                        const std::string& what) -> const LibertyStatement& {
+    const LibertyStatement* found = nullptr;
+    for (const auto& statement : parent.children)
+      if (statement.kind == Kind::group && statement.name == name && statement.arguments.size() == 1 &&
+          statement.arguments[0] == argument) {
+        if (found) throw KitError(where + ": " + what + " stands twice");
+        found = &statement;
+      }
+    if (!found) throw KitError(where + ": no " + what);
+    return *found;
+  };
+  const auto& cell_group = only_group(library, "cell", cell, "cell group");
+  const auto& pin_group = only_group(cell_group, "pin", pin, "pin group");
+
+  // a high pulse is the rise_constraint, a low pulse the fall_constraint
+  const std::string table_name = level == Edge::rise ? "rise_constraint" : "fall_constraint";
+  const LibertyStatement* table = nullptr;
+  for (const auto& timing : pin_group.children) {
+    if (timing.kind != Kind::group || timing.name != "timing") continue;
+    auto* type = find_statement(timing, "timing_type", Kind::simple, where);
+    if (!type || type->value != "min_pulse_width") continue;
+    for (const auto& child : timing.children)
+      if (child.kind == Kind::group && child.name == table_name) {
+        if (table) throw KitError(where + ": more than one min_pulse_width " + table_name);
+        table = &child;
+      }
+  }
+  if (!table) throw KitError(where + ": no min_pulse_width " + table_name);
+
+  auto* index = find_statement(*table, "index_1", Kind::complex, where);
+  auto* values = find_statement(*table, "values", Kind::complex, where);
+  if (!index || index->arguments.size() != 1 || !values || values->arguments.size() != 1)
+    throw KitError(where + ": the min_pulse_width table needs one index_1 and one row of values");
+  auto x = index_values(index->arguments[0], time, where + " index_1");
+  std::vector<double> y;
+  std::stringstream list(values->arguments[0]);
+  std::string item;
+  while (std::getline(list, item, ',')) y.push_back(scaled(item, time, where + " values"));
+  if (y.size() != x.size()) throw KitError(where + ": the min_pulse_width table has " + std::to_string(y.size()) +
+                                           " values for " + std::to_string(x.size()) + " index points");
+  if (x.size() < 2 || transition < x.front() || transition > x.back())
+    throw KitError(where + ": transition " + spice::exact(transition) + " s lies outside the min_pulse_width table");
+  std::size_t k = 0;
+  while (k + 2 < x.size() && transition > x[k + 1]) ++k;
+  double u = (transition - x[k]) / (x[k + 1] - x[k]);
+  return y[k] + u * (y[k + 1] - y[k]);
+}
+
+double min_pulse_width(const Kit& kit, const Corner& corner, const std::string& cell, const std::string& pin,
+                       Edge level, double transition) {
+  std::string library = corner.reference_liberty.empty() ? corner.header_liberty : corner.reference_liberty;
+  fs::path file = kit.liberty(library);
+  return parse_min_pulse_width(spice::read_text(file), file.string(), cell, pin, level, transition);
 }
 
 }  // namespace circuitsettle::kit

@@ -1,5 +1,6 @@
 #pragma once
 
+#include "kit/cells.h"
 #include "kit/corners.h"
 #include "kit/kit.h"
 
@@ -83,5 +84,14 @@ struct IndexTemplate {
 IndexTemplate read_index_template(const fs::path& liberty, const std::string& name);
 IndexTemplate parse_index_template(const std::string& liberty_text, const std::string& name,
                                    const std::string& source_name);
+
+// The kit's minimum pulse width of a pin at one input transition, by linear interpolation inside
+// its table; level rise is a high pulse (rise_constraint), fall a low one. A transition outside the
+// table is refused.
+double parse_min_pulse_width(const std::string& liberty_text, const std::string& source_name, const std::string& cell,
+                             const std::string& pin, Edge level, double transition);
+// The same from the kit Liberty of the corner, or of its header where the kit ships none
+double min_pulse_width(const Kit& kit, const Corner& corner, const std::string& cell, const std::string& pin,
+                       Edge level, double transition);
 
 }  // namespace circuitsettle::kit

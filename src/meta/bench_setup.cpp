@@ -4,7 +4,10 @@
 #include "spice/deck_template.h"
 #include "spice/hash.h"
 #include "spice/netlist.h"
+#include "spice/output.h"
 #include "spice/stamp.h"
+
+#include <iostream>
 
 namespace circuitsettle::meta {
 
@@ -79,6 +82,27 @@ BenchPlan playback_plan(const kit::Kit& kit, const kit::CellDescription& cell, c
     plan.seeds.push_back(side.side == Side::capture ? edge.delta0 - side.band_last
                                                     : edge.delta0 + 0.5 * side.band_last);
   return plan;
+}
+
+WindowedRun run_windowed(BenchPlan& plan, const std::string& template_text, spice::Runner& runner,
+                         const fs::path& run_dir, const std::string& label) {
+  WindowedRun run;
+  for (;;) {
+    run.deck = render_bench(plan, template_text);
+    run.result = runner.run(run.deck, run_dir);
+    run.cpu_seconds += run.result.cpu_seconds;
+    ++run.passes;
+    auto output = spice::parse_output(run.result.output, run_dir.string());
+    run.sweep = read_sweep(output, plan, run_dir.string());
+    double needed = window_needed(run.sweep, plan);
+    if (needed <= plan.observe) return run;
+    if (run.passes >= kWindowPasses)
+      throw std::runtime_error(run_dir.string() + ": after " + std::to_string(run.passes) +
+                               " passes the deepest offset still needs a " + spice::exact(needed) + " s window, more than the " +
+                               spice::exact(plan.observe) + " s run");
+    std::cout << label << ": window " << plan.observe << " s is too short, running again with " << needed << " s\n";
+    plan.observe = needed;
+  }
 }
 
 }  // namespace circuitsettle::meta

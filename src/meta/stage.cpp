@@ -27,8 +27,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-constexpr int kWindowPasses = 3;
-
 BenchPlan prepared_plan(const kit::CellContext& context, const kit::Corner& corner, kit::Edge edge, double slew,
                            double load) {
   return sweep_plan(context.kit, context.cell, corner, edge, slew, load,
@@ -100,41 +98,22 @@ int command_sweep(const kit::Options& options) {
   spice::Runner runner(context.kit.simulator(), "build/cache", !options.no_cache);
   fs::path run_dir = fs::path("build/runs") / context.cell.cell / corner.name / ("sweep_" + kit::edge_name(edge));
 
-  // A slow corner can need more than the first window, so the sweep is run again with the window
-  // its own line asks for. A window that still falls short after the last pass is an error.
-  std::string deck;
-  spice::RunResult result;
-  SweepResult sweep;
-  double cpu_seconds = 0;
-  int passes = 0;
-  for (;;) {
-    deck = render_bench(plan, template_text);
-    result = runner.run(deck, run_dir);
-    cpu_seconds += result.cpu_seconds;
-    ++passes;
-    auto output = spice::parse_output(result.output, run_dir.string());
-    sweep = read_sweep(output, plan, run_dir.string());
-    double needed = window_needed(sweep, plan);
-    if (needed <= plan.observe) break;
-    if (passes >= kWindowPasses)
-      throw std::runtime_error(run_dir.string() + ": after " + std::to_string(passes) + " passes the deepest offset still needs a " +
-                               spice::exact(needed) + " s window, more than the " + spice::exact(plan.observe) + " s run");
-    std::cout << context.cell.cell << " " << corner.name << " " << kit::edge_name(edge) << ": window "
-              << plan.observe << " s is too short, running again with " << needed << " s\n";
-    plan.observe = needed;
-  }
+  auto run = run_windowed(plan, template_text, runner, run_dir,
+                         context.cell.cell + " " + corner.name + " " + kit::edge_name(edge));
+  const auto& result = run.result;
+  const auto& sweep = run.sweep;
 
   fs::path base = sweep_base(corner.name, context.cell.cell, edge);
-  spice::write_text_atomic(base.string() + ".sp", deck);
+  spice::write_text_atomic(base.string() + ".sp", run.deck);
   spice::write_text_atomic(base.string() + ".out", result.output);
   std::ostringstream sidecar;
   sidecar << "# Written by circuitsettle sweep\n"
           << "deck_sha256 = \"" << result.key << "\"\n"
           << "slew = " << spice::exact(slew) << "\nload = " << spice::exact(load) << "\n"
           << "observe = " << spice::exact(plan.observe) << "\n"
-          << "passes = " << passes << "\n"
+          << "passes = " << run.passes << "\n"
           << "transients = " << sweep.transients << "\n"
-          << "cpu_seconds = " << spice::exact(cpu_seconds) << "\n"
+          << "cpu_seconds = " << spice::exact(run.cpu_seconds) << "\n"
           << "from_cache = " << (result.from_cache ? "true" : "false") << "\n";
   spice::write_text_atomic(base.string() + ".toml", sidecar.str());
 
@@ -143,7 +122,7 @@ int command_sweep(const kit::Options& options) {
   std::cout << std::setprecision(6) << context.cell.cell << " " << corner.name << " " << kit::edge_name(edge)
             << ": delta0 " << sweep.delta0 << " s, bracket " << sweep.bracket << " s, " << sweep.transients
             << " transients, " << usable << " usable timed points, "
-            << (result.from_cache ? std::string("from cache") : std::to_string(cpu_seconds) + " s CPU")
+            << (result.from_cache ? std::string("from cache") : std::to_string(run.cpu_seconds) + " s CPU")
             << "\n";
   return 0;
 }

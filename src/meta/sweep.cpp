@@ -160,6 +160,23 @@ std::string render_bench(const BenchPlan& plan, const std::string& template_text
   const auto& cell = plan.cell;
   Timeline timeline = make_timeline(cell, plan.thresholds, plan.slew, plan.observe);
   const std::string where = plan.title;
+  if (plan.handoff < 0 || !std::isfinite(plan.handoff)) throw kit::KitError(where + ": the handoff time must be positive");
+  if (plan.handoff > 0) {
+    if (cell.is_latch()) throw kit::KitError(where + ": a latch has no handoff");
+    Edge back = cell.clock_edge == Edge::rise ? Edge::fall : Edge::rise;
+    if (timeline.t_ref + plan.handoff + kEdgeClearance > timeline.t_stop)
+      throw kit::KitError(where + ": the clock returns less than " + exact(kEdgeClearance) + " s before the transient stops");
+    timeline.clock_edges.push_back({timeline.t_ref + plan.handoff, back});
+  }
+  for (const auto& edge : plan.extra_clock_edges) {
+    if (!(edge.first > 0 && edge.first + kEdgeClearance <= timeline.t_stop))
+      throw kit::KitError(where + ": a further clock edge at " + exact(edge.first) + " s lies outside the transient");
+    timeline.clock_edges.push_back(edge);
+  }
+  std::stable_sort(timeline.clock_edges.begin(), timeline.clock_edges.end(),
+                   [](const auto& left, const auto& right) { return left.first < right.first; });
+  const auto& loop_nets = plan.timed_loop_nets.empty() ? cell.loop_nets : plan.timed_loop_nets;
+  if (loop_nets.size() != 2) throw kit::KitError(where + ": two loop nets must be timed");
 
   if (plan.capture_deltas.empty() && plan.miss_deltas.empty()) throw kit::KitError(where + ": no offsets to time");
   if (!plan.time_points && plan.time_nominal)
@@ -249,8 +266,8 @@ std::string render_bench(const BenchPlan& plan, const std::string& template_text
       {"instance_nodes", nodes.str()},
       {"cell", cell.cell},
       {"output_node", spice::lower(cell.output_pin)},
-      {"loop_a", cell.loop_nets.at(0)},
-      {"loop_b", cell.loop_nets.at(1)},
+      {"loop_a", loop_nets[0]},
+      {"loop_b", loop_nets[1]},
       {"load", exact(plan.load)},
       {"t_stop", exact(timeline.t_stop)},
       {"t_from", exact(timeline.init_end)},
@@ -383,6 +400,10 @@ SweepResult read_sweep(const spice::DeckOutput& output, const BenchPlan& plan, c
       timed.status = "no crossing of Q";
     else {
       timed.tcq = point.at("tcq");
+      if (point.has("cross50") && point.at("cross50") == 1) {
+        timed.tcq50 = point.at("tcq50");
+        timed.has_tcq50 = true;
+      }
       timed.usable = true;
       timed.status = "usable";
     }

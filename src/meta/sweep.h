@@ -77,6 +77,13 @@ struct BenchPlan {
   // With a tau, each search step is a secant on the settling time once both ends of the bracket
   // carry one; zero keeps plain halving
   double secant_tau = 0;
+  // A handoff sweep returns the clock this long after the reference edge and times the slave's
+  // loop nets; zero keeps the clock at its active level to the end
+  double handoff = 0;
+  std::vector<std::string> timed_loop_nets;  // empty: the cell's own loop nets
+  // Further clock edges at absolute times, such as a second loading pulse or the later periods
+  // of a chain; the deck refuses edges that do not alternate
+  std::vector<std::pair<double, Edge>> extra_clock_edges;
 };
 
 // Control-block lines of the balance search: the step's offset, and for a secant plan the state it
@@ -104,6 +111,8 @@ struct TimedPoint {
   bool usable = false;    // finished, no error line, crossing found
   int state = -1;         // 1 captured, 0 missed, -1 unresolved or failed
   double tcq = 0;
+  double tcq50 = 0;       // Q's last mid-rail crossing, where it has one
+  bool has_tcq50 = false;
   std::vector<std::string> errors;
   std::string status;     // why a point is not usable
 };

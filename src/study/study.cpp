@@ -43,6 +43,23 @@ const meta::SideModel& side_of(const meta::EdgeRecord& edge, meta::Side side) {
 
 bool has_reference(const StudyRow& row) { return row.transient && row.estimate; }
 
+// The reference, then tau_ss of every method with its error in brackets where there is a reference
+void append_methods(const StudyRow& row, std::vector<std::string>& cells) {
+  std::optional<double> reference;
+  if (row.transient) reference = reference_tau(*row.transient);
+  cells.push_back(reference ? ps(*reference) : "none");
+  for (Method method : smallsig::methods()) {
+    const auto& result = row.estimate->method(method);
+    if (!result.tau) {
+      cells.push_back("missing");
+      continue;
+    }
+    std::string cell = ps(*result.tau);
+    if (reference) cell += " (" + percent(relative_error(*result.tau, *reference)) + ")";
+    cells.push_back(cell);
+  }
+}
+
 }  // namespace
 
 std::vector<StudyRow> collect_rows(const std::filesystem::path& cells_dir, const std::filesystem::path& corners_file,
@@ -75,13 +92,42 @@ std::vector<StudyRow> collect_rows(const std::filesystem::path& cells_dir, const
           else
             row.problem = "the estimate has no " + balance::loop_name(loop) + " loop";
         }
-        // the offset sweep times the loop that goes metastable at the active or closing edge
-        if (loop != balance::Loop::slave) row.transient = meta::read_model(models_dir / corner.name / (cell + ".toml"));
+        // the offset sweep times the loop that goes metastable at the active or closing edge, the
+        // handoff sweeps the slave
+        if (loop != balance::Loop::slave) {
+          row.transient = meta::read_model(models_dir / corner.name / (cell + ".toml"));
+        } else {
+          auto record_path = models_dir / corner.name / (cell + ".mtbf.toml");
+          if (std::filesystem::exists(record_path)) row.transient = slave_reference(mtbf::read_record(record_path));
+        }
         rows.push_back(row);
       }
     }
   }
   return rows;
+}
+
+meta::ModelFile slave_reference(const mtbf::MtbfRecord& record) {
+  meta::ModelFile model;
+  model.cell = record.cell;
+  model.corner = record.corner;
+  for (const auto& edge : record.edges) {
+    if (edge.handoffs.empty()) throw std::runtime_error(record.cell + " " + record.corner + ": an edge without handoffs");
+    meta::EdgeRecord lines;
+    lines.edge = edge.edge;
+    for (std::size_t s = 0; s < 2; ++s) {
+      meta::SideModel side;
+      side.side = edge.handoffs.front().sides.at(s).side;
+      for (const auto& handoff : edge.handoffs) {
+        side.tau += handoff.sides.at(s).tau / static_cast<double>(edge.handoffs.size());
+        side.tau_deep += handoff.sides.at(s).tau_deep / static_cast<double>(edge.handoffs.size());
+      }
+      lines.sides.push_back(side);
+    }
+    model.edges.push_back(lines);
+  }
+  if (model.edges.size() != 2) throw std::runtime_error(record.cell + " " + record.corner + ": the record holds no handoffs");
+  return model;
 }
 
 double reference_tau(const meta::ModelFile& model) {
@@ -103,12 +149,12 @@ double relative_error(double estimate, double reference) {
   return (estimate - reference) / reference;
 }
 
-MethodSummary summarise(const std::vector<StudyRow>& rows, Method method) {
+MethodSummary summarise(const std::vector<StudyRow>& rows, Method method, bool slave_loops) {
   MethodSummary summary;
   summary.method = method;
   std::vector<double> errors;
   for (const auto& row : rows) {
-    if (!has_reference(row)) continue;
+    if (!has_reference(row) || (row.loop == balance::Loop::slave) != slave_loops) continue;
     const auto& result = row.estimate->method(method);
     if (!result.tau) {
       ++summary.missing;
@@ -140,7 +186,7 @@ std::string format_study(const std::vector<StudyRow>& rows) {
   std::vector<std::vector<std::string>> table;
   for (const auto& row : rows) {
     if (!row.transient) continue;
-    std::vector<std::string> cells = {row.cell, row.corner};
+    std::vector<std::string> cells = {row.cell, row.corner, balance::loop_name(row.loop)};
     for (auto edge : {meta::Edge::rise, meta::Edge::fall})
       for (auto side : {meta::Side::capture, meta::Side::miss}) {
         const auto& model = side_of(row.transient->edge(edge), side);
@@ -151,10 +197,11 @@ std::string format_study(const std::vector<StudyRow>& rows) {
     table.push_back(cells);
   }
   out << "Transient tau\n~~~~~~~~~~~~~\n\n"
-      << "Each side gives the slope of its capture band and of the band's deepest decade (ps). The\n"
-      << "reference is the mean of the four deep slopes, and the spread is their range over it.\n\n"
-      << meta::rst_table({"Cell", "Corner", "Rise capture", "Rise miss", "Fall capture", "Fall miss", "Reference (ps)",
-                          "Spread (%)"},
+      << "Each side gives the slope of its band and of the band's deepest decade (ps). A slave's sides\n"
+      << "are the means of its two handoff sweeps. The reference is the mean of the four deep slopes, and\n"
+      << "the spread is their range over it.\n\n"
+      << meta::rst_table({"Cell", "Corner", "Loop", "Rise capture", "Rise miss", "Fall capture", "Fall miss",
+                          "Reference (ps)", "Spread (%)"},
                          table);
 
   // small-signal tau of the loops that go metastable at the active edge
@@ -167,19 +214,7 @@ std::string format_study(const std::vector<StudyRow>& rows) {
     }
     if (row.loop == balance::Loop::slave) continue;
     std::vector<std::string> cells = {row.cell, row.corner, balance::loop_name(row.loop)};
-    std::optional<double> reference;
-    if (row.transient) reference = reference_tau(*row.transient);
-    cells.push_back(reference ? ps(*reference) : "none");
-    for (Method method : smallsig::methods()) {
-      const auto& result = row.estimate->method(method);
-      if (!result.tau) {
-        cells.push_back("missing");
-        continue;
-      }
-      std::string cell = ps(*result.tau);
-      if (reference) cell += " (" + percent(relative_error(*result.tau, *reference)) + ")";
-      cells.push_back(cell);
-    }
+    append_methods(row, cells);
     table.push_back(cells);
   }
   out << "\nSmall-signal tau of master and latch loops\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n\n"
@@ -193,17 +228,14 @@ std::string format_study(const std::vector<StudyRow>& rows) {
   for (const auto& row : rows) {
     if (row.loop != balance::Loop::slave || !row.estimate) continue;
     std::vector<std::string> cells = {row.cell, row.corner};
-    for (Method method : smallsig::methods()) {
-      const auto& result = row.estimate->method(method);
-      cells.push_back(result.tau ? ps(*result.tau) : "missing");
-    }
+    append_methods(row, cells);
     table.push_back(cells);
   }
   out << "\nSmall-signal tau of slave loops\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n\n"
-      << "No transient reference exists for a slave loop until the handoff sweeps are run, so these rows\n"
-      << "carry no error.\n\n"
-      << meta::rst_table({"Cell", "Corner", "Kit", "Linearised strong", "Charge-sheet strong", "Linearised balance",
-                          "Charge-sheet balance"},
+      << "The slave's tau_ss is taken with the clock at its idle level. Its reference comes from the\n"
+      << "handoff sweeps, and a row without them shows none.\n\n"
+      << meta::rst_table({"Cell", "Corner", "Reference", "Kit", "Linearised strong", "Charge-sheet strong",
+                          "Linearised balance", "Charge-sheet balance"},
                          table);
 
   // loop transconductance of the fits
@@ -225,20 +257,24 @@ std::string format_study(const std::vector<StudyRow>& rows) {
                          table);
 
   // per method
-  table.clear();
-  for (Method method : smallsig::methods()) {
-    auto summary = summarise(rows, method);
-    if (summary.rows == 0) {
-      table.push_back({smallsig::method_name(method), "0", std::to_string(summary.missing), "", "", "", ""});
-      continue;
+  for (bool slave_loops : {false, true}) {
+    table.clear();
+    for (Method method : smallsig::methods()) {
+      auto summary = summarise(rows, method, slave_loops);
+      if (summary.rows == 0) {
+        table.push_back({smallsig::method_name(method), "0", std::to_string(summary.missing), "", "", "", ""});
+        continue;
+      }
+      table.push_back({smallsig::method_name(method), std::to_string(summary.rows), std::to_string(summary.missing),
+                       percent(summary.median), format("%.1f", summary.mean_abs * 100), percent(summary.worst),
+                       summary.worst_row});
     }
-    table.push_back({smallsig::method_name(method), std::to_string(summary.rows), std::to_string(summary.missing),
-                     percent(summary.median), format("%.1f", summary.mean_abs * 100), percent(summary.worst),
-                     summary.worst_row});
+    out << (slave_loops ? "\nError of each method on slave loops\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n\n"
+                          "Over the slave rows with a reference from the handoff sweeps.\n\n"
+                        : "\nError of each method\n~~~~~~~~~~~~~~~~~~~~\n\n"
+                          "Over the master and latch rows with a transient reference.\n\n")
+        << meta::rst_table({"Method", "Rows", "Missing", "Median (%)", "Mean abs (%)", "Worst (%)", "Worst row"}, table);
   }
-  out << "\nError of each method\n~~~~~~~~~~~~~~~~~~~~\n\n"
-      << "Over the master and latch rows with a transient reference.\n\n"
-      << meta::rst_table({"Method", "Rows", "Missing", "Median (%)", "Mean abs (%)", "Worst (%)", "Worst row"}, table);
 
   if (!missing.empty()) {
     out << "\nRows without an estimate:\n\n";

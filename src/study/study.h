@@ -1,6 +1,7 @@
 #pragma once
 
 #include "meta/model_file.h"
+#include "mtbf/record.h"
 #include "smallsig/estimate.h"
 
 #include <filesystem>
@@ -10,8 +11,8 @@
 
 namespace circuitsettle::study {
 
-// One cell, corner and loop of the study. Master and latch rows carry the transient model, slave
-// rows have none until the handoff sweeps exist.
+// One cell, corner and loop of the study. Master and latch rows carry the offset sweep's model, and
+// slave rows the lines of the handoff sweeps where models/CORNER/CELL.mtbf.toml holds them.
 struct StudyRow {
   std::string cell, corner;
   balance::Loop loop = balance::Loop::latch;
@@ -45,8 +46,13 @@ struct MethodSummary {
   std::string worst_row;  // cell corner
 };
 
-// Over the rows with a transient reference, in the order given
-MethodSummary summarise(const std::vector<StudyRow>& rows, smallsig::Method method);
+// Over the rows with a transient reference, in the order given: the master and latch rows, or the
+// slave rows alone
+MethodSummary summarise(const std::vector<StudyRow>& rows, smallsig::Method method, bool slave_loops = false);
+
+// A slave loop's transient lines as a model: each side of each edge with the mean of the two
+// handoff sweeps' fitted and deep slopes
+meta::ModelFile slave_reference(const mtbf::MtbfRecord& record);
 
 // reStructuredText tables for doc/study_results.rst
 std::string format_study(const std::vector<StudyRow>& rows);

@@ -8,7 +8,8 @@ played back in ngspice at offsets the fit never saw. The PSP chapter's intrinsic
 C++ (`doc/psp.rst`) and fitted to the kit's transistors of every cell at every corner (`doc/device_fits.rst`).
 Three small-signal estimates of tau are set against the transient one (`doc/study.rst`). Liberty
 with clock-to-Q, setup and hold is written at all five corners for all five cells
-(`doc/liberty.rst`); MTBF is a later stage. How the method works is described in `doc/design.rst`.
+(`doc/liberty.rst`). `circuitsettle mtbf` turns the models into a synchroniser's MTBF at every corner
+and names the worst one (`doc/mtbf.rst`). How the method works is described in `doc/design.rst`.
 
 ## Set-up
 
@@ -108,6 +109,27 @@ time the surface-potential solvers on one core (see `doc/psp.rst`):
     build/circuitsettle psp-claims
     taskset -c 0 build/circuitsettle psp-benchmark --count 100
 
+## MTBF
+
+A flip-flop settles in two loops, so each one has handoff sweeps besides its offset sweeps: the
+clock returns after the master, at two times chosen from the master's own line, and the slave's
+settling is timed. `make mtbf-records` runs them for every flip-flop at every corner and writes
+`models/CORNER/CELL.mtbf.toml` (a latch's holds only its loop's small-signal tau). The handoff
+times are read from the committed `models/CORNER/CELL.toml`, and the record refuses sweeps made
+from another model. One sweep, and one record:
+
+    build/circuitsettle handoff --cell sg13g2_dfrbp_1 --corner tt --edge rise --handoff early
+    build/circuitsettle handoff-fit --cell sg13g2_dfrbp_1 --corner tt
+
+The calculator reads every corner's model files and our Liberty of that corner (for the setup time
+of the receiving cell), and prints one row per corner and the worst corner. The data rate counts
+every transition, so a 10 MHz square wave is 2e7:
+
+    build/circuitsettle mtbf --cell sg13g2_dfrbp_1 --clock-hz 1e8 --duty-cycle 0.5 \
+        --data-transitions-per-second 2e7 --stages 2
+    build/circuitsettle mtbf --first sg13g2_dlhq_1 --second sg13g2_dllrq_1 --clock-hz 1e8 \
+        --duty-cycle 0.5 --data-transitions-per-second 2e7
+
 ## Mapping and timed paths
 
 A Liberty of ours is checked with the two-flop synchroniser `tests/cases/sync2.v` and with
@@ -139,8 +161,10 @@ sample's Liberty in OpenSTA and Yosys, simulates its functions, re-simulates its
 constraints in ngspice, compares it with the kit's tables and with the committed
 `lib/sample/circuitsettle_tt.lib`, and it runs the two playback benches of every cell (the balance search alone, and the search followed by offsets
 the fit never saw) at every corner of the locked limits, the kick benches that hold the kit's
-small-signal tau to a transient kicked from the balance, and the linear-netlist bench of the fitted
-small-signal devices. It compares the device fits that the sample has rebuilt at tt with the
+small-signal tau to a transient kicked from the balance, the linear-netlist bench of the fitted
+small-signal devices, the handoff playback of the flip-flops at a third handoff time, and in the
+sample the window of one sg13g2_dfrbp_1 and of two in series timed in ngspice against the MTBF
+calculator. It compares the device fits that the sample has rebuilt at tt with the
 committed `models/tt/devices.toml`, and plants each fault listed in the configuration. `signoff run signoff/library.toml` judges the committed models of all
 five cells at all five corners in the same way, with the committed Liberty of every corner. It
 took 33 to 46 minutes on 6 cores in the runs of 2026-12-21 and is not part of CI. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
@@ -165,16 +189,17 @@ unit test `IncludeOrder.TreeKeepsTheStageOrder` holds.
 | `src/smallsig/` | small-signal matrices and eigenvalue, kit and fitted stamps, kick and linear-netlist checks, estimate files |
 | `src/timing/` | timing decks of a cell, clock-to-Q and D-to-Q tables with the points added between the grid, the setup and hold search, pin capacitance, table files, bilinear interpolation |
 | `src/liberty/` | our Liberty writer, the mapping check with its mapped-netlist reader, the OpenSTA report reader and the timed-path bench |
+| `src/mtbf/` | handoff sweeps and their records, the MTBF calculator, the setup time read from our Liberty, and the window and chain benches |
 | `src/study/` | study tables against the transient tau, pending-list check |
 | `tcl/` | Yosys mapping script and OpenSTA timing script of the synchroniser |
 | `scripts/` | plots only: `plot_devices.py` (fitted against kit curves), `plot_study.py` (tau_ss error histograms), `plot_reference.py` (Liberty against the kit's tables), and `csv_rows.py`, the CSV reader they share |
 | `decks/` | SPICE deck templates |
 | `cells/`, `corners.toml` | cell and corner descriptions |
 | `lib/` | generated Liberty: `circuitsettle_CORNER.lib` of every corner and the sample's two cells at tt in `lib/sample/` |
-| `models/` | fitted tau and Tw models, one file per corner and cell, and `devices.toml` per corner |
+| `models/` | fitted tau and Tw models and MTBF records (`CELL.mtbf.toml`), one of each per corner and cell, and `devices.toml` per corner |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | unit tests, `tests/cases/` (inputs written here), `tests/fixtures/` (files from elsewhere), `tests/faults/` (planted faults) |
-| `doc/` | design, design review, result tables, intrinsic model (`doc/psp.rst`), device fits (`doc/device_fits.rst`), small-signal study (`doc/study.rst`), Liberty (`doc/liberty.rst`) |
+| `doc/` | design, design review, result tables, intrinsic model (`doc/psp.rst`), device fits (`doc/device_fits.rst`), small-signal study (`doc/study.rst`), Liberty (`doc/liberty.rst`), MTBF (`doc/mtbf.rst`) |
 
 ## Packages
 
