@@ -793,8 +793,10 @@ from the same tables) and the device file with the committed ``models/tt/devices
 change that moves any figure of either must come with new committed files.
 
 sg13g2_dlhq_1 is the cell whose rise and fall balance offsets differ most at tt, so the sample
-already holds it and no third cell joins. Four faults are planted by signoff in a copy of the
-project, each as a patch in ``tests/faults``.
+already holds it and no third cell joins. The sample also plays back the committed handoff record
+of sg13g2_dfrbp_1 at tt on rising data, and times the window of one sg13g2_dfrbp_1 and of two in
+series against the calculator. It does not rerun the handoff sweeps. Five faults are planted by
+signoff in a copy of the project, each as a patch in ``tests/faults``.
 
 .. list-table::
    :header-rows: 1
@@ -821,6 +823,10 @@ project, each as a patch in ``tests/faults``.
        times too large.
      - ``kick_sg13g2_dfrbp_1_master``: tau_ss reads 6554 ps while the kick still grows at
        65.96 ps, an error of 0.99 against the row's 0.03.
+   * - ``handoff_clock_kept_high``
+     - The sweep deck drops the clock edge that returns the clock, so a handoff deck times the
+       master again. Offset sweeps carry no handoff and are unchanged.
+     - ``handoff_playback_sg13g2_dfrbp_1``: FAULTFIG
 
 ``.ci/run`` on a clean clone of commit 93c75af, pinned to two cores (``taskset -c 0,1``) with an
 empty HOME, passed on 2026-12-21 in 33 min 45 s, against the specification's 60 minutes, while

@@ -292,7 +292,7 @@ Checks
      - a 10 MHz square wave (R = 2e7) worked by hand on a made-up corner with two handoffs
      - 1e-6 relative
 
-The window check times 21 offsets a twentieth of a decade apart around the calculator's offset on
+The window check times 13 offsets a twentieth of a decade apart around the calculator's offset on
 each side, with the clock back at 714 ps, between the playback and the later handoff, and
 interpolates the offset at which the settling time reaches the deadline of 1296 ps (``circuitsettle
 window-check``, 2026-12-21). The calculator lies 9.7 % above the direct figure on the capture side

@@ -41,13 +41,13 @@ double offset_at_deadline(const std::vector<meta::LogPoint>& points, double dead
 
 std::vector<double> fine_offsets(double around) {
   std::vector<double> offsets;
-  for (int k = -10; k <= 10; ++k) offsets.push_back(around * std::pow(10.0, -k / 20.0));
+  for (int k = -6; k <= 6; ++k) offsets.push_back(around * std::pow(10.0, -k / 20.0));
   return offsets;
 }
 
 std::vector<double> wide_offsets(double around) {
   std::vector<double> offsets;
-  for (int k = -6; k <= 14; ++k) {
+  for (int k = -4; k <= 8; ++k) {
     double delta = around * std::pow(10.0, -k / 4.0);
     if (delta >= 1e-21 && delta <= 1e-11) offsets.push_back(delta);
   }
@@ -123,8 +123,12 @@ meta::BenchPlan check_plan(const CheckSetup& setup, const std::string& title) {
                                   setup.bench.vdd, setup.bench.header, setup.bench.netlist);
   plan.title = title;
   plan.seeds.clear();
-  plan.secant_tau = 0;
   make_handoff_plan(plan, master, setup.clocking.duty_cycle / setup.clocking.clock_hz);
+
+  // Near the flip both checks settle with the slave's tau, so the search steps by secant on it
+  plan.secant_tau = 0;
+  const auto& early = setup.record.edge(setup.edge).handoffs.front();
+  for (const auto& side : early.sides) plan.secant_tau += side.tau / static_cast<double>(early.sides.size());
   return plan;
 }
 
@@ -226,8 +230,8 @@ int command_chain_check(const kit::Options& options) {
   plan.scan_step = 10 * first;
   plan.scan_growth = 2;
   plan.scan_limit = 8;
-  // The chain's settling is steeper and less straight than one cell's, so the offsets span five
-  // decades around the calculator's figure rather than one
+  // The chain's settling is less straight than one cell's and the calculator's figure a rougher
+  // guess, so the offsets span three decades around it
   plan.capture_deltas = wide_offsets(0.5 * chain_window);
   plan.miss_deltas = wide_offsets(0.5 * chain_window);
   double deadline = period + result.deadline;

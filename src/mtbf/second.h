@@ -13,10 +13,10 @@ namespace circuitsettle::mtbf {
 // usable pair around the deadline is an error.
 double offset_at_deadline(const std::vector<meta::LogPoint>& points, double deadline, const std::string& where);
 
-// Offsets spaced 1/20 of a decade, from half a decade above to half a decade below the given one
+// Offsets spaced 1/20 of a decade, from 0.3 of a decade above to 0.3 below the given one
 std::vector<double> fine_offsets(double around);
 
-// Offsets spaced a quarter of a decade, from 1.5 decades above to 3.5 decades below the given one,
+// Offsets spaced a quarter of a decade, from one decade above to two decades below the given one,
 // inside 1e-21 to 1e-11 s
 std::vector<double> wide_offsets(double around);
 
