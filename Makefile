@@ -117,8 +117,11 @@ $(foreach corner,$(ALL_CORNERS),$(foreach cell,$(ALL_CELLS),$(if $(call is_latch
   $(foreach handoff,$(HANDOFFS),$(eval $(call handoff_rule,$(corner),$(cell),$(edge),$(handoff))))))))
 $(foreach corner,$(ALL_CORNERS),$(foreach cell,$(ALL_CELLS),$(eval $(call mtbf_record_rule,$(corner),$(cell)))))
 
-handoff: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(call handoff_files,$(corner),$(cell))))
-mtbf-records: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),models/$(corner)/$(cell).mtbf.toml))
+# A cell whose handoff model misses its playback is left out by naming the others in MTBF_CELLS, and
+# stands in signoff/pending with its error. sg13g2_sdfbbp_1 is left out so (falling data at sf).
+MTBF_CELLS ?= $(filter-out sg13g2_sdfbbp_1,$(CELLS))
+handoff: $(foreach corner,$(CORNERS),$(foreach cell,$(MTBF_CELLS),$(call handoff_files,$(corner),$(cell))))
+mtbf-records: $(foreach corner,$(CORNERS),$(foreach cell,$(MTBF_CELLS),models/$(corner)/$(cell).mtbf.toml))
 
 # Timing tables, one target for each cell, corner and kind. Latches add the D to Q arc. Setup and
 # hold start from the balance offsets of the committed model, and their searches run TABLE_JOBS

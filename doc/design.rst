@@ -768,8 +768,10 @@ describes only the master. For each flip-flop, corner and data edge two handoff 
 clock after h, on the offset sweep's own deck with the slave's loop nets timed, and
 ``circuitsettle handoff-fit`` fits the slave's band below the master's knee and writes
 ``models/CORNER/CELL.mtbf.toml``. ``circuitsettle mtbf`` splits the resolution time between the two
-loops by the duty cycle and gives the failure rate at every corner. ``doc/mtbf.rst`` describes the
-handoff times, the rule, its checks and the results.
+loops by the duty cycle and gives the failure rate at every corner. The falling-edge model of
+sg13g2_sdfbbp_1 missed its playback at sf, so that cell is left out of the records (``MTBF_CELLS``)
+and stands in ``signoff/pending``. ``doc/mtbf.rst`` describes the handoff times, the rule, its
+checks and the results.
 
 Continuous integration
 ----------------------
@@ -826,10 +828,35 @@ signoff in a copy of the project, each as a patch in ``tests/faults``.
    * - ``handoff_clock_kept_high``
      - The sweep deck drops the clock edge that returns the clock, so a handoff deck times the
        master again. Offset sweeps carry no handoff and are unchanged.
-     - ``handoff_playback_sg13g2_dfrbp_1``: FAULTFIG
+     - ``handoff_playback_sg13g2_dfrbp_1``: 5.52 of its bound, against 0.072 without the fault
 
-``.ci/run`` on a clean clone of commit 93c75af, pinned to two cores (``taskset -c 0,1``) with an
-empty HOME, passed on 2026-12-21 in 33 min 45 s, against the specification's 60 minutes, while
+``.ci/run`` on a clean clone of commit c575093, the MTBF stage, pinned to two cores (``taskset -c
+0,1``) with an empty HOME, passed on 2026-12-21 in 45 min 8 s, against the specification's 60
+minutes, while ``signoff run signoff/library.toml`` ran on the other six cores. ``signoff run
+signoff/sample.toml`` ended in SIGNOFF OPEN: everything passed except the chain check, which stands
+in ``signoff/pending`` (``doc/mtbf.rst``). Every fault was caught, the four older ones on the same
+values as before. The pending check printed 25 rows, none of them an accuracy gate.
+
+.. list-table:: Parts of the run on commit c575093
+   :header-rows: 1
+
+   * - Part
+     - Wall time
+   * - Build with a cold compiler cache, 374 unit tests, ``psp-claims``
+     - about 5 min 19 s
+   * - The sample, as before
+     - about 17 min 22 s
+   * - ``make paths`` on the sample's Liberty, both designs
+     - about 24 s
+   * - the pending check and ``signoff run signoff/sample.toml`` (spec rows 922 s, of which the
+       handoff playback, window and chain checks are new, and faults 398 s)
+     - about 22 min 3 s
+
+The window and chain checks then moved to a secant search on the slave's tau and fewer timed
+offsets, which cut them from 75 to 49 and from 65 to 54 transients with the same figures.
+
+The runs before the MTBF stage took less. ``.ci/run`` on a clean clone of commit 93c75af, pinned
+to two cores (``taskset -c 0,1``) with an empty HOME, passed on 2026-12-21 in 33 min 45 s, while
 ``signoff run signoff/library.toml`` ran on the other six cores. ``signoff run
 signoff/sample.toml`` ended in SIGNOFF PASS with every fault caught on the same value as before,
 and the pending check printed 17 rows, none of them an accuracy gate. The parts below are read off

@@ -112,11 +112,13 @@ Handoff sweeps
 --------------
 
 The handoff sweeps of the three flip-flops at all five corners were run on 2026-12-21 with
-``make handoff`` and fitted with ``circuitsettle handoff-fit`` into the committed records. Every
-side of every edge has a slave band below its knee at both handoff times. The table gives the
-handoff times and the ranges over both edges, both sides and both handoffs.
+``make handoff`` and fitted with ``circuitsettle handoff-fit``. Every side of every edge has a slave
+band below its knee at both handoff times. The table gives the handoff times and the ranges over
+both edges, both sides and both handoffs. The records of sg13g2_sdfbbp_1 are not committed,
+because its falling-edge model missed its playback (below), so ``MTBF_CELLS`` leaves the cell out
+and ``circuitsettle mtbf`` refuses it.
 
-.. list-table:: Handoff records (``models/CORNER/CELL.mtbf.toml``, 2026-12-21)
+.. list-table:: Handoff fits (``circuitsettle handoff-fit``, 2026-12-21)
    :header-rows: 1
 
    * - Cell
@@ -278,9 +280,15 @@ Checks
    * - Check
      - Figure
      - Limit
-   * - ``handoff_playback_*`` (every flip-flop and corner in ``signoff/library.toml``,
-       sg13g2_dfrbp_1 rising data at tt in the sample)
-     - PLAYBACK
+   * - ``handoff_playback_sg13g2_dfrbp_1``, both edges at every corner
+     - 0.063 (ss) to 0.173 (fs) of the bound, 46 to 49 points; 0.072 on rising data at tt in the
+       sample
+     - 1
+   * - ``handoff_playback_sg13g2_dfrbpq_2``, both edges at every corner
+     - 0.056 (sf) to 0.201 (fs), 46 to 58 points
+     - 1
+   * - the same for sg13g2_sdfbbp_1 (its row since removed with its records)
+     - 0.42 to 0.78 at tt, ss, ff and fs; 24.5 at sf, on falling data
      - 1
    * - ``window_check_sg13g2_dfrbp_1``: one cell at tt, 700 MHz, 50 % duty, rising data
      - direct 2.098e-17 s against 2.269e-17 s, error 0.075
@@ -291,6 +299,15 @@ Checks
    * - ``Mtbf.SquareWaveMtbfByHand``
      - a 10 MHz square wave (R = 2e7) worked by hand on a made-up corner with two handoffs
      - 1e-6 relative
+
+The playback figures come from ``signoff run signoff/library.toml`` on commit c575093 and from the
+sample in ``.ci/run`` on the same commit (2026-12-21). sg13g2_sdfbbp_1 passed on rising data at
+every corner (0.18 at sf) but not on falling data at sf. There, with the clock back at 600 ps, the
+cell flips between capture and miss without going metastable: as the search closes in, the
+settling time stops rising at about 0.89 ns on the capture side and 1.05 ns on the miss side, while
+at 330 and 870 ps the same deck shows the slave's line down to 1e-21 s. The model, which puts the
+slave's line there too, is on the safe side at that handoff, but it does not describe the cell, so
+the cell is left out and stands in ``signoff/pending`` with its figures.
 
 The window check times 13 offsets a twentieth of a decade apart around the calculator's offset on
 each side, with the clock back at 714 ps, between the playback and the later handoff, and
@@ -342,11 +359,6 @@ of 2e-30 at ss, so the pair's MTBF at ss is 2.4e53 s.
      - 119.1
      - 1.8e30
      - 3.7e66
-   * - sg13g2_sdfbbp_1
-     - ss
-     - 160.5
-     - 3.3e26
-     - 1.3e59
    * - sg13g2_dlhq_1 then sg13g2_dllrq_1
      - ss
      - 108.7
@@ -359,6 +371,7 @@ of 2e-30 at ss, so the pair's MTBF at ss is 2.4e53 s.
      - (a pair is one stage)
 
 ss (1.08 V, 125 C) is the worst corner of every synchroniser, because every tau is largest there.
+sg13g2_sdfbbp_1 has no MTBF here, because its records are left out.
 
 The slave changes the answer by orders of magnitude. Taking the offset sweep's line for the whole
 time, as if the clock never returned, gives one sg13g2_dfrbp_1 at 100 MHz an MTBF of 4.7e58 s at tt

@@ -199,9 +199,11 @@ The slave loops are slower than their masters in the flip-flops with Q_N: 92.0 a
 sg13g2_dfrbp_1 at tt, 85.2 against 60.1 ps for sg13g2_sdfbbp_1. Their storage node drives both
 output inverters. In sg13g2_dfrbpq_2, whose slave drives one smaller inverter, the slave (60.9 ps)
 is a little faster than the master (62.7 ps). Against the handoff sweeps the kit's tau_ss of the
-15 slave loops has a median error of +0.3 % and a worst of +1.1 % (sg13g2_dfrbpq_2 at sf), and the
-fitted methods lie 1.7 to 3.3 % low in the median and at most 5.7 % off (``make study`` on the
-records of 2026-12-21, ``doc/study_results.rst``).
+10 slave loops of sg13g2_dfrbp_1 and sg13g2_dfrbpq_2 has a median error of +0.3 % and a worst of
++1.1 % (sg13g2_dfrbpq_2 at sf), and the fitted methods lie 2.0 to 4.5 % low in the median and at
+most 5.7 % off (``make study`` on the records of 2026-12-21, ``doc/study_results.rst``). The
+records of sg13g2_sdfbbp_1 are left out of the MTBF stage (``doc/mtbf.rst``), so its slave rows
+carry no reference.
 
 Misses
 ------

@@ -42,15 +42,10 @@ sg13g2_dllrq_1  ff     latch  34.04 / 33.98   34.36 / 34.01   33.92 / 33.86   33
 sg13g2_dllrq_1  sf     latch  60.03 / 60.41   60.60 / 60.19   60.16 / 60.22   60.14 / 60.20   60.26          0.4
 sg13g2_dllrq_1  fs     latch  62.35 / 62.29   62.90 / 62.49   62.30 / 62.70   62.22 / 62.12   62.40          0.9
 sg13g2_sdfbbp_1 tt     master 59.49 / 59.86   59.75 / 59.61   51.83 / 50.51   60.00 / 59.95   57.48          16.4
-sg13g2_sdfbbp_1 tt     slave  84.25 / 84.72   83.85 / 85.19   84.00 / 85.14   86.62 / 85.16   85.06          0.6
 sg13g2_sdfbbp_1 ss     master 110.27 / 110.62 110.76 / 109.91 98.27 / 95.57   111.21 / 111.10 106.80         14.5
-sg13g2_sdfbbp_1 ss     slave  157.86 / 160.96 158.82 / 157.54 155.88 / 156.73 159.98 / 158.86 158.52         2.7
 sg13g2_sdfbbp_1 ff     master 33.47 / 33.53   33.64 / 33.80   33.71 / 33.85   33.89 / 33.92   33.77          1.1
-sg13g2_sdfbbp_1 ff     slave  46.46 / 46.64   45.94 / 46.45   46.28 / 46.54   47.02 / 46.94   46.64          1.0
 sg13g2_sdfbbp_1 sf     master 58.00 / 58.16   58.32 / 58.62   51.74 / 52.15   58.17 / 58.49   56.85          11.4
-sg13g2_sdfbbp_1 sf     slave  83.05 / 83.65   82.49 / 84.11   82.75 / 83.43   85.03 / 83.87   83.76          0.8
 sg13g2_sdfbbp_1 fs     master 60.90 / 61.39   61.20 / 61.51   52.45 / 51.19   61.41 / 61.25   58.84          17.5
-sg13g2_sdfbbp_1 fs     slave  85.90 / 86.70   85.36 / 86.69   85.58 / 86.59   87.42 / 86.96   86.73          0.4
 =============== ====== ====== =============== =============== =============== =============== ============== ==========
 
 Small-signal tau of master and latch loops
@@ -107,11 +102,11 @@ sg13g2_dfrbpq_2 ss     115.51    116.24 (+0.6) 112.75 (-2.4)     112.77 (-2.4)  
 sg13g2_dfrbpq_2 ff     33.02     33.24 (+0.6)  32.27 (-2.3)      32.27 (-2.3)        32.32 (-2.1)       32.32 (-2.1)
 sg13g2_dfrbpq_2 sf     58.79     59.42 (+1.1)  55.65 (-5.3)      55.66 (-5.3)        58.06 (-1.3)       58.05 (-1.3)
 sg13g2_dfrbpq_2 fs     61.57     61.82 (+0.4)  58.20 (-5.5)      58.21 (-5.5)        60.43 (-1.9)       60.43 (-1.9)
-sg13g2_sdfbbp_1 tt     85.06     85.24 (+0.2)  82.24 (-3.3)      82.25 (-3.3)        86.13 (+1.3)       86.13 (+1.3)
-sg13g2_sdfbbp_1 ss     158.52    159.34 (+0.5) 159.19 (+0.4)     159.22 (+0.4)       158.16 (-0.2)      158.17 (-0.2)
-sg13g2_sdfbbp_1 ff     46.64     46.58 (-0.1)  46.44 (-0.4)      46.44 (-0.4)        47.91 (+2.7)       47.89 (+2.7)
-sg13g2_sdfbbp_1 sf     83.76     84.14 (+0.5)  80.29 (-4.1)      80.30 (-4.1)        84.01 (+0.3)       84.02 (+0.3)
-sg13g2_sdfbbp_1 fs     86.73     86.60 (-0.2)  84.74 (-2.3)      84.75 (-2.3)        87.95 (+1.4)       87.96 (+1.4)
+sg13g2_sdfbbp_1 tt     none      85.24         82.24             82.25               86.13              86.13
+sg13g2_sdfbbp_1 ss     none      159.34        159.19            159.22              158.16             158.17
+sg13g2_sdfbbp_1 ff     none      46.58         46.44             46.44               47.91              47.89
+sg13g2_sdfbbp_1 sf     none      84.14         80.29             80.30               84.01              84.02
+sg13g2_sdfbbp_1 fs     none      86.60         84.74             84.75               87.95              87.96
 =============== ====== ========= ============= ================= =================== ================== ====================
 
 Loop transconductance of the fits
@@ -187,9 +182,9 @@ Over the slave rows with a reference from the handoff sweeps.
 ==================== ==== ======= ========== ============ ========= ==================
 Method               Rows Missing Median (%) Mean abs (%) Worst (%) Worst row
 ==================== ==== ======= ========== ============ ========= ==================
-kit                  15   0       +0.3       0.4          +1.1      sg13g2_dfrbpq_2 sf
-linearised_strong    15   0       -3.3       3.3          -5.7      sg13g2_dfrbpq_2 tt
-charge_sheet_strong  15   0       -3.3       3.3          -5.7      sg13g2_dfrbpq_2 tt
-linearised_balance   15   0       -1.7       2.1          -4.4      sg13g2_dfrbp_1 ff
-charge_sheet_balance 15   0       -1.7       2.1          -4.4      sg13g2_dfrbp_1 ff
+kit                  10   0       +0.3       0.4          +1.1      sg13g2_dfrbpq_2 sf
+linearised_strong    10   0       -4.5       3.9          -5.7      sg13g2_dfrbpq_2 tt
+charge_sheet_strong  10   0       -4.5       3.8          -5.7      sg13g2_dfrbpq_2 tt
+linearised_balance   10   0       -2.0       2.6          -4.4      sg13g2_dfrbp_1 ff
+charge_sheet_balance 10   0       -2.0       2.6          -4.4      sg13g2_dfrbp_1 ff
 ==================== ==== ======= ========== ============ ========= ==================

@@ -113,8 +113,10 @@ time the surface-potential solvers on one core (see `doc/psp.rst`):
 
 A flip-flop settles in two loops, so each one has handoff sweeps besides its offset sweeps: the
 clock returns after the master, at two times chosen from the master's own line, and the slave's
-settling is timed. `make mtbf-records` runs them for every flip-flop at every corner and writes
-`models/CORNER/CELL.mtbf.toml` (a latch's holds only its loop's small-signal tau). The handoff
+settling is timed. `make mtbf-records` runs them for every flip-flop of `MTBF_CELLS` at every
+corner and writes `models/CORNER/CELL.mtbf.toml` (a latch's holds only its loop's small-signal
+tau). sg13g2_sdfbbp_1 is left out, because its falling-edge model missed its playback, and stands
+in `signoff/pending`; the 60 handoff sweeps of the three flip-flops took 5.7 hours of CPU. The handoff
 times are read from the committed `models/CORNER/CELL.toml`, and the record refuses sweeps made
 from another model. One sweep, and one record:
 
