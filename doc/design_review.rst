@@ -163,8 +163,9 @@ built yet name the ``signoff/pending`` row that holds them.
      - high
      - Handoff sweeps return the clock at two times and fit the slave's tau, and the calculator
        splits the settling time between the two loops by the duty cycle.
-     - The handoff sweeps of the three flip-flops at every corner (``make mtbf-records``), the
-       ``handoff_playback_*`` rows at a third handoff time in both signoff configurations,
+     - The handoff sweeps of the three flip-flops at every corner (``make handoff``), the
+       ``handoff_playback_*`` rows at a third handoff time in both signoff configurations (the
+       falling-edge model of sg13g2_sdfbbp_1 missed at sf and is left out, ``signoff/pending``),
        ``Mtbf.DutyCycleSplitsTheTimeBetweenMasterAndSlave`` and the ``window_check_sg13g2_dfrbp_1``
        row, which times the window of one flip-flop in ngspice.
    * - 19
