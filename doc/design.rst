@@ -853,7 +853,13 @@ values as before. The pending check printed 25 rows, none of them an accuracy ga
      - about 22 min 3 s
 
 The window and chain checks then moved to a secant search on the slave's tau and fewer timed
-offsets, which cut them from 75 to 49 and from 65 to 54 transients with the same figures.
+offsets, which cut them from 75 to 49 and from 65 to 54 transients with the same figures. The run
+on commit 62350b2, which has those checks and leaves sg13g2_sdfbbp_1 out of the MTBF records, took
+35 min 36 s on the same two cores, again beside the library sign-off: build and 374 unit tests
+about 6 min 10 s, the sample about 17 min 30 s, paths 20 s, the pending check (26 rows, none an
+accuracy gate) and signoff about 11 min 27 s (spec rows 458 s, faults 226 s), with the same
+verdict and fault values. ``signoff run signoff/library.toml`` on the same files ended in SIGNOFF
+PASS in 34 min 53 s on six cores, with 31 of 31 spec rows.
 
 The runs before the MTBF stage took less. ``.ci/run`` on a clean clone of commit 93c75af, pinned
 to two cores (``taskset -c 0,1``) with an empty HOME, passed on 2026-12-21 in 33 min 45 s, while

@@ -301,7 +301,8 @@ Checks
      - 1e-6 relative
 
 The playback figures come from ``signoff run signoff/library.toml`` on commit c575093 and from the
-sample in ``.ci/run`` on the same commit (2026-12-21). sg13g2_sdfbbp_1 passed on rising data at
+sample in ``.ci/run`` on the same commit (2026-12-21). The library sign-off without the row of
+sg13g2_sdfbbp_1 (commit 62350b2) gave the same figures and ended in SIGNOFF PASS. sg13g2_sdfbbp_1 passed on rising data at
 every corner (0.18 at sf) but not on falling data at sf. There, with the clock back at 600 ps, the
 cell flips between capture and miss without going metastable: as the search closes in, the
 settling time stops rising at about 0.89 ns on the capture side and 1.05 ns on the miss side, while
