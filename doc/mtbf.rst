@@ -94,10 +94,20 @@ side of each data edge the calculator finds the offset Delta whose settling time
 
 The window of a data edge is W = Delta_capture + Delta_miss. With R data transitions per second,
 half of them rising, and F the clock frequency, the failure rate is F (R/2) (W_rise + W_fall) and
-the MTBF its inverse. Each further stage of a chain fails only when the stage before settles so late
-that its output lands inside the next stage's own window. It multiplies the rate by that stage's
-window divided by the tau at which the stage before settles at its deadline, so it brings its own
-exponent h/tau_x,m + (T_clk - t_su - h)/tau_x,s and its own intercept.
+the MTBF its inverse.
+
+A further stage of a chain fails only when the stage before lands its Q on the next stage's
+balance, inside that stage's own window. The stage before must then settle at
+T_clk + delta0 + lag after its edge, where delta0 is the next cell's balance offset and the lag is
+how long Q takes from its last mid-rail crossing to settling. Only the capture side makes that
+edge, and its offsets that do so span the next stage's window divided by the slope of the settling
+there. A chain of N stages therefore multiplies the last stage's window by
+(Delta_capture(T_clk + delta0 + lag)/tau_x)^(N - 1), and each further stage brings its own exponent
+(its h at tau_x of the master, the rest at tau_x of the slave) and its own intercept. The lag is
+taken from the handoff sweeps where it stays within 10 ps over the deepest decade of both capture
+bands (141 ps for sg13g2_dfrbp_1 at tt on rising data). On falling data Q crosses mid-rail early
+and hovers while the slave is near its balance, so the lag drifts with depth and is taken as zero,
+which puts the next stage's edge as early as it can be.
 
 A latch has one loop and no handoff. Only a pair of opposite phase is accepted. When the first
 latch closes on the falling edge (sg13g2_dlhq_1) the second closes on the next rising edge, so the
@@ -250,13 +260,14 @@ and ``circuitsettle mtbf`` refuses it.
      - 56.0 to 60.0
      - 53
 
-The slave of sg13g2_dfrbp_1 and sg13g2_sdfbbp_1, whose storage node drives both output inverters,
-is 1.3 to 1.5 times slower than the master at every corner. The slave of sg13g2_dfrbpq_2 drives
-one inverter and is a little faster than its master. Every slave band's tau lies within 3.6 % of
-the slave's small-signal tau. Just below the knee the settling time of sg13g2_dfrbp_1 at tt jumps by about 110 to 140 ps
-within half a decade and then bends onto the slave's slope over about two decades, from 105 ps
-per natural-log unit down to 92 ps. The first trial put the later knee 3 decades above 1e-21 s,
-and there the band of steady slope spanned only 1.25 decades, so both knees were moved up.
+The slave of sg13g2_dfrbp_1 and sg13g2_sdfbbp_1, whose storage node drives both output inverters, is
+1.3 to 1.5 times slower than the master at every corner. The slave of sg13g2_dfrbpq_2 drives one
+inverter and is a little faster than its master. Every slave band's tau lies within 3.6 % of the
+slave's small-signal tau. Just below the knee the settling time of sg13g2_dfrbp_1 at tt jumps by
+about 110 to 140 ps within half a decade and then bends onto the slave's slope over about two
+decades, from 105 ps per natural-log unit down to 92 ps. The first trial put the later knee 3
+decades above 1e-21 s, and there the band of steady slope spanned only 1.25 decades, so both knees
+were moved up.
 
 The measured shift between the two handoffs agrees with (h2 - h1)(1 - tau_s/tau_m) to within 3 to
 18 % on sg13g2_dfrbp_1 (at tt -215, -210, -236 and -236 ps against -262, -236, -243 and
@@ -302,13 +313,13 @@ Checks
 
 The playback figures come from ``signoff run signoff/library.toml`` on commit c575093 and from the
 sample in ``.ci/run`` on the same commit (2026-12-21). The library sign-off without the row of
-sg13g2_sdfbbp_1 (commit 62350b2) gave the same figures and ended in SIGNOFF PASS. sg13g2_sdfbbp_1 passed on rising data at
-every corner (0.18 at sf) but not on falling data at sf. There, with the clock back at 600 ps, the
-cell flips between capture and miss without going metastable: as the search closes in, the
-settling time stops rising at about 0.89 ns on the capture side and 1.05 ns on the miss side, while
-at 330 and 870 ps the same deck shows the slave's line down to 1e-21 s. The model, which puts the
-slave's line there too, is on the safe side at that handoff, but it does not describe the cell, so
-the cell is left out and stands in ``signoff/pending`` with its figures.
+sg13g2_sdfbbp_1 (commit 62350b2) gave the same figures and ended in SIGNOFF PASS. sg13g2_sdfbbp_1
+passed on rising data at every corner (0.18 at sf) but not on falling data at sf. There, with the
+clock back at 600 ps, the cell flips between capture and miss without going metastable: as the
+search closes in, the settling time stops rising at about 0.89 ns on the capture side and 1.05 ns on
+the miss side, while at 330 and 870 ps the same deck shows the slave's line down to 1e-21 s. The
+model, which puts the slave's line there too, is on the safe side at that handoff, but it does not
+describe the cell, so the cell is left out and stands in ``signoff/pending`` with its figures.
 
 The window check times 13 offsets a twentieth of a decade apart around the calculator's offset on
 each side, with the clock back at 714 ps, between the playback and the later handoff, and
