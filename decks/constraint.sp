@@ -32,6 +32,8 @@ let reached = t_end ge ({{t_stop}} - 1e-15)
 let out = v({{output_node}})
 let checked = vecmax((time[0,n-2] le {{t_check}})*(index + 1)) - 1
 let q_check = out[checked]
+let closed = vecmax((time[0,n-2] le {{t_closed}})*(index + 1)) - 1
+let q_closed = out[closed]
 let q_end = out[n-1]
 
 * last threshold crossing of Q after the check
@@ -60,6 +62,7 @@ let tdq = t_cross - ({{t_ref}} + {{offset}})
 let excursion = vecmax(abs(out - {{q_old}})*(time ge {{t_check}}))
 
 echo "stop = $&reached"
+echo "q_closed = $&q_closed"
 echo "q_check = $&q_check"
 echo "q_end = $&q_end"
 echo "cross = $&cross"

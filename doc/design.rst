@@ -147,7 +147,8 @@ from the kit's netlist to the study.
      - timing decks of a cell, clock-to-Q and D-to-Q tables with points added between the grid,
        the setup and hold search, pin capacitance, table files and bilinear interpolation
    * - ``src/liberty/``
-     - our Liberty writer, the mapping check and the timed-path check
+     - our Liberty writer, the lookup of a constraint table in our Liberty, the constraint check
+       against a direct search, the mapping check and the timed-path check
    * - ``src/mtbf/``
      - handoff sweeps and their records, the MTBF calculator, the setup time read from our
        Liberty, and the window and chain benches

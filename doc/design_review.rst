@@ -387,3 +387,26 @@ against the requirements, the plan and the include lines of the code before the 
      - ``PspDifference.CubicGivesItsDerivativePlusTheStepTerm``, ``BiasError.MatchesAHandCalculation``,
        and ``models/tt/devices.toml`` and the study files of the CI sample written afresh, equal byte
        for byte to those of the previous main.
+
+Faults found in the built library
+---------------------------------
+
+These came after the plan was built, each with its failing case measured against the committed
+library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 46
+     - The latch deck opened the latch once from DC, so its feedback node never held a closed
+       phase's charge and setups read 4 to 14 ps short.
+     - high
+     - One closed phase loads the old state, and both data histories are searched.
+     - ``constraint_sg13g2_dlhq_1_setup_fall`` in ``signoff/sample.toml``, both latches in
+       ``signoff/library.toml``.

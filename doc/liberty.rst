@@ -86,9 +86,31 @@ Setup and hold
 Setup and hold are searched at each point of the kit's ``CONSTRAINT_4x4`` index (constrained pin
 transition by clock transition) with a 10 % pushout. One transient runs per deck and ends 1.5 ns
 after the clock edge, and the offset reaches the deck with 17 digits. A flip-flop first loads its
-old state with a 0.5 ns clock pulse, and a latch is held open for as long, because at ss Q of
-sg13g2_dllrq_1 needed about 500 ps to follow D after the opening edge. The timed edges start at
-least 0.3 ns after that, and Q must sit at its old level just before the first of them.
+old state with a 0.5 ns clock pulse. A latch opens for 0.5 ns, closes for 1 ns and opens again for
+the timed cycle, each open phase as long as the flip-flop's pulse because at ss Q of sg13g2_dllrq_1
+needed about 500 ps to follow D after the opening edge. The timed edges start at least 0.3 ns
+after the last loading edge, and Q must sit at its old level just before the first of them.
+
+The closed phase matters because the node between the two series transistors of a latch's
+feedback inverter floats while the latch is open and keeps the charge of the last closed phase
+(net9 between XN5 and XN6 of sg13g2_dlhq_1, net92 between XP6 and XP5 of sg13g2_dllrq_1). At the
+closing edge that charge is shared onto the storage node. On sg13g2_dlhq_1 at tt net9 sits near
+0.43 V after a closed phase on 1 and just below 0 V after one on 0, so a latch that held its old
+level last resolves the new one later. Every case of a latch is therefore searched in two
+histories, and the table keeps the larger value at each point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - History
+     - D before the timed cycle
+   * - ``steady``
+     - at the old level throughout, so the latch closes on the old level
+   * - ``changed``
+     - at the other level while the latch first opens and closes, back to the old level in the
+       middle of the closed phase
+
+Q must hold the level of the history just before the latch opens again, or the point is refused.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +139,9 @@ relaxed offset of 1 ns, each later point by its neighbour's result plus and minu
 that does not capture counts as above the target. No step interpolates until the two ends
 straddle the target. An end on the wrong side is widened away from the other end by doubling, at
 most 4 times, and a point that still does not straddle is refused and named. A point may take 16
-transients at the first point and 12 later (each plus its nominal run). On measured curves of
+transients (plus its nominal run). A later point first had 12, and three latch holds at ss and sf
+were refused with their brackets 0.53 ps wide, because Q's excursion near the closing edge is
+step-like and the search mostly bisects there. On measured curves of
 sg13g2_dfrbp_1 a plain secant on the pushout took 15 transients at a first point where this takes
 6.
 
@@ -126,6 +150,14 @@ independent deck. For sg13g2_dfrbp_1 at a pin transition of 18.6 ps and a clock 
 516.36 ps, an offset sweep written by hand around the written setup (46.17 ps) has clock-to-Q
 357.318 ps there against the target of 1.10 times 324.642 ps (357.106 ps), and the falling value
 read as the rising one gives no capture.
+
+``circuitsettle constraint-check`` is a signoff bench that searches one table entry directly on
+signoff's netlist, with every pattern and history that the table folds unless one history is
+named, and prints its ratio to the bound of 5 % or 2 ps against the bilinear value of the written
+table. It can clock a latch through more closed phases than the tables use. Searched after three
+closed phases on the old level, at 18.6 ps on both pins, the setup of D falling on sg13g2_dlhq_1
+used 0.03 to 0.16 of the bound at the five corners and that of D rising on sg13g2_dllrq_1 0.08 to
+0.15 (``signoff sim`` of both library rows, 2026-12-22).
 
 Pin capacitance
 ~~~~~~~~~~~~~~~
@@ -285,9 +317,8 @@ Results
 -------
 
 ``lib/`` holds the library of every corner with all five cells. ``signoff run
-signoff/library.toml`` judges all five libraries whole. Its run of 2026-12-21 (commit 93c75af, on
-six cores of this machine, 32 min 45 s, most of it the playback rows of ``doc/design.rst``)
-ended in SIGNOFF PASS, with these Liberty checks over the five corners:
+signoff/library.toml`` judges all five libraries whole. Its Liberty checks on the libraries as
+they stand (``--only liberty,logic,arcs,reference``, 2026-12-22) passed over the five corners:
 
 .. list-table::
    :header-rows: 1
@@ -393,13 +424,13 @@ conditions and notes sf and fs as not compared. By kind of table, from signoff's
      - 2.15 % (2,100)
      - 2.12 % (1,988)
    * - setup
-     - 7.66 ps
-     - 12.14 ps
-     - 8.95 ps
+     - 7.58 ps
+     - 11.99 ps
+     - 9.07 ps
    * - hold
-     - 6.62 ps
+     - 6.65 ps
      - 13.28 ps
-     - 5.20 ps
+     - 5.12 ps
 
 Each figure is the median of \|ours - kit\| over 525 entries of a kind (497 at ff) and 224 of
 setup or hold, against the specification's 25 % for delays and slews. Constraints are not judged
@@ -463,7 +494,7 @@ How the corners differ
 
 Clock-to-Q at a clock transition of 96.6 ps and 23.4 fF on Q, and the larger of the rising and
 falling setup and hold of D with both transitions at 18.6 ps, from the table files of the run
-above (ps):
+under *Cost* (ps):
 
 .. list-table::
    :header-rows: 1
@@ -505,11 +536,11 @@ above (ps):
      - 249.4 / 230.7
      - 363.9 / 362.5
    * - sg13g2_dlhq_1, setup / hold
-     - 63.2 / -26.3
-     - 96.6 / -33.6
-     - 92.6 / -40.3
-     - 101.5 / -34.4
-     - 155.5 / -54.6
+     - 63.5 / -24.3
+     - 97.2 / -33.6
+     - 93.4 / -37.0
+     - 101.6 / -31.1
+     - 155.6 / -54.6
 
 From tt, delays grow by about half at ss and shrink by about a third at ff, and setup follows them
 (1.6 to 1.7 times at ss, 0.62 to 0.66 times at ff). The cross corners move these delays by only 1.6
@@ -522,9 +553,9 @@ Searches at the corners
 
 The balance offset that seeds the first grid point moves with the corner, and the 10 % pushout
 point with it, because tau runs from 31 ps (ff) to 120 ps (ss). At every corner, every search of
-every cell was bracketed and converged, and none was refused. Transients per grid point, from the
-command's summary of each search, count the nominal run of a pushout search too, so its limits read
-17 at the first point and 13 later. A latch hold has no nominal run and keeps 16 and 12:
+every cell was bracketed and converged within 16 transients, and none was refused. Transients per
+grid point, from the command's summary of each search, count the nominal run of a pushout search
+too. A latch hold has no nominal run and is listed apart:
 
 .. list-table::
    :header-rows: 1
@@ -532,27 +563,33 @@ command's summary of each search, count the nominal run of a pushout search too,
    * - Corner
      - First point
      - Later points
+     - Latch hold, first and later points
      - Points that widened
    * - tt
-     - 6 to 15
+     - 6 to 12
      - 5 to 12
-     - 130 of 512
+     - 10 to 15, 4 to 12
+     - 154 of 640
    * - ss
-     - 7 to 15
-     - 5 to 12
-     - 269 of 512
+     - 7 to 11
+     - 6 to 11
+     - 4 to 15, 5 to 13
+     - 317 of 640
    * - ff
-     - 6 to 14
      - 6 to 13
-     - 38 of 512
+     - 6 to 13
+     - 14 to 15, 7 to 12
+     - 43 of 640
    * - sf
-     - 6 to 15
+     - 6 to 12
      - 5 to 13
-     - 237 of 512
+     - 12 to 15, 8 to 13
+     - 268 of 640
    * - fs
-     - 7 to 15
+     - 7 to 12
      - 5 to 12
-     - 112 of 512
+     - 11 to 15, 7 to 12
+     - 147 of 640
 
 A later point starts from its neighbour's result plus and minus 100 ps, and at ss the constraint
 moves by more than that from one transition to the next (setup of sg13g2_dfrbp_1 rises by about
@@ -635,13 +672,12 @@ the CI run of the same commit gave 214.55 / 194.51 ps against 214.91 / 194.30 ps
 Cost
 ~~~~
 
-Every corner was tabulated afresh on 2026-12-21 with the decks as they stand, on the eight cores of
-this machine (``make -k -j6 TABLE_JOBS=1`` for four corners from 06:38, joined at 07:02 by
-``make -k -j4 TABLE_JOBS=2`` for tt and for the delay and latch tables that the two deck changes
-above made again, so that up to twelve ngspice runs shared the cores). All of it ended at 07:41,
-63 minutes of wall time, with sg13g2_sdfbbp_1's setup and hold searches at ff and sf, run as one job
-each, the last to finish. The figures below come from the table files. Their CPU seconds were
-taken with the cores shared in that way, so they read high by perhaps a quarter.
+Every corner was tabulated afresh from an empty cache on 2026-12-21 and 22 with the decks as they
+stand, on the eight cores of this machine (``make -k -j7 TABLE_JOBS=2``, 23:53 to 00:29, 36 minutes
+of wall time, with other runs sharing the cores). Three latch hold tables (sg13g2_dlhq_1 at ss and
+sf, sg13g2_dllrq_1 at sf) each refused one point under the earlier limit of 12 transients and were
+made again with 16, every other point coming from the cache. The figures below come from the
+table files. Their CPU seconds were taken with the cores shared, so they read high.
 
 .. list-table::
    :header-rows: 1
@@ -652,37 +688,36 @@ taken with the cores shared in that way, so they read high by perhaps a quarter.
      - CPU (hours)
      - sg13g2_sdfbbp_1 alone (transients, CPU hours)
    * - tt
-     - 5,662
-     - 4,856
-     - 1.10
-     - 2,610, 0.65
+     - 6,950
+     - 6,144
+     - 0.74
+     - 2,610, 0.36
    * - ss
-     - 5,463
-     - 4,657
-     - 1.00
-     - 2,489, 0.60
+     - 6,727
+     - 5,921
+     - 0.69
+     - 2,489, 0.34
    * - ff
-     - 5,684
-     - 4,914
-     - 1.16
-     - 2,628, 0.70
+     - 6,998
+     - 6,228
+     - 0.78
+     - 2,628, 0.40
    * - sf
-     - 5,724
-     - 4,927
-     - 1.19
-     - 2,701, 0.72
+     - 7,031
+     - 6,234
+     - 0.81
+     - 2,701, 0.42
    * - fs
-     - 5,480
-     - 4,683
-     - 1.07
-     - 2,523, 0.63
+     - 6,796
+     - 5,999
+     - 0.76
+     - 2,523, 0.38
 
-A corner costs about 5,500 transients and an hour of CPU, three quarters of it setup and hold, and
-sg13g2_sdfbbp_1 takes almost half, because it has three constrained pins and SCE is searched twice.
-The slow corner cost no more than the others. Run as one job, the setup and hold searches of
-sg13g2_sdfbbp_1 take 32 to 38 minutes of CPU at a corner and set the pace of the whole run, so
-``TABLE_JOBS`` above 1 shortens it where cores are free. The CI sample's two cells at tt cost 1,597
-transients and 0.25 hours of CPU.
+A corner costs about 7,000 transients and three quarters of an hour of CPU, most of it setup and
+hold. sg13g2_sdfbbp_1 takes the largest share, because it has three constrained pins and SCE is
+searched twice, and each latch's searches run twice, once for each history. The slow corner cost no
+more than the others. ``TABLE_JOBS`` above 1 lets the searches of one cell share the cores. The
+CI sample's two cells at tt cost 2,235 transients and 0.20 hours of CPU.
 
 Layout of the written library
 -----------------------------

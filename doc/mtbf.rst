@@ -353,7 +353,7 @@ slave the remaining time at 92.8 ps. One stage alone fails once in 8.1e48 s at t
 3.7e23 s at ss, the worst corner, whose slave tau_x is 177.2 ps. The second stage brings a factor
 of 2e-30 at ss, so the pair's MTBF at ss is 2.4e53 s.
 
-.. list-table:: Worst corner of each cell at 100 MHz, 50 % duty, R = 2e7 (``circuitsettle mtbf``, 2026-12-21)
+.. list-table:: Worst corner of each cell at 100 MHz, 50 % duty, R = 2e7 (``circuitsettle mtbf``, 2026-12-22)
    :header-rows: 1
 
    * - Synchroniser
@@ -374,12 +374,12 @@ of 2e-30 at ss, so the pair's MTBF at ss is 2.4e53 s.
    * - sg13g2_dlhq_1 then sg13g2_dllrq_1
      - ss
      - 108.7
-     - 4.6e13
+     - 4.4e13
      - (a pair is one stage)
    * - sg13g2_dllrq_1 then sg13g2_dlhq_1
      - ss
      - 116.8
-     - 3.1e12
+     - 3.0e12
      - (a pair is one stage)
 
 ss (1.08 V, 125 C) is the worst corner of every synchroniser, because every tau is largest there.
@@ -391,6 +391,6 @@ and 2.2e29 s at ss, 5.8e9 and 5.9e5 times the figures above. For sg13g2_dfrbpq_2
 little faster, the two differ by 42 times at tt, because the master's tau between the handoffs
 (65.2 ps) is larger than its band's.
 
-The latch pair of sg13g2_dlhq_1 then sg13g2_dllrq_1 at 100 MHz and 50 % has 4920 ps at tt and an
-MTBF of 1.6e31 s there, and 4.6e13 s (1.5 million years) at ss, the worst corner. In the other
-order (sg13g2_dllrq_1 first, closing on the rising edge) ss gives 3.1e12 s.
+The latch pair of sg13g2_dlhq_1 then sg13g2_dllrq_1 at 100 MHz and 50 % has 4913 ps at tt and an
+MTBF of 1.5e31 s there, and 4.4e13 s (1.4 million years) at ss, the worst corner. In the other
+order (sg13g2_dllrq_1 first, closing on the rising edge) ss gives 3.0e12 s.

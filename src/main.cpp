@@ -1,6 +1,7 @@
 #include "balance/stage.h"
 #include "device/stage.h"
 #include "kit/command.h"
+#include "liberty/constraint_check.h"
 #include "liberty/stage.h"
 #include "liberty/paths_stage.h"
 #include "meta/stage.h"
@@ -83,6 +84,11 @@ const char* kUsage = R"(usage: circuitsettle COMMAND [options]
                                              flip-flop against offsets timed in ngspice around it
   chain-check --cell CELL --edge E --clock-hz F --duty-cycle H
                                              signoff bench: the same for two flip-flops in series
+  constraint-check --cell CELL --pin P --kind setup|hold --edge E [--history steady|changed]
+                   --pin-transition S --clock-transition S [--closed-phases N] --liberty-dir DIR
+                                             signoff bench at $SIGNOFF_CORNER: one setup or hold searched
+                                             directly (a latch after N closed phases in the given history)
+                                             against the bilinear value of DIR/circuitsettle_C.lib
 
 common options: --kit ihp-sg13g2  --pdk-root DIR  --slew S  --load F  --jobs N  --no-cache
 )";
@@ -95,7 +101,9 @@ kit::Options parse_options(int argc, char** argv) {
                                               "check", "count", "out", "loop", "device", "part",
                                               "cells", "tables", "netlist", "liberty", "report", "log", "flip-flops",
                                               "kind", "handoff", "clock-hz", "duty-cycle",
-                                              "data-transitions-per-second", "stages", "first", "second"};
+                                              "data-transitions-per-second", "stages", "first", "second",
+                                              "pin", "history", "pin-transition", "clock-transition",
+                                              "closed-phases", "liberty-dir"};
   for (int i = 2; i < argc; ++i) {
     std::string word = argv[i];
     if (word == "--no-cache") {
@@ -137,6 +145,7 @@ const std::map<std::string, Command>& commands() {
       {"liberty", liberty::command_liberty},
       {"mapcheck", liberty::command_mapcheck},
       {"pathcheck", liberty::command_pathcheck},
+      {"constraint-check", liberty::command_constraint_check},
       {"handoff", mtbf::command_handoff},
       {"handoff-fit", mtbf::command_handoff_fit},
       {"handoff-playback", mtbf::command_handoff_playback},

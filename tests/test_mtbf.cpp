@@ -637,8 +637,8 @@ TEST(SetupTime, RealLibraryFlipFlopRise) {
 
 TEST(SetupTime, RealLibraryLatchTakesItsClosingEdge) {
   // sg13g2_dlhq_1 closes on the falling edge of GATE, so its setup_falling fall_constraint is
-  // read. Its first entry, at 0.0186 ns on both axes, is 0.04176921 ns.
+  // read. Its first entry, at 0.0186 ns on both axes, is 0.046081 ns.
   auto text = spice::read_text(kRoot / "lib/circuitsettle_tt.lib");
   auto cell = kit::load_cell(kRoot / "cells", "sg13g2_dlhq_1");
-  EXPECT_EQ(setup_time(text, "circuitsettle_tt.lib", cell, Edge::fall, 0.0186e-9, 0.0186e-9), 0.04176921e-9);
+  EXPECT_EQ(setup_time(text, "circuitsettle_tt.lib", cell, Edge::fall, 0.0186e-9, 0.0186e-9), 0.046081e-9);
 }

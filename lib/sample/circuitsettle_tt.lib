@@ -248,18 +248,18 @@ library (circuitsettle_tt) {
         rise_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.09661944, 0.09701808, 0.1478953, 0.2258718", \
-            "0.2089719, 0.1894113, 0.2119193, 0.2555356", \
-            "0.2869033, 0.255411, 0.2641275, 0.2912908", \
-            "0.3722137, 0.3309923, 0.3277348, 0.3413748");
+          values ("0.09718533, 0.09718533, 0.1478733, 0.226148", \
+            "0.209926, 0.1896901, 0.2121342, 0.2558909", \
+            "0.2882227, 0.255743, 0.2645344, 0.2917984", \
+            "0.3737294, 0.3310668, 0.3281913, 0.3419385");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.04176921, -0.07346614, -0.1420216, -0.2107352", \
-            "0.1482023, 0.02711938, -0.04522945, -0.1194554", \
-            "0.2119921, 0.08528025, 0.009520272, -0.06810172", \
-            "0.2722927, 0.1396675, 0.05968011, -0.02104586");
+          values ("0.046081, -0.07258509, -0.1418519, -0.2107457", \
+            "0.1521727, 0.0284289, -0.04498698, -0.1194497", \
+            "0.2163884, 0.08725784, 0.009838682, -0.06810294", \
+            "0.2773314, 0.1421964, 0.06094641, -0.02106517");
         }
       }
       timing () {
@@ -268,17 +268,17 @@ library (circuitsettle_tt) {
         rise_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("-0.08850803, -0.05622678, -0.03520618, -0.01201868", \
-            "-0.2028374, -0.1668999, -0.1473165, -0.123879", \
-            "-0.2817437, -0.2395562, -0.2202646, -0.1973042", \
-            "-0.36775, -0.3190157, -0.2980499, -0.2758078");
+          values ("-0.08850803, -0.05622678, -0.0352072, -0.01202027", \
+            "-0.2028185, -0.166881, -0.1473041, -0.1238666", \
+            "-0.2817248, -0.2395373, -0.2202809, -0.1973078", \
+            "-0.367749, -0.3190148, -0.2980483, -0.2758057");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("-0.03360108, 0.08124267, 0.152727, 0.2281177", \
-            "-0.1418042, -0.02149171, 0.05194579, 0.1285083", \
-            "-0.2058667, -0.08008546, -0.003522957, 0.07538329", \
+          values ("-0.03360108, 0.08124267, 0.152727, 0.2288555", \
+            "-0.1418042, -0.02149171, 0.05194579, 0.1291055", \
+            "-0.2058667, -0.08008546, -0.003522957, 0.07558985", \
             "-0.266023, -0.134773, -0.05469483, 0.02694579");
         }
       }

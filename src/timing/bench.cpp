@@ -5,6 +5,7 @@
 #include "spice/deck_template.h"
 #include "spice/hash.h"
 #include "spice/netlist.h"
+#include "spice/stamp.h"
 
 #include <algorithm>
 #include <sstream>
@@ -47,6 +48,21 @@ CellBench cell_bench(const kit::Kit& kit, const kit::CellDescription& cell, cons
   bench.header = lines.header;
   bench.netlist = spice::read_text(prepared_netlist);
   bench.ports = spice::parse_subcircuit(bench.netlist, cell.cell, prepared_netlist.string()).ports;
+  bench.cell = cell;
+  bench.corner = corner;
+  bench.thresholds = kit::corner_thresholds(kit, corner);
+  for (const auto& port : bench.ports) role_of(bench, port);
+  return bench;
+}
+
+CellBench signoff_cell_bench(const kit::Kit& kit, const kit::CellDescription& cell, const kit::Corner& corner,
+                             const std::string& task, const fs::path& header, const fs::path& netlist) {
+  CellBench bench;
+  bench.title = "circuitsettle " + task + " " + cell.cell + " " + corner.name;
+  bench.stamp = spice::deck_stamp(kit.simulator(), {});
+  bench.header = ".include " + header.string();
+  bench.netlist = ".include " + netlist.string();
+  bench.ports = spice::read_subcircuit(netlist, cell.cell).ports;
   bench.cell = cell;
   bench.corner = corner;
   bench.thresholds = kit::corner_thresholds(kit, corner);

@@ -36,6 +36,11 @@ std::filesystem::path prepared_netlist_path(const std::string& cell);
 CellBench cell_bench(const kit::Kit& kit, const kit::CellDescription& cell, const kit::Corner& corner,
                      const std::string& task, const std::filesystem::path& prepared_netlist);
 
+// The same on the model header and netlist that signoff hands a command bench, both included
+CellBench signoff_cell_bench(const kit::Kit& kit, const kit::CellDescription& cell, const kit::Corner& corner,
+                             const std::string& task, const std::filesystem::path& header,
+                             const std::filesystem::path& netlist);
+
 // Ports by role, in the subcircuit's order
 std::vector<std::string> input_ports(const CellBench& bench);
 std::vector<std::string> output_ports(const CellBench& bench);

@@ -15,7 +15,9 @@ using spice::exact;
 namespace {
 
 constexpr double kFirstEdge = 0.1e-9;
+// a flip-flop's loading pulse, and every open phase of a latch ahead of the timed cycle
 constexpr double kLoadPulse = 0.5e-9;
+constexpr double kClosedPhase = 1e-9;
 // quiet time after the loading edges before anything else moves
 constexpr double kQuiet = 0.3e-9;
 // a preparation edge ends at least this long before the constrained edge starts
@@ -24,6 +26,11 @@ constexpr double kPreparationGap = 0.2e-9;
 kit::Edge opposite(kit::Edge edge) { return edge == kit::Edge::rise ? kit::Edge::fall : kit::Edge::rise; }
 int level_after(kit::Edge edge) { return edge == kit::Edge::rise ? 1 : 0; }
 kit::Edge edge_to(int level) { return level ? kit::Edge::rise : kit::Edge::fall; }
+
+// Threshold crossing of an edge whose ramp starts at start
+double crossing_from(const kit::Thresholds& thresholds, kit::Edge edge, double start, double transition) {
+  return start - ramp_span(thresholds, edge, 0, transition).start;
+}
 
 std::string pin_with_role(const kit::CellDescription& cell, const std::string& role) {
   for (const auto& [port, port_role] : cell.roles)
@@ -34,6 +41,15 @@ std::string pin_with_role(const kit::CellDescription& cell, const std::string& r
 }  // namespace
 
 std::string constraint_kind_name(ConstraintKind kind) { return kind == ConstraintKind::setup ? "setup" : "hold"; }
+
+std::string history_name(History history) {
+  switch (history) {
+    case History::steady: return "steady";
+    case History::changed: return "changed";
+    case History::none: break;
+  }
+  return "";
+}
 
 std::string ConstraintCase::table_name() const {
   return edge == kit::Edge::rise ? "rise_constraint" : "fall_constraint";
@@ -124,7 +140,15 @@ std::vector<ConstraintCase> constraint_cases(const CellBench& bench) {
           // Scan data is captured with D parked at Q's old level, so a multiplexer that let D
           // through would show as a Q that never moves
           if (pin == scan_data) c.held[cell.data_pin] = c.q_old;
-          cases.push_back(c);
+          if (!latch) {
+            cases.push_back(c);
+            continue;
+          }
+          for (auto history : {History::steady, History::changed}) {
+            c.history = history;
+            c.pattern = history_name(history);
+            cases.push_back(c);
+          }
         }
       }
     }
@@ -140,16 +164,27 @@ ConstraintTimes constraint_times(const ConstraintDeckPlan& plan) {
 
   ConstraintTimes times;
   kit::Edge timed_clock = cell.clock_edge;
-  kit::Edge first_clock = cell.is_latch() ? opposite(timed_clock) : timed_clock;
-  times.t_load = kFirstEdge;
   double loaded = 0;
   if (cell.is_latch()) {
-    // Held open as long as a flip-flop's loading pulse, because at ss Q of sg13g2_dllrq_1 took
-    // about 500 ps to follow D after the opening edge
-    loaded = ramp_span(thresholds, first_clock, times.t_load, fast).end + kLoadPulse;
+    if (plan.closed_phases < 1) throw BenchError(plan.bench.title + " " + c.name() + ": a latch needs a closed phase");
+    // Each open phase is as long as a flip-flop's loading pulse, because at ss Q of sg13g2_dllrq_1
+    // took about 500 ps to follow D after the opening edge
+    kit::Edge open = opposite(timed_clock);
+    double opening = kFirstEdge;
+    times.loading_edges.push_back(opening);
+    for (int phase = 0; phase < plan.closed_phases; ++phase) {
+      double closing = crossing_from(thresholds, timed_clock, ramp_span(thresholds, open, opening, fast).end + kLoadPulse, fast);
+      double closed_from = ramp_span(thresholds, timed_clock, closing, fast).end;
+      opening = crossing_from(thresholds, open, closed_from + kClosedPhase, fast);
+      times.loading_edges.push_back(closing);
+      times.loading_edges.push_back(opening);
+      times.t_history = closed_from + 0.5 * kClosedPhase;
+      times.t_closed = closed_from + kClosedPhase;
+    }
+    loaded = ramp_span(thresholds, open, opening, fast).end + kLoadPulse;
   } else {
-    times.t_back = times.t_load + kLoadPulse;
-    loaded = ramp_span(thresholds, opposite(timed_clock), times.t_back, fast).end;
+    times.loading_edges = {kFirstEdge, kFirstEdge + kLoadPulse};
+    loaded = ramp_span(thresholds, opposite(timed_clock), times.loading_edges.back(), fast).end;
   }
   double quiet_from = loaded + kQuiet;
 
@@ -174,6 +209,7 @@ ConstraintTimes constraint_times(const ConstraintDeckPlan& plan) {
     times.t_preparation = std::min(times.t_ref - kRelaxedOffset, pin_from - kPreparationGap - preparation.end);
   }
   times.t_check = std::min(times.t_ref + clock_start, pin_from);
+  if (!cell.is_latch()) times.t_closed = times.t_check;
   times.t_stop = times.t_ref + kObserveAfterClock;
   return times;
 }
@@ -189,42 +225,51 @@ std::string render_constraint_deck(const ConstraintDeckPlan& plan, const std::st
   auto times = constraint_times(plan);
   const auto& thresholds = bench.thresholds;
 
-  // clock: a loading pulse (a latch opens once) and the timed edge
+  // clock: the loading edges, then the timed edge
   kit::Edge timed_clock = cell.clock_edge;
+  kit::Edge first_clock = cell.is_latch() ? opposite(timed_clock) : timed_clock;
+  int clock_initial = 1 - level_after(first_clock);
   std::vector<InputEdge> clock_edges;
-  int clock_initial = 0;
-  if (cell.is_latch()) {
-    clock_initial = level_after(timed_clock);
-    clock_edges = {{opposite(timed_clock), exact(times.t_load), exact(plan.fast_transition)},
-                   {timed_clock, "t_ref", exact(plan.point.clock_transition)}};
-  } else {
-    clock_initial = 1 - level_after(timed_clock);
-    clock_edges = {{timed_clock, exact(times.t_load), exact(plan.fast_transition)},
-                   {opposite(timed_clock), exact(times.t_back), exact(plan.fast_transition)},
-                   {timed_clock, "t_ref", exact(plan.point.clock_transition)}};
+  std::vector<std::pair<double, RampSpan>> spans;
+  kit::Edge clock_edge = first_clock;
+  for (double crossing : times.loading_edges) {
+    clock_edges.push_back({clock_edge, exact(crossing), exact(plan.fast_transition)});
+    spans.push_back({crossing, ramp_span(thresholds, clock_edge, crossing, plan.fast_transition)});
+    clock_edge = opposite(clock_edge);
   }
+  if (clock_edge != timed_clock) throw BenchError(where + ": the loading edges do not end before a timed edge");
+  clock_edges.push_back({timed_clock, "t_ref", exact(plan.point.clock_transition)});
+  spans.push_back({times.t_ref, ramp_span(thresholds, timed_clock, times.t_ref, plan.point.clock_transition)});
 
+  // data: a latch whose history is changed starts at the other level and returns while closed
+  int pin_initial = c.pin_initial;
   std::vector<InputEdge> pin_edges;
+  if (c.history == History::changed) {
+    pin_initial = 1 - c.pin_initial;
+    pin_edges.push_back({edge_to(c.pin_initial), exact(times.t_history), exact(plan.fast_transition)});
+  }
   if (c.preparation) pin_edges.push_back({opposite(c.edge), exact(times.t_preparation), exact(plan.fast_transition)});
   pin_edges.push_back({c.edge, "t_ref+offset", exact(plan.point.pin_transition)});
 
   // every edge in order, none before time zero
-  std::vector<std::pair<double, RampSpan>> spans;
-  for (std::size_t i = 0; i < clock_edges.size(); ++i) {
-    double crossing = i + 1 == clock_edges.size() ? times.t_ref : (i == 0 ? times.t_load : times.t_back);
-    double transition = i + 1 == clock_edges.size() ? plan.point.clock_transition : plan.fast_transition;
-    spans.push_back({crossing, ramp_span(thresholds, clock_edges[i].edge, crossing, transition)});
-  }
   for (std::size_t i = 1; i < spans.size(); ++i)
     if (spans[i].second.start < spans[i - 1].second.end) throw BenchError(where + ": clock edges overlap");
   if (spans.front().second.start < 0) throw BenchError(where + ": the first clock edge starts before time zero");
+  if (c.history == History::changed) {
+    auto history = ramp_span(thresholds, edge_to(c.pin_initial), times.t_history, plan.fast_transition);
+    const auto& closing = spans[spans.size() - 3].second;
+    const auto& opening = spans[spans.size() - 2].second;
+    if (history.start < closing.end || history.end > opening.start)
+      throw BenchError(where + ": the data edge of the history lies outside the last closed phase");
+  }
   double pin_start = times.t_ref + ramp_span(thresholds, c.edge, plan.offset, plan.point.pin_transition).start;
   if (c.preparation) {
     auto preparation = ramp_span(thresholds, opposite(c.edge), times.t_preparation, plan.fast_transition);
     if (preparation.end > pin_start) throw BenchError(where + ": the preparation edge overlaps the constrained one");
     pin_start = preparation.start;
   }
-  double old_state_loaded = cell.is_latch() ? spans[0].second.end + kLoadPulse : spans[1].second.end;
+  const auto& last_loading = spans[spans.size() - 2].second;
+  double old_state_loaded = cell.is_latch() ? last_loading.end + kLoadPulse : last_loading.end;
   if (pin_start < old_state_loaded + 0.5 * kQuiet)
     throw BenchError(where + ": the constrained pin moves before the old state is loaded");
 
@@ -243,12 +288,13 @@ std::string render_constraint_deck(const ConstraintDeckPlan& plan, const std::st
       {"offset", exact(plan.offset)},
       {"held", held_inputs(bench, levels, driven)},
       {"clock_source", ramp_source(bench, cell.clock_pin, clock_initial, clock_edges)},
-      {"pin_source", ramp_source(bench, c.pin, c.pin_initial, pin_edges)},
+      {"pin_source", ramp_source(bench, c.pin, pin_initial, pin_edges)},
       {"loads", load_text},
       {"t_stop", exact(times.t_stop)},
       {"t_max", exact(plan.t_max)},
       {"output_node", port_node(bench, cell.output_pin)},
       {"t_check", exact(times.t_check)},
+      {"t_closed", exact(times.t_closed)},
       {"threshold", exact(thresholds.output * vdd)},
       {"q_old", exact(c.q_old * vdd)},
   };
@@ -265,6 +311,10 @@ Outcome read_constraint_deck(const spice::DeckOutput& output, const ConstraintDe
   if (point.at("stop") != 1) throw spice::OutputError(where + ": the transient stopped early");
 
   double vdd = plan.bench.corner.vdd;
+  double q_closed = point.at("q_closed");
+  if (std::fabs(q_closed - c.q_closed() * vdd) > kHeldBand * vdd)
+    throw spice::OutputError(where + ": Q is " + exact(q_closed) + " V in the loading phase, not at the level " +
+                             std::to_string(c.q_closed()) + " it was loaded with");
   double q_check = point.at("q_check");
   if (std::fabs(q_check - c.q_old * vdd) > kHeldBand * vdd)
     throw spice::OutputError(where + ": Q is " + exact(q_check) + " V before the edges, not at its old level");

@@ -190,6 +190,7 @@ ConstraintRun run_constraints(const ConstraintJob& job, const spice::Runner& run
       plan.point = chain.point();
       plan.offset = chain.next_offset();
       plan.load = job.load;
+      plan.closed_phases = job.closed_phases;
       try {
         std::string text = render_constraint_deck(plan, job.template_text);
         active.push_back(i);

@@ -16,7 +16,9 @@
 namespace circuitsettle::timing {
 
 constexpr int kFirstPointTransients = 16;
-constexpr int kLaterPointTransients = 12;
+// A latch's hold search mostly bisects, because Q's excursion near the closing edge is step-like,
+// and with 12 transients three seeded points at ss and sf ended 0.53 ps wide
+constexpr int kLaterPointTransients = 16;
 constexpr double kNeighbourReach = 100e-12;
 
 // Grid points in the order a chain visits them: along each row of index_1, turning back at the end
@@ -86,6 +88,7 @@ struct ConstraintJob {
   std::vector<double> pin_transitions, clock_transitions;  // CONSTRAINT_4x4 index_1, index_2
   std::map<kit::Edge, double> delta0;                      // balance offset per data edge
   double load = 5e-15;
+  int closed_phases = 1;           // a latch's closed phases ahead of the timed cycle
   std::string template_text;
   std::filesystem::path run_root;  // one folder per chain below it
   int jobs = 1;

@@ -66,12 +66,12 @@ or one kind of one cell:
     build/circuitsettle tables --cell sg13g2_dlhq_1 --corner tt --kind clock_to_q --jobs 2
 
 Setup and hold (kind `constraint`) are searched point by point on the kit's 4 by 4 constraint grid,
-starting from the balance offsets in the committed `models/CORNER/CELL.toml`. They cost far more
-than the other kinds. At tt the five cells took 4,853 transients and 1.3 hours of CPU (a run of
-2026-12-21 on this machine), from about 3 minutes for a latch to 24 minutes for sg13g2_sdfbbp_1
-on 2 cores. `TABLE_JOBS` sets how many
-searches of one cell run side by side, and any point that cannot be bracketed is named and fails
-its cell:
+starting from the balance offsets in the committed `models/CORNER/CELL.toml`, and each case of a
+latch twice, once for each history of its last closed phase. They cost far more than the other
+kinds. At tt the five cells took 6,144 transients and 0.65 hours of CPU (a run of 2026-12-22 on
+this machine, with other runs sharing the cores), from 6 minutes of CPU for a latch to 19 minutes
+for sg13g2_sdfbbp_1. `TABLE_JOBS` sets how many searches of one cell run side by side, and any
+point that cannot be bracketed is named and fails its cell:
 
     make tables CORNERS=tt TABLE_JOBS=2
     build/circuitsettle tables --cell sg13g2_dfrbp_1 --corner tt --kind constraint --jobs 2
@@ -166,7 +166,10 @@ the fit never saw) at every corner of the locked limits, the kick benches that h
 small-signal tau to a transient kicked from the balance, the linear-netlist bench of the fitted
 small-signal devices, the handoff playback of the flip-flops at a third handoff time, and in the
 sample the window of one sg13g2_dfrbp_1 and of two in series timed in ngspice against the MTBF
-calculator. It compares the device fits that the sample has rebuilt at tt with the
+calculator. Constraint benches (`circuitsettle constraint-check`) search one setup or hold directly
+and hold the written table's bilinear value to it within 5 % or 2 ps: in the sample the setup of
+sg13g2_dlhq_1 with D falling after three closed phases on the old level, and in the library that of
+both latches at every corner. It compares the device fits that the sample has rebuilt at tt with the
 committed `models/tt/devices.toml`, and plants each fault listed in the configuration. `signoff run signoff/library.toml` judges the committed models of all
 five cells at all five corners in the same way, with the committed Liberty of every corner. It
 took 33 to 46 minutes on 6 cores in the runs of 2026-12-21 and is not part of CI. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
@@ -190,7 +193,7 @@ unit test `IncludeOrder.TreeKeepsTheStageOrder` holds.
 | `src/device/` | transistor sizes, device IV and CV sweeps, balance windows, Levenberg-Marquardt fits, device files |
 | `src/smallsig/` | small-signal matrices and eigenvalue, kit and fitted stamps, kick and linear-netlist checks, estimate files |
 | `src/timing/` | timing decks of a cell, clock-to-Q and D-to-Q tables with the points added between the grid, the setup and hold search, pin capacitance, table files, bilinear interpolation |
-| `src/liberty/` | our Liberty writer, the mapping check with its mapped-netlist reader, the OpenSTA report reader and the timed-path bench |
+| `src/liberty/` | our Liberty writer, the lookup of a constraint table in our Liberty, the constraint check against a direct search, the mapping check with its mapped-netlist reader, the OpenSTA report reader and the timed-path bench |
 | `src/mtbf/` | handoff sweeps and their records, the MTBF calculator, the setup time read from our Liberty, and the window and chain benches |
 | `src/study/` | study tables against the transient tau, pending-list check |
 | `tcl/` | Yosys mapping script and OpenSTA timing script of the synchroniser |
