@@ -16,7 +16,7 @@ CONFIGURE = if ! grep -qsx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR
 	  ! test -f $(CMAKE_DIR)/Makefile; then \
 	  rm -rf $(CMAKE_DIR) && cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release $(CMAKE_FLAGS); fi
 
-.PHONY: all models balance library devices smallsig handoff mtbf-records tables liberty study plots packages test check sample signoff pending-check fixtures results paths clean force
+.PHONY: all models balance library devices smallsig handoff mtbf-records tables liberty study plots packages test check sample signoff pending-check fixtures results mapping paths clean force
 
 all: models
 
@@ -176,10 +176,11 @@ test:
 	cd $(CMAKE_DIR) && ctest --output-on-failure -j$(JOBS)
 
 # The CI sample, characterised from an empty cache, in one make run so that the cores stay busy.
-# Setup and hold start from the balance offsets of the models the sweeps are fitting, so here each
-# cell's constraint file waits for its model.
+# Its Liberty leaves setup and hold out: their refined grids cost the two cells about 1.4 hours of
+# CPU at tt, so CI holds the committed library's constraints to direct searches at a few points
+# instead (the constraint benches of signoff/sample.toml).
 sample_models = $(foreach cell,$(SAMPLE_CELLS),models/tt/$(cell).toml)
-sample_tables = $(foreach cell,$(SAMPLE_CELLS),$(call table_files,tt,$(cell)))
+sample_tables = $(filter-out %.constraint.toml,$(foreach cell,$(SAMPLE_CELLS),$(call table_files,tt,$(cell))))
 sample_balance = $(foreach cell,$(KIT_CELLS),$(call balance_files,tt,$(cell)))
 
 ifdef CONSTRAINTS_AFTER_MODELS
@@ -190,16 +191,17 @@ endif
 sample:
 	rm -rf build/cache build/sweeps build/runs build/devices build/sample build/tables/tt \
 	  $(addprefix build/balance/,$(SAMPLE_CORNERS))
-	$(MAKE) -j$(JOBS) $(sample_models) $(sample_tables) $(sample_balance) CONSTRAINTS_AFTER_MODELS=1 TABLE_JOBS=$(JOBS)
+	$(MAKE) -j$(JOBS) $(sample_models) $(sample_tables) $(sample_balance)
 	$(BIN) devices --corner tt --jobs $(JOBS) --out build/sample/devices/tt/devices.toml
 	for cell in $(SAMPLE_CELLS); do $(BIN) smallsig --cell $$cell --corner tt || exit 1; done
-	$(BIN) liberty --corner tt --cells "$(SAMPLE_CELLS)" --out build/sample/lib/circuitsettle_tt.lib
+	$(BIN) liberty --corner tt --cells "$(SAMPLE_CELLS)" --leave-out constraint \
+	  --out build/sample/lib/circuitsettle_tt.lib
 
 # The Liberty of every corner from the tables under build/tables/CORNER, and at tt the committed
-# copy of the sample's two cells that signoff's rebuilt check compares with CI's
-lib/sample/circuitsettle_tt.lib: $(BIN) corners.toml $(foreach cell,$(SAMPLE_CELLS),cells/$(cell).toml) \
-  $(foreach cell,$(SAMPLE_CELLS),$(call table_files,tt,$(cell)))
-	$(BIN) liberty --corner tt --cells "$(SAMPLE_CELLS)" --out $@
+# copy of the sample's two cells, without setup and hold, that signoff's rebuilt check compares
+# with CI's
+lib/sample/circuitsettle_tt.lib: $(BIN) corners.toml $(foreach cell,$(SAMPLE_CELLS),cells/$(cell).toml) $(sample_tables)
+	$(BIN) liberty --corner tt --cells "$(SAMPLE_CELLS)" --leave-out constraint --out $@
 
 liberty: $(foreach corner,$(CORNERS),lib/circuitsettle_$(corner).lib) \
   $(if $(filter tt,$(CORNERS)),lib/sample/circuitsettle_tt.lib)
@@ -221,7 +223,8 @@ check: packages
 	$(MAKE) test
 	$(BIN) psp-claims
 	$(MAKE) sample
-	$(MAKE) paths LIB=build/sample/lib/circuitsettle_tt.lib CORNER=tt
+	$(MAKE) mapping LIB=build/sample/lib/circuitsettle_tt.lib CORNER=tt
+	$(MAKE) paths LIB=lib/circuitsettle_tt.lib CORNER=tt
 	$(MAKE) pending-check
 	$(MAKE) signoff
 
@@ -245,18 +248,20 @@ results: $(BIN)
 	  echo; $(BIN) device-results; } > doc/device_results.rst.new
 	mv doc/device_results.rst.new doc/device_results.rst
 
-# The synchroniser mapped by Yosys on one Liberty, checked, timed by OpenSTA and held against the
-# same kit cells in ngspice, one folder per design under build/paths/CORNER/:
+# The synchroniser mapped by Yosys on one Liberty and checked, then timed by OpenSTA and held
+# against the same kit cells in ngspice, one folder per design under build/paths/CORNER/:
+#   make mapping LIB=build/sample/lib/circuitsettle_tt.lib CORNER=tt
 #   make paths LIB=lib/circuitsettle_tt.lib CORNER=tt
-# Every step runs afresh, because LIB may name another file from one run to the next.
+# The timed path needs the library's setup and hold, which end it at the second D pin. Every step
+# runs afresh, because LIB may name another file from one run to the next.
 PATH_DESIGNS := sync2 sync2_fanout4
 flip_flops_sync2 := 2
 flip_flops_sync2_fanout4 := 5
 PATHS_OUT = build/paths/$(CORNER)
 
-define paths_rule
-paths-$(1): $(BIN) force
-	@test -n "$(LIB)" && test -n "$(CORNER)" || { echo "make paths needs LIB=FILE and CORNER=NAME" >&2; exit 1; }
+define mapping_rule
+mapping-$(1): $(BIN) force
+	@test -n "$(LIB)" && test -n "$(CORNER)" || { echo "make mapping and make paths need LIB=FILE and CORNER=NAME" >&2; exit 1; }
 	@test -f "$(LIB)" || { echo "no Liberty $(LIB)" >&2; exit 1; }
 	rm -rf $(PATHS_OUT)/$(1)
 	mkdir -p $(PATHS_OUT)/$(1)
@@ -266,6 +271,10 @@ paths-$(1): $(BIN) force
 	$(BIN) mapcheck --netlist $(PATHS_OUT)/$(1)/mapped.v --liberty $(LIB) --log $(PATHS_OUT)/$(1)/map.log \
 	  --flip-flops $(flip_flops_$(1)) > $(PATHS_OUT)/$(1)/mapcheck.txt || { cat $(PATHS_OUT)/$(1)/mapcheck.txt; exit 1; }
 	cat $(PATHS_OUT)/$(1)/mapcheck.txt
+endef
+
+define paths_rule
+paths-$(1): mapping-$(1)
 	PATHS_LIBERTY=$(abspath $(LIB)) PATHS_NETLIST=$(PATHS_OUT)/$(1)/mapped.v PATHS_TOP=$(1) \
 	  PATHS_REPORT=$(PATHS_OUT)/$(1)/sta.rpt sta -no_init -no_splash -exit tcl/time_sync.tcl \
 	  > $(PATHS_OUT)/$(1)/sta.log 2>&1 || { cat $(PATHS_OUT)/$(1)/sta.log; exit 1; }
@@ -275,8 +284,10 @@ paths-$(1): $(BIN) force
 	cat $(PATHS_OUT)/$(1)/pathcheck.txt
 endef
 
+$(foreach design,$(PATH_DESIGNS),$(eval $(call mapping_rule,$(design))))
 $(foreach design,$(PATH_DESIGNS),$(eval $(call paths_rule,$(design))))
 
+mapping: $(addprefix mapping-,$(PATH_DESIGNS))
 paths: $(addprefix paths-,$(PATH_DESIGNS))
 
 clean:

@@ -780,19 +780,23 @@ Continuous integration
 ``.ci/run`` installs any missing Debian package through ``.ci/install-packages``, which ``make
 check`` and ``make library`` also call, checks that ngspice, signoff, Yosys and OpenSTA are on the
 path, then runs ``make check``: the unit tests, ``circuitsettle psp-claims``, the CI sample from an
-empty cache, the mapping and timed paths on the sample's Liberty, the pending-list check and
-``signoff run signoff/sample.toml`` whole. In one make run, the sample sweeps and fits
-sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, measures their timing tables with full grids (setup and
-hold of each cell wait for its model, because the searches start from its balance offsets) and
-finds the balance of every loop of the five cells at tt. It then rebuilds every device fit at tt,
-computes the small-signal estimates of both sample cells and writes their Liberty to
-``build/sample/lib/circuitsettle_tt.lib``. ``make paths`` maps both synchroniser designs on that
-Liberty and holds each timed path to the specification's 10 %. The pending check prints
+empty cache, the mapping on the sample's Liberty, the timed paths on the committed Liberty of tt,
+the pending-list check and ``signoff run signoff/sample.toml`` whole. In one make run, the sample
+sweeps and fits sg13g2_dfrbp_1 and sg13g2_dlhq_1 at tt, measures their delay tables with full
+grids and their pin capacitances, and finds the balance of every loop of the five cells at tt. It
+then rebuilds every device fit at tt, computes the small-signal estimates of both sample cells and
+writes their Liberty to ``build/sample/lib/circuitsettle_tt.lib``. That Liberty leaves setup and
+hold out, because their refined grids cost far more than CI can spend (``doc/liberty.rst``, *Cost*).
+In their place the sample's constraint benches search the committed library's setup of
+sg13g2_dlhq_1 at a grid point and hold of sg13g2_dfrbp_1 between grid points directly. ``make
+mapping`` maps both synchroniser designs on the sample's Liberty, and ``make paths`` maps them on
+the committed ``lib/circuitsettle_tt.lib``, whose setup and hold end the path at the second D pin,
+and holds each timed path to the specification's 10 %. The pending check prints
 ``signoff/pending`` and fails when a row keys an accuracy gate (the playback, kick and
 linear-netlist rows, arcs, kit reference or timed paths). signoff reads, simulates and compares
 the sample's Liberty, and its ``[[rebuilt]]`` check compares it with the committed
 ``lib/sample/circuitsettle_tt.lib`` (the same two cells as in ``lib/circuitsettle_tt.lib``, written
-from the same tables) and the device file with the committed ``models/tt/devices.toml``, so a
+from the same tables, less setup and hold) and the device file with the committed ``models/tt/devices.toml``, so a
 change that moves any figure of either must come with new committed files.
 
 sg13g2_dlhq_1 is the cell whose rise and fall balance offsets differ most at tt, so the sample

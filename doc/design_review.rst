@@ -410,3 +410,11 @@ library.
      - One closed phase loads the old state, and both data histories are searched.
      - ``constraint_sg13g2_dlhq_1_setup_fall`` in ``signoff/sample.toml``, both latches in
        ``signoff/library.toml``.
+   * - 47
+     - Setup and hold were searched only at the kit's 4 by 4 points, and bilinear lookup between
+       them missed direct searches by up to 3.6 times the bound.
+     - high
+     - Each timing group's grid gains points where probes between points miss, as the delay grids
+       do.
+     - ``constraint_sg13g2_dfrbp_1_hold_rise`` in ``signoff/sample.toml``, eight rows at 250 ps in
+       ``signoff/library.toml``, ``ConstraintTable.GridGainsPointsWhereInterpolationMisses``.

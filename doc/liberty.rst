@@ -83,13 +83,15 @@ the worst miss was 0.62 of the bound (Q_N fall transition of sg13g2_dfrbp_1).
 Setup and hold
 ~~~~~~~~~~~~~~
 
-Setup and hold are searched at each point of the kit's ``CONSTRAINT_4x4`` index (constrained pin
-transition by clock transition) with a 10 % pushout. One transient runs per deck and ends 1.5 ns
-after the clock edge, and the offset reaches the deck with 17 digits. A flip-flop first loads its
-old state with a 0.5 ns clock pulse. A latch opens for 0.5 ns, closes for 1 ns and opens again for
-the timed cycle, each open phase as long as the flip-flop's pulse because at ss Q of sg13g2_dllrq_1
-needed about 500 ps to follow D after the opening edge. The timed edges start at least 0.3 ns
-after the last loading edge, and Q must sit at its old level just before the first of them.
+Setup and hold are searched with a 10 % pushout at each point of a grid that starts from the kit's
+``CONSTRAINT_4x4`` index (constrained pin transition by clock transition) and gains points where
+interpolation needs them (*Points between the constraint grid* below). One transient runs per
+deck and ends 1.5 ns after the clock edge, and the offset reaches the deck with 17 digits. A
+flip-flop first loads its old state with a 0.5 ns clock pulse. A latch opens for 0.5 ns, closes
+for 1 ns and opens again for the timed cycle, each open phase as long as the flip-flop's pulse
+because at ss Q of sg13g2_dllrq_1 needed about 500 ps to follow D after the opening edge. The timed
+edges start at least 0.3 ns after the last loading edge, and Q must sit at its old level just
+before the first of them.
 
 The closed phase matters because the node between the two series transistors of a latch's
 feedback inverter floats while the latch is open and keeps the charge of the last closed phase
@@ -144,6 +146,61 @@ were refused with their brackets 0.53 ps wide, because Q's excursion near the cl
 step-like and the search mostly bisects there. On measured curves of
 sg13g2_dfrbp_1 a plain secant on the pushout took 15 transients at a first point where this takes
 6.
+
+Points between the constraint grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Setup and hold bend far harder with the transitions than the delays do, most of all below a few
+hundred picoseconds, where a latch's setup can even fall and rise again with the clock transition
+(sg13g2_dlhq_1 at tt, D rising: 97.2, 81.5, 84.0 and 97.0 ps at clock transitions of 18.6, 143,
+267 and 516 ps). On the kit's grid at tt, interpolation missed a probe of the setup of
+sg13g2_dfrbp_1 by 9.9 times the bound of 5 % or 2 ps. Each timing group (the setup or the hold of
+one pin, both its tables and every pattern and history they fold) therefore gets a grid of its
+own, refined as the delay grids are: a probe in the middle of every interval along the grid's
+edges, and the middle of any interval whose probe misses by more than half the bound in either
+table added to the index, worst first, with the new intervals probed again. A constraint grid
+may take four passes after the first and add up to eight points on each axis, where a delay grid
+takes two and four, because two passes of four points left probes of sg13g2_dfrbp_1 missed by up
+to 1.6 times the bound. A probe that the finished grid still misses by more than the bound fails
+the table, so such a cell cannot reach the library.
+
+The first batch of a grid is the kit's 16 points, one chain per case in grid order, each point
+seeded from the one before. Every probe and added point is then a search of its own, bracketed
+25 ps either side of the offset that its found neighbours predict: the line between the nearest
+found points on either side along each axis through it, the mean of both where there are two.
+Where no line runs through a point, the nearest found point seeds it with 100 ps either side.
+
+Every table of the five cells at the five corners met the bound at every probe on its finished
+grid (``circuitsettle tables``, 2026-12-22). The 14 timing groups of a corner ended with these grids
+(points on the constrained and the related pin transition axis) and worst probes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Grids
+     - Worst probe on the finished grid, as a share of the bound
+   * - tt
+     - 8 to 12 by 9 to 12
+     - 0.97, setup of D on sg13g2_sdfbbp_1
+   * - ss
+     - 7 to 11 by 10 to 12
+     - 0.79, setup of D on sg13g2_dlhq_1
+   * - ff
+     - 9 to 12 by 10 to 12
+     - 0.91, hold of SCE on sg13g2_sdfbbp_1
+   * - sf
+     - 10 to 12 by 7 to 13
+     - 0.86, setup of D on sg13g2_dlhq_1
+   * - fs
+     - 6 to 12 by 9 to 13
+     - 0.88, hold of SCD on sg13g2_sdfbbp_1
+
+Only the hold of sg13g2_dlhq_1 at sf used the extra points. The probes lie along the grid's
+edges, so the constraint benches of ``signoff/library.toml`` search eight tables directly at
+250 ps on both pins, inside the first grid cell of the kit's index, where the kit's grid had
+missed by up to 3.6 times the bound. On the finished grids they came out at most 0.29 of the bound
+at every corner (``signoff run signoff/library.toml``, 2026-12-22).
 
 ``ConstraintTable.SetupAgreesWithAnOffsetSweepOfItsOwn`` checks one grid point against an
 independent deck. For sg13g2_dfrbp_1 at a pin transition of 18.6 ps and a clock transition of
@@ -317,8 +374,10 @@ Results
 -------
 
 ``lib/`` holds the library of every corner with all five cells. ``signoff run
-signoff/library.toml`` judges all five libraries whole. Its Liberty checks on the libraries as
-they stand (``--only liberty,logic,arcs,reference``, 2026-12-22) passed over the five corners:
+signoff/library.toml`` judges all five libraries whole. Its run of 2026-12-22 on the libraries
+as they stand (six cores, 32 minutes) passed every Liberty check and all 41 spec rows over the five
+corners, and failed only its check of the locked limits, whose copy in the project was older
+than the specification's:
 
 .. list-table::
    :header-rows: 1
@@ -424,17 +483,18 @@ conditions and notes sf and fs as not compared. By kind of table, from signoff's
      - 2.15 % (2,100)
      - 2.12 % (1,988)
    * - setup
-     - 7.58 ps
-     - 11.99 ps
-     - 9.07 ps
+     - 9.42 ps
+     - 11.71 ps
+     - 9.38 ps
    * - hold
-     - 6.65 ps
-     - 13.28 ps
-     - 5.12 ps
+     - 10.42 ps
+     - 15.70 ps
+     - 7.75 ps
 
-Each figure is the median of \|ours - kit\| over 525 entries of a kind (497 at ff) and 224 of
-setup or hold, against the specification's 25 % for delays and slews. Constraints are not judged
-there, and signoff puts them 4 % (tt), 5 % (ss) and 6 % (ff) from the kit's at the median. The
+Each figure is the median of \|ours - kit\| over 525 entries of a kind (497 at ff), and over
+every entry of our refined setup and hold grids (1,422 to 1,780 of a kind), against the
+specification's 25 % for delays and slews. Constraints are not judged there, and signoff puts them
+7 % (tt), 5 % (ss) and 8 % (ff) from the kit's at the median. The
 largest single delay or slew error is 9.3 to 11.7 % at every corner. By cell, the delay and slew
 medians are:
 
@@ -554,48 +614,54 @@ Searches at the corners
 The balance offset that seeds the first grid point moves with the corner, and the 10 % pushout
 point with it, because tau runs from 31 ps (ff) to 120 ps (ss). At every corner, every search of
 every cell was bracketed and converged within 16 transients, and none was refused. Transients per
-grid point, from the command's summary of each search, count the nominal run of a pushout search
-too. A latch hold has no nominal run and is listed apart:
+point, from the command's summary of each search (``circuitsettle tables``, 2026-12-22), count the
+nominal run of a pushout search too. A latch hold has no nominal run and is listed apart:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Points searched
      - First point
-     - Later points
+     - Later points (mean)
      - Latch hold, first and later points
      - Points that widened
    * - tt
+     - 6,368
      - 6 to 12
-     - 5 to 12
-     - 10 to 15, 4 to 12
-     - 154 of 640
+     - 4 to 12 (7.6)
+     - 10 to 15, 3 to 12
+     - 1,279
    * - ss
+     - 5,902
      - 7 to 11
-     - 6 to 11
-     - 4 to 15, 5 to 13
-     - 317 of 640
+     - 4 to 11 (7.4)
+     - 4 to 15, 4 to 13
+     - 1,741
    * - ff
+     - 6,546
      - 6 to 13
-     - 6 to 13
-     - 14 to 15, 7 to 12
-     - 43 of 640
+     - 4 to 13 (7.9)
+     - 14 to 15, 4 to 12
+     - 457
    * - sf
+     - 6,880
      - 6 to 12
-     - 5 to 13
-     - 12 to 15, 8 to 13
-     - 268 of 640
+     - 4 to 13 (7.7)
+     - 12 to 15, 3 to 13
+     - 1,429
    * - fs
+     - 5,810
      - 7 to 12
-     - 5 to 12
-     - 11 to 15, 7 to 12
-     - 147 of 640
+     - 4 to 12 (7.7)
+     - 11 to 15, 4 to 12
+     - 1,133
 
-A later point starts from its neighbour's result plus and minus 100 ps, and at ss the constraint
-moves by more than that from one transition to the next (setup of sg13g2_dfrbp_1 rises by about
-200 ps per step of the data transition), so about half the points widen. A widening costs one
-transient. The first points that come closest to their limit are the latch holds, which stand in
-``signoff/pending``.
+A point of the kit's grid after the first starts from its neighbour's result plus and minus
+100 ps, and at ss the constraint moves by more than that from one transition to the next (setup
+of sg13g2_dfrbp_1 rises by about 200 ps per step of the data transition), so many of those points
+widen. A widening costs one transient. The first points that come closest to their limit are the
+latch holds, which stand in ``signoff/pending``.
 
 Mapping and timed paths
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -672,12 +738,12 @@ the CI run of the same commit gave 214.55 / 194.51 ps against 214.91 / 194.30 ps
 Cost
 ~~~~
 
-Every corner was tabulated afresh from an empty cache on 2026-12-21 and 22 with the decks as they
-stand, on the eight cores of this machine (``make -k -j7 TABLE_JOBS=2``, 23:53 to 00:29, 36 minutes
-of wall time, with other runs sharing the cores). Three latch hold tables (sg13g2_dlhq_1 at ss and
-sf, sg13g2_dllrq_1 at sf) each refused one point under the earlier limit of 12 transients and were
-made again with 16, every other point coming from the cache. The figures below come from the
-table files. Their CPU seconds were taken with the cores shared, so they read high.
+Every corner was tabulated on 2026-12-21 and 22 with the decks as they stand, on the eight cores of
+this machine. The delay and capacitance tables came from an empty cache (``make -k -j7
+TABLE_JOBS=2``, 36 minutes), and setup and hold were then searched on their refined grids
+(``make -k tables``, 00:55 to 04:15, with up to 16 ngspice runs side by side and every transient
+that an earlier run had made taken from the cache). The figures below come from the table files.
+Their CPU seconds were taken with the cores shared, so they read high.
 
 .. list-table::
    :header-rows: 1
@@ -686,38 +752,40 @@ table files. Their CPU seconds were taken with the cores shared, so they read hi
      - Transients
      - of them setup and hold
      - CPU (hours)
-     - sg13g2_sdfbbp_1 alone (transients, CPU hours)
+     - sg13g2_sdfbbp_1's setup and hold (transients, CPU hours)
    * - tt
-     - 6,950
-     - 6,144
-     - 0.74
-     - 2,610, 0.36
+     - 49,604
+     - 48,798
+     - 5.70
+     - 17,766, 2.66
    * - ss
-     - 6,727
-     - 5,921
-     - 0.69
-     - 2,489, 0.34
+     - 44,606
+     - 43,800
+     - 4.81
+     - 14,992, 2.16
    * - ff
-     - 6,998
-     - 6,228
-     - 0.78
-     - 2,628, 0.40
+     - 52,494
+     - 51,724
+     - 6.39
+     - 20,104, 3.31
    * - sf
-     - 7,031
-     - 6,234
-     - 0.81
-     - 2,701, 0.42
+     - 53,723
+     - 52,926
+     - 6.79
+     - 19,709, 3.36
    * - fs
-     - 6,796
-     - 5,999
-     - 0.76
-     - 2,523, 0.38
+     - 45,874
+     - 45,077
+     - 5.48
+     - 16,090, 2.56
 
-A corner costs about 7,000 transients and three quarters of an hour of CPU, most of it setup and
-hold. sg13g2_sdfbbp_1 takes the largest share, because it has three constrained pins and SCE is
-searched twice, and each latch's searches run twice, once for each history. The slow corner cost no
-more than the others. ``TABLE_JOBS`` above 1 lets the searches of one cell share the cores. The
-CI sample's two cells at tt cost 2,235 transients and 0.20 hours of CPU.
+A corner now costs about 50,000 transients and six hours of CPU, nearly all of it setup and hold on
+their refined grids, seven times what the kit's grid cost. sg13g2_sdfbbp_1 takes the largest share,
+because it has three constrained pins and SCE is searched twice, and each latch's searches run twice,
+once for each history. ``TABLE_JOBS`` lets the searches of one cell share the cores, and a cell's
+timing groups are refined one after another. At tt the setup and hold of the CI sample's two cells
+alone cost 1.4 hours of CPU, far more than CI can spend, so the sample's Liberty leaves them out
+and writes the delays and capacitances of the two cells (360 transients, 2 minutes of CPU at tt).
 
 Layout of the written library
 -----------------------------
@@ -727,8 +795,8 @@ table file read, then the kit library the header came from and the LEF. The libr
 in this order:
 
 1. the header values above,
-2. one ``lu_table_template`` for each shape of table (``delay_template_7x7``,
-   ``constraint_template_4x4``, and others where the timing stage added index points),
+2. one ``lu_table_template`` for each shape of table (``delay_template_7x7``, and others where the
+   timing stage added index points, such as ``constraint_template_11x12``),
 3. one ``cell`` group for each cell, in the order of ``--cells`` (by name when it is not given).
 
 Each cell group holds its ``area`` (LEF width times height, in um2), its ``ff`` or ``latch``

@@ -302,10 +302,10 @@ Checks
      - 0.42 to 0.78 at tt, ss, ff and fs; 24.5 at sf, on falling data
      - 1
    * - ``window_check_sg13g2_dfrbp_1``: one cell at tt, 700 MHz, 50 % duty, rising data
-     - direct 2.098e-17 s against 2.269e-17 s, error 0.075
+     - direct 1.873e-17 s against 2.020e-17 s, error 0.073
      - 0.1
    * - ``chain_check_sg13g2_dfrbp_1``: two cells at tt, 1 GHz, 36 % duty, rising data
-     - direct 6.64e-20 s against 1.115e-19 s, error 0.40 (a miss, listed in ``signoff/pending``)
+     - direct 5.91e-20 s against 9.93e-20 s, error 0.40 (a miss, listed in ``signoff/pending``)
      - 0.1
    * - ``Mtbf.SquareWaveMtbfByHand``
      - a 10 MHz square wave (R = 2e7) worked by hand on a made-up corner with two handoffs
@@ -323,9 +323,9 @@ describe the cell, so the cell is left out and stands in ``signoff/pending`` wit
 
 The window check times 13 offsets a twentieth of a decade apart around the calculator's offset on
 each side, with the clock back at 714 ps, between the playback and the later handoff, and
-interpolates the offset at which the settling time reaches the deadline of 1296 ps (``circuitsettle
-window-check``, 2026-12-21). The calculator lies 9.7 % above the direct figure on the capture side
-and 1.7 % on the miss side, because it carries the 364 ps after the earlier handoff at the
+interpolates the offset at which the settling time reaches the deadline of 1306 ps (``signoff sim``
+of the row, 2026-12-22). The calculator lies 9.3 % above the direct figure on the capture side
+and 1.9 % on the miss side, because it carries the 364 ps after the earlier handoff at the
 master's tau between the handoffs.
 
 The chain check runs two sg13g2_dfrbp_1 in series (the first one's Q, loaded with 5 fF, on the
@@ -347,11 +347,11 @@ A 100 MHz synchroniser of two sg13g2_dfrbp_1 at 50 % duty with data at 2e7 trans
     build/circuitsettle mtbf --cell sg13g2_dfrbp_1 --clock-hz 1e8 --duty-cycle 0.5 \
         --data-transitions-per-second 2e7 --stages 2
 
-The first stage has 9867 ps at tt (t_su 133 ps from ``lib/circuitsettle_tt.lib``). The clock
+The first stage has 9878 ps at tt (t_su 122 ps from ``lib/circuitsettle_tt.lib``). The clock
 returns at 5 ns, so the master has 4.04 ns beyond the later handoff at its tau_x of 68.5 ps and the
-slave the remaining time at 92.8 ps. One stage alone fails once in 8.1e48 s at tt and once in
-3.7e23 s at ss, the worst corner, whose slave tau_x is 177.2 ps. The second stage brings a factor
-of 2e-30 at ss, so the pair's MTBF at ss is 2.4e53 s.
+slave the remaining time at 92.8 ps. One stage alone fails once in 9.1e48 s at tt and once in
+4.1e23 s at ss, the worst corner, whose slave tau_x is 177.2 ps. The second stage brings a factor
+of 2e-30 at ss, so the pair's MTBF at ss is 2.6e53 s.
 
 .. list-table:: Worst corner of each cell at 100 MHz, 50 % duty, R = 2e7 (``circuitsettle mtbf``, 2026-12-22)
    :header-rows: 1
@@ -364,33 +364,33 @@ of 2e-30 at ss, so the pair's MTBF at ss is 2.4e53 s.
    * - sg13g2_dfrbp_1
      - ss
      - 177.2
-     - 3.7e23
-     - 2.4e53
+     - 4.1e23
+     - 2.6e53
    * - sg13g2_dfrbpq_2
      - ss
      - 119.1
-     - 1.8e30
-     - 3.7e66
+     - 2.1e30
+     - 4.3e66
    * - sg13g2_dlhq_1 then sg13g2_dllrq_1
      - ss
      - 108.7
-     - 4.4e13
+     - 4.6e13
      - (a pair is one stage)
    * - sg13g2_dllrq_1 then sg13g2_dlhq_1
      - ss
      - 116.8
-     - 3.0e12
+     - 3.1e12
      - (a pair is one stage)
 
 ss (1.08 V, 125 C) is the worst corner of every synchroniser, because every tau is largest there.
 sg13g2_sdfbbp_1 has no MTBF here, because its records are left out.
 
 The slave changes the answer by orders of magnitude. Taking the offset sweep's line for the whole
-time, as if the clock never returned, gives one sg13g2_dfrbp_1 at 100 MHz an MTBF of 4.7e58 s at tt
-and 2.2e29 s at ss, 5.8e9 and 5.9e5 times the figures above. For sg13g2_dfrbpq_2, whose slave is a
+time, as if the clock never returned, gives one sg13g2_dfrbp_1 at 100 MHz an MTBF of 5.5e58 s at tt
+and 2.4e29 s at ss, 6.0e9 and 6.0e5 times the figures above. For sg13g2_dfrbpq_2, whose slave is a
 little faster, the two differ by 42 times at tt, because the master's tau between the handoffs
 (65.2 ps) is larger than its band's.
 
-The latch pair of sg13g2_dlhq_1 then sg13g2_dllrq_1 at 100 MHz and 50 % has 4913 ps at tt and an
-MTBF of 1.5e31 s there, and 4.4e13 s (1.4 million years) at ss, the worst corner. In the other
-order (sg13g2_dllrq_1 first, closing on the rising edge) ss gives 3.0e12 s.
+The latch pair of sg13g2_dlhq_1 then sg13g2_dllrq_1 at 100 MHz and 50 % has 4917 ps at tt and an
+MTBF of 1.5e31 s there, and 4.6e13 s (1.5 million years) at ss, the worst corner. In the other
+order (sg13g2_dllrq_1 first, closing on the rising edge) ss gives 3.1e12 s.

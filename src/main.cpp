@@ -50,10 +50,11 @@ const char* kUsage = R"(usage: circuitsettle COMMAND [options]
                                               pin_capacitance, or constraint for setup and hold), written to
                                               build/tables/C/CELL.K.toml
   study                                       tables of doc/study_results.rst, and build/study/study.csv
-  liberty  --corner C [--cells "A B"] [--tables DIR] [--out FILE]
+  liberty  --corner C [--cells "A B"] [--tables DIR] [--out FILE] [--leave-out constraint]
                                              Liberty of the listed cells (default every cell in cells/) from
                                              the table files in DIR (default build/tables/C), written to FILE
-                                             (default lib/circuitsettle_C.lib)
+                                             (default lib/circuitsettle_C.lib), without setup and hold when
+                                             they are left out
   devices  --corner C [--list] [--out FILE]  IV and CV sweeps of every transistor size of the cells at C,
                                              written to build/devices/C/ID.toml, the strong and balance fits of
                                              each on both paths, and their errors at every transistor's balance
@@ -103,7 +104,7 @@ kit::Options parse_options(int argc, char** argv) {
                                               "kind", "handoff", "clock-hz", "duty-cycle",
                                               "data-transitions-per-second", "stages", "first", "second",
                                               "pin", "history", "pin-transition", "clock-transition",
-                                              "closed-phases", "liberty-dir"};
+                                              "closed-phases", "liberty-dir", "leave-out"};
   for (int i = 2; i < argc; ++i) {
     std::string word = argv[i];
     if (word == "--no-cache") {

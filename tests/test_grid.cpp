@@ -51,7 +51,7 @@ TEST(DelayGrid, PlanarTablesNeedNoPoints) {
   EXPECT_EQ(grid.index_2, kLoads);
   EXPECT_TRUE(grid.added_1.empty());
   // 12 grid points, then 3 slew middles at two loads and 2 load middles at two slews
-  EXPECT_EQ(grid.transients, 12 + 6 + 4);
+  EXPECT_EQ(grid.points, 12 + 6 + 4);
   EXPECT_EQ(grid.probes.size(), 10u);
   EXPECT_EQ(grid.tables.at("cell_rise")[1][2], 2e-10 + 0.3 * kSlews[1] + 4e3 * kLoads[2]);
 }
@@ -69,7 +69,7 @@ TEST(DelayGrid, MissJustInsideTheShareAddsNothingAndJustPastAddsThePoint) {
     auto grid = build_delay_grid(kSlews, kLoads, wrap(synthetic));
     if (factor < 1) {
       EXPECT_TRUE(grid.added_1.empty());
-      EXPECT_EQ(grid.transients, 22);
+      EXPECT_EQ(grid.points, 22);
     } else {
       ASSERT_EQ(grid.added_1, std::vector<double>{probe_slew});
       EXPECT_EQ(grid.index_1.size(), 5u);
@@ -77,7 +77,7 @@ TEST(DelayGrid, MissJustInsideTheShareAddsNothingAndJustPastAddsThePoint) {
       EXPECT_TRUE(grid.added_2.empty());
       // the new row's points at the two end loads were probes already, so only the middle load runs
       // again, and the last round probes the two new halves at both end loads
-      EXPECT_EQ(grid.transients, 22 + 1 + 4);
+      EXPECT_EQ(grid.points, 22 + 1 + 4);
       EXPECT_GT(grid.tables.at("cell_rise")[2][0], 2e-10 + 0.3 * probe_slew);
     }
   }
@@ -130,8 +130,58 @@ TEST(DelayGrid, ProbeThatBecameAPointNoLongerMisses) {
   auto grid = build_delay_grid(kSlews, kLoads, wrap(synthetic));
   ASSERT_NE(std::find(grid.added_1.begin(), grid.added_1.end(), probe_slew), grid.added_1.end());
   for (const auto& probe : grid.probes)
-    if (probe.point.slew == probe_slew && probe.point.load == kLoads.front()) {
+    if (probe.point.x1 == probe_slew && probe.point.x2 == kLoads.front()) {
       EXPECT_GT(probe.worst_ratio, 1.0);
       EXPECT_EQ(probe.final_ratio, 0.0);
     }
+}
+
+namespace {
+
+// One table that is zero at the integers of index_1 and bulges between them: by 2 bounds at 0.5,
+// 0.8 and 0.7 of a bound at 1.5 and 2.5, and once 0.5 is a point, by 1.5 bounds at 0.25
+std::map<double, double> bulges(double at_quarter) {
+  return {{0.125, 0.5 * at_quarter}, {0.25, at_quarter}, {0.375, 0.5 * (at_quarter + 4e-12)}, {0.5, 4e-12},
+          {0.75, 2e-12}, {1.25, 0.8e-12}, {1.5, 1.6e-12}, {1.75, 0.8e-12}, {2.25, 0.7e-12}, {2.5, 1.4e-12},
+          {2.75, 0.7e-12}};
+}
+
+RefinedGrid bulging_grid(const RefineLimits& limits, double at_quarter) {
+  auto table = bulges(at_quarter);
+  auto simulate = [&](const std::vector<IndexPoint>& points) {
+    std::vector<PointValues> values;
+    for (const auto& point : points) {
+      auto found = table.find(point.x1);
+      values.push_back({true, "", {{"t", found == table.end() ? 0.0 : found->second}}});
+    }
+    return values;
+  };
+  return refine_grid({0, 1, 2, 3, 4}, {0, 1}, {"t"}, {}, simulate, limits);
+}
+
+double worst_final(const RefinedGrid& grid) {
+  double worst = 0;
+  for (const auto& probe : grid.probes) worst = std::max(worst, probe.final_ratio);
+  return worst;
+}
+
+}  // namespace
+
+TEST(RefinedGrid, ProbeMissedByTheWholeBoundGetsAPointPastTheBudget) {
+  // the budget of three goes to 0.5, 1.5 and 2.5, and only then does 0.25 show its miss of 1.5
+  auto spent = bulging_grid({1, 3, 0, 0}, 5e-12);
+  EXPECT_EQ(spent.added_1, (std::vector<double>{0.5, 1.5, 2.5}));
+  EXPECT_NEAR(worst_final(spent), 1.5, 1e-9);
+
+  auto rescued = bulging_grid({1, 3, 1, 1}, 5e-12);
+  EXPECT_EQ(rescued.added_1, (std::vector<double>{0.25, 0.5, 1.5, 2.5}));
+  EXPECT_LE(worst_final(rescued), 1.0);
+  EXPECT_TRUE(rescued.added_2.empty());
+
+  // a miss of 0.9 of the bound past the budget adds nothing
+  auto inside = bulging_grid({1, 3, 1, 1}, 3.8e-12);
+  EXPECT_EQ(inside.added_1, (std::vector<double>{0.5, 1.5, 2.5}));
+  EXPECT_NEAR(worst_final(inside), 0.9, 1e-9);
+
+  EXPECT_THROW(bulging_grid({1, 3, -1, 0}, 5e-12), BenchError);
 }

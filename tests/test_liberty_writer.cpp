@@ -153,6 +153,27 @@ TEST(LibertyWriter, MissingTableFileIsRefusedByName) {
   expect_refused(cases_without("sg13g2_dlhq_1.d_to_q.toml"), "cell sg13g2_dlhq_1: no d_to_q table file");
 }
 
+TEST(LibertyWriter, LeftOutConstraintsAreNeitherReadNorRequired) {
+  // no constraint file at all, and none is asked for
+  fs::path tables = cases_without("sg13g2_dlhq_1.constraint.toml");
+  fs::remove(tables / "sg13g2_dfrbp_1.constraint.toml");
+  auto library = liberty::collect_library(kit::open_kit("ihp-sg13g2"), typical(), kSample, tables, true);
+  for (const auto& file : library.table_files) EXPECT_EQ(file.find(".constraint."), std::string::npos) << file;
+  std::string text = liberty::format_library(library);
+  EXPECT_NE(text.find("Setup and hold are left out of this library."), std::string::npos);
+  auto read = kit::read_library(text, "written");
+  EXPECT_TRUE(timing_groups(child(child(read, "cell", "sg13g2_dfrbp_1"), "pin", "D")).empty());
+  EXPECT_TRUE(timing_groups(child(child(read, "cell", "sg13g2_dlhq_1"), "pin", "D")).empty());
+  EXPECT_EQ(timing_groups(child(child(read, "cell", "sg13g2_dfrbp_1"), "pin", "Q")).size(), 1u);
+
+  // a constraint arc that turns up anyway is refused, and the full library still needs them
+  auto full = sample();
+  auto& flip_flop = full.cells.front();
+  EXPECT_NO_THROW(liberty::check_cell_tables(flip_flop, "tt", 1.2, 25));
+  EXPECT_THROW(liberty::check_cell_tables(flip_flop, "tt", 1.2, 25, true), liberty::LibertyError);
+  expect_refused(tables, "no constraint table file");
+}
+
 TEST(LibertyWriter, CellWithAnUnknownFunctionPinIsRefused) {
   auto file = kRoot / "build/test_scratch/liberty_cells/sg13g2_dfrbp_1.toml";
   spice::write_text_atomic(file, circuitsettle::testing::replaced(spice::read_text(kRoot / "cells/sg13g2_dfrbp_1.toml"),

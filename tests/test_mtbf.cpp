@@ -623,16 +623,18 @@ TEST(SetupTime, TimeUnitScalesTheTable) {
 }
 
 TEST(SetupTime, RealLibraryFlipFlopRise) {
-  // lib/circuitsettle_tt.lib, sg13g2_dfrbp_1 D setup_rising rise_constraint, data slew on index_1
-  // and clock slew on index_2, both 0.0186 and 0.51636 ns around 0.0966 ns:
-  //   (0.0186, 0.0186) 0.1195098     (0.0186, 0.51636) 0.04643534
-  //   (0.51636, 0.0186) 0.2810086    (0.51636, 0.51636) 0.193426
-  //   u = v = (0.0966 - 0.0186)/(0.51636 - 0.0186) = 0.078/0.49776 = 0.1567020
-  //   (1-u)^2 * 0.1195098 + u(1-u) * (0.2810086 + 0.04643534) + u^2 * 0.193426 = 0.1330098 ns
+  // lib/circuitsettle_tt.lib, sg13g2_dfrbp_1 D setup_rising rise_constraint on its own index, data
+  // slew on index_1 (0.0186 and 0.14304 ns around 0.0966 ns) and clock slew on index_2 (0.08082
+  // and 0.14304 ns):
+  //   (0.0186, 0.08082) 0.09561001    (0.0186, 0.14304) 0.08300924
+  //   (0.14304, 0.08082) 0.1433262    (0.14304, 0.14304) 0.1305714
+  //   u = (0.0966 - 0.0186)/(0.14304 - 0.0186) = 0.6268081
+  //   v = (0.0966 - 0.08082)/(0.14304 - 0.08082) = 0.2536162
+  //   (1-u)(1-v) 0.09561001 + u(1-v) 0.1433262 + (1-u)v 0.08300924 + uv 0.1305714 = 0.1222987 ns
   auto text = spice::read_text(kRoot / "lib/circuitsettle_tt.lib");
   auto cell = kit::load_cell(kRoot / "cells", "sg13g2_dfrbp_1");
   double value = setup_time(text, "circuitsettle_tt.lib", cell, Edge::rise, 0.0966e-9, 0.0966e-9);
-  EXPECT_NEAR(value, 0.1330098e-9, 1e-16);
+  EXPECT_NEAR(value, 0.1222987e-9, 1e-16);
 }
 
 TEST(SetupTime, RealLibraryLatchTakesItsClosingEdge) {

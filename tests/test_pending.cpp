@@ -34,6 +34,8 @@ TEST(Pending, AccuracyGatesAreRecognised) {
   EXPECT_FALSE(is_accuracy_gate("sample:spec:chain_check_sg13g2_dfrbp_1"));
   EXPECT_TRUE(is_accuracy_gate("sample:spec:linear_kick_sg13g2_dlhq_1"));
   EXPECT_TRUE(is_accuracy_gate("library:spec:gate_capacitance_sg13g2_dlhq_1"));
+  EXPECT_TRUE(is_accuracy_gate("sample:spec:constraint_sg13g2_dfrbp_1_hold_rise"));
+  EXPECT_TRUE(is_accuracy_gate("library:spec:constraint_sg13g2_dlhq_1_setup_fall"));
 }
 
 TEST(Pending, OtherRowsAreNotGates) {
@@ -43,4 +45,5 @@ TEST(Pending, OtherRowsAreNotGates) {
   EXPECT_FALSE(is_accuracy_gate("sample:faults:swapped_edges"));
   EXPECT_FALSE(is_accuracy_gate("sample:spec:kic"));
   EXPECT_FALSE(is_accuracy_gate("circuitsettle:misses:kick_sg13g2_dfrbp_1_master"));
+  EXPECT_FALSE(is_accuracy_gate("sample:spec:constrain"));
 }

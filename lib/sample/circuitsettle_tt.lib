@@ -1,12 +1,11 @@
 /* Written by circuitsettle liberty from these table files in build/tables/tt:
    sg13g2_dfrbp_1.clock_to_q.toml
-   sg13g2_dfrbp_1.constraint.toml
    sg13g2_dfrbp_1.pin_capacitance.toml
    sg13g2_dlhq_1.clock_to_q.toml
    sg13g2_dlhq_1.d_to_q.toml
-   sg13g2_dlhq_1.constraint.toml
    sg13g2_dlhq_1.pin_capacitance.toml
-   Header values from the kit library sg13g2_stdcell_typ_1p20V_25C, cell areas from sg13g2_stdcell.lef. */
+   Header values from the kit library sg13g2_stdcell_typ_1p20V_25C, cell areas from sg13g2_stdcell.lef.
+   Setup and hold are left out of this library. */
 library (circuitsettle_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -33,12 +32,6 @@ library (circuitsettle_tt) {
     voltage : 1.2;
   }
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
-  lu_table_template (constraint_template_4x4) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
   lu_table_template (delay_template_7x8) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -70,46 +63,6 @@ library (circuitsettle_tt) {
       capacitance : 0.001721342;
       rise_capacitance : 0.001721342;
       fall_capacitance : 0.001720492;
-      timing () {
-        related_pin : "CLK";
-        timing_type : setup_rising;
-        rise_constraint (constraint_template_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.1195098, 0.04643534, 0.005369997, -0.0365887", \
-            "0.2810086, 0.193426, 0.1457429, 0.1004563", \
-            "0.4184338, 0.3143219, 0.2574207, 0.2067519", \
-            "0.5623001, 0.4438568, 0.3785646, 0.3219449");
-        }
-        fall_constraint (constraint_template_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.1187799, -0.007405699, -0.08703606, -0.1676427", \
-            "0.2967739, 0.1724399, 0.08953388, 0.00559418", \
-            "0.450909, 0.3288298, 0.2482976, 0.1637832", \
-            "0.6219487, 0.4968915, 0.4206316, 0.338784");
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : hold_rising;
-        rise_constraint (constraint_template_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("-0.04388723, -0.0002777558, 0.03035116, 0.06532625", \
-            "-0.1580207, -0.1306085, -0.1004281, -0.06542346", \
-            "-0.2207943, -0.224643, -0.1971189, -0.1622186", \
-            "-0.2736768, -0.3144063, -0.2957377, -0.2636982");
-        }
-        fall_constraint (constraint_template_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("-0.02166496, 0.0767956, 0.1420117, 0.2120752", \
-            "-0.160037, -0.07927887, -0.01636525, 0.05446473", \
-            "-0.2394087, -0.2009115, -0.1481442, -0.08117118", \
-            "-0.3166532, -0.3281115, -0.2915499, -0.2333716");
-        }
-      }
     }
     pin (RESET_B) {
       direction : input;
@@ -242,46 +195,6 @@ library (circuitsettle_tt) {
       capacitance : 0.002798767;
       rise_capacitance : 0.002798767;
       fall_capacitance : 0.002797758;
-      timing () {
-        related_pin : "GATE";
-        timing_type : setup_falling;
-        rise_constraint (constraint_template_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.09718533, 0.09718533, 0.1478733, 0.226148", \
-            "0.209926, 0.1896901, 0.2121342, 0.2558909", \
-            "0.2882227, 0.255743, 0.2645344, 0.2917984", \
-            "0.3737294, 0.3310668, 0.3281913, 0.3419385");
-        }
-        fall_constraint (constraint_template_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.046081, -0.07258509, -0.1418519, -0.2107457", \
-            "0.1521727, 0.0284289, -0.04498698, -0.1194497", \
-            "0.2163884, 0.08725784, 0.009838682, -0.06810294", \
-            "0.2773314, 0.1421964, 0.06094641, -0.02106517");
-        }
-      }
-      timing () {
-        related_pin : "GATE";
-        timing_type : hold_falling;
-        rise_constraint (constraint_template_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("-0.08850803, -0.05622678, -0.0352072, -0.01202027", \
-            "-0.2028185, -0.166881, -0.1473041, -0.1238666", \
-            "-0.2817248, -0.2395373, -0.2202809, -0.1973078", \
-            "-0.367749, -0.3190148, -0.2980483, -0.2758057");
-        }
-        fall_constraint (constraint_template_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("-0.03360108, 0.08124267, 0.152727, 0.2288555", \
-            "-0.1418042, -0.02149171, 0.05194579, 0.1291055", \
-            "-0.2058667, -0.08008546, -0.003522957, 0.07558985", \
-            "-0.266023, -0.134773, -0.05469483, 0.02694579");
-        }
-      }
     }
     pin (Q) {
       direction : output;

@@ -97,30 +97,32 @@ int command_constraint_check(const kit::Options& options) {
   auto picked = pick_cases(timing::constraint_cases(cell_bench), pick);
   timing::ConstraintJob job;
   job.bench = cell_bench;
-  job.pin_transitions = {pin_transition};
-  job.clock_transitions = {clock_transition};
-  for (auto edge : {kit::Edge::rise, kit::Edge::fall}) job.delta0[edge] = model.edge(edge).delta0;
   job.load = model.load;
   job.closed_phases = static_cast<int>(phases);
   job.template_text = spice::read_text("decks/constraint.sp");
   job.run_root = bench.work / "constraint_check";
   job.jobs = static_cast<int>(picked.size());
-  for (const auto& constraint : picked) job.only.push_back(constraint.name());
+  std::vector<timing::ConstraintChain> chains;
+  for (const auto& constraint : picked)
+    chains.emplace_back(constraint, std::vector<timing::ConstraintPoint>{{pin_transition, clock_transition}},
+                        std::vector<std::optional<timing::Seed>>(1), model.edge(constraint.data_edge).delta0,
+                        corner.vdd);
   spice::Runner runner(context.kit.simulator(), bench.work / "cache", false);
-  auto run = timing::run_constraints(job, runner);
+  timing::ChainTotals totals;
+  timing::run_chains(chains, job, runner, totals);
 
   // every pattern must be found, and the direct value is the one that asks more, as in the table
   std::optional<double> worst;
-  for (const auto& chain : run.chains) {
-    const auto& record = chain.records().front().front();
+  for (const auto& chain : chains) {
+    const auto& record = chain.records().front();
     if (!record.found) {
-      std::cerr << "constraint-check: refused " << chain.point_name(0, 0) << ": " << record.refusal << "\n";
+      std::cerr << "constraint-check: refused " << chain.point_name(0) << ": " << record.refusal << "\n";
       return 1;
     }
     worst = worst ? timing::worst_offset(chain.constraint(), record.offset, *worst) : record.offset;
-    std::cout << "# " << chain.point_name(0, 0) << ": offset " << std::setprecision(17) << record.offset
-              << " s, nominal " << record.nominal << " s, " << record.transients << " transients, "
-              << record.widenings << " widenings\n";
+    std::cout << "# " << chain.point_name(0) << ": offset " << std::setprecision(17) << record.offset << " s, nominal "
+              << record.nominal << " s, " << record.transients << " transients, " << record.widenings
+              << " widenings\n";
   }
   const auto& constraint = picked.front();
   double direct = timing::constraint_value(constraint.kind, *worst);
@@ -133,12 +135,12 @@ int command_constraint_check(const kit::Options& options) {
                                    pin_transition, clock_transition);
 
   std::cout << std::setprecision(6) << "# " << timing_type << " " << constraint.table_name() << " of "
-            << constraint.pin << " at " << corner.name << ", " << picked.size() << " patterns, "
-            << job.closed_phases << " closed phases for a latch; table read from " << liberty_path.string() << "\n"
+            << constraint.pin << " at " << corner.name << " (patterns " << picked.size() << ", a latch's closed phases "
+            << job.closed_phases << "), table read from " << liberty_path.string() << "\n"
             << "direct_ps = " << direct * 1e12 << "\n"
             << "table_ps = " << table * 1e12 << "\n"
             << "ratio = " << table_error_ratio(direct, table) << "\n"
-            << "transients = " << run.transients << "\n";
+            << "transients = " << totals.transients << "\n";
   return 0;
 }
 

@@ -41,7 +41,11 @@ int command_liberty(const kit::Options& options) {
   fs::path tables = options.get("tables", "build/tables/" + corner.name);
   fs::path out = options.get("out", "lib/circuitsettle_" + corner.name + ".lib");
 
-  auto library = collect_library(kit, corner, listed_cells(options), tables);
+  std::string left_out = options.optional("leave-out");
+  if (!left_out.empty() && left_out != "constraint")
+    throw LibertyError("--leave-out takes only constraint, because every library needs its delays and "
+                       "capacitances, not '" + left_out + "'");
+  auto library = collect_library(kit, corner, listed_cells(options), tables, !left_out.empty());
   auto text = format_library(library);
   spice::write_text_atomic(out, text);
   std::cout << "wrote " << out.string() << ": library " << library.name << ", " << library.cells.size() << " cells\n";

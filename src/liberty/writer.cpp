@@ -100,7 +100,9 @@ class Writer {
     out_ << "/* Written by circuitsettle liberty from these table files in " << library_.tables_folder << ":\n";
     for (const auto& file : library_.table_files) out_ << "   " << file << "\n";
     out_ << "   Header values from the kit library " << library_.header.library << ", cell areas from "
-         << library_.lef << ". */\n";
+         << library_.lef << ".";
+    if (library_.without_constraints) out_ << "\n   Setup and hold are left out of this library.";
+    out_ << " */\n";
   }
 
   void header() {
@@ -236,7 +238,8 @@ std::vector<std::string> table_kinds(const kit::CellDescription& cell) {
   return {"clock_to_q", "constraint", "pin_capacitance"};
 }
 
-void check_cell_tables(const CellEntry& entry, const std::string& corner, double vdd, double temperature) {
+void check_cell_tables(const CellEntry& entry, const std::string& corner, double vdd, double temperature,
+                       bool without_constraints) {
   const auto& cell = entry.description;
   const std::string where = "cell " + cell.cell;
   if (!cell.liberty.present) throw LibertyError(where + ": cells/" + cell.cell + ".toml has no [liberty] table");
@@ -259,6 +262,7 @@ void check_cell_tables(const CellEntry& entry, const std::string& corner, double
         throw LibertyError(arc_at + " names a pin the cell does not have");
       if (!is_input_role(related->second)) throw LibertyError(arc_at + ": the related pin is not an input");
       if (arc.is_constraint()) {
+        if (without_constraints) throw LibertyError(arc_at + ": setup and hold are left out of this library");
         if (!is_input_role(pin->second) || arc.pin == cell.clock_pin)
           throw LibertyError(arc_at + ": a constraint must sit on a data input");
       } else if (!is_output_role(pin->second)) {
@@ -288,7 +292,7 @@ void check_cell_tables(const CellEntry& entry, const std::string& corner, double
       require(pin, cell.clock_pin, edge_type(delay_edge) + "_edge");
       if (cell.is_latch()) require(pin, cell.data_pin, "combinational");
     }
-    if (is_constrained_role(role)) {
+    if (is_constrained_role(role) && !without_constraints) {
       require(pin, cell.clock_pin, "setup_" + edge_type(cell.clock_edge));
       require(pin, cell.clock_pin, "hold_" + edge_type(cell.clock_edge));
     }
@@ -298,8 +302,9 @@ void check_cell_tables(const CellEntry& entry, const std::string& corner, double
 }
 
 Library collect_library(const kit::Kit& kit, const kit::Corner& corner, const std::vector<std::string>& cells,
-                        const std::filesystem::path& tables) {
+                        const std::filesystem::path& tables, bool without_constraints) {
   Library library;
+  library.without_constraints = without_constraints;
   library.name = "circuitsettle_" + corner.name;
   library.header = kit::corner_header(kit, corner);
   library.tables_folder = tables.string();
@@ -311,6 +316,7 @@ Library collect_library(const kit::Kit& kit, const kit::Corner& corner, const st
       throw LibertyError("cell " + name + ": cells/" + name + ".toml has no [liberty] table");
     entry.area = kit::read_cell_size(kit, name).area();
     for (const auto& kind : table_kinds(entry.description)) {
+      if (without_constraints && kind == "constraint") continue;
       auto file = tables / (name + "." + kind + ".toml");
       if (!std::filesystem::exists(file))
         throw LibertyError("cell " + name + ": no " + kind + " table file " + file.string());
@@ -321,7 +327,8 @@ Library collect_library(const kit::Kit& kit, const kit::Corner& corner, const st
       }
       library.table_files.push_back(file.filename().string());
     }
-    check_cell_tables(entry, corner.name, library.header.nom_voltage, library.header.nom_temperature);
+    check_cell_tables(entry, corner.name, library.header.nom_voltage, library.header.nom_temperature,
+                      without_constraints);
     library.cells.push_back(entry);
   }
   return library;

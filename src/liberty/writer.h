@@ -33,6 +33,7 @@ struct Library {
   std::string tables_folder;
   std::vector<std::string> table_files;
   std::string lef;
+  bool without_constraints = false;  // setup and hold left out, and said so in the opening comment
 };
 
 // The table files a cell needs, by kind
@@ -40,14 +41,16 @@ std::vector<std::string> table_kinds(const kit::CellDescription& cell);
 
 // Checks a cell's table files against its description: every file of this cell and corner, a
 // delay arc from the clock to every output (and D to Q for a latch), setup and hold on every
-// constrained input, a capacitance for every input, and no pin the cell does not have
-void check_cell_tables(const CellEntry& cell, const std::string& corner, double vdd, double temperature);
+// constrained input unless they are left out, a capacitance for every input, and no pin the cell
+// does not have
+void check_cell_tables(const CellEntry& cell, const std::string& corner, double vdd, double temperature,
+                       bool without_constraints = false);
 
 // The library of the listed cells at a corner: the corner's header, each cell's description
 // (checked against the kit's netlist), LEF area and table files from the folder. A cell without
-// a table file it needs is refused by name.
+// a table file it needs is refused by name. Without constraints, no constraint file is read.
 Library collect_library(const kit::Kit& kit, const kit::Corner& corner, const std::vector<std::string>& cells,
-                        const std::filesystem::path& tables);
+                        const std::filesystem::path& tables, bool without_constraints = false);
 
 // The Liberty text, in the header's units. It is read back before it is returned.
 std::string format_library(const Library& library);

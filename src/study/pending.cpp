@@ -39,11 +39,11 @@ bool is_accuracy_gate(const std::string& key) {
   if (check == "arcs" || check == "reference" || check == "paths") return true;
   if (check != "spec") return false;
   if (parts.size() < 3 || parts[2].find('*') != std::string::npos) return true;
-  // playback of the models and of the handoff models at points no fit saw, and the small-signal tau
-  // against its kick and linear-netlist runs. The window and chain checks are second simulations of
-  // the calculator, not of a model, and may stand there.
+  // playback of the models and of the handoff models at points no fit saw, the small-signal tau
+  // against its kick and linear-netlist runs, and setup and hold against direct searches. The window
+  // and chain checks are second simulations of the calculator, not of a model, and may stand there.
   for (const char* prefix : {"tau_playback_", "balance_", "playback_points_", "kick_", "linear_kick_", "gate_capacitance_",
-                             "handoff_playback_", "handoff_points_"})
+                             "handoff_playback_", "handoff_points_", "constraint_"})
     if (parts[2].rfind(prefix, 0) == 0) return true;
   return false;
 }

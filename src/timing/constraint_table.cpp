@@ -48,28 +48,23 @@ double worst_offset(const ConstraintCase& constraint, double first, double secon
 
 double constraint_value(ConstraintKind kind, double offset) { return kind == ConstraintKind::setup ? -offset : offset; }
 
-ConstraintChain::ConstraintChain(ConstraintCase constraint, std::vector<double> pin_transitions,
-                                 std::vector<double> clock_transitions, double delta0, double vdd)
-    : constraint_(std::move(constraint)),
-      pin_transitions_(std::move(pin_transitions)),
-      clock_transitions_(std::move(clock_transitions)),
-      delta0_(delta0),
-      vdd_(vdd) {
-  if (pin_transitions_.empty() || clock_transitions_.empty()) throw BenchError(constraint_.name() + ": empty grid");
-  order_ = grid_order(pin_transitions_.size(), clock_transitions_.size());
-  records_.assign(pin_transitions_.size(), std::vector<PointRecord>(clock_transitions_.size()));
+ConstraintChain::ConstraintChain(ConstraintCase constraint, std::vector<ConstraintPoint> points,
+                                 std::vector<std::optional<Seed>> seeds, double delta0, double vdd)
+    : constraint_(std::move(constraint)), points_(std::move(points)), seeds_(std::move(seeds)), delta0_(delta0), vdd_(vdd) {
+  if (points_.empty()) throw BenchError(constraint_.name() + ": a chain needs a point");
+  if (seeds_.size() != points_.size()) throw BenchError(constraint_.name() + ": one seed or none for every point");
+  records_.assign(points_.size(), PointRecord{});
   start_point();
 }
 
-std::string ConstraintChain::point_name(std::size_t row, std::size_t column) const {
-  return constraint_.name() + " at constrained pin transition " + picoseconds(pin_transitions_.at(row)) +
-         ", related pin transition " + picoseconds(clock_transitions_.at(column));
+std::string point_name(const ConstraintCase& constraint, const ConstraintPoint& point) {
+  return constraint.name() + " at constrained pin transition " + picoseconds(point.pin_transition) +
+         ", related pin transition " + picoseconds(point.clock_transition);
 }
 
-ConstraintPoint ConstraintChain::point() const {
-  auto [row, column] = order_.at(at_);
-  return {pin_transitions_[row], clock_transitions_[column]};
-}
+std::string ConstraintChain::point_name(std::size_t k) const { return timing::point_name(constraint_, points_.at(k)); }
+
+ConstraintPoint ConstraintChain::point() const { return points_.at(at_); }
 
 double ConstraintChain::next_offset() const {
   if (done()) throw std::logic_error(constraint_.name() + ": the chain has ended");
@@ -92,10 +87,14 @@ void ConstraintChain::begin_search(double target, double baseline) {
   spec.target = target;
   spec.baseline = baseline;
   spec.relaxed_side = constraint_.relaxed_side();
-  if (last_found_) {
-    spec.first = *last_found_ - kNeighbourReach;
-    spec.second = *last_found_ + kNeighbourReach;
+  std::optional<Seed> seed = seeds_[at_];
+  if (!seed && last_found_) seed = Seed(*last_found_);
+  if (seed) {
+    if (!(seed->reach > 0)) throw BenchError(constraint_.name() + ": a seed's reach must be positive");
+    spec.first = seed->offset - seed->reach;
+    spec.second = seed->offset + seed->reach;
     spec.max_transients = kLaterPointTransients;
+    current_.seeded = true;
   } else {
     spec.first = delta0_;
     spec.second = relaxed();
@@ -150,39 +149,39 @@ void ConstraintChain::fail(const std::string& reason) {
 }
 
 void ConstraintChain::finish_point() {
-  auto [row, column] = order_.at(at_);
-  records_[row][column] = current_;
+  records_[at_] = current_;
   if (current_.found) last_found_ = current_.offset;
   ++at_;
   start_point();
 }
 
-ConstraintRun run_constraints(const ConstraintJob& job, const spice::Runner& runner) {
-  ConstraintRun run;
+std::vector<ConstraintCase> selected_cases(const ConstraintJob& job) {
   std::set<std::string> wanted(job.only.begin(), job.only.end());
+  std::vector<ConstraintCase> cases;
   for (const auto& constraint : constraint_cases(job.bench)) {
     if (!wanted.empty() && !wanted.count(constraint.pin) && !wanted.count(constraint.name())) continue;
-    auto delta0 = job.delta0.find(constraint.data_edge);
-    if (delta0 == job.delta0.end())
+    if (!job.delta0.count(constraint.data_edge))
       throw BenchError(job.bench.title + ": no balance offset for " + kit::edge_name(constraint.data_edge) + " data");
-    run.chains.emplace_back(constraint, job.pin_transitions, job.clock_transitions, delta0->second,
-                            job.bench.corner.vdd);
+    cases.push_back(constraint);
   }
-  run.chain_cpu_seconds.assign(run.chains.size(), 0);
-  if (run.chains.empty()) throw BenchError(job.bench.title + ": no constraint to measure");
+  if (cases.empty()) throw BenchError(job.bench.title + ": no constraint to measure");
+  return cases;
+}
 
+void run_chains(std::vector<ConstraintChain>& chains, const ConstraintJob& job, const spice::Runner& runner,
+                ChainTotals& totals) {
   // Each round runs one transient of every chain still going, so the loop ends within the
   // chains' own transient limits
-  std::size_t points = job.pin_transitions.size() * job.clock_transitions.size();
-  std::size_t round_limit = points * (kFirstPointTransients + 1) + 1;
-  std::set<std::string> keys;
+  std::size_t round_limit = 1;
+  for (const auto& chain : chains) round_limit += chain.points().size() * (kFirstPointTransients + 1);
+  std::set<std::string> keys(totals.deck_keys.begin(), totals.deck_keys.end());
   for (std::size_t round = 0;; ++round) {
     if (round > round_limit) throw std::logic_error(job.bench.title + ": constraint chains did not end");
     std::vector<std::size_t> active;
     std::vector<ConstraintDeckPlan> plans;
     std::vector<spice::RunJob> decks;
-    for (std::size_t i = 0; i < run.chains.size(); ++i) {
-      auto& chain = run.chains[i];
+    for (std::size_t i = 0; i < chains.size(); ++i) {
+      auto& chain = chains[i];
       if (chain.done()) continue;
       ConstraintDeckPlan plan;
       plan.bench = job.bench;
@@ -195,26 +194,26 @@ ConstraintRun run_constraints(const ConstraintJob& job, const spice::Runner& run
         std::string text = render_constraint_deck(plan, job.template_text);
         active.push_back(i);
         plans.push_back(plan);
-        decks.push_back({text, job.run_root / folder_name(chain.constraint())});
+        decks.push_back({text, job.run_root / folder_name(chain.constraint()) / std::to_string(i)});
       } catch (const BenchError& error) {
         chain.fail(error.what());
       }
     }
     if (decks.empty()) {
-      bool all_done = std::all_of(run.chains.begin(), run.chains.end(), [](const auto& c) { return c.done(); });
+      bool all_done = std::all_of(chains.begin(), chains.end(), [](const auto& c) { return c.done(); });
       if (all_done) break;
       continue;
     }
 
     auto results = runner.run_all(decks, job.jobs);
     for (std::size_t k = 0; k < results.size(); ++k) {
-      auto& chain = run.chains[active[k]];
+      auto& chain = chains[active[k]];
       const auto& result = results[k];
-      ++run.transients;
-      run.cached += result.from_cache ? 1 : 0;
-      run.cpu_seconds += result.cpu_seconds;
-      run.chain_cpu_seconds[active[k]] += result.cpu_seconds;
-      if (keys.insert(result.key).second) run.deck_keys.push_back(result.key);
+      ++totals.transients;
+      totals.cached += result.from_cache ? 1 : 0;
+      totals.cpu_seconds += result.cpu_seconds;
+      totals.case_cpu_seconds[chain.constraint().name()] += result.cpu_seconds;
+      if (keys.insert(result.key).second) totals.deck_keys.push_back(result.key);
       std::string source = decks[k].run_dir.string();
       try {
         auto output = spice::parse_output(result.output, source);
@@ -224,24 +223,172 @@ ConstraintRun run_constraints(const ConstraintJob& job, const spice::Runner& run
       }
     }
   }
-  return run;
 }
 
-std::vector<std::string> refused_points(const ConstraintRun& run) {
-  std::vector<std::string> refused;
-  for (const auto& chain : run.chains)
-    for (std::size_t row = 0; row < chain.records().size(); ++row)
-      for (std::size_t column = 0; column < chain.records()[row].size(); ++column) {
-        const auto& record = chain.records()[row][column];
-        if (!record.found) refused.push_back(chain.point_name(row, column) + ": " + record.refusal);
+std::string table_key(const kit::CellDescription& cell, const ConstraintCase& constraint) {
+  return constraint.pin + " " + constraint_timing_type(cell, constraint.kind) + " " + constraint.table_name();
+}
+
+std::vector<std::vector<ConstraintCase>> cases_by_group(const std::vector<ConstraintCase>& cases) {
+  std::vector<std::vector<ConstraintCase>> groups;
+  std::vector<std::pair<std::string, ConstraintKind>> seen;
+  for (const auto& constraint : cases) {
+    std::pair<std::string, ConstraintKind> group{constraint.pin, constraint.kind};
+    auto at = std::find(seen.begin(), seen.end(), group);
+    if (at == seen.end()) {
+      seen.push_back(group);
+      groups.push_back({constraint});
+    } else {
+      groups[static_cast<std::size_t>(at - seen.begin())].push_back(constraint);
+    }
+  }
+  return groups;
+}
+
+std::optional<double> nearest_seed(const std::map<PointKey, PointRecord>& found, const ConstraintPoint& point,
+                                   double pin_span, double clock_span) {
+  if (!(pin_span > 0) || !(clock_span > 0)) throw BenchError("index spans must be positive");
+  std::optional<double> seed;
+  double best = 0;
+  // the map runs from the smaller transitions up, so a strict comparison gives ties to them
+  for (const auto& [key, record] : found) {
+    if (!record.found) continue;
+    double distance = std::fabs(key.first - point.pin_transition) / pin_span +
+                      std::fabs(key.second - point.clock_transition) / clock_span;
+    if (!seed || distance < best) {
+      seed = record.offset;
+      best = distance;
+    }
+  }
+  return seed;
+}
+
+std::optional<Seed> predicted_seed(const std::map<PointKey, PointRecord>& found, const ConstraintPoint& point,
+                                   double pin_span, double clock_span) {
+  // nearest found points below and above the point along one axis, the other held
+  auto line = [&](bool along_pin) -> std::optional<double> {
+    const PointRecord *below = nullptr, *above = nullptr;
+    double at = along_pin ? point.pin_transition : point.clock_transition;
+    double low = 0, high = 0;
+    for (const auto& [key, record] : found) {
+      if (!record.found) continue;
+      double held = along_pin ? key.second : key.first;
+      if (held != (along_pin ? point.clock_transition : point.pin_transition)) continue;
+      double x = along_pin ? key.first : key.second;
+      if (x < at && (!below || x > low)) below = &record, low = x;
+      if (x > at && (!above || x < high)) above = &record, high = x;
+    }
+    if (!below || !above) return std::nullopt;
+    double u = (at - low) / (high - low);
+    return (1 - u) * below->offset + u * above->offset;
+  };
+  auto along_pin = line(true), along_clock = line(false);
+  if (along_pin && along_clock) return Seed(0.5 * (*along_pin + *along_clock), kPredictedReach);
+  if (along_pin) return Seed(*along_pin, kPredictedReach);
+  if (along_clock) return Seed(*along_clock, kPredictedReach);
+  auto nearest = nearest_seed(found, point, pin_span, clock_span);
+  if (nearest) return Seed(*nearest);
+  return std::nullopt;
+}
+
+ConstraintGrid build_constraint_grid(const kit::CellDescription& cell, const std::vector<ConstraintCase>& cases,
+                                     const std::vector<double>& pin_transitions,
+                                     const std::vector<double>& clock_transitions,
+                                     const std::map<kit::Edge, double>& delta0, double vdd, const DriveChains& drive,
+                                     std::ostream& report, const RefineLimits& limits) {
+  if (cases.empty()) throw BenchError(cell.cell + ": no constraint to measure");
+  if (pin_transitions.size() < 2 || clock_transitions.size() < 2)
+    throw BenchError(cell.cell + ": a constraint grid needs two points on each axis");
+  ConstraintGrid result;
+  result.cases = cases;
+  std::vector<std::string> keys;
+  for (const auto& constraint : cases) {
+    if (!delta0.count(constraint.data_edge))
+      throw BenchError(cell.cell + ": no balance offset for " + kit::edge_name(constraint.data_edge) + " data");
+    std::string key = table_key(cell, constraint);
+    if (std::find(keys.begin(), keys.end(), key) == keys.end()) keys.push_back(key);
+  }
+  double pin_span = pin_transitions.back() - pin_transitions.front();
+  double clock_span = clock_transitions.back() - clock_transitions.front();
+
+  auto simulate = [&](const std::vector<IndexPoint>& wanted) {
+    bool first_batch = result.records.empty();
+    std::vector<ConstraintChain> chains;
+    if (first_batch) {
+      // one chain per case through the batch's own grid, turning at each row end
+      std::set<double> rows_set, columns_set;
+      std::set<PointKey> present;
+      for (const auto& point : wanted) {
+        rows_set.insert(point.x1);
+        columns_set.insert(point.x2);
+        present.insert({point.x1, point.x2});
       }
-  return refused;
+      std::vector<double> rows(rows_set.begin(), rows_set.end()), columns(columns_set.begin(), columns_set.end());
+      std::vector<ConstraintPoint> ordered;
+      for (const auto& [row, column] : grid_order(rows.size(), columns.size()))
+        if (present.count({rows[row], columns[column]})) ordered.push_back({rows[row], columns[column]});
+      for (const auto& constraint : cases)
+        chains.emplace_back(constraint, ordered, std::vector<std::optional<Seed>>(ordered.size()),
+                            delta0.at(constraint.data_edge), vdd);
+    } else {
+      for (const auto& constraint : cases)
+        for (const auto& point : wanted) {
+          ConstraintPoint at{point.x1, point.x2};
+          chains.emplace_back(constraint, std::vector<ConstraintPoint>{at},
+                              std::vector<std::optional<Seed>>{
+                                  predicted_seed(result.records[constraint.name()], at, pin_span, clock_span)},
+                              delta0.at(constraint.data_edge), vdd);
+        }
+    }
+    drive(chains);
+
+    for (const auto& chain : chains) {
+      if (!chain.done()) throw std::logic_error(chain.constraint().name() + ": a chain was left unfinished");
+      auto& records = result.records[chain.constraint().name()];
+      for (std::size_t k = 0; k < chain.points().size(); ++k) {
+        const auto& record = chain.records()[k];
+        records[{chain.points()[k].pin_transition, chain.points()[k].clock_transition}] = record;
+        if (!record.found) report << "refused: " << chain.point_name(k) << ": " << record.refusal << "\n";
+      }
+    }
+
+    // patterns of one table folded to the value that asks more of the design
+    std::vector<PointValues> values;
+    for (const auto& point : wanted) {
+      PointValues folded{true, "", {}};
+      std::map<std::string, double> worst;
+      for (const auto& constraint : cases) {
+        const auto& record = result.records.at(constraint.name()).at({point.x1, point.x2});
+        if (!record.found) {
+          if (folded.usable) folded.status = constraint.name() + ": " + record.refusal;
+          folded.usable = false;
+          continue;
+        }
+        std::string key = table_key(cell, constraint);
+        auto known = worst.find(key);
+        worst[key] = known == worst.end() ? record.offset : worst_offset(constraint, record.offset, known->second);
+        folded.values[key] = constraint_value(constraint.kind, worst[key]);
+      }
+      values.push_back(folded);
+    }
+    return values;
+  };
+
+  result.grid = refine_grid(pin_transitions, clock_transitions, keys,
+                            {"constrained pin transition", "s", "related pin transition", "s"}, simulate, limits);
+  return result;
 }
 
-TableFile constraint_table_file(const ConstraintJob& job, const ConstraintRun& run) {
-  auto refused = refused_points(run);
-  if (!refused.empty()) throw BenchError(job.bench.title + ": " + std::to_string(refused.size()) +
-                                         " refused points, the first " + refused.front());
+void check_between_points(const kit::CellDescription& cell, const ConstraintGrid& grid) {
+  for (const auto& probe : grid.grid.probes)
+    if (probe.final_ratio > 1)
+      throw BenchError(cell.cell + ": the finished grid misses the probe at constrained pin transition " +
+                       exact(probe.point.x1) + " s and related pin transition " + exact(probe.point.x2) + " s by " +
+                       exact(probe.final_ratio) + " of the bound (" + probe.final_table + ")");
+}
+
+TableFile constraint_table_file(const ConstraintJob& job, const std::vector<ConstraintGrid>& grids,
+                                const ChainTotals& totals) {
   const auto& cell = job.bench.cell;
   TableFile file;
   file.cell = cell.cell;
@@ -249,62 +396,65 @@ TableFile constraint_table_file(const ConstraintJob& job, const ConstraintRun& r
   file.kind = "constraint";
   file.vdd = job.bench.corner.vdd;
   file.temperature = job.bench.corner.temperature;
-  file.deck_sha256 = run.deck_keys;
-  file.transients = run.transients;
-  file.cpu_seconds = run.cpu_seconds;
+  file.deck_sha256 = totals.deck_keys;
+  file.transients = totals.transients;
+  file.cpu_seconds = totals.cpu_seconds;
 
-  std::size_t rows = job.pin_transitions.size(), columns = job.clock_transitions.size();
-  for (const auto& chain : run.chains) {
-    const auto& constraint = chain.constraint();
-    std::string timing_type = constraint_timing_type(cell, constraint.kind);
-    auto arc = std::find_if(file.arcs.begin(), file.arcs.end(), [&](const TimingArc& a) {
-      return a.pin == constraint.pin && a.timing_type == timing_type;
-    });
-    if (arc == file.arcs.end()) {
-      TimingArc fresh;
-      fresh.pin = constraint.pin;
-      fresh.related_pin = cell.clock_pin;
-      fresh.timing_type = timing_type;
-      fresh.variable_1 = "constrained_pin_transition";
-      fresh.variable_2 = "related_pin_transition";
-      fresh.index_1 = job.pin_transitions;
-      fresh.index_2 = job.clock_transitions;
-      file.arcs.push_back(fresh);
-      arc = file.arcs.end() - 1;
-    }
-
-    // A second pattern of the same table keeps the worse value at each point
-    std::string name = constraint.table_name();
-    bool first_pattern = !arc->tables.count(name);
-    auto& values = arc->tables[name];
-    auto& counts = arc->point_transients[name];
-    if (first_pattern) {
-      values.assign(rows, std::vector<double>(columns, 0));
-      counts.assign(rows, std::vector<int>(columns, 0));
-    }
-    for (std::size_t row = 0; row < rows; ++row)
-      for (std::size_t column = 0; column < columns; ++column) {
-        const auto& record = chain.records()[row][column];
-        double offset = record.offset;
-        // the Liberty value only flips the sign of a setup offset, so it also turns back into one
-        if (!first_pattern) offset = worst_offset(constraint, offset, constraint_value(constraint.kind, values[row][column]));
-        values[row][column] = constraint_value(constraint.kind, offset);
-        counts[row][column] += record.transients;
-        arc->transients += record.transients;
+  for (const auto& grid : grids) {
+    const auto& index_1 = grid.grid.index_1;
+    const auto& index_2 = grid.grid.index_2;
+    for (const auto& constraint : grid.cases) {
+      std::string timing_type = constraint_timing_type(cell, constraint.kind);
+      auto arc = std::find_if(file.arcs.begin(), file.arcs.end(), [&](const TimingArc& a) {
+        return a.pin == constraint.pin && a.timing_type == timing_type;
+      });
+      if (arc == file.arcs.end()) {
+        TimingArc fresh;
+        fresh.pin = constraint.pin;
+        fresh.related_pin = cell.clock_pin;
+        fresh.timing_type = timing_type;
+        fresh.variable_1 = "constrained_pin_transition";
+        fresh.variable_2 = "related_pin_transition";
+        fresh.index_1 = index_1;
+        fresh.index_2 = index_2;
+        fresh.added_index_1 = grid.grid.added_1;
+        fresh.added_index_2 = grid.grid.added_2;
+        file.arcs.push_back(fresh);
+        arc = file.arcs.end() - 1;
+      } else if (arc->index_1 != index_1 || arc->index_2 != index_2) {
+        throw BenchError(constraint.name() + ": its timing group lies on two grids");
       }
+
+      std::string name = constraint.table_name();
+      auto key = grid.grid.tables.find(table_key(cell, constraint));
+      if (key == grid.grid.tables.end())
+        throw BenchError(cell.cell + ": the grid has no table " + table_key(cell, constraint));
+      arc->tables[name] = key->second;
+      auto& counts = arc->point_transients[name];
+      if (counts.empty()) counts.assign(index_1.size(), std::vector<int>(index_2.size(), 0));
+      auto records = grid.records.find(constraint.name());
+      if (records == grid.records.end()) throw BenchError(constraint.name() + ": no point was searched");
+      for (std::size_t row = 0; row < index_1.size(); ++row)
+        for (std::size_t column = 0; column < index_2.size(); ++column) {
+          auto record = records->second.find({index_1[row], index_2[column]});
+          if (record == records->second.end() || !record->second.found)
+            throw BenchError(point_name(constraint, {index_1[row], index_2[column]}) + " has no value");
+          counts[row][column] += record->second.transients;
+        }
+      for (const auto& [point, record] : records->second) arc->transients += record.transients;
+    }
   }
   return file;
 }
 
-void report_constraints(const ConstraintRun& run, std::ostream& out) {
-  for (std::size_t i = 0; i < run.chains.size(); ++i) {
-    const auto& chain = run.chains[i];
+void report_constraints(const ConstraintGrid& grid, const ChainTotals& totals, std::ostream& out) {
+  for (const auto& constraint : grid.cases) {
+    const auto& records = grid.records.at(constraint.name());
     int first = 0, later_least = 0, later_most = 0, later_sum = 0, later_count = 0, widened = 0, refused = 0;
-    for (const auto& [row, column] : grid_order(chain.records().size(), chain.records().front().size())) {
-      const auto& record = chain.records()[row][column];
+    for (const auto& [point, record] : records) {
       widened += record.widenings > 0 ? 1 : 0;
       refused += record.found ? 0 : 1;
-      if (row == 0 && column == 0) {
+      if (!record.seeded) {
         first = record.transients;
         continue;
       }
@@ -313,13 +463,34 @@ void report_constraints(const ConstraintRun& run, std::ostream& out) {
       later_sum += record.transients;
       ++later_count;
     }
+    auto cpu = totals.case_cpu_seconds.find(constraint.name());
     std::ostringstream line;
-    line << std::fixed << std::setprecision(1) << chain.constraint().name() << ": first point " << first
-         << " transients, later " << later_least << " to " << later_most << " (mean "
+    line << std::fixed << std::setprecision(1) << constraint.name() << ": " << records.size() << " points, first "
+         << first << " transients, later " << later_least << " to " << later_most << " (mean "
          << (later_count ? static_cast<double>(later_sum) / later_count : 0.0) << "), " << widened
-         << " points widened, " << refused << " refused, " << run.chain_cpu_seconds.at(i) << " s CPU\n";
+         << " points widened, " << refused << " refused, "
+         << (cpu == totals.case_cpu_seconds.end() ? 0.0 : cpu->second) << " s CPU\n";
     out << line.str();
   }
+
+  const auto& refined = grid.grid;
+  const GridProbe* worst = nullptr;
+  for (const auto& probe : refined.probes)
+    if (!worst || probe.final_ratio > worst->final_ratio) worst = &probe;
+  out << std::setprecision(6) << grid.cases.front().pin << " " << constraint_kind_name(grid.cases.front().kind)
+      << ": grid " << refined.index_1.size() << " by " << refined.index_2.size() << ", "
+      << refined.added_1.size() << " constrained and " << refined.added_2.size() << " related pin transitions added, "
+      << refined.probes.size() << " probes (worst " << (worst ? worst->final_ratio : 0.0)
+      << " of the bound on the final grid)\n";
+  if (worst)
+    out << "  worst probe " << worst->final_table << " at " << picoseconds(worst->point.x1) << " by "
+        << picoseconds(worst->point.x2) << "\n";
+  for (const auto& probe : refined.probes)
+    if (probe.worst_ratio > kInsertShare)
+      out << "  probe " << picoseconds(probe.point.x1) << " by " << picoseconds(probe.point.x2) << " missed by "
+          << probe.worst_ratio << " of the bound (" << probe.worst_table << "), " << probe.final_ratio << " at the end\n";
+  for (double x1 : refined.added_1) out << "  added constrained pin transition " << picoseconds(x1) << "\n";
+  for (double x2 : refined.added_2) out << "  added related pin transition " << picoseconds(x2) << "\n";
 }
 
 TableFile constraint_tables(const CellBench& bench, const kit::Kit& kit, const spice::Runner& runner, int jobs,
@@ -327,11 +498,11 @@ TableFile constraint_tables(const CellBench& bench, const kit::Kit& kit, const s
   const auto& corner = bench.corner;
   ConstraintJob job;
   job.bench = bench;
-  auto grid = kit::read_index_template(kit.liberty(corner.header_liberty), "CONSTRAINT_4x4");
-  if (grid.variable_1 != "constrained_pin_transition" || grid.variable_2 != "related_pin_transition")
+  auto grid_template = kit::read_index_template(kit.liberty(corner.header_liberty), "CONSTRAINT_4x4");
+  if (grid_template.variable_1 != "constrained_pin_transition" || grid_template.variable_2 != "related_pin_transition")
     throw BenchError(bench.title + ": CONSTRAINT_4x4 is not indexed by constrained and related pin transition");
-  job.pin_transitions = grid.index_1;
-  job.clock_transitions = grid.index_2;
+  job.pin_transitions = grid_template.index_1;
+  job.clock_transitions = grid_template.index_2;
   auto model = meta::read_model(fs::path("models") / corner.name / (bench.cell.cell + ".toml"));
   for (auto edge : {kit::Edge::rise, kit::Edge::fall}) job.delta0[edge] = model.edge(edge).delta0;
   job.load = model.load;
@@ -339,14 +510,17 @@ TableFile constraint_tables(const CellBench& bench, const kit::Kit& kit, const s
   job.run_root = run_root;
   job.jobs = jobs;
 
-  auto run = run_constraints(job, runner);
-  report_constraints(run, report);
-  auto refused = refused_points(run);
-  for (const auto& point : refused) report << "refused: " << point << "\n";
-  if (!refused.empty())
-    throw BenchError(bench.title + ": " + std::to_string(refused.size()) + " constraint points refused");
-  report << run.transients << " transients, " << run.cached << " from the cache\n";
-  return constraint_table_file(job, run);
+  ChainTotals totals;
+  auto drive = [&](std::vector<ConstraintChain>& chains) { run_chains(chains, job, runner, totals); };
+  std::vector<ConstraintGrid> grids;
+  for (const auto& group : cases_by_group(selected_cases(job))) {
+    grids.push_back(build_constraint_grid(bench.cell, group, job.pin_transitions, job.clock_transitions, job.delta0,
+                                          bench.corner.vdd, drive, report));
+    report_constraints(grids.back(), totals, report);
+  }
+  report << totals.transients << " transients, " << totals.cached << " from the cache\n";
+  for (const auto& grid : grids) check_between_points(bench.cell, grid);
+  return constraint_table_file(job, grids, totals);
 }
 
 }  // namespace circuitsettle::timing

@@ -2,13 +2,15 @@
 
 #include "spice/runner.h"
 #include "timing/constraint.h"
+#include "timing/grid.h"
 #include "timing/search.h"
 #include "timing/table_file.h"
 
 #include <filesystem>
-#include <ostream>
+#include <functional>
 #include <map>
 #include <optional>
+#include <ostream>
 #include <string>
 #include <utility>
 #include <vector>
@@ -20,6 +22,22 @@ constexpr int kFirstPointTransients = 16;
 // and with 12 transients three seeded points at ss and sf ended 0.53 ps wide
 constexpr int kLaterPointTransients = 16;
 constexpr double kNeighbourReach = 100e-12;
+// A point added between others is bracketed this far around the offset its neighbours predict
+constexpr double kPredictedReach = 25e-12;
+
+// Setup and hold bend hard at small transitions, where a probe of sg13g2_dfrbp_1 at tt missed the
+// kit's grid by 9.9 times the bound and two passes of four points left misses of 1.6 times, so
+// their grid may grow further than a delay grid. Four passes of eight still left the hold of
+// sg13g2_dlhq_1 at sf missed by 1.17 times between clock transitions of 18.6 and 143 ps, so a
+// probe missed by the whole bound may add up to four more points in two more passes.
+constexpr RefineLimits kConstraintLimits{4, 8, 2, 4};
+
+// Where a search starts: plus and minus reach around offset
+struct Seed {
+  Seed(double offset, double reach = kNeighbourReach) : offset(offset), reach(reach) {}
+  double offset;
+  double reach;
+};
 
 // Grid points in the order a chain visits them: along each row of index_1, turning back at the end
 // of a row, so every point after the first has its neighbour just before it
@@ -38,18 +56,21 @@ struct PointRecord {
   int transients = 0;  // decks run for the point, the nominal among them
   int search_transients = 0;
   int widenings = 0;
+  bool seeded = false;  // bracketed from a neighbour's result rather than from delta0
   std::vector<SearchStep> steps;
   std::string refusal;
 };
 
-// One case searched over the grid, a point at a time. It asks for one transient at a time, so
-// many chains can share the cores in lock step.
+// One case searched at a list of points in turn. A point with a seed is bracketed around it, one
+// without by the last point the chain found plus and minus kNeighbourReach, or by delta0 and the
+// relaxed offset while it has found none. It asks for one transient at a time, so many chains
+// can share the cores in lock step.
 class ConstraintChain {
  public:
-  ConstraintChain(ConstraintCase constraint, std::vector<double> pin_transitions,
-                  std::vector<double> clock_transitions, double delta0, double vdd);
+  ConstraintChain(ConstraintCase constraint, std::vector<ConstraintPoint> points,
+                  std::vector<std::optional<Seed>> seeds, double delta0, double vdd);
 
-  bool done() const { return at_ >= order_.size(); }
+  bool done() const { return at_ >= points_.size(); }
   ConstraintPoint point() const;
   double next_offset() const;
   void record(const Outcome& outcome);
@@ -57,8 +78,9 @@ class ConstraintChain {
   void fail(const std::string& reason);
 
   const ConstraintCase& constraint() const { return constraint_; }
-  const std::vector<std::vector<PointRecord>>& records() const { return records_; }
-  std::string point_name(std::size_t row, std::size_t column) const;
+  const std::vector<ConstraintPoint>& points() const { return points_; }
+  const std::vector<PointRecord>& records() const { return records_; }
+  std::string point_name(std::size_t k) const;
 
  private:
   void start_point();
@@ -69,11 +91,11 @@ class ConstraintChain {
   double relaxed() const { return constraint_.relaxed_side() * kRelaxedOffset; }
 
   ConstraintCase constraint_;
-  std::vector<double> pin_transitions_, clock_transitions_;
+  std::vector<ConstraintPoint> points_;
+  std::vector<std::optional<Seed>> seeds_;
   double delta0_, vdd_;
-  std::vector<std::pair<std::size_t, std::size_t>> order_;
   std::size_t at_ = 0;
-  std::vector<std::vector<PointRecord>> records_;
+  std::vector<PointRecord> records_;
   std::optional<double> last_found_;
 
   // the point under way
@@ -82,6 +104,8 @@ class ConstraintChain {
   Outcome nominal_;
   std::optional<ConstraintSearch> search_;
 };
+
+std::string point_name(const ConstraintCase& constraint, const ConstraintPoint& point);
 
 struct ConstraintJob {
   CellBench bench;
@@ -95,29 +119,78 @@ struct ConstraintJob {
   std::vector<std::string> only;   // constrained pins or case names to run; all when empty
 };
 
-struct ConstraintRun {
-  std::vector<ConstraintChain> chains;
-  std::vector<double> chain_cpu_seconds;
+// The cases of the job's cell that its list asks for, each with its data edge's delta0
+std::vector<ConstraintCase> selected_cases(const ConstraintJob& job);
+
+// What the transients of a job cost
+struct ChainTotals {
   std::vector<std::string> deck_keys;
   int transients = 0;
   int cached = 0;
   double cpu_seconds = 0;
+  std::map<std::string, double> case_cpu_seconds;
 };
 
-// Runs every chain of the job, never more than jobs ngspice processes at a time
-ConstraintRun run_constraints(const ConstraintJob& job, const spice::Runner& runner);
+// Runs the chains to their end side by side, never more than jobs ngspice processes at a time,
+// each chain in a folder of its own below the job's run root
+void run_chains(std::vector<ConstraintChain>& chains, const ConstraintJob& job, const spice::Runner& runner,
+                ChainTotals& totals);
 
-// Names every refused point, or is empty
-std::vector<std::string> refused_points(const ConstraintRun& run);
+// Runs every chain to its end: run_chains in the product, a synthetic cell in the tests
+using DriveChains = std::function<void(std::vector<ConstraintChain>&)>;
 
-// The setup and hold arcs of a finished run in SI units, patterns folded to the worst value
-TableFile constraint_table_file(const ConstraintJob& job, const ConstraintRun& run);
+using PointKey = std::pair<double, double>;  // constrained pin transition, related pin transition
 
-// Transients per point, widenings, refusals and CPU time of every chain, one line each
-void report_constraints(const ConstraintRun& run, std::ostream& out);
+// The cases of one timing group (a pin's setup or hold, both tables and every pattern) searched
+// over a refined grid. Its cases share the grid, so a point added for one table is searched for
+// all. The first batch runs one chain per case through the kit's grid in grid order; every later
+// point is a chain of its own, seeded from what its case has found.
+struct ConstraintGrid {
+  std::vector<ConstraintCase> cases;
+  RefinedGrid grid;  // tables by table_key
+  std::map<std::string, std::map<PointKey, PointRecord>> records;  // by case name, every point searched
+};
 
-// Setup and hold of every constrained pin of a cell on the kit's CONSTRAINT_4x4 grid, seeded from
-// the balance offsets in models/CORNER/CELL.toml. Any refused point fails the whole file.
+// "PIN TIMING_TYPE TABLE", as in "D setup_rising rise_constraint"
+std::string table_key(const kit::CellDescription& cell, const ConstraintCase& constraint);
+
+// The cases grouped by timing group, in the order the cases come
+std::vector<std::vector<ConstraintCase>> cases_by_group(const std::vector<ConstraintCase>& cases);
+
+// The nearest found point of a case to the given one, both axes scaled by their index span, ties
+// to the smaller transitions; nothing while the case has found none
+std::optional<double> nearest_seed(const std::map<PointKey, PointRecord>& found, const ConstraintPoint& point,
+                                   double pin_span, double clock_span);
+
+// The offset that a case's found points predict at a point: along each axis through it, the line
+// between the nearest found points on either side, averaged over the axes that have both, with a
+// reach of kPredictedReach. Where no axis has both, the nearest found point with kNeighbourReach.
+std::optional<Seed> predicted_seed(const std::map<PointKey, PointRecord>& found, const ConstraintPoint& point,
+                                   double pin_span, double clock_span);
+
+// Every refused point of the grid is named in the report as it happens, and the grid then throws
+// and names the first
+ConstraintGrid build_constraint_grid(const kit::CellDescription& cell, const std::vector<ConstraintCase>& cases,
+                                     const std::vector<double>& pin_transitions,
+                                     const std::vector<double>& clock_transitions,
+                                     const std::map<kit::Edge, double>& delta0, double vdd, const DriveChains& drive,
+                                     std::ostream& report, const RefineLimits& limits = kConstraintLimits);
+
+// A probe that the finished grid still misses by more than the bound throws, because the table
+// would be wrong there
+void check_between_points(const kit::CellDescription& cell, const ConstraintGrid& grid);
+
+// The setup and hold arcs of finished grids in SI units, patterns folded to the worst value, each
+// arc on the index of its own grid
+TableFile constraint_table_file(const ConstraintJob& job, const std::vector<ConstraintGrid>& grids,
+                                const ChainTotals& totals);
+
+// Points, transients per point, widenings and CPU time of every case, one line each, and the probes
+void report_constraints(const ConstraintGrid& grid, const ChainTotals& totals, std::ostream& out);
+
+// Setup and hold of every constrained pin of a cell on the kit's CONSTRAINT_4x4 grid with the
+// points that interpolation needs added, one timing group after another, seeded from the balance
+// offsets in models/CORNER/CELL.toml. Any refused point fails the whole file.
 TableFile constraint_tables(const CellBench& bench, const kit::Kit& kit, const spice::Runner& runner, int jobs,
                             const std::filesystem::path& run_root, std::ostream& report);
 

@@ -16,14 +16,14 @@ namespace {
 using Key = std::pair<double, double>;
 
 struct Known {
-  std::map<Key, DelayPoint> points;
-  int transients = 0;
+  std::map<Key, PointValues> points;
+  int simulated = 0;
 
-  void run(const std::vector<GridPoint>& wanted, const SimulatePoints& simulate) {
-    std::vector<GridPoint> missing;
+  void run(const std::vector<IndexPoint>& wanted, const GridAxes& axes, const SimulateIndex& simulate) {
+    std::vector<IndexPoint> missing;
     std::set<Key> queued;
     for (const auto& point : wanted) {
-      Key key{point.slew, point.load};
+      Key key{point.x1, point.x2};
       if (!points.count(key) && queued.insert(key).second) missing.push_back(point);
     }
     if (missing.empty()) return;
@@ -31,34 +31,37 @@ struct Known {
     if (results.size() != missing.size())
       throw BenchError("the simulation returned " + std::to_string(results.size()) + " points for " +
                        std::to_string(missing.size()));
-    transients += static_cast<int>(missing.size());
+    simulated += static_cast<int>(missing.size());
     for (std::size_t k = 0; k < missing.size(); ++k) {
-      const auto& result = results[k];
-      if (result.point.slew != missing[k].slew || result.point.load != missing[k].load)
-        throw BenchError("the simulation returned its points out of order");
-      if (!result.usable)
-        throw BenchError("point at slew " + exact(missing[k].slew) + " s and load " + exact(missing[k].load) +
-                         " F: " + result.status);
-      points[{missing[k].slew, missing[k].load}] = result;
+      if (!results[k].usable)
+        throw BenchError("point at " + axes.name_1 + " " + exact(missing[k].x1) + " " + axes.unit_1 + " and " +
+                         axes.name_2 + " " + exact(missing[k].x2) + " " + axes.unit_2 + ": " + results[k].status);
+      points[{missing[k].x1, missing[k].x2}] = results[k];
     }
   }
 
-  const DelayPoint& at(double slew, double load) const { return points.at({slew, load}); }
+  double value(double x1, double x2, const std::string& table) const {
+    const auto& values = points.at({x1, x2}).values;
+    auto found = values.find(table);
+    if (found == values.end())
+      throw BenchError("point at " + exact(x1) + ", " + exact(x2) + " has no value for " + table);
+    return found->second;
+  }
 };
 
-std::vector<GridPoint> full_grid(const std::vector<double>& index_1, const std::vector<double>& index_2) {
-  std::vector<GridPoint> points;
-  for (double slew : index_1)
-    for (double load : index_2) points.push_back({slew, load});
+std::vector<IndexPoint> full_grid(const std::vector<double>& index_1, const std::vector<double>& index_2) {
+  std::vector<IndexPoint> points;
+  for (double x1 : index_1)
+    for (double x2 : index_2) points.push_back({x1, x2});
   return points;
 }
 
 Table table_of(const Known& known, const std::vector<double>& index_1, const std::vector<double>& index_2,
                const std::string& name) {
   Table table{index_1, index_2, {}};
-  for (double slew : index_1) {
+  for (double x1 : index_1) {
     std::vector<double> row;
-    for (double load : index_2) row.push_back(known.at(slew, load).value(name));
+    for (double x2 : index_2) row.push_back(known.value(x1, x2, name));
     table.values.push_back(row);
   }
   return table;
@@ -88,106 +91,145 @@ std::set<std::size_t> around(const std::vector<double>& index, const std::vector
   return near;
 }
 
-GridProbe probe_at(double slew, double load, int axis) {
+GridProbe probe_at(double x1, double x2, int axis) {
   GridProbe probe;
-  probe.point = {slew, load};
+  probe.point = {x1, x2};
   probe.axis = axis;
   return probe;
+}
+
+// Largest miss of interpolation at the probe over the tables, and the table that gives it
+std::pair<double, std::string> worst_miss(const Known& known, const std::vector<double>& index_1,
+                                          const std::vector<double>& index_2, const std::vector<std::string>& tables,
+                                          const IndexPoint& point) {
+  std::pair<double, std::string> worst{0, ""};
+  for (const auto& name : tables) {
+    double value = known.value(point.x1, point.x2, name);
+    double interpolated = interpolate(table_of(known, index_1, index_2, name), point.x1, point.x2);
+    double ratio = std::fabs(value - interpolated) / between_bound(value);
+    if (ratio > worst.first) worst = {ratio, name};
+  }
+  return worst;
 }
 
 }  // namespace
 
 double between_bound(double simulated) { return std::max(kBetweenRelative * std::fabs(simulated), kBetweenAbsolute); }
 
-DelayGrid build_delay_grid(const std::vector<double>& index_1, const std::vector<double>& index_2,
-                           const SimulatePoints& simulate) {
-  if (index_1.size() < 2 || index_2.size() < 2) throw BenchError("a delay grid needs two points on each axis");
+RefinedGrid refine_grid(const std::vector<double>& index_1, const std::vector<double>& index_2,
+                        const std::vector<std::string>& tables, const GridAxes& axes, const SimulateIndex& simulate,
+                        const RefineLimits& limits) {
+  if (limits.passes < 0 || limits.insertions_per_axis < 0 || limits.extra_passes < 0 || limits.extra_insertions < 0)
+    throw BenchError("grid limits must not be negative");
+  if (index_1.size() < 2 || index_2.size() < 2) throw BenchError("a grid needs two points on each axis");
+  if (tables.empty()) throw BenchError("a grid needs at least one table");
   for (const auto* index : {&index_1, &index_2})
     for (std::size_t i = 1; i < index->size(); ++i)
       if (!((*index)[i] > (*index)[i - 1])) throw BenchError("a grid index does not rise strictly");
 
-  DelayGrid grid;
+  RefinedGrid grid;
   grid.index_1 = index_1;
   grid.index_2 = index_2;
   Known known;
-  known.run(full_grid(grid.index_1, grid.index_2), simulate);
+  known.run(full_grid(grid.index_1, grid.index_2), axes, simulate);
 
-  std::set<std::size_t> slew_intervals = every_interval(grid.index_1);
-  std::set<std::size_t> load_intervals = every_interval(grid.index_2);
+  std::set<std::size_t> intervals_1 = every_interval(grid.index_1);
+  std::set<std::size_t> intervals_2 = every_interval(grid.index_2);
   // the last round only probes what the insertions before it made
-  for (int pass = 0; pass <= kMaxRefinePasses && (!slew_intervals.empty() || !load_intervals.empty()); ++pass) {
+  int last_pass = limits.passes + limits.extra_passes;
+  for (int pass = 0; pass <= last_pass && (!intervals_1.empty() || !intervals_2.empty()); ++pass) {
     std::vector<GridProbe> probes;
-    for (double slew : middles(grid.index_1, slew_intervals))
-      for (double load : {grid.index_2.front(), grid.index_2.back()}) probes.push_back(probe_at(slew, load, 1));
-    for (double load : middles(grid.index_2, load_intervals))
-      for (double slew : {grid.index_1.front(), grid.index_1.back()}) probes.push_back(probe_at(slew, load, 2));
-    std::vector<GridPoint> wanted;
+    for (double x1 : middles(grid.index_1, intervals_1))
+      for (double x2 : {grid.index_2.front(), grid.index_2.back()}) probes.push_back(probe_at(x1, x2, 1));
+    for (double x2 : middles(grid.index_2, intervals_2))
+      for (double x1 : {grid.index_1.front(), grid.index_1.back()}) probes.push_back(probe_at(x1, x2, 2));
+    std::vector<IndexPoint> wanted;
     for (const auto& probe : probes) wanted.push_back(probe.point);
-    known.run(wanted, simulate);
+    known.run(wanted, axes, simulate);
 
     // worst miss of each probed middle
-    std::map<double, double> slew_misses, load_misses;
+    std::map<double, double> misses_1, misses_2;
     for (auto& probe : probes) {
-      const auto& simulated = known.at(probe.point.slew, probe.point.load);
-      for (const auto& name : delay_table_names()) {
-        double value = simulated.value(name);
-        double interpolated = interpolate(table_of(known, grid.index_1, grid.index_2, name), probe.point.slew,
-                                          probe.point.load);
-        double ratio = std::fabs(value - interpolated) / between_bound(value);
-        if (ratio > probe.worst_ratio) {
-          probe.worst_ratio = ratio;
-          probe.worst_table = name;
-        }
-      }
-      auto& misses = probe.axis == 1 ? slew_misses : load_misses;
-      double middle = probe.axis == 1 ? probe.point.slew : probe.point.load;
+      std::tie(probe.worst_ratio, probe.worst_table) = worst_miss(known, grid.index_1, grid.index_2, tables, probe.point);
+      auto& misses = probe.axis == 1 ? misses_1 : misses_2;
+      double middle = probe.axis == 1 ? probe.point.x1 : probe.point.x2;
       if (probe.worst_ratio > kInsertShare) misses[middle] = std::max(misses[middle], probe.worst_ratio);
       grid.probes.push_back(probe);
     }
 
-    if (pass == kMaxRefinePasses) break;
+    if (pass == last_pass) break;
 
     // insert the worst misses while the budget lasts
-    auto choose = [](const std::map<double, double>& misses, std::size_t room) {
+    auto choose = [](const std::map<double, double>& misses, int room) {
       std::vector<std::pair<double, double>> ranked(misses.begin(), misses.end());
       std::sort(ranked.begin(), ranked.end(), [](const auto& a, const auto& b) { return a.second > b.second; });
       std::vector<double> chosen;
-      for (std::size_t k = 0; k < ranked.size() && k < room; ++k) chosen.push_back(ranked[k].first);
+      for (std::size_t k = 0; k < ranked.size() && static_cast<int>(k) < room; ++k) chosen.push_back(ranked[k].first);
       return chosen;
     };
-    auto new_slews = choose(slew_misses, static_cast<std::size_t>(kMaxInsertionsPerAxis) - grid.added_1.size());
-    auto new_loads = choose(load_misses, static_cast<std::size_t>(kMaxInsertionsPerAxis) - grid.added_2.size());
-    if (new_slews.empty() && new_loads.empty()) break;
-    for (double slew : new_slews) grid.index_1.push_back(slew);
-    for (double load : new_loads) grid.index_2.push_back(load);
+    std::vector<double> new_1, new_2;
+    if (pass < limits.passes) {
+      new_1 = choose(misses_1, limits.insertions_per_axis - static_cast<int>(grid.added_1.size()));
+      new_2 = choose(misses_2, limits.insertions_per_axis - static_cast<int>(grid.added_2.size()));
+    }
+    if (new_1.empty() && new_2.empty()) {
+      // budget spent: only probes of any pass that the grid still misses by the whole bound
+      std::map<double, double> over_1, over_2;
+      for (const auto& probe : grid.probes) {
+        double ratio = worst_miss(known, grid.index_1, grid.index_2, tables, probe.point).first;
+        if (ratio <= 1) continue;
+        auto& over = probe.axis == 1 ? over_1 : over_2;
+        double middle = probe.axis == 1 ? probe.point.x1 : probe.point.x2;
+        over[middle] = std::max(over[middle], ratio);
+      }
+      int room = limits.insertions_per_axis + limits.extra_insertions;
+      new_1 = choose(over_1, room - static_cast<int>(grid.added_1.size()));
+      new_2 = choose(over_2, room - static_cast<int>(grid.added_2.size()));
+    }
+    if (new_1.empty() && new_2.empty()) break;
+    for (double x1 : new_1) grid.index_1.push_back(x1);
+    for (double x2 : new_2) grid.index_2.push_back(x2);
     std::sort(grid.index_1.begin(), grid.index_1.end());
     std::sort(grid.index_2.begin(), grid.index_2.end());
-    grid.added_1.insert(grid.added_1.end(), new_slews.begin(), new_slews.end());
-    grid.added_2.insert(grid.added_2.end(), new_loads.begin(), new_loads.end());
-    known.run(full_grid(grid.index_1, grid.index_2), simulate);
-    slew_intervals = around(grid.index_1, new_slews);
-    load_intervals = around(grid.index_2, new_loads);
+    grid.added_1.insert(grid.added_1.end(), new_1.begin(), new_1.end());
+    grid.added_2.insert(grid.added_2.end(), new_2.begin(), new_2.end());
+    known.run(full_grid(grid.index_1, grid.index_2), axes, simulate);
+    intervals_1 = around(grid.index_1, new_1);
+    intervals_2 = around(grid.index_2, new_2);
   }
 
-  for (auto& probe : grid.probes) {
-    const auto& simulated = known.at(probe.point.slew, probe.point.load);
-    for (const auto& name : delay_table_names()) {
-      double interpolated =
-          interpolate(table_of(known, grid.index_1, grid.index_2, name), probe.point.slew, probe.point.load);
-      double ratio = std::fabs(simulated.value(name) - interpolated) / between_bound(simulated.value(name));
-      if (ratio > probe.final_ratio) {
-        probe.final_ratio = ratio;
-        probe.final_table = name;
-      }
-    }
-  }
+  for (auto& probe : grid.probes)
+    std::tie(probe.final_ratio, probe.final_table) = worst_miss(known, grid.index_1, grid.index_2, tables, probe.point);
 
   std::sort(grid.added_1.begin(), grid.added_1.end());
   std::sort(grid.added_2.begin(), grid.added_2.end());
-  for (const auto& name : delay_table_names())
-    grid.tables[name] = table_of(known, grid.index_1, grid.index_2, name).values;
-  grid.transients = known.transients;
+  for (const auto& name : tables) grid.tables[name] = table_of(known, grid.index_1, grid.index_2, name).values;
+  grid.points = known.simulated;
   return grid;
+}
+
+DelayGrid build_delay_grid(const std::vector<double>& index_1, const std::vector<double>& index_2,
+                           const SimulatePoints& simulate) {
+  auto delays = [&](const std::vector<IndexPoint>& points) {
+    std::vector<GridPoint> wanted;
+    for (const auto& point : points) wanted.push_back({point.x1, point.x2});
+    auto results = simulate(wanted);
+    if (results.size() != wanted.size())
+      throw BenchError("the simulation returned " + std::to_string(results.size()) + " points for " +
+                       std::to_string(wanted.size()));
+    std::vector<PointValues> values;
+    for (std::size_t k = 0; k < results.size(); ++k) {
+      const auto& result = results[k];
+      if (result.point.slew != wanted[k].slew || result.point.load != wanted[k].load)
+        throw BenchError("the simulation returned its points out of order");
+      PointValues point{result.usable, result.status, {}};
+      if (result.usable)
+        for (const auto& name : delay_table_names()) point.values[name] = result.value(name);
+      values.push_back(point);
+    }
+    return values;
+  };
+  return refine_grid(index_1, index_2, delay_table_names(), {"slew", "s", "load", "F"}, delays);
 }
 
 SideStateVerdict judge_side_states(const DelayGrid& grid, const std::vector<SideStateRun>& runs) {

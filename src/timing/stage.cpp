@@ -142,10 +142,10 @@ void delay_tables(TableRun& run, DelayKind kind) {
     arc.added_index_1 = grid.added_1;
     arc.added_index_2 = grid.added_2;
     arc.tables = grid.tables;
-    arc.transients = grid.transients;
+    arc.transients = grid.points;
     arc.other_pin = delay_arc.other_output;
     arc.other_pin_load = delay_arc.other_load;
-    run.file.transients += grid.transients;
+    run.file.transients += grid.points;
 
     const GridProbe* worst = nullptr;
     for (const auto& probe : grid.probes)
@@ -154,10 +154,10 @@ void delay_tables(TableRun& run, DelayKind kind) {
     std::cout << std::setprecision(6) << run.context.cell.cell << " " << run.corner.name << " " << name << ": "
               << grid.index_1.size() << " by " << grid.index_2.size() << " points, " << grid.added_1.size()
               << " slews and " << grid.added_2.size() << " loads added, " << grid.probes.size()
-              << " probes (worst " << worst_probe << " of the bound on the final grid), " << grid.transients << " transients in "
+              << " probes (worst " << worst_probe << " of the bound on the final grid), " << grid.points << " transients in "
               << run.decks - decks_before << " decks\n";
     if (worst)
-      std::cout << "  worst probe " << worst->final_table << " at slew " << worst->point.slew * 1e9 << " ns, load " << worst->point.load * 1e12
+      std::cout << "  worst probe " << worst->final_table << " at slew " << worst->point.x1 * 1e9 << " ns, load " << worst->point.x2 * 1e12
                 << " pF\n";
     for (double slew : grid.added_1) std::cout << "  added slew " << slew * 1e9 << " ns\n";
     for (double load : grid.added_2) std::cout << "  added load " << load * 1e12 << " pF\n";

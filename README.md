@@ -65,20 +65,23 @@ or one kind of one cell:
     make -j2 tables CORNERS=tt
     build/circuitsettle tables --cell sg13g2_dlhq_1 --corner tt --kind clock_to_q --jobs 2
 
-Setup and hold (kind `constraint`) are searched point by point on the kit's 4 by 4 constraint grid,
-starting from the balance offsets in the committed `models/CORNER/CELL.toml`, and each case of a
-latch twice, once for each history of its last closed phase. They cost far more than the other
-kinds. At tt the five cells took 6,144 transients and 0.65 hours of CPU (a run of 2026-12-22 on
-this machine, with other runs sharing the cores), from 6 minutes of CPU for a latch to 19 minutes
-for sg13g2_sdfbbp_1. `TABLE_JOBS` sets how many searches of one cell run side by side, and any
-point that cannot be bracketed is named and fails its cell:
+Setup and hold (kind `constraint`) are searched point by point, starting from the balance offsets
+in the committed `models/CORNER/CELL.toml`, and each case of a latch twice, once for each history
+of its last closed phase. Each timing group starts on the kit's 4 by 4 constraint grid and gains
+points wherever bilinear interpolation misses a probe between points. They cost far more than the
+other kinds. At tt the five cells took 48,798 transients and 5.6 hours of CPU (runs of 2026-12-22
+on this machine, with other runs sharing the cores), from 32 minutes of CPU for sg13g2_dfrbpq_2 to
+2.7 hours for sg13g2_sdfbbp_1. `TABLE_JOBS` sets how many searches of one cell run side by side.
+A point that cannot be bracketed is named and fails its cell, and so does a probe that the
+finished grid still misses by more than 5 % or 2 ps:
 
     make tables CORNERS=tt TABLE_JOBS=2
     build/circuitsettle tables --cell sg13g2_dfrbp_1 --corner tt --kind constraint --jobs 2
 
 Write the Liberty of every corner from the tables under `build/tables/CORNER/`:
 `lib/circuitsettle_CORNER.lib` with every cell, and at tt also `lib/sample/circuitsettle_tt.lib`
-with the two cells of the CI sample, which signoff compares with the one CI writes afresh. All are
+with the two cells of the CI sample less their setup and hold, which signoff compares with the one
+CI writes afresh. All are
 generated files and are committed. A cell that misses an accuracy gate is left out by naming the
 others in `LIB_CELLS` and stands in `signoff/pending` with its error. Then check the libraries with
 signoff's Liberty checks (a few minutes per corner), and draw the errors of a corner against the
@@ -136,14 +139,17 @@ every transition, so a 10 MHz square wave is 2e7:
 
 A Liberty of ours is checked with the two-flop synchroniser `tests/cases/sync2.v` and with
 `tests/cases/sync2_fanout4.v`, where the first flip-flop also drives three more D pins. For each
-design, `make paths` maps it with Yosys (`tcl/map_sync.ys`), checks the mapping
-(`circuitsettle mapcheck`), times it with OpenSTA (`tcl/time_sync.tcl`) and runs the same kit cells
-in ngspice (`circuitsettle pathcheck`), writing everything to `build/paths/CORNER/DESIGN/`:
+design, `make mapping` maps it with Yosys (`tcl/map_sync.ys`) and checks the mapping
+(`circuitsettle mapcheck`), and `make paths` also times it with OpenSTA (`tcl/time_sync.tcl`) and
+runs the same kit cells in ngspice (`circuitsettle pathcheck`), writing everything to
+`build/paths/CORNER/DESIGN/`. The timed path ends at the second D pin only where the library has
+setup and hold there:
 
+    make mapping LIB=build/sample/lib/circuitsettle_tt.lib CORNER=tt
     make paths LIB=lib/circuitsettle_tt.lib CORNER=tt
 
-`make library` runs both designs on the Liberty of every corner, and CI on the sample's Liberty at
-tt. The mapping must hold exactly the design's flip-flops (2 or 5), each a flip-flop of the library
+`make library` runs both designs on the Liberty of every corner. CI maps them on the sample's
+Liberty and times them on the committed Liberty of tt. The mapping must hold exactly the design's flip-flops (2 or 5), each a flip-flop of the library
 with an active-low clear, and no other cell. Yosys chooses among matching cells itself, so the
 check prints the cell it chose. OpenSTA reports the path from the first flip-flop's clock pin
 through its output to the second one's D pin, once for each edge at that pin, with the clock and
@@ -159,20 +165,21 @@ serves to run the chain before a real library exists.
 
 `signoff` is the sign-off command that the project needs and does not contain.
 `signoff run signoff/sample.toml` judges the sample that `make sample` has just built. It reads the
-sample's Liberty in OpenSTA and Yosys, simulates its functions, re-simulates its delays, slews and
-constraints in ngspice, compares it with the kit's tables and with the committed
+sample's Liberty in OpenSTA and Yosys, simulates its functions, re-simulates its delays and slews
+in ngspice, compares it with the kit's tables and with the committed
 `lib/sample/circuitsettle_tt.lib`, and it runs the two playback benches of every cell (the balance search alone, and the search followed by offsets
 the fit never saw) at every corner of the locked limits, the kick benches that hold the kit's
 small-signal tau to a transient kicked from the balance, the linear-netlist bench of the fitted
 small-signal devices, the handoff playback of the flip-flops at a third handoff time, and in the
 sample the window of one sg13g2_dfrbp_1 and of two in series timed in ngspice against the MTBF
 calculator. Constraint benches (`circuitsettle constraint-check`) search one setup or hold directly
-and hold the written table's bilinear value to it within 5 % or 2 ps: in the sample the setup of
-sg13g2_dlhq_1 with D falling after three closed phases on the old level, and in the library that of
-both latches at every corner. It compares the device fits that the sample has rebuilt at tt with the
+and hold the bilinear value of the committed table to it within 5 % or 2 ps: in the sample the
+setup of sg13g2_dlhq_1 with D falling after three closed phases on the old level and the hold of
+sg13g2_dfrbp_1 at 250 ps on both pins, between grid points, and in the library the setup of both
+latches and eight tables at 250 ps at every corner. It compares the device fits that the sample has rebuilt at tt with the
 committed `models/tt/devices.toml`, and plants each fault listed in the configuration. `signoff run signoff/library.toml` judges the committed models of all
 five cells at all five corners in the same way, with the committed Liberty of every corner. It
-took 33 to 46 minutes on 6 cores in the runs of 2026-12-21 and is not part of CI. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+took 32 to 46 minutes on 6 cores in the runs of 2026-12-21 and 22 and is not part of CI. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything failing is on `signoff/pending`, which lists every figure, cell, corner and
 deliverable not met or not built yet, with its reason.
 
@@ -200,7 +207,7 @@ unit test `IncludeOrder.TreeKeepsTheStageOrder` holds.
 | `scripts/` | plots only: `plot_devices.py` (fitted against kit curves), `plot_study.py` (tau_ss error histograms), `plot_reference.py` (Liberty against the kit's tables), and `csv_rows.py`, the CSV reader they share |
 | `decks/` | SPICE deck templates |
 | `cells/`, `corners.toml` | cell and corner descriptions |
-| `lib/` | generated Liberty: `circuitsettle_CORNER.lib` of every corner and the sample's two cells at tt in `lib/sample/` |
+| `lib/` | generated Liberty: `circuitsettle_CORNER.lib` of every corner and the sample's two cells at tt, without setup and hold, in `lib/sample/` |
 | `models/` | fitted tau and Tw models and MTBF records (`CELL.mtbf.toml`), one of each per corner and cell, and `devices.toml` per corner |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | unit tests, `tests/cases/` (inputs written here), `tests/fixtures/` (files from elsewhere), `tests/faults/` (planted faults) |
