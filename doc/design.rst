@@ -7,7 +7,10 @@ MTBF. For every cell, corner and data edge we find the data-to-clock offset at w
 balances (delta0), time how long the cell takes to settle at offsets ever closer to it, and fit the
 straight line that the settling time follows against the natural log of the distance. The slope is
 the regeneration constant tau and the intercept gives the window Tw. The models are then played back
-in ngspice at offsets the fit never saw.
+in ngspice at offsets the fit never saw. The netlists are the kit's schematic netlists, without
+layout wiring capacitance, and every model, MTBF record and Liberty table describes them. The cells
+as laid out carry more capacitance on their loop nets and settle more slowly, so these views do not
+give the MTBF of the laid-out cells.
 
 The stages built so far are cell preparation, the offset sweep, the fit and the playback benches,
 the balance points of every storage loop and the small-signal estimates of tau, and they cover all

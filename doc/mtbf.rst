@@ -350,8 +350,8 @@ A 100 MHz synchroniser of two sg13g2_dfrbp_1 at 50 % duty with data at 2e7 trans
 The first stage has 9878 ps at tt (t_su 122 ps from ``lib/circuitsettle_tt.lib``). The clock
 returns at 5 ns, so the master has 4.04 ns beyond the later handoff at its tau_x of 68.5 ps and the
 slave the remaining time at 92.8 ps. One stage alone fails once in 9.1e48 s at tt and once in
-4.1e23 s at ss, the worst corner, whose slave tau_x is 177.2 ps. The second stage brings a factor
-of 2e-30 at ss, so the pair's MTBF at ss is 2.6e53 s.
+4.1e23 s at ss, the worst of the five corners, whose slave tau_x is 177.2 ps. The second stage
+brings a factor of 2e-30 at ss, so the pair's MTBF at ss is 2.6e53 s.
 
 .. list-table:: Worst corner of each cell at 100 MHz, 50 % duty, R = 2e7 (``circuitsettle mtbf``, 2026-12-22)
    :header-rows: 1
@@ -382,7 +382,10 @@ of 2e-30 at ss, so the pair's MTBF at ss is 2.6e53 s.
      - 3.1e12
      - (a pair is one stage)
 
-ss (1.08 V, 125 C) is the worst corner of every synchroniser, because every tau is largest there.
+ss (1.08 V, 125 C) is the worst of the five characterised corners for every synchroniser, because
+every tau is largest there. It is not the worst temperature: with slow transistors at 1.08 V, tau
+grows as the temperature falls, so a cold part fails far sooner than these figures say, and the
+range -40 C to 125 C is not characterised yet.
 sg13g2_sdfbbp_1 has no MTBF here, because its records are left out.
 
 The slave changes the answer by orders of magnitude. Taking the offset sweep's line for the whole
@@ -392,5 +395,5 @@ little faster, the two differ by 42 times at tt, because the master's tau betwee
 (65.2 ps) is larger than its band's.
 
 The latch pair of sg13g2_dlhq_1 then sg13g2_dllrq_1 at 100 MHz and 50 % has 4917 ps at tt and an
-MTBF of 1.5e31 s there, and 4.6e13 s (1.5 million years) at ss, the worst corner. In the other
-order (sg13g2_dllrq_1 first, closing on the rising edge) ss gives 3.1e12 s.
+MTBF of 1.5e31 s there, and 4.6e13 s (1.5 million years) at ss, the worst of the five corners. In
+the other order (sg13g2_dllrq_1 first, closing on the rising edge) ss gives 3.1e12 s.

@@ -9,7 +9,11 @@ C++ (`doc/psp.rst`) and fitted to the kit's transistors of every cell at every c
 Three small-signal estimates of tau are set against the transient one (`doc/study.rst`). Liberty
 with clock-to-Q, setup and hold is written at all five corners for all five cells
 (`doc/liberty.rst`). `circuitsettle mtbf` turns the models into a synchroniser's MTBF at every corner
-and names the worst one (`doc/mtbf.rst`). How the method works is described in `doc/design.rst`.
+and names the worst of its five corners (`doc/mtbf.rst`). How the method works is described in
+`doc/design.rst`. The netlists are the kit's schematic netlists, without layout wiring capacitance,
+and every model, MTBF record and Liberty table describes them. The cells as laid out carry more
+capacitance on their loop nets and settle more slowly, so these views do not give the MTBF of the
+laid-out cells.
 
 ## Set-up
 
