@@ -804,8 +804,8 @@ change that moves any figure of either must come with new committed files.
 
 sg13g2_dlhq_1 is the cell whose rise and fall balance offsets differ most at tt, so the sample
 already holds it and no third cell joins. The sample also plays back the committed handoff record
-of sg13g2_dfrbp_1 at tt on rising data, and times the window of one sg13g2_dfrbp_1 and of two in
-series against the calculator. It does not rerun the handoff sweeps. Five faults are planted by
+of sg13g2_dfrbp_1 at tt on rising data, and times the window of one sg13g2_dfrbp_1 against the
+calculator. It does not rerun the handoff sweeps. Five faults are planted by
 signoff in a copy of the project, each as a patch in ``tests/faults``.
 
 .. list-table::

@@ -23,13 +23,15 @@ A flip-flop synchroniser is asked for with ``--cell``, a latch pair with ``--fir
 ``--second``::
 
     build/circuitsettle mtbf --cell sg13g2_dfrbp_1 --clock-hz 1e8 --duty-cycle 0.5 \
-        --data-transitions-per-second 2e7 --stages 2
+        --data-transitions-per-second 2e7
     build/circuitsettle mtbf --first sg13g2_dlhq_1 --second sg13g2_dllrq_1 --clock-hz 1e8 \
         --duty-cycle 0.5 --data-transitions-per-second 2e7
 
 The data rate counts every transition, so a 10 MHz square wave is 2e7. An option in hertz for the
 data is refused rather than taken for a rate, because it would make the MTBF twice too long. The
-report has one row per corner and names the worst corner.
+report has one row per corner and names the worst corner. The figure is that of one flip-flop
+stage or one latch pair. ``--stages`` above 1 is refused, because the window of a chain composed
+from single stages missed its direct check (*Checks*).
 
 How a flip-flop settles
 -----------------------
@@ -96,18 +98,20 @@ The window of a data edge is W = Delta_capture + Delta_miss. With R data transit
 half of them rising, and F the clock frequency, the failure rate is F (R/2) (W_rise + W_fall) and
 the MTBF its inverse.
 
-A further stage of a chain fails only when the stage before lands its Q on the next stage's
+A further stage of a chain would fail only when the stage before lands its Q on the next stage's
 balance, inside that stage's own window. The stage before must then settle at
 T_clk + delta0 + lag after its edge, where delta0 is the next cell's balance offset and the lag is
 how long Q takes from its last mid-rail crossing to settling. Only the capture side makes that
 edge, and its offsets that do so span the next stage's window divided by the slope of the settling
-there. A chain of N stages therefore multiplies the last stage's window by
+there. A chain of N stages would therefore multiply the last stage's window by
 (Delta_capture(T_clk + delta0 + lag)/tau_x)^(N - 1), and each further stage brings its own exponent
 (its h at tau_x of the master, the rest at tau_x of the slave) and its own intercept. The lag is
 taken from the handoff sweeps where it stays within 10 ps over the deepest decade of both capture
 bands (141 ps for sg13g2_dfrbp_1 at tt on rising data). On falling data Q crosses mid-rail early
 and hovers while the slave is near its balance, so the lag drifts with depth and is taken as zero,
-which puts the next stage's edge as early as it can be.
+which puts the next stage's edge as early as it can be. ``circuitsettle chain-check`` holds this
+composed window to two cells timed in ngspice, and it missed, so the calculator keeps the
+arithmetic for that check and reports no chain.
 
 A latch has one loop and no handoff. Only a pair of opposite phase is accepted. When the first
 latch closes on the falling edge (sg13g2_dlhq_1) the second closes on the next rising edge, so the
@@ -304,8 +308,10 @@ Checks
    * - ``window_check_sg13g2_dfrbp_1``: one cell at tt, 700 MHz, 50 % duty, rising data
      - direct 1.873e-17 s against 2.020e-17 s, error 0.073
      - 0.1
-   * - ``chain_check_sg13g2_dfrbp_1``: two cells at tt, 1 GHz, 36 % duty, rising data
-     - direct 5.91e-20 s against 9.93e-20 s, error 0.40 (a miss, listed in ``signoff/pending``)
+   * - ``circuitsettle chain-check`` under ``signoff sim``: two cells at tt, 1 GHz, 36 % duty,
+       rising data
+     - direct 5.91e-20 s against 9.93e-20 s, error 0.40, a miss, so no chain is reported
+       (``signoff/pending``)
      - 0.1
    * - ``Mtbf.SquareWaveMtbfByHand``
      - a 10 MHz square wave (R = 2e7) worked by hand on a made-up corner with two handoffs
@@ -341,46 +347,40 @@ measured.
 Worst corner and the worked example
 -----------------------------------
 
-A 100 MHz synchroniser of two sg13g2_dfrbp_1 at 50 % duty with data at 2e7 transitions per second
-(a 10 MHz square wave):
+A 100 MHz synchroniser stage of sg13g2_dfrbp_1 at 50 % duty with data at 2e7 transitions per
+second (a 10 MHz square wave):
 
     build/circuitsettle mtbf --cell sg13g2_dfrbp_1 --clock-hz 1e8 --duty-cycle 0.5 \
-        --data-transitions-per-second 2e7 --stages 2
+        --data-transitions-per-second 2e7
 
-The first stage has 9878 ps at tt (t_su 122 ps from ``lib/circuitsettle_tt.lib``). The clock
-returns at 5 ns, so the master has 4.04 ns beyond the later handoff at its tau_x of 68.5 ps and the
-slave the remaining time at 92.8 ps. One stage alone fails once in 9.1e48 s at tt and once in
-4.1e23 s at ss, the worst of the five corners, whose slave tau_x is 177.2 ps. The second stage
-brings a factor of 2e-30 at ss, so the pair's MTBF at ss is 2.6e53 s.
+The stage has 9878 ps at tt (t_su 122 ps from ``lib/circuitsettle_tt.lib``). The clock returns at
+5 ns, so the master has 4.04 ns beyond the later handoff at its tau_x of 68.5 ps and the slave the
+remaining time at 92.8 ps. It fails once in 9.1e48 s at tt and once in 4.1e23 s at ss, the worst
+of the five corners, whose slave tau_x is 177.2 ps.
 
 .. list-table:: Worst corner of each cell at 100 MHz, 50 % duty, R = 2e7 (``circuitsettle mtbf``, 2026-12-22)
    :header-rows: 1
 
-   * - Synchroniser
+   * - Synchroniser stage
      - Worst corner
      - Largest tau used (ps)
-     - MTBF, one stage (s)
-     - MTBF, two stages (s)
+     - MTBF (s)
    * - sg13g2_dfrbp_1
      - ss
      - 177.2
      - 4.1e23
-     - 2.6e53
    * - sg13g2_dfrbpq_2
      - ss
      - 119.1
      - 2.1e30
-     - 4.3e66
    * - sg13g2_dlhq_1 then sg13g2_dllrq_1
      - ss
      - 108.7
      - 4.6e13
-     - (a pair is one stage)
    * - sg13g2_dllrq_1 then sg13g2_dlhq_1
      - ss
      - 116.8
      - 3.1e12
-     - (a pair is one stage)
 
 ss (1.08 V, 125 C) is the worst of the five characterised corners for every synchroniser, because
 every tau is largest there. It is not the worst temperature: with slow transistors at 1.08 V, tau

@@ -1,6 +1,7 @@
 #include "kit/cells.h"
 #include "mtbf/calculator.h"
 #include "mtbf/setup_time.h"
+#include "mtbf/stage.h"
 #include "spice/hash.h"
 
 #include "text_edit.h"
@@ -321,6 +322,17 @@ TEST(Mtbf, ChainFactorForOneTwoAndThreeStages) {
   input.rise.q_lag = 140e-12;
   clocking.stages = 2;
   EXPECT_NEAR(corner_result(input, clocking, {}).rise.log_chain_factor, -92.876006 - 80e-12 / 80e-12, 1e-6);
+}
+
+TEST(Mtbf, ReportedChainIsOneStage) {
+  Clocking clocking;
+  clocking.clock_hz = 1e8;
+  clocking.duty_cycle = 0.5;
+  clocking.data_transitions_per_second = 2e7;
+  clocking.stages = 1;
+  EXPECT_NO_THROW(refuse_unchecked_chain(clocking));
+  clocking.stages = 2;
+  EXPECT_THROW(refuse_unchecked_chain(clocking), MtbfError);
 }
 
 TEST(Mtbf, ChainOfLatchPairsIsRefused) {

@@ -30,8 +30,8 @@ TEST(Pending, AccuracyGatesAreRecognised) {
   EXPECT_TRUE(is_accuracy_gate("sample:spec:kick_sg13g2_dfrbp_1_slave"));
   EXPECT_TRUE(is_accuracy_gate("library:spec:handoff_playback_sg13g2_sdfbbp_1"));
   EXPECT_TRUE(is_accuracy_gate("sample:spec:handoff_points_sg13g2_dfrbp_1"));
-  EXPECT_FALSE(is_accuracy_gate("sample:spec:window_check_sg13g2_dfrbp_1"));
-  EXPECT_FALSE(is_accuracy_gate("sample:spec:chain_check_sg13g2_dfrbp_1"));
+  EXPECT_TRUE(is_accuracy_gate("sample:spec:window_check_sg13g2_dfrbp_1"));
+  EXPECT_TRUE(is_accuracy_gate("sample:spec:chain_check_sg13g2_dfrbp_1"));
   EXPECT_TRUE(is_accuracy_gate("sample:spec:linear_kick_sg13g2_dlhq_1"));
   EXPECT_TRUE(is_accuracy_gate("library:spec:gate_capacitance_sg13g2_dlhq_1"));
   EXPECT_TRUE(is_accuracy_gate("sample:spec:constraint_sg13g2_dfrbp_1_hold_rise"));

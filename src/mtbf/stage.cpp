@@ -436,8 +436,16 @@ std::string engineering(double value, int digits = 4) {
 
 }  // namespace
 
+void refuse_unchecked_chain(const Clocking& clocking) {
+  if (clocking.stages > 1)
+    throw MtbfError("--stages " + std::to_string(clocking.stages) +
+                    ": a chain is not reported, because its composed window missed the one timed directly in "
+                    "ngspice (circuitsettle chain-check); it waits for a chain measured as one cell");
+}
+
 int command_mtbf(const kit::Options& options) {
   auto clocking = clocking_from_options(options);
+  refuse_unchecked_chain(clocking);
   auto kit = kit::open_kit(options);
   Synchroniser synchroniser;
   kit::CellDescription first, second;

@@ -15,6 +15,11 @@ int command_mtbf(const kit::Options& options);
 // is refused, so a data frequency cannot pass for a transition rate.
 Clocking clocking_from_options(const kit::Options& options);
 
+// The calculator reports one flip-flop stage or one latch pair. A longer chain is refused, because
+// the composed window of two sg13g2_dfrbp_1 came out 1.68 times the one timed directly in ngspice
+// (circuitsettle chain-check), so it waits for a chain measured as one cell.
+void refuse_unchecked_chain(const Clocking& clocking);
+
 // One corner's lines and small-signal taus for a cell from models/CORNER/, and the setup time of
 // the cell that samples it from lib/circuitsettle_CORNER.lib at the sweep's slews
 CornerInput corner_input(const kit::CellDescription& cell, const kit::CellDescription& receiver, const std::string& corner);

@@ -40,10 +40,10 @@ bool is_accuracy_gate(const std::string& key) {
   if (check != "spec") return false;
   if (parts.size() < 3 || parts[2].find('*') != std::string::npos) return true;
   // playback of the models and of the handoff models at points no fit saw, the small-signal tau
-  // against its kick and linear-netlist runs, and setup and hold against direct searches. The window
-  // and chain checks are second simulations of the calculator, not of a model, and may stand there.
+  // against its kick and linear-netlist runs, setup and hold against direct searches, and the
+  // calculator's windows against direct runs
   for (const char* prefix : {"tau_playback_", "balance_", "playback_points_", "kick_", "linear_kick_", "gate_capacitance_",
-                             "handoff_playback_", "handoff_points_", "constraint_"})
+                             "handoff_playback_", "handoff_points_", "constraint_", "window_check_", "chain_check_"})
     if (parts[2].rfind(prefix, 0) == 0) return true;
   return false;
 }

@@ -131,11 +131,11 @@ from another model. One sweep, and one record:
     build/circuitsettle handoff-fit --cell sg13g2_dfrbp_1 --corner tt
 
 The calculator reads every corner's model files and our Liberty of that corner (for the setup time
-of the receiving cell), and prints one row per corner and the worst corner. The data rate counts
-every transition, so a 10 MHz square wave is 2e7:
+of the receiving cell), and prints one row per corner and the worst corner, for one flip-flop
+stage or one latch pair. The data rate counts every transition, so a 10 MHz square wave is 2e7:
 
     build/circuitsettle mtbf --cell sg13g2_dfrbp_1 --clock-hz 1e8 --duty-cycle 0.5 \
-        --data-transitions-per-second 2e7 --stages 2
+        --data-transitions-per-second 2e7
     build/circuitsettle mtbf --first sg13g2_dlhq_1 --second sg13g2_dllrq_1 --clock-hz 1e8 \
         --duty-cycle 0.5 --data-transitions-per-second 2e7
 
@@ -175,8 +175,7 @@ in ngspice, compares it with the kit's tables and with the committed
 the fit never saw) at every corner of the locked limits, the kick benches that hold the kit's
 small-signal tau to a transient kicked from the balance, the linear-netlist bench of the fitted
 small-signal devices, the handoff playback of the flip-flops at a third handoff time, and in the
-sample the window of one sg13g2_dfrbp_1 and of two in series timed in ngspice against the MTBF
-calculator. Constraint benches (`circuitsettle constraint-check`) search one setup or hold directly
+sample the window of one sg13g2_dfrbp_1 timed in ngspice against the MTBF calculator. Constraint benches (`circuitsettle constraint-check`) search one setup or hold directly
 and hold the bilinear value of the committed table to it within 5 % or 2 ps: in the sample the
 setup of sg13g2_dlhq_1 with D falling after three closed phases on the old level and the hold of
 sg13g2_dfrbp_1 at 250 ps on both pins, between grid points, and in the library the setup of both
