@@ -377,7 +377,9 @@ Results
 signoff/library.toml`` judges all five libraries whole. Its run of 2026-12-22 on the libraries
 as they stand (six cores, 32 minutes) passed every Liberty check and all 41 spec rows over the five
 corners, and failed only its check of the locked limits, whose copy in the project was older
-than the specification's:
+than the specification's. The copy now equals the specification's, which also holds the five
+temperature corners of the later phase, where nothing is built yet (``signoff/pending``), so a run
+today fails at those corners:
 
 .. list-table::
    :header-rows: 1

@@ -181,8 +181,12 @@ setup of sg13g2_dlhq_1 with D falling after three closed phases on the old level
 sg13g2_dfrbp_1 at 250 ps on both pins, between grid points, and in the library the setup of both
 latches and eight tables at 250 ps at every corner. It compares the device fits that the sample has rebuilt at tt with the
 committed `models/tt/devices.toml`, and plants each fault listed in the configuration. `signoff run signoff/library.toml` judges the committed models of all
-five cells at all five corners in the same way, with the committed Liberty of every corner. It
-took 32 to 46 minutes on 6 cores in the runs of 2026-12-21 and 22 and is not part of CI. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+five cells at every corner of its locked limits in the same way, with the committed Liberty of
+every corner. It took 32 to 46 minutes on 6 cores in the runs of 2026-12-21 and 22, over the five
+corners built, and is not part of CI. The locked limits now also hold the five temperature corners
+of the later phase (ss_m40, tt_m40, sf_m40, fs_m40, ff_125), which have neither models nor Liberty
+yet, so its benches fail there (no model file at ss_m40, for example) and it cannot pass until that
+phase is built. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything failing is on `signoff/pending`, which lists every figure, cell, corner and
 deliverable not met or not built yet, with its reason.
 
